@@ -1,0 +1,40 @@
+# iba-txclock: design scripts, benches and sign-off
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup test tables loop osc plots signoff clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# gm/ID and fT tables from ngspice sweeps
+tables: setup
+	$(PYTHON) -m txclock.tables --out build/tables --corner $(CORNER)
+
+# whole loop at one corner (main job)
+loop: setup
+	signoff sim signoff/txclock.toml loop --corner $(CORNER)
+
+osc: setup
+	signoff sim signoff/txclock.toml osc --corner $(CORNER)
+
+# tuning curves and lock transient, from the last loop and osc runs
+plots: setup
+	$(PYTHON) -m txclock.plots
+
+signoff: setup
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+iba-txclock datasheet
+=====================
+
+iba-txclock is a 3.25 to 4.0 GHz integer-N charge-pump PLL on IHP SG13G2, the transmit clock of a forwarded-clock die-to-die link. A 125 MHz reference is multiplied by N = 4P + S (26 to 32), and the ring's output is taken straight to the serializer as a differential CML clock.
+
+The loop has two paths from one phase detector. The proportional pump drives an rppd resistor to vcm with a small cap_cmim ripple capacitor (vp), and the integral pump charges a large cap_cmim capacitor (vi). The V-to-I converter turns vi into the ring's tail current and lets vp modulate a fixed share of it, so the proportional gain follows the oscillator frequency and the crossover does not depend on N or the band. Both pumps are the same subcircuit, a pair of complementary current-steering cells with partial positive feedback and current reuse (E. Juárez-Hernández and A. Díaz-Sánchez, "Analysis and Design of Partial Positive Feedback Charge-Pump Circuits for PLL Applications", Sections 3 and 4). In each cell the steering pair's load diodes carry a cross-coupled device of 0.75 of their size, which speeds the switching node without latching, and the current of the idle side pulls the far node off. The cells steer an output current that stays on between the output and a dump branch, so the output reaches full current within about 160 ps.
+
+Figures
+-------
+
+Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads. Nothing is extracted yet. The column "run" names the bench and the run within it.
+
+FIGURES_TABLE
+
+Random jitter, bandwidth, phase margin, lock time, reference spur and trimmed duty are not measured yet, because the model, the pump bench and the corrector bench are not built. They are listed in signoff/pending.
+
+Top-level ports
+---------------
+
+The analog top is the subcircuit ``txclock`` in spice/txclock.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ref_in
+     - in
+     - 125 MHz reference, CMOS levels, through 50 ohm with 100 ps edges
+   * - enable
+     - in
+     - bias on
+   * - hold
+     - in
+     - PFD held in reset, vi and vp tied to vcm (band search)
+   * - band0 to band2
+     - in
+     - ring band, band 0 slowest
+   * - p0, p1, s0, s1
+     - in
+     - divider code, p = P - 6 and s = S, so N = 4P + S
+   * - pump_code0 to pump_code2
+     - in
+     - pump current, (code + 4) / 8 of 37 uA and 20 uA, default 4
+   * - code0 to code5
+     - in
+     - duty trim, code 32 is no offset
+   * - outp, outn
+     - out
+     - CML clock to the serializer, 50 fF plus wire per side
+   * - ref
+     - out
+     - buffered reference, the logic's clock
+   * - fb4
+     - out
+     - feedback clock divided by four
+   * - cmp
+     - out
+     - duty comparator, 1 when outp is high for more than half the period
+   * - vi_low, vi_high
+     - out
+     - vi below 0.35 V or above 0.80 V at the last reference edge
+   * - vdd, vcc, vss
+     - supply
+     - 1.2 V core, 2.5 V ring and CML, ground
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - Design
+   * - refbuf
+     - vdd
+     - two inverters, the output stage seven kit inverters wide
+   * - pfd
+     - vdd
+     - dynamic resettable flip-flops on transistors, reset through the loop's own gate delays (about 260 ps of overlap at tt), complements from pass gates balanced to under 1 ps
+   * - pump
+     - vdd
+     - complementary partial-positive-feedback steering cells, UP cell at six times ibias and DN cell at twice, output sources that stay on, replica-biased references
+   * - loopfilter
+     - vdd
+     - C1 30 pF, R 8 kOhm, C2 2.8 pF, transmission-gate hold switches
+   * - vtoi
+     - vdd, vcc
+     - hv PMOS pair on vi against vcm with a fixed share added, 0.6 of it steered by a second pair on vp
+   * - ring
+     - vcc
+     - three npn13G2 CML stages at about 0.39 mA each, rppd loads from a rail one Vbe under vcc, low level clamped, binary cap_cmim bands on sg13_lv_nmos switches
+   * - prescaler
+     - vcc
+     - CML 4/5 of npn13G2 latches clocked straight from the ring's tap
+   * - cml2cmos
+     - vcc, vdd
+     - CML to CMOS converter for the counters
+   * - counters
+     - vdd
+     - TSPC pulse-swallow program and swallow counters, fb retimed on clk
+   * - fbdiv4
+     - vdd
+     - two TSPC flops
+   * - vwin
+     - vdd
+     - two StrongARM comparators with NOR latches
+   * - dcc
+     - vcc, vdd
+     - CML offset stage with a 6-bit DAC, limiting stage, two-section RC averager, preamplified StrongARM comparator
+   * - outbuf
+     - vcc
+     - npn13G2 pair at 1.6 mA with 250 ohm loads
+   * - bias
+     - vdd, vcc
+     - current-mode bandgap with start-up, pump currents as a tap voltage across rppd, buffered vcm, window ladder
+
+Area
+----
+
+No block is drawn, so no area is measured. The capacitors set most of it: C1 takes four 70.6 um squares of cap_cmim (about 0.020 mm2) and C2 one 43.2 um square (0.0019 mm2). This is an estimate from the schematic's device sizes, with no spacing or routing.
+
+Plots
+-----
+
+The plots in doc/img are made by ``make plots`` (txclock/plots.py) from the last osc and loop runs at tt.
+
+.. image:: img/tuning_tt.png
+.. image:: img/lock_tt.png
+.. image:: img/lock_transistors_tt.png

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. Block-level notes come from the block testbenches in benches/blocks, loop-level notes from the loop and osc benches.
+
+Charge pump
+-----------
+
+First pass (attempt 1 on the pump's match and switching)
+   The pump mirrored its load diodes into the output. The integral cell matched UP and DN to only 3.5% at tt and 9.4% at ss, took 0.54 to 0.94 ns to reach 90% of its current, and left a net charge at lock worth 21 to 32 ps of static phase at every corner. About 80 fF sat on each switching node against a few uA of cell current, the cross-coupled device fought the turn-on, and the cascode bias moved with ibias and temperature so the output cascodes left saturation at ss. In the first settling run this gave a slow loop tail (time constant 1.2 us) because the short pulses near lock delivered far less charge than their width.
+
+Second pass (attempt 2, kept)
+   The output current now comes from sources that stay on, and the partial-positive-feedback cells only steer it between the output and a dump branch, so no output node recharges at turn-on. Replica diodes hold the reference drains at the output's voltage, the UP cell runs at six times ibias and the DN cell at twice to balance their delays, and decoupling on the bias nodes stops 90 mV of kick per edge. The integral match is now 1.5% at tt, 1.8% at ss and 1.6% at ff, and full current is reached within 160 ps. A steering cell at four times the current with a 4:1 mirror was tried first and dropped, because the switching node still swung rail to rail.
+
+Pump bench read a wrong vi
+   With hold low only leakage defined vi at the start, and the UP current read 28% high. The bench now holds the filter until 0.5 ns.
+
+Oscillator
+----------
+
+Hard clamp stopped the ring
+   The swing clamps conducted at balance, so the stage gain fell under one at higher tail current. A 290 Ohm rppd in series with each clamp keeps gain at balance.
+
+Clamp too deep
+   A clamp 0.42 V under vcc never engaged, and frequency followed tail current with an elasticity of only 0.23. It now sits 0.32 V under vcc.
+
+Span too fast on the real loads
+   The span was sized with 30 to 40 fF of assumed tap loads, but the prescaler and corrector inputs load the taps with a few fF, so the osc bench measured 3.06 to 7.08 GHz at tt. A 35 fF cap_cmim floor on every ring node brings the span back towards 2.5 to 5.1 GHz.
+
+Start-up with .ic
+   An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
+
+Loop bench
+----------
+
+First feedback edge before the first reference edge
+   The fitted oscillator's first edge came 7 ns before the first reference edge, so the PFD took it as a lead and pumped down for 7 ns, pulling vp 0.2 V low. The PFD is now held in reset, alone, until 3 ns before the first reference edge.
+
+Tail fit on a slow tail
+   The first tail fit took three averages of an 80-cycle window. On a tail slower than the window it reported a final value 1.1 ns away from the data. The fit is now a least-squares exponential on the last 150 cycles, scaled to ps, and a tail slower than the window still reads as large, so the run is extended.
+
+Bias
+----
+
+Start-up stuck
+   A symmetric kick parked the bandgap core at about 1 uA with no differential signal. The start-up now lifts the amplifier output and injects into one side of the pair.
+
+167 uA drawn when disabled
+   Pulling the amplifier output to vdd let current flow backwards through the PMOS pair. Series switches in the pass and output legs and a parked tail bias fixed it.
+
+vwin high comparator 19 mV off
+   Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
+
+Phase detector
+--------------
+
+Complement skew
+   An equal-width pass gate passed a rising edge weakly and gave 16 ps of up to upb skew. It was resized to 0.63 and 2.5 um, and a weak cross-coupled pair on the outputs holds the skew under 0.7 ps at every corner.

@@ -1,0 +1,34 @@
+* txclock: analog top, every leaf block joined
+.subckt txclock ref_in enable hold band0 band1 band2 p0 p1 s0 s1
++ pump_code0 pump_code1 pump_code2 code0 code1 code2 code3 code4 code5
++ outp outn ref fb4 cmp vi_low vi_high vdd vcc vss
+
+* bias and references
+xbias enable pump_code0 pump_code1 pump_code2 ibias_p ibias_i ibias_vtoi ibias_psc ibias_c2c
++ ibias_dcc ibias_out vcm vwin_lo vwin_hi vdd vcc vss bias
+
+* reference and phase detector
+xrefbuf ref_in ref vdd vss refbuf
+xpfd ref fb hold up upb dn dnb vdd vss pfd
+
+* proportional and integral pumps
+xpump_p up upb dn dnb ibias_p vp vdd vss pump
+xpump_i up upb dn dnb ibias_i vi vdd vss pump
+xfilter vi vp vcm hold vdd vss loopfilter
+xwindow vi ref vwin_lo vwin_hi vi_low vi_high vdd vss vwin
+
+* oscillator
+xvtoi vi vp vcm ibias_vtoi ictl vdd vcc vss vtoi
+xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc vss ring
+
+* feedback divider
+xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc vss prescaler
+xconvert prescaler_p prescaler_n ibias_c2c clk vdd vcc vss cml2cmos
+xcounters clk p0 p1 s0 s1 fb mc vdd vss counters
+xfbdiv4 fb fb4 vdd vss fbdiv4
+
+* duty correction and output
+xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc ref dcc_p dcc_n senp senn cmp
++ vdd vcc vss dcc
+xoutbuf dcc_p dcc_n ibias_out outp outn vcc vss outbuf
+.ends txclock

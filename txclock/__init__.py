@@ -1,0 +1,1 @@
+"""iba-txclock design scripts and loop measurements."""

@@ -1,0 +1,193 @@
+"""Small ngspice runner on the IHP SG13G2 models."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KITS = {"ihp-sg13g2": "ihp-sg13g2"}
+
+PROCESSES = ("tt", "ss", "ff")
+RES_CORNERS = ("typ", "wcs", "bcs")
+CAP_CORNERS = ("typ", "wcs", "bcs")
+HBT_CORNERS = ("typ", "wcs", "bcs")
+
+
+class KitError(RuntimeError):
+    pass
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def kit_root(kit="ihp-sg13g2"):
+    """The kit's folder under $PDK_ROOT."""
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; known kits: {', '.join(KITS)}")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError(f"PDK_ROOT is not set, so kit {kit!r} cannot be found")
+    root = Path(pdk_root) / KITS[kit]
+    if not (root / "libs.tech" / "ngspice").is_dir():
+        raise KitError(f"kit {kit!r} not found: no folder {root / 'libs.tech' / 'ngspice'}")
+    return root
+
+
+def _choose(kind, value, allowed):
+    if value not in allowed:
+        raise ValueError(f"unknown {kind} corner {value!r}; expected one of {', '.join(allowed)}")
+    return value
+
+
+def model_header(process="tt", temp=27.0, vdd=1.2, vcc=2.5, res="typ", cap="typ", hbt="typ"):
+    """Model, temperature and supply lines for one corner, as the sign-off writes them."""
+    _choose("process", process, PROCESSES)
+    _choose("resistor", res, RES_CORNERS)
+    _choose("capacitor", cap, CAP_CORNERS)
+    _choose("HBT", hbt, HBT_CORNERS)
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}",
+        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        f".param vcc={vcc:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text(kit="ihp-sg13g2"):
+    root = kit_root(kit)
+    text = (root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    text = text.replace("$PDK_ROOT", str(root.parent)).replace("$PDK", KITS[kit])
+    return text.rstrip("\n") + "\nset num_threads=1\n"
+
+
+# Log lines that mean a broken run
+
+# ngspice goes on after most of these and exits with status 0, so the log is the
+# only place where a dropped line, a missing vector or a failed measure shows.
+LOG_ERRORS = [
+    re.compile(r"^\s*(Error|ERROR)\b"),
+    re.compile(r"\bfailed!"),
+    re.compile(r"=\s*failed\b"),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length"),
+    re.compile(r"is not a valid .* line, ignored"),
+    re.compile(r"Timestep too small"),
+    re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"Simulation interrupted"),
+]
+
+
+def log_errors(log_text):
+    """Lines of an ngspice log that report an error or a failed measure."""
+    return [line for line in log_text.splitlines()
+            if any(pattern.search(line) for pattern in LOG_ERRORS)]
+
+
+def _tail(text, count=20):
+    return "\n".join(text.splitlines()[-count:])
+
+
+def run(deck_text, folder, name, guard_seconds=None):
+    """Run one deck in batch mode in folder and return the log's path."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+
+    # The guard only stops a hung run. It never turns one into a pass.
+    try:
+        result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, errors="replace", timeout=guard_seconds)
+        output = result.stdout
+    except subprocess.TimeoutExpired as expired:
+        output = expired.stdout or ""
+        if isinstance(output, bytes):
+            output = output.decode(errors="replace")
+        log.write_text(output)
+        raise NgspiceError(f"{deck} still running after {guard_seconds} s, stopped\n"
+                           f"{_tail(output)}") from None
+    log.write_text(output)
+
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited with status {result.returncode} on {deck}\n"
+                           f"{_tail(output)}")
+    errors = log_errors(output)
+    if errors:
+        raise NgspiceError(f"{log} reports errors:\n" + "\n".join(errors[:10])
+                           + f"\n--- last lines ---\n{_tail(output)}")
+    return log
+
+
+def read_wrdata(path):
+    """An ngspice wrdata file as columns x, y1, y2 ... (one shared x column)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no wrdata file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+    width = len(rows[0])
+    if width < 2 or width % 2:
+        raise ValueError(f"{path}: {width} columns, expected x y pairs")
+    if any(len(row) != width for row in rows):
+        raise ValueError(f"{path}: rows differ in length")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not a number")
+    scales = data[:, 0::2]
+    if not np.allclose(scales, scales[:, :1], rtol=1e-7, atol=0.0):
+        raise ValueError(f"{path}: the vectors do not share one scale")
+    return np.column_stack([data[:, 0], data[:, 1::2]])
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
+MEASURE_EXTRA = re.compile(r"^(\w+=\s*\S+\s*)*$")
+
+# ngspice's closing memory report prints "Stack = 0 bytes.", which is no figure.
+NGSPICE_REPORT = {"Stack"}
+
+
+def read_figures(log_text):
+    """Every 'name = number' of a log; a .meas line's trailing targ= trig= are left out."""
+    figures = {}
+    for line in log_text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) in NGSPICE_REPORT:
+            continue
+        name, rest = match.groups()
+        value, _, extra = rest.partition(" ")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number) or not MEASURE_EXTRA.match(extra.strip()):
+            raise ValueError(f"figure {name} does not parse: {line.strip()!r}")
+        figures[name] = number
+    return figures

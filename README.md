@@ -1,0 +1,60 @@
+# iba-txclock
+
+iba-txclock is the transmit clock of a forwarded-clock die-to-die link on IHP SG13G2. It multiplies a 125 MHz reference by N = 26 to 32 and delivers a differential 3.25 to 4.0 GHz CML clock to the half-rate 8 Gb/s serializer. It is an integer-N charge-pump PLL with two paths: an integral pump into a cap_cmim capacitor and a proportional pump into an rppd resistor. Its pumps are current-steering cells with partial positive feedback and current reuse, after E. Juárez-Hernández and A. Díaz-Sánchez, "Analysis and Design of Partial Positive Feedback Charge-Pump Circuits for PLL Applications", Sections 3 and 4. A three-stage differential HBT ring with 3-bit switched cap_cmim bands is tuned through its tail current.
+
+Set up a fresh machine and run the whole loop at the typical corner, with its figures printed:
+
+    make loop
+
+Run the tests:
+
+    make test
+
+Both commands build the Python environment in `.venv` first. They need the `signoff` command, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`, which come with the machine. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+
+```
+ ref_in ──► refbuf ──ref──► pfd ──up,upb,dn,dnb──► pump P ──vp──┐
+ (50 ohm,            │       ▲ (hold)           └► pump I ──vi──┤ loopfilter (C1; R, C2 to vcm; hold)
+  100 ps edges)      │       │ fb                               ▼
+                     │    counters ◄──clk── cml2cmos ◄── prescaler 4/5 ◄──o2── ring ◄──ictl── vtoi ◄── vi, vp
+                     │     │    └──mc──────────────────────► (mc)              │ band<2:0>
+                     │   fbdiv4 ──fb4──┐        vwin ◄── vi                     o1
+                     ▼                 ▼         │ vi_low, vi_high              ▼
+                  clk_ref ──────►  logic (not built yet)  ◄──cmp── dcc (buffer, DAC, averager, comparator) ──► outbuf ──► outp, outn
+```
+
+## Results
+
+Every figure below comes from a schematic simulation in ngspice with the PDK's models, with junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. The run that made each figure is named beside it. Limits are the specification's.
+
+RESULTS_TABLE
+
+The whole loop on transistors would take about TRANSISTOR_HOURS hours of simulation a corner, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its preset vi is set on the transistor ring to within 0.01% of the target. At tt the settling run took SETTLE_MINUTES minutes and the run on transistors TRANSISTOR_MINUTES minutes, on one core each.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a file for each leaf block, and `txclock.spice`, the analog top |
+| benches/ | the sign-off benches (`osc.sp`, `loop.py`) and the fitted oscillator of the settling run |
+| benches/blocks/ | block testbenches, run with `signoff sim signoff/txclock.toml NAME --corner tt` |
+| txclock/ | Python: measurements, the ngspice runner, sizing tables and plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures and plots |
+| tests/ | pytest cases, with their inputs in tests/cases |
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make setup` | Python environment in `.venv` |
+| `make test` | pytest |
+| `make tables` | gm/ID and fT tables of sg13_lv, sg13_hv and npn13G2 from ngspice sweeps, in build/tables |
+| `make loop CORNER=tt` | loop bench at one corner |
+| `make osc CORNER=tt` | oscillator bench at one corner |
+| `make plots` | tuning curves and lock transient into doc/img, from the last osc and loop runs |
+| `make signoff` | `signoff run` on every configuration |
+
+## Continuous integration
+
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in signoff/. Its wall time on an 8-core machine was CI_MINUTES minutes.
