@@ -31,13 +31,13 @@ xpdump vss nb ptop vdd sg13_lv_pmos w=6u l=0.2u ng=4           ; takes the curre
 xpcomp out nb out vdd sg13_lv_pmos w=3u l=0.2u ng=4            ; gate overlap of half of xpout on the opposite phase, cancels the kick of na into out
 
 * Sinking cell, PMOS pair steered by dnb into NMOS loads
-xptail ptail pgate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8      ; 2 x ibias, the NMOS loads are fast enough at 40 uA
-xpdn pa dnb ptail vdd sg13_lv_pmos w=3u l=0.13u                ; switch, 1.5 x xnup for the weaker holes at a lower tail current
-xpdnb pb dn ptail vdd sg13_lv_pmos w=3u l=0.13u                ; matches xpdn
-xnla pa pa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4            ; load diode, 67 uA/um, lifts pa to 0.68 V so the sink keeps 0.19 V
-xnxa pa pb vss vss sg13_lv_nmos w=0.45u l=0.13u ng=3           ; cross-coupled device, 3 fingers against 4: alpha = 0.75
-xnlb pb pb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4            ; far-side diode, same as xnla
-xnxb pb pa vss vss sg13_lv_nmos w=0.45u l=0.13u ng=3           ; pulls the far node down, alpha = 0.75 as xnxa
+xptail ptail pgate vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24     ; 6 x ibias as xntail. At 2 x the sink lagged the source by about 30 ps under the pfd's edges, which showed as 25 ps of static phase
+xpdn pa dnb ptail vdd sg13_lv_pmos w=4.5u l=0.13u              ; switch, 1.5 x xnup for the weaker holes, 6.4 fF on dn and dnb
+xpdnb pb dn ptail vdd sg13_lv_pmos w=4.5u l=0.13u              ; matches xpdn
+xnla pa pa vss vss sg13_lv_nmos w=1.8u l=0.13u ng=12         ; load diode, 67 uA/um, pa near 0.68 V when on. Keep the 0.15 um fingers of xnrep, or narrow-width Vt moves pa off the replica
+xnxa pa pb vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9         ; cross-coupled device, 9 fingers against 12: alpha = 0.75
+xnlb pb pb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=12         ; far-side diode, same as xnla
+xnxb pb pa vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9         ; pulls the far node down, alpha = 0.75 as xnxa
 
 * Sink output, always on, steered by the cell
 xnsnk nbot ibias vss vss sg13_lv_nmos w=24u l=1u ng=4          ; 1:1 with xnref

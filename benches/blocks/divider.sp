@@ -3,24 +3,25 @@ divider chain: prescaler, cml2cmos, counters and fbdiv4 from a CML clock
 
 * supplies, one source per block for its current
 * Transients start from zero with the supplies and bias ramped over 0.5 ns, because the DC
-* operating point of the whole chain does not converge at ss and ff.
-vcc_psc vcc_psc 0 pwl(0 0 0.5n {vcc})
-vcc_c2c vcc_c2c 0 pwl(0 0 0.5n {vcc})
-vcc_src vcc_src 0 pwl(0 0 0.5n {vcc})
-vdd_psc vdd_psc 0 pwl(0 0 0.5n {vdd})
-vdd_c2c vdd_c2c 0 pwl(0 0 0.5n {vdd})
-vdd_cnt vdd_cnt 0 pwl(0 0 0.5n {vdd})
-vdd_div vdd_div 0 pwl(0 0 0.5n {vdd})
-vdd_drv vdd_drv 0 pwl(0 0 0.5n {vdd})
+* operating point of the whole chain does not converge reliably.
+vcc_psc vcc_psc 0 dc {vcc} pwl(0 0 0.5n {vcc})
+vcc_c2c vcc_c2c 0 dc {vcc} pwl(0 0 0.5n {vcc})
+vcc_src vcc_src 0 dc {vcc} pwl(0 0 0.5n {vcc})
+vdd_psc vdd_psc 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_c2c vdd_c2c 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_cnt vdd_cnt 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_div vdd_div 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_drv vdd_drv 0 dc {vdd} pwl(0 0 0.5n {vdd})
 vhalf half 0 {vdd/2}
 
 * bias references
-ipsc vcc_psc ibias_psc pwl(0 0 0.5n 100u)
-ic2c vcc_c2c ibias_c2c pwl(0 0 0.5n 100u)
+ipsc vcc_psc ibias_psc dc 100u pwl(0 0 0.5n 100u)
+ic2c vcc_c2c ibias_c2c dc 100u pwl(0 0 0.5n 100u)
 
-* ring stand-in: CML at vcc - 0.2 V, 300 mV per side, 30 ps edges, 50 ohm per side
-vsp srcp vcc_src pulse(-0.35 -0.05 0.7n 30p 30p {per/2-30p} {per}) ac 0.5
-vsn srcn vcc_src pulse(-0.05 -0.35 0.7n 30p 30p {per/2-30p} {per}) ac 0.5 180
+* ring stand-in: o2 levels one Vbe under a plain CML level (1.7 and 1.4 V at tt),
+* 30 ps edges, 50 ohm per side
+vsp srcp vcc_src pulse(-1.1 -0.8 0.7n 30p 30p {per/2-30p} {per})
+vsn srcn vcc_src pulse(-0.8 -1.1 0.7n 30p 30p {per/2-30p} {per})
 rsp srcp inp_s 50
 rsn srcn inn_s 50
 vip inp_s inp 0
@@ -72,7 +73,6 @@ let idd_psc_ua = 0
 let idd_c2c_ua = 0
 let idd_cnt_ua = 0
 let idd_div_ua = 0
-let vdd_now = 0
 let k = 0
 while k < length(pcase)
   let nk = 4*pcase[k] + scase[k]
@@ -90,18 +90,20 @@ while k < length(pcase)
   alterparam per = $&perk
   reset
   let tstep = perk/50
-  let tstop = (5*nk + 8)*perk + 1n
+  let tstop = (6*nk + 8)*perk + 1n
   tran $&tstep $&tstop uic
 
-  * fb periods 2 to 4, counted in input cycles
+  * fb periods 3 to 5, counted in input cycles
+  * The first two fb edges are skipped, since power-up can leave a spurious edge and a stale
+  * swallow count behind.
   let tfb2 = -1
   let tfb3 = -1
   let tfb4 = -1
   let tfb5 = -1
-  meas tran tfb2 when v(fb)=v(half) rise=2
-  meas tran tfb3 when v(fb)=v(half) rise=3
-  meas tran tfb4 when v(fb)=v(half) rise=4
-  meas tran tfb5 when v(fb)=v(half) rise=5
+  meas tran tfb2 when v(fb)=v(half) rise=3
+  meas tran tfb3 when v(fb)=v(half) rise=4
+  meas tran tfb4 when v(fb)=v(half) rise=5
+  meas tran tfb5 when v(fb)=v(half) rise=6
   let c1 = (tfb3 - tfb2)*fk
   let c2 = (tfb4 - tfb3)*fk
   let c3 = (tfb5 - tfb4)*fk
@@ -142,8 +144,8 @@ while k < length(pcase)
   if scase[k] > 0.5
     let tmcr = -1
     let tmcf = -1
-    meas tran tmcr when v(mc)=v(half) rise=2
-    meas tran tmcf when v(mc)=v(half) fall=2
+    meas tran tmcr when v(mc)=v(half) rise=3
+    meas tran tmcf when v(mc)=v(half) fall=3
     let toutr = -1
     let toutf = -1
     let tinr = -1
@@ -180,8 +182,6 @@ while k < length(pcase)
 
   * supply currents at N = 32 and 4 GHz
   if nint = 32 and fk < 4.5e9
-    let half_run = v(half)
-    let vdd_now = 2*half_run[length(half_run) - 1]
     meas tran icc_psc avg i(vcc_psc) from=tfb2 to=tfb5
     meas tran icc_c2c avg i(vcc_c2c) from=tfb2 to=tfb5
     meas tran idd_psc avg i(vdd_psc) from=tfb2 to=tfb5
@@ -210,11 +210,5 @@ echo "idd_cml2cmos_ua = $&idd_c2c_ua"
 echo "idd_counters_ua = $&idd_cnt_ua"
 echo "idd_fbdiv4_ua = $&idd_div_ua"
 
-* prescaler input capacitance per side, differential drive at 4 GHz, at tt only
-if vdd_now > 1.19 and vdd_now < 1.21
-  ac lin 1 4e9 4e9
-  let cin_ff = imag(i(vip)/v(inp))/(2*pi*4e9)*1e15
-  echo "cin_prescaler_ff = $&cin_ff"
-end
 .endc
 .end
