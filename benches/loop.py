@@ -53,7 +53,8 @@ def deck_head(title):
                          "(run it through signoff sim or signoff run)")
     return (f"* {title}\n{header}\n.include {netlist}\n"
             f".include {ROOT / 'benches' / 'fitted_oscillator.spice'}\n"
-            ".option method=trap\n")
+            # 1 TOhm shunts let the bias block's operating point converge at ss and ff
+            ".option method=trap rshunt=1e12\n")
 
 
 def level(name, value):

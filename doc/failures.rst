@@ -12,6 +12,9 @@ First pass (attempt 1 on the pump's match and switching)
 Second pass (attempt 2, kept)
    The output current now comes from sources that stay on, and the partial-positive-feedback cells only steer it between the output and a dump branch, so no output node recharges at turn-on. Replica diodes hold the reference drains at the output's voltage, the UP cell runs at six times ibias and the DN cell at twice to balance their delays, and decoupling on the bias nodes stops 90 mV of kick per edge. The integral match is now 1.5% at tt, 1.8% at ss and 1.6% at ff, and full current is reached within 160 ps. A steering cell at four times the current with a 4:1 mirror was tried first and dropped, because the switching node still swung rail to rail.
 
+Static phase with the real PFD (attempt 3, kept in part)
+   The first settling run at tt settled with the feedback edge 35.8 ps ahead of the reference at the PFD's pins, over the 25 ps limit. A zero-error deck with the real PFD and pumps, with vi and vp held at their lock values, showed that the integral pump injects a net 0.6 fC of UP charge a cycle at zero skew, which balances only with fb 25 ps ahead. The PFD's own edges are nearly symmetric. The cause is that the sourcing cell switches on falling edges and the sinking cell on rising ones, so the complements' crossing levels (0.53 V rising, 0.66 V falling) and the sinking cell's slower tail (2 times ibias against 6) leave UP charge uncancelled. The sinking cell now runs at 6 times ibias too, which moves the zero crossing to -6.4 ps at tt, -22.8 ps at ss and +6.1 ps at ff. A cell that switches on the crossing of each complementary pair would remove the edge dependence and is not built yet. Doubling the PFD's output stages made it worse (+1.0 fC) and short-channel tails lost their current, so both were dropped.
+
 Pump bench read a wrong vi
    With hold low only leakage defined vi at the start, and the UP current read 28% high. The bench now holds the filter until 0.5 ns.
 
@@ -26,6 +29,9 @@ Clamp too deep
 
 Span too fast on the real loads
    The span was sized with 30 to 40 fF of assumed tap loads, but the prescaler and corrector inputs load the taps with a few fF, so the osc bench measured 3.06 to 7.08 GHz at tt. A 35 fF cap_cmim floor on every ring node brings the span back towards 2.5 to 5.1 GHz.
+
+Prescaler dead on the ring's common mode
+   The prescaler's input followers expected the ring's taps near vcc - 0.2 V, but the ring's loads hang from a rail one Vbe under vcc, so its taps sit near vcc - 1 V. After the followers the clock pairs' tails saturated and the prescaler never toggled in the first run on transistors. The followers were removed, so the taps drive the clock pairs directly, and the ring's floor capacitance on o2 was taken out because the clock pairs' bases now load it.
 
 Start-up with .ic
    An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
