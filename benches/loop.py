@@ -311,16 +311,16 @@ def transistor_deck(band, vi, vp, ref_delay, release, stop, name):
 
 def transistor_runs(band, vi, vp, settled):
     # first pass: PFD held, feedback edges found
-    probe_stop = 30e-9
+    probe_stop = 18e-9
     folder = WORK / "transistor" / "probe"
     started = time.time()
     ngspice.run(transistor_deck(band, vi, vp, 1.0, probe_stop, probe_stop, "probe"), folder, "probe")
     probe_minutes = (time.time() - started) / 60
     data = ngspice.read_wrdata(folder / "probe.txt")
     fb = edges(data[:, 0], data[:, 2])
-    fb = fb[fb > 15e-9]
+    fb = fb[fb > 8e-9]
     if fb.size < 1:
-        raise SystemExit("loop bench: the transistor divider gave no feedback edge in 15 to 30 ns")
+        raise SystemExit("loop bench: the transistor divider gave no feedback edge in 8 to 18 ns")
     note(f"probe run of {probe_stop * 1e9:.0f} ns on transistors took {probe_minutes:.1f} min; "
          f"feedback edge at {fb[0] * 1e9:.4f} ns")
 

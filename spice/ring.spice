@@ -50,13 +50,13 @@ xqt3 t3 ictl et3 vss npn13G2 Nx=8                    ; eight emitters, 8:1 from 
 xre3 et3 vss vss rppd w=4u l=3u                        ; 210 Ohm, 80 mV, same drop as xreref
 
 * span floor caps
-* The tap loads are lighter than the span was sized for, so a fixed cap_cmim floor brings
-* it back to about 2.5 to 5.1 GHz at tt. The prescaler's clock pairs hang straight on o2
-* and load it by about 35 fF, so o2 gets no floor of its own.
-xcf1p o1p vss cap_cmim w=4.8u l=4.8u                    ; 35 fF floor, with the dcc input's 11 fF
-xcf1n o1n vss cap_cmim w=4.8u l=4.8u                    ; matched to xcf1p
-xcd3p o3p vss cap_cmim w=4.8u l=4.8u                    ; 35 fF floor of the third stage
-xcd3n o3n vss cap_cmim w=4.8u l=4.8u                    ; matched to xcd3p
+* The tap loads are lighter than the span was first sized for, so a fixed cap_cmim floor
+* sets the span, 20 fF on o1 and o3, with the top band above 4.0 GHz at ss. The prescaler's
+* clock pairs hang straight on o2 and load it by about 35 fF, so o2 gets no floor of its own.
+xcf1p o1p vss cap_cmim w=3.65u l=3.65u                  ; 20 fF floor, with the dcc input's 11 fF
+xcf1n o1n vss cap_cmim w=3.65u l=3.65u                  ; matched to xcf1p
+xcd3p o3p vss cap_cmim w=3.65u l=3.65u                  ; 20 fF floor of the third stage
+xcd3n o3n vss cap_cmim w=3.65u l=3.65u                  ; matched to xcd3p
 
 * third stage dummy load
 xdummyp o3p vss cap_cmim w=2.7u l=2.7u                  ; 11 fF, as the dcc input on o1

@@ -206,9 +206,8 @@ def test_run_without_ngspice(tmp_path, fake_kit, monkeypatch):
         ngspice.run("* empty\n.end\n", tmp_path, "empty")
 
 
-# One real run, only when asked for
+# One real run through the kit's models
 
-@pytest.mark.skipif(os.environ.get("TXCLOCK_NGSPICE") != "1", reason="set TXCLOCK_NGSPICE=1 to run ngspice")
 def test_divider_through_ngspice(tmp_path):
     deck = ("* divider\n" + ngspice.model_header() +
             "v1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 3k\n.control\nset num_threads=1\nop\n"
