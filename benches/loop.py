@@ -45,6 +45,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+BIAS_NODESETS = []
+
+
 def deck_head(title):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else None
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -54,7 +57,7 @@ def deck_head(title):
     return (f"* {title}\n{header}\n.include {netlist}\n"
             f".include {ROOT / 'benches' / 'fitted_oscillator.spice'}\n"
             # 1 TOhm shunts let the bias block's operating point converge at ss and ff
-            ".option method=trap rshunt=1e12\n")
+            ".option method=trap rshunt=1e12\n" + "".join(BIAS_NODESETS))
 
 
 def level(name, value):
@@ -122,6 +125,31 @@ def bias_sinks(names):
     return lines
 
 
+
+
+def find_bias_nodesets():
+    """Nodesets of the bias block from its own operating point at this corner.
+
+    In a deck with the ring and the dividers, ngspice's operating point search can run
+    the bandgap's npn13G2 into NaN through its self-heating network. The bias block alone
+    converges, and its node voltages as nodesets steer the whole deck to the same point.
+    """
+    folder = WORK / "bias"
+    deck = (deck_head("loop bench, bias operating point") + supplies() + bias_block()
+            + bias_sinks(["ibias_p", "ibias_i", "ibias_vtoi", "ibias_psc", "ibias_c2c",
+                          "ibias_dcc", "ibias_out"])
+            + ".control\nset num_threads=1\nop\nprint all > bias_op.txt\n.endc\n.end\n")
+    ngspice.run(deck, folder, "bias")
+    lines = []
+    for line in (folder / "bias_op.txt").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if name.startswith("xbias.") and name.count(".") == 1:
+            lines.append(f".nodeset v({name})={float(value):.5f}\n")
+    if not lines:
+        raise SystemExit("loop bench: the bias block's operating point gave no node voltages")
+    BIAS_NODESETS.extend(lines)
+    note(f"bias operating point found, {len(lines)} nodesets")
 
 
 # Free-running ring
@@ -359,6 +387,7 @@ def main():
     target = DIVIDE * FREF
     note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz")
 
+    find_bias_nodesets()
     band = choose_band(target)
     fit = fit_oscillator(band)
     vi0 = vi_for(target, fit["vi_curve"])

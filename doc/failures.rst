@@ -27,11 +27,14 @@ Hard clamp stopped the ring
 Clamp too deep
    A clamp 0.42 V under vcc never engaged, and frequency followed tail current with an elasticity of only 0.23. It now sits 0.32 V under vcc.
 
-Span too fast on the real loads
-   The span was sized with 30 to 40 fF of assumed tap loads, but the prescaler and corrector inputs load the taps with a few fF, so the osc bench measured 3.06 to 7.08 GHz at tt. A 35 fF cap_cmim floor on every ring node brings the span back towards 2.5 to 5.1 GHz.
+Span too fast on the real loads, then too slow at ss
+   The span was sized with 30 to 40 fF of assumed tap loads, but the prescaler and corrector inputs load the taps with a few fF, so the osc bench measured 3.06 to 7.08 GHz at tt. A 35 fF cap_cmim floor on every ring node brought it to 2.43 to 4.78 GHz at tt, but then the top band reached only 3.84 GHz at ss, under the 4.0 GHz row and under the loop's 3.875 GHz target, so the loop bench could not preset vi at ss. The floor is now 20 fF on o1 and o3 and none on o2, which the prescaler's clock pairs load (band 7 at vi = 0.80 V gave 4.39 GHz at ss in a single ring run).
 
 Prescaler dead on the ring's common mode
    The prescaler's input followers expected the ring's taps near vcc - 0.2 V, but the ring's loads hang from a rail one Vbe under vcc, so its taps sit near vcc - 1 V. After the followers the clock pairs' tails saturated and the prescaler never toggled in the first run on transistors. The followers were removed, so the taps drive the clock pairs directly, and the ring's floor capacitance on o2 was taken out because the clock pairs' bases now load it.
+
+Operating point at ss and ff
+   With the whole oscillator or loop in one deck, ngspice found no operating point at ss and ff. It stopped on NaN in the npn13G2 self-heating network (first in the bias block's bandgap diode). 1 TOhm shunts on every node (rshunt) cured ss. At ff (-40 C) the run still fails, and gmin of 1e-10, more gmin and source steps, no operating-point iteration, optran supply ramps, and nodesets of every node taken from the tt operating point were tried without success (the trouble moves to another npn13G2). The bias block alone converges at ff. This stays open, so the ff rows of the osc and loop benches are on the pending list.
 
 Start-up with .ic
    An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
