@@ -26,7 +26,9 @@ TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 SETTLE_TIME = 2.6e-6
 SETTLE_EXTENSIONS = 2
 TAIL_LIMIT = 1e-12
-FREQUENCY_TOLERANCE = 1e-4
+FREQUENCY_TOLERANCE = 1e-4       # ring alone
+LOOP_FREQUENCY_TOLERANCE = 3e-5  # whole loop, PFD held
+PROBE_RUNS = 4
 RING_SETTLE = 2e-9
 RING_WINDOW = 5e-9
 
@@ -45,9 +47,6 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-BIAS_NODESETS = []
-
-
 def deck_head(title):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else None
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -56,8 +55,9 @@ def deck_head(title):
                          "(run it through signoff sim or signoff run)")
     return (f"* {title}\n{header}\n.include {netlist}\n"
             f".include {ROOT / 'benches' / 'fitted_oscillator.spice'}\n"
-            # 1 TOhm shunts let the bias block's operating point converge at ss and ff
-            ".option method=trap rshunt=1e12\n" + "".join(BIAS_NODESETS))
+            # 10 GOhm shunts on every node let ngspice find the whole loop's operating point.
+            # They draw 54 pA from vi, which the 20 uA integral pump balances with 0.02 ps of phase.
+            ".option method=trap rshunt=1e10\n")
 
 
 def level(name, value):
@@ -125,31 +125,6 @@ def bias_sinks(names):
     return lines
 
 
-
-
-def find_bias_nodesets():
-    """Nodesets of the bias block from its own operating point at this corner.
-
-    In a deck with the ring and the dividers, ngspice's operating point search can run
-    the bandgap's npn13G2 into NaN through its self-heating network. The bias block alone
-    converges, and its node voltages as nodesets steer the whole deck to the same point.
-    """
-    folder = WORK / "bias"
-    deck = (deck_head("loop bench, bias operating point") + supplies() + bias_block()
-            + bias_sinks(["ibias_p", "ibias_i", "ibias_vtoi", "ibias_psc", "ibias_c2c",
-                          "ibias_dcc", "ibias_out"])
-            + ".control\nset num_threads=1\nop\nprint all > bias_op.txt\n.endc\n.end\n")
-    ngspice.run(deck, folder, "bias")
-    lines = []
-    for line in (folder / "bias_op.txt").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        name = name.strip()
-        if name.startswith("xbias.") and name.count(".") == 1:
-            lines.append(f".nodeset v({name})={float(value):.5f}\n")
-    if not lines:
-        raise SystemExit("loop bench: the bias block's operating point gave no node voltages")
-    BIAS_NODESETS.extend(lines)
-    note(f"bias operating point found, {len(lines)} nodesets")
 
 
 # Free-running ring
@@ -337,25 +312,41 @@ def transistor_deck(band, vi, vp, ref_delay, release, stop, name):
             ".endc\n.end\n")
 
 
-def transistor_runs(band, vi, vp, settled):
-    # first pass: PFD held, feedback edges found
-    probe_stop = 18e-9
-    folder = WORK / "transistor" / "probe"
-    started = time.time()
-    ngspice.run(transistor_deck(band, vi, vp, 1.0, probe_stop, probe_stop, "probe"), folder, "probe")
-    probe_minutes = (time.time() - started) / 60
-    data = ngspice.read_wrdata(folder / "probe.txt")
-    fb = edges(data[:, 0], data[:, 2])
-    fb = fb[fb > 8e-9]
-    if fb.size < 1:
-        raise SystemExit("loop bench: the transistor divider gave no feedback edge in 8 to 18 ns")
-    note(f"probe run of {probe_stop * 1e9:.0f} ns on transistors took {probe_minutes:.1f} min; "
-         f"feedback edge at {fb[0] * 1e9:.4f} ns")
+def transistor_runs(band, vi, vp, settled, slope):
+    # probe runs: PFD held, reference running, vi trimmed on the whole loop
+    probe_stop = 18.5e-9
+    probe_ref = 2e-9
+    probe_minutes = 0.0
+    for attempt in range(PROBE_RUNS):
+        folder = WORK / "transistor" / f"probe{attempt}"
+        started = time.time()
+        ngspice.run(transistor_deck(band, vi, vp, probe_ref, probe_stop, probe_stop, "probe"),
+                    folder, "probe")
+        probe_minutes += (time.time() - started) / 60
+        data = ngspice.read_wrdata(folder / "probe.txt")
+        fb = edges(data[:, 0], data[:, 2])
+        fb = fb[fb > 8e-9]
+        ref = edges(data[:, 0], data[:, 1])
+        if fb.size < 2:
+            raise SystemExit("loop bench: the transistor divider gave under two feedback edges "
+                             f"in 8 to {probe_stop * 1e9:.1f} ns")
+        if ref.size < 1:
+            raise SystemExit("loop bench: the probe run gave no reference edge at the PFD")
+        frequency = DIVIDE / (fb[1] - fb[0])
+        offset = frequency / (DIVIDE * FREF) - 1
+        note(f"probe run {attempt} on transistors took {(time.time() - started) / 60:.1f} min: "
+             f"vi {vi:.6f} V, feedback edges at {fb[0] * 1e9:.4f} and {fb[1] * 1e9:.4f} ns, "
+             f"ring {frequency / 1e9:.6f} GHz ({offset * 1e6:+.0f} ppm)")
+        if abs(offset) < LOOP_FREQUENCY_TOLERANCE:
+            break
+        vi += (DIVIDE * FREF - frequency) / slope
+    else:
+        raise SystemExit(f"loop bench: the whole loop's ring stayed over "
+                         f"{LOOP_FREQUENCY_TOLERANCE * 1e6:.0f} ppm off after {PROBE_RUNS} probe runs")
 
-    # refbuf delay from the probe run's reference
-    ref = edges(data[:, 0], data[:, 1])
-    ref_in_edges = 1.0 + 62.5e-12 + np.arange(ref.size) * PERIOD
-    refbuf_delay = float(np.median(ref - ref_in_edges[:ref.size])) if ref.size else 0.0
+    # refbuf delay, from the reference's ramp centre to its edge at the PFD
+    ref_in_edges = probe_ref + 62.5e-12 + np.arange(ref.size) * PERIOD
+    refbuf_delay = float(np.median(ref - ref_in_edges))
 
     # second pass: first reference edge placed TRANSISTOR_ERROR off the settled phase
     aligned = fb[0] - settled - TRANSISTOR_ERROR
@@ -373,7 +364,7 @@ def transistor_runs(band, vi, vp, settled):
     ref = ref[ref > release]
     errors = measure.phase_errors(ref, fb)
     note(f"run on transistors alone of {stop * 1e9:.1f} ns took {minutes:.1f} min "
-         f"(refbuf delay {refbuf_delay * 1e12:.1f} ps)")
+         f"(vi {vi:.6f} V, refbuf delay {refbuf_delay * 1e12:.1f} ps)")
     note("phase errors on transistors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     fb_window = fb[fb > ref[0] - PERIOD / 2]
     return dict(errors=errors, count=measure.count_error(ring, fb_window, DIVIDE),
@@ -387,7 +378,6 @@ def main():
     target = DIVIDE * FREF
     note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz")
 
-    find_bias_nodesets()
     band = choose_band(target)
     fit = fit_oscillator(band)
     vi0 = vi_for(target, fit["vi_curve"])
@@ -404,7 +394,9 @@ def main():
     figure("settle_tail_ps", settled["tail"] * 1e12)
 
     vi = tune_vi(band, settled["vi"], settled["vp"], target)
-    run = transistor_runs(band, vi, settled["vp"], mean_error)
+    vi_points, frequency = fit["vi_curve"]
+    slope = float(np.interp(vi, vi_points, np.gradient(frequency, vi_points)))
+    run = transistor_runs(band, vi, settled["vp"], mean_error, slope)
     errors = run["errors"]
     note("lock_error_ps, count_error, correction_pct and power_mw from the run on transistors "
          "alone (every block a schematic of the kit's devices)")

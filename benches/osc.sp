@@ -122,8 +122,8 @@ foreach c 0 1 2 3 4 5 6 7
     reset
     tran 4p 12n 0 4p
     meas tran t_first when v(o1p)=v(o1n) rise=6
-    meas tran t_last when v(o1p)=v(o1n) rise=26
-    let f = 20/(t_last-t_first)
+    meas tran t_last when v(o1p)=v(o1n) rise=22
+    let f = 16/(t_last-t_first)
     if $v = 0.35
       let flo[$c] = f
     end
@@ -147,8 +147,8 @@ foreach c 0 3 7
   reset
   tran 4p 12n 0 4p
   meas tran t_first when v(o1p)=v(o1n) rise=6
-  meas tran t_last when v(o1p)=v(o1n) rise=26
-  let fvp[$c] = 20/(t_last-t_first)
+  meas tran t_last when v(o1p)=v(o1n) rise=22
+  let fvp[$c] = 16/(t_last-t_first)
   destroy tran1
 end
 

@@ -34,7 +34,10 @@ Prescaler dead on the ring's common mode
    The prescaler's input followers expected the ring's taps near vcc - 0.2 V, but the ring's loads hang from a rail one Vbe under vcc, so its taps sit near vcc - 1 V. After the followers the clock pairs' tails saturated and the prescaler never toggled in the first run on transistors. The followers were removed, so the taps drive the clock pairs directly, and the ring's floor capacitance on o2 was taken out because the clock pairs' bases now load it.
 
 Operating point at ss and ff
-   With the whole oscillator or loop in one deck, ngspice found no operating point at ss and ff. It stopped on NaN in the npn13G2 self-heating network (first in the bias block's bandgap diode). 1 TOhm shunts on every node (rshunt) cured ss. At ff (-40 C) the run still fails, and gmin of 1e-10, more gmin and source steps, no operating-point iteration, optran supply ramps, and nodesets of every node taken from the tt operating point were tried without success (the trouble moves to another npn13G2). The bias block alone converges at ff. This stays open, so the ff rows of the osc and loop benches are on the pending list.
+   With the whole oscillator or loop in one deck, ngspice often found no operating point, at ss and ff and at times at tt. It stopped on NaN in the bias block's bandgap diode xq1, inside the npn13G2 self-heating network. 1 TOhm shunts on every node (rshunt) cured some ss runs. At ff (-40 C), gmin of 1e-10, more gmin and source steps, no operating-point iteration, optran supply ramps and nodesets of every node from the tt operating point were tried without success, and nodesets of the bias block from its own operating point cured one tt deck but broke another. The fix: the nine npn13G2 of the bandgap core run with the kit's self-heating switch off (selft=0). Each dissipates under 10 uW, which heats it by about 0.1 K, so the reference moves by well under 1 mV. With that change the ring deck of the loop bench (ring, V-to-I, bias, prescaler, converter, corrector and driver) found its operating point at tt, ss and ff, in bands 4 and 7, with no nodesets. All other npn13G2 keep self-heating.
+
+Band 0 too slow for the measuring window at ss
+   At ss, band 0 at vi = 0.35 V ran under 2.2 GHz, so the 26th rising crossing fell after the 12 ns run and the osc bench gave no figures. The bench now measures 16 cycles from the 6th rising crossing.
 
 Start-up with .ic
    An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
@@ -47,6 +50,12 @@ First feedback edge before the first reference edge
 
 Tail fit on a slow tail
    The first tail fit took three averages of an 80-cycle window. On a tail slower than the window it reported a final value 1.1 ns away from the data. The fit is now a least-squares exponential on the last 150 cycles, scaled to ps, and a tail slower than the window still reads as large, so the run is extended.
+
+Reference delay taken as zero
+   The first run on transistors alone at tt placed the reference 15 ps off the settled phase, but the probe run held the reference back past its end, so the refbuf delay read as zero and the reference reached the PFD 88 ps late. The probe now runs the reference from 2 ns, and the bench stops if the probe shows no reference edge.
+
+Whole loop faster than the ring deck
+   vi was preset on the ring with its loads to 3 ppm, but in the whole loop the ring ran 570 ppm fast (the probe at tt measured a feedback period of 7995.4 ps). The cause was not isolated. Note that in the whole loop the counters switch the prescaler's modulus, which the ring deck holds at divide by 4. The phase error grew by 4.6 ps a cycle against the loop's correction, so only 10% of the start error was removed in ten cycles. vi is now trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm.
 
 Bias
 ----

@@ -29,7 +29,7 @@ Every figure below comes from a schematic simulation in ngspice with the PDK's m
 
 RESULTS_TABLE
 
-The whole loop on transistors would take about TRANSISTOR_HOURS hours of simulation a corner, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its preset vi is set on the transistor ring to within 0.01% of the target. At tt the settling run took SETTLE_MINUTES minutes and the run on transistors TRANSISTOR_MINUTES minutes, on one core each.
+The whole loop on transistors takes about 4.3 s of CPU time per ns of circuit time at tt (the 92.6 ns run on transistors alone took 6.7 min), so settling for 2.6 us would take about three hours a corner, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its vi is first preset on the ring with its loads to within 0.01% of the target, then trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm. At tt the settling run took SETTLE_MINUTES minutes and the run on transistors TRANSISTOR_MINUTES minutes, on one core each.
 
 ## Layout of the repository
 
