@@ -55,9 +55,40 @@ def deck_head(title):
                          "(run it through signoff sim or signoff run)")
     return (f"* {title}\n{header}\n.include {netlist}\n"
             f".include {ROOT / 'benches' / 'fitted_oscillator.spice'}\n"
-            # 10 GOhm shunts on every node let ngspice find the whole loop's operating point.
-            # They draw 54 pA from vi, which the 20 uA integral pump balances with 0.02 ps of phase.
-            ".option method=trap rshunt=1e10\n")
+            + OPTION_LINE)
+
+
+# 10 GOhm shunts on every node let ngspice find the whole loop's operating point at most
+# corners. They draw 54 pA from vi, which the 20 uA integral pump balances with 0.02 ps of
+# phase. Where Newton still diverges (NaN in an npn13G2, or the prescaler's latch loop with
+# balanced clocks at ff), the run is repeated with the next aid. The kick holds the ring off
+# balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC.
+# The circuit is the same in every try.
+OPTION_LINE = ".option method=trap rshunt=1e10\n"
+KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
+AIDS = [("rshunt=1e10", ""), ("rshunt=1e12", ""), ("rshunt=1e10 klu", "")]
+RING_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", KICK)] + AIDS[2:]
+OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
+                            "DC solution failed")
+
+
+def simulate(deck, folder, name, aids=AIDS):
+    """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
+    for attempt, (label, extra) in enumerate(aids):
+        options = label.split(" with ")[0]
+        text = deck.replace(OPTION_LINE, f".option method=trap {options}\n" + extra)
+        try:
+            ngspice.run(text, folder, name)
+            return aids[attempt]
+        except ngspice.NgspiceError as error:
+            log = Path(folder) / f"{name}.log"
+            output = log.read_text(errors="replace") if log.exists() else ""
+            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
+                raise
+            if attempt + 1 == len(aids):
+                raise ngspice.NgspiceError(f"no operating point for {folder}/{name}.sp with any of "
+                                           + ", ".join(label for label, _ in aids)) from error
+            note(f"{name}: no operating point with {label}, repeated with {aids[attempt + 1][0]}")
 
 
 def level(name, value):
@@ -144,7 +175,7 @@ def ring_deck(band, vi, vp, name):
 
 def ring_run(band, vi, vp, tag):
     folder = WORK / "ring" / tag
-    ngspice.run(ring_deck(band, vi, vp, "ring"), folder, "ring")
+    simulate(ring_deck(band, vi, vp, "ring"), folder, "ring", RING_AIDS)
     data = ngspice.read_wrdata(folder / "ring.txt")
     t, swing, current = data[:, 0], data[:, 1], data[:, 2]
     late = t >= RING_SETTLE
@@ -247,7 +278,7 @@ def settle(fit, vi0):
     for attempt in range(SETTLE_EXTENSIONS + 1):
         folder = WORK / "settle" / f"run{attempt}"
         started = time.time()
-        ngspice.run(settle_deck(fit, vi0, stop, "settle"), folder, "settle")
+        simulate(settle_deck(fit, vi0, stop, "settle"), folder, "settle")
         minutes = (time.time() - started) / 60
         data = ngspice.read_wrdata(folder / "settle.txt")
         t = data[:, 0]
@@ -320,8 +351,8 @@ def transistor_runs(band, vi, vp, settled, slope):
     for attempt in range(PROBE_RUNS):
         folder = WORK / "transistor" / f"probe{attempt}"
         started = time.time()
-        ngspice.run(transistor_deck(band, vi, vp, probe_ref, probe_stop, probe_stop, "probe"),
-                    folder, "probe")
+        aid = simulate(transistor_deck(band, vi, vp, probe_ref, probe_stop, probe_stop, "probe"),
+                       folder, "probe", RING_AIDS)
         probe_minutes += (time.time() - started) / 60
         data = ngspice.read_wrdata(folder / "probe.txt")
         fb = edges(data[:, 0], data[:, 2])
@@ -355,7 +386,8 @@ def transistor_runs(band, vi, vp, settled, slope):
     stop = aligned + 10.5 * PERIOD
     folder = WORK / "transistor" / "main"
     started = time.time()
-    ngspice.run(transistor_deck(band, vi, vp, ref_delay, release, stop, "main"), folder, "main")
+    # the probe's aid again, so that the ring starts exactly as in the probe
+    simulate(transistor_deck(band, vi, vp, ref_delay, release, stop, "main"), folder, "main", [aid])
     minutes = (time.time() - started) / 60
     data = ngspice.read_wrdata(folder / "main.txt")
     t = data[:, 0]

@@ -91,9 +91,10 @@ cl_dcc_n dcc_n 0 80f
 cl_cmp cmp 0 5f
 
 * start-up kick
-* A short current pulse replaces an .ic, because the held node voltages leave the
-* prescaler's latches without a transient operating point.
-ikick 0 o1p pulse(0 200u 0.1n 20p 20p 100p 1)
+* 1 mA into o2n until 0.1 ns holds the ring off balance at the operating point, so the
+* prescaler's clock pairs are fully switched and its latch loop has one DC solution. With
+* balanced clocks ngspice found no operating point at ss and ff. It also starts the ring.
+ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)
 .option method=trap
 
 .control
@@ -140,10 +141,11 @@ foreach c 0 1 2 3 4 5 6 7
 end
 
 * proportional gain from a 0.1 V step of vp
+* The step is downward because ngspice found no operating point at ss with vp at 0.68 V.
 foreach c 0 3 7
   alterparam code=$c
   alterparam vi_set=0.58
-  alterparam dvp=0.1
+  alterparam dvp=-0.1
   reset
   tran 4p 12n 0 4p
   meas tran t_first when v(o1p)=v(o1n) rise=6
@@ -172,7 +174,7 @@ foreach c 0 1 2 3 4 5 6 7
   echo "kvi_b{$c}_pct_per_v = $&kvi"
 end
 foreach c 0 3 7
-  let alpha = (fvp[$c]-fmid[$c])/(0.1*fmid[$c])
+  let alpha = (fmid[$c]-fvp[$c])/(0.1*fmid[$c])
   echo "alpha_p_b$c = $&alpha"
 end
 let icc_ring_ma = icc_ring[3]*1e3

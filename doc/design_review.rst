@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 4
      - The band span had too little margin for ss, for extraction and for ff, and the oscillator bench left two ring outputs unloaded.
      - blocks range rows
-     - Bands span about 2.5 to 5.1 GHz at tt with 20 fF of wire on every ring node, and the osc bench loads the ring with the prescaler and the corrector.
+     - The osc bench loads the ring with the prescaler and the corrector. With 20 fF floors on two of the three ring nodes the bands span 2.57 to 5.21 GHz at tt, 2.09 to 4.12 GHz at ss and 3.18 to 6.47 GHz at ff (schematic, signoff sim runs of the osc bench).
      - The osc bench rows at three corners. The extracted ring is not drawn yet.
    * - 5
      - Three successive-approximation counts can't pick among nine places, and the kept band may miss the target by 0.9%.
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The band search counts every band, so the divider must work at the top band of each corner, about 5.6 GHz at ff.
      - risks lock time at ff
      - Prescaler and cml2cmos sized for the top band at every corner.
-     - The divider testbench counts at 5.1 GHz at tt. The ff run of the divider is not made yet.
+     - The divider testbench counts all seven N at 4 GHz and N = 26 and 32 at 5.1 GHz, at tt and ff. A copy of it with the two top cases at 6.5 GHz, above the 6.47 GHz top band at ff, read 25.99 and 31.99 input cycles a feedback period at ff, so no cycle was lost (schematic, run once outside CI). The divider has not been run at ss.
    * - 10
      - In lock, fb4 changes at about the same time as the clock edge that samples it, so a window count can read 15 and 17 and lock drops falsely.
      - risks the lock flag

@@ -34,10 +34,13 @@ Prescaler dead on the ring's common mode
    The prescaler's input followers expected the ring's taps near vcc - 0.2 V, but the ring's loads hang from a rail one Vbe under vcc, so its taps sit near vcc - 1 V. After the followers the clock pairs' tails saturated and the prescaler never toggled in the first run on transistors. The followers were removed, so the taps drive the clock pairs directly, and the ring's floor capacitance on o2 was taken out because the clock pairs' bases now load it.
 
 Operating point at ss and ff
-   With the whole oscillator or loop in one deck, ngspice often found no operating point, at ss and ff and at times at tt. It stopped on NaN in the bias block's bandgap diode xq1, inside the npn13G2 self-heating network. 1 TOhm shunts on every node (rshunt) cured some ss runs. At ff (-40 C), gmin of 1e-10, more gmin and source steps, no operating-point iteration, optran supply ramps and nodesets of every node from the tt operating point were tried without success, and nodesets of the bias block from its own operating point cured one tt deck but broke another. The fix: the nine npn13G2 of the bandgap core run with the kit's self-heating switch off (selft=0). Each dissipates under 10 uW, which heats it by about 0.1 K, so the reference moves by well under 1 mV. With that change the ring deck of the loop bench (ring, V-to-I, bias, prescaler, converter, corrector and driver) found its operating point at tt, ss and ff, in bands 4 and 7, with no nodesets. All other npn13G2 keep self-heating.
+   With the whole oscillator or loop in one deck, ngspice often found no operating point, at ss and ff and at times at tt, and the log blamed the bias block's bandgap diode xq1. That name was only the first device of a matrix full of NaN. Two causes were found. First, the npn13G2 self-heating network can return NaN on the first Newton iteration, even in a deck of one transistor. Second, the ring sits exactly balanced at DC, so every prescaler latch sees a balanced clock, and with both of its pairs half on each latch is bistable and the divider's latch loop has no single DC solution. gmin of 1e-11 to 1e-15, more gmin and source steps, klu, gear, optran supply ramps, bleed resistors on the gates' emitter nodes and nodesets of every node were tried, and each cured some decks and broke others. Three changes stand. The nine npn13G2 of the bandgap core run with the kit's self-heating switch off (selft=0), because each dissipates under 10 uW, which heats it by about 0.1 K. Every node has a 10 GOhm shunt (rshunt), which draws 54 pA from vi. The benches hold the ring off balance with 1 mA into o2n until 0.1 ns, so the prescaler's clock pairs are fully switched at the operating point. With these, the osc deck found its operating point at tt, ss and ff for bands 0 and 7 at vi = 0.35, 0.58 and 0.80 V (18 operating points). The loop bench repeats a run that finds no operating point with 1 TOhm shunts, then with the kick, then with klu, and runs the transistor loop with the same aid as its probe run.
 
 Band 0 too slow for the measuring window at ss
    At ss, band 0 at vi = 0.35 V ran under 2.2 GHz, so the 26th rising crossing fell after the 12 ns run and the osc bench gave no figures. The bench now measures 16 cycles from the 6th rising crossing.
+
+Kick came back at 10 ns
+   The first form of the 1 mA kick was a pulse source with a 10 ns width and a 20 ns period, so the kick returned at 10.1 ns and stopped the ring. At ss the slow bands had not finished their 16 cycles by then, and the osc bench gave no figures. The kick now stays off for the rest of the run.
 
 Start-up with .ic
    An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
@@ -56,6 +59,9 @@ Reference delay taken as zero
 
 Whole loop faster than the ring deck
    vi was preset on the ring with its loads to 3 ppm, but in the whole loop the ring ran 570 ppm fast (the probe at tt measured a feedback period of 7995.4 ps). The cause was not isolated. Note that in the whole loop the counters switch the prescaler's modulus, which the ring deck holds at divide by 4. The phase error grew by 4.6 ps a cycle against the loop's correction, so only 10% of the start error was removed in ten cycles. vi is now trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm.
+
+Whole loop at ff slows once the PFD is released (open)
+   At ff the probe run with the PFD held measured the ring at -21 ppm, but after the PFD was released the feedback period stayed 6 to 10 ps over 8 ns for the whole run, so the phase error grew from 13 to 77 ps while vi rose only 0.5 mV. At tt and ss the same run removed the start error. The settling run at ff, with the fitted ring, settled with a time constant of only 29 ns against 314 ns at tt, so the loop's gain at ff differs from the plan too. Neither has been explained yet, and lock_corners and lock_correction stay on the pending list.
 
 Bias
 ----
