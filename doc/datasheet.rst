@@ -8,11 +8,79 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads. Nothing is extracted yet. The column "run" names the bench and the run within it.
+Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads, in the ``signoff run`` of CI on a clean clone. Nothing is extracted yet. The column "Run" names the bench and the run within it. The tuning and proportional gains are printed by the osc bench at tt and judged by no row.
 
-FIGURES_TABLE
+.. list-table::
+   :header-rows: 1
 
-Random jitter, bandwidth, phase margin, lock time, reference spur and trimmed duty are not measured yet, because the model, the pump bench and the corrector bench are not built. They are listed in signoff/pending.
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Lowest frequency, band 0 at vi = 0.35 V
+     - at most 3.25 GHz
+     - 2.571
+     - 2.094
+     - 3.176
+     - osc bench
+   * - Highest frequency, band 7 at vi = 0.80 V
+     - at least 4.0 GHz
+     - 5.205
+     - 4.091
+     - 6.470
+     - osc bench
+   * - Smallest overlap of neighbouring bands
+     - at least 20%
+     - 75.9
+     - 62.8
+     - 81.8
+     - osc bench
+   * - Static phase error at the PFD (ps)
+     - at most 25 ps
+     - 1.07
+     - 1.38
+     - 1.64
+     - loop bench, settling run (fitted ring and dividers)
+   * - Largest phase error in lock, last ten cycles (ps)
+     - at most 50 ps
+     - 15.2
+     - 16.2
+     - 77.3 (missed)
+     - loop bench, run on transistors alone
+   * - Count error over ten feedback periods
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop bench, run on transistors alone
+   * - Share of a 15 ps start error removed in ten cycles (%)
+     - at least 25%
+     - 171
+     - 136
+     - -438 (missed)
+     - loop bench, run on transistors alone
+   * - Power from both supplies in lock (mW)
+     - at most 35 mW at tt
+     - 19.8
+     - 16.3
+     - 23.8
+     - loop bench, run on transistors alone
+   * - Ring tuning gain at vcm, band 0 to 7 (%/V of f)
+     -  
+     - 38.7 to 34.9
+     -  
+     -  
+     - osc bench
+   * - Proportional gain alpha_p, bands 0, 3, 7 (per V)
+     -  
+     - 0.28, 0.28, 0.25
+     -  
+     -  
+     - osc bench
+
+At ff the run on transistors alone misses both lock rows. Once the PFD is released the ring runs about 0.1% slow, so the phase error grows from 13 to 77 ps in the ten cycles. The cause is not found yet, and both rows are on the pending list. Random jitter, bandwidth, phase margin, lock time, reference spur and trimmed duty are not measured yet, because the model, the pump bench and the corrector bench are not built. They are listed in signoff/pending.
 
 Top-level ports
 ---------------

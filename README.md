@@ -27,9 +27,21 @@ Both commands build the Python environment in `.venv` first. They need the `sign
 
 Every figure below comes from a schematic simulation in ngspice with the PDK's models, with junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. The run that made each figure is named beside it. Limits are the specification's.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.571 | 2.094 | 3.176 | osc bench, transistor ring with its loads |
+| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.205 | 4.091 | 6.470 | osc bench |
+| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 75.9 | 62.8 | 81.8 | osc bench |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 | 1.64 | loop bench, settling run (ring and dividers fitted, the rest transistors) |
+| lock_typical | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | | | loop bench, run on transistors alone |
+| lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | 16.2 | 77.3, missed | loop bench, run on transistors alone |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, run on transistors alone |
+| lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438, missed | loop bench, run on transistors alone |
+| power | both supplies in lock (mW) | at most 35 | 19.8 | 16.3 (not judged) | 23.8 (not judged) | loop bench, run on transistors alone |
 
-The whole loop on transistors takes about 4.3 s of CPU time per ns of circuit time at tt (the 92.6 ns run on transistors alone took 6.7 min), so settling for 2.6 us would take about three hours a corner, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its vi is first preset on the ring with its loads to within 0.01% of the target, then trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm. At tt the settling run took SETTLE_MINUTES minutes and the run on transistors TRANSISTOR_MINUTES minutes, on one core each.
+Each figure comes from the schematic on transistors, except static_phase, whose settling run replaces the ring and dividers with an oscillator model fitted to the transistor ring at that corner. All are from the `signoff run` of `.ci/run` on a clean clone. Every other row of the specification (jitter, bandwidth, phase margin, lock time, reference spur, trimmed duty, the model's agreement, the logic and its flow) is not measured yet and is listed in `signoff/pending`, as are the ff misses above.
+
+The whole loop on transistors takes about 4.7 s of CPU time per ns of circuit time (the 92.6 ns run on transistors alone took 7.2 min at tt in `signoff sim signoff/txclock.toml loop --corner tt`). Settling for 2.6 us on transistors would therefore take over three hours a corner, far over the 30 minutes allowed, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its vi is first preset on the ring with its loads to within 0.01% of the target, then trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm. In the CI run at tt, with the three corners sharing the machine, the settling run took 6.7 minutes and the two probe runs and the run on transistors 13.3 minutes, on one core each.
 
 ## Layout of the repository
 
@@ -57,4 +69,4 @@ The whole loop on transistors takes about 4.3 s of CPU time per ns of circuit ti
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in signoff/. Its wall time on an 8-core machine was CI_MINUTES minutes.
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in signoff/. Its wall time on an 8-core machine was 50 minutes (loop bench about 30 minutes with the three corners side by side, then the planted fault 17 minutes), over the 30 minutes that CI aims at.
