@@ -80,7 +80,7 @@ Every figure is from a schematic simulation in ngspice with the PDK's models and
      -  
      - osc bench
 
-At ff the run on transistors alone misses both lock rows. Once the PFD is released the ring runs about 0.1% slow, so the phase error grows from 13 to 77 ps in the ten cycles. The cause is not found yet, and both rows are on the pending list. Random jitter, bandwidth, phase margin, lock time, reference spur and trimmed duty are not measured yet, because the model, the pump bench and the corrector bench are not built. They are listed in signoff/pending.
+At ff the run on transistors alone misses both lock rows. The ring was still slowing down when the probe run set its vi, so it ran about 0.1% slow and the phase error grew from 13 to 77 ps in the ten cycles. Both rows are on the pending list. Random jitter, bandwidth, phase margin, lock time, reference spur and trimmed duty are not measured yet, because the model, the pump bench and the corrector bench are not built. They are listed in signoff/pending.
 
 Top-level ports
 ---------------
