@@ -66,16 +66,16 @@ def deck_head(title):
 # The circuit is the same in every try.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
 KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-AIDS = [("rshunt=1e10", ""), ("rshunt=1e12", ""), ("rshunt=1e10 klu", "")]
-RING_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", KICK)] + AIDS[2:]
+AIDS = [("rshunt=1e10", "rshunt=1e10", ""), ("rshunt=1e12", "rshunt=1e12", ""),
+        ("rshunt=1e10 klu", "rshunt=1e10 klu", "")]
+RING_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", "rshunt=1e10", KICK)] + AIDS[2:]
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
                             "DC solution failed")
 
 
 def simulate(deck, folder, name, aids=AIDS):
     """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
-    for attempt, (label, extra) in enumerate(aids):
-        options = label.split(" with ")[0]
+    for attempt, (label, options, extra) in enumerate(aids):
         text = deck.replace(OPTION_LINE, f".option method=trap {options}\n" + extra)
         try:
             ngspice.run(text, folder, name)
@@ -87,7 +87,7 @@ def simulate(deck, folder, name, aids=AIDS):
                 raise
             if attempt + 1 == len(aids):
                 raise ngspice.NgspiceError(f"no operating point for {folder}/{name}.sp with any of "
-                                           + ", ".join(label for label, _ in aids)) from error
+                                           + ", ".join(aid[0] for aid in aids)) from error
             note(f"{name}: no operating point with {label}, repeated with {aids[attempt + 1][0]}")
 
 

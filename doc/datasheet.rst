@@ -3,7 +3,7 @@ iba-txclock datasheet
 
 iba-txclock is a 3.25 to 4.0 GHz integer-N charge-pump PLL on IHP SG13G2, the transmit clock of a forwarded-clock die-to-die link. A 125 MHz reference is multiplied by N = 4P + S (26 to 32), and the ring's output is taken straight to the serializer as a differential CML clock.
 
-The loop has two paths from one phase detector. The proportional pump drives an rppd resistor to vcm with a small cap_cmim ripple capacitor (vp), and the integral pump charges a large cap_cmim capacitor (vi). The V-to-I converter turns vi into the ring's tail current and lets vp modulate a fixed share of it, so the proportional gain follows the oscillator frequency and the crossover does not depend on N or the band. Both pumps are the same subcircuit, a pair of complementary current-steering cells with partial positive feedback and current reuse (E. Juárez-Hernández and A. Díaz-Sánchez, "Analysis and Design of Partial Positive Feedback Charge-Pump Circuits for PLL Applications", Sections 3 and 4). In each cell the steering pair's load diodes carry a cross-coupled device of 0.75 of their size, which speeds the switching node without latching, and the current of the idle side pulls the far node off. The cells steer an output current that stays on between the output and a dump branch, so the output reaches full current within about 160 ps.
+The loop has two paths from one phase detector. The proportional pump drives an rppd resistor to vcm with a small cap_cmim ripple capacitor (vp), and the integral pump charges a large cap_cmim capacitor (vi). The V-to-I converter turns vi into the ring's tail current and lets vp modulate a fixed share of it, so the proportional gain follows the oscillator frequency and the crossover does not depend on N or the band. Both pumps are the same subcircuit, a pair of complementary current-steering cells with partial positive feedback and current reuse (E. Juárez-Hernández and A. Díaz-Sánchez, "Analysis and Design of Partial Positive Feedback Charge-Pump Circuits for PLL Applications", Sections 3 and 4). In each cell the steering pair's load diodes carry a cross-coupled device of 0.75 of their size, which speeds the switching node without latching, and the current of the idle side pulls the far node off. The cells steer an output current that stays on between the output and a dump branch, so the output reaches 90% of its current within about 100 to 160 ps (pump testbench, ``signoff sim signoff/txclock.toml pump_cell``, schematic).
 
 Figures
 -------
@@ -147,7 +147,7 @@ Blocks
      - two inverters, the output stage seven kit inverters wide
    * - pfd
      - vdd
-     - dynamic resettable flip-flops on transistors, reset through the loop's own gate delays (about 260 ps of overlap at tt), complements from pass gates balanced to under 1 ps
+     - dynamic resettable flip-flops on transistors, reset through the loop's own gate delays (about 260 ps of overlap at tt), complements from pass gates balanced to under 1 ps (pfd testbench, schematic)
    * - pump
      - vdd
      - complementary partial-positive-feedback steering cells, UP cell at six times ibias and DN cell at twice, output sources that stay on, replica-biased references

@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 4
      - The band span had too little margin for ss, for extraction and for ff, and the oscillator bench left two ring outputs unloaded.
      - blocks range rows
-     - The osc bench loads the ring with the prescaler and the corrector. With 20 fF floors on two of the three ring nodes the bands span 2.57 to 5.21 GHz at tt, 2.09 to 4.12 GHz at ss and 3.18 to 6.47 GHz at ff (schematic, signoff sim runs of the osc bench).
+     - The osc bench loads the ring with the prescaler and the corrector. With 20 fF floors on two of the three ring nodes the bands span 2.57 to 5.21 GHz at tt, 2.09 to 4.09 GHz at ss and 3.18 to 6.47 GHz at ff (schematic, osc bench in the CI run).
      - The osc bench rows at three corners. The extracted ring is not drawn yet.
    * - 5
      - Three successive-approximation counts can't pick among nine places, and the kept band may miss the target by 0.9%.

@@ -39,6 +39,9 @@ Operating point at ss and ff
 Band 0 too slow for the measuring window at ss
    At ss, band 0 at vi = 0.35 V ran under 2.2 GHz, so the 26th rising crossing fell after the 12 ns run and the osc bench gave no figures. The bench now measures 16 cycles from the 6th rising crossing.
 
+No operating point with vp raised at ss
+   With the kick in place, the osc bench's three runs with vp 0.1 V above vcm still found no operating point at ss, and steps of 0.09 and 0.11 V failed the same way. A step of 0.1 V downward converged at tt, ss and ff, so alpha_p is now measured from a downward step. Its cause was not traced.
+
 Kick came back at 10 ns
    The first form of the 1 mA kick was a pulse source with a 10 ns width and a 20 ns period, so the kick returned at 10.1 ns and stopped the ring. At ss the slow bands had not finished their 16 cycles by then, and the osc bench gave no figures. The kick now stays off for the rest of the run.
 

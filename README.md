@@ -39,7 +39,7 @@ Every figure below comes from a schematic simulation in ngspice with the PDK's m
 | lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438, missed | loop bench, run on transistors alone |
 | power | both supplies in lock (mW) | at most 35 | 19.8 | 16.3 (not judged) | 23.8 (not judged) | loop bench, run on transistors alone |
 
-Each figure comes from the schematic on transistors, except static_phase, whose settling run replaces the ring and dividers with an oscillator model fitted to the transistor ring at that corner. All are from the `signoff run` of `.ci/run` on a clean clone. Every other row of the specification (jitter, bandwidth, phase margin, lock time, reference spur, trimmed duty, the model's agreement, the logic and its flow) is not measured yet and is listed in `signoff/pending`, as are the ff misses above.
+Each figure comes from the schematic on transistors, except static_phase, whose settling run replaces the ring and dividers with an oscillator model fitted to the transistor ring at that corner. All are from the `signoff run` of `.ci/run` on a clean clone of commit 2943e5a. Later commits changed only comments, documents and the loop bench's internal layout of its operating-point aids. Every other row of the specification (jitter, bandwidth, phase margin, lock time, reference spur, trimmed duty, the model's agreement, the logic and its flow) is not measured yet and is listed in `signoff/pending`, as are the ff misses above.
 
 The whole loop on transistors takes about 4.7 s of CPU time per ns of circuit time (the 92.6 ns run on transistors alone took 7.2 min at tt in `signoff sim signoff/txclock.toml loop --corner tt`). Settling for 2.6 us on transistors would therefore take over three hours a corner, far over the 30 minutes allowed, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its vi is first preset on the ring with its loads to within 0.01% of the target, then trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm. In the CI run at tt, with the three corners sharing the machine, the settling run took 6.7 minutes and the two probe runs and the run on transistors 13.3 minutes, on one core each.
 
