@@ -1,5 +1,5 @@
 * txclock: analog top, every leaf block joined
-.subckt txclock ref_in enable hold band0 band1 band2 p0 p1 s0 s1
+.subckt txclock ref_in enable hold pfd_hold band0 band1 band2 p0 p1 s0 s1
 + pump_code0 pump_code1 pump_code2 code0 code1 code2 code3 code4 code5
 + outp outn ref fb4 cmp vi_low vi_high vdd vcc vss
 
@@ -8,8 +8,10 @@ xbias enable pump_code0 pump_code1 pump_code2 ibias_p ibias_i ibias_vtoi ibias_p
 + ibias_dcc ibias_out vcm vwin_lo vwin_hi vdd vcc vss bias
 
 * reference and phase detector
+* pfd_hold resets the PFD alone and leaves vi and vp where they are
 xrefbuf ref_in ref vdd vss refbuf
-xpfd ref fb hold up upb dn dnb vdd vss pfd
+xpfdhold pfd_reset hold pfd_hold vdd vss sg13g2_or2_1
+xpfd ref fb pfd_reset up upb dn dnb vdd vss pfd
 
 * proportional and integral pumps
 xpump_p up upb dn dnb ibias_p vp vdd vss pump
