@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test tables loop osc plots signoff clean
+.PHONY: setup test tables loop osc plots signoff clean loop-parameters
 
 setup: $(VENV)/.installed
 
@@ -38,3 +38,7 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# fitted loop parameters at tt, for the logic's bench and the model tests
+loop-parameters: setup
+	TXCLOCK_PARAMETERS_OUT=$(CURDIR)/tests/cases/loop_tt.json signoff sim signoff/txclock.toml model --corner tt

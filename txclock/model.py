@@ -375,6 +375,14 @@ class Loop:
         return fb_edges
 
 
+def calibrated_band(parameters, n):
+    """The band that the search keeps for N: the one nearest the target with vi and vp at vcm."""
+    _check_setting(n, 0)
+    target = n * parameters.fref
+    return min(range(BANDS), key=lambda band: abs(parameters.band_frequency_at(band, parameters.vcm)
+                                                  - target))
+
+
 def _check_setting(n, band):
     if n not in DIVIDE_RANGE:
         raise ValueError(f"N = {n} outside 26 to 32")

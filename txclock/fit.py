@@ -1,0 +1,538 @@
+"""Loop model parameters fitted from block simulations at one corner."""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from txclock import measure, ngspice
+from txclock.model import BANDS, LoopParameters
+
+FREF = 125e6
+PERIOD = 1 / FREF
+PUMP_CODE = 4
+DUTY_CODE = 32
+FIT_DIVIDE = 31                  # P = 7, S = 3, so both moduli of the prescaler run
+WORKERS = 2
+
+# ring: settled once, then three vi levels per band; converter swept at DC
+VI_SETTLE = 0.58
+RING_VI = (0.46, 0.58, 0.70)
+BAND_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
+RING_START = 20e-9
+MEASURE = 2e-9
+STEP_SETTLE = 5e-9
+BAND_SETTLE = 3e-9
+RAMP = 100e-12
+TAIL_VI = tuple(round(0.30 + 0.05 * k, 2) for k in range(12))
+TAIL_VP = 0.05
+DIVIDER_STOP = 18e-9
+DIVIDER_SKIP = 6e-9
+
+# phase offsets of the pump-charge run, fb less ref at the PFD
+OFFSETS = (0.0, 0.0, 0.05, -0.05, 0.2, -0.2, 0.8, -0.8, 2.0, -2.0)
+OFFSET_WARMUP = 1
+PUMP_START = 4e-9
+FB_HIGH = 1.5e-9                 # short enough for fb edges 2 ns apart
+
+FILTER_FREQUENCY = 1e6
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# Deck pieces
+
+def _level(name, value):
+    volts = "{vdd}" if value else "0"
+    return (f"vlevel_{name} level_{name} 0 {volts}\n"
+            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
+            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
+
+
+def _bits(prefix, value, width):
+    return "".join(_level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
+
+
+def _bias(sinks):
+    lines = (_level("enable", 1) + _bits("pump_code", PUMP_CODE, 3)
+             + "xbias enable pump_code0 pump_code1 pump_code2 ibias_p ibias_i ibias_vtoi ibias_psc\n"
+               "+ ibias_c2c ibias_dcc ibias_out vcm vwin_lo vwin_hi vdd vcc 0 bias\n")
+
+    # unused bias outputs each into its consumer's input device
+    for name in sinks:
+        if name in ("ibias_p", "ibias_i", "ibias_vtoi"):
+            lines += f"xsink_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u\n"
+        else:
+            lines += f"xsink_{name} {name} {name} 0 0 npn13G2 Nx=1\n"
+    return lines
+
+
+def _head(title, header, netlist, options="rshunt=1e10"):
+    return (f"* {title}\n{header}\n.include {netlist}\n"
+            f".option method=trap {options}\n"
+            "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n")
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+
+
+# Where ngspice finds no operating point, the run is repeated with the next aid. The kick
+# (1 mA into o2n until 0.1 ns) gives the prescaler's latches a full clock at DC, which they
+# need at some corners and which stops the bias from converging at others.
+KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
+AIDS = (("rshunt=1e10", ""), ("rshunt=1e12", ""), ("rshunt=1e10", KICK), ("rshunt=1e12", KICK),
+        ("rshunt=1e10 klu", ""))
+OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
+                            "DC solution failed")
+
+
+def _run(deck, folder, name, aids=AIDS[:2] + AIDS[4:]):
+    """Run a deck, with the next aid wherever no operating point is found."""
+    for attempt, (options, extra) in enumerate(aids):
+        text = deck.replace(".option method=trap rshunt=1e10\n",
+                            f".option method=trap {options}\n" + extra)
+        try:
+            ngspice.run(text, folder, name, guard_seconds=1800)
+            return
+        except ngspice.NgspiceError as error:
+            log = Path(folder) / f"{name}.log"
+            output = log.read_text(errors="replace") if log.exists() else ""
+            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
+                raise
+            if attempt + 1 == len(aids):
+                raise FitError(f"no operating point for {folder}/{name}.sp with any aid") from error
+
+
+# Filter, from the netlist's loopfilter with its pumps, vwin and converter attached
+
+def filter_deck(header, netlist, node):
+    other = "vp" if node == "vi" else "vi"
+    return (_head(f"model fit: loop filter admittance at {node}", header, netlist)
+            + _bias(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
+            + _level("up", 0) + _level("upb", 1) + _level("dn", 0) + _level("dnb", 1)
+            + _level("filter_hold", 0) + _level("ref", 0)
+            + "xpump_p up upb dn dnb ibias_p vp vdd 0 pump\n"
+              "xpump_i up upb dn dnb ibias_i vi vdd 0 pump\n"
+              "xfilter vi vp vcm filter_hold vdd 0 loopfilter\n"
+              "xwindow vi ref vwin_lo vwin_hi vi_low vi_high vdd 0 vwin\n"
+              "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
+              # the ring's tail input, a diode-connected npn13G2 over its emitter resistor
+              "xtail ictl ictl tail_emitter 0 npn13G2 Nx=1\n"
+              "xtail_r tail_emitter 0 0 rppd w=1u l=6u\n"
+              # DC paths for the pump outputs, far above the filter impedance at 1 MHz
+              f"rdc_{node} {node} vcm 1e9\nrdc_{other} {other} vcm 1e9\n"
+              f"iac 0 {node} dc 0 ac 1\n"
+              ".control\nset num_threads=1\n"
+              f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}\n"
+              f"let yre = real(1/v({node}))\nlet yim = imag(1/v({node}))\n"
+              "print yre yim\n"
+              ".endc\n.end\n")
+
+
+def fit_filter(header, netlist, work):
+    results = {}
+    for node in ("vi", "vp"):
+        folder = Path(work) / "filter" / node
+        _run(filter_deck(header, netlist, node), folder, "filter")
+        log = (folder / "filter.log").read_text()
+        figures = {}
+        for name in ("yre", "yim"):
+            match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+            if not match:
+                raise FitError(f"{folder}/filter.log gives no {name}")
+            figures[name] = float(match.group(1))
+        results[node] = figures
+
+    omega = 2 * math.pi * FILTER_FREQUENCY
+    c1 = results["vi"]["yim"] / omega
+    c2 = results["vp"]["yim"] / omega
+    r = 1 / results["vp"]["yre"]
+    if not (c1 > 0 and c2 > 0 and r > 0):
+        raise FitError(f"filter fit gives C1 {c1:g} F, R {r:g} Ohm, C2 {c2:g} F")
+    return c1, r, c2
+
+
+# Pump charge against pulse width: refbuf, PFD, both pumps and the filter
+
+def _offset_edges():
+    """Reference and feedback source edges, one reference period per offset."""
+    ref = [PUMP_START + k * PERIOD for k in range(len(OFFSETS))]
+    fb = [t + offset * 1e-9 for t, offset in zip(ref, OFFSETS)]
+    return ref, fb
+
+
+def pump_deck(header, netlist):
+    ref, fb = _offset_edges()
+    stop = ref[-1] + PERIOD / 2
+    edge = 125e-12
+
+    # fb from its source through two kit inverters, at the counters' CMOS levels
+    fb_points = [(0.0, 0.0)]
+    for t in fb:
+        fb_points += [(t - edge / 2, 0.0), (t + edge / 2, 1.0), (t + FB_HIGH - edge / 2, 1.0),
+                      (t + FB_HIGH + edge / 2, 0.0)]
+    fb_source = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in fb_points)
+    ref_points = [(0.0, 0.0)]
+    for t in ref:
+        ref_points += [(t - edge / 2, 0.0), (t + edge / 2, 1.0), (t + PERIOD / 2 - edge / 2, 1.0),
+                       (t + PERIOD / 2 + edge / 2, 0.0)]
+    ref_source = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in ref_points)
+
+    return (_head("model fit: pump charge against pulse width", header, netlist)
+            + _bias(["ibias_vtoi", "ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
+            + f"vref_src ref_src 0 pwl({ref_source})\n"
+              "rref_src ref_src ref_in 50\n"
+              "xrefbuf ref_in ref vdd 0 refbuf\n"
+              f"vfb_src fb_src 0 pwl({fb_source})\n"
+              "xfb_a fb_b fb_src vdd 0 sg13g2_inv_1\nxfb_b fb fb_b vdd 0 sg13g2_inv_1\n"
+            + _level("pfd_hold", 0) + _level("filter_hold", 0)
+            + "xpfd ref fb pfd_hold up upb dn dnb vdd 0 pfd\n"
+              "xpump_p up upb dn dnb ibias_p out_p vdd 0 pump\n"
+              "xpump_i up upb dn dnb ibias_i out_i vdd 0 pump\n"
+              "vmeter_p out_p vp 0\nvmeter_i out_i vi 0\n"
+              "xfilter vi vp vcm filter_hold vdd 0 loopfilter\n"
+              "xwindow vi ref vwin_lo vwin_hi vi_low vi_high vdd 0 vwin\n"
+              "cw_vi_low vi_low 0 10f\ncw_vi_high vi_high 0 10f\n"
+              ".ic v(vi)=0.58 v(vp)=0.58\n"
+              ".control\nset num_threads=1\n"
+              "save v(ref) v(fb) v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vi) v(vcm)\n"
+              f"tran 2p {stop:.4e} 0 5p\n"
+              "wrdata pump.txt v(ref) v(fb) v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vi) v(vcm)\n"
+              ".endc\n.end\n")
+
+
+def _window_charge(t, current, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"too few points to integrate the pump current from {start:g} to {stop:g} s")
+    return float(np.trapezoid(current[inside], t[inside]))
+
+
+def charge_tables(offsets, net_p, net_i, t_on):
+    """Up and down charge tables against pulse width, from net charge per event.
+
+    Only the net charge of an event can be seen at the pump's output. We split it by taking
+    the short pulse of width t_on at its full-on charge, which moves no charge in the loop,
+    because every event has exactly one pulse of width t_on.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    order = np.argsort(offsets)
+    offsets = offsets[order]
+    if offsets[0] >= -1e-10 or offsets[-1] <= 1e-10 or offsets.size < 5:
+        raise FitError("the pump charge needs offsets of both signs around zero")
+    magnitudes = np.array(sorted({abs(offset) * 1e-9 for offset in OFFSETS}))
+    magnitudes = magnitudes[magnitudes <= min(offsets[-1], -offsets[0]) + 0.1e-9]
+    width = t_on + magnitudes
+    tables = {}
+    for pump, net in (("p", np.asarray(net_p)[order]), ("i", np.asarray(net_i)[order])):
+        up_net = _interpolate(magnitudes, offsets, net)
+        dn_net = _interpolate(-magnitudes, offsets, net)
+        current_up = (up_net[-1] - up_net[-2]) / (width[-1] - width[-2])
+        current_dn = -(dn_net[-1] - dn_net[-2]) / (width[-1] - width[-2])
+        if current_up <= 0 or current_dn <= 0:
+            raise FitError(f"pump {pump}: the charge does not grow with the pulse width "
+                           f"(up {current_up:g} A, down {current_dn:g} A)")
+        dn_short = current_dn * t_on
+        up_short = up_net[0] + dn_short
+        tables[f"charge_up_{pump}"] = [float(q) for q in up_net + dn_short]
+        tables[f"charge_dn_{pump}"] = [float(q) for q in up_short - dn_net]
+    return [float(w) for w in width], tables
+
+
+def _interpolate(x, points, values):
+    """Piecewise-linear, continued along the end segments."""
+    result = np.interp(x, points, values)
+    low, high = x < points[0], x > points[-1]
+    result[low] = values[0] + (x[low] - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
+    result[high] = values[-1] + (x[high] - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
+    return result
+
+
+def fit_pump(header, netlist, work):
+    folder = Path(work) / "pump"
+    _run(pump_deck(header, netlist), folder, "pump")
+    data = ngspice.read_wrdata(folder / "pump.txt")
+    t = data[:, 0]
+    vdd = float(np.max(data[:, 1]))
+    ref = measure.crossings(t, data[:, 1], vdd / 2, "rise")
+    fb = measure.crossings(t, data[:, 2], vdd / 2, "rise")
+    up_rise = measure.crossings(t, data[:, 3], vdd / 2, "rise")
+    up_fall = measure.crossings(t, data[:, 3], vdd / 2, "fall")
+    dn_rise = measure.crossings(t, data[:, 4], vdd / 2, "rise")
+    dn_fall = measure.crossings(t, data[:, 4], vdd / 2, "fall")
+    if ref.size != len(OFFSETS) or fb.size != len(OFFSETS):
+        raise FitError(f"pump run: {ref.size} reference and {fb.size} feedback edges at the PFD, "
+                       f"{len(OFFSETS)} expected")
+
+    net_p, net_i, offsets = [], [], []
+    for k in range(OFFSET_WARMUP, len(OFFSETS)):
+        start, stop = ref[k] - PERIOD / 2, ref[k] + PERIOD / 2
+        net_p.append(_window_charge(t, data[:, 5], start, stop))
+        net_i.append(_window_charge(t, data[:, 6], start, stop))
+        offsets.append(fb[k] - ref[k])
+
+
+    # the PFD's input edges set the pulse width, so t_on is counted from the later input edge
+    later_input = [max(r, f) for r, f in zip(ref[OFFSET_WARMUP:], fb[OFFSET_WARMUP:])]
+    resets = []
+    falls = np.sort(np.concatenate([up_fall, dn_fall]))
+    for edge in later_input:
+        fall = _first(falls, edge)
+        if fall is None or fall - edge > PERIOD / 2:
+            raise FitError(f"pump run: the PFD does not reset after its input edge at {edge:g} s")
+        resets.append(fall - edge)
+    t_on = float(np.median(resets))
+
+    width, tables = charge_tables(offsets, net_p, net_i, t_on)
+    return dict(t_on=t_on, pulse_width=width, offsets=offsets, net_p=net_p, net_i=net_i, **tables)
+
+
+def _first(edges, after):
+    later = edges[edges > after]
+    return float(later[0]) if later.size else None
+
+
+# Ring: one transient per group of bands, settled once, then three tail currents per band
+
+def _windows(bands):
+    """Measuring windows (band, vi, start, stop), snaking through vi so that no band change
+    comes with a vi step."""
+    windows = []
+    start = RING_START
+    for index, band in enumerate(bands):
+        levels = RING_VI if index % 2 == 0 else RING_VI[::-1]
+        for step, vi in enumerate(levels):
+            if index == 0 and step == 0:
+                windows.append((band, vi, RING_START - MEASURE, RING_START))
+                continue
+            settle = BAND_SETTLE if step == 0 else STEP_SETTLE
+            windows.append((band, vi, start + settle, start + settle + MEASURE))
+            start += settle + MEASURE
+    return windows
+
+
+def _code_source(name, values, times):
+    """A band bit from a PWL source through two kit inverters."""
+    points = [(0.0, values[0])]
+    for t, value in zip(times[1:], values[1:]):
+        points += [(t - RAMP, points[-1][1]), (t, value)]
+    text = " ".join(f"{t:.6e} {{{value:g}*vdd}}" for t, value in points)
+    return (f"vcode_{name} code_{name} 0 pwl({text})\n"
+            f"xcode_{name}_a code_{name}_b code_{name} vdd 0 sg13g2_inv_1\n"
+            f"xcode_{name}_b {name} code_{name}_b vdd 0 sg13g2_inv_1\n")
+
+
+def ring_deck(header, netlist, bands):
+    windows = _windows(bands)
+    vi_points = [(0.0, windows[0][1])]
+    band_times, band_values = [0.0], [bands[0]]
+    for (band, vi, start, _), previous in zip(windows[1:], windows[:-1]):
+        begin = previous[3]
+        if vi != vi_points[-1][1]:
+            vi_points += [(begin, vi_points[-1][1]), (begin + RAMP, vi)]
+        if band != band_values[-1]:
+            band_times.append(begin + RAMP)
+            band_values.append(band)
+    stop = windows[-1][3]
+    bits = "".join(_code_source(f"band{bit}", [(band >> bit) & 1 for band in band_values], band_times)
+                   for bit in range(3))
+    return (_head(f"model fit: ring bands {', '.join(map(str, bands))} against tail current",
+                  header, netlist)
+            + _bias(["ibias_p", "ibias_i", "ibias_c2c", "ibias_out"])
+            + f"vvi vi 0 pwl({_pwl(vi_points)})\n"
+              "vvp vp vcm 0\n"
+              "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
+              "vsense ictl_in ictl 0\n"
+            + bits + _bits("code", DUTY_CODE, 6) + _level("mc", 0)
+            + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
+              "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
+              "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
+              "cl_prescaler_p prescaler_p 0 20f\ncl_prescaler_n prescaler_n 0 20f\n"
+              "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
+              "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
+              # cml2cmos and outbuf inputs as capacitors: the ring does not see past its own
+              # loads, and the whole chain triples the run time
+              "cl_dcc_p dcc_p 0 80f\ncl_dcc_n dcc_n 0 80f\n"
+              ".control\nset num_threads=1\n"
+              "save v(o1p) v(o1n) i(vsense)\n"
+              f"tran 2p {stop:.4e} 0 4p\n"
+              "wrdata ring.txt v(o1p)-v(o1n) i(vsense)\n"
+              ".endc\n.end\n")
+
+
+def fit_bands(header, netlist, work, bands):
+    """Frequency and tail current in each window, as {band: [(ictl, f), ...]}."""
+    folder = Path(work) / "ring" / ("bands" + "".join(map(str, bands)))
+    _run(ring_deck(header, netlist, bands), folder, "ring", AIDS)
+    data = ngspice.read_wrdata(folder / "ring.txt")
+    t, o1, current = data[:, 0], data[:, 1], data[:, 2]
+    edges = measure.crossings(t, o1, 0.0, "rise")
+
+    points = {band: [] for band in bands}
+    drifts = []
+    for band, vi, start, stop in _windows(bands):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 6:
+            raise FitError(f"band {band}: {inside.size} ring edges from {start:g} to {stop:g} s")
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        window = (t >= inside[0]) & (t <= inside[-1])
+        tail = float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]))
+        points[band].append((tail, frequency, vi))
+        half = inside.size // 2
+        first = half / (inside[half] - inside[0])
+        second = (inside.size - 1 - half) / (inside[-1] - inside[half])
+        drifts.append(abs(second / first - 1))
+    return dict(points=points, drift=max(drifts))
+
+
+# Tail current against vi and vp, converter and ring at DC
+
+def tail_deck(header, netlist):
+    return (_head("model fit: converter output against vi and vp", header, netlist)
+            + _bias(["ibias_p", "ibias_i", "ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
+            + f"vvi vi 0 {VI_SETTLE}\nvvp vp vcm 0\n"
+              "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
+              "vsense ictl_in ictl 0\n"
+            + _bits("band", 3, 3)
+            + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
+              ".control\nset num_threads=1\n"
+              f"dc vvi {TAIL_VI[0]} {TAIL_VI[-1] + 1e-6} {TAIL_VI[1] - TAIL_VI[0]}\n"
+              "wrdata tail_vi.txt i(vsense)\n"
+              f"dc vvp {-TAIL_VP} {TAIL_VP + 1e-6} {TAIL_VP}\n"
+              "wrdata tail_vp.txt i(vsense) v(vcm)\n"
+              ".endc\n.end\n")
+
+
+def fit_tail(header, netlist, work):
+    folder = Path(work) / "tail"
+    _run(tail_deck(header, netlist), folder, "tail")
+    by_vi = ngspice.read_wrdata(folder / "tail_vi.txt")
+    by_vp = ngspice.read_wrdata(folder / "tail_vp.txt")
+    if by_vi.shape[0] != len(TAIL_VI) or by_vp.shape[0] != 3:
+        raise FitError(f"tail run: {by_vi.shape[0]} vi points and {by_vp.shape[0]} vp points")
+    slope_vp = (by_vp[2, 1] - by_vp[0, 1]) / (2 * TAIL_VP)
+    return dict(vi=by_vi[:, 0], current=by_vi[:, 1], slope_vp=float(slope_vp),
+                vcm=float(by_vp[1, 2]))
+
+
+# Divider delay at the top band, full chain
+
+def divider_deck(header, netlist):
+    p, s = divmod(FIT_DIVIDE, 4)
+    return (_head("model fit: divider delay at the top band", header, netlist)
+            + _bias(["ibias_p", "ibias_i"])
+            + f"vvi vi 0 {VI_SETTLE}\nvvp vp vcm 0\n"
+              "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
+            + _bits("band", BANDS - 1, 3) + _bits("code", DUTY_CODE, 6)
+            + _bits("p", p - 6, 2) + _bits("s", s, 2)
+            + _level("ref_idle", 0) + _level("pfd_hold", 1)
+            + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
+              "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
+              "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
+              "xconvert prescaler_p prescaler_n ibias_c2c clk vdd vcc 0 cml2cmos\n"
+              "xcounters clk p0 p1 s0 s1 fb mc vdd 0 counters\n"
+              "xpfd ref_idle fb pfd_hold up upb dn dnb vdd 0 pfd\n"
+              # fbdiv4's input as an estimate, because with fbdiv4 in place ngspice finds no
+              # operating point at ss
+              "cw_fb fb 0 6f\n"
+              "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
+              "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
+              "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
+              "cw_outp outp 0 30f\ncw_outn outn 0 30f\ncserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
+            + ".control\nset num_threads=1\n"
+            "save v(o2p) v(o2n) v(clk) v(fb)\n"
+            f"tran 2p {DIVIDER_STOP:.4e} 0 4p\n"
+            "wrdata divider.txt v(o2p)-v(o2n) v(clk) v(fb)\n"
+            ".endc\n.end\n")
+
+
+def fit_divider(header, netlist, work):
+    """Delay from the ring edge that clocks the last divider stage to fb, and the count."""
+    folder = Path(work) / "divider"
+    _run(divider_deck(header, netlist), folder, "divider", AIDS)
+    data = ngspice.read_wrdata(folder / "divider.txt")
+    t, o2, clk, fb = (data[:, column] for column in range(4))
+    vdd = float(np.max(clk))
+    ring_edges = measure.crossings(t, o2, 0.0, "rise")
+    clk_edges = measure.crossings(t, clk, vdd / 2, "rise")
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > DIVIDER_SKIP]
+    if fb_edges.size < 2:
+        raise FitError(f"divider run: {fb_edges.size} feedback edges after {DIVIDER_SKIP:g} s")
+    counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
+              for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    delays = []
+    for edge in fb_edges:
+        clock = clk_edges[clk_edges < edge]
+        ring = ring_edges[ring_edges < clock[-1]] if clock.size else ring_edges[:0]
+        if ring.size == 0:
+            raise FitError(f"divider run: no clock or ring edge before fb at {edge:g} s")
+        delays.append(edge - ring[-1])
+    return dict(delay=float(np.median(delays)), counts=counts)
+
+
+# The corner
+
+def header_value(header, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", header, re.MULTILINE)
+    if not match:
+        raise FitError(f"the corner's header sets no .param {name}")
+    return float(match.group(1))
+
+
+def fit_corner(header_path, netlist_path, work, report=None):
+    """Every parameter of the loop model from simulations of this corner's netlist."""
+    header_path, netlist_path, work = Path(header_path), Path(netlist_path), Path(work)
+    for path in (header_path, netlist_path):
+        if not path.is_file():
+            raise FitError(f"no file {path}")
+    header = header_path.read_text()
+    vdd = header_value(header, "vdd")
+    corner = os.environ.get("SIGNOFF_CORNER") or header.splitlines()[0].lstrip("* ").strip()
+    work.mkdir(parents=True, exist_ok=True)
+
+    # two ngspice at a time, the long ring runs first
+    with ThreadPoolExecutor(WORKERS) as pool:
+        band_jobs = [pool.submit(fit_bands, header, netlist_path, work, group) for group in BAND_GROUPS]
+        pump_job = pool.submit(fit_pump, header, netlist_path, work)
+        divider_job = pool.submit(fit_divider, header, netlist_path, work)
+        tail_job = pool.submit(fit_tail, header, netlist_path, work)
+        filter_job = pool.submit(fit_filter, header, netlist_path, work)
+        rings = [job.result() for job in band_jobs]
+        pump, divider, tail = pump_job.result(), divider_job.result(), tail_job.result()
+        c1, r, c2 = filter_job.result()
+
+    # Every band's frequency follows the tail current alone, so the converter's DC curve
+    # carries it over the whole control window and gives the proportional share.
+    points = {}
+    for ring in rings:
+        points.update(ring["points"])
+    vi_points = [float(vi) for vi in tail["vi"]]
+    center = float(np.interp(tail["vcm"], tail["vi"], tail["current"]))
+    band_frequency, alpha_p, curves = [], [], []
+    for band in range(BANDS):
+        current = np.array([point[0] for point in points[band]])
+        frequency = np.array([point[1] for point in points[band]])
+        curve = np.polyfit(current - center, frequency, 2)
+        curves.append(curve)
+        band_frequency.append([float(np.polyval(curve, i - center)) for i in tail["current"]])
+        slope = float(np.polyval(np.polyder(curve), 0.0))
+        alpha_p.append(slope * tail["slope_vp"] / float(np.polyval(curve, 0.0)))
+
+    parameters = LoopParameters(
+        corner=corner, fref=FREF, vdd=vdd, vcm=tail["vcm"], c1=c1, r=r, c2=c2,
+        t_on=pump["t_on"], divider_delay=divider["delay"], pump_code=PUMP_CODE,
+        pulse_width=[float(w) for w in pump["pulse_width"]],
+        charge_up_p=pump["charge_up_p"], charge_dn_p=pump["charge_dn_p"],
+        charge_up_i=pump["charge_up_i"], charge_dn_i=pump["charge_dn_i"],
+        vi_points=vi_points, band_frequency=band_frequency, alpha_p=alpha_p)
+    if report is not None:
+        report.update(pump=pump, divider=divider, tail=tail, points=points,
+                      drift=max(ring["drift"] for ring in rings))
+    return parameters
