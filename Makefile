@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test tables loop osc plots signoff clean
+.PHONY: setup test tables loop osc logic plots signoff clean
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,10 @@ loop: setup
 
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)
+
+# logic reset test and cocotb bench in Icarus
+logic: setup
+	signoff sim signoff/txclock.toml logic --corner tt
 
 # tuning curves and lock transient, from the last loop and osc runs
 plots: setup
