@@ -83,3 +83,12 @@ Phase detector
 
 Complement skew
    An equal-width pass gate passed a rising edge weakly and gave 16 ps of up to upb skew. It was resized to 0.63 and 2.5 um, and a weak cross-coupled pair on the outputs holds the skew under 0.7 ps at every corner.
+
+Logic
+-----
+
+Reference step tracked without losing lock
+   The first reference-step case of the logic bench stepped the reference by 6%. Around a development parameter set built from the architecture's numbers (not fitted), the loop followed it inside the kept band without a cycle slip, so lock never dropped and the case failed. The step is now 12%, beyond the kept band's reach, and lock drops within 0.3 us and rises again 7.6 us after the step.
+
+Band override written during the bias wait
+   The band-override case first expected hold to fall a few cycles after the write. The write landed in the bias wait, where a restart is deliberately ignored, so hold stayed high until the wait was over. The case now checks that no count runs and that hold falls at the end of the bias wait.
