@@ -92,3 +92,6 @@ Reference step tracked without losing lock
 
 Band override written during the bias wait
    The band-override case first expected hold to fall a few cycles after the write. The write landed in the bias wait, where a restart is deliberately ignored, so hold stayed high until the wait was over. The case now checks that no count runs and that hold falls at the end of the bias wait.
+
+Jitter case blind to the capture edge
+   The first fb4 jitter case passed with fb4 sampled on the rising edge of clk_ref as well as on the falling edge. The model gives a feedback edge only once its reference cycle has begun, so jitter could only delay an edge and never moved it ahead of the rising edge. The case now delays fb4 by one reference period before adding the jitter, and runs with both phases of fb4 against the lock windows. With rising-edge sampling one of the two cases now loses lock.

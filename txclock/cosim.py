@@ -79,8 +79,14 @@ class ClosedLoop:
         self.pending = []
         self.begin(parameters)
 
-    def begin(self, parameters=None, corrector=None, jitter=0.0, seed=1):
-        """Starts a case: a new model from rest at the current rising edge."""
+    def begin(self, parameters=None, corrector=None, jitter=0.0, seed=1, fb4_phase=0, fb4_delay=0.0):
+        """Starts a case: a new model from rest at the current rising edge.
+
+        fb4 toggles on the even fb edges of the case, or on the odd ones with
+        fb4_phase = 1, and fb4_delay after them. The model gives an edge only once
+        its cycle has begun, so jitter can move an edge ahead of a rising edge only
+        when fb4_delay is about a reference period.
+        """
         if parameters is not None:
             self.parameters = parameters
         self.loop = None
@@ -88,7 +94,8 @@ class ClosedLoop:
         self.corrector = corrector or Corrector(0.0)
         self.jitter = jitter
         self.random = random.Random(seed)
-        self.fb_count = 0
+        self.fb_count = fb4_phase
+        self.fb4_delay = fb4_delay
         self.pending = []
         self.forced_vi = None
         self.reset_release = None
@@ -177,7 +184,7 @@ class ClosedLoop:
                 if self.jitter:
                     shift = self.random.gauss(0.0, self.jitter)
                     shift = max(-3 * self.jitter, min(3 * self.jitter, shift))
-                self.pending.append(origin_ps + math.ceil((edge + shift) * 1e12 - 1e-6))
+                self.pending.append(origin_ps + math.ceil((edge + self.fb4_delay + shift) * 1e12 - 1e-6))
         self.pending.sort()
 
         # fb4 toggles up to the next rising edge, to the ps

@@ -47,9 +47,9 @@ def scaled(parameters, factor):
 
 # Shared steps
 
-async def start_case(bench, parameters, n=32, corrector=None):
+async def start_case(bench, parameters, n=32, corrector=None, fb4_phase=0, fb4_delay=0.0):
     """Fresh model, reset, and N written when it differs from the reset value."""
-    bench.begin(parameters, corrector=corrector)
+    bench.begin(parameters, corrector=corrector, fb4_phase=fb4_phase, fb4_delay=fb4_delay)
     await bench.reset()
     if n != 32:
         await bench.write(ADDR_N, n)
@@ -143,9 +143,10 @@ async def case_unreachable(bench, parameters, end):
     return f"cal_fail with band {expected}, search restarted"
 
 
-async def case_jitter(bench, parameters):
+async def case_jitter(bench, parameters, fb4_phase):
+    """Both phases of fb4 against the windows, so that an edge straddles a window boundary in one."""
     n = 30
-    await start_case(bench, parameters, n)
+    await start_case(bench, parameters, n, fb4_phase=fb4_phase, fb4_delay=REFERENCE_PERIOD)
     start = bench.reset_release
     await wait_lock(bench, start)
     check_lock(bench, parameters, n, start)
@@ -347,7 +348,8 @@ for n in range(26, 33):
     CASES[f"lock_n{n}"] = lambda b, p, n=n: case_lock(b, p, n)
 CASES["unreachable_high"] = lambda b, p: case_unreachable(b, p, "high")
 CASES["unreachable_low"] = lambda b, p: case_unreachable(b, p, "low")
-CASES["fb4_jitter"] = case_jitter
+CASES["fb4_jitter_even"] = lambda b, p: case_jitter(b, p, 0)
+CASES["fb4_jitter_odd"] = lambda b, p: case_jitter(b, p, 1)
 for state in range(6):
     CASES[f"write_n_in_{STATE_NAMES[state].lower()}"] = lambda b, p, state=state: case_write_n(b, p, state)
 CASES["refused_writes"] = case_refused_writes
