@@ -151,24 +151,34 @@ end
 """
 
 
+def count_error(counts):
+    """Largest deviation of the input periods per fb period from N, and the wrong count it means.
+
+    A wrong count is a whole input period, so any deviation over a quarter period
+    counts as at least one.
+    """
+    missing = [n for n in range(26, 33) if counts.get(n) is None or not math.isfinite(counts[n])]
+    if missing:
+        raise BenchError(f"no count for N = {missing}")
+    worst = max(abs(counts[n] - n) for n in range(26, 33))
+    return worst, (max(1, round(worst)) if worst > 0.25 else 0)
+
+
 def main():
     work = WORK.resolve()
     work.mkdir(parents=True, exist_ok=True)
     codes = rtl_codes(work)
     for n, (p, s) in sorted(codes.items()):
-        print(f"# N = {n}: p = {p}, s = {s} from the RTL")
+        print(f"# RTL codes for N {n}: p {p}, s {s}")
     log = ngspice.run(deck(codes), work, "codes", guard_seconds=GUARD_SECONDS)
     figures = ngspice.read_figures(log.read_text())
     counts = {n: figures.get(f"count_n{n}") for n in codes}
-    missing = [n for n, count in counts.items() if count is None or not math.isfinite(count)]
-    if missing:
-        raise BenchError(f"no count for N = {missing}; see {log}")
     for n, count in sorted(counts.items()):
-        print(f"count_n{n} = {count:.4f}")
-    # A wrong count is a whole input period; anything over a quarter period counts as at least one.
-    worst = max(abs(count - n) for n, count in counts.items())
+        if count is not None:
+            print(f"count_n{n} = {count:.4f}")
+    worst, error = count_error(counts)
     print(f"count_deviation = {worst:.4f}")
-    print(f"count_error = {max(1, round(worst)) if worst > 0.25 else 0}")
+    print(f"count_error = {error}")
     return 0
 
 

@@ -91,12 +91,27 @@ def cocotb_bench(parameters, work):
         result = group_work / "cases.json"
         if not result.is_file():
             raise BenchError(f"cocotb group {group_work.name} wrote no results; see {group_work}")
-        group_records = json.loads(result.read_text())
-        done = [record["case"] for record in group_records]
-        if done != group:
-            raise BenchError(f"cocotb group {group_work.name} stopped after {done[-1:]}; see {group_work}")
-        records += group_records
+        records += group_records(group, result.read_text(), group_work)
     return records
+
+
+def group_records(group, text, where):
+    """The case records of one group, which must hold exactly its cases in order."""
+    try:
+        records = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"case records in {where} do not parse: {error}") from None
+    done = [record.get("case") for record in records] if isinstance(records, list) else None
+    if done != group or any(not isinstance(record.get("passed"), bool) for record in records):
+        raise BenchError(f"cocotb group in {where} ran {done}, expected {group}")
+    return records
+
+
+def summary(records):
+    """Failed and run cases; a bench that ran no case has failed."""
+    if not records:
+        raise BenchError("the cocotb bench ran no case")
+    return sum(not record["passed"] for record in records), len(records)
 
 
 def main():
@@ -124,10 +139,12 @@ def main():
     records = cocotb_bench(parameters, work)
     for record in records:
         state = "pass" if record["passed"] else "FAIL"
-        print(f"# {record['case']}: {state}: {record['detail'].strip().splitlines()[-1]}")
+        detail = record["detail"].strip().splitlines()[-1].replace("=", ":")
+        print(f"# {record['case']}: {state}: {detail}")
     print(f"# wall time {time.time() - started:.0f} s")
-    print(f"failures = {sum(not record['passed'] for record in records)}")
-    print(f"cases = {len(records)}")
+    failures, cases = summary(records)
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
     print(f"unknown_outputs = {unknown}")
     return 0
 
