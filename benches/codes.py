@@ -125,21 +125,23 @@ while k < length(ncase)
   alterparam per = $&perk
   reset
   let tstep = perk/25
-  let tstop = (4*nk + 8)*perk + 1n
+  let tstop = (5*nk + 8)*perk + 1n
   tran $&tstep $&tstop uic
 
-  * fb periods 2 and 3 in input cycles; power-up can leave a spurious first edge
-  let tfb2 = -1
+  * fb periods 3 and 4 in input cycles
+  * Power-up can leave a spurious first edge and a stale swallow count, which made
+  * the second period read 29 at N = 28 at ff, so the first two edges are skipped.
   let tfb3 = -1
   let tfb4 = -1
-  meas tran tfb2 when v(fb)=v(half) rise=2
+  let tfb5 = -1
   meas tran tfb3 when v(fb)=v(half) rise=3
   meas tran tfb4 when v(fb)=v(half) rise=4
-  let count = (tfb3 - tfb2)/perk
-  if abs((tfb4 - tfb3)/perk - nk) > abs(count - nk)
-    let count = (tfb4 - tfb3)/perk
+  meas tran tfb5 when v(fb)=v(half) rise=5
+  let count = (tfb4 - tfb3)/perk
+  if abs((tfb5 - tfb4)/perk - nk) > abs(count - nk)
+    let count = (tfb5 - tfb4)/perk
   end
-  if tfb2 < 0 or tfb3 < 0 or tfb4 < 0
+  if tfb3 < 0 or tfb4 < 0 or tfb5 < 0
     let count = 0
   end
   let nint = floor(nk + 0.5)
