@@ -97,4 +97,4 @@ Jitter case blind to the capture edge
    The first fb4 jitter case passed with fb4 sampled on the rising edge of clk_ref as well as on the falling edge. The model gives a feedback edge only once its reference cycle has begun, so jitter could only delay an edge and never moved it ahead of the rising edge. The case now delays fb4 by one reference period before adding the jitter, and runs with both phases of fb4 against the lock windows. With rising-edge sampling one of the two cases now loses lock.
 
 Divider codes bench counted a power-up period at ff
-   The first version of the codes bench took the fb periods from the second rising edge on. At ff the period from the second to the third edge of N = 28 was 29 input cycles and the next one 28, so count_error read 1 while the divider was right. The stale swallow count left by power-up is the cause, as in the divider testbench, and the bench now skips the first two edges.
+   The first version of the codes bench took the fb periods from the second rising edge on. At ff the period from the second to the third edge of N = 28 was 29 input cycles and the next one 28, so count_error read 1 while the divider was right. Power-up leaves the counters in an arbitrary state, which the divider testbench also allows for, so the bench now skips the first two edges as that testbench does.
