@@ -13,6 +13,8 @@ module txclock_sequencer #(
     parameter int ACQUIRE_CYCLES = 313,
     parameter int LOCK_TIMEOUT   = 500,
     parameter int WINDOW_CYCLES  = 32,
+    // An end band within 5 counts (7.8%) of the target is kept without cal_fail,
+    // since the control window moves a band by about that much either way.
     parameter int CAL_MARGIN     = 5
 ) (
     input  logic       clk,
@@ -87,7 +89,7 @@ module txclock_sequencer #(
         high_distance = high_count > TARGET ? high_count - TARGET : TARGET - high_count;
 
         // At band 7 there is no upper member, and the fourth count repeats band 7.
-        keep_upper   = approx != 3'd7 && high_distance < low_distance;
+        keep_upper    = approx != 3'd7 && high_distance < low_distance;
         decided_band  = keep_upper ? approx + 3'd1 : approx;
         decided_count = keep_upper ? high_count : low_count;
 
