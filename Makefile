@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test tables loop osc plots signoff clean loop-parameters
+.PHONY: setup test tables loop osc logic plots signoff clean
 
 setup: $(VENV)/.installed
 
@@ -29,6 +29,10 @@ loop: setup
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)
 
+# logic reset test and cocotb bench in Icarus
+logic: setup
+	signoff sim signoff/txclock.toml logic --corner tt
+
 # tuning curves and lock transient, from the last loop and osc runs
 plots: setup
 	$(PYTHON) -m txclock.plots
@@ -40,5 +44,6 @@ clean:
 	rm -rf build
 
 # fitted loop parameters at tt, for the logic's bench and the model tests
+.PHONY: loop-parameters
 loop-parameters: setup
 	TXCLOCK_PARAMETERS_OUT=$(CURDIR)/tests/cases/loop_tt.json signoff sim signoff/txclock.toml model --corner tt
