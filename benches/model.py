@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: loop model fitted at the corner, then its figures for each N."""
 
+import importlib.util
 import os
 import sys
 import time
@@ -93,11 +94,10 @@ def step_response(parameters):
 
 
 def lock_times(parameters_path):
-    try:
-        from txclock import cosim
-    except ImportError:
+    if importlib.util.find_spec("txclock.cosim") is None:
         note("lock_time_us not printed: the logic's co-simulation (txclock.cosim) is not in this tree")
         return
+    from txclock import cosim
     for n in model.DIVIDE_RANGE:
         seconds = cosim.lock_time(parameters_path, n, WORK / "cosim" / f"n{n}")
         figure("lock_time_us", seconds * 1e6)
@@ -138,6 +138,6 @@ if __name__ == "__main__":
     try:
         main()
     except (fit.FitError, model.ParameterError, ngspice.NgspiceError, FileNotFoundError,
-            ValueError, RuntimeError) as error:
+            ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed at {CORNER}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -98,3 +98,18 @@ Jitter case blind to the capture edge
 
 Divider codes bench counted a power-up period at ff
    The first version of the codes bench took the fb periods from the second rising edge on. At ff the period from the second to the third edge of N = 28 was 29 input cycles and the next one 28, so count_error read 1 while the divider was right. Power-up leaves the counters in an arbitrary state, which the divider testbench also allows for, so the bench now skips the first two edges as that testbench does.
+
+Loop model
+----------
+
+Feedback edges scheduled too late
+   The first model stepped from one PFD event to the next and only then looked for divider crossings inside the step. A crossing found there put its fb edge in the past, so a 1 ns phase step ran away to a cycle slip while a 0.2 ns step settled. The model now stops at every divider crossing, schedules the fb edge one divider delay later, and steps on from there.
+
+Ring fit too slow for the bench
+   The first ring fit ran one transient per band with the whole divider chain, corrector and output buffer on the ring, and a vi and vp staircase after 20 ns of settling. At ss one band took 9.5 minutes for 68 ns, so eight bands would have taken over half an hour on two cores. Grouping four bands to a transient with vi steps still took 17 minutes at tt on a loaded machine, and each vi step needed about 7 ns to settle through the converter, against under 1 ns for a band change. The fit now makes one transient for each of three vi levels, each settled once and then stepped through the eight bands, with the prescaler and corrector as the ring's loads and their own loads as capacitors. A band's frequency follows the tail current alone, so a DC sweep of the converter carries the fit over the whole control window and gives the proportional share. The divider delay has its own short run at the top band with the whole chain.
+
+No operating point in the fit decks
+   With fbdiv4 on fb, the top-band deck found no operating point at ss, and the ring decks with the start kick found none at tt, where the bias block's bandgap transistor stopped the Newton iteration. fbdiv4's input is now a 6 fF estimate in the divider run, and the fit decks try 10 GOhm and 1 TOhm shunts before the kick and klu.
+
+Overlapping feedback pulses in the pump run
+   With fb high for half a period, an fb edge 3 ns late followed by one 3 ns early gave the PWL source times that went backwards. fb is now high for 1.5 ns.

@@ -18,14 +18,12 @@ DUTY_CODE = 32
 FIT_DIVIDE = 31                  # P = 7, S = 3, so both moduli of the prescaler run
 WORKERS = 2
 
-# ring: settled once, then three vi levels per band; converter swept at DC
+# ring: one run per vi level, each band in turn after one settling; converter swept at DC
 VI_SETTLE = 0.58
 RING_VI = (0.46, 0.58, 0.70)
-BAND_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 RING_START = 20e-9
 MEASURE = 2e-9
-STEP_SETTLE = 5e-9
-BAND_SETTLE = 3e-9
+BAND_SETTLE = 1.5e-9
 RAMP = 100e-12
 TAIL_VI = tuple(round(0.30 + 0.05 * k, 2) for k in range(12))
 TAIL_VP = 0.05
@@ -33,7 +31,7 @@ DIVIDER_STOP = 18e-9
 DIVIDER_SKIP = 6e-9
 
 # phase offsets of the pump-charge run, fb less ref at the PFD
-OFFSETS = (0.0, 0.0, 0.05, -0.05, 0.2, -0.2, 0.8, -0.8, 2.0, -2.0)
+OFFSETS = (0.0, 0.0, 0.1, -0.1, 0.5, -0.5, 2.0, -2.0)
 OFFSET_WARMUP = 1
 PUMP_START = 4e-9
 FB_HIGH = 1.5e-9                 # short enough for fb edges 2 ns apart
@@ -298,22 +296,16 @@ def _first(edges, after):
     return float(later[0]) if later.size else None
 
 
-# Ring: one transient per group of bands, settled once, then three tail currents per band
+# Ring: one transient per vi level, settled once, then stepped through the bands
 
-def _windows(bands):
-    """Measuring windows (band, vi, start, stop), snaking through vi so that no band change
-    comes with a vi step."""
-    windows = []
+def _windows():
+    """Measuring windows (band, start, stop). A band change settles within a nanosecond,
+    where a vi step takes several through the converter, so vi stays put in each run."""
+    windows = [(0, RING_START - MEASURE, RING_START)]
     start = RING_START
-    for index, band in enumerate(bands):
-        levels = RING_VI if index % 2 == 0 else RING_VI[::-1]
-        for step, vi in enumerate(levels):
-            if index == 0 and step == 0:
-                windows.append((band, vi, RING_START - MEASURE, RING_START))
-                continue
-            settle = BAND_SETTLE if step == 0 else STEP_SETTLE
-            windows.append((band, vi, start + settle, start + settle + MEASURE))
-            start += settle + MEASURE
+    for band in range(1, BANDS):
+        windows.append((band, start + BAND_SETTLE, start + BAND_SETTLE + MEASURE))
+        start += BAND_SETTLE + MEASURE
     return windows
 
 
@@ -328,25 +320,16 @@ def _code_source(name, values, times):
             f"xcode_{name}_b {name} code_{name}_b vdd 0 sg13g2_inv_1\n")
 
 
-def ring_deck(header, netlist, bands):
-    windows = _windows(bands)
-    vi_points = [(0.0, windows[0][1])]
-    band_times, band_values = [0.0], [bands[0]]
-    for (band, vi, start, _), previous in zip(windows[1:], windows[:-1]):
-        begin = previous[3]
-        if vi != vi_points[-1][1]:
-            vi_points += [(begin, vi_points[-1][1]), (begin + RAMP, vi)]
-        if band != band_values[-1]:
-            band_times.append(begin + RAMP)
-            band_values.append(band)
-    stop = windows[-1][3]
+def ring_deck(header, netlist, vi):
+    windows = _windows()
+    band_times = [0.0] + [start - BAND_SETTLE for _, start, _ in windows[1:]]
+    band_values = [band for band, _, _ in windows]
+    stop = windows[-1][2]
     bits = "".join(_code_source(f"band{bit}", [(band >> bit) & 1 for band in band_values], band_times)
                    for bit in range(3))
-    return (_head(f"model fit: ring bands {', '.join(map(str, bands))} against tail current",
-                  header, netlist)
+    return (_head(f"model fit: ring bands 0 to 7 at vi {vi:.2f} V", header, netlist)
             + _bias(["ibias_p", "ibias_i", "ibias_c2c", "ibias_out"])
-            + f"vvi vi 0 pwl({_pwl(vi_points)})\n"
-              "vvp vp vcm 0\n"
+            + f"vvi vi 0 {vi:.4f}\nvvp vp vcm 0\n"
               "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
               "vsense ictl_in ictl 0\n"
             + bits + _bits("code", DUTY_CODE, 6) + _level("mc", 0)
@@ -366,24 +349,24 @@ def ring_deck(header, netlist, bands):
               ".endc\n.end\n")
 
 
-def fit_bands(header, netlist, work, bands):
-    """Frequency and tail current in each window, as {band: [(ictl, f), ...]}."""
-    folder = Path(work) / "ring" / ("bands" + "".join(map(str, bands)))
-    _run(ring_deck(header, netlist, bands), folder, "ring", AIDS)
+def fit_ring(header, netlist, work, vi):
+    """Tail current and frequency of every band at one vi, as [(ictl, f), ...]."""
+    folder = Path(work) / "ring" / f"vi{vi:.2f}"
+    _run(ring_deck(header, netlist, vi), folder, "ring", AIDS)
     data = ngspice.read_wrdata(folder / "ring.txt")
     t, o1, current = data[:, 0], data[:, 1], data[:, 2]
     edges = measure.crossings(t, o1, 0.0, "rise")
 
-    points = {band: [] for band in bands}
-    drifts = []
-    for band, vi, start, stop in _windows(bands):
+    points, drifts = [], []
+    for band, start, stop in _windows():
         inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 6:
-            raise FitError(f"band {band}: {inside.size} ring edges from {start:g} to {stop:g} s")
+        if inside.size < 5:
+            raise FitError(f"band {band} at vi {vi:.2f} V: {inside.size} ring edges "
+                           f"from {start:g} to {stop:g} s")
         frequency = (inside.size - 1) / (inside[-1] - inside[0])
         window = (t >= inside[0]) & (t <= inside[-1])
         tail = float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]))
-        points[band].append((tail, frequency, vi))
+        points.append((tail, frequency))
         half = inside.size // 2
         first = half / (inside[half] - inside[0])
         second = (inside.size - 1 - half) / (inside[-1] - inside[half])
@@ -499,20 +482,18 @@ def fit_corner(header_path, netlist_path, work, report=None):
 
     # two ngspice at a time, the long ring runs first
     with ThreadPoolExecutor(WORKERS) as pool:
-        band_jobs = [pool.submit(fit_bands, header, netlist_path, work, group) for group in BAND_GROUPS]
+        ring_jobs = [pool.submit(fit_ring, header, netlist_path, work, vi) for vi in RING_VI]
         pump_job = pool.submit(fit_pump, header, netlist_path, work)
         divider_job = pool.submit(fit_divider, header, netlist_path, work)
         tail_job = pool.submit(fit_tail, header, netlist_path, work)
         filter_job = pool.submit(fit_filter, header, netlist_path, work)
-        rings = [job.result() for job in band_jobs]
+        rings = [job.result() for job in ring_jobs]
         pump, divider, tail = pump_job.result(), divider_job.result(), tail_job.result()
         c1, r, c2 = filter_job.result()
 
     # Every band's frequency follows the tail current alone, so the converter's DC curve
     # carries it over the whole control window and gives the proportional share.
-    points = {}
-    for ring in rings:
-        points.update(ring["points"])
+    points = {band: [ring["points"][band] for ring in rings] for band in range(BANDS)}
     vi_points = [float(vi) for vi in tail["vi"]]
     center = float(np.interp(tail["vcm"], tail["vi"], tail["current"]))
     band_frequency, alpha_p, curves = [], [], []
