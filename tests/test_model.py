@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -273,3 +274,10 @@ def test_header_without_supply_fails():
 def test_fit_corner_without_files_fails(tmp_path):
     with pytest.raises(fit.FitError, match="no file"):
         fit.fit_corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work")
+
+
+def test_fitted_tt_parameters_load():
+    path = Path(__file__).parent / "cases" / "loop_tt.json"
+    p = LoopParameters.from_json(path)
+    assert p.corner == "tt" and len(p.band_frequency) == 8
+    assert all(p.kvco(band, p.vcm) > 0 for band in range(8))
