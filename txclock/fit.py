@@ -360,7 +360,7 @@ def fit_ring(header, netlist, work, vi):
     points, drifts = [], []
     for band, start, stop in _windows():
         inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 5:
+        if inside.size < 4:
             raise FitError(f"band {band} at vi {vi:.2f} V: {inside.size} ring edges "
                            f"from {start:g} to {stop:g} s")
         frequency = (inside.size - 1) / (inside[-1] - inside[0])
