@@ -138,30 +138,59 @@ def test_count_needs_enough_feedback_edges():
 
 # correction and settling
 
-def test_correction_share():
-    assert measure.correction(25e-12, 10e-12, 10e-12) == pytest.approx(100.0)
-    assert measure.correction(25e-12, 17.5e-12, 10e-12) == pytest.approx(50.0)
-    assert measure.correction(-5e-12, 2.5e-12, 10e-12) == pytest.approx(50.0)
-    assert measure.correction(25e-12, 40e-12, 10e-12) == pytest.approx(-100.0)
+def late_and_early(share, cycles=11, start=15e-12, settled=3e-12, drift=0.0):
+    """Two runs started late and early, each removing share of its start error over the run."""
+    k = np.arange(cycles)
+    decay = 1.0 - share * k / (cycles - 1)
+    common = settled + drift * k
+    return common + start * decay, common - start * decay
 
 
-def test_correction_without_start_error_fails():
+def test_correction_of_a_known_share():
+    assert measure.correction(*late_and_early(0.6)) == pytest.approx(60.0)
+    assert measure.correction(*late_and_early(1.5, drift=-4e-12)) == pytest.approx(150.0)
+
+
+def test_correction_of_pure_drift_is_under_25_percent():
+    # dead pumps, ring 47 ppm fast: 0.38 ps a cycle in both runs
+    late, early = late_and_early(0.0, drift=-0.376e-12)
+    assert measure.correction(late, early) < 25.0
+    assert measure.correction(late, early) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_correction_of_a_wrong_sign_is_negative():
+    late, early = late_and_early(-0.5, drift=2e-12)
+    assert measure.correction(late, early) == pytest.approx(-50.0)
+
+
+def test_correction_needs_the_late_run_first():
+    late, early = late_and_early(0.6)
     with pytest.raises(MeasureError):
-        measure.correction(10e-12, 12e-12, 10e-12)
+        measure.correction(early, late)
+
+
+@pytest.mark.parametrize("late, early", [
+    (np.zeros(11), np.zeros(10)),
+    (np.array([1e-12]), np.array([-1e-12])),
+    (np.array([1e-12, np.nan]), np.array([-1e-12, 0.0])),
+])
+def test_correction_of_garbled_runs_fails(late, early):
+    with pytest.raises(MeasureError):
+        measure.correction(late, early)
 
 
 def test_settling_tail_of_a_known_exponential():
     period = 8e-9
     k = np.arange(300)
     errors = 14e-12 - 0.5e-9 * np.exp(-k * period / 340e-9)
-    final, tail, tau = measure.settling_tail(errors, period, fit_cycles=150)
+    final, tail, tau, _, _ = measure.settling_tail(errors, period, fit_cycles=150)
     assert final == pytest.approx(14e-12, abs=0.05e-12)
     assert tau == pytest.approx(340e-9, rel=0.02)
     assert tail == pytest.approx(0.5e-9 * np.exp(-299 * period / 340e-9), rel=0.05)
 
 
 def test_settling_tail_of_a_flat_error():
-    final, tail, tau = measure.settling_tail(np.full(200, -7e-12), 8e-9)
+    final, tail, tau, _, _ = measure.settling_tail(np.full(200, -7e-12), 8e-9)
     assert final == pytest.approx(-7e-12) and tail < 1e-15
 
 
@@ -184,7 +213,7 @@ def test_settling_tail_slower_than_the_window_is_not_settled():
     period = 8e-9
     k = np.arange(400)
     errors = -4e-12 - 150e-12 * np.exp(-k * period / 20e-6)
-    _, tail, _ = measure.settling_tail(errors, period)
+    tail = measure.settling_tail(errors, period).tail
     assert tail > 1e-12
 
 
@@ -192,7 +221,57 @@ def test_settling_tail_of_a_measured_shape():
     period = 8e-9
     k = np.arange(320)
     errors = -3e-12 - 160e-12 * np.exp(-k * period / 700e-9) + 1.5e-12 * np.exp(-k * period / 60e-9)
-    final, tail, tau = measure.settling_tail(errors, period)
+    final, tail, tau, _, _ = measure.settling_tail(errors, period)
     assert final == pytest.approx(-3e-12, abs=0.3e-12)
     assert tau == pytest.approx(700e-9, rel=0.05)
     assert tail == pytest.approx(160e-12 * np.exp(-319 * period / 700e-9), rel=0.1)
+
+
+def loop_response(cycles=325, step=1e-9, final=1e-12):
+    """Phase step response of a loop that crosses zero near cycle 16 with 21% undershoot."""
+    k = np.arange(cycles)
+    return final + step * np.exp(-k / 20) * (np.cos(0.05 * k) - np.sin(0.05 * k))
+
+
+def test_settling_tail_of_a_loop_response():
+    period = 8e-9
+    result = measure.settling_tail(loop_response(), period)
+    assert result.final == pytest.approx(1e-12, abs=0.05e-12)
+    assert result.tail < 0.1e-12
+    assert result.tau == pytest.approx(20 * period, rel=0.2)
+
+
+def test_settling_tail_sees_a_small_slow_term_behind_a_large_fast_one():
+    period = 8e-9
+    k = np.arange(325)
+    errors = loop_response() + 2e-12 * np.exp(-k / 1000)
+    assert measure.settling_tail(errors, period).tail > 1e-12
+    errors = 2e-12 + 1e-9 * np.exp(-k / 20) + 3e-12 * np.exp(-k / 2000)
+    assert measure.settling_tail(errors, period).tail > 1e-12
+
+
+def test_settling_tail_of_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        measure.settling_tail(np.zeros(100), 8e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_tail(np.concatenate([np.zeros(199), [np.nan]]), 8e-9)
+
+
+def test_step_shape_of_a_loop_response():
+    crossing, undershoot = measure.step_shape(loop_response())
+    assert crossing == pytest.approx(15.7, abs=0.3)
+    assert undershoot == pytest.approx(20.8, abs=0.5)
+    crossing, undershoot = measure.step_shape(-loop_response(final=-1e-12))
+    assert crossing == pytest.approx(15.7, abs=0.3)
+    assert undershoot == pytest.approx(20.8, abs=0.5)
+
+
+def test_step_shape_without_a_crossing():
+    k = np.arange(100)
+    crossing, undershoot = measure.step_shape(1e-9 * np.exp(-k / 10))
+    assert crossing is None and undershoot == 0.0
+
+
+def test_step_shape_of_a_short_record_fails():
+    with pytest.raises(MeasureError):
+        measure.step_shape(np.ones(10))
