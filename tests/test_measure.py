@@ -275,3 +275,43 @@ def test_step_shape_without_a_crossing():
 def test_step_shape_of_a_short_record_fails():
     with pytest.raises(MeasureError):
         measure.step_shape(np.ones(10))
+
+
+# model against transistors
+
+def type_two_loop(gain, cycles=200, step=1e-9):
+    """Phase error of a sampled type-2 loop after a phase step; gain 1 is the loop as planned."""
+    proportional, integral = 0.12 * gain, 0.006 * gain
+    error, frequency = step, 0.0
+    errors = []
+    for _ in range(cycles):
+        errors.append(error)
+        frequency += integral * error
+        error -= proportional * error + frequency
+    return np.array(errors)
+
+
+def test_model_error_of_identical_responses_is_zero():
+    response = type_two_loop(1.0)
+    assert measure.model_error(response, response.copy(), 1e-9) == pytest.approx(0.0)
+
+
+def test_model_error_of_a_gain_off_by_two_fails_the_row():
+    planned = type_two_loop(1.0)
+    assert measure.model_error(type_two_loop(2.0), planned, 1e-9) > 20.0
+    assert measure.model_error(planned, type_two_loop(0.5), 1e-9) > 20.0
+
+
+def test_model_error_of_a_small_gain_error_passes_the_row():
+    assert measure.model_error(type_two_loop(1.1), type_two_loop(1.0), 1e-9) < 20.0
+
+
+@pytest.mark.parametrize("model, measured, step", [
+    (np.zeros(10), np.zeros(9), 1e-9),
+    (np.zeros(10), np.zeros(10), 0.0),
+    (np.full(10, np.nan), np.zeros(10), 1e-9),
+    (np.zeros(1), np.zeros(1), 1e-9),
+])
+def test_model_error_of_garbled_input_fails(model, measured, step):
+    with pytest.raises(MeasureError):
+        measure.model_error(model, measured, step)

@@ -242,6 +242,21 @@ def step_shape(errors):
     return float(crossing), 100.0 * undershoot
 
 
+def model_error(model, measured, step):
+    """Largest difference of two phase step responses, cycle by cycle, in percent of the step."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.ndim != 1 or model.shape != measured.shape:
+        raise MeasureError(f"the responses differ in length: {model.shape} against {measured.shape}")
+    if model.size < 2:
+        raise MeasureError("a step response needs at least two cycles")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise MeasureError("a phase error is not a number")
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError(f"the step must be a non-zero number, not {step!r}")
+    return 100.0 * float(np.max(np.abs(model - measured))) / abs(step)
+
+
 def mean_power(t, current, voltage, start, stop):
     """Mean power drawn from a supply between start and stop.
 
