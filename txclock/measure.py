@@ -150,13 +150,14 @@ class Tail(NamedTuple):
 
 
 def settling_tail(errors, period, fit_cycles=150):
-    """Loop response plus a slow term, fitted to a whole phase-error record.
+    """Final value, tail left and time constants of a phase-error record.
 
-    The model is the final value, a damped oscillation (the loop's own pair of poles), one
-    real pole and a slower term. The slow term is what the tail is for: with one exponential
-    on the last cycles the fit latched onto whichever decay led there, so a large fast term
-    hid a small slow drift. Its time constant is capped at three records, because a slower
-    drift cannot be told from the final value, and there its fitted size stays large.
+    The main decay comes from the whole record, fitted with a damped oscillation (the loop's
+    own pair of poles), one real pole and a slower term. The final value and the tail come from
+    the later half, fitted with two exponentials: with one exponential on the last cycles the
+    fit latched onto whichever decay led there, so a large fast term hid a small slow drift.
+    The slower time constant is capped at three records, because a slower drift cannot be told
+    from the final value, and there its fitted size stays large.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < fit_cycles:
@@ -177,10 +178,17 @@ def settling_tail(errors, period, fit_cycles=150):
                                 envelope * np.sin(omega * k), np.exp(-k / tau_real),
                                 np.exp(-k / (tau_real * ratio))])
 
-    def residual(parameters):
+    # relative weights, so the late ps count as much as the early ns
+    scale = 1.0 / (np.abs(y - np.mean(y[-10:])) + 0.1)
+
+    def solve(parameters):
         columns = basis(parameters)
-        weights, *_ = np.linalg.lstsq(columns, y, rcond=None)
-        return columns @ weights - y
+        weights, *_ = np.linalg.lstsq(columns * scale[:, None], y * scale, rcond=None)
+        return columns, weights
+
+    def residual(parameters):
+        columns, weights = solve(parameters)
+        return (columns @ weights - y) * scale
 
     lower = [np.log(1.0), 0.0, np.log(0.5), np.log(2.0)]
     upper = [np.log(length), np.pi / 2, np.log(length), np.log(6.0 * length)]
@@ -199,22 +207,17 @@ def settling_tail(errors, period, fit_cycles=150):
     if best is None:
         raise MeasureError("the settling tail could not be fitted")
 
-    # slow term at most three records long
-    parameters = best.x
-    tau, tau_real = np.exp(parameters[0]), np.exp(parameters[2])
-    tau_slow = min(tau_real * np.exp(parameters[3]), 3.0 * length)
-    columns = basis(parameters)
-    columns[:, 4] = np.exp(-k / tau_slow)
-    weights, *_ = np.linalg.lstsq(columns, y, rcond=None)
-    final = weights[0]
-    end = columns[-1]
-    terms = weights[1:] * end[1:]
-    tail = float(np.sum(terms))
+    tau, tau_real = np.exp(best.x[0]), np.exp(best.x[2])
+    tau_slow = min(tau_real * np.exp(best.x[3]), 3.0 * length)
+    parameters = best.x.copy()
+    parameters[3] = np.log(tau_slow / tau_real)
+    columns, weights = solve(parameters)
     sizes = {tau: np.hypot(weights[1], weights[2]), tau_real: abs(weights[3]),
              tau_slow: abs(weights[4])}
     main_tau = max(sizes, key=sizes.get)
-    return Tail(float(final) * 1e-12, abs(tail) * 1e-12, float(main_tau * period),
-                float(tau_slow * period), float(terms[3]) * 1e-12)
+    terms = weights[1:] * columns[-1, 1:]
+    return Tail(float(weights[0]) * 1e-12, abs(float(np.sum(terms))) * 1e-12,
+                float(main_tau * period), float(tau_slow * period), float(terms[3]) * 1e-12)
 
 
 def step_shape(errors):
