@@ -76,15 +76,18 @@ OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial t
 def slot():
     """A run slot shared by every loop bench on the machine, when LOOP_SLOTS names a folder.
 
-    Corners run side by side can then share a fixed number of ngspice runs. The wait is bounded
-    by a count of tries, and a run that finds no slot fails.
+    Corners run side by side can then share a fixed number of ngspice runs (3, or the number in
+    the folder's file count). The wait is bounded by a count of tries, and a run that finds no
+    slot fails.
     """
     folder = os.environ.get("LOOP_SLOTS")
     if not folder:
         return contextlib.nullcontext()
-    count = int(os.environ.get("LOOP_SLOT_COUNT", "3"))
     Path(folder).mkdir(parents=True, exist_ok=True)
     for _ in range(5000):
+        # the count can be changed while the benches run
+        limit = Path(folder) / "count"
+        count = int(limit.read_text()) if limit.is_file() else 3
         for index in range(count):
             handle = open(Path(folder) / f"slot{index}", "w")
             try:

@@ -66,6 +66,18 @@ Whole loop faster than the ring deck
 Whole loop at ff drifts slow (open)
    At ff the probe run with the PFD held measured the ring at -19 ppm between its feedback edges at 8.7 and 16.7 ns. In the run on transistors alone the feedback period then stayed 6 to 10 ps over 8 ns, and the phase error grew from 13 to 77 ps, although the pumps raised vp by 3 mV and vi by 0.5 mV. A rerun of both decks with vp, vi and vcm saved showed that the ring itself was still slowing down. It ran at 3.8817 GHz from 4 to 12 ns and 3.8702 GHz from 28 to 36 ns, while vi, vp and vcm stayed within 0.5 mV of the probe's. The probe therefore measured a ring that had not settled, and the vi preset left it about 0.1% slow. Only the ff runs needed the ring kick for their operating point, which starts the ring from a state far from its oscillation, so a slow start-up transient after the kick is the likely cause. This has not been confirmed. The fix to try is a probe that measures after the ring has settled. The settling run at ff, with the fitted ring, settled with a time constant of only 29 ns against 330 ns at tt, which also needs a look.
 
+Correction read from one run
+   The ten cycles on transistors were one run, and its correction was taken against the settling run's phase. Ring drift after the start and any frequency offset went straight into the figure: at tt about 10 ps of the 171% was drift, and a ring 47 ppm fast with dead pumps would have read 25%. The bench now runs two decks side by side, started 15 ps late and 15 ps early, and takes the correction from half their difference, so drift and offsets cancel. A dead loop reads 0% and a wrong sign reads negative.
+
+Probe taken before the ring settled
+   The probe measured one feedback period at 8.7 to 16.7 ns, while the ring was still slowing down after its start. The probe now runs with the PFD held, finds the time from which the ring's frequency (8 ns windows at 2 ns steps) stays within 20 ppm of its final value, and takes the feedback frequency over at least four periods after that. Its two halves must agree within 30 ppm. The late and early runs hold the PFD at least that long.
+
+Tail fit latched onto the last picoseconds
+   The single exponential on the last 150 cycles followed whatever decay led there. It gave 330 ns at tt and 29 ns at ff for responses that look alike (zero crossing at cycles 15 to 20, 17 to 20% undershoot), and a large fast term could hide a small slow one. The fit now takes the whole record, with a damped pair, a real pole and a slow term capped at three records, weighted by the distance from the final value so that the last ps count. A slow term of 2 ps behind a 1 ns response now reads as over 1 ps of tail.
+
+Ring kick on the analog top at tt
+   With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
+
 Bias
 ----
 
