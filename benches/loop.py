@@ -28,7 +28,6 @@ TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 SETTLE_TIME = 2.6e-6
 SETTLE_EXTENSIONS = 2
 TAIL_LIMIT = 1e-12
-FREQUENCY_TOLERANCE = 1e-4       # ring alone
 RING_SETTLE = 2e-9
 RING_WINDOW = 5e-9
 
@@ -330,33 +329,11 @@ def settle(fit, vi0):
 
 # Run on transistors alone, on the IP's top
 
-def tune_vi(band, vi, vp, target):
-    """Preset vi on the transistor ring, within FREQUENCY_TOLERANCE of the target."""
-    points = []
-    for step in range(6):
-        f, _ = ring_runs([(band, vi, vp, f"tune{step}")])[0]
-        points.append((vi, f))
-        note(f"preset search {step}: vi {vi:.6f} V gives {f / 1e9:.6f} GHz "
-             f"({(f / target - 1) * 1e6:+.0f} ppm)")
-        if abs(f / target - 1) < FREQUENCY_TOLERANCE:
-            return vi
-        if len(points) == 1:
-            slope = 0.2 * target
-        else:
-            (v_a, f_a), (v_b, f_b) = points[-2], points[-1]
-            slope = (f_b - f_a) / (v_b - v_a)
-        vi = float(np.clip(vi + (target - f) / slope, 0.3, 0.85))
-    raise SystemExit("loop bench: the preset vi search did not reach 0.01% in six ring runs")
-
-
-
 TOP = ROOT / "spice" / "txclock.spice"
 KICK_TOP = "ikick 0 xtop.o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
 TOP_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", "rshunt=1e10", KICK_TOP)] + AIDS[2:]
-PROBE_LENGTHS = (80e-9, 130e-9)
-PROBE_STEP = 6e-4                # second probe's offset, as a share of the target
-SETTLE_WINDOW = 8e-9
-SETTLE_STEP = 2e-9
+PROBE_LENGTHS = (64e-9, 100e-9)
+SETTLE_STEP_CYCLES = 8
 SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value
 PROBE_PERIODS = 4
 HALVES_TOLERANCE = 3e-5
@@ -437,38 +414,38 @@ def top_run(band, vi, ref_delay, release, stop, folder, name, aids=TOP_AIDS):
 
 
 def ring_settling(t, ring):
-    """Time from which the ring's frequency stays within SETTLE_TOLERANCE of its final value."""
+    """Time from which the ring's frequency stays within SETTLE_TOLERANCE of its final value.
+
+    Each window holds exactly DIVIDE ring cycles, because the divider's modulus switching
+    bends the ring's phase in a pattern that repeats every feedback period (about 250 ppm
+    between quarter periods at tt), and only whole periods average it out.
+    """
     crossings = measure.crossings(t, ring, 0.0, "rise")
-    end = crossings[-1]
-    if end - crossings[0] < 3 * SETTLE_WINDOW:
-        raise measure.MeasureError("the probe is too short to see the ring settle")
-
-    def window_frequency(start, stop):
-        inside = crossings[(crossings >= start) & (crossings < stop)]
-        if inside.size < 8:
-            raise measure.MeasureError(f"only {inside.size} ring edges in {start:g} to {stop:g} s")
-        return 1.0 / np.polyfit(np.arange(inside.size), inside, 1)[0]
-
-    final = window_frequency(end - 2 * SETTLE_WINDOW, end)
-    starts = np.arange(crossings[0], end - SETTLE_WINDOW, SETTLE_STEP)
-    offsets = np.array([window_frequency(start, start + SETTLE_WINDOW) / final - 1
-                        for start in starts])
+    if crossings.size < 6 * DIVIDE:
+        raise measure.MeasureError(f"{crossings.size} ring edges, too few to see the ring settle")
+    frequency = DIVIDE / (crossings[DIVIDE:] - crossings[:-DIVIDE])
+    final = 2 * DIVIDE / (crossings[-1] - crossings[-1 - 2 * DIVIDE])
+    offsets = frequency / final - 1
     outside = np.nonzero(np.abs(offsets) > SETTLE_TOLERANCE)[0]
-    settled = starts[outside[-1]] + SETTLE_WINDOW if outside.size else starts[0]
-    return float(settled), final, offsets, starts
+    settled = crossings[outside[-1] + 1] if outside.size else crossings[0]
+    if outside.size and outside[-1] + 1 >= frequency.size - 2 * DIVIDE:
+        settled = crossings[-1]
+    steps = np.arange(0, frequency.size, SETTLE_STEP_CYCLES)
+    return float(settled), final, offsets[steps], crossings[steps], crossings
 
 
-def probe(run, settle_time):
-    """Feedback frequency over PROBE_PERIODS or more after settling, with its halves compared."""
-    fb = edges(run["t"], run["fb"])
-    after = fb[fb >= settle_time]
-    if after.size < PROBE_PERIODS + 1:
+def probe(crossings, settle_time):
+    """Ring frequency over whole feedback periods after settling, with its halves compared."""
+    after = crossings[crossings >= settle_time]
+    blocks = (after.size - 1) // DIVIDE
+    if blocks < PROBE_PERIODS:
         return None
-    periods = np.diff(after)
-    half = periods.size // 2
-    first, second = np.mean(periods[:half]), np.mean(periods[-half:])
-    return dict(frequency=DIVIDE / float(np.mean(periods)), halves=float(first / second - 1),
-                periods=periods.size, fb=fb)
+    half = blocks // 2
+    middle, end = after[half * DIVIDE], after[2 * half * DIVIDE]
+    first = half * DIVIDE / (middle - after[0])
+    second = half * DIVIDE / (end - middle)
+    return dict(frequency=2 * half * DIVIDE / (end - after[0]), halves=float(first / second - 1),
+                periods=2 * half)
 
 
 def refbuf_delay(run, first_edge):
@@ -479,56 +456,40 @@ def refbuf_delay(run, first_edge):
     return float(np.median(ref - source))
 
 
-def probe_pair(band, vi, slope, target):
-    """Two probes with the PFD held, at vi and a step away, run side by side."""
-    other = vi - PROBE_STEP * target / slope
+def whole_loop_probe(band, vi, slope, target):
+    """Probe with the PFD held: settling time, whole-loop frequency and the preset for the target."""
     for length in PROBE_LENGTHS:
-        settings = [(vi, "probe_a"), (other, "probe_b")]
-        with ThreadPoolExecutor(2) as pool:
-            runs = list(pool.map(lambda item: top_run(band, item[0], 2e-9, length, length,
-                                                      WORK / "transistor" / item[1], "probe"),
-                                 settings))
-        if runs[0]["aid"] != runs[1]["aid"]:
-            raise SystemExit("loop bench: the two probes started with different aids")
-        settle_time = 0.0
-        for (value, tag), run in zip(settings, runs):
-            settled, final, offsets, starts = ring_settling(run["t"], run["ring"])
-            note(f"{tag} of {length * 1e9:.0f} ns took {run['minutes']:.1f} min: vi {value:.6f} V, "
-                 f"ring settled within {SETTLE_TOLERANCE * 1e6:.0f} ppm from {settled * 1e9:.1f} ns")
-            note(f"  ring offset against its final {final / 1e9:.6f} GHz, ppm at 2 ns steps: "
-                 + " ".join(f"{offset * 1e6:.0f}" for offset in offsets))
-            note(f"  vp - vcm {1e3 * (run['vp'][-1] - run['vcm'][-1]):+.2f} mV, vi moved "
-                 f"{1e3 * (run['vi'][-1] - run['vi'][0]):+.3f} mV over the probe")
-            settle_time = max(settle_time, settled)
-        probes = [probe(run, settle_time) for run in runs]
-        if all(probes):
+        run = top_run(band, vi, 2e-9, length, length, WORK / "transistor" / "probe", "probe")
+        settle_time, final, offsets, times, crossings = ring_settling(run["t"], run["ring"])
+        note(f"probe of {length * 1e9:.0f} ns took {run['minutes']:.1f} min with "
+             f"{run['aid'][0]}: vi {vi:.6f} V, ring within {SETTLE_TOLERANCE * 1e6:.0f} ppm of "
+             f"its final {final / 1e9:.6f} GHz from {settle_time * 1e9:.1f} ns")
+        note("  ring offset over one feedback period of cycles, ppm at ns: "
+             + " ".join(f"{offset * 1e6:.0f}@{time * 1e9:.0f}" for offset, time in zip(offsets, times)))
+        note(f"  vp - vcm {1e3 * (run['vp'][-1] - run['vcm'][-1]):+.3f} mV, vi moved "
+             f"{1e3 * (run['vi'][-1] - run['vi'][0]):+.3f} mV over the probe")
+        result = probe(crossings, settle_time)
+        if result:
             break
         note(f"fewer than {PROBE_PERIODS} feedback periods after {settle_time * 1e9:.1f} ns, "
-             "probes repeated longer")
+             "probe repeated longer")
     else:
         raise SystemExit(f"loop bench: the whole loop's ring had not settled with "
                          f"{PROBE_PERIODS} feedback periods left in a {length * 1e9:.0f} ns probe")
-    for (value, tag), result in zip(settings, probes):
-        note(f"{tag}: {result['periods']} feedback periods after {settle_time * 1e9:.1f} ns, ring "
-             f"{result['frequency'] / 1e9:.6f} GHz ({(result['frequency'] / target - 1) * 1e6:+.1f} "
-             f"ppm), halves differ by {result['halves'] * 1e6:+.1f} ppm")
-        if abs(result["halves"]) > HALVES_TOLERANCE:
-            raise SystemExit(f"loop bench: the {tag} halves differ by {result['halves'] * 1e6:.1f} ppm, "
-                             f"more than {HALVES_TOLERANCE * 1e6:.0f} ppm, so the ring is still drifting")
+    offset = result["frequency"] / target - 1
+    note(f"probe: {result['periods']} feedback periods of ring cycles after "
+         f"{settle_time * 1e9:.1f} ns, ring {result['frequency'] / 1e9:.6f} GHz "
+         f"({offset * 1e6:+.1f} ppm), halves differ by {result['halves'] * 1e6:+.1f} ppm")
+    if abs(result["halves"]) > HALVES_TOLERANCE:
+        raise SystemExit(f"loop bench: the probe's halves differ by {result['halves'] * 1e6:.1f} ppm, "
+                         f"more than {HALVES_TOLERANCE * 1e6:.0f} ppm, so the ring is still drifting")
 
-    # whole-loop preset, by interpolation between the probes
-    (f_a, f_b) = (probes[0]["frequency"], probes[1]["frequency"])
-    share = (target - f_a) / (f_b - f_a)
-    if not -3.0 <= share <= 4.0:
-        raise SystemExit(f"loop bench: the target lies {share:.1f} probe steps away, too far to trust")
-    preset = vi + share * (other - vi)
-    count = min(probes[0]["fb"].size, probes[1]["fb"].size)
-    fb_a, fb_b = probes[0]["fb"][:count], probes[1]["fb"][:count]
-    if np.max(np.abs(fb_b - fb_a)) > PERIOD / 4:
-        raise SystemExit("loop bench: the probes' feedback edges could not be paired")
-    return dict(vi=preset, fb=fb_a + share * (fb_b - fb_a), settle_time=settle_time,
-                aid=runs[0]["aid"], refbuf=refbuf_delay(runs[0], 2e-9),
-                minutes=max(run["minutes"] for run in runs))
+    # The preset moves by the ring-alone slope, which matched the whole loop's within 1% at
+    # tt. Feedback edges then move in proportion to their time from the start.
+    fb = edges(run["t"], run["fb"])
+    return dict(vi=vi + (target - result["frequency"]) / slope,
+                fb=fb * result["frequency"] / target, settle_time=settle_time,
+                aid=run["aid"], refbuf=refbuf_delay(run, 2e-9), minutes=run["minutes"])
 
 
 def main_pair(band, preset, settled):
@@ -584,17 +545,16 @@ def main():
     note(f"band {band} kept, preset vi {vi0:.4f} V")
     note(f"stage time: band and fit {(time.time() - started) / 60:.1f} min")
 
-    # settling run beside the ring preset and the whole loop's probes
+    # settling run beside the whole loop's probe
     started = time.time()
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(settle, fit, vi0)
-        vi = tune_vi(band, vi0, VCM, target)
         vi_points, frequency = fit["vi_curve"]
-        slope = float(np.interp(vi, vi_points, np.gradient(frequency, vi_points)))
-        preset = probe_pair(band, vi, slope, target)
-        note(f"stage time: ring preset and probes {(time.time() - started) / 60:.1f} min")
+        slope = float(np.interp(vi0, vi_points, np.gradient(frequency, vi_points)))
+        preset = whole_loop_probe(band, vi0, slope, target)
+        note(f"stage time: probe {(time.time() - started) / 60:.1f} min")
         settled = settling.result()
-    note(f"stage time: settling run beside them {(time.time() - started) / 60:.1f} min")
+    note(f"stage time: settling run beside it {(time.time() - started) / 60:.1f} min")
 
     errors = settled["errors"]
     static = measure.static_phase(errors)
