@@ -421,31 +421,14 @@ def ring_settling(t, ring):
     between quarter periods at tt), and only whole periods average it out.
     """
     crossings = measure.crossings(t, ring, 0.0, "rise")
-    if crossings.size < 6 * DIVIDE:
-        raise measure.MeasureError(f"{crossings.size} ring edges, too few to see the ring settle")
-    frequency = DIVIDE / (crossings[DIVIDE:] - crossings[:-DIVIDE])
-    final = 2 * DIVIDE / (crossings[-1] - crossings[-1 - 2 * DIVIDE])
-    offsets = frequency / final - 1
-    outside = np.nonzero(np.abs(offsets) > SETTLE_TOLERANCE)[0]
-    settled = crossings[outside[-1] + 1] if outside.size else crossings[0]
-    if outside.size and outside[-1] + 1 >= frequency.size - 2 * DIVIDE:
-        settled = crossings[-1]
-    steps = np.arange(0, frequency.size, SETTLE_STEP_CYCLES)
-    return float(settled), final, offsets[steps], crossings[steps], crossings
+    settled, final, offsets = measure.frequency_settling(crossings, DIVIDE, SETTLE_TOLERANCE)
+    steps = np.arange(0, offsets.size, SETTLE_STEP_CYCLES)
+    return settled, final, offsets[steps], crossings[steps], crossings
 
 
 def probe(crossings, settle_time):
     """Ring frequency over whole feedback periods after settling, with its halves compared."""
-    after = crossings[crossings >= settle_time]
-    blocks = (after.size - 1) // DIVIDE
-    if blocks < PROBE_PERIODS:
-        return None
-    half = blocks // 2
-    middle, end = after[half * DIVIDE], after[2 * half * DIVIDE]
-    first = half * DIVIDE / (middle - after[0])
-    second = half * DIVIDE / (end - middle)
-    return dict(frequency=2 * half * DIVIDE / (end - after[0]), halves=float(first / second - 1),
-                periods=2 * half)
+    return measure.frequency_halves(crossings, settle_time, DIVIDE, PROBE_PERIODS)
 
 
 def refbuf_delay(run, first_edge):

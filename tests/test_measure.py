@@ -315,3 +315,56 @@ def test_model_error_of_a_small_gain_error_passes_the_row():
 def test_model_error_of_garbled_input_fails(model, measured, step):
     with pytest.raises(MeasureError):
         measure.model_error(model, measured, step)
+
+
+# settling and halves of a ring's frequency
+
+def settling_ring(settle=25e-9, stop=64e-9, f=3.875e9, start_offset=-300e-6, wobble=250e-6):
+    """Edges of a ring whose frequency settles exponentially, with a phase wobble every 31 cycles."""
+    cycles = np.arange(int(stop * f))
+    time = cycles / f
+    tau = settle / np.log(abs(start_offset) / 20e-6) * 0.8
+    drift = start_offset * tau * (1 - np.exp(-time / tau))
+    wobble_phase = wobble / (2 * np.pi) * 31 / f * np.sin(2 * np.pi * cycles / 31)
+    return time - drift + wobble_phase
+
+
+def test_frequency_settling_of_a_settling_ring():
+    edges = settling_ring()
+    settled, final, _ = measure.frequency_settling(edges, 31, 2e-5)
+    assert 15e-9 < settled < 25e-9
+    assert final == pytest.approx(3.875e9, rel=5e-6)
+
+
+def test_frequency_settling_of_a_steady_ring_is_its_first_edge():
+    edges = np.arange(300) / 3.875e9 + 1e-9
+    settled, _, offsets = measure.frequency_settling(edges, 31, 2e-5)
+    assert settled == pytest.approx(1e-9) and np.max(np.abs(offsets)) < 1e-9
+
+
+def test_frequency_settling_of_a_drifting_ring_is_the_last_edge():
+    cycles = np.arange(400)
+    edges = cycles / 3.875e9 * (1 + 1e-4 * cycles / 400)
+    settled, _, _ = measure.frequency_settling(edges, 31, 2e-5)
+    assert settled == pytest.approx(edges[-1])
+
+
+def test_frequency_settling_of_a_short_or_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        measure.frequency_settling(np.arange(100) * 1e-10, 31, 2e-5)
+    with pytest.raises(MeasureError):
+        measure.frequency_settling(np.arange(300)[::-1] * 1e-10, 31, 2e-5)
+
+
+def test_frequency_halves_of_a_steady_and_a_slowing_ring():
+    steady = np.arange(400) / 3.875e9
+    result = measure.frequency_halves(steady, 10e-9, 31, 4)
+    assert result["frequency"] == pytest.approx(3.875e9, rel=1e-9)
+    assert abs(result["halves"]) < 1e-9 and result["periods"] % 2 == 0
+    cycles = np.arange(400)
+    slowing = cycles / 3.875e9 * (1 + 2e-4 * cycles / 400)
+    assert measure.frequency_halves(slowing, 10e-9, 31, 4)["halves"] > 3e-5
+
+
+def test_frequency_halves_needs_enough_periods():
+    assert measure.frequency_halves(np.arange(400) / 3.875e9, 80e-9, 31, 4) is None

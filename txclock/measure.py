@@ -260,6 +260,47 @@ def model_error(model, measured, step):
     return 100.0 * float(np.max(np.abs(model - measured))) / abs(step)
 
 
+def frequency_settling(crossings, cycles, tolerance):
+    """Time from which the frequency over every window of cycles stays within tolerance of the final.
+
+    crossings are rising edge times. The final frequency is taken over the last two windows.
+    Returns the settling time, the final frequency and each window's offset from it, one for
+    each window that starts at an edge. The settling time is the last edge when the record
+    settles only inside its last two windows.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 6 * cycles:
+        raise MeasureError(f"{crossings.size} edges, at least {6 * cycles} needed to see settling")
+    if not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise MeasureError("the edge times are not finite and increasing")
+    frequency = cycles / (crossings[cycles:] - crossings[:-cycles])
+    final = 2 * cycles / (crossings[-1] - crossings[-1 - 2 * cycles])
+    offsets = frequency / final - 1
+    outside = np.nonzero(np.abs(offsets) > tolerance)[0]
+    settled = crossings[outside[-1] + 1] if outside.size else crossings[0]
+    if outside.size and outside[-1] + 1 >= frequency.size - 2 * cycles:
+        settled = crossings[-1]
+    return float(settled), float(final), offsets
+
+
+def frequency_halves(crossings, start, cycles, blocks):
+    """Frequency over whole windows of cycles after start, and how far its two halves differ.
+
+    Returns None when fewer than blocks windows fit. The halves hold equal numbers of windows.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    after = crossings[crossings >= start]
+    count = (after.size - 1) // cycles
+    if count < blocks:
+        return None
+    half = count // 2
+    middle, end = after[half * cycles], after[2 * half * cycles]
+    first = half * cycles / (middle - after[0])
+    second = half * cycles / (end - middle)
+    return dict(frequency=2 * half * cycles / (end - after[0]), halves=float(first / second - 1),
+                periods=2 * half)
+
+
 def mean_power(t, current, voltage, start, stop):
     """Mean power drawn from a supply between start and stop.
 
