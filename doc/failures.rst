@@ -73,7 +73,7 @@ Probe taken before the ring settled
    The probe measured one feedback period at 8.7 to 16.7 ns, while the ring was still slowing down after its start. The probe now runs with the PFD held, finds the time from which the ring's frequency stays within 20 ppm of its final value, and takes the ring's frequency over at least four feedback periods after that. Its two halves must agree within 30 ppm, and the late and early runs hold the PFD at least that long. In a first probe at tt the ring ran 260 ppm slow 4 ns after the start and came within 20 ppm at 25 to 28 ns.
 
 Ring frequency in windows of time
-   The first settling test took the ring's frequency in 8 ns windows of time and never saw it settle, because the divider bends the ring's phase in a pattern that repeats every feedback period (windows at 2 ns steps read -280, -64, +204 and +11 ppm over and over at tt). The feedback period alone also varies by 300 ppm from one period to the next in a pattern four periods long, which fits fb4's toggling. Every window now holds exactly 31 ring cycles, one feedback period, and the halves of the probe hold whole periods.
+   The first settling test took the ring's frequency in 8 ns windows of time and never saw it settle, because the divider bends the ring's phase in a pattern that repeats every feedback period (windows at 2 ns steps read -280, -64, +204 and +11 ppm over and over at tt). The feedback period alone also varies by 300 ppm from one period to the next, in a pattern four periods long. fb4 toggles with that pattern and is the likely cause, which was not traced. Every window now holds exactly 31 ring cycles, one feedback period, and the halves of the probe hold whole periods.
 
 Tail fit latched onto the last picoseconds
    The single exponential on the last 150 cycles followed whatever decay led there. It gave 330 ns at tt and 29 ns at ff for responses that look alike (zero crossing at cycles 15 to 20, 17 to 20% undershoot), and a large fast term could hide a small slow one. The fit now takes the whole record, with a damped pair, a real pole and a slow term capped at three records, weighted by the distance from the final value so that the last ps count. A slow term of 2 ps behind a 1 ns response now reads as over 1 ps of tail.
