@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txclock import measure, ngspice  # noqa: E402
+from txclock import fit, measure, model, ngspice  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -515,6 +515,23 @@ def main_pair(band, preset, settled):
     return results
 
 
+def model_comparison(band, settled):
+    """The loop model fitted at this corner, given the settling run's phase step."""
+    started = time.time()
+    # one fit run at a time, beside the late and early runs
+    fit.WORKERS = 1
+    parameters = fit.fit_corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                WORK / "model")
+    parameters.to_json(WORK / "model" / "parameters.json")
+    errors = settled["errors"]
+    response = model.phase_step_response(parameters, DIVIDE, band, float(errors[0]), errors.size)
+    note(f"model fit and step response took {(time.time() - started) / 60:.1f} min; model against "
+         "the settling run, ps at cycles 0, 10, 20, 40 and the last: "
+         + ", ".join(f"{response[k] * 1e12:.1f}/{errors[k] * 1e12:.1f}"
+                     for k in (0, 10, 20, 40, errors.size - 1)))
+    return measure.model_error(response, errors, float(errors[0]))
+
+
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     target = DIVIDE * FREF
@@ -560,8 +577,12 @@ def main():
     started = time.time()
     note(f"whole-loop preset vi {preset['vi']:.6f} V, ring settled from "
          f"{preset['settle_time'] * 1e9:.1f} ns, refbuf delay {preset['refbuf'] * 1e12:.1f} ps")
-    runs = main_pair(band, preset, mean_error)
-    note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
+    with ThreadPoolExecutor(1) as pool:
+        comparison = pool.submit(model_comparison, band, settled)
+        runs = main_pair(band, preset, mean_error)
+        note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
+        model_error = comparison.result()
+    note(f"stage time: model fit beside them {(time.time() - started) / 60:.1f} min")
     late, early = runs["late"]["errors"], runs["early"]["errors"]
     note("response, half the difference of the runs, ps: "
          + " ".join(f"{0.5 * (a - b) * 1e12:.1f}" for a, b in zip(late, early)))
@@ -573,12 +594,16 @@ def main():
     figure("count_error", max(runs["late"]["count"], runs["early"]["count"]))
     figure("correction_pct", measure.correction(late, early))
     figure("power_mw", 0.5 * (runs["late"]["power"] + runs["early"]["power"]) * 1e3)
+    note("model_error_pct: the model fitted at this corner against the settling run, largest "
+         "difference over the step response as a share of the step")
+    figure("model_error_pct", model_error)
     figure("band", band)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.NgspiceError, FileNotFoundError, ValueError) as error:
+    except (measure.MeasureError, ngspice.NgspiceError, fit.FitError, FileNotFoundError,
+            ValueError, RuntimeError) as error:
         print(f"loop bench failed at {CORNER}: {error}", file=sys.stderr)
         sys.exit(1)
