@@ -81,6 +81,9 @@ Tail fit latched onto the last picoseconds
 Ring kick on the analog top at tt
    With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
 
+Loop bench over its 45 minutes at tt (open)
+   The first run of the bench in this form at tt was stopped by signoff at its 45-minute limit. The band and fit stage took 8.5 minutes and the fitted settling run 33.6 minutes, and the 64 ns probe had not finished after 39 minutes, so the late and early runs never started. The machine carried a load of 9 to 13 on 8 cores from other runs, and the whole loop on transistors ran at about 14 s of CPU a ns and 40% of a core, against 4.7 s a ns measured earlier. At the earlier rate the probe and the two 117 ns runs would take about 5 and 9 minutes. The bench has not yet been timed on a quiet machine.
+
 Bias
 ----
 
