@@ -52,7 +52,7 @@ Clamp level followed vcc
    The clamp level came from an rppd divider at 0.889 of vcc, while the ring's high level sits one Vbe under vcc. The clamped swing therefore moved 0.11 V per volt of vcc, and the frequency about 37%/V, as much as the tuning gain. vclamp now hangs from vcc through rppd carrying a Vbe/R current made inside the ring, from two cascaded Vbe/R cells, so vcc enters only through the logarithm of a current. In an operating-point sweep of vcc from 2.3 to 2.7 V at tt, vcc - vclamp moves 1.2 mV per volt (4 mV per volt at ss). The clamp drop now follows one Vbe in temperature, 0.224 V at ss, 0.263 V at tt and 0.289 V at ff. The four bias devices of the new cells run with self-heating off, because with it on their thermal nodes returned NaN and the first transient stopped at its initial time point.
 
 Supply pushing still high (open)
-   With the clamp fixed, the osc bench still reads about 20%/V of pushing at tt and 21%/V at ff. The tail current itself follows vcc. A DC sweep of the V-to-I converter alone, fed by an ideal 50 uA, moves ictl 8%/V with vcc, from channel-length modulation in its three mirror stages (xmpf and xmpt, xmnc, xmpo and xmpq), and the bias block's ibias_vtoi comes from a plain PMOS on vcc. Cascodes on xmpo, xmpf and xmnc cut the converter's part to 2.2%/V in the same sweep, but they lower ictl by 4.5% and have not been run in the osc bench, so they are not in the design yet.
+   With the clamp fixed, the osc bench still reads 20.5%/V of pushing at tt, 18.1%/V at ss and 21.5%/V at ff. The tail current itself follows vcc. A DC sweep of the V-to-I converter alone, fed by an ideal 50 uA, moves ictl 8%/V with vcc, from channel-length modulation in its three mirror stages (xmpf and xmpt, xmnc, xmpo and xmpq), and the bias block's ibias_vtoi comes from a plain PMOS on vcc. Cascodes on xmpo, xmpf and xmnc cut the converter's part to 2.2%/V in the same sweep, but they lower ictl by 4.5% and have not been run in the osc bench, so they are not in the design yet.
 
 Oscillator measured before it settled
    The first osc bench counted 16 cycles from the 6th crossing, 2 to 3.5 ns after the start kick. The ring's self-heating settles with a time constant near 5 ns (cth and rth of npn13G2 at Nx=1 give 4.9 ns). At tt, band 0 with vi at 0.35 V, the ring still slowed by about 75 ppm per ns at 20 ns. The bench now waits 22 ns before its first window and prints settle_ns, the end of the last eight-cycle window that is more than 200 ppm off the settled ring.
@@ -64,7 +64,13 @@ Stopped on a PWL breakpoint
    With the whole osc run in one transient, ngspice stopped at tt with "timestep too small" in the prescaler's tail device, exactly at the PWL corner where the band code changed from 0 to 1 at vi = 0.35 V. Moving the corner by 1.4 ps or slowing the edge to 100 ps did not help. The band code, vi, vp and the vcc steps are now driven by smooth tanh steps of about 20 ps, which set no breakpoints.
 
 Osc bench too slow for the fault run
-   The deck of 24 transients took about 24 minutes a corner, each transient paying its own operating point and start-up. The bench now runs one transient, which waits out the start-up once, then steps the band code and the control levels, and waits only 1 ns after a band switch and 9 ns after a step of vi, whose mirror in the converter settles with a time constant near 1.4 ns.
+   The deck of 24 transients took about 60 s of CPU a transient at tt, about 24 minutes a corner, each transient paying its own operating point and start-up. The bench now runs one transient of 140 ns, which waits out the start-up once, then steps the band code and the control levels. It waits 1 ns after a band switch and 9 ns after a step of vi, whose mirror in the converter settles with a time constant near 1.4 ns, and integrates with a 5 ps step. It still takes about 10 minutes of CPU at tt and 13 at ff, over the 8 minutes aimed at.
+
+Span re-centred
+   The old span had 2.3% of margin at each end (ss top 4.09 GHz, ff bottom 3.18 GHz). The new clamp, about 0.26 V at tt, made the ring 18% faster, and the band caps grew by 1.35 (unit 2.9 by 2.9 um, switches scaled with them), which widened the span. The osc bench now gives 2.27 to 4.84 GHz at ss, 2.54 to 5.83 GHz at tt and 3.03 to 7.09 GHz at ff, with the smallest band overlap 40%, 63% and 80%.
+
+Small swing at ss (open)
+   At ss, o1 swings only 61 mV single-ended at band 3 with vi at vcm (132 mV at tt, 158 mV at ff), because the high level no longer reaches the load rail within a half period. At ss the tuning gain also reads irregularly from band to band (30 to 45%/V) and alpha_p at band 3 reads 0.07 per volt against 0.21 and 0.24 at bands 0 and 7. Whether the prescaler still divides at this level has not been checked, and an irregular load from it is the suspected cause.
 
 Loop bench
 ----------
