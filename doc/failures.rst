@@ -78,6 +78,9 @@ Start-up stuck
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
 
+vwin low comparator dead when slow and cold
+   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
+
 Phase detector
 --------------
 
