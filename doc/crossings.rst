@@ -1,0 +1,126 @@
+Crossing runs
+=============
+
+The sign-off corners move process, temperature and supplies together. The ss corner runs hot at the low supplies, and the ff corner runs cold at the high supplies. The specification's ranges allow other combinations as well, and some of them are harder on a block than either corner: slow devices in the cold, fast devices in the heat with little supply, vcc high while vdd is low (the two rails vary independently), and passives at their own extremes with typical transistors. We ran the shortest testbench of each block once at these crossings, outside CI. Every figure on this page comes from the schematic with the PDK's models and estimated wire loads, in the run named beside it.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Case
+     - Transistors
+     - Temperature
+     - vdd
+     - vcc
+     - rppd, cap_cmim and npn13G2
+   * - slow cold
+     - ss
+     - -40 C
+     - 1.14 V
+     - 2.375 V
+     - wcs
+   * - fast hot, low supplies
+     - ff
+     - 125 C
+     - 1.14 V
+     - 2.375 V
+     - bcs
+   * - fast hot, split supplies
+     - ff
+     - 125 C
+     - 1.14 V
+     - 2.625 V
+     - bcs
+   * - typical, slow passives
+     - tt
+     - 27 C
+     - 1.2 V
+     - 2.5 V
+     - rppd and cap_cmim wcs, npn13G2 typical
+   * - typical, fast passives
+     - tt
+     - 27 C
+     - 1.2 V
+     - 2.5 V
+     - rppd and cap_cmim bcs, npn13G2 typical
+
+The first three cases are runs of ``signoff sim``, for example:
+
+.. code-block:: sh
+
+   signoff sim signoff/txclock.toml divider --corner ss --at temp=-40
+   signoff sim signoff/txclock.toml divider --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375
+   signoff sim signoff/txclock.toml divider --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625
+
+``signoff sim`` cannot set the passives' corner by itself. Its ``--at`` option adds ``.param`` lines only, and the model sections for res, cap and hbt come from the ``[[corner]]`` entries of the locked limits. For the two typical cases we took the deck and cell netlist that ``signoff sim`` wrote for the slow cold case and changed only their header: ``mos_tt`` and ``dio_tt``, ``res_wcs`` and ``cap_wcs`` (or ``res_bcs`` and ``cap_bcs``), ``hbt_typ``, ``.temp 27``, vdd 1.2 V and vcc 2.5 V. ngspice then ran that deck with the start-up file that ``signoff sim`` uses.
+
+Divider chain
+-------------
+
+The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz, N = 26 and 32 at 5.1 GHz, and N = 32 at 6.5 GHz, the top band at ff. A last case disables the bias, so every bias current is zero and the ring's taps rest at their high level. In every case it takes the largest voltage between the gate of an sg13_lv device in cml2cmos and its source, drain or vss, as a share of vdd, once the supplies are up. That share must stay at or below 110%. count_error is the worst miscount over all cases and count_error_4g0 the worst over the 4 GHz cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - fast hot, split supplies (the failing case of the review's finding L3)
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``, then the same deck by hand for the cases after N = 30
+     - Every N counted at 4 GHz, and N = 26 and 32 at 5.1 GHz and N = 32 at 6.5 GHz read 25.993, 31.993 and 31.991 input cycles a period (count_error 0.009). Gate stress 101.4% of vdd enabled and 100.0% disabled, with 0.27 uA from vcc and 0.17 uA from vdd into the disabled cml2cmos. The first run stopped on the 30-minute time-out of ``signoff sim`` after N = 30 at 4 GHz on a loaded machine, so the bench now allows 90 minutes and the rest of the cases ran in the deck that run wrote.
+   * - slow cold
+     - not run
+     - not run with the final cml2cmos. A hand-run deck of the prescaler, cml2cmos and counters at 4.4 GHz with N = 32 counted 4.0 input cycles a clock period there, with the pair's common mode at 0.89 V.
+   * - fast hot, low supplies
+     - not run
+     - not run, listed as pending
+   * - typical, slow and fast passives
+     - not run
+     - not run, listed as pending
+
+Phase detector and reference buffer
+-----------------------------------
+
+The pfd testbench (benches/blocks/pfd.sp) contains the reference buffer, fed through 50 Ohm with 100 ps edges, and the PFD with its pump loads. It sweeps the input offset from -200 to +200 ps and checks that hold keeps both outputs low. Neither block uses vcc or a kit passive. ``signoff sim`` refuses ``--at vcc`` for this bench, so the two fast hot cases are one run at 1.14 V, and the wcs and bcs runs gave identical figures. t_on is the overlap of UP and DN at zero offset, skew the worst delay between an output and its complement, and the gain is the change of net UP minus DN width per ps of offset between -10 and +10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - slow cold
+     - ``--corner ss --at temp=-40``
+     - t_on 354 ps, skew 2.95 ps, gain 1.07, refbuf delay 154 ps, hold holds. The skew is just inside the 3 ps that the complementary outputs are sized for.
+   * - fast hot (both fast hot cases)
+     - ``--corner ff --at temp=125 --at vdd=1.14``
+     - t_on 246 ps, skew 1.96 ps, gain 1.07, refbuf delay 114 ps, hold holds
+   * - typical, slow passives
+     - tt deck by hand, res_wcs and cap_wcs
+     - t_on 291 ps, skew 0.70 ps, gain 1.07, refbuf delay 131 ps, hold holds
+   * - typical, fast passives
+     - tt deck by hand, res_bcs and cap_bcs
+     - identical to slow passives
+
+Window comparators
+------------------
+
+The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - slow cold
+     - ``--corner ss --at temp=-40``
+     - Passes. Offsets 0.43 mV (low) and 0.21 mV (high), kickback 1.96 mV on vwin_lo. Before the low comparator got its pmos input, vi_low stayed 0 at every step here (Design failures).
+   * - typical (the tt corner itself)
+     - tt deck of ``signoff sim`` run by hand with the final vwin
+     - Passes. Offsets 0.63 mV and 0.52 mV, kickback 2.92 mV on vwin_lo.
+   * - fast hot, low and split supplies
+     - not run
+     - not run with the final vwin, listed as pending
+   * - typical, slow and fast passives
+     - not run
+     - not run with the final vwin, listed as pending
