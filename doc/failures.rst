@@ -92,3 +92,6 @@ Divider
 
 Level converter above vdd at high vcc
    cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
+
+Slow start of the replica
+   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
