@@ -120,6 +120,9 @@ Start-up stuck
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
 
+vwin low comparator dead when slow and cold
+   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
+
 Phase detector
 --------------
 
@@ -155,3 +158,12 @@ No operating point in the fit decks
 
 Overlapping feedback pulses in the pump run
    With fb high for half a period, an fb edge 3 ns late followed by one 3 ns early gave the PWL source times that went backwards. fb is now high for 1.5 ns.
+
+Divider
+-------
+
+Level converter above vdd at high vcc
+   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
+
+Slow start of the replica
+   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
