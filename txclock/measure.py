@@ -166,3 +166,136 @@ def mean_power(t, current, voltage, start, stop):
     grid = np.concatenate([[start], t[inside], [stop]])
     values = np.interp(grid, t, current)
     return voltage * float(np.trapezoid(values, grid)) / (stop - start)
+
+
+def _cycle(t, v, start, stop):
+    t, v = _series(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    return grid, np.interp(grid, t, v)
+
+
+def window_charge(t, current, start, stop):
+    """Charge that a current carries between start and stop."""
+    grid, values = _cycle(t, current, start, stop)
+    return float(np.trapezoid(values, grid))
+
+
+def periodic_part(t, v, start, stop, points=4096):
+    """One period of v on a uniform grid, with the straight line from its start to its end removed.
+
+    A signal that has not quite settled steps between the ends of the window. Taking the line
+    out leaves the part that repeats every period.
+    """
+    grid, values = _cycle(t, v, start, stop)
+    uniform = start + (stop - start) * np.arange(points) / points
+    sampled = np.interp(uniform, grid, values)
+    trend = values[0] + (values[-1] - values[0]) * (uniform - start) / (stop - start)
+    return uniform, sampled - trend
+
+
+def periodic_ripple(t, v, start, stop):
+    """Peak-to-peak of the repeating part of v over one period."""
+    _, ripple = periodic_part(t, v, start, stop)
+    return float(np.ptp(ripple))
+
+
+def fm_spurs(t, deviation, start, stop, harmonics=10):
+    """Sidebands of a periodic frequency deviation, in dBc, at 1 to harmonics times 1/(stop - start).
+
+    The window must hold exactly one period of the deviation (in Hz). Narrowband FM: the
+    harmonic k of peak deviation df_k gives a sideband at k fm of df_k / (2 k fm) against the carrier.
+    """
+    if harmonics < 1:
+        raise MeasureError("at least one harmonic is needed")
+    _, part = periodic_part(t, deviation, start, stop)
+    fm = 1.0 / (stop - start)
+    points = part.size
+    if harmonics >= points // 2:
+        raise MeasureError(f"{harmonics} harmonics from {points} points")
+    spectrum = np.fft.rfft(part) / points
+    levels = []
+    for k in range(1, harmonics + 1):
+        peak = 2.0 * abs(spectrum[k])
+        beta = peak / (k * fm)
+        levels.append(20.0 * np.log10(max(beta / 2.0, 1e-15)))
+    return np.array(levels)
+
+
+def ref_spur(t, deviation, start, stop, harmonics=10):
+    """Largest sideband of fm_spurs, in dBc, and its harmonic number."""
+    levels = fm_spurs(t, deviation, start, stop, harmonics)
+    index = int(np.argmax(levels))
+    return float(levels[index]), index + 1
+
+
+def stepped_offsets(edges, segments, degree=2, lead=0.0):
+    """Frequency offset of each stepped state against a slow drift, by least squares.
+
+    segments is a list of (start, stop, state), with state 0 for the base and 1, 2 ... for
+    the stepped states. Every period between two edges that lies inside a segment, after its
+    first lead seconds, is one sample of frequency. The samples are fitted with a polynomial
+    of degree in time plus one constant for each stepped state. Returns the base frequency at
+    the middle of the segments and the offsets of states 1, 2 ... in Hz.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError("stepped offsets need at least two finite edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    states = sorted({int(state) for _, _, state in segments})
+    if not segments or states[0] != 0 or states != list(range(len(states))) or len(states) < 2:
+        raise MeasureError("segments need the base state 0 and stepped states numbered from 1")
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    periods = np.diff(edges)
+    rows, values = [], []
+    first = min(start for start, _, _ in segments)
+    last = max(stop for _, stop, _ in segments)
+    centre, scale = 0.5 * (first + last), 0.5 * (last - first)
+    for start, stop, state in segments:
+        inside = (edges[:-1] >= start + lead) & (edges[1:] <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"under two whole periods in the segment from {start:g} to {stop:g} s")
+        for middle, period in zip(middles[inside], periods[inside]):
+            x = (middle - centre) / scale
+            rows.append([x ** power for power in range(degree + 1)]
+                        + [1.0 if state == k else 0.0 for k in states[1:]])
+            values.append(1.0 / period)
+    solution, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    if rank < len(rows[0]):
+        raise MeasureError("the segments do not separate the steps from the drift")
+    return float(solution[0]), solution[degree + 1:]
+
+
+def current_gain(edges, t, current, start, stop, degree=2):
+    """Ring frequency against its tail current, by least squares over one run.
+
+    Every period between start and stop gives one sample of frequency and of the mean
+    current over that period. The samples are fitted with a polynomial of degree in time,
+    for the ring's slow drift, plus a gain in Hz/A. Returns the frequency at the middle of
+    the window at the mean current, and the gain.
+    """
+    edges = np.asarray(edges, dtype=float)
+    t, current = _series(t, current)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < degree + 4:
+        raise MeasureError(f"{edges.size} edges between {start:g} and {stop:g} s, too few for a fit")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("the current waveform does not cover the edges")
+    periods = np.diff(edges)
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    charge = np.interp(edges, t, cumulative)
+    mean_current = np.diff(charge) / periods
+    if np.ptp(mean_current) <= 0:
+        raise MeasureError("the tail current does not move, so no gain can be fitted")
+    centre, scale = 0.5 * (start + stop), 0.5 * (stop - start)
+    x = (middles - centre) / scale
+    offset = mean_current - np.mean(mean_current)
+    matrix = np.column_stack([x ** power for power in range(degree + 1)] + [offset])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, 1.0 / periods, rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError("the current steps cannot be told from the drift")
+    return float(solution[0]), float(solution[-1])
