@@ -28,7 +28,8 @@ VCM_NOMINAL = 0.58
 VI_START = None
 HARMONICS = 10
 
-RING_BAND = 5
+# band that holds the top of the output range near vcm, by process, from the osc bench's tuning curves
+RING_BANDS = {"tt": 5, "ss": 6, "ff": 3}
 RING_SETTLE = 20e-9
 GAIN_SEGMENT = 3e-9
 GAIN_LEAD = 1.5e-9
@@ -40,6 +41,10 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "2.5"))
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pump" / CORNER))
+PROCESS = os.environ.get("SIGNOFF_PROCESS", CORNER)
+if PROCESS not in RING_BANDS:
+    raise SystemExit(f"pump bench: no ring band for process {PROCESS!r}; known: {', '.join(RING_BANDS)}")
+RING_BAND = RING_BANDS[PROCESS]
 
 
 def note(text):
