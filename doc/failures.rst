@@ -13,10 +13,29 @@ Second pass (attempt 2, kept)
    The output current now comes from sources that stay on, and the partial-positive-feedback cells only steer it between the output and a dump branch, so no output node recharges at turn-on. Replica diodes hold the reference drains at the output's voltage, the UP cell runs at six times ibias and the DN cell at twice to balance their delays, and decoupling on the bias nodes stops 90 mV of kick per edge. The integral match is now 1.5% at tt, 1.8% at ss and 1.6% at ff, and full current is reached within 160 ps. A steering cell at four times the current with a 4:1 mirror was tried first and dropped, because the switching node still swung rail to rail.
 
 Static phase with the real PFD (attempt 3, kept in part)
-   The first settling run at tt settled with the feedback edge 35.8 ps ahead of the reference at the PFD's pins, over the 25 ps limit. A zero-error deck with the real PFD and pumps, with vi and vp held at their lock values, showed that the integral pump injects a net 0.6 fC of UP charge a cycle at zero skew, which balances only with fb 25 ps ahead. The PFD's own edges are nearly symmetric. The cause is that the sourcing cell switches on falling edges and the sinking cell on rising ones, so the complements' crossing levels (0.53 V rising, 0.66 V falling) and the sinking cell's slower tail (2 times ibias against 6) leave UP charge uncancelled. The sinking cell now runs at 6 times ibias too, which moves the zero crossing to -6.4 ps at tt, -22.8 ps at ss and +6.1 ps at ff. A cell that switches on the crossing of each complementary pair would remove the edge dependence and is not built yet. Doubling the PFD's output stages made it worse (+1.0 fC) and short-channel tails lost their current, so both were dropped.
+   The first settling run at tt settled with the feedback edge 35.8 ps ahead of the reference at the PFD's pins, over the 25 ps limit. A zero-error deck with the real PFD and pumps showed that the integral pump injected a net 0.6 fC of UP charge a cycle at zero skew, because the sourcing cell switches on falling edges and the sinking cell on rising ones, and the sinking cell's tail (2 times ibias against 6) was slower. The sinking cell now runs at 6 times ibias too. That deck was not kept and its vi and input edges were not recorded, so the zero-charge points that this note used to give for it (-6.4 ps at tt, -22.8 ps at ss, +6.1 ps at ff) cannot be reproduced and are withdrawn. The pump bench now measures the point itself (next note). Doubling the PFD's output stages made the charge worse (+1.0 fC) and short-channel tails lost their current, so both were dropped.
+
+Zero-charge point against the loop bench (open)
+   The loop bench's settling run reported 1.38 ps of static phase at ss, and the earlier note above gave -22.8 ps. Neither is wrong for its own conditions, but neither is the IP's worst case. The loop bench's own band choice, fit and settling run, called by hand at ss, gave band 6, vi settled at 0.688 V, mean phase error +1.38 ps over the last ten cycles (fb lagging), still creeping up by 0.03 ps a cycle. The pump bench's lock run with the loop bench's own feedback driver (two inv_1, only the PFD as load) puts the zero-charge point at +5.0 ps at that vi, so the two benches agree within 3.6 ps. With the IP's driver (the counters' 4x inverter with fbdiv4 and 10 fF of route, which also loads ref with the corrector's clock) the point moves by about -5 ps at vcm (-14.6 against -9.5 ps). The zero-charge point also moves with vi far more than the DC match suggests:
+
+   ========  ======================
+   vi (V)    zero-charge skew (ps)
+   ========  ======================
+   0.40      -40.4
+   0.58      -14.6
+   0.75      +8.5
+   ========  ======================
+
+   These are schematic figures at ss from the pump bench with the IP's feedback driver, at 0.58 V from its normal run and at 0.40 and 0.75 V with ``--vi``. At the low end of the lock window the static phase would be 40 ps at ss, over the 25 ps limit, wherever N and the band leave vi there. The dependence is dynamic, since UP and DN match to 1.4% at DC. Probing the integral pump in the same lock runs shows the cause. The sink's source node nbot sits at 0.270 V while its current dumps to vdd and drops to 0.215 V while it steers to vi = 0.40 V, but only to 0.238 V at vi = 0.75 V. The 0.2 um steering switches xnout and xndump need less gate voltage at the larger drain voltage (drain-induced barrier lowering), and the dump's drain sits at vdd. The charge of nbot's capacitance that changes with vi, about 22 mV on an estimated 40 fF, is the 1 fC a cycle that moves the zero-charge point by 49 ps. ptop on the source side moves by 29 to 32 mV alike at both ends. This has not been mended, and the loop bench, which measures one N, does not see it. The fix to try is to return both dump branches to one node held at vi by a small buffer, which then carries only the UP to DN mismatch, so that each steering switch sees the same drain voltage whichever way it steers. Longer steering switches would lower the effect at the cost of slower edges.
 
 Pump bench read a wrong vi
    With hold low only leakage defined vi at the start, and the UP current read 28% high. The bench now holds the filter until 0.5 ns.
+
+Ring gain from steady frequencies
+   The first pump bench took the ring's gain from the frequency before and after a vi step. At ss the ring still warmed by 0.3% over 10 ns after 20 ns of settling, which gave a negative Kvi. Short stepped segments with a fitted drift then read Kvi low, because the V-to-I converter moves the tail current over several ns after a vi step. The bench now fits each ring period against the tail current measured in the same run, with a slow drift, and takes the converter's gains from DC points, which gives 1.29 GHz/V for Kvi and 0.94 GHz/V for Kvp at tt, scaled to 4.0 GHz.
+
+Lock windows before time zero
+   With the reference edge 3 ns into the run, a window centred on the first edge started before time zero. Windows now start a quarter period before each reference edge, which still holds the whole pump pulse.
 
 Oscillator
 ----------
@@ -74,6 +93,15 @@ Start-up stuck
 
 167 uA drawn when disabled
    Pulling the amplifier output to vdd let current flow backwards through the PMOS pair. Series switches in the pass and output legs and a parked tail bias fixed it.
+
+Window references slow after enable
+   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering, and settles in 0.24, 0.28 and 0.18 us. The ladder draws 75 uA more from vcc (0.19 mW).
+
+Window references outside the control window
+   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
+
+Pump current after enable at ff (open)
+   At ff the proportional pump current comes within 2% of its operating point about 0.4 us after enable, then stays 2.2% low until the bench's vcm load step at 1 us, where it jumps to the operating-point value while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
 
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
