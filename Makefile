@@ -38,3 +38,8 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# pump bench at one corner, nominal devices only
+.PHONY: pump
+pump: setup
+	signoff sim signoff/txclock.toml pump --corner $(CORNER) --samples 0

@@ -28,7 +28,7 @@ VCM_NOMINAL = 0.58
 VI_START = None
 HARMONICS = 10
 
-# band that holds the top of the output range near vcm, by process, from the osc bench's tuning curves
+# band nearest 4 GHz at vcm for each process (4.35, 3.74 and 4.46 GHz at tt, ss and ff)
 RING_BANDS = {"tt": 5, "ss": 6, "ff": 3}
 RING_SETTLE = 20e-9
 GAIN_SEGMENT = 3e-9
@@ -100,7 +100,10 @@ def bias_block(sinks):
 
 
 def ring_input():
-    """The ring's tail reference and its three tail bases, as the V-to-I converter sees them."""
+    """The ring's tail reference and its three tail bases, as the V-to-I converter sees them.
+
+    The tail collectors go to vcc here, because only their bases load ictl.
+    """
     return ("vsense_ictl ictl ring_in 0\n"
             "xqref ring_in ring_in eref 0 npn13G2 Nx=1\n"
             "xreref eref 0 0 rppd w=1u l=6u\n"
