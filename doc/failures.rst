@@ -101,7 +101,7 @@ Window references outside the control window
    The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
 
 Pump current after enable at ff (open)
-   At ff the proportional pump current comes within 2% of its operating point about 0.4 us after enable, then stays 2.2% low until the bench's vcm load step at 1 us, where it jumps to the operating-point value while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
+   At ff the proportional pump current overshoots to 108 uA after enable, falls to 40.3 uA by 0.5 us and creeps back to 41.0 uA, still 2.2% under its operating point of 41.9 uA, by 0.9 us. At 1 us the bench's vcm load step begins and the current jumps to 41.9 uA, while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
 
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
