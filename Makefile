@@ -47,3 +47,8 @@ clean:
 .PHONY: loop-parameters
 loop-parameters: setup
 	TXCLOCK_PARAMETERS_OUT=$(CURDIR)/tests/cases/loop_tt.json signoff sim signoff/txclock.toml model --corner tt
+
+# pump bench at one corner, nominal devices only
+.PHONY: pump
+pump: setup
+	signoff sim signoff/txclock.toml pump --corner $(CORNER) --samples 0
