@@ -166,3 +166,50 @@ def mean_power(t, current, voltage, start, stop):
     grid = np.concatenate([[start], t[inside], [stop]])
     values = np.interp(grid, t, current)
     return voltage * float(np.trapezoid(values, grid)) / (stop - start)
+
+
+def levels(t, v):
+    """High and low level of a periodic waveform, the medians of its maxima and minima per cycle."""
+    t, v = _series(t, v)
+    middle = (np.max(v) + np.min(v)) / 2
+    rises = crossings(t, v, middle, "rise")
+    if rises.size < 3:
+        raise MeasureError(f"only {rises.size} rising edges, three needed for the levels")
+    highs, lows = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        cycle = v[(t >= start) & (t < stop)]
+        highs.append(cycle.max())
+        lows.append(cycle.min())
+    return float(np.median(highs)), float(np.median(lows))
+
+
+def edge_time(t, v, low, high, edge="rise"):
+    """Median 20 to 80% time of the given edge between the levels low and high."""
+    if not high > low:
+        raise MeasureError(f"high level {high:g} is not above low level {low:g}")
+    first = low + 0.2 * (high - low)
+    second = low + 0.8 * (high - low)
+    if edge == "fall":
+        first, second = second, first
+    starts = crossings(t, v, first, edge)
+    ends = crossings(t, v, second, edge)
+    times = []
+    for start in starts:
+        after = ends[ends > start]
+        if after.size:
+            times.append(after[0] - start)
+    if len(times) < 2:
+        raise MeasureError(f"fewer than two complete {edge} edges")
+    return float(np.median(times))
+
+
+def duty_cycle(t, v, level):
+    """Share of the whole periods, from the first to the last rising crossing, spent above level."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < 3:
+        raise MeasureError(f"only {rises.size} rising crossings of {level:g}, three needed for a duty cycle")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1 or np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
+        raise MeasureError("rising and falling crossings do not alternate")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))

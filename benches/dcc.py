@@ -1,0 +1,513 @@
+"""Corrector bench: the ring's o1 on transistors, then the duty trim on a replica of it."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from txclock import measure, ngspice  # noqa: E402
+
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+VCC = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dcc" / CORNER))
+
+TARGET = 4.0e9
+VCM = 0.58
+FIRST_BAND = {"tt": 5, "ss": 7, "ff": 2}
+RING_TRIES = 2
+RING_OFF = 0.07
+RING_SETTLE = 10e-9
+RING_WINDOW = 6e-9
+RING_DRIFT = 0.1
+
+# The ring's load resistor, the same rppd as xr1p in the ring.
+LOAD_RESISTOR = "rppd w=1u l=4u"
+
+REF_PERIOD = 8e-9
+REPLICA_DUTY = 0.15
+REPLICA_LEVEL = 0.015
+REPLICA_EDGE = 0.2
+
+GUARD_SECONDS = 1800
+
+
+def note(text):
+    print(f"dcc {CORNER}: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def deck_head(title):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header is None or netlist is None:
+        raise SystemExit("dcc bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
+                         "(run it through signoff sim or signoff run)")
+    return (f"* {title}\n{Path(header).read_text()}\n.include {netlist}\n"
+            + OPTION_LINE)
+
+
+# ngspice finds no operating point for some mismatch samples; the next option set is
+# then tried on the same circuit.
+OPTION_LINE = ".option method=trap rshunt=1e10\n"
+AIDS = ["rshunt=1e10", "rshunt=1e12", "rshunt=1e10 klu", "rshunt=1e10 gmin=1e-11"]
+OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
+                            "DC solution failed", "Timestep too small")
+
+
+def simulate(deck, folder, name):
+    for attempt, options in enumerate(AIDS):
+        try:
+            return ngspice.run(deck.replace(OPTION_LINE, f".option method=trap {options}\n"),
+                               folder, name, GUARD_SECONDS)
+        except ngspice.NgspiceError:
+            log = Path(folder) / f"{name}.log"
+            output = log.read_text(errors="replace") if log.exists() else ""
+            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
+                raise
+            if attempt + 1 == len(AIDS):
+                raise
+            note(f"{name}: no start with {options}, repeated with {AIDS[attempt + 1]}")
+
+
+def level(name, value):
+    """A digital input from a DC level through two kit inverters."""
+    volts = "{vdd}" if value else "0"
+    return (f"vlevel_{name} level_{name} 0 {volts}\n"
+            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
+            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
+
+
+def code_bits(prefix, value, width):
+    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
+
+
+SUPPLIES = "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"
+
+BIAS = (level("enable", 1) + code_bits("pump_code", 4, 3)
+        + "xbias enable pump_code0 pump_code1 pump_code2 ibias_p ibias_i ibias_vtoi ibias_psc\n"
+          "+ ibias_c2c ibias_dcc ibias_out vcm vwin_lo vwin_hi vdd vcc 0 bias\n"
+          "xsink_p ibias_p ibias_p 0 0 sg13_lv_nmos w=2u l=1u\n"
+          "xsink_i ibias_i ibias_i 0 0 sg13_lv_nmos w=2u l=1u\n")
+
+CORRECTOR = ("xdcc inp inn code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp\n"
+             "+ vdd vcc 0 dcc\n"
+             "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
+             "cw_outp outp 0 30f\ncw_outn outn 0 30f\n"
+             "cserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
+             "xsync cmp_sync cmp vdd 0 sg13g2_inv_1\n")
+
+
+# Ring run
+
+def ring_deck(band, vi):
+    return (deck_head(f"dcc bench ring run, band {band}, vi {vi:.3f} V")
+            + SUPPLIES + BIAS
+            + "xsink_c2c ibias_c2c ibias_c2c 0 0 npn13G2 Nx=1\n"
+            + f"vvi vi 0 {vi:.4f}\nvvp vp vcm 0\n"
+            "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
+            + code_bits("band", band, 3) + level("mc", 0) + code_bits("code", 32, 6)
+            + level("cmp_clk", 0) +
+            "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
+            "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
+            "xprescaler o2p o2n mc ibias_psc psc_p psc_n vdd vcc 0 prescaler\n"
+            "cl_psc_p psc_p 0 20f\ncl_psc_n psc_n 0 20f\n"
+            "vtap_p o1p inp 0\nvtap_n o1n inn 0\n"
+            + CORRECTOR +
+            # Holds the ring off balance at the operating point, as in the osc bench.
+            "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
+            ".control\nset num_threads=1\n"
+            "save v(o1p) v(o1n) v(outp) v(outn)\n"
+            f"tran 4p {RING_SETTLE + RING_WINDOW:.4e} {RING_SETTLE - 1e-9:.4e} 4p\n"
+            "wrdata ring.txt v(o1p) v(o1n) v(outp) v(outn)\n"
+            ".endc\n.end\n")
+
+
+def ring_run(band, vi):
+    folder = WORK / f"ring_b{band}_vi{vi:.2f}"
+    simulate(ring_deck(band, vi), folder, "ring")
+    data = ngspice.read_wrdata(folder / "ring.txt")
+    t = data[:, 0]
+    keep = t >= RING_SETTLE
+    return t[keep], data[keep, 1], data[keep, 2], data[keep, 3], data[keep, 4]
+
+
+def ring_near_target():
+    """The ring's o1 near 4.0 GHz: one run at the corner's band, and one more a band off if needed."""
+    band = FIRST_BAND.get(CORNER, 4)
+    for attempt in range(RING_TRIES):
+        t, o1p, o1n, outp, outn = ring_run(band, VCM)
+        f = measure.frequency(t, o1p - o1n, 0.0)
+        note(f"ring at band {band}: {f / 1e9:.4f} GHz")
+        if f < (1 - RING_OFF) * TARGET and band < 7:
+            band += 1
+        elif f > (1 + RING_OFF) * TARGET and band > 0:
+            band -= 1
+        else:
+            break
+    return band, f, t, o1p, o1n, outp, outn
+
+
+# Replica of o1
+
+def edges_of(t, v):
+    """Levels, 20 to 80% edge times and 50% crossings of one side of o1."""
+    high, low = measure.levels(t, v)
+    middle = (high + low) / 2
+    return dict(high=high, low=low,
+                rise=measure.edge_time(t, v, low, high, "rise"),
+                fall=measure.edge_time(t, v, low, high, "fall"),
+                rises=measure.crossings(t, v, middle, "rise"),
+                falls=measure.crossings(t, v, middle, "fall"))
+
+
+def periodic_pwl(side, origin, period):
+    """One period of a side as PWL points from the p side's 50% rise, repeated by the source."""
+    def offset(edges):
+        return float(np.median((edges - origin + period / 2) % period - period / 2))
+
+    rise, fall = side["rise"] / 0.6, side["fall"] / 0.6
+    if rise + fall > period:
+        raise measure.MeasureError("the replica's ramps overlap within a period")
+    ramps = []
+    for cycle in range(-1, 3):
+        for centre, width, before, after in ((offset(side["rises"]), rise, side["low"], side["high"]),
+                                             (offset(side["falls"]), fall, side["high"], side["low"])):
+            start = centre + cycle * period - width / 2
+            ramps.append((start, start + width, before, after))
+    ramps.sort()
+
+    def value(x):
+        level = ramps[0][2]
+        for start, stop, before, after in ramps:
+            if start <= x <= stop:
+                return before + (after - before) * (x - start) / (stop - start)
+            if stop < x:
+                level = after
+        return level
+
+    points = sorted({0.0, period} | {x for ramp in ramps for x in ramp[:2] if 0 < x < period})
+    return " ".join(f"{x:.5e} {value(x):.5f}" for x in points)
+
+
+def replica_sources(period, p_side, n_side):
+    origin = float(p_side["rises"][0])
+    return (f"vsrc_p src_p 0 pwl({periodic_pwl(p_side, origin, period)}) r=0\n"
+            f"vsrc_n src_n 0 pwl({periodic_pwl(n_side, origin, period)}) r=0\n"
+            f"xload_p src_p inp 0 {LOAD_RESISTOR}\nxload_n src_n inn 0 {LOAD_RESISTOR}\n"
+            "cw_inp inp 0 8f\ncw_inn inn 0 8f\n")
+
+
+# Trim search
+
+# The logic waits 16 reference cycles a step, which settles the averager at the mean of
+# the corrector's output, because no DC current flows in it. Each step here starts the
+# averager at that mean (.ic) and takes the comparator's decision at the first reference
+# edge. The start is moved and the step run again until it is within SETTLE_TOLERANCE of
+# the mean that the run measures. The output starts from its operating point, which moves
+# the averager by about 3 mV before the edge, but the preamplifier's output pole (near
+# 10 ns) passes only a tenth of that, so the decision is the one that 16 cycles give.
+# preamp_drift_mv shows how far the preamplifier's output moved before the edge.
+SETTLE_TOLERANCE = 0.1e-3
+STEP_TRIES = 5
+CLOCK_EDGE = 1.2e-9
+MEAN_START = 0.6e-9
+MEAN_STOP_TIME = 2.1e-9
+RUN_TIME = CLOCK_EDGE + 4.5e-9
+
+# Both latch outputs sag before one of them recovers, so for a while set and reset are
+# both high and the NOR latch reads 0. The run therefore goes on in short pieces until
+# exactly one of set and reset is high, and cmp is read after the NOR latch has followed.
+# The clock's falling edge bounds the wait, as it does in the logic.
+DECISION_STEP = 0.4e-9
+DECISION_WAITS = 7
+LATCH_DELAY = 0.15e-9
+MEAN_PERIODS = 6
+
+
+def trim_deck(period, p_side, n_side):
+    mean_stop = MEAN_START + MEAN_PERIODS * period
+    high = REF_PERIOD / 2 - 125e-12
+    bits = "".join(f"vlevel_code{bit} level_code{bit} 0 {{b{bit}*vdd}}\n"
+                   f"xlevel_code{bit}_a level_code{bit}_b level_code{bit} vdd 0 sg13g2_inv_1\n"
+                   f"xlevel_code{bit}_b code{bit} level_code{bit}_b vdd 0 sg13g2_inv_1\n"
+                   for bit in range(6))
+    set_code = "\n  ".join(f"alterparam b{bit} = $&bit{bit}" for bit in range(6))
+    split_code = "\n  ".join(f"let bit{bit} = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
+                             for bit in range(6))
+    control = f"""
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(dcc_p) v(dcc_n) v(cmp) v(senp) v(senn) v(xdcc.set) v(xdcc.reset) v(xdcc.pre_p) v(xdcc.pre_n)
+let vdd_level = {VDD}
+let codes = vector(7)
+let decisions = vector(6)
+let tries = vector(7)
+let misses = vector(7)
+let senses = vector(7)
+let waits = vector(6)
+let drifts = vector(7)
+let code = 32
+let bit = 32
+let start_p = {VCC} - 0.15
+let start_n = {VCC} - 0.15
+let last_code = 32
+let last_p = start_p
+let last_n = start_n
+let slope_p = 0
+let slope_n = 0
+let gain_p = 1.07
+let gain_n = 1.07
+let last_s_p = 0
+let last_s_n = 0
+let last_r_p = 0
+let last_r_n = 0
+let step = 0
+while step < 7
+  {split_code}
+  {set_code}
+  let start_p = last_p + slope_p*(code - last_code)
+  let start_n = last_n + slope_n*(code - last_code)
+  let try = 0
+  let settled = 0
+  while settled = 0
+    if try = {STEP_TRIES}
+      echo "Error: the averager start did not settle at step $&step"
+      quit 1
+    end
+    alterparam ic_p = $&start_p
+    alterparam ic_n = $&start_n
+    reset
+    delete all
+    stop when time > {MEAN_STOP_TIME:.4e}
+    tran 1p {RUN_TIME:.4e} 0 4p
+    meas tran mean_p avg v(dcc_p) from={MEAN_START:.5e} to={mean_stop:.5e}
+    meas tran mean_n avg v(dcc_n) from={MEAN_START:.5e} to={mean_stop:.5e}
+    meas tran pre_start find v(xdcc.pre_p) at=0
+    meas tran pre_start_n find v(xdcc.pre_n) at=0
+    meas tran pre_edge find v(xdcc.pre_p) at={CLOCK_EDGE:.5e}
+    meas tran pre_edge_n find v(xdcc.pre_n) at={CLOCK_EDGE:.5e}
+    let drift = (pre_edge - pre_edge_n) - (pre_start - pre_start_n)
+    let miss = (mean_p - mean_n) - (start_p - start_n)
+    let r_p = mean_p - start_p
+    let r_n = mean_n - start_n
+    if try > 0
+      if abs(r_p - last_r_p) > 1e-7
+        let gain_p = (start_p - last_s_p)/(last_r_p - r_p)
+      end
+      if abs(r_n - last_r_n) > 1e-7
+        let gain_n = (start_n - last_s_n)/(last_r_n - r_n)
+      end
+    end
+    let last_s_p = start_p
+    let last_s_n = start_n
+    let last_r_p = r_p
+    let last_r_n = r_n
+    let start_p = start_p + gain_p*r_p
+    let start_n = start_n + gain_n*r_n
+    let try = try + 1
+    if abs(miss) < {SETTLE_TOLERANCE:.3e}
+      let settled = 1
+    end
+  end
+  let tries[step] = try
+  let misses[step] = miss
+  let drifts[step] = drift
+  let codes[step] = code
+  let senses[step] = mean_p - mean_n
+  if code - last_code
+    let slope_p = (mean_p - last_p)/(code - last_code)
+    let slope_n = (mean_n - last_n)/(code - last_code)
+  end
+  let last_p = mean_p
+  let last_n = mean_n
+  let last_code = code
+  if step = 0
+    wrdata untrimmed.txt v(outp) v(outn) v(inp) v(inn)
+  end
+  if step = 6
+    wrdata trimmed.txt v(outp) v(outn) v(inp) v(inn) v(dcc_p) v(dcc_n)
+  else
+    let wait = 0
+    let fired = 0
+    while fired = 0
+      let last = length(time) - 1
+      let set_level = v(xdcc.set)[last]
+      let reset_level = v(xdcc.reset)[last]
+      if abs(set_level - reset_level) gt 0.8*vdd_level
+        let fired = 1
+      end
+      if wait = {DECISION_WAITS}
+        let fired = 1
+      end
+      if fired = 0
+        let wait = wait + 1
+        let pause = time[last] + {DECISION_STEP:.4e}
+        delete all
+        stop when time > $&pause
+        resume
+      end
+    end
+    let pause = time[length(time) - 1] + {LATCH_DELAY:.4e}
+    delete all
+    stop when time > $&pause
+    resume
+    let last = length(time) - 1
+    let decision = v(cmp)[last] gt vdd_level/2
+    let decisions[step] = decision
+    let waits[step] = wait
+    if decision
+      let code = code - bit
+    end
+    let bit = floor(bit/2)
+    let code = code + bit
+  end
+  let step = step + 1
+end
+let k = 0
+while k < 7
+  let c = codes[k]
+  let n = tries[k]
+  let m = misses[k]*1e3
+  let v = senses[k]*1e3
+  echo "code_step$&k = $&c"
+  echo "sense_mv_step$&k = $&v"
+  echo "runs_step$&k = $&n"
+  let d = drifts[k]*1e3
+  echo "miss_mv_step$&k = $&m"
+  echo "preamp_drift_mv_step$&k = $&d"
+  let k = k + 1
+end
+let k = 0
+while k < 6
+  let d = decisions[k]
+  let w = waits[k]
+  echo "cmp_step$&k = $&d"
+  echo "waits_step$&k = $&w"
+  let k = k + 1
+end
+.endc
+"""
+    return (deck_head("dcc bench trim search on a replica of the ring's o1")
+            + ".param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 ic_p={vcc-0.15} ic_n={vcc-0.15}\n"
+            + SUPPLIES + BIAS
+            + "xsink_vtoi ibias_vtoi ibias_vtoi 0 0 sg13_lv_nmos w=2u l=1u\n"
+              "xsink_psc ibias_psc ibias_psc 0 0 npn13G2 Nx=1\n"
+              "xsink_c2c ibias_c2c ibias_c2c 0 0 npn13G2 Nx=1\n"
+            + replica_sources(period, p_side, n_side)
+            + f"vref_src ref_src 0 pulse(0 {{vdd}} {CLOCK_EDGE - 62.5e-12:.4e} 125p 125p {high:.4e} {REF_PERIOD:.4e})\n"
+              "rref_src ref_src ref_in 50\n"
+              "xrefbuf ref_in cmp_clk vdd 0 refbuf\n"
+            + bits + CORRECTOR
+            + ".ic v(xdcc.avp)={ic_p} v(senp)={ic_p} v(xdcc.avn)={ic_n} v(senn)={ic_n}\n"
+            + control
+            + ".end\n")
+
+
+def duty_pair(t, p, n, start, stop):
+    """Single-ended duty of each side at its own 50% level, and the differential duty."""
+    window = (t >= start) & (t <= stop)
+    t, p, n = t[window], p[window], n[window]
+    duties = []
+    for v in (p, n):
+        high, low = measure.levels(t, v)
+        duties.append(100 * measure.duty_cycle(t, v, (high + low) / 2))
+    return duties[0], duties[1], 100 * measure.duty_cycle(t, p - n, 0.0)
+
+
+def main():
+    began = time.monotonic()
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    # ring and its o1
+    band, f, t, o1p, o1n, ring_outp, ring_outn = ring_near_target()
+    middle = t[0] + RING_WINDOW / 2
+    early = duty_pair(t, o1p, o1n, t[0], middle)[2]
+    ring_duty = duty_pair(t, o1p, o1n, middle, t[-1])[2]
+    figure("ring_o1_duty_early_pct", early)
+    if abs(early - ring_duty) > RING_DRIFT:
+        raise SystemExit(f"dcc bench: the ring's o1 duty moved from {early:.3f}% to {ring_duty:.3f}% "
+                         "between the halves of its window, so it has not settled")
+    late = t >= middle
+    t, o1p, o1n, ring_outp, ring_outn = t[late], o1p[late], o1n[late], ring_outp[late], ring_outn[late]
+    p_side, n_side = edges_of(t, o1p), edges_of(t, o1n)
+    period = 1 / measure.frequency(t, o1p - o1n, 0.0)
+    figure("ring_band", band)
+    figure("ring_ghz", f / 1e9)
+    figure("ring_o1_duty_pct", ring_duty)
+    for name, side in (("p", p_side), ("n", n_side)):
+        figure(f"ring_o1{name}_high_v", side["high"])
+        figure(f"ring_o1{name}_low_v", side["low"])
+        figure(f"ring_o1{name}_rise_ps", side["rise"] * 1e12)
+        figure(f"ring_o1{name}_fall_ps", side["fall"] * 1e12)
+    figure("ring_driven_duty_untrimmed_pct", duty_pair(t, ring_outp, ring_outn, t[0], t[-1])[2])
+    note(f"ring done after {time.monotonic() - began:.0f} s")
+
+    # trim search on the replica
+    folder = WORK / "trim"
+    log = simulate(trim_deck(period, p_side, n_side), folder, "trim")
+    results = ngspice.read_figures(log.read_text(errors="replace"))
+    codes = [int(results[f"code_step{k}"]) for k in range(7)]
+    runs = [int(results[f"runs_step{k}"]) for k in range(7)]
+    note("codes " + " ".join(map(str, codes)) + ", runs " + " ".join(map(str, runs)))
+    figure("duty_code", codes[-1])
+
+    before = ngspice.read_wrdata(folder / "untrimmed.txt")
+    t = before[:, 0]
+    inp, inn = before[:, 3], before[:, 4]
+    window = t >= MEAN_START
+    replica = edges_of(t[window], inp[window]), edges_of(t[window], inn[window])
+    replica_duty = duty_pair(t, inp, inn, MEAN_START, t[-1])[2]
+    figure("replica_o1_duty_pct", replica_duty)
+    for name, side in zip("pn", replica):
+        figure(f"replica_o1{name}_high_v", side["high"])
+        figure(f"replica_o1{name}_low_v", side["low"])
+        figure(f"replica_o1{name}_rise_ps", side["rise"] * 1e12)
+        figure(f"replica_o1{name}_fall_ps", side["fall"] * 1e12)
+    if abs(replica_duty - ring_duty) > REPLICA_DUTY:
+        raise SystemExit(f"dcc bench: the replica's duty {replica_duty:.3f}% is not the ring's {ring_duty:.3f}%")
+    for ring_side, replica_side in zip((p_side, n_side), replica):
+        for key in ("high", "low"):
+            if abs(ring_side[key] - replica_side[key]) > REPLICA_LEVEL:
+                raise SystemExit(f"dcc bench: the replica's {key} level is off the ring's by more than "
+                                 f"{REPLICA_LEVEL * 1e3:.0f} mV")
+        for key in ("rise", "fall"):
+            if abs(replica_side[key] / ring_side[key] - 1) > REPLICA_EDGE:
+                raise SystemExit(f"dcc bench: the replica's {key} time is off the ring's by more than "
+                                 f"{REPLICA_EDGE:.0%}")
+
+    # The serializer's clock input is differential, so the duty of outp is the share of
+    # the period with outp above outn, and that of outn is the rest. Each side's duty at
+    # its own 50% level is printed too. The outbuf's slow rising edges raise both by
+    # about 1%, which a differential input does not see.
+    untrimmed = duty_pair(t, before[:, 1], before[:, 2], MEAN_START, t[-1])
+    figure("duty_untrimmed_pct", untrimmed[2])
+    figure("duty_untrimmed_pct", 100 - untrimmed[2])
+    figure("duty_untrimmed_outp_single_pct", untrimmed[0])
+    figure("duty_untrimmed_outn_single_pct", untrimmed[1])
+
+    after = ngspice.read_wrdata(folder / "trimmed.txt")
+    trimmed = duty_pair(after[:, 0], after[:, 1], after[:, 2], MEAN_START, after[-1, 0])
+    figure("duty_pct", trimmed[2])
+    figure("duty_pct", 100 - trimmed[2])
+    figure("duty_outp_single_pct", trimmed[0])
+    figure("duty_outn_single_pct", trimmed[1])
+    corrector = duty_pair(after[:, 0], after[:, 5], after[:, 6], MEAN_START, after[-1, 0])
+    figure("duty_corrector_pct", corrector[2])
+    note(f"done after {time.monotonic() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.NgspiceError, measure.MeasureError, ValueError, KeyError, OSError) as error:
+        print(f"dcc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
