@@ -233,6 +233,19 @@ LATCH_DELAY = 0.15e-9
 MEAN_PERIODS = 6
 
 
+REACH = """* DAC reach at the end codes, from one run each
+foreach extreme 0 63
+  let code = $extreme
+  {split}
+  {setc}
+  reset
+  delete all
+  tran 1p %.4e 0 4p
+  wrdata reach{{$extreme}}.txt v(outp) v(outn)
+end
+""" % MEAN_STOP_TIME
+
+
 def trim_deck(period, p_side, n_side):
     mean_stop = MEAN_START + MEAN_PERIODS * period
     high = REF_PERIOD / 2 - 125e-12
@@ -243,6 +256,7 @@ def trim_deck(period, p_side, n_side):
     set_code = "\n  ".join(f"alterparam b{bit} = $&bit{bit}" for bit in range(6))
     split_code = "\n  ".join(f"let bit{bit} = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
                              for bit in range(6))
+    reach = REACH.format(split=split_code, setc=set_code)
     control = f"""
 .control
 set num_threads=1
@@ -372,7 +386,7 @@ while step < 7
   end
   let step = step + 1
 end
-let k = 0
+{reach}let k = 0
 while k < 7
   let c = codes[k]
   let n = tries[k]
@@ -502,6 +516,9 @@ def main():
     figure("duty_outn_single_pct", trimmed[1])
     corrector = duty_pair(after[:, 0], after[:, 5], after[:, 6], MEAN_START, after[-1, 0])
     figure("duty_corrector_pct", corrector[2])
+    for end in (0, 63):
+        reach = ngspice.read_wrdata(folder / f"reach{end}.txt")
+        figure(f"duty_code{end}_pct", duty_pair(reach[:, 0], reach[:, 1], reach[:, 2], MEAN_START, reach[-1, 0])[2])
     note(f"done after {time.monotonic() - began:.0f} s")
 
 
