@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test tables loop osc plots signoff clean
+.PHONY: setup test tables loop osc dcc plots signoff clean
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,10 @@ loop: setup
 
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)
+
+# duty trim at one corner, five mismatch samples
+dcc: setup
+	signoff sim signoff/txclock.toml dcc --corner $(CORNER) --samples 5
 
 # tuning curves and lock transient, from the last loop and osc runs
 plots: setup

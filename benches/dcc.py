@@ -60,7 +60,7 @@ def deck_head(title):
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
 AIDS = ["rshunt=1e10", "rshunt=1e12", "rshunt=1e10 klu", "rshunt=1e10 gmin=1e-11"]
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
-                            "DC solution failed", "Timestep too small")
+                            "DC solution failed")
 
 
 def simulate(deck, folder, name):
@@ -98,7 +98,7 @@ BIAS = (level("enable", 1) + code_bits("pump_code", 4, 3)
           "xsink_p ibias_p ibias_p 0 0 sg13_lv_nmos w=2u l=1u\n"
           "xsink_i ibias_i ibias_i 0 0 sg13_lv_nmos w=2u l=1u\n")
 
-CORRECTOR = ("xdcc inp inn code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp\n"
+CORRECTOR = ("xdcc {inp} {inn} code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp\n"
              "+ vdd vcc 0 dcc\n"
              "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
              "cw_outp outp 0 30f\ncw_outn outn 0 30f\n"
@@ -120,8 +120,7 @@ def ring_deck(band, vi):
             "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
             "xprescaler o2p o2n mc ibias_psc psc_p psc_n vdd vcc 0 prescaler\n"
             "cl_psc_p psc_p 0 20f\ncl_psc_n psc_n 0 20f\n"
-            "vtap_p o1p inp 0\nvtap_n o1n inn 0\n"
-            + CORRECTOR +
+            + CORRECTOR.format(inp="o1p", inn="o1n") +
             # Holds the ring off balance at the operating point, as in the osc bench.
             "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
             ".control\nset num_threads=1\n"
@@ -420,7 +419,7 @@ end
             + f"vref_src ref_src 0 pulse(0 {{vdd}} {CLOCK_EDGE - 62.5e-12:.4e} 125p 125p {high:.4e} {REF_PERIOD:.4e})\n"
               "rref_src ref_src ref_in 50\n"
               "xrefbuf ref_in cmp_clk vdd 0 refbuf\n"
-            + bits + CORRECTOR
+            + bits + CORRECTOR.format(inp="inp", inn="inn")
             + ".ic v(xdcc.avp)={ic_p} v(senp)={ic_p} v(xdcc.avn)={ic_n} v(senn)={ic_n}\n"
             + control
             + ".end\n")
