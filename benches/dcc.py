@@ -19,7 +19,9 @@ WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dcc" / CORNER))
 
 TARGET = 4.0e9
 VCM = 0.58
-FIRST_BAND = {"tt": 5, "ss": 7, "ff": 2}
+VI_HIGH = 0.75
+# band and vi that put the ring near 4.0 GHz at each corner
+FIRST_SETTING = {"tt": (5, VCM), "ss": (7, VI_HIGH), "ff": (2, VCM)}
 RING_TRIES = 2
 RING_OFF = 0.07
 RING_SETTLE = 10e-9
@@ -140,19 +142,22 @@ def ring_run(band, vi):
 
 
 def ring_near_target():
-    """The ring's o1 near 4.0 GHz: one run at the corner's band, and one more a band off if needed."""
-    band = FIRST_BAND.get(CORNER, 4)
+    """The ring's o1 near 4.0 GHz: one run at the corner's setting, one more if it is far off."""
+    band, vi = FIRST_SETTING.get(CORNER, (4, VCM))
     for attempt in range(RING_TRIES):
-        t, o1p, o1n, outp, outn = ring_run(band, VCM)
+        t, o1p, o1n, outp, outn = ring_run(band, vi)
         f = measure.frequency(t, o1p - o1n, 0.0)
-        note(f"ring at band {band}: {f / 1e9:.4f} GHz")
+        note(f"ring at band {band}, vi {vi:.2f} V: {f / 1e9:.4f} GHz")
+        result = band, vi, f, t, o1p, o1n, outp, outn
         if f < (1 - RING_OFF) * TARGET and band < 7:
             band += 1
+        elif f < (1 - RING_OFF) * TARGET and vi < VI_HIGH:
+            vi = VI_HIGH
         elif f > (1 + RING_OFF) * TARGET and band > 0:
             band -= 1
         else:
             break
-    return band, f, t, o1p, o1n, outp, outn
+    return result
 
 
 # Replica of o1
@@ -441,7 +446,7 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
 
     # ring and its o1
-    band, f, t, o1p, o1n, ring_outp, ring_outn = ring_near_target()
+    band, vi, f, t, o1p, o1n, ring_outp, ring_outn = ring_near_target()
     middle = t[0] + RING_WINDOW / 2
     early = duty_pair(t, o1p, o1n, t[0], middle)[2]
     ring_duty = duty_pair(t, o1p, o1n, middle, t[-1])[2]
@@ -454,6 +459,7 @@ def main():
     p_side, n_side = edges_of(t, o1p), edges_of(t, o1n)
     period = 1 / measure.frequency(t, o1p - o1n, 0.0)
     figure("ring_band", band)
+    figure("ring_vi_v", vi)
     figure("ring_ghz", f / 1e9)
     figure("ring_o1_duty_pct", ring_duty)
     for name, side in (("p", p_side), ("n", n_side)):
