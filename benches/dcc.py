@@ -32,9 +32,13 @@ RING_DRIFT = 0.1
 LOAD_RESISTOR = "rppd w=1u l=4u"
 
 REF_PERIOD = 8e-9
-REPLICA_DUTY = 0.15
+REPLICA_DUTY = 0.05
 REPLICA_LEVEL = 0.015
 REPLICA_EDGE = 0.2
+# The replica's own resistors and the corrector's input carry mismatch too, so its
+# falling edge is moved until its duty is the ring's within REPLICA_TRIM (in %).
+REPLICA_TRIM = 0.02
+REPLICA_START = 0.5e-9
 
 GUARD_SECONDS = 1800
 
@@ -173,8 +177,11 @@ def edges_of(t, v):
                 falls=measure.crossings(t, v, middle, "fall"))
 
 
-def periodic_pwl(side, origin, period):
-    """One period of a side as PWL points from the p side's 50% rise, repeated by the source."""
+def periodic_pwl(side, origin, period, fall_shift=None):
+    """One period of a side as PWL points from the p side's 50% rise, repeated by the source.
+
+    fall_shift names a parameter that moves the falling ramp, to trim the replica's duty.
+    """
     def offset(edges):
         return float(np.median((edges - origin + period / 2) % period - period / 2))
 
@@ -199,12 +206,23 @@ def periodic_pwl(side, origin, period):
         return level
 
     points = sorted({0.0, period} | {x for ramp in ramps for x in ramp[:2] if 0 < x < period})
-    return " ".join(f"{x:.5e} {value(x):.5f}" for x in points)
+    falling = set()
+    for start, stop, before, after in ramps:
+        inside = (0 < start < period, 0 < stop < period)
+        if after < before and any(inside):
+            if fall_shift and not all(inside):
+                raise measure.MeasureError("the falling ramp to be trimmed crosses the period's ends")
+            falling |= {start, stop}
+
+    def time_of(x):
+        return f"{{{x:.5e}+{fall_shift}}}" if fall_shift and x in falling else f"{x:.5e}"
+
+    return " ".join(f"{time_of(x)} {value(x):.5f}" for x in points)
 
 
 def replica_sources(period, p_side, n_side):
     origin = float(p_side["rises"][0])
-    return (f"vsrc_p src_p 0 pwl({periodic_pwl(p_side, origin, period)}) r=0\n"
+    return (f"vsrc_p src_p 0 pwl({periodic_pwl(p_side, origin, period, 'fall_shift')}) r=0\n"
             f"vsrc_n src_n 0 pwl({periodic_pwl(n_side, origin, period)}) r=0\n"
             f"xload_p src_p inp 0 {LOAD_RESISTOR}\nxload_n src_n inn 0 {LOAD_RESISTOR}\n"
             "cw_inp inp 0 8f\ncw_inn inn 0 8f\n")
@@ -250,8 +268,24 @@ end
 """ % MEAN_STOP_TIME
 
 
-def trim_deck(period, p_side, n_side):
+def trim_deck(period, p_side, n_side, ring_duty):
     mean_stop = MEAN_START + MEAN_PERIODS * period
+    # whole periods from the middle of a high phase, where no crossing can fall on an end
+    window_start = REPLICA_START + ring_duty / 200 * period
+    replica_duty = "\n      ".join([
+        "let vd = v(inp) - v(inn)",
+        "let n = length(vd)",
+        "let ta = time[0,n-2]",
+        "let tb = time[1,n-1]",
+        "let va = vd[0,n-2]",
+        "let vb = vd[1,n-1]",
+        "let pa = va gt 0",
+        "let pb = vb gt 0",
+        "let high = pa*pb + (pa*(1-pb)*abs(va) + (1-pa)*pb*abs(vb))/(abs(va) + abs(vb) + 1e-30)",
+        f"let lo = (ta + {window_start:.6e} + abs(ta - {window_start:.6e}))/2",
+        f"let hi = (tb + {window_start + MEAN_PERIODS * period:.6e} - abs(tb - {window_start + MEAN_PERIODS * period:.6e}))/2",
+        "let overlap = (hi - lo + abs(hi - lo))/2",
+        "let replica_duty = 100*mean(overlap*high)/mean(overlap)"])
     high = REF_PERIOD / 2 - 125e-12
     bits = "".join(f"vlevel_code{bit} level_code{bit} 0 {{b{bit}*vdd}}\n"
                    f"xlevel_code{bit}_a level_code{bit}_b level_code{bit} vdd 0 sg13g2_inv_1\n"
@@ -288,6 +322,8 @@ let last_s_p = 0
 let last_s_n = 0
 let last_r_p = 0
 let last_r_n = 0
+let fall_shift = 0
+let replica_duty = 0
 let step = 0
 while step < 7
   {split_code}
@@ -334,6 +370,15 @@ while step < 7
     let try = try + 1
     if abs(miss) < {SETTLE_TOLERANCE:.3e}
       let settled = 1
+    end
+    if step = 0
+      {replica_duty}
+      let duty_error = {ring_duty:.5f} - replica_duty
+      let fall_shift = fall_shift + duty_error/100*{period:.6e}
+      alterparam fall_shift = $&fall_shift
+      if abs(duty_error) > {REPLICA_TRIM}
+        let settled = 0
+      end
     end
   end
   let tries[step] = try
@@ -415,7 +460,7 @@ end
 .endc
 """
     return (deck_head("dcc bench trim search on a replica of the ring's o1")
-            + ".param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 ic_p={vcc-0.15} ic_n={vcc-0.15}\n"
+            + ".param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 ic_p={vcc-0.15} ic_n={vcc-0.15} fall_shift=0\n"
             + SUPPLIES + BIAS
             + "xsink_vtoi ibias_vtoi ibias_vtoi 0 0 sg13_lv_nmos w=2u l=1u\n"
               "xsink_psc ibias_psc ibias_psc 0 0 npn13G2 Nx=1\n"
@@ -472,7 +517,7 @@ def main():
 
     # trim search on the replica
     folder = WORK / "trim"
-    log = simulate(trim_deck(period, p_side, n_side), folder, "trim")
+    log = simulate(trim_deck(period, p_side, n_side, ring_duty), folder, "trim")
     results = ngspice.read_figures(log.read_text(errors="replace"))
     codes = [int(results[f"code_step{k}"]) for k in range(7)]
     runs = [int(results[f"runs_step{k}"]) for k in range(7)]

@@ -83,3 +83,15 @@ Phase detector
 
 Complement skew
    An equal-width pass gate passed a rising edge weakly and gave 16 ps of up to upb skew. It was resized to 0.63 and 2.5 um, and a weak cross-coupled pair on the outputs holds the skew under 0.7 ps at every corner.
+
+Duty-cycle corrector
+--------------------
+
+Block bench drove the corrector far above the ring's levels
+   The corrector's block bench fed it complementary pulses between vcc - 0.35 V and vcc - 0.05 V, but the ring's loads hang from a rail one Vbe under vcc, so o1 swings between 1.40 and 1.57 V at tt (170 mV a side, 63 and 46 ps rising and falling edges, dcc bench). The untrimmed duty and the DAC's reach of -4.4 to +4.2% at ff came from that circuit. The dcc bench now measures o1 on the transistor ring with its loads at every corner and sample, and drives the trim search from a replica of it. With the real levels the DAC reaches 41.2 to 57.9% at tt, nominal (schematic, dcc bench), because a smaller input swing gives the same offset current more time.
+
+Comparator read while both latch outputs sagged
+   The first trim runs read cmp 0.8 ns after the clock edge and found the comparator deciding 0 up to 15 mV of input at tt, with no mismatch. Both StrongARM outputs fall together for 0.5 to 1.5 ns before one of them recovers, and while set and reset are both high the NOR latch holds cmp at 0. The bench now waits until exactly one of set and reset is high, up to the clock's falling edge. The latch resolves within the 4 ns high phase, so the logic is not affected, but a faster latch would give more margin at ss.
+
+Averager started at the wrong point
+   The bench first moved the averager's start until the comparator input at the clock edge equalled the mean of the corrector's output. The output starts from its operating point and pushes the averager by about 3 mV in the first nanosecond, while the preamplifier's output pole near 10 ns still shows the start value at the edge, so the decisions carried a 3 mV offset (two LSBs). The start is now the mean itself, and the bench prints how far the preamplifier's output moved before the edge (1.6 mV at tt, or about 0.1 mV at its input).

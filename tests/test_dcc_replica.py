@@ -53,3 +53,12 @@ def test_replica_rejects_edges_longer_than_the_period():
     p = side(0.0, 0.5 * PERIOD, rise=120e-12, fall=120e-12)
     with pytest.raises(measure.MeasureError):
         dcc_bench.periodic_pwl(p, p["rises"][0], PERIOD)
+
+
+def test_replica_trim_moves_only_the_falling_ramp():
+    p = side(0.0, 0.5 * PERIOD)
+    points = dcc_bench.periodic_pwl(p, p["rises"][0], PERIOD, "fall_shift").split()
+    shifted = [field for field in points if "fall_shift" in field]
+    assert len(shifted) == 2
+    times = [float(field.strip("{}").split("+")[0]) for field in shifted]
+    assert min(times) > 0.3 * PERIOD and max(times) < 0.7 * PERIOD
