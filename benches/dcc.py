@@ -64,7 +64,7 @@ def deck_head(title):
 # ngspice finds no operating point for some mismatch samples; the next option set is
 # then tried on the same circuit.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
-AIDS = ["rshunt=1e10", "rshunt=1e12", "rshunt=1e10 klu", "rshunt=1e10 gmin=1e-11"]
+AIDS = ["rshunt=1e10", "rshunt=1e9", "rshunt=1e12", "rshunt=1e10 klu"]
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
                             "DC solution failed")
 
@@ -240,6 +240,7 @@ def replica_sources(period, p_side, n_side):
 # preamp_drift_mv shows how far the preamplifier's output moved before the edge.
 SETTLE_TOLERANCE = 0.1e-3
 STEP_TRIES = 5
+FIRST_STEP_TRIES = 8
 CLOCK_EDGE = 1.2e-9
 MEAN_START = 0.6e-9
 MEAN_STOP_TIME = 2.1e-9
@@ -324,6 +325,9 @@ let last_r_p = 0
 let last_r_n = 0
 let fall_shift = 0
 let replica_duty = 0
+let last_fall_shift = 0
+let last_duty_error = 0
+let shift_gain = {1.4 * period / 100:.6e}
 let step = 0
 while step < 7
   {split_code}
@@ -332,8 +336,9 @@ while step < 7
   let start_n = last_n + slope_n*(code - last_code)
   let try = 0
   let settled = 0
+  let limit = {STEP_TRIES} + {FIRST_STEP_TRIES - STEP_TRIES}*(step eq 0)
   while settled = 0
-    if try = {STEP_TRIES}
+    if try = limit
       echo "Error: the averager start did not settle at step $&step"
       quit 1
     end
@@ -374,7 +379,14 @@ while step < 7
     if step = 0
       {replica_duty}
       let duty_error = {ring_duty:.5f} - replica_duty
-      let fall_shift = fall_shift + duty_error/100*{period:.6e}
+      if try > 1
+        if abs(duty_error - last_duty_error) > 1e-4
+          let shift_gain = (fall_shift - last_fall_shift)/(last_duty_error - duty_error)
+        end
+      end
+      let last_fall_shift = fall_shift
+      let last_duty_error = duty_error
+      let fall_shift = fall_shift + shift_gain*duty_error
       alterparam fall_shift = $&fall_shift
       if abs(duty_error) > {REPLICA_TRIM}
         let settled = 0

@@ -95,3 +95,6 @@ Comparator read while both latch outputs sagged
 
 Averager started at the wrong point
    The bench first moved the averager's start until the comparator input at the clock edge equalled the mean of the corrector's output. The output starts from its operating point and pushes the averager by about 3 mV in the first nanosecond, while the preamplifier's output pole near 10 ns still shows the start value at the edge, so the decisions carried a 3 mV offset (two LSBs). The start is now the mean itself, and the bench prints how far the preamplifier's output moved before the edge (1.6 mV at tt, or about 0.1 mV at its input).
+
+Replica off the ring with mismatch
+   In the first mismatch run at tt the replica of o1 reached the corrector with 48.70% duty against the ring's 49.02%, and the bench stopped on its own check. The replica's trapezoids copy each side's levels and 20 to 80% edges, but mismatch in its two load resistors and in the corrector's input pair moves its differential crossings by about a picosecond, and the ring's rounded edges do not cross where two trapezoids with the same edges do. The bench now moves the replica's falling edge on outp's side, in the same deck, until its differential duty at the corrector's input is the ring's within 0.02%.
