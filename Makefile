@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test tables loop osc logic plots signoff clean
 
+.PHONY: setup test tables loop osc dcc plots signoff clean
+
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
@@ -32,6 +34,10 @@ osc: setup
 # logic reset test and cocotb bench in Icarus
 logic: setup
 	signoff sim signoff/txclock.toml logic --corner tt
+
+# duty trim at one corner, five mismatch samples
+dcc: setup
+	signoff sim signoff/txclock.toml dcc --corner $(CORNER) --samples 5
 
 # tuning curves and lock transient, from the last loop and osc runs
 plots: setup

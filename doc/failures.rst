@@ -195,3 +195,21 @@ Level converter above vdd at high vcc
 
 Slow start of the replica
    The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
+
+Duty-cycle corrector
+--------------------
+
+Block bench drove the corrector far above the ring's levels
+   The corrector's block bench fed it complementary pulses between vcc - 0.35 V and vcc - 0.05 V, but the ring's loads hang from a rail one Vbe under vcc, so o1 swings between 1.40 and 1.57 V at tt (170 mV a side, 63 and 46 ps rising and falling edges, dcc bench). The untrimmed duty and the DAC's reach of -4.4 to +4.2% at ff came from that circuit. The dcc bench now measures o1 on the transistor ring with its loads at every corner and sample, and drives the trim search from a replica of it. With the real levels the DAC reaches 41.2 to 57.9% at tt, nominal (schematic, dcc bench), because a smaller input swing gives the same offset current more time.
+
+Comparator read while both latch outputs sagged
+   The first trim runs read cmp 0.8 ns after the clock edge and found the comparator deciding 0 up to 15 mV of input at tt, with no mismatch. Both StrongARM outputs fall together for 0.5 to 1.5 ns before one of them recovers, and while set and reset are both high the NOR latch holds cmp at 0. The bench now waits until exactly one of set and reset is high, up to the clock's falling edge. The latch resolves within the 4 ns high phase, so the logic is not affected, but a faster latch would give more margin at ss.
+
+Averager started at the wrong point
+   The bench first moved the averager's start until the comparator input at the clock edge equalled the mean of the corrector's output. The output starts from its operating point and pushes the averager by about 3 mV in the first nanosecond, while the preamplifier's output pole near 10 ns still shows the start value at the edge, so the decisions carried a 3 mV offset (two LSBs). The start is now the mean itself, and the bench prints how far the preamplifier's output moved before the edge (1.6 mV at tt, or about 0.1 mV at its input).
+
+Replica off the ring with mismatch
+   In the first mismatch run at tt the replica of o1 reached the corrector with 48.70% duty against the ring's 49.02%, and the bench stopped on its own check. The replica's trapezoids copy each side's levels and 20 to 80% edges, but mismatch in its two load resistors and in the corrector's input pair moves its differential crossings by about a picosecond, and the ring's rounded edges do not cross where two trapezoids with the same edges do. The bench now moves the replica's falling edge on outp's side, in the same deck, until its differential duty at the corrector's input is the ring's within 0.02%.
+
+Averager reads level mismatch as duty (open)
+   The averager nulls the mean of the corrector's differential output, which equals the duty only while both sides swing between the same levels. In tt sample 1 of the dcc bench the search settled with the averager 0.08 mV from zero, but the corrector's output crossed at 50.65% and the outbuf's output at 50.91%. A 1% mismatch in the 500 Ohm loads of the limiting stage moves one side's low level by about 3 mV, which the averager takes for half a percent of duty. The row still holds there, but the stretch row does not. Larger load resistors in the limiting stage, or sensing after the outbuf, are the fixes to try, and neither has been simulated.
