@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test tables loop osc plots signoff clean
+.PHONY: setup test tables loop osc plots noise noise-plot signoff clean
 
 setup: $(VENV)/.installed
 
@@ -32,6 +32,13 @@ osc: setup
 # tuning curves and lock transient, from the last loop and osc runs
 plots: setup
 	$(PYTHON) -m txclock.plots
+
+# random jitter estimate at one corner, and its phase noise plot
+noise: setup
+	signoff sim signoff/txclock.toml noise --corner $(CORNER)
+
+noise-plot: setup
+	$(PYTHON) -m txclock.jitter --corner $(CORNER)
 
 signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -83,3 +83,12 @@ Phase detector
 
 Complement skew
    An equal-width pass gate passed a rising edge weakly and gave 16 ps of up to upb skew. It was resized to 0.63 and 2.5 um, and a weak cross-coupled pair on the outputs holds the skew under 0.7 ps at every corner.
+
+Jitter estimate
+---------------
+
+PFD run stopped at an edge
+   The run that measures the time both pumps are on first held the pump outputs on ideal voltage sources, and ngspice stopped with a time step too small on the branch of the vi source at the third reference edge. The pumps now drive the loop filter, with vi set through 10 MOhm and an .ic, and the run stops after the second edge.
+
+Reference buffer had no operating point
+   The .noise of the reference buffer needs a DC point with its input at the threshold. With the PFD as its load every gmin and source step failed, because the PFD's flip-flops have no single DC state with a mid-rail clock. The buffer is now loaded with seven kit inverters, the 53 fF that it is sized to drive.
