@@ -219,3 +219,25 @@ def test_estimate_rejects_bad_arguments(tmp_path):
         jitter.estimate(tmp_path / "h", tmp_path / "n", tmp_path, None, 40, 3, 0.58, 1.2, 2.5)
     with pytest.raises(FileNotFoundError):
         jitter.estimate(tmp_path / "h", tmp_path / "n", tmp_path, None, 31, 3, 0.58, 1.2, 2.5)
+
+
+# Plot
+
+def test_plot_from_a_record(tmp_path):
+    import json
+    f = grid(11)
+    record = {"frequency_hz": f.tolist(), "corner": "ss", "rms_s": 3e-12,
+              "phase_psd": {source: (1e-2 / f ** 2).tolist() for source in jitter.SOURCES}}
+    path = tmp_path / "jitter.json"
+    path.write_text(json.dumps(record))
+    jitter.plot_phase_noise(path, tmp_path / "out.png")
+    assert (tmp_path / "out.png").stat().st_size > 1000
+
+
+def test_plot_of_an_incomplete_record_fails(tmp_path):
+    path = tmp_path / "jitter.json"
+    path.write_text('{"frequency_hz": [1, 2], "corner": "ss", "rms_s": 1e-12, "phase_psd": {}}')
+    with pytest.raises(jitter.JitterError, match="lacks"):
+        jitter.plot_phase_noise(path, tmp_path / "out.png")
+    with pytest.raises(FileNotFoundError):
+        jitter.plot_phase_noise(tmp_path / "missing.json", tmp_path / "out.png")
