@@ -241,3 +241,12 @@ def test_plot_of_an_incomplete_record_fails(tmp_path):
         jitter.plot_phase_noise(path, tmp_path / "out.png")
     with pytest.raises(FileNotFoundError):
         jitter.plot_phase_noise(tmp_path / "missing.json", tmp_path / "out.png")
+
+
+def test_isf_ignores_a_glitch_at_a_kick():
+    t, reference, kicked, kick_times, charge = synthetic_runs(lambda x: 1e3 + 0 * x)
+    glitch = (t > kick_times[3] + 1e-12) & (t < kick_times[3] + 5e-12)
+    kicked = kicked.copy()
+    kicked[glitch] = -0.05 * np.sign(kicked[glitch])
+    _, sensitivity = jitter.kick_shifts(t, reference, t, kicked, kick_times, charge)
+    assert np.all(sensitivity == pytest.approx(1e3, abs=20))

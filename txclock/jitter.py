@@ -112,6 +112,28 @@ def rms_jitter(f, phase_psd, carrier, low=BAND_LOW, high=BAND_HIGH):
 
 # Impulse sensitivity
 
+def clean_crossings(t, v, margin):
+    """Zero crossings of a differential swing, each the last one before v passes +-margin.
+
+    A kick that lands on a crossing can push the swing back through zero for a moment. The
+    extra pair of crossings is dropped, so both runs keep the same count.
+    """
+    zeros = {1: measure.crossings(t, v, 0.0, "rise"), -1: measure.crossings(t, v, 0.0, "fall")}
+    reaches = sorted([(time, 1) for time in measure.crossings(t, v, margin, "rise")]
+                     + [(time, -1) for time in measure.crossings(t, v, -margin, "fall")])
+
+    # Schmitt trigger on +-margin, timed at the last zero crossing of the same direction
+    edges, state = [], 0
+    for time, direction in reaches:
+        if direction == state:
+            continue
+        state = direction
+        earlier = zeros[direction][zeros[direction] <= time]
+        if earlier.size:
+            edges.append(earlier[-1])
+    return np.unique(np.array(edges))
+
+
 def kick_shifts(t_ref, v_ref, t_kick, v_kick, kick_times, charge, settle_cycles=2):
     """Phase of each kick in the cycle and the delay it left, from a kicked and an unkicked run.
 
@@ -124,10 +146,9 @@ def kick_shifts(t_ref, v_ref, t_kick, v_kick, kick_times, charge, settle_cycles=
     kick_times = np.sort(np.asarray(kick_times, dtype=float))
     if kick_times.size < 2 or charge == 0:
         raise JitterError("need at least two kicks and a nonzero charge")
-    edges_ref = np.sort(np.concatenate([measure.crossings(t_ref, v_ref, 0.0, "rise"),
-                                        measure.crossings(t_ref, v_ref, 0.0, "fall")]))
-    edges_kick = np.sort(np.concatenate([measure.crossings(t_kick, v_kick, 0.0, "rise"),
-                                         measure.crossings(t_kick, v_kick, 0.0, "fall")]))
+    margin = 0.5 * float(np.percentile(np.abs(v_ref), 95))
+    edges_ref = clean_crossings(t_ref, v_ref, margin)
+    edges_kick = clean_crossings(t_kick, v_kick, margin)
     rising = measure.crossings(t_ref, v_ref, 0.0, "rise")
     if rising.size < 3 or edges_ref.size < 6:
         raise JitterError("the unkicked run has too few crossings")
@@ -848,7 +869,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--out", default="doc/img")
     arguments = parser.parse_args(argv)
-    record = Path("build/signoff/txclock.sim.noise/spec/noise") / arguments.corner / "jitter.json"
+    record = Path("build/noise") / arguments.corner / "jitter.json"
     plot_phase_noise(record, Path(arguments.out) / f"phase_noise_{arguments.corner}.png")
 
 

@@ -59,7 +59,13 @@ def main():
               for key, value in result.items() if key != "phase_psd"}
     record["phase_psd"] = {source: psd.tolist() for source, psd in result["phase_psd"].items()}
     record["corner"] = CORNER
-    (WORK / "jitter.json").write_text(json.dumps(record, indent=1))
+    text = json.dumps(record, indent=1)
+    (WORK / "jitter.json").write_text(text)
+
+    # signoff sim empties its run folder on the next run, so the plot reads this copy
+    keep = ROOT / "build" / "noise" / CORNER
+    keep.mkdir(parents=True, exist_ok=True)
+    (keep / "jitter.json").write_text(text)
 
 
 if __name__ == "__main__":
