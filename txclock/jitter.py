@@ -49,6 +49,7 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICKS = 20
 KICK_SPACING = 3                # ring cycles between kicks
+KICK_STRIDE = 7                 # coprime with KICKS
 RING_SETTLE = 20e-9
 RING_STEP = 5e-12
 GAIN_STEP_VI = 0.02
@@ -624,11 +625,12 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # Unkicked and kicked ring
-    # Kicks are spaced from the target period. Their phases come from the unkicked run, so
-    # they only need to spread over the cycle.
+    # Kicks are spaced from the target period, and their phases come from the unkicked run.
+    # Each kick moves 7/20 of a cycle on, not 1/20, so that a ring off the target by a few
+    # tenths of a percent still spreads the kicks over the whole cycle instead of leaving a gap.
     target_period = 1 / (n * FREF)
     kick_times = (RING_SETTLE + 2 * target_period
-                  + np.arange(KICKS) * (KICK_SPACING + 1 / KICKS) * target_period)
+                  + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE / KICKS) * target_period)
     stop = kick_times[-1] + KICK_SPACING * target_period
     step_at = stop
     gain_stop = step_at + GAIN_WAIT + GAIN_WINDOW
