@@ -10,7 +10,7 @@ start. The kicks' corners are breakpoints, so the 5 ps step limit only applies b
 The phase still creeps by a few percent of the shift after two cycles, while the swing
 recovers, so the sensitivity reads a little low.
 
-The ring's own noise comes from .noise at eight bias points along the cycle. We open the
+The ring's own noise comes from .noise at eight bias points along the cycle, in one run. We open the
 ring at the first stage's input, force that input to the voltages that the unkicked run had
 at each phase, and divide the ring devices' share of the differential output noise at o1 by
 the node's transimpedance (onoise over inoise, with a current input between o1p and o1n).
@@ -437,16 +437,20 @@ class Decks:
                 f"wrdata {name}.txt v(o1p)-v(o1n) v(xring.o3p) v(xring.o3n) i(vsense)\n"
                 ".endc\n.end\n")
 
-    def ring_noise(self, band, vi, in_p, in_n):
-        """Ring opened at stage 1, its input forced, .noise of the differential o1."""
-        return (self.head("ring noise at one bias point", self.open_ring())
+    def ring_noise(self, band, vi, points):
+        """Ring opened at stage 1, .noise of the differential o1 with the input at each point."""
+        first_p, first_n = points[0]
+        control = ""
+        for index, (in_p, in_n) in enumerate(points):
+            control += (f"alter vin1p dc={in_p:.6f}\nalter vin1n dc={in_n:.6f}\n"
+                        "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
+                        f"setplot noise{2 * index + 1}\nwrite ringnoise{index:02d}.raw all\n")
+        return (self.head("ring noise at the cycle's bias points", self.open_ring())
                 + self.bias() + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
                 + self.converter(vi) + self.ring_loads(band, "ringopen", "in1p in1n ")
-                + f"vin1p in1p 0 {in_p:.6f}\nvin1n in1n 0 {in_n:.6f}\n"
+                + f"vin1p in1p 0 {first_p:.6f}\nvin1n in1n 0 {first_n:.6f}\n"
                 "iinject o1n o1p dc 0 ac 1\n"
-                ".control\nset num_threads=1\n"
-                "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
-                "setplot noise1\nset filetype=ascii\nwrite ringnoise.raw all\n.endc\n.end\n")
+                ".control\nset num_threads=1\nset filetype=ascii\n" + control + ".endc\n.end\n")
 
     def control_noise(self, band, vi, inject):
         """ictl noise of vtoi, bias and filter at lock, and the transfer from a pump current."""
@@ -663,15 +667,17 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     rising = measure.crossings(t, reference[:, 1], 0.0, "rise")
     rising = rising[rising >= RING_SETTLE]
     period = 1 / carrier
-    noise_phases = (np.arange(BIAS_POINTS) + 0.0) / BIAS_POINTS
-    white, flicker = [], []
-    for index, phase in enumerate(noise_phases):
+    noise_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    points = []
+    for phase in noise_phases:
         time = rising[0] + phase * period
-        in_p = float(np.interp(time, t, reference[:, 2]))
-        in_n = float(np.interp(time, t, reference[:, 3]))
-        folder = work / f"ring_noise_{index:02d}"
-        _run(decks.ring_noise(band, vi, in_p, in_n), folder, "noise", NOISE_GUARD_SECONDS)
-        vectors = read_ascii_raw(folder / "ringnoise.raw")
+        points.append((float(np.interp(time, t, reference[:, 2])),
+                       float(np.interp(time, t, reference[:, 3]))))
+    folder = work / "ring_noise"
+    _run(decks.ring_noise(band, vi, points), folder, "noise", NOISE_GUARD_SECONDS * 3)
+    white, flicker = [], []
+    for index in range(BIAS_POINTS):
+        vectors = read_ascii_raw(folder / f"ringnoise{index:02d}.raw")
         impedance = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
         powers = group_power(device_noise(vectors), {"ring": RING_GROUP, "other": r"."})
         current_psd = powers["ring"] / impedance ** 2
