@@ -60,7 +60,7 @@ BIAS_POINTS = 8
 SEARCH_RUN = 8e-9
 SEARCH_STEP = 4e-12
 GUARD_SECONDS = 900
-NOISE_GUARD_SECONDS = 120
+NOISE_GUARD_SECONDS = 60
 
 WHITE_FREQUENCY = 1e8           # ring .noise: white level read here
 FLICKER_FREQUENCY = 1e4         # ring .noise: flicker coefficient read here
@@ -551,11 +551,11 @@ OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial t
                             "DC solution failed", "operating point failed")
 
 
-def _run(deck, folder, name, guard=GUARD_SECONDS):
+def _run(deck, folder, name, guard=GUARD_SECONDS, aids=AIDS):
     marker = "\nvvdd vdd 0 "
     if marker not in deck:
         raise JitterError("deck has no vdd supply line to place an aid before")
-    for attempt, aid in enumerate(AIDS):
+    for attempt, aid in enumerate(aids):
         try:
             return ngspice.run(deck.replace(marker, "\n" + aid + marker.lstrip("\n"), 1),
                                folder, name, guard_seconds=guard)
@@ -563,7 +563,7 @@ def _run(deck, folder, name, guard=GUARD_SECONDS):
             log = Path(folder) / f"{name}.log"
             output = log.read_text(errors="replace") if log.exists() else ""
             stuck = any(text in output for text in OPERATING_POINT_FAILURES) or "still running" in str(error)
-            if attempt + 1 == len(AIDS) or not stuck:
+            if attempt + 1 == len(aids) or not stuck:
                 raise
 
 
@@ -674,11 +674,21 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         time = rising[0] + phase * period
         points.append((float(np.interp(time, t, reference[:, 2])),
                        float(np.interp(time, t, reference[:, 3]))))
+
+    # All points in one run first. Where one of them finds no operating point, each point
+    # gets its own run with the aids, so one hard point does not repeat the others.
     folder = work / "ring_noise"
-    _run(decks.ring_noise(band, vi, points), folder, "noise", NOISE_GUARD_SECONDS * 3)
+    raws = [folder / f"ringnoise{index:02d}.raw" for index in range(BIAS_POINTS)]
+    try:
+        _run(decks.ring_noise(band, vi, points), folder, "noise", NOISE_GUARD_SECONDS * 2, aids=AIDS[:1])
+    except ngspice.NgspiceError:
+        for index, point in enumerate(points):
+            single = work / f"ring_noise_{index:02d}"
+            _run(decks.ring_noise(band, vi, [point]), single, "noise", NOISE_GUARD_SECONDS)
+            raws[index] = single / "ringnoise00.raw"
     white, flicker = [], []
     for index in range(BIAS_POINTS):
-        vectors = read_ascii_raw(folder / f"ringnoise{index:02d}.raw")
+        vectors = read_ascii_raw(raws[index])
         impedance = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
         powers = group_power(device_noise(vectors), {"ring": RING_GROUP, "other": r"."})
         current_psd = powers["ring"] / impedance ** 2
