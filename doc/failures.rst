@@ -213,3 +213,15 @@ Replica off the ring with mismatch
 
 Averager reads level mismatch as duty (open)
    The averager nulls the mean of the corrector's differential output, which equals the duty only while both sides swing between the same levels. In tt sample 1 of the dcc bench the search settled with the averager 0.08 mV from zero, but the corrector's output crossed at 50.65% and the outbuf's output at 50.91%. A 1% mismatch in the 500 Ohm loads of the limiting stage moves one side's low level by about 3 mV, which the averager takes for half a percent of duty. The row still holds there, but the stretch row does not. Larger load resistors in the limiting stage, or sensing after the outbuf, are the fixes to try, and neither has been simulated.
+
+Jitter estimate
+---------------
+
+PFD run stopped at an edge
+   The run that measures the time both pumps are on first held the pump outputs on ideal voltage sources, and ngspice stopped with a time step too small on the branch of the vi source at the third reference edge. The pumps now drive the loop filter, with vi set through 10 MOhm and an .ic, and the run stops after the second edge.
+
+Reference buffer had no operating point
+   The .noise of the reference buffer needs a DC point with its input at the threshold. With the PFD as its load every gmin and source step failed, because the PFD's flip-flops have no single DC state with a mid-rail clock. The buffer is now loaded with seven kit inverters, the 53 fF that it is sized to drive.
+
+No operating point at some ring bias points
+   With the ring opened and its first stage's input forced, ngspice found no operating point at one of twelve bias points at tt (NaN from the npn13G2 self-heating network) and took six minutes over gmin and source stepping at another. All bias points now go in one run. If that run finds no operating point, each point gets its own run, stopped after one minute and repeated with a 1 GOhm shunt, then 1 TOhm, then a larger gmin. KLU is left out of these aids because it breaks .noise. At ff the first form of the bench (one run for each point, two minutes each) ran past the bench's 20 minutes.
