@@ -113,3 +113,6 @@ No operating point in the fit decks
 
 Overlapping feedback pulses in the pump run
    With fb high for half a period, an fb edge 3 ns late followed by one 3 ns early gave the PWL source times that went backwards. fb is now high for 1.5 ns.
+
+Band 0 too slow for the ring fit window at ss
+   The first ss run of the model bench stopped because band 0 at vi = 0.58 V, near 2.27 GHz, gave only four rising crossings in its 2 ns window, where five were required. Three whole periods are now enough, which still fixes the frequency to well under 0.1% in a noiseless run.
