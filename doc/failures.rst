@@ -100,4 +100,4 @@ Replica off the ring with mismatch
    In the first mismatch run at tt the replica of o1 reached the corrector with 48.70% duty against the ring's 49.02%, and the bench stopped on its own check. The replica's trapezoids copy each side's levels and 20 to 80% edges, but mismatch in its two load resistors and in the corrector's input pair moves its differential crossings by about a picosecond, and the ring's rounded edges do not cross where two trapezoids with the same edges do. The bench now moves the replica's falling edge on outp's side, in the same deck, until its differential duty at the corrector's input is the ring's within 0.02%.
 
 Averager reads level mismatch as duty (open)
-   The averager nulls the mean of the corrector's differential output, which equals the duty only while both sides swing between the same levels. In tt sample 1 of the dcc bench the search settled with the averager 0.08 mV from zero, but the corrector's output crossed at 50.65% and the outbuf's output at 50.91%. A 1% mismatch in the 500 Ohm loads of the limiting stage moves one side's low level by about 3 mV, which the averager takes for half a percent of duty. The row still holds there, but the stretch row does not. Larger load resistors in the limiting stage, or sensing after the outbuf, are the fixes to try, and neither has been simulated.
+   The averager nulls the mean of the corrector's differential output, which equals the duty only while both sides swing between the same levels. In tt sample 1 of the dcc bench the search settled with the averager 0.08 mV from zero, but the corrector's output crossed at 50.65% and the outbuf's output at 50.91%. A 1% mismatch in the 500 Ohm loads of the limiting stage moves one side's low level by about 3 mV, which the averager takes for half a percent of duty. The row still holds there, but in tt sample 4 the trimmed duty was 51.20%, over the row's 51%, and six of the ten tt values miss the stretch row. Larger load resistors in the limiting stage, or sensing after the outbuf, are the fixes to try, and neither has been simulated.
