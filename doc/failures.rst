@@ -94,4 +94,4 @@ Reference buffer had no operating point
    The .noise of the reference buffer needs a DC point with its input at the threshold. With the PFD as its load every gmin and source step failed, because the PFD's flip-flops have no single DC state with a mid-rail clock. The buffer is now loaded with seven kit inverters, the 53 fF that it is sized to drive.
 
 No operating point at some ring bias points
-   With the ring opened and its first stage's input forced, ngspice found no operating point at one of twelve bias points at tt (NaN from the npn13G2 self-heating network) and took six minutes over gmin and source stepping at another. All bias points now go in one run. If that run finds no operating point, each point gets its own run, stopped after one minute and repeated with a 1 GOhm shunt, then 1 TOhm, then a larger gmin. KLU is left out of these aids because it breaks .noise. At ff the first form of the bench (one run for each point, two minutes each) ran past the bench's 20 minutes.
+   With the ring opened and its first stage's input forced, ngspice found no operating point at one of twelve bias points at tt (NaN from the npn13G2 self-heating network) and took six minutes over gmin and source stepping at another. All bias points now go in one run. If that run finds no operating point, each point gets its own run, stopped after one minute and repeated with a 1 GOhm shunt, then 1 TOhm, then a larger gmin. KLU is left out of these aids because it breaks .noise. At ff the bench still ran past its 20 minutes twice, once in the first form (one run for each point, two minutes each) and once in this form. There the run with all points found no operating point, and the points alone needed a shunt aid at three of the first four (NaN from the npn13G2 self-heating network), so no ff estimate exists yet. The bench now has 30 minutes. Nodesets for the ring's nodes from the unkicked run are the fix to try.
