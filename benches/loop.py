@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txclock import fit, measure, model, ngspice  # noqa: E402
+from txclock.fit import FitError  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -581,7 +582,14 @@ def main():
         comparison = pool.submit(model_comparison, band, settled)
         runs = main_pair(band, preset, mean_error)
         note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
-        model_error = comparison.result()
+        # A failed model fit must not void the transistor figures, so model_error_pct is
+        # left unprinted and its row fails on the missing figure.
+        try:
+            model_error = comparison.result()
+        except (FitError, ngspice.NgspiceError, measure.MeasureError, ValueError) as error:
+            model_error = None
+            print(f"loop bench at {CORNER}: model fit failed, model_error_pct not printed: {error}",
+                  file=sys.stderr, flush=True)
     note(f"stage time: model fit beside them {(time.time() - started) / 60:.1f} min")
     late, early = runs["late"]["errors"], runs["early"]["errors"]
     note("response, half the difference of the runs, ps: "
@@ -596,7 +604,8 @@ def main():
     figure("power_mw", 0.5 * (runs["late"]["power"] + runs["early"]["power"]) * 1e3)
     note("model_error_pct: the model fitted at this corner against the settling run, largest "
          "difference over the step response as a share of the step")
-    figure("model_error_pct", model_error)
+    if model_error is not None:
+        figure("model_error_pct", model_error)
     figure("band", band)
 
 

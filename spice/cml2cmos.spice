@@ -3,7 +3,19 @@
 
 * bias
 xqbias ibias ibias vss vss npn13G2 Nx=1 $ diode for the 100 uA reference, Vbe 0.79 V
-xcbias ibias vss cap_cmim w=8u l=8u $ about 100 fF against kickback
+xcbias ibias vss cap_cmim w=8u l=8u $ about 100 fF against follower kickback
+
+* followers and resistive level shift
+* The drop is 100 uA across rppd, so the common mode at the pair (0.9 V at tt) moves with
+* vcc minus one Vbe, and these two trends cancel at the ss and ff corners.
+xqfp vcc inp fp vss npn13G2 Nx=1 $ follower at 100 uA, a few fF on the prescaler output
+xqfn vcc inn fn vss npn13G2 Nx=1
+xrlp fp lp vss rppd w=0.5u l=12.43u $ 6.5 kohm, 0.65 V drop at 100 uA
+xrln fn ln vss rppd w=0.5u l=12.43u
+xclp fp lp cap_cmim w=6u l=6u $ 55 fF bypass, about 7x the gate and sink load at lp
+xcln fn ln cap_cmim w=6u l=6u
+xqslp lp ibias vss vss npn13G2 Nx=1 $ 100 uA sink, Vce 0.9 V
+xqsln ln ibias vss vss npn13G2 Nx=1
 
 * tail bias, folded into the vdd domain
 xqsb pb ibias vss vss npn13G2 Nx=1 $ 100 uA pulled from the pmos diode
@@ -12,56 +24,13 @@ xmpn nb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ 1:1 copy into the nmos diode
 xmnb nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ long device for a flat mirror
 xmnt cs nb vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ 150 uA tail at 1.5x, Vdsat near 0.15 V
 
-* enable sense from the folded bias
-* The block has no enable pin, so it takes its state from its own bias current: with the
-* bias block off, nb carries only leakage and the weak pull-up wins by three decades.
-xmsen enb nb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ a quarter of xmnb, 25 uA of pull-down when biased
-xmpen enb vss vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak pull-up, long and narrow
-xmien en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static inverter, small
-xmnen en enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static inverter, small
-
-* off_hv at vcc while disabled, 0 while enabled
-xlsn1 off_hv en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ pulls down against the weak pmos with a 1.14 V gate
-xlsn2 on_hv enb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ same as xlsn1
-xlsp1 off_hv on_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 $ weak cross-coupled load, a quarter of the nmos width
-xlsp2 on_hv off_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 $ same as xlsp1
-
-* replica of the level shift
-* The shift current is whatever puts the replica's bottom node one Vbe above vss, so the pair's
-* common mode follows Vbe and not vcc. The replica's base sits at the prescaler's output common mode.
-xrcp inp cm vss rppd w=0.5u l=76u $ 40 kohm, 4% of the 1.5 kohm load
-xrcn inn cm vss rppd w=0.5u l=76u
-xccm cm vss cap_cmim w=4u l=4u $ 25 fF, small because the two sides' swings cancel at cm and a large cap delays the start
-xqfr vcc cm fr vss npn13G2 Nx=1 $ same as the signal followers
-xmsr sr off_hv fr fr sg13_hv_pmos w=8u l=0.45u ng=2 $ same as the signal switches
-xrr sr r vss rppd w=0.5u l=9.56u $ 5 kohm, as the signal legs
-xqdr r r vss vss npn13G2 Nx=1 $ sets the sinks of both legs
-
-* followers and level shift
-* The hv pmos opens each leg while disabled. Without it the followers, whose bases sit at vcc,
-* would feed the pull-downs on lp and ln through the shift resistors.
-xqfp vcc inp fp vss npn13G2 Nx=1 $ follower, a few fF on the prescaler output
-xqfn vcc inn fn vss npn13G2 Nx=1
-xmsp sp off_hv fp fp sg13_hv_pmos w=8u l=0.45u ng=2 $ body on the source, wide so its drop is small against the shift resistor
-xmsn sn off_hv fn fn sg13_hv_pmos w=8u l=0.45u ng=2
-xrlp sp lp vss rppd w=0.5u l=9.56u $ 5 kohm, about 0.6 V of shift
-xrln sn ln vss rppd w=0.5u l=9.56u
-xclp fp lp cap_cmim w=6u l=6u $ 55 fF bypass, about 4x the gate and sink load at lp
-xcln fn ln cap_cmim w=6u l=6u
-xqslp lp r vss vss npn13G2 Nx=1 $ copy of the replica current
-xqsln ln r vss vss npn13G2 Nx=1
-xmdlp lp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds lp low while disabled
-xmdln ln enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
 * pair with mirror load
 * The mirror copies at one half because its turn-off lags the direct pull-down, which would
-* stretch the high time. At one half the clock's duty read 45% at 1.6 GHz (ff, 125 C) and 43% at
-* 1.1 GHz (ss, -40 C).
+* stretch the high time. At one half the duty stays within 47.5 to 52.5% at 1.4 GHz over corners.
 xmn1 d1 lp cs vss sg13_lv_nmos w=4u l=0.13u ng=2 $ steers 150 uA with 0.25 V of input per side
 xmn2 amp ln cs vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ mirror near 0.15 V overdrive at 150 uA
 xmp2 amp d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ half-size copy
-xmpa amp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ parks amp high while disabled, no crowbar in xinv1
 
 * clock drivers
 xinv1 ampb amp vdd vss sg13g2_inv_1

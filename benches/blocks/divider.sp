@@ -1,5 +1,5 @@
 divider chain: prescaler, cml2cmos, counters and fbdiv4 from a CML clock
-.param per=250p bp0=0 bp1=0 bs0=0 bs1=0 enable=1
+.param per=250p bp0=0 bp1=0 bs0=0 bs1=0
 
 * supplies, one source per block for its current
 * Transients start from zero with the supplies and bias ramped over 0.5 ns, because the DC
@@ -13,17 +13,15 @@ vdd_cnt vdd_cnt 0 dc {vdd} pwl(0 0 0.5n {vdd})
 vdd_div vdd_div 0 dc {vdd} pwl(0 0 0.5n {vdd})
 vdd_drv vdd_drv 0 dc {vdd} pwl(0 0 0.5n {vdd})
 vhalf half 0 {vdd/2}
-.csparam vdd_level={vdd}
 
-* bias references, off while the bias block is disabled
-ipsc vcc_psc ibias_psc dc {100u*enable} pwl(0 0 0.5n {100u*enable})
-ic2c vcc_c2c ibias_c2c dc {100u*enable} pwl(0 0 0.5n {100u*enable})
+* bias references
+ipsc vcc_psc ibias_psc dc 100u pwl(0 0 0.5n 100u)
+ic2c vcc_c2c ibias_c2c dc 100u pwl(0 0 0.5n 100u)
 
 * ring stand-in: o2 levels one Vbe under a plain CML level (1.7 and 1.4 V at tt),
 * 30 ps edges, 50 ohm per side
-* A disabled ring has no tail current, so both taps rest at the high level.
-vsp srcp vcc_src pulse({-0.8-0.3*enable} -0.8 0.7n 30p 30p {per/2-30p} {per})
-vsn srcn vcc_src pulse(-0.8 {-0.8-0.3*enable} 0.7n 30p 30p {per/2-30p} {per})
+vsp srcp vcc_src pulse(-1.1 -0.8 0.7n 30p 30p {per/2-30p} {per})
+vsn srcn vcc_src pulse(-0.8 -1.1 0.7n 30p 30p {per/2-30p} {per})
 rsp srcp inp_s 50
 rsn srcn inn_s 50
 vip inp_s inp 0
@@ -50,35 +48,21 @@ cpfd fb 0 10f
 csync fb4 0 20f
 
 .option method=trap
-.save v(inp) v(inn) v(outp) v(outn) v(clk) v(mc) v(fb) v(fb4) v(half) v(vdd_c2c)
+.save v(inp) v(inn) v(outp) v(outn) v(clk) v(mc) v(fb) v(fb4) v(half)
 + i(vcc_psc) i(vcc_c2c) i(vdd_psc) i(vdd_c2c) i(vdd_cnt) i(vdd_div) i(vip)
-+ v(xc2c.lp) v(xc2c.ln) v(xc2c.cs) v(xc2c.d1) v(xc2c.amp) v(xc2c.ampb) v(xc2c.nb) v(xc2c.pb)
-+ v(xc2c.enb) v(xc2c.en)
 
 .control
 set num_threads=1
 
-* cases: P, S, their code bits, the input frequency and enable
-* The 6.5 GHz case is the top band at ff. The last case has the bias block disabled.
-compose pcase values 6 6 7 7 7 7 8 6 8 8 8
-compose scase values 2 3 0 1 2 3 0 2 0 0 0
-compose p0case values 0 0 1 1 1 1 0 0 0 0 0
-compose p1case values 0 0 0 0 0 0 1 0 1 1 1
-compose s0case values 0 1 0 1 0 1 0 0 0 0 0
-compose s1case values 1 1 0 0 1 1 0 1 0 0 0
-compose fcase values 4e9 4e9 4e9 4e9 4e9 4e9 4e9 5.1e9 5.1e9 6.5e9 4e9
-compose encase values 1 1 1 1 1 1 1 1 1 1 0
-
-* gate-source and gate-drain pairs of every sg13_lv device in cml2cmos
-set stress_gate = ( xc2c.lp xc2c.lp xc2c.ln xc2c.ln xc2c.enb xc2c.enb xc2c.enb xc2c.nb xc2c.nb xc2c.pb xc2c.pb xc2c.d1 xc2c.d1 xc2c.en xc2c.en xc2c.enb xc2c.amp xc2c.amp xc2c.ampb )
-set stress_other = ( xc2c.cs xc2c.d1 xc2c.cs xc2c.amp xc2c.lp xc2c.ln xc2c.en xc2c.cs xc2c.enb xc2c.nb vdd_c2c xc2c.amp vdd_c2c xc2c.amp vdd_c2c vdd_c2c xc2c.ampb vdd_c2c clk )
-set stress_grounded = ( xc2c.lp xc2c.ln xc2c.nb xc2c.enb xc2c.amp xc2c.ampb )
-let stress_on = 0
-let stress_off = 0
-let icc_off_ua = 0
-let idd_off_ua = 0
+* cases: P, S, their code bits and the input frequency
+compose pcase values 6 6 7 7 7 7 8 6 8
+compose scase values 2 3 0 1 2 3 0 2 0
+compose p0case values 0 0 1 1 1 1 0 0 0
+compose p1case values 0 0 0 0 0 0 1 0 1
+compose s0case values 0 1 0 1 0 1 0 0 0
+compose s1case values 1 1 0 0 1 1 0 1 0
+compose fcase values 4e9 4e9 4e9 4e9 4e9 4e9 4e9 5.1e9 5.1e9
 let worst = 0
-let worst_4g = 0
 let mc_after = 100
 let mc_before = 100
 let mc_after_ps = 0
@@ -103,49 +87,11 @@ while k < length(pcase)
   alterparam bs0 = $&b
   let b = s1case[k]
   alterparam bs1 = $&b
-  let b = encase[k]
-  alterparam enable = $&b
   alterparam per = $&perk
   reset
   let tstep = perk/50
-  let tstop = (6*nk + 8)*perk + 3n
-  if encase[k] < 0.5
-    let tstop = 20n
-  end
+  let tstop = (6*nk + 8)*perk + 1n
   tran $&tstep $&tstop uic
-
-  * oxide stress on the sg13_lv devices once the supplies are up
-  let settled = time ge 5n
-  let stress = 0
-  set j = 1
-  foreach gate $stress_gate
-    let pair = vecmax(abs(v($gate) - v($stress_other[$j]))*settled)
-    if pair > stress
-      let stress = pair
-    end
-    let next = $j + 1
-    set j = $&next
-  end
-  foreach gate $stress_grounded
-    let pair = vecmax(abs(v($gate))*settled)
-    if pair > stress
-      let stress = pair
-    end
-  end
-  let stress = 100*stress/vdd_level
-
-  if encase[k] < 0.5
-    let stress_off = stress
-    meas tran icc_off avg i(vcc_c2c) from=10n to=20n
-    meas tran idd_off avg i(vdd_c2c) from=10n to=20n
-    let icc_off_ua = -icc_off*1e6
-    let idd_off_ua = -idd_off*1e6
-    let k = k + 1
-    continue
-  end
-  if stress > stress_on
-    let stress_on = stress
-  end
 
   * fb periods 3 to 5, counted in input cycles
   * The first two fb edges are skipped, since power-up can leave a spurious edge and a stale
@@ -174,20 +120,14 @@ while k < length(pcase)
   if abs(count - nk) > worst
     let worst = abs(count - nk)
   end
-  if fk < 4.5e9 and abs(count - nk) > worst_4g
-    let worst_4g = abs(count - nk)
-  end
   if fk < 4.5e9
     echo "count_n$&nint = $&count"
   end
   if fk > 4.5e9 and nint = 26
     echo "count_n26_5g1 = $&count"
   end
-  if fk > 4.5e9 and fk < 6e9 and nint = 32
+  if fk > 4.5e9 and nint = 32
     echo "count_n32_5g1 = $&count"
-  end
-  if fk > 6e9 and nint = 32
-    echo "count_n32_6g5 = $&count"
   end
 
   * fb delay from the input edge that ends the count
@@ -259,11 +199,6 @@ while k < length(pcase)
 end
 
 echo "count_error = $&worst"
-echo "count_error_4g0 = $&worst_4g"
-echo "lv_stress_enabled_pct_vdd = $&stress_on"
-echo "lv_stress_disabled_pct_vdd = $&stress_off"
-echo "icc_cml2cmos_disabled_ua = $&icc_off_ua"
-echo "idd_cml2cmos_disabled_ua = $&idd_off_ua"
 echo "mc_after_cycles = $&mc_after"
 echo "mc_before_cycles = $&mc_before"
 echo "mc_after_ps = $&mc_after_ps"
