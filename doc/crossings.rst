@@ -56,7 +56,7 @@ The first three cases are runs of ``signoff sim``, for example:
 Divider chain
 -------------
 
-The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz, N = 26 and 32 at 5.1 GHz, and N = 32 at 6.5 GHz, the top band at ff. A last case disables the bias, so every bias current is zero and the ring's taps rest at their high level. In every case it takes the largest voltage between the gate of an sg13_lv device in cml2cmos and its source, drain or vss, as a share of vdd, once the supplies are up. That share must stay at or below 110%. count_error is the worst miscount over all cases and count_error_4g0 the worst over the 4 GHz cases.
+The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz, N = 26 and 32 at 5.1 GHz, and N = 32 at 6.5 GHz, the top band at ff. A last case disables the bias, so every bias current is zero and the ring's taps rest at their high level. In every case it takes the largest voltage between the gate of an sg13_lv device in cml2cmos and its source, drain or vss, as a share of vdd, once the supplies are up. That share must stay at or below 110%. count_error is the worst miscount over all cases and count_error_4g0 the worst over the 4 GHz cases. Note that these runs used the replica-leg cml2cmos described in Design failures, which was taken back because the whole top found no operating point with it. The tree holds the earlier converter again, so the fast hot result below does not hold for it (cml2cmos_levels in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,50 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
    * - typical, slow and fast passives
      - not run
      - not run with the final vwin, listed as pending
+
+Bias
+----
+
+The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - slow cold
+     - ``signoff sim signoff/txclock.toml bias --corner ss --at temp=-40``
+     - vcm 0.578 V, window references 0.353 and 0.789 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.33 us and the windows in 0.30 us.
+   * - fast hot, low supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
+     - Window references 0.354 and 0.790 V. The proportional pump current takes 0.90 us to settle, as at ff (bias_ff_pump_current in signoff/pending).
+   * - fast hot, split supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
+     - Same references, but no operating point at pump codes 2 and 3 (a singular matrix in the bandgap's npn13G2), listed as bias_op_crossing.
+   * - typical, slow and fast passives
+     - not run
+     - listed as pending
+
+Charge pump
+-----------
+
+The pump testbench (benches/blocks/pump.sp) measures the UP/DN match of the integral cell over 0.35 to 0.80 V. vcc does not enter it, so the two fast hot cases are one run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - slow cold
+     - ``signoff sim signoff/txclock.toml pump_cell --corner ss --at temp=-40``
+     - integral match 2.32%, over the 2% of the static-phase budget (pump_match_mismatch)
+   * - fast hot
+     - ``--corner ff --at temp=125 --at vdd=1.14``
+     - integral match 2.66%, likewise
+   * - typical, slow and fast passives
+     - not run
+     - listed as pending
+
+The ring and the corrector were not run at the crossings. Both are listed under crossing_runs.

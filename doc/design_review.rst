@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan, and the plan was changed where they showed a failing case. A second reading of the plan later added cases 10 to 15, found by reading alone, with nothing simulated. The table keeps each finding, how it was fixed, and the test or run that covers it. Where that test does not exist yet, the table says so, and the row is also on the pending list (signoff/pending).
+The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan, and the plan was changed where they showed a failing case. A second reading of the plan later added cases 10 to 15, found by reading alone, with nothing simulated. The first closed loop on transistors was then read as netlists, benches and waveforms, which gave cases L1 to L8 in the second table. The table keeps each finding, how it was fixed, and the test or run that covers it. Where that test does not exist yet, the table says so, and the row is also on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - During band search only vi was held. The PFD and the proportional pump kept running, and vp alone pulls the ring by up to 15%, so at N = 32 several bands counted exactly 64. The search could keep a band that needs vi outside the window, and a reference beyond an end band never raised cal_fail.
      - blocks lock time and start-up
      - hold resets both PFD flip-flops and ties vi and vp to vcm (pfd and loopfilter).
-     - The pfd testbench checks up and dn stay low under hold. The logic bench cases at N = 26 and 32 are not built yet.
+     - The pfd testbench checks up and dn stay low under hold. The logic bench checks at every N from 26 to 32 that the kept band is the nearest one (model fitted at tt, all pass).
    * - 2
      - A 3 MHz open-loop crossover was sized, but the row judges the closed-loop bandwidth, which came out at 4.4 to 5.2 MHz.
      - blocks bandwidth
      - Crossover 1.75 MHz, closed loop about 2.9 MHz, with C1 near 30 pF, C2 2.8 pF and R 8 kOhm in the loopfilter.
-     - The model bench's bandwidth and phase margin rows, not built yet.
+     - The model bench's bandwidth and phase_margin rows, and pytest cases of the bandwidth routine on loops with known answers (an integrator, an integrator with delay, a second-order loop). The model bench at ff finds no operating point in its ring fit (signoff/pending).
    * - 3
      - Static phase is the integral pump's mismatch times t_on. With a 5% match and t_on of 0.5 to 0.72 ns it reaches 25 ps at tt and 36 ps at ss.
      - blocks static phase at ss
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Three successive-approximation counts can't pick among nine places, and the kept band may miss the target by 0.9%.
      - risks lock time and static phase
      - A fourth count of the other bracketing band, 8-cycle settling between counts, overlap aimed at 75% at tt.
-     - Logic bench cases at both end bands and an unreachable reference, not built yet. The osc bench prints each overlap.
+     - Logic bench cases with a reference 10% beyond the reach of band 0 and of band 7 (cal_fail rises, the end band is kept and nothing hangs). The osc bench prints each overlap.
    * - 6
      - The lock detector looked only at frequency, so a loop with vi at a rail or slipping cycles was flagged as locked.
      - risks lock time
      - The vwin block compares vi with two thresholds, and lock needs exact counts with vi inside the window.
-     - The vwin testbench checks decisions on both sides of each threshold. The logic bench case with vi at a rail is not built yet.
+     - The vwin testbench checks decisions on both sides of each threshold. Logic bench cases with vi held at either rail, where lock never rises and the search restarts.
    * - 7
      - A ten-cycle transistor run started 30 ps off could not give static phase, and a 0.1% preset frequency error drifted 42 ps in ten cycles.
      - risks static phase and lock rows
@@ -60,18 +60,18 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 10
      - In lock, fb4 changes at about the same time as the clock edge that samples it, so a window count can read 15 and 17 and lock drops falsely.
      - risks the lock flag
-     - fb4 is to be captured first on the falling edge of clk_ref, 4 ns from its transitions in lock.
-     - Not built yet (logic). Listed as pending, with a logic bench case of jittered fb4 edges.
+     - fb4 is captured first on the falling edge of clk_ref, 4 ns from its transitions in lock, then synchronised.
+     - fb4 is captured on the falling edge of clk_ref. Two logic bench cases with 0.5 ns rms of jitter across the rising edge, in both phases of fb4, keep lock for 25 windows, and a copy of the RTL that samples on the rising edge fails one of them.
    * - 11
      - A write of N during band search leaves the PLL in the wrong band, with no new search.
      - risks lock
-     - The search is to restart on every accepted write of N or the band override, and when lock has not risen within a fixed time after hold is released.
-     - Not built yet (logic). Listed as pending.
+     - The search restarts on every accepted write of N or the band override, and when lock has not risen within 4.0 us after hold is released.
+     - Logic bench cases with a write of N in each of the six sequencer states. The search restarts and lock rises on the new N in the nearest band. Lock is awaited for 4.0 us after hold falls before the search restarts.
    * - 12
      - The p code was undefined, so the logic and the counters could read it differently, and no run used the divide-by-5 path.
      - blocks lock at the right frequency
      - p = P - 6 and s = S in the counters. The loop bench runs N = 31 (S = 3), and the divider testbench counts all seven N.
-     - The divider testbench (count_error over all seven N at 4 GHz) and the loop bench's count_error row. The logic's own codes against the counters come with the logic.
+     - The divider testbench (count_error over all seven N at 4 GHz), the loop bench's count_error row, and the codes bench, which drives the transistor divider with the p and s codes of an RTL run for all seven N (divider_codes, count_error 0 at tt, ss and ff).
    * - 13
      - With 20% overlap, a target midway between two bands needs vi outside the 0.40 to 0.75 V lock window, so lock never rises.
      - blocks lock flag
@@ -80,10 +80,64 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 14
      - Lock can be flagged 0.5 us after hold is released, with the phase still more than 1 ns off.
      - risks the lock time row
-     - The lock windows are to start 2.5 us after hold is released, and the logic bench is to check the model's phase error when lock rises.
-     - Not built yet (logic and model). Listed as pending.
+     - The lock windows start 2.5 us after hold is released.
+     - The lock windows start 313 cycles (2.504 us) after hold falls. Every lock case of the logic bench checks the model's phase error when lock rises, under 50 ps (about 2.2 ps at tt).
    * - 15
      - A 1.5 us settling run leaves a tail that can hide a static phase error above 25 ps.
      - risks static phase
      - The settling run lasts 2.6 us and is extended until a fitted exponential leaves under 1 ps of tail, or the bench fails.
      - The loop bench (settle_tail_ps, and its failure on a tail left).
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ten cycles on transistors could pass without a working loop. The error kept falling about 4 ps a cycle after it crossed the settled phase, and with dead pumps a ring 47 ppm fast still read 25% of correction. The ff miss was the same start-up drift.
+     - blocks lock_corners, voids lock_correction
+     - The loop bench holds the PFD (pfd_hold) until the whole loop's ring has settled, which it measures from the deck's start (within 20 ppm, in windows of whole feedback periods), and takes the probe over at least four feedback periods after that, whose halves must agree within 30 ppm. Two runs then start 15 ps late and 15 ps early, and correction_pct is taken from half their difference, so drift and offsets cancel.
+     - The loop bench (lock_corners, lock_correction), and pytest cases of the correction measure on pure drift (under 25%), a known share and a wrong sign.
+   * - L2
+     - The IP's top netlist was never simulated. The loop bench wired the blocks itself, with a separate filter hold and a lighter ref load.
+     - voids the whole-loop rows as evidence
+     - The late and early runs instantiate spice/txclock.spice. Only the reference through 50 Ohm with 100 ps edges, the code and hold drivers (kit inverters), 50 fF plus 30 fF of wire on each output and the logic's input flops with their routes on ref, fb4, cmp, vi_low and vi_high are outside it. The top has a pfd_hold input for the state with the PFD held and vi kept, and the logic drives it.
+     - The loop bench.
+   * - L3
+     - cml2cmos puts sg13_lv gates on a level shifted down from vcc, about 2 V on them while disabled, and at 125 C with vcc 2.625 V and vdd 1.14 V (ff) N = 32 lost an edge at 5.1 GHz.
+     - breaks the divider at an allowed crossing, oxide stress
+     - A replica-leg converter with the common mode one Vbe above vss, legs opened and lp and ln pulled low while disabled, passed the divider bench at that crossing, but the whole top found no operating point with it, so it was taken back (Design failures). Not fixed.
+     - Open, listed as cml2cmos_levels. The divider testbench results of the replica are in Crossing runs.
+   * - L4
+     - The ring's clamp was 0.889 vcc from an rppd divider while its high level is vcc - Vbe, so its swing and frequency moved about 37%/V with vcc.
+     - risks jitter and spurs from the CML rail
+     - The clamp hangs from vcc through rppd carrying a Vbe/R current made inside the ring, so vcc - vclamp moves 1.2 mV/V at tt (4 mV/V at ss) against 111 mV/V before. The osc bench prints the pushing as the row supply_pushing, with its limit of 1.75 %/V derived in the datasheet.
+     - The osc bench's supply_pushing row, which still fails at 18 to 21.5 %/V because the tail current follows vcc through the V-to-I converter's mirrors and the bias source of ibias_vtoi (signoff/pending).
+   * - L5
+     - The range had 2.3% of margin at each end on the schematic, measured 2 to 3.5 ns after the start kick.
+     - risks range_high after extraction
+     - The osc bench waits 22 ns after its start and measures each band in windows of whole prescaler cycles. The band capacitors grew by 1.35 times, so the span is 2.27 to 4.84 GHz at ss, 2.54 to 5.83 GHz at tt and 3.03 to 7.09 GHz at ff, with at least 40% band overlap.
+     - The osc bench at ss, tt and ff (range_low, range_high, band_overlap). The ratio that the drawn ring will show is not known yet.
+   * - L6
+     - Static phase at ss read -22.8 ps in the pump's zero-charge note and 1.38 ps in the loop bench, and the bench's settling time constant (330 ns at tt, 29 ns at ff) did not match waveforms that looked alike.
+     - doubts static_phase
+     - The note's figure came from a deck that was never kept and could not be reproduced, so it was withdrawn. The pump bench finds the zero-charge point at the PFD's pins itself, and at the loop bench's settled vi at ss (0.688 V) it gives +5.0 ps against the loop bench's +1.38 ps, the difference being the fitted oscillator's lighter fb driver. The tail fit now fits the whole record with the loop's own response and a slow term. The model shows the dynamics, a 1 ns step at N = 31 crossing zero at cycle 19 with 18.6% undershoot at tt.
+     - The pump bench (zero_charge_skew_ps), a pytest case of the tail fit with a large fast term and a small slow term (tail over 1 ps), and the model bench. Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi).
+   * - L7
+     - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
+     - doubts duty_trimmed
+     - The dcc bench runs the transistor ring at each corner and sample, measures o1's levels, edges and duty, and drives the corrector and the loaded output buffer from a replica of o1 through the ring's load resistance, trimmed to the ring's duty within 0.02%. The trim search makes the logic's decisions with the transistor comparator.
+     - The dcc bench (duty_trimmed, duty_untrimmed). Open: tt sample 4 trims to 51.20% (signoff/pending).
+   * - L8
+     - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
+     - costs margin against CI's limit
+     - The osc bench is one transient a corner. Every bench has its own time-out, and the wall time of CI and of each bench is in the README.
+     - The README. CI is still over 30 minutes (bench_wall_time in signoff/pending).
+

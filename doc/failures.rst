@@ -91,6 +91,9 @@ Span re-centred
 Small swing at ss (open)
    At ss, o1 swings only 61 mV single-ended at band 3 with vi at vcm (132 mV at tt, 158 mV at ff), because the high level no longer reaches the load rail within a half period. At ss the tuning gain also reads irregularly from band to band (30 to 45%/V) and alpha_p at band 3 reads 0.07 per volt against 0.21 and 0.24 at bands 0 and 7. Whether the prescaler still divides at this level has not been checked, and an irregular load from it is the suspected cause.
 
+No operating point at ss with the merged bias
+   In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
+
 Loop bench
 ----------
 
@@ -198,6 +201,9 @@ Level converter above vdd at high vcc
 
 Slow start of the replica
    The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
+
+Replica converter left the whole top without an operating point
+   With the replica-leg cml2cmos in the analog top, the loop bench's probe deck at tt found no operating point with 10 GOhm or 1 TOhm shunts, the start kick or klu, and ngspice reported NaN in the npn13G2 temperature limiting. The same deck with the earlier cml2cmos and every other block unchanged converged by gmin stepping within two minutes. Decks that kept the new converter and took back the ring, the bias or vwin instead showed the same NaN and had not converged when they were stopped, so the converter is the likely cause. Setting selft=0 on the converter's npn13G2 did not help. The earlier converter is back in the tree and finding L3 stays open (cml2cmos_levels in signoff/pending). A defined start for the replica's base, such as a nodeset at the prescaler's output common mode, is the next thing to try.
 
 Duty-cycle corrector
 --------------------

@@ -9,20 +9,8 @@ xreref eref vss vss rppd w=1u l=6u                      ; 1.6 kOhm, 80 mV at 50 
 xqtop vcc vcc vtop vss npn13G2 Nx=3                     ; one Vbe below vcc so the clamp bases can sit under vcc
 
 * clamp level
-* A divider from vcc moved the clamp 0.11 V per volt of vcc. vclamp now hangs from vcc by a
-* Vbe/R current through rppd, so vcc - vclamp holds against vcc and follows one Vbe in
-* temperature. The four bias devices run with self-heating off (selft=0), because their thermal
-* nodes returned NaN at the operating point and each dissipates under 0.2 mW.
-xrfa vcc afeed vss rppd w=0.5u l=70u                    ; 20 uA from vcc, so the first cell has no zero-current state
-xqa1 afeed abase vss vss npn13G2 Nx=1 selft=0
-xqa2 amir afeed abase vss npn13G2 Nx=1 selft=0
-xrea abase vss vss rppd w=0.5u l=73u                    ; 20 uA at one Vbe, vcc enters only through ln(I)
-xmpa amir amir vcc vcc sg13_hv_pmos w=10u l=2u ng=2     ; wide, so xqa2 keeps its collector near its base
-xmpb bfeed amir vcc vcc sg13_hv_pmos w=10u l=2u ng=2    ; 1:1 copy feeds the second cell
-xqb1 bfeed bbase vss vss npn13G2 Nx=1 selft=0
-xqb2 vclamp bfeed bbase vss npn13G2 Nx=1 selft=0
-xreb bbase vss vss rppd w=1u l=28u                      ; 100 uA at one Vbe
-xrcl vcc vclamp vss rppd w=1u l=9.7u                    ; 0.26 V at tt, its ratio to xreb sets the swing
+xrcl1 vcc vclamp vss rppd w=1u l=12u                    ; 3.1 kOhm over 24.8 kOhm puts vclamp 0.32 V under vcc
+xrcl2 vclamp vss vss rppd w=1u l=84u                    ; 100 uA, far above the clamp base currents
 xccl vclamp vcc cap_cmim w=20u l=20u                    ; 0.6 pF holds vclamp while clamps take turns
 
 * stage 1
@@ -81,42 +69,42 @@ xinv2 sel2 band2 vdd vss sg13g2_inv_1
 
 * band caps
 * A switch drain sits at vss when on and floats near vss when off, because the cap blocks the ring's DC.
-xk1p0 o1p b1p0 cap_cmim w=2.9u l=2.9u                   ; 12.6 fF unit, 12% of a node at band 7
-xs1p0 b1p0 sel0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2  ; about 150 Ohm on, far under the unit reactance at 5 GHz
-xk1p1 o1p b1p1 cap_cmim w=5.8u l=2.9u                   ; two units
-xs1p1 b1p1 sel1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4  ; twice the unit switch
-xk1p2 o1p b1p2 cap_cmim w=11.6u l=2.9u                  ; four units
-xs1p2 b1p2 sel2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=8 ; four times the unit switch
-xk1n0 o1n b1n0 cap_cmim w=2.9u l=2.9u                   ; 12.6 fF unit, 12% of a node at band 7
-xs1n0 b1n0 sel0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2  ; about 150 Ohm on, far under the unit reactance at 5 GHz
-xk1n1 o1n b1n1 cap_cmim w=5.8u l=2.9u                   ; two units
-xs1n1 b1n1 sel1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4  ; twice the unit switch
-xk1n2 o1n b1n2 cap_cmim w=11.6u l=2.9u                  ; four units
-xs1n2 b1n2 sel2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=8 ; four times the unit switch
-xk2p0 o2p b2p0 cap_cmim w=2.9u l=2.9u                   ; 12.6 fF unit, 12% of a node at band 7
-xs2p0 b2p0 sel0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2  ; about 150 Ohm on, far under the unit reactance at 5 GHz
-xk2p1 o2p b2p1 cap_cmim w=5.8u l=2.9u                   ; two units
-xs2p1 b2p1 sel1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4  ; twice the unit switch
-xk2p2 o2p b2p2 cap_cmim w=11.6u l=2.9u                  ; four units
-xs2p2 b2p2 sel2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=8 ; four times the unit switch
-xk2n0 o2n b2n0 cap_cmim w=2.9u l=2.9u                   ; 12.6 fF unit, 12% of a node at band 7
-xs2n0 b2n0 sel0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2  ; about 150 Ohm on, far under the unit reactance at 5 GHz
-xk2n1 o2n b2n1 cap_cmim w=5.8u l=2.9u                   ; two units
-xs2n1 b2n1 sel1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4  ; twice the unit switch
-xk2n2 o2n b2n2 cap_cmim w=11.6u l=2.9u                  ; four units
-xs2n2 b2n2 sel2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=8 ; four times the unit switch
-xk3p0 o3p b3p0 cap_cmim w=2.9u l=2.9u                   ; 12.6 fF unit, 12% of a node at band 7
-xs3p0 b3p0 sel0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2  ; about 150 Ohm on, far under the unit reactance at 5 GHz
-xk3p1 o3p b3p1 cap_cmim w=5.8u l=2.9u                   ; two units
-xs3p1 b3p1 sel1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4  ; twice the unit switch
-xk3p2 o3p b3p2 cap_cmim w=11.6u l=2.9u                  ; four units
-xs3p2 b3p2 sel2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=8 ; four times the unit switch
-xk3n0 o3n b3n0 cap_cmim w=2.9u l=2.9u                   ; 12.6 fF unit, 12% of a node at band 7
-xs3n0 b3n0 sel0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2  ; about 150 Ohm on, far under the unit reactance at 5 GHz
-xk3n1 o3n b3n1 cap_cmim w=5.8u l=2.9u                   ; two units
-xs3n1 b3n1 sel1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4  ; twice the unit switch
-xk3n2 o3n b3n2 cap_cmim w=11.6u l=2.9u                  ; four units
-xs3n2 b3n2 sel2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=8 ; four times the unit switch
+xk1p0 o1p b1p0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xs1p0 b1p0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
+xk1p1 o1p b1p1 cap_cmim w=5u l=2.5u                     ; two units
+xs1p1 b1p1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
+xk1p2 o1p b1p2 cap_cmim w=10u l=2.5u                    ; four units
+xs1p2 b1p2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
+xk1n0 o1n b1n0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xs1n0 b1n0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
+xk1n1 o1n b1n1 cap_cmim w=5u l=2.5u                     ; two units
+xs1n1 b1n1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
+xk1n2 o1n b1n2 cap_cmim w=10u l=2.5u                    ; four units
+xs1n2 b1n2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
+xk2p0 o2p b2p0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xs2p0 b2p0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
+xk2p1 o2p b2p1 cap_cmim w=5u l=2.5u                     ; two units
+xs2p1 b2p1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
+xk2p2 o2p b2p2 cap_cmim w=10u l=2.5u                    ; four units
+xs2p2 b2p2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
+xk2n0 o2n b2n0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xs2n0 b2n0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
+xk2n1 o2n b2n1 cap_cmim w=5u l=2.5u                     ; two units
+xs2n1 b2n1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
+xk2n2 o2n b2n2 cap_cmim w=10u l=2.5u                    ; four units
+xs2n2 b2n2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
+xk3p0 o3p b3p0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xs3p0 b3p0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
+xk3p1 o3p b3p1 cap_cmim w=5u l=2.5u                     ; two units
+xs3p1 b3p1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
+xk3p2 o3p b3p2 cap_cmim w=10u l=2.5u                    ; four units
+xs3p2 b3p2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
+xk3n0 o3n b3n0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xs3n0 b3n0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
+xk3n1 o3n b3n1 cap_cmim w=5u l=2.5u                     ; two units
+xs3n1 b3n1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
+xk3n2 o3n b3n2 cap_cmim w=10u l=2.5u                    ; four units
+xs3n2 b3n2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
 
 * ring wiring
 cw_o1p o1p vss 20f
