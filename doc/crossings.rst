@@ -104,7 +104,7 @@ The pfd testbench (benches/blocks/pfd.sp) contains the reference buffer, fed thr
 Window comparators
 ------------------
 
-The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below.
+The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. The runs below used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The tree's nmos-input low comparator never sets vi_low at ss and -40 C, listed as vwin_low_cold.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
 Bias
 ----
 
-The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable.
+The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable. These runs used the 100 uA window ladder, which is not in this tree.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure is from a schematic simulation in ngspice with the PDK's models and estimated wire loads, in the ``signoff run`` of CI on a clean clone. Nothing is extracted yet. The column "Run" names the bench and the run within it. The tuning and proportional gains are printed by the osc bench at tt and judged by no row.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -19,68 +19,293 @@ Every figure is from a schematic simulation in ngspice with the PDK's models and
      - ss
      - ff
      - Run
-   * - Lowest frequency, band 0 at vi = 0.35 V
-     - at most 3.25 GHz
+   * - lowest frequency, band 0 at vi = 0.35 V (GHz)
+     - at most 3.25
      - 2.571
      - 2.094
      - 3.176
-     - osc bench
-   * - Highest frequency, band 7 at vi = 0.80 V
-     - at least 4.0 GHz
+     - osc bench, schematic
+   * - highest frequency, band 7 at vi = 0.80 V (GHz)
+     - at least 4.0
      - 5.205
      - 4.091
      - 6.470
-     - osc bench
-   * - Smallest overlap of neighbouring bands
-     - at least 20%
+     - osc bench, schematic
+   * - smallest overlap of neighbouring bands (%)
+     - at least 20
      - 75.9
      - 62.8
      - 81.8
-     - osc bench
-   * - Static phase error at the PFD (ps)
-     - at most 25 ps
+     - osc bench, schematic
+   * - duty after trim, outp and outn, 5 samples (%)
+     - 49 to 51
+     - 48.80 to 51.20
+     - 49.35 to 50.65 (1 of 5 runs gave none)
+     - 49.64 to 50.36 (3 of 5 runs gave none)
+     - dcc bench, schematic, mismatch
+   * - duty before trim, 5 samples (%)
+     - reported
+     - 47.15 to 52.85
+     - 46.16 to 53.84 (1 of 5 runs gave none)
+     - 48.07 to 51.93 (3 of 5 runs gave none)
+     - dcc bench, schematic, mismatch
+   * - reference spur, 5 samples (dBc)
+     - at most -35
+     - -62.2 to -58.8
+     - -64.3 to -60.5 (1 of 5 runs gave none)
+     - -60.4 to -56.8
+     - pump bench, schematic, mismatch
+   * - closed-loop bandwidth, N = 26 to 32 (MHz)
+     - 2 to 4
+     - 2.87 to 2.97
+     - 2.43 to 2.57
+     - no figure
+     - model bench, model fitted to the schematic
+   * - phase margin, N = 26 to 32 (deg)
+     - at least 55
+     - 58.3
+     - 58.9
+     - no figure
+     - model bench, model fitted to the schematic
+   * - lock flag after reset, N = 26 to 32 (us)
+     - at most 10
+     - 8.41
+     - 8.41
+     - no figure
+     - model bench, model with the RTL in Icarus
+   * - largest phase error, last ten cycles (ps)
+     - at most 50
+     - 15.2
+     - 16.2
+     - 77.3
+     - loop bench, run on transistors alone
+   * - ring cycles over ten feedback periods, less 10 N
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop bench, run on transistors alone
+   * - share of the start error removed (%)
+     - at least 25
+     - 171
+     - 136
+     - -438
+     - loop bench, run on transistors alone
+   * - static phase error at the PFD (ps)
+     - at most 25
      - 1.07
      - 1.38
      - 1.64
-     - loop bench, settling run (fitted ring and dividers)
-   * - Largest phase error in lock, last ten cycles (ps)
-     - at most 50 ps
-     - 15.2
-     - 16.2
-     - 77.3 (missed)
-     - loop bench, run on transistors alone
-   * - Count error over ten feedback periods
-     - 0
-     - 0
-     - 0
-     - 0
-     - loop bench, run on transistors alone
-   * - Share of a 15 ps start error removed in ten cycles (%)
-     - at least 25%
-     - 171
-     - 136
-     - -438 (missed)
-     - loop bench, run on transistors alone
-   * - Power from both supplies in lock (mW)
-     - at most 35 mW at tt
+     - loop bench, settling run (ring and dividers fitted)
+   * - both supplies in lock (mW)
+     - at most 35 at tt
      - 19.8
      - 16.3
      - 23.8
      - loop bench, run on transistors alone
-   * - Ring tuning gain at vcm, band 0 to 7 (%/V of f)
+   * - wrong feedback counts with the RTL codes, N = 26 to 32
+     - 0 (own row)
+     - 0
+     - 0
+     - 0
+     - codes bench, schematic
+   * - logic bench: failed checks, cases, unknown outputs after reset
+     - 0, at least 6, 0
+     - failures 0, cases 27, unknown_outputs 0
      -  
-     - 38.7 to 34.9
      -  
-     -  
-     - osc bench
-   * - Proportional gain alpha_p, bands 0, 3, 7 (per V)
-     -  
-     - 0.28, 0.28, 0.25
-     -  
-     -  
-     - osc bench
+     - logic bench, RTL in Icarus around the model fitted at tt
 
-At ff the run on transistors alone misses both lock rows. The ring was still slowing down when the probe run set its vi, so it ran about 0.1% slow and the phase error grew from 13 to 77 ps in the ten cycles. Both rows are on the pending list. Random jitter, bandwidth, phase margin, lock time, reference spur and trimmed duty are not measured yet, because the model, the pump bench and the corrector bench are not built. They are listed in signoff/pending.
+Random jitter is not in the table: the model bench does not print it yet, and the noise bench's estimate is given under Random jitter below. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
+
+
+How the figures are defined
+---------------------------
+
+The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench in this tree does not print it yet (model_agreement in signoff/pending).
+
+The run on transistors alone starts from the settled vi and vp with the reference 15 ps off the settled phase and runs ten reference cycles. correction_pct is the share of that start error, taken from the settled phase, which the run removes, and lock_error_ps the largest error magnitude over the ten cycles. Note that a ring still drifting after its start kick adds to this figure, which is why the repaired form with a late and an early run is on the pending list (lock_correction).
+
+Lock time
+---------
+
+The lock time is set by the sequencer's counts, so it is the same at every N and corner where the search finds a band. The budget below is in cycles of the 125 MHz reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time (us)
+   * - Bias wait after reset (window references settle in 0.18 to 0.28 us, pump currents within 0.9 us)
+     - 128
+     - 1.024
+   * - Band search, four counts of 8 settling and 128 counting cycles
+     - 544
+     - 4.352
+   * - Acquisition, from hold falling to the first lock window
+     - 313
+     - 2.504
+   * - Two exact 32-cycle lock windows
+     - 64
+     - 0.512
+   * - Sum
+     - 1049
+     - 8.392
+
+The model bench measures 8.408 us at every N at tt and ss (model fitted at the corner, RTL in Icarus through cocotb), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
+
+Random jitter
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The noise bench (``make noise``, benches/noise/run.py) measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, takes the ring's noise currents from .noise at eight bias points of its cycle, and takes the noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer from .noise at their lock bias. Each source goes through the loop's transfer function and the sum is integrated from 100 kHz to 62.5 MHz. The figures below are that estimate, made on the schematic at N = 31 with the standard dual-path loop built from the bench's own measured gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms)
+     - tt
+     - ss
+   * - Total
+     - 39.8
+     - 44.3
+   * - Ring
+     - 8.2
+     - 11.5
+   * - V-to-I converter
+     - 24.0
+     - 25.6
+   * - Bias (ibias_vtoi)
+     - 30.6
+     - 34.3
+   * - Loop filter resistor
+     - 0.51
+     - 0.57
+   * - Integral pump
+     - 0.22
+     - 0.25
+   * - Proportional pump
+     - 0.31
+     - 0.36
+   * - Reference buffer
+     - 0.04
+     - 0.05
+
+The estimate is far over the 6 ps limit. The ring's frequency follows its tail current almost one to one, and the tail carries 8 to 10 pA/sqrt(Hz) of converter and bias noise at 1 MHz. A low-pass on the gate of the ibias_vtoi source and lower mirror gain with degeneration in the converter are the fixes to try. At ff the opened ring found no operating point at most bias points, so there is no ff figure. The jitter row reads model.jitter_rms_ps, which the model bench does not print yet.
+
+.. image:: img/phase_noise_ss.png
+
+Supply pushing
+--------------
+
+A ripple of amplitude Vr at frequency fm on vcc modulates the ring by K f0 Vr, where K is the pushing in %/V, and above the loop's bandwidth the loop passes it unchanged. The spur it makes is 20 log(K f0 Vr / 2 fm). For 10 mV at 125 MHz on a 4.0 GHz carrier to stay 10 dB under the -35 dBc limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter, and for 1 mV at 2 MHz (the lowest bandwidth the specification allows) to stay under 1 ps, K must be at most 1.78 %/V. The ring must therefore push by 1.75 %/V at most. The ring in this tree takes its clamp from a divider of vcc and pushes by about 37 %/V, and a clamp with its own current still left 18 to 21.5 %/V (ring_supply_pushing in signoff/pending).
+
+Logic
+-----
+
+The logic (rtl/, top module ``txclock_logic``) runs on clk_ref at 125 MHz. After reset it enables the bias, holds the loop and waits 128 cycles. It then counts both edges of fb4 over 128 cycles for each of four bands, keeps the band whose count is nearer to 64 and releases hold. Lock rises after two exact 32-cycle windows with vi inside the control window, starting 2.5 us after hold falls, and the duty trim then runs six successive-approximation steps of 16 cycles and tracks by one LSB every 16 cycles. A lost window, vi leaving the window, vi_high, a write of N or of the band override, or no lock within 4.0 us of hold falling starts a new search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Bits
+     - Meaning
+   * - clk_ref
+     - in
+     - 1
+     - 125 MHz reference (ref from the analog top)
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asynchronous, released synchronously
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 3, 8, 1
+     - register write on a rising edge of clk_ref
+   * - reg_rdata
+     - out
+     - 8
+     - register at reg_addr, combinational
+   * - fb4
+     - in
+     - 1
+     - captured on the falling edge of clk_ref, then two flops
+   * - cmp, vi_low, vi_high
+     - in
+     - 1 each
+     - two flops each
+   * - p, s
+     - out
+     - 2, 2
+     - P - 6 and S, where N = 4P + S
+   * - band
+     - out
+     - 3
+     - ring band, 0 is slowest
+   * - pump_code
+     - out
+     - 3
+     - pump current code
+   * - duty_code
+     - out
+     - 6
+     - corrector offset, 32 is no offset
+   * - enable
+     - out
+     - 1
+     - high from the first cycle after reset
+   * - hold
+     - out
+     - 1
+     - PFD held, vi and vp tied to vcm
+   * - pfd_hold
+     - out
+     - 1
+     - hold or freeze
+   * - lock, cal_fail
+     - out
+     - 1 each
+     - status
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - N
+     - 26 to 32
+     - 32
+   * - 1
+     - band override
+     - bit 3 enables, bits 2:0 band
+     - 0x00
+   * - 2
+     - pump code
+     - bits 2:0
+     - 4
+   * - 3
+     - duty override
+     - bit 6 enables, bits 5:0 code
+     - 0x20
+   * - 4
+     - control
+     - bit 0 freeze (pfd_hold high)
+     - 0x00
+   * - 5
+     - status, read-only
+     - bit 0 lock, 1 cal_fail, 2 error, 3 search busy, 6:4 band
+     - 
+   * - 6, 7
+     - none
+     - read as 0
+     - 
+
+Unused bits must be 0. A write of N outside 26 to 32, a write to addresses 5 to 7 or any other refused write changes nothing and sets the error bit, and the next accepted write clears it. cal_fail rises when the end band's count is more than 5 (7.8%) from 64, and the end band is kept.
 
 Top-level ports
 ---------------
@@ -102,6 +327,12 @@ The analog top is the subcircuit ``txclock`` in spice/txclock.spice.
    * - hold
      - in
      - PFD held in reset, vi and vp tied to vcm (band search)
+   * - pfd_hold
+     - in
+     - PFD held in reset alone, vi and vp kept (the logic's freeze for bring-up)
+   * - pfd_hold
+     - in
+     - PFD held in reset alone, vi and vp kept (the logic's freeze for bring-up)
    * - band0 to band2
      - in
      - ring band, band 0 slowest
@@ -188,12 +419,12 @@ Blocks
 Area
 ----
 
-No block is drawn, so no area is measured. The capacitors set most of it: C1 takes four 70.6 um squares of cap_cmim (about 0.020 mm2) and C2 one 43.2 um square (0.0019 mm2). This is an estimate from the schematic's device sizes, with no spacing or routing.
+No block is drawn, so no area is measured, and the logic has not been through its flow. The capacitors set most of it: C1 takes four 70.6 um squares of cap_cmim (about 0.020 mm2) and C2 one 43.2 um square (0.0019 mm2). This is an estimate from the schematic's device sizes, with no spacing or routing.
 
 Plots
 -----
 
-The plots in doc/img are made by ``make plots`` (txclock/plots.py) from the last osc and loop runs at tt.
+The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit 2943e5a, whose ring, converter, pumps, filter, osc bench and loop bench this tree still has. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
 
 .. image:: img/tuning_tt.png
 .. image:: img/lock_tt.png

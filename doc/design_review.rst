@@ -103,33 +103,33 @@ Review of the first loop
    * - L1
      - The ten cycles on transistors could pass without a working loop. The error kept falling about 4 ps a cycle after it crossed the settled phase, and with dead pumps a ring 47 ppm fast still read 25% of correction. The ff miss was the same start-up drift.
      - blocks lock_corners, voids lock_correction
-     - The loop bench holds the PFD (pfd_hold) until the whole loop's ring has settled, which it measures from the deck's start (within 20 ppm, in windows of whole feedback periods), and takes the probe over at least four feedback periods after that, whose halves must agree within 30 ppm. Two runs then start 15 ps late and 15 ps early, and correction_pct is taken from half their difference, so drift and offsets cancel.
-     - The loop bench (lock_corners, lock_correction), and pytest cases of the correction measure on pure drift (under 25%), a known share and a wrong sign.
+     - A repaired loop bench holds the PFD (pfd_hold, now a port of the top) until the whole loop's ring has settled within 20 ppm, takes the probe over at least four feedback periods whose halves must agree within 30 ppm, then runs two decks started 15 ps late and 15 ps early and takes correction_pct from half their difference. It was built with pytest cases of the correction on pure drift (under 25%), a known share and a wrong sign, but it has not completed a run and is not in this tree.
+     - Open (lock_corners and lock_correction in signoff/pending).
    * - L2
      - The IP's top netlist was never simulated. The loop bench wired the blocks itself, with a separate filter hold and a lighter ref load.
      - voids the whole-loop rows as evidence
-     - The late and early runs instantiate spice/txclock.spice. Only the reference through 50 Ohm with 100 ps edges, the code and hold drivers (kit inverters), 50 fF plus 30 fF of wire on each output and the logic's input flops with their routes on ref, fb4, cmp, vi_low and vi_high are outside it. The top has a pfd_hold input for the state with the PFD held and vi kept, and the logic drives it.
-     - The loop bench.
+     - The top got a pfd_hold input, which the logic drives, for the state with the PFD held and vi kept. The repaired loop bench instantiates spice/txclock.spice with only its sources and loads outside, but with the new ring, bias and converter the whole top found no operating point, and the bench is not in this tree.
+     - Open (loop_top_netlist).
    * - L3
      - cml2cmos puts sg13_lv gates on a level shifted down from vcc, about 2 V on them while disabled, and at 125 C with vcc 2.625 V and vdd 1.14 V (ff) N = 32 lost an edge at 5.1 GHz.
      - breaks the divider at an allowed crossing, oxide stress
-     - A replica-leg converter with the common mode one Vbe above vss, legs opened and lp and ln pulled low while disabled, passed the divider bench at that crossing, but the whole top found no operating point with it, so it was taken back (Design failures). Not fixed.
-     - Open, listed as cml2cmos_levels. The divider testbench results of the replica are in Crossing runs.
+     - A replica-leg converter with the common mode one Vbe above vss, its legs opened and lp and ln pulled low while disabled, passed the divider bench at that crossing, but the whole top found no operating point with it (Design failures).
+     - Open (cml2cmos_levels). The replica's divider results are in Crossing runs.
    * - L4
-     - The ring's clamp was 0.889 vcc from an rppd divider while its high level is vcc - Vbe, so its swing and frequency moved about 37%/V with vcc.
+     - The ring's clamp is 0.889 vcc from an rppd divider while its high level is vcc - Vbe, so its swing and frequency move about 37%/V with vcc.
      - risks jitter and spurs from the CML rail
-     - The clamp hangs from vcc through rppd carrying a Vbe/R current made inside the ring, so vcc - vclamp moves 1.2 mV/V at tt (4 mV/V at ss) against 111 mV/V before. The osc bench prints the pushing as the row supply_pushing, with its limit of 1.75 %/V derived in the datasheet.
-     - The osc bench's supply_pushing row, which still fails at 18 to 21.5 %/V because the tail current follows vcc through the V-to-I converter's mirrors and the bias source of ibias_vtoi (signoff/pending).
+     - A clamp hung from vcc through rppd with a Vbe/R current brought vcc - vclamp to 1.2 mV/V, but the pushing only to 18 to 21.5 %/V, because the tail current follows vcc through the converter's mirrors. The limit it must meet, 1.75 %/V, is derived in the datasheet.
+     - Open (ring_supply_pushing).
    * - L5
-     - The range had 2.3% of margin at each end on the schematic, measured 2 to 3.5 ns after the start kick.
+     - The range has 2.3% of margin at each end on the schematic, measured 2 to 3.5 ns after the start kick.
      - risks range_high after extraction
-     - The osc bench waits 22 ns after its start and measures each band in windows of whole prescaler cycles. The band capacitors grew by 1.35 times, so the span is 2.27 to 4.84 GHz at ss, 2.54 to 5.83 GHz at tt and 3.03 to 7.09 GHz at ff, with at least 40% band overlap.
-     - The osc bench at ss, tt and ff (range_low, range_high, band_overlap). The ratio that the drawn ring will show is not known yet.
+     - An osc bench that waits 22 ns and band capacitors 1.35 times larger gave 2.27 to 4.84 GHz at ss and 3.03 to 7.09 GHz at ff, but they belong with the new clamp, which is not in this tree.
+     - Open (ring_span_margin).
    * - L6
      - Static phase at ss read -22.8 ps in the pump's zero-charge note and 1.38 ps in the loop bench, and the bench's settling time constant (330 ns at tt, 29 ns at ff) did not match waveforms that looked alike.
      - doubts static_phase
-     - The note's figure came from a deck that was never kept and could not be reproduced, so it was withdrawn. The pump bench finds the zero-charge point at the PFD's pins itself, and at the loop bench's settled vi at ss (0.688 V) it gives +5.0 ps against the loop bench's +1.38 ps, the difference being the fitted oscillator's lighter fb driver. The tail fit now fits the whole record with the loop's own response and a slow term. The model shows the dynamics, a 1 ns step at N = 31 crossing zero at cycle 19 with 18.6% undershoot at tt.
-     - The pump bench (zero_charge_skew_ps), a pytest case of the tail fit with a large fast term and a small slow term (tail over 1 ps), and the model bench. Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi).
+     - The note's figure came from a deck that was never kept and could not be reproduced, so it was withdrawn. The pump bench finds the zero-charge point at the PFD's pins itself, and at the loop bench's settled vi at ss (0.688 V) it gives +5.0 ps against the loop bench's +1.38 ps, the difference being the fitted oscillator's lighter fb driver. The model shows the dynamics: a 1 ns step at N = 31 crosses zero at cycle 19 with 18.6% undershoot at tt, as the transistor settling runs do, so the reported time constant came from the tail fit. A whole-record tail fit was built with the repaired loop bench and is not in this tree.
+     - The pump bench (zero_charge_skew_ps) and the model bench. Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi), and the tail fit is the first loop's.
    * - L7
      - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
      - doubts duty_trimmed
@@ -138,6 +138,5 @@ Review of the first loop
    * - L8
      - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
      - costs margin against CI's limit
-     - The osc bench is one transient a corner. Every bench has its own time-out, and the wall time of CI and of each bench is in the README.
-     - The README. CI is still over 30 minutes (bench_wall_time in signoff/pending).
-
+     - Every bench has its own time-out, and the wall time of CI and of each bench is in the README. A one-transient osc bench was built with the new clamp and is not in this tree.
+     - The README. Open (bench_wall_time).

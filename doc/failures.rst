@@ -67,33 +67,6 @@ Kick came back at 10 ns
 Start-up with .ic
    An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
 
-Clamp level followed vcc
-   The clamp level came from an rppd divider at 0.889 of vcc, while the ring's high level sits one Vbe under vcc. The clamped swing therefore moved 0.11 V per volt of vcc, and the frequency about 37%/V, as much as the tuning gain. vclamp now hangs from vcc through rppd carrying a Vbe/R current made inside the ring, from two cascaded Vbe/R cells, so vcc enters only through the logarithm of a current. In an operating-point sweep of vcc from 2.3 to 2.7 V at tt, vcc - vclamp moves 1.2 mV per volt (4 mV per volt at ss). The clamp drop now follows one Vbe in temperature, 0.224 V at ss, 0.263 V at tt and 0.289 V at ff. The four bias devices of the new cells run with self-heating off, because with it on their thermal nodes returned NaN and the first transient stopped at its initial time point.
-
-Supply pushing still high (open)
-   With the clamp fixed, the osc bench still reads 20.5%/V of pushing at tt, 18.1%/V at ss and 21.5%/V at ff. The tail current itself follows vcc. A DC sweep of the V-to-I converter alone, fed by an ideal 50 uA, moves ictl 8%/V with vcc, from channel-length modulation in its three mirror stages (xmpf and xmpt, xmnc, xmpo and xmpq), and the bias block's ibias_vtoi comes from a plain PMOS on vcc. Cascodes on xmpo, xmpf and xmnc cut the converter's part to 2.2%/V in the same sweep, but they lower ictl by 4.5% and have not been run in the osc bench, so they are not in the design yet.
-
-Oscillator measured before it settled
-   The first osc bench counted 16 cycles from the 6th crossing, 2 to 3.5 ns after the start kick. The ring's self-heating settles with a time constant near 5 ns (cth and rth of npn13G2 at Nx=1 give 4.9 ns). At tt, band 0 with vi at 0.35 V, the ring still slowed by about 75 ppm per ns at 20 ns. The bench now waits 22 ns before its first window and prints settle_ns, the end of the last eight-cycle window that is more than 200 ppm off the settled ring.
-
-Every fourth period longer
-   The prescaler divides the o2 tap by four, and its load makes every fourth ring period about 700 ppm longer than the other three at tt. A three-cycle window read up to 250 ppm off depending on where it started. Every window now holds a multiple of four cycles.
-
-Stopped on a PWL breakpoint
-   With the whole osc run in one transient, ngspice stopped at tt with "timestep too small" in the prescaler's tail device, exactly at the PWL corner where the band code changed from 0 to 1 at vi = 0.35 V. Moving the corner by 1.4 ps or slowing the edge to 100 ps did not help. The band code, vi, vp and the vcc steps are now driven by smooth tanh steps of about 20 ps, which set no breakpoints.
-
-Osc bench too slow for the fault run
-   The deck of 24 transients took about 60 s of CPU a transient at tt, about 24 minutes a corner, each transient paying its own operating point and start-up. The bench now runs one transient of 140 ns, which waits out the start-up once, then steps the band code and the control levels. It waits 1 ns after a band switch and 9 ns after a step of vi, whose mirror in the converter settles with a time constant near 1.4 ns, and integrates with a 5 ps step. It still takes about 10 minutes of CPU at tt and 13 at ff, over the 8 minutes aimed at.
-
-Span re-centred
-   The old span had 2.3% of margin at each end (ss top 4.09 GHz, ff bottom 3.18 GHz). The new clamp, about 0.26 V at tt, made the ring 18% faster, and the band caps grew by 1.35 (unit 2.9 by 2.9 um, switches scaled with them), which widened the span. The osc bench now gives 2.27 to 4.84 GHz at ss, 2.54 to 5.83 GHz at tt and 3.03 to 7.09 GHz at ff, with the smallest band overlap 40%, 63% and 80%.
-
-Small swing at ss (open)
-   At ss, o1 swings only 61 mV single-ended at band 3 with vi at vcm (132 mV at tt, 158 mV at ff), because the high level no longer reaches the load rail within a half period. At ss the tuning gain also reads irregularly from band to band (30 to 45%/V) and alpha_p at band 3 reads 0.07 per volt against 0.21 and 0.24 at bands 0 and 7. Whether the prescaler still divides at this level has not been checked, and an irregular load from it is the suspected cause.
-
-No operating point at ss with the merged bias
-   In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
-
 Loop bench
 ----------
 
@@ -110,25 +83,7 @@ Whole loop faster than the ring deck
    vi was preset on the ring with its loads to 3 ppm, but in the whole loop the ring ran 570 ppm fast (the probe at tt measured a feedback period of 7995.4 ps). The cause was not isolated. Note that in the whole loop the counters switch the prescaler's modulus, which the ring deck holds at divide by 4. The phase error grew by 4.6 ps a cycle against the loop's correction, so only 10% of the start error was removed in ten cycles. vi is now trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm.
 
 Whole loop at ff drifts slow (open)
-   At ff the probe run with the PFD held measured the ring at -19 ppm between its feedback edges at 8.7 and 16.7 ns. In the run on transistors alone the feedback period then stayed 6 to 10 ps over 8 ns, and the phase error grew from 13 to 77 ps, although the pumps raised vp by 3 mV and vi by 0.5 mV. A rerun of both decks with vp, vi and vcm saved showed that the ring itself was still slowing down. It ran at 3.8817 GHz from 4 to 12 ns and 3.8702 GHz from 28 to 36 ns, while vi, vp and vcm stayed within 0.5 mV of the probe's. The probe therefore measured a ring that had not settled, and the vi preset left it about 0.1% slow. Only the ff runs needed the ring kick for their operating point, which starts the ring from a state far from its oscillation, so a slow start-up transient after the kick is the likely cause. This has not been confirmed. The fix to try is a probe that measures after the ring has settled. The settling run at ff, with the fitted ring, settled with a time constant of only 29 ns against 330 ns at tt, which also needs a look. The probe now waits until the ring has settled and the correction comes from a late and an early run (both below). The bench in that form has not been run at ff yet.
-
-Correction read from one run
-   The ten cycles on transistors were one run, and its correction was taken against the settling run's phase. Ring drift after the start and any frequency offset went straight into the figure: at tt about 10 ps of the 171% was drift, and a ring 47 ppm fast with dead pumps would have read 25%. The bench now runs two decks side by side, started 15 ps late and 15 ps early, and takes the correction from half their difference, so drift and offsets cancel. A dead loop reads 0% and a wrong sign reads negative.
-
-Probe taken before the ring settled
-   The probe measured one feedback period at 8.7 to 16.7 ns, while the ring was still slowing down after its start. The probe now runs with the PFD held, finds the time from which the ring's frequency stays within 20 ppm of its final value, and takes the ring's frequency over at least four feedback periods after that. Its two halves must agree within 30 ppm, and the late and early runs hold the PFD at least that long. In a first probe at tt the ring ran 260 ppm slow 4 ns after the start and came within 20 ppm at 25 to 28 ns.
-
-Ring frequency in windows of time
-   The first settling test took the ring's frequency in 8 ns windows of time and never saw it settle, because the divider bends the ring's phase in a pattern that repeats every feedback period (windows at 2 ns steps read -280, -64, +204 and +11 ppm over and over at tt). The feedback period alone also varies by 300 ppm from one period to the next, in a pattern four periods long. fb4 toggles with that pattern and is the likely cause, which was not traced. Every window now holds exactly 31 ring cycles, one feedback period, and the halves of the probe hold whole periods.
-
-Tail fit latched onto the last picoseconds
-   The single exponential on the last 150 cycles followed whatever decay led there. It gave 330 ns at tt and 29 ns at ff for responses that look alike (zero crossing at cycles 15 to 20, 17 to 20% undershoot), and a large fast term could hide a small slow one. The fit now takes the whole record, with a damped pair, a real pole and a slow term capped at three records, weighted by the distance from the final value so that the last ps count. A slow term of 2 ps behind a 1 ns response now reads as over 1 ps of tail.
-
-Ring kick on the analog top at tt
-   With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
-
-Loop bench over its 45 minutes at tt (open)
-   The first run of the bench in this form at tt was stopped by signoff at its 45-minute limit. The band and fit stage took 8.5 minutes and the fitted settling run 33.6 minutes, and the 64 ns probe had not finished after 39 minutes, so the late and early runs never started. The machine carried a load of 9 to 13 on 8 cores from other runs, and the whole loop on transistors ran at about 14 s of CPU a ns and 40% of a core, against 4.7 s a ns measured earlier. At the earlier rate the probe and the two 117 ns runs would take about 5 and 9 minutes. The bench has not yet been timed on a quiet machine.
+   At ff the probe run with the PFD held measured the ring at -19 ppm between its feedback edges at 8.7 and 16.7 ns. In the run on transistors alone the feedback period then stayed 6 to 10 ps over 8 ns, and the phase error grew from 13 to 77 ps, although the pumps raised vp by 3 mV and vi by 0.5 mV. A rerun of both decks with vp, vi and vcm saved showed that the ring itself was still slowing down. It ran at 3.8817 GHz from 4 to 12 ns and 3.8702 GHz from 28 to 36 ns, while vi, vp and vcm stayed within 0.5 mV of the probe's. The probe therefore measured a ring that had not settled, and the vi preset left it about 0.1% slow. Only the ff runs needed the ring kick for their operating point, which starts the ring from a state far from its oscillation, so a slow start-up transient after the kick is the likely cause. This has not been confirmed. The fix to try is a probe that measures after the ring has settled. The settling run at ff, with the fitted ring, settled with a time constant of only 29 ns against 330 ns at tt, which also needs a look. A repaired bench that waits until the ring has settled and takes the correction from a late and an early run was built (Work not in this tree) but has not completed a run.
 
 Bias
 ----
@@ -139,20 +94,8 @@ Start-up stuck
 167 uA drawn when disabled
    Pulling the amplifier output to vdd let current flow backwards through the PMOS pair. Series switches in the pass and output legs and a parked tail bias fixed it.
 
-Window references slow after enable
-   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering, and settles in 0.24, 0.28 and 0.18 us. The ladder draws 75 uA more from vcc (0.19 mW).
-
-Window references outside the control window
-   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
-
-Pump current after enable at ff (open)
-   At ff the proportional pump current overshoots to 108 uA after enable, falls to 40.3 uA by 0.5 us and creeps back to 41.0 uA, still 2.2% under its operating point of 41.9 uA, by 0.9 us. At 1 us the bench's vcm load step begins and the current jumps to 41.9 uA, while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
-
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
-
-vwin low comparator dead when slow and cold
-   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
 
 Phase detector
 --------------
@@ -193,18 +136,6 @@ Overlapping feedback pulses in the pump run
 Band 0 too slow for the ring fit window at ss
    The first ss run of the model bench stopped because band 0 at vi = 0.58 V, near 2.27 GHz, gave only four rising crossings in its 2 ns window, where five were required. Three whole periods are now enough, which still fixes the frequency to well under 0.1% in a noiseless run.
 
-Divider
--------
-
-Level converter above vdd at high vcc
-   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
-
-Slow start of the replica
-   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
-
-Replica converter left the whole top without an operating point
-   With the replica-leg cml2cmos in the analog top, the loop bench's probe deck at tt found no operating point with 10 GOhm or 1 TOhm shunts, the start kick or klu, and ngspice reported NaN in the npn13G2 temperature limiting. The same deck with the earlier cml2cmos and every other block unchanged converged by gmin stepping within two minutes. Decks that kept the new converter and took back the ring, the bias or vwin instead showed the same NaN and had not converged when they were stopped, so the converter is the likely cause. Setting selft=0 on the converter's npn13G2 did not help. The earlier converter is back in the tree and finding L3 stays open (cml2cmos_levels in signoff/pending). A defined start for the replica's base, such as a nodeset at the prescaler's output common mode, is the next thing to try.
-
 Duty-cycle corrector
 --------------------
 
@@ -234,3 +165,89 @@ Reference buffer had no operating point
 
 No operating point at some ring bias points
    With the ring opened and its first stage's input forced, ngspice found no operating point at one of twelve bias points at tt (NaN from the npn13G2 self-heating network) and took six minutes over gmin and source stepping at another. All bias points now go in one run. If that run finds no operating point, each point gets its own run, stopped after one minute and repeated with a 1 GOhm shunt, then 1 TOhm, then a larger gmin. KLU is left out of these aids because it breaks .noise. At ff the bench still ran past its 20 minutes twice, once in the first form (one run for each point, two minutes each) and once in this form. There the run with all points found no operating point, and the points alone needed a shunt aid at three of the first four (NaN from the npn13G2 self-heating network), so no ff estimate exists yet. The bench now has 30 minutes. Nodesets for the ring's nodes from the unkicked run are the fix to try.
+
+Work not in this tree
+---------------------
+
+The notes below come from a repaired ring and oscillator bench, bias, vwin, level converter and loop bench that were built and run each on its own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point, and the repaired loop bench had not completed a run. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
+
+Ring and oscillator bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Clamp level followed vcc
+   The clamp level came from an rppd divider at 0.889 of vcc, while the ring's high level sits one Vbe under vcc. The clamped swing therefore moved 0.11 V per volt of vcc, and the frequency about 37%/V, as much as the tuning gain. vclamp now hangs from vcc through rppd carrying a Vbe/R current made inside the ring, from two cascaded Vbe/R cells, so vcc enters only through the logarithm of a current. In an operating-point sweep of vcc from 2.3 to 2.7 V at tt, vcc - vclamp moves 1.2 mV per volt (4 mV per volt at ss). The clamp drop now follows one Vbe in temperature, 0.224 V at ss, 0.263 V at tt and 0.289 V at ff. The four bias devices of the new cells run with self-heating off, because with it on their thermal nodes returned NaN and the first transient stopped at its initial time point.
+
+Supply pushing still high (open)
+   With the clamp fixed, the osc bench still reads 20.5%/V of pushing at tt, 18.1%/V at ss and 21.5%/V at ff. The tail current itself follows vcc. A DC sweep of the V-to-I converter alone, fed by an ideal 50 uA, moves ictl 8%/V with vcc, from channel-length modulation in its three mirror stages (xmpf and xmpt, xmnc, xmpo and xmpq), and the bias block's ibias_vtoi comes from a plain PMOS on vcc. Cascodes on xmpo, xmpf and xmnc cut the converter's part to 2.2%/V in the same sweep, but they lower ictl by 4.5% and have not been run in the osc bench, so they are not in the design yet.
+
+Oscillator measured before it settled
+   The first osc bench counted 16 cycles from the 6th crossing, 2 to 3.5 ns after the start kick. The ring's self-heating settles with a time constant near 5 ns (cth and rth of npn13G2 at Nx=1 give 4.9 ns). At tt, band 0 with vi at 0.35 V, the ring still slowed by about 75 ppm per ns at 20 ns. The bench now waits 22 ns before its first window and prints settle_ns, the end of the last eight-cycle window that is more than 200 ppm off the settled ring.
+
+Every fourth period longer
+   The prescaler divides the o2 tap by four, and its load makes every fourth ring period about 700 ppm longer than the other three at tt. A three-cycle window read up to 250 ppm off depending on where it started. Every window now holds a multiple of four cycles.
+
+Stopped on a PWL breakpoint
+   With the whole osc run in one transient, ngspice stopped at tt with "timestep too small" in the prescaler's tail device, exactly at the PWL corner where the band code changed from 0 to 1 at vi = 0.35 V. Moving the corner by 1.4 ps or slowing the edge to 100 ps did not help. The band code, vi, vp and the vcc steps are now driven by smooth tanh steps of about 20 ps, which set no breakpoints.
+
+Osc bench too slow for the fault run
+   The deck of 24 transients took about 60 s of CPU a transient at tt, about 24 minutes a corner, each transient paying its own operating point and start-up. The bench now runs one transient of 140 ns, which waits out the start-up once, then steps the band code and the control levels. It waits 1 ns after a band switch and 9 ns after a step of vi, whose mirror in the converter settles with a time constant near 1.4 ns, and integrates with a 5 ps step. It still takes about 10 minutes of CPU at tt and 13 at ff, over the 8 minutes aimed at.
+
+Span re-centred
+   The old span had 2.3% of margin at each end (ss top 4.09 GHz, ff bottom 3.18 GHz). The new clamp, about 0.26 V at tt, made the ring 18% faster, and the band caps grew by 1.35 (unit 2.9 by 2.9 um, switches scaled with them), which widened the span. The osc bench now gives 2.27 to 4.84 GHz at ss, 2.54 to 5.83 GHz at tt and 3.03 to 7.09 GHz at ff, with the smallest band overlap 40%, 63% and 80%.
+
+Small swing at ss (open)
+   At ss, o1 swings only 61 mV single-ended at band 3 with vi at vcm (132 mV at tt, 158 mV at ff), because the high level no longer reaches the load rail within a half period. At ss the tuning gain also reads irregularly from band to band (30 to 45%/V) and alpha_p at band 3 reads 0.07 per volt against 0.21 and 0.24 at bands 0 and 7. Whether the prescaler still divides at this level has not been checked, and an irregular load from it is the suspected cause.
+
+No operating point at ss with the merged bias
+   In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
+
+
+Repaired loop bench
+~~~~~~~~~~~~~~~~~~~
+
+Correction read from one run
+   The ten cycles on transistors were one run, and its correction was taken against the settling run's phase. Ring drift after the start and any frequency offset went straight into the figure: at tt about 10 ps of the 171% was drift, and a ring 47 ppm fast with dead pumps would have read 25%. The bench now runs two decks side by side, started 15 ps late and 15 ps early, and takes the correction from half their difference, so drift and offsets cancel. A dead loop reads 0% and a wrong sign reads negative.
+
+Probe taken before the ring settled
+   The probe measured one feedback period at 8.7 to 16.7 ns, while the ring was still slowing down after its start. The probe now runs with the PFD held, finds the time from which the ring's frequency stays within 20 ppm of its final value, and takes the ring's frequency over at least four feedback periods after that. Its two halves must agree within 30 ppm, and the late and early runs hold the PFD at least that long. In a first probe at tt the ring ran 260 ppm slow 4 ns after the start and came within 20 ppm at 25 to 28 ns.
+
+Ring frequency in windows of time
+   The first settling test took the ring's frequency in 8 ns windows of time and never saw it settle, because the divider bends the ring's phase in a pattern that repeats every feedback period (windows at 2 ns steps read -280, -64, +204 and +11 ppm over and over at tt). The feedback period alone also varies by 300 ppm from one period to the next, in a pattern four periods long. fb4 toggles with that pattern and is the likely cause, which was not traced. Every window now holds exactly 31 ring cycles, one feedback period, and the halves of the probe hold whole periods.
+
+Tail fit latched onto the last picoseconds
+   The single exponential on the last 150 cycles followed whatever decay led there. It gave 330 ns at tt and 29 ns at ff for responses that look alike (zero crossing at cycles 15 to 20, 17 to 20% undershoot), and a large fast term could hide a small slow one. The fit now takes the whole record, with a damped pair, a real pole and a slow term capped at three records, weighted by the distance from the final value so that the last ps count. A slow term of 2 ps behind a 1 ns response now reads as over 1 ps of tail.
+
+Ring kick on the analog top at tt
+   With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
+
+Loop bench over its 45 minutes at tt (open)
+   The first run of the bench in this form at tt was stopped by signoff at its 45-minute limit. The band and fit stage took 8.5 minutes and the fitted settling run 33.6 minutes, and the 64 ns probe had not finished after 39 minutes, so the late and early runs never started. The machine carried a load of 9 to 13 on 8 cores from other runs, and the whole loop on transistors ran at about 14 s of CPU a ns and 40% of a core, against 4.7 s a ns measured earlier. At the earlier rate the probe and the two 117 ns runs would take about 5 and 9 minutes. The bench has not yet been timed on a quiet machine.
+
+
+Bias and vwin
+~~~~~~~~~~~~~
+
+Window references slow after enable
+   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering, and settles in 0.24, 0.28 and 0.18 us. The ladder draws 75 uA more from vcc (0.19 mW).
+
+Window references outside the control window
+   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
+
+Pump current after enable at ff (open)
+   At ff the proportional pump current overshoots to 108 uA after enable, falls to 40.3 uA by 0.5 us and creeps back to 41.0 uA, still 2.2% under its operating point of 41.9 uA, by 0.9 us. At 1 us the bench's vcm load step begins and the current jumps to 41.9 uA, while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
+
+vwin low comparator dead when slow and cold
+   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
+
+
+Level converter
+~~~~~~~~~~~~~~~
+
+Level converter above vdd at high vcc
+   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
+
+Slow start of the replica
+   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
+
+Replica converter left the whole top without an operating point
+   With the replica-leg cml2cmos in the analog top, the loop bench's probe deck at tt found no operating point with 10 GOhm or 1 TOhm shunts, the start kick or klu, and ngspice reported NaN in the npn13G2 temperature limiting. The same deck with the earlier cml2cmos and every other block unchanged converged by gmin stepping within two minutes. Decks that kept the new converter and took back the ring, the bias or vwin instead showed the same NaN and had not converged when they were stopped, so the converter is the likely cause. Setting selft=0 on the converter's npn13G2 did not help. The earlier converter is back in the tree and finding L3 stays open (cml2cmos_levels in signoff/pending). A defined start for the replica's base, such as a nodeset at the prescaler's output common mode, is the next thing to try.

@@ -1,6 +1,6 @@
 # iba-txclock
 
-iba-txclock is the transmit clock of a forwarded-clock die-to-die link on IHP SG13G2. It multiplies a 125 MHz reference by N = 26 to 32 and delivers a differential 3.25 to 4.0 GHz CML clock to the half-rate 8 Gb/s serializer. It is an integer-N charge-pump PLL with two paths: an integral pump into a cap_cmim capacitor and a proportional pump into an rppd resistor. Its pumps are current-steering cells with partial positive feedback and current reuse, after E. Juárez-Hernández and A. Díaz-Sánchez, "Analysis and Design of Partial Positive Feedback Charge-Pump Circuits for PLL Applications", Sections 3 and 4. A three-stage differential HBT ring with 3-bit switched cap_cmim bands is tuned through its tail current.
+iba-txclock is the transmit clock of a forwarded-clock die-to-die link on IHP SG13G2. It multiplies a 125 MHz reference by N = 26 to 32 and delivers a differential 3.25 to 4.0 GHz CML clock to the half-rate 8 Gb/s serializer. It is an integer-N charge-pump PLL with two paths: an integral pump into a cap_cmim capacitor and a proportional pump into an rppd resistor. Its pumps are current-steering cells with partial positive feedback and current reuse, after E. Juárez-Hernández and A. Díaz-Sánchez, "Analysis and Design of Partial Positive Feedback Charge-Pump Circuits for PLL Applications", Sections 3 and 4. A three-stage differential HBT ring with 3-bit switched cap_cmim bands is tuned through its tail current, and SystemVerilog logic at 125 MHz searches the band, detects lock and trims the output's duty cycle.
 
 Set up a fresh machine and run the whole loop at the typical corner, with its figures printed:
 
@@ -10,50 +10,74 @@ Run the tests:
 
     make test
 
-Both commands build the Python environment in `.venv` first. They need the `signoff` command, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`, which come with the machine. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+Both commands build the Python environment in `.venv` first, with cocotb among its packages. They need the `signoff` command, ngspice, Icarus Verilog 12 or later (`iverilog` and `vvp`, version 13 on this machine's PATH) and the IHP SG13G2 PDK under `$PDK_ROOT`, which come with the machine. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 ```
  ref_in ──► refbuf ──ref──► pfd ──up,upb,dn,dnb──► pump P ──vp──┐
- (50 ohm,            │       ▲ (hold)           └► pump I ──vi──┤ loopfilter (C1; R, C2 to vcm; hold)
-  100 ps edges)      │       │ fb                               ▼
+ (50 ohm,            │       ▲ (hold or pfd_hold) └► pump I ──vi──┤ loopfilter (C1; R, C2 to vcm; hold)
+  100 ps edges)      │       │ fb                                 ▼
                      │    counters ◄──clk── cml2cmos ◄── prescaler 4/5 ◄──o2── ring ◄──ictl── vtoi ◄── vi, vp
                      │     │    └──mc──────────────────────► (mc)              │ band<2:0>
                      │   fbdiv4 ──fb4──┐        vwin ◄── vi                     o1
                      ▼                 ▼         │ vi_low, vi_high              ▼
-                  clk_ref ──────►  logic (not built yet)  ◄──cmp── dcc (buffer, DAC, averager, comparator) ──► outbuf ──► outp, outn
+                  clk_ref ──────►  logic (rtl/)  ◄──cmp── dcc (buffer, DAC, averager, comparator) ──► outbuf ──► outp, outn
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the PDK's models, with junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. The run that made each figure is named beside it. Limits are the specification's.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 603fb08, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.571 | 2.094 | 3.176 | osc bench, transistor ring with its loads |
-| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.205 | 4.091 | 6.470 | osc bench |
-| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 75.9 | 62.8 | 81.8 | osc bench |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 | 1.64 | loop bench, settling run (ring and dividers fitted, the rest transistors) |
-| lock_typical | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | | | loop bench, run on transistors alone |
-| lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | 16.2 | 77.3, missed | loop bench, run on transistors alone |
+| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.571 | 2.094 | 3.176 | osc bench, schematic |
+| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.205 | 4.091 | 6.470 | osc bench, schematic |
+| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 75.9 | 62.8 | 81.8 | osc bench, schematic |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 48.80 to 51.20 | 49.35 to 50.65 (1 of 5 runs gave none) | 49.64 to 50.36 (3 of 5 runs gave none) | dcc bench, schematic, mismatch |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.15 to 52.85 | 46.16 to 53.84 (1 of 5 runs gave none) | 48.07 to 51.93 (3 of 5 runs gave none) | dcc bench, schematic, mismatch |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (1 of 5 runs gave none) | -60.4 to -56.8 | pump bench, schematic, mismatch |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | no figure | model bench, model fitted to the schematic |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | no figure | model bench, model fitted to the schematic |
+| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | no figure | model bench, model with the RTL in Icarus |
+| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | 16.2 | 77.3 | loop bench, run on transistors alone |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, run on transistors alone |
-| lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438, missed | loop bench, run on transistors alone |
-| power | both supplies in lock (mW) | at most 35 | 19.8 | 16.3 (not judged) | 23.8 (not judged) | loop bench, run on transistors alone |
+| lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438 | loop bench, run on transistors alone |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 | 1.64 | loop bench, settling run (ring and dividers fitted) |
+| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 | 23.8 | loop bench, run on transistors alone |
+| divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
+| logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
-Each figure comes from the schematic on transistors, except static_phase, whose settling run replaces the ring and dividers with an oscillator model fitted to the transistor ring at that corner. All are from the `signoff run` of `.ci/run` on a clean clone of commit 2943e5a. Later commits changed only comments, documents and the loop bench's internal layout of its operating-point aids. Every other row of the specification (jitter, bandwidth, phase margin, lock time, reference spur, trimmed duty, the model's agreement, the logic and its flow) is not measured yet and is listed in `signoff/pending`, as are the ff misses above.
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. In this form that run still wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-The whole loop on transistors takes about 4.7 s of CPU time per ns of circuit time (the 92.6 ns run on transistors alone took 7.2 min at tt in `signoff sim signoff/txclock.toml loop --corner tt`). Settling for 2.6 us on transistors would therefore take over three hours a corner, far over the 30 minutes allowed, so the loop bench uses the two-run form. The settling run keeps the reference buffer, PFD, both pumps, the loop filter, vwin, the V-to-I converter and the bias on transistors, with the ring and dividers replaced by a model fitted at the same corner on the transistor ring (frequency against tail current, from seven free-running runs). It starts from a preset vi with a 1 ns phase error and runs until a fitted exponential leaves under 1 ps of tail. The second run has every block on transistors, starts from the settled vi and vp with the reference 15 ps off the settled phase, and runs ten reference cycles. Its vi is first preset on the ring with its loads to within 0.01% of the target, then trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm. In the CI run at tt, with the three corners sharing the machine, the settling run took 6.7 minutes and the two probe runs and the run on transistors 13.3 minutes, on one core each.
+A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 change only signoff/pending, the documents, the osc bench's time-out and the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three).
+
+
+## Wall time
+
+Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| codes | 10.4 | 9.0 | 11.1 |
+| dcc | 4.2 to 6.3 a sample | 1.3 to 6.9 a sample | 4.5 to 5.7 a sample |
+| logic | 0.7 |  |  |
+| loop | 37.1 | 34.0 | 45.8 |
+| model | 11.2 | 11.4 | 14.0 |
+| osc | 28.6 | 29.2 | 38.0 |
+| pump | 2.5 to 3.1 a sample | 2.4 to 3.0 a sample | 2.5 to 4.5 a sample |
+| noise (outside CI, `make noise`) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file for each leaf block, and `txclock.spice`, the analog top |
-| benches/ | the sign-off benches (`osc.sp`, `loop.py`) and the fitted oscillator of the settling run |
+| rtl/ | the logic in SystemVerilog, top module `txclock_logic` |
+| benches/ | the sign-off benches: `osc.sp`, `loop.py`, `model.py`, `pump.py`, `dcc.py`, `logic.py` with its cocotb cases in `logic/`, `codes.py`, and the noise bench in `noise/` |
 | benches/blocks/ | block testbenches, run with `signoff sim signoff/txclock.toml NAME --corner tt` |
-| txclock/ | Python: measurements, the ngspice runner, sizing tables and plots |
+| txclock/ | Python: the loop model and its fit, the jitter estimate, the co-simulation of the logic, measurements, the ngspice runner, sizing tables and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures and plots |
-| tests/ | pytest cases, with their inputs in tests/cases |
+| doc/ | datasheet, design review, design failures, crossing runs and plots |
+| tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 
 ## Make targets
 
@@ -61,12 +85,18 @@ The whole loop on transistors takes about 4.7 s of CPU time per ns of circuit ti
 |---|---|
 | `make setup` | Python environment in `.venv` |
 | `make test` | pytest |
-| `make tables` | gm/ID and fT tables of sg13_lv, sg13_hv and npn13G2 from ngspice sweeps, in build/tables |
 | `make loop CORNER=tt` | loop bench at one corner |
 | `make osc CORNER=tt` | oscillator bench at one corner |
-| `make plots` | tuning curves and lock transient into doc/img, from the last osc and loop runs |
+| `make logic` | the logic's reset test and cocotb bench in Icarus |
+| `make pump CORNER=tt` | pump bench at one corner, nominal devices |
+| `make dcc CORNER=tt` | corrector bench at one corner, five mismatch samples |
+| `make noise CORNER=tt` | the random-jitter estimate at one corner (about 9 minutes) |
+| `make noise-plot CORNER=ss` | phase noise by source into doc/img, from the last noise run |
+| `make loop-parameters` | the fitted tt parameters of the loop model into tests/cases/loop_tt.json, for the logic bench |
+| `make tables` | gm/ID and fT tables of sg13_lv, sg13_hv and npn13G2 from ngspice sweeps, in build/tables |
+| `make plots` | tuning curves and lock transients into doc/img, from the last osc and loop runs |
 | `make signoff` | `signoff run` on every configuration |
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in signoff/. Its wall time on an 8-core machine was 50 minutes (loop bench about 30 minutes with the three corners side by side, then the planted fault 17 minutes), over the 30 minutes that CI aims at.
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run -j 9` on every configuration in signoff/. Nine cores let each of the three planted faults rerun its row at the three corners side by side.
