@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txclock import measure, ngspice  # noqa: E402
+from txclock.ngspice import code_bits, level  # noqa: E402
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -82,18 +83,6 @@ def simulate(deck, folder, name):
             if attempt + 1 == len(AIDS):
                 raise
             note(f"{name}: no start with {options}, repeated with {AIDS[attempt + 1]}")
-
-
-def level(name, value):
-    """A digital input from a DC level through two kit inverters."""
-    volts = "{vdd}" if value else "0"
-    return (f"vlevel_{name} level_{name} 0 {volts}\n"
-            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
-            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
-
-
-def code_bits(prefix, value, width):
-    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
 
 
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"

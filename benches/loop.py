@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txclock import measure, ngspice  # noqa: E402
+from txclock.ngspice import code_bits, level  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -91,18 +92,6 @@ def simulate(deck, folder, name, aids=AIDS):
             note(f"{name}: no operating point with {label}, repeated with {aids[attempt + 1][0]}")
 
 
-def level(name, value):
-    """A digital input driven from a DC level through two kit inverters."""
-    volts = "{vdd}" if value else "0"
-    return (f"vlevel_{name} level_{name} 0 {volts}\n"
-            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
-            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
-
-
-def code_bits(prefix, value, width):
-    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
-
-
 def supplies():
     return "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"
 
@@ -154,8 +143,6 @@ def bias_sinks(names):
         else:
             lines += f"xsink_{name} {name} {name} 0 0 npn13G2 Nx=1\n"
     return lines
-
-
 
 
 # Free-running ring

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txclock import measure, ngspice  # noqa: E402
+from txclock.ngspice import code_bits, level  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -62,18 +63,6 @@ def deck_head(title):
         raise SystemExit("pump bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
                          "(run it through signoff sim or signoff run)")
     return f"* {title}\n{Path(header).read_text()}\n.include {netlist}\n"
-
-
-def level(name, value):
-    """A digital input driven from a DC level through two kit inverters."""
-    volts = "{vdd}" if value else "0"
-    return (f"vlevel_{name} level_{name} 0 {volts}\n"
-            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
-            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
-
-
-def code_bits(prefix, value, width):
-    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
 
 
 def released_at(name, release):

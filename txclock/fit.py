@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from txclock import measure, ngspice
+from txclock.ngspice import code_bits, level
 from txclock.model import BANDS, LoopParameters
 
 FREF = 125e6
@@ -45,19 +46,9 @@ class FitError(RuntimeError):
 
 # Deck pieces
 
-def _level(name, value):
-    volts = "{vdd}" if value else "0"
-    return (f"vlevel_{name} level_{name} 0 {volts}\n"
-            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
-            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
-
-
-def _bits(prefix, value, width):
-    return "".join(_level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
-
 
 def _bias(sinks):
-    lines = (_level("enable", 1) + _bits("pump_code", PUMP_CODE, 3)
+    lines = (level("enable", 1) + code_bits("pump_code", PUMP_CODE, 3)
              + "xbias enable pump_code0 pump_code1 pump_code2 ibias_p ibias_i ibias_vtoi ibias_psc\n"
                "+ ibias_c2c ibias_dcc ibias_out vcm vwin_lo vwin_hi vdd vcc 0 bias\n")
 
@@ -113,8 +104,8 @@ def filter_deck(header, netlist, node):
     other = "vp" if node == "vi" else "vi"
     return (_head(f"model fit: loop filter admittance at {node}", header, netlist)
             + _bias(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
-            + _level("up", 0) + _level("upb", 1) + _level("dn", 0) + _level("dnb", 1)
-            + _level("filter_hold", 0) + _level("ref", 0)
+            + level("up", 0) + level("upb", 1) + level("dn", 0) + level("dnb", 1)
+            + level("filter_hold", 0) + level("ref", 0)
             + "xpump_p up upb dn dnb ibias_p vp vdd 0 pump\n"
               "xpump_i up upb dn dnb ibias_i vi vdd 0 pump\n"
               "xfilter vi vp vcm filter_hold vdd 0 loopfilter\n"
@@ -189,7 +180,7 @@ def pump_deck(header, netlist):
               "xrefbuf ref_in ref vdd 0 refbuf\n"
               f"vfb_src fb_src 0 pwl({fb_source})\n"
               "xfb_a fb_b fb_src vdd 0 sg13g2_inv_1\nxfb_b fb fb_b vdd 0 sg13g2_inv_1\n"
-            + _level("pfd_hold", 0) + _level("filter_hold", 0)
+            + level("pfd_hold", 0) + level("filter_hold", 0)
             + "xpfd ref fb pfd_hold up upb dn dnb vdd 0 pfd\n"
               "xpump_p up upb dn dnb ibias_p out_p vdd 0 pump\n"
               "xpump_i up upb dn dnb ibias_i out_i vdd 0 pump\n"
@@ -332,7 +323,7 @@ def ring_deck(header, netlist, vi):
             + f"vvi vi 0 {vi:.4f}\nvvp vp vcm 0\n"
               "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
               "vsense ictl_in ictl 0\n"
-            + bits + _bits("code", DUTY_CODE, 6) + _level("mc", 0)
+            + bits + code_bits("code", DUTY_CODE, 6) + level("mc", 0)
             + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
               "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
               "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
@@ -382,7 +373,7 @@ def tail_deck(header, netlist):
             + f"vvi vi 0 {VI_SETTLE}\nvvp vp vcm 0\n"
               "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
               "vsense ictl_in ictl 0\n"
-            + _bits("band", 3, 3)
+            + code_bits("band", 3, 3)
             + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
               ".control\nset num_threads=1\n"
               f"dc vvi {TAIL_VI[0]} {TAIL_VI[-1] + 1e-6} {TAIL_VI[1] - TAIL_VI[0]}\n"
@@ -412,9 +403,9 @@ def divider_deck(header, netlist):
             + _bias(["ibias_p", "ibias_i"])
             + f"vvi vi 0 {VI_SETTLE}\nvvp vp vcm 0\n"
               "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
-            + _bits("band", BANDS - 1, 3) + _bits("code", DUTY_CODE, 6)
-            + _bits("p", p - 6, 2) + _bits("s", s, 2)
-            + _level("ref_idle", 0) + _level("pfd_hold", 1)
+            + code_bits("band", BANDS - 1, 3) + code_bits("code", DUTY_CODE, 6)
+            + code_bits("p", p - 6, 2) + code_bits("s", s, 2)
+            + level("ref_idle", 0) + level("pfd_hold", 1)
             + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
               "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
               "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"

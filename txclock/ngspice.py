@@ -73,6 +73,19 @@ def spiceinit_text(kit="ihp-sg13g2"):
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
+def level(name, value):
+    """A digital input driven from a DC level through two kit inverters."""
+    volts = "{vdd}" if value else "0"
+    return (f"vlevel_{name} level_{name} 0 {volts}\n"
+            f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
+            f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
+
+
+def code_bits(prefix, value, width):
+    """The bits of a code, each through two kit inverters, bit 0 first."""
+    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
+
+
 # Log lines that mean a broken run
 
 # ngspice goes on after most of these and exits with status 0, so the log is the
