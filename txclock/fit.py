@@ -73,10 +73,13 @@ def _pwl(points):
 
 # Where ngspice finds no operating point, the run is repeated with the next aid. The kick
 # (1 mA into o2n until 0.1 ns) gives the prescaler's latches a full clock at DC, which they
-# need at some corners and which stops the bias from converging at others.
+# need at some corners and which stops the bias from converging at others. The last aid
+# finds the operating point with vi at the window's middle and steps vi to its value at
+# 0.1 ns: at ff and -40 C the ring's npn13G2 tails at vi 0.46 V gave NaN in every other aid
+# (model bench, ff), and the first measuring window opens 20 ns after the step.
 KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
 AIDS = (("rshunt=1e10", ""), ("rshunt=1e12", ""), ("rshunt=1e10", KICK), ("rshunt=1e12", KICK),
-        ("rshunt=1e10 klu", ""))
+        ("rshunt=1e10 klu", ""), ("rshunt=1e10", KICK + "* vi from the window's middle\n"))
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
                             "DC solution failed")
 
@@ -86,6 +89,9 @@ def _run(deck, folder, name, aids=AIDS[:2] + AIDS[4:]):
     for attempt, (options, extra) in enumerate(aids):
         text = deck.replace(".option method=trap rshunt=1e10\n",
                             f".option method=trap {options}\n" + extra)
+        if "vi from the window's middle" in extra:
+            text = re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_SETTLE} 0.1n \1)", text,
+                          flags=re.MULTILINE)
         try:
             ngspice.run(text, folder, name, guard_seconds=1800)
             return
