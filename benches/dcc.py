@@ -1,6 +1,7 @@
 """Corrector bench: the ring's o1 on transistors, then the duty trim on a replica of it."""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -63,26 +64,35 @@ def deck_head(title):
 
 
 # ngspice finds no operating point for some mismatch samples; the next option set is
-# then tried on the same circuit.
+# then tried on the same circuit. The last aid finds the operating point with vi at the
+# window's middle and steps vi to its value by 0.1 ns, 10 ns before the ring is measured.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
-AIDS = ["rshunt=1e10", "rshunt=1e9", "rshunt=1e12", "rshunt=1e10 klu"]
+VI_MIDDLE = 0.58
+AIDS = [("rshunt=1e10", False), ("rshunt=1e9", False), ("rshunt=1e12", False),
+        ("rshunt=1e10 klu", False), ("rshunt=1e10", True)]
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
                             "DC solution failed")
 
 
 def simulate(deck, folder, name):
-    for attempt, options in enumerate(AIDS):
+    aids = [aid for aid in AIDS if not aid[1] or re.search(r"^vvi vi 0 \S+$", deck, re.MULTILINE)]
+    for attempt, (options, vi_step) in enumerate(aids):
+        text = deck.replace(OPTION_LINE, f".option method=trap {options}\n")
+        if vi_step:
+            text = re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_MIDDLE} 0.1n \1)", text,
+                          flags=re.MULTILINE)
         try:
-            return ngspice.run(deck.replace(OPTION_LINE, f".option method=trap {options}\n"),
-                               folder, name, GUARD_SECONDS)
+            return ngspice.run(text, folder, name, GUARD_SECONDS)
         except ngspice.NgspiceError:
             log = Path(folder) / f"{name}.log"
             output = log.read_text(errors="replace") if log.exists() else ""
             if not any(failure in output for failure in OPERATING_POINT_FAILURES):
                 raise
-            if attempt + 1 == len(AIDS):
+            if attempt + 1 == len(aids):
                 raise
-            note(f"{name}: no start with {options}, repeated with {AIDS[attempt + 1]}")
+            following, following_step = aids[attempt + 1]
+            note(f"{name}: no start with {options}, repeated with {following}"
+                 + (f" and vi from {VI_MIDDLE} V" if following_step else ""))
 
 
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"
@@ -232,7 +242,7 @@ STEP_TRIES = 5
 FIRST_STEP_TRIES = 8
 CLOCK_EDGE = 1.2e-9
 MEAN_START = 0.6e-9
-MEAN_STOP_TIME = 2.1e-9
+MEAN_STOP_MARGIN = 20e-12
 RUN_TIME = CLOCK_EDGE + 4.5e-9
 
 # Both latch outputs sag before one of them recovers, so for a while set and reset are
@@ -240,7 +250,6 @@ RUN_TIME = CLOCK_EDGE + 4.5e-9
 # exactly one of set and reset is high, and cmp is read after the NOR latch has followed.
 # The clock's falling edge bounds the wait, as it does in the logic.
 DECISION_STEP = 0.4e-9
-DECISION_WAITS = 7
 LATCH_DELAY = 0.15e-9
 MEAN_PERIODS = 6
 
@@ -252,16 +261,22 @@ foreach extreme 0 63
   {setc}
   reset
   delete all
-  tran 1p %.4e 0 4p
+  tran 1p {stop:.4e} 0 4p
   wrdata reach{{$extreme}}.txt v(outp) v(outn)
 end
-""" % MEAN_STOP_TIME
+"""
 
 
 def trim_deck(period, p_side, n_side, ring_duty):
     mean_stop = MEAN_START + MEAN_PERIODS * period
     # whole periods from the middle of a high phase, where no crossing can fall on an end
     window_start = REPLICA_START + ring_duty / 200 * period
+    # Both windows must end inside the run's first piece. A window cut short inside a
+    # period biases the replica's duty and the averager's start, and a ring under 4 GHz
+    # needs more than 2.1 ns for its six periods.
+    stop_time = max(mean_stop, window_start + MEAN_PERIODS * period) + MEAN_STOP_MARGIN
+    high = REF_PERIOD / 2 - 125e-12
+    decision_waits = int((CLOCK_EDGE + high - LATCH_DELAY - stop_time) / DECISION_STEP)
     replica_duty = "\n      ".join([
         "let vd = v(inp) - v(inn)",
         "let n = length(vd)",
@@ -276,7 +291,6 @@ def trim_deck(period, p_side, n_side, ring_duty):
         f"let hi = (tb + {window_start + MEAN_PERIODS * period:.6e} - abs(tb - {window_start + MEAN_PERIODS * period:.6e}))/2",
         "let overlap = (hi - lo + abs(hi - lo))/2",
         "let replica_duty = 100*mean(overlap*high)/mean(overlap)"])
-    high = REF_PERIOD / 2 - 125e-12
     bits = "".join(f"vlevel_code{bit} level_code{bit} 0 {{b{bit}*vdd}}\n"
                    f"xlevel_code{bit}_a level_code{bit}_b level_code{bit} vdd 0 sg13g2_inv_1\n"
                    f"xlevel_code{bit}_b code{bit} level_code{bit}_b vdd 0 sg13g2_inv_1\n"
@@ -284,7 +298,7 @@ def trim_deck(period, p_side, n_side, ring_duty):
     set_code = "\n  ".join(f"alterparam b{bit} = $&bit{bit}" for bit in range(6))
     split_code = "\n  ".join(f"let bit{bit} = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
                              for bit in range(6))
-    reach = REACH.format(split=split_code, setc=set_code)
+    reach = REACH.format(split=split_code, setc=set_code, stop=stop_time)
     control = f"""
 .control
 set num_threads=1
@@ -335,7 +349,7 @@ while step < 7
     alterparam ic_n = $&start_n
     reset
     delete all
-    stop when time > {MEAN_STOP_TIME:.4e}
+    stop when time > {stop_time:.4e}
     tran 1p {RUN_TIME:.4e} 0 4p
     meas tran mean_p avg v(dcc_p) from={MEAN_START:.5e} to={mean_stop:.5e}
     meas tran mean_n avg v(dcc_n) from={MEAN_START:.5e} to={mean_stop:.5e}
@@ -409,7 +423,7 @@ while step < 7
       if abs(set_level - reset_level) gt 0.8*vdd_level
         let fired = 1
       end
-      if wait = {DECISION_WAITS}
+      if wait = {decision_waits}
         let fired = 1
       end
       if fired = 0

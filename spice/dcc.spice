@@ -62,8 +62,11 @@ xib5 on5 off5 vdd vss sg13g2_inv_1
 * limiting stage
 xq2a outn s1p tail2 vss npn13G2 Nx=1                    $ 600 uA switched, fT near 250 GHz
 xq2b outp s1n tail2 vss npn13G2 Nx=1
-xr2a vcc outp vss rppd w=2u l=3.63u                     $ 500 Ohm, 300 mV per side, half of stage 1 for the outbuf load
-xr2b vcc outn vss rppd w=2u l=3.63u
+* The averager nulls the mean of outp - outn, so a load mismatch dR/R moves the trimmed
+* duty by about dR/4R. The loads are nine times the area of a 2 um wide 500 Ohm rppd,
+* which takes their mismatch from 0.57% to 0.2% sigma each (ngspice, res_typ_mismatch).
+xr2a vcc outp vss rppd w=6u l=11.3u                     $ 500 Ohm, 300 mV per side, half of stage 1 for the outbuf load
+xr2b vcc outn vss rppd w=6u l=11.3u                     $ about 3 fF more on each output than the 2 um part
 cw_outp outp vss 10f                                    $ 50 um to the outbuf
 cw_outn outn vss 10f
 
