@@ -39,16 +39,22 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      - osc bench, schematic
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
-     - 48.80 to 51.20
-     - 49.35 to 50.65 (1 of 5 runs gave none)
-     - 49.64 to 50.36 (3 of 5 runs gave none)
-     - dcc bench, schematic, mismatch
+     - 49.39 to 50.62
+     - 49.80 to 50.20 (3 of 5 runs gave none)
+     - 49.45 to 50.55
+     - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
    * - duty before trim, 5 samples (%)
      - reported
-     - 47.15 to 52.85
-     - 46.16 to 53.84 (1 of 5 runs gave none)
-     - 48.07 to 51.93 (3 of 5 runs gave none)
-     - dcc bench, schematic, mismatch
+     - 47.20 to 52.80
+     - 46.23 to 53.77 (3 of 5 runs gave none)
+     - 47.58 to 52.42
+     - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
+   * - duty at trim codes 0 and 63, 5 samples (%)
+     - reported
+     - 40.8 to 45.1, 57.0 to 60.3
+     - 36.2 to 41.7, 61.3 to 65.3 (3 of 5 runs gave none)
+     - 43.6 to 46.7, 55.4 to 57.9
+     - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
    * - reference spur, 5 samples (dBc)
      - at most -35
      - -62.2 to -58.8
@@ -115,6 +121,8 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      -  
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
+
+The duty rows come from ``signoff sim signoff/txclock.toml dcc`` at each corner, run outside CI. At ss the bench's ring deck found no operating point in samples 1, 2 and 4. The trim reaches below and above the untrimmed duty in every sample that ran. The outbuf is outside the trim loop and adds up to 0.5% after trim (tt sample 2).
 
 Random jitter is not in the table: the model bench does not print it yet, and the noise bench's estimate is given under Random jitter below. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -408,7 +416,7 @@ Blocks
      - two StrongARM comparators with NOR latches
    * - dcc
      - vcc, vdd
-     - CML offset stage with a 6-bit DAC, limiting stage, two-section RC averager, preamplified StrongARM comparator
+     - CML offset stage with a 6-bit DAC, limiting stage with 6 by 11.3 um rppd loads, two-section RC averager on the limiting stage's output, preamplified StrongARM comparator
    * - outbuf
      - vcc
      - npn13G2 pair at 1.6 mA with 250 ohm loads

@@ -134,7 +134,7 @@ Review of the first loop
      - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
      - doubts duty_trimmed
      - The dcc bench runs the transistor ring at each corner and sample, measures o1's levels, edges and duty, and drives the corrector and the loaded output buffer from a replica of o1 through the ring's load resistance, trimmed to the ring's duty within 0.02%. The trim search makes the logic's decisions with the transistor comparator.
-     - The dcc bench (duty_trimmed, duty_untrimmed). Open: tt sample 4 trims to 51.20% (signoff/pending).
+     - The dcc bench (duty_trimmed, duty_untrimmed). Open: at ss samples 1, 2 and 4 its ring deck finds no operating point, and the outbuf adds up to 0.5% after trim (signoff/pending).
    * - L8
      - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
      - costs margin against CI's limit

@@ -151,8 +151,17 @@ Averager started at the wrong point
 Replica off the ring with mismatch
    In the first mismatch run at tt the replica of o1 reached the corrector with 48.70% duty against the ring's 49.02%, and the bench stopped on its own check. The replica's trapezoids copy each side's levels and 20 to 80% edges, but mismatch in its two load resistors and in the corrector's input pair moves its differential crossings by about a picosecond, and the ring's rounded edges do not cross where two trapezoids with the same edges do. The bench now moves the replica's falling edge on outp's side, in the same deck, until its differential duty at the corrector's input is the ring's within 0.02%.
 
-Averager reads level mismatch as duty (open)
-   The averager nulls the mean of the corrector's differential output, which equals the duty only while both sides swing between the same levels. In tt sample 1 of the dcc bench the search settled with the averager 0.08 mV from zero, but the corrector's output crossed at 50.65% and the outbuf's output at 50.91%. A 1% mismatch in the 500 Ohm loads of the limiting stage moves one side's low level by about 3 mV, which the averager takes for half a percent of duty. The row still holds there, but in tt sample 4 the trimmed duty was 51.20%, over the row's 51%, and six of the ten tt values miss the stretch row. Larger load resistors in the limiting stage, or sensing after the outbuf, are the fixes to try, and neither has been simulated.
+Averager reads level mismatch as duty
+   The averager nulls the mean of the corrector's differential output, which equals the duty only while both sides swing between the same levels. In tt sample 1 of the dcc bench the search settled with the averager 0.08 mV from zero, but the corrector's output crossed at 50.65% and the outbuf's output at 50.91%. A load mismatch dR/R in the limiting stage moves the trimmed duty by about dR/4R, and the 2 by 3.63 um rppd loads had 0.57% sigma each (ngspice op of 60 resistors with res_typ_mismatch). The loads are now 6 by 11.3 um, still 500 Ohm, with 0.2% sigma each. In the dcc bench at tt (five samples) the corrector's own output now trims to 49.74 to 50.12%, and at ss and ff to 49.81 to 50.12% in every sample that ran.
+
+Mean windows cut short below 4 GHz
+   In the ff run the replica was matched to the ring within 0.02% inside the deck, and the bench then read 49.37% on the ring and 50.15% on the replica (sample 1), 0.3 to 1.0% apart in samples 1, 3 and 4. Every failing sample had its ring under 4 GHz (3.83 to 3.89 GHz). The first run piece stopped at a fixed 2.1 ns, while the six periods of the replica's window and of the averager's mean need up to 2.25 ns at 3.72 GHz, so both windows lost part of a high phase. The replica's duty read low, the search pushed the replica's real duty up to make up for it, and the averager's start carried the same error into the decisions. The first piece now stops 20 ps after both windows end, and the decision wait is cut so that it still ends before the clock's falling edge. All five ff samples then ran, and the ss and tt samples under 4 GHz match the ring within 0.001%.
+
+Output buffer adds up to half a percent (open)
+   With the corrector's output trimmed to within 0.12% of 50%, the outbuf's output still reads up to 50.62% (tt sample 2, corrector 50.12%), 50.48% against 50.01% in tt sample 4 and 50.55% against 50.12% in ff sample 2. The outbuf is outside the loop, so its own distortion is never trimmed. The kit gives every npn13G2 a 10% area mismatch whatever its size, which moves the pair's capacitances as well as its offset, so a larger pair will not help. Sensing the averager after the outbuf, which needs two more corrector ports, is the fix to try and has not been simulated.
+
+No operating point for the ring deck at ss (open)
+   At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the bias and converter alone and the ring with its bias both find the point, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample.
 
 Jitter estimate
 ---------------

@@ -32,8 +32,8 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.571 | 2.094 | 3.176 | osc bench, schematic |
 | range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.205 | 4.091 | 6.470 | osc bench, schematic |
 | band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 75.9 | 62.8 | 81.8 | osc bench, schematic |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 48.80 to 51.20 | 49.35 to 50.65 (1 of 5 runs gave none) | 49.64 to 50.36 (3 of 5 runs gave none) | dcc bench, schematic, mismatch |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.15 to 52.85 | 46.16 to 53.84 (1 of 5 runs gave none) | 48.07 to 51.93 (3 of 5 runs gave none) | dcc bench, schematic, mismatch |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.80 to 50.20 (3 of 5 runs gave none) | 49.45 to 50.55 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.23 to 53.77 (3 of 5 runs gave none) | 47.58 to 52.42 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (1 of 5 runs gave none) | -60.4 to -56.8 | pump bench, schematic, mismatch |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | no figure | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | no figure | model bench, model fitted to the schematic |
@@ -46,19 +46,21 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
+The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. At ss samples 1, 2 and 4 the bench's ring deck found no operating point (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 36.2 to 41.7% and 61.3 to 65.3% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
+
 static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. In this form that run still wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 change only signoff/pending, the documents, the osc bench's time-out and the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three).
+A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 change only signoff/pending, the documents, the osc bench's time-out and the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three). Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same, but the loop, model and osc rows have not been rerun with them.
 
 
 ## Wall time
 
-Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`).
+Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`). The dcc row comes instead from the runs named under Results, one or two samples at a time on two cores, with other work sharing the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | codes | 10.4 | 9.0 | 11.1 |
-| dcc | 4.2 to 6.3 a sample | 1.3 to 6.9 a sample | 4.5 to 5.7 a sample |
+| dcc (`signoff sim`, 4411efb) | 3.8 to 5.5 a sample | 5.2 to 5.5 a sample, about 2 for each of the three that stop | 3.4 to 4.6 a sample |
 | logic | 0.7 |  |  |
 | loop | 37.1 | 34.0 | 45.8 |
 | model | 11.2 | 11.4 | 14.0 |
