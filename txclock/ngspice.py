@@ -1,10 +1,13 @@
 """Small ngspice runner on the IHP SG13G2 models."""
 
+import contextlib
+import fcntl
 import math
 import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -113,6 +116,36 @@ def _tail(text, count=20):
     return "\n".join(text.splitlines()[-count:])
 
 
+SLOT_TRIES = 20000
+
+
+def run_slot():
+    """A run slot shared by every process that names the same NGSPICE_SLOTS folder.
+
+    Benches of several corners started side by side then share a fixed number of ngspice runs,
+    the number in the folder's file count (3 without it). A run that finds no slot after
+    SLOT_TRIES tries fails.
+    """
+    folder = os.environ.get("NGSPICE_SLOTS")
+    if not folder:
+        return contextlib.nullcontext()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for _ in range(SLOT_TRIES):
+        # the count can be changed while the benches run
+        limit = Path(folder) / "count"
+        count = int(limit.read_text()) if limit.is_file() else 3
+        for index in range(count):
+            handle = open(Path(folder) / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except OSError:
+                handle.close()
+                continue
+            return handle
+        time.sleep(1)
+    raise NgspiceError(f"no free run slot in {folder} after {SLOT_TRIES} tries")
+
+
 def run(deck_text, folder, name, guard_seconds=None):
     """Run one deck in batch mode in folder and return the log's path."""
     executable = shutil.which("ngspice")
@@ -128,9 +161,10 @@ def run(deck_text, folder, name, guard_seconds=None):
 
     # The guard only stops a hung run. It never turns one into a pass.
     try:
-        result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, errors="replace", timeout=guard_seconds)
+        with run_slot():
+            result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    text=True, errors="replace", timeout=guard_seconds)
         output = result.stdout
     except subprocess.TimeoutExpired as expired:
         output = expired.stdout or ""
