@@ -103,13 +103,13 @@ Review of the first loop
    * - L1
      - The ten cycles on transistors could pass without a working loop. The error kept falling about 4 ps a cycle after it crossed the settled phase, and with dead pumps a ring 47 ppm fast still read 25% of correction. The ff miss was the same start-up drift.
      - blocks lock_corners, voids lock_correction
-     - A repaired loop bench holds the PFD (pfd_hold, now a port of the top) until the whole loop's ring has settled within 20 ppm, takes the probe over at least four feedback periods whose halves must agree within 30 ppm, then runs two decks started 15 ps late and 15 ps early and takes correction_pct from half their difference. It was built with pytest cases of the correction on pure drift (under 25%), a known share and a wrong sign, but it has not completed a run and is not in this tree.
-     - Open (lock_corners and lock_correction in signoff/pending).
+     - The loop bench holds the PFD (pfd_hold) until the whole loop's ring has settled, measured from the deck's own start at each corner as the time after which every window of one feedback period of ring cycles stays within 20 ppm of the final frequency. It then takes the ring's frequency over at least four feedback periods and requires the two halves to agree within 30 ppm. Two decks started 15 ps late and 15 ps early run side by side, and correction_pct comes from half the difference of their error sequences, so a dead loop reads 0% and a wrong sign reads negative. The ring settled from 27.5 ns at tt and 38.3 ns at ff.
+     - pytest cases of the correction on pure drift (0%, under 25%), on a known share and on a wrong sign. The loop bench on the schematic (`signoff sim`, not CI): at tt the largest error over the ten cycles is 15.4 ps and correction_pct 65.3%, at ff 16.2 ps and 71.8%, where the first bench read 77.3 ps and -438%. Open: not yet run at ss in this form (lock_corners and lock_correction in signoff/pending).
    * - L2
      - The IP's top netlist was never simulated. The loop bench wired the blocks itself, with a separate filter hold and a lighter ref load.
      - voids the whole-loop rows as evidence
-     - The top got a pfd_hold input, which the logic drives, for the state with the PFD held and vi kept. The repaired loop bench instantiates spice/txclock.spice with only its sources and loads outside, but with the new ring, bias and converter the whole top found no operating point, and the bench is not in this tree.
-     - Open (loop_top_netlist).
+     - The top got a pfd_hold input, which the logic drives, for the state with the PFD held and vi kept. The late and early runs instantiate spice/txclock.spice. Outside it are only the reference through 50 ohm with 100 ps edges, the codes and holds through kit inverters on a bench supply of their own, 50 fF and 30 fF of route on each output side, and kit flip-flops clocked by ref with fb4, cmp, vi_low and vi_high on their data pins, with the routes of those nets.
+     - The loop bench at tt and ff, with count_error 0 and power 19.8 mW at tt and 23.9 mW at ff on the top. Open: not yet run at ss (loop_top_netlist).
    * - L3
      - cml2cmos puts sg13_lv gates on a level shifted down from vcc, about 2 V on them while disabled, and at 125 C with vcc 2.625 V and vdd 1.14 V (ff) N = 32 lost an edge at 5.1 GHz.
      - breaks the divider at an allowed crossing, oxide stress
@@ -128,8 +128,8 @@ Review of the first loop
    * - L6
      - Static phase at ss read -22.8 ps in the pump's zero-charge note and 1.38 ps in the loop bench, and the bench's settling time constant (330 ns at tt, 29 ns at ff) did not match waveforms that looked alike.
      - doubts static_phase
-     - The note's figure came from a deck that was never kept and could not be reproduced, so it was withdrawn. The pump bench finds the zero-charge point at the PFD's pins itself, and at the loop bench's settled vi at ss (0.688 V) it gives +5.0 ps against the loop bench's +1.38 ps, the difference being the fitted oscillator's lighter fb driver. The model shows the dynamics: a 1 ns step at N = 31 crosses zero at cycle 19 with 18.6% undershoot at tt, as the transistor settling runs do, so the reported time constant came from the tail fit. A whole-record tail fit was built with the repaired loop bench and is not in this tree.
-     - The pump bench (zero_charge_skew_ps) and the model bench. Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi), and the tail fit is the first loop's.
+     - The note's figure came from a deck that was never kept and could not be reproduced, so it was withdrawn. The pump bench finds the zero-charge point at the PFD's pins itself, and at the loop bench's settled vi at ss (0.688 V) it gives +5.0 ps against the loop bench's +1.38 ps, the difference being the fitted oscillator's lighter fb driver. The tail fit now takes the whole record with a damped pair, a real pole and a slower term, weighted so that the last picoseconds count. On the settling runs it reads a main decay of 69 ns at tt and 110 ns at ff, with the zero crossing at cycle 17.8 and 15.7 and 16.9% and 19.7% undershoot, so the two corners now agree with their waveforms. The model fitted at the same corner takes the same 1 ns step, and the bench prints model_error_pct.
+     - A pytest case of the tail fit with a large fast and a small slow term (tail over 1 ps), and one of model_error_pct with the loop gain off by 2 (over 20%). The loop bench at tt and ff (model_error_pct 2.79% and 4.59%, static_phase 1.07 and 1.64 ps). Open: not yet run at ss (model_agreement). The pump bench (zero_charge_skew_ps). Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi).
    * - L7
      - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
      - doubts duty_trimmed

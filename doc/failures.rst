@@ -82,8 +82,30 @@ Reference delay taken as zero
 Whole loop faster than the ring deck
    vi was preset on the ring with its loads to 3 ppm, but in the whole loop the ring ran 570 ppm fast (the probe at tt measured a feedback period of 7995.4 ps). The cause was not isolated. Note that in the whole loop the counters switch the prescaler's modulus, which the ring deck holds at divide by 4. The phase error grew by 4.6 ps a cycle against the loop's correction, so only 10% of the start error was removed in ten cycles. vi is now trimmed on the whole loop with the PFD held, from the period between two feedback edges, to within 30 ppm.
 
-Whole loop at ff drifts slow (open)
-   At ff the probe run with the PFD held measured the ring at -19 ppm between its feedback edges at 8.7 and 16.7 ns. In the run on transistors alone the feedback period then stayed 6 to 10 ps over 8 ns, and the phase error grew from 13 to 77 ps, although the pumps raised vp by 3 mV and vi by 0.5 mV. A rerun of both decks with vp, vi and vcm saved showed that the ring itself was still slowing down. It ran at 3.8817 GHz from 4 to 12 ns and 3.8702 GHz from 28 to 36 ns, while vi, vp and vcm stayed within 0.5 mV of the probe's. The probe therefore measured a ring that had not settled, and the vi preset left it about 0.1% slow. Only the ff runs needed the ring kick for their operating point, which starts the ring from a state far from its oscillation, so a slow start-up transient after the kick is the likely cause. This has not been confirmed. The fix to try is a probe that measures after the ring has settled. The settling run at ff, with the fitted ring, settled with a time constant of only 29 ns against 330 ns at tt, which also needs a look. A repaired bench that waits until the ring has settled and takes the correction from a late and an early run was built (Work not in this tree) but has not completed a run.
+Whole loop at ff drifts slow
+   At ff the probe run with the PFD held measured the ring at -19 ppm between its feedback edges at 8.7 and 16.7 ns. In the run on transistors alone the feedback period then stayed 6 to 10 ps over 8 ns, and the phase error grew from 13 to 77 ps, although the pumps raised vp by 3 mV and vi by 0.5 mV. A rerun of both decks with vp, vi and vcm saved showed that the ring itself was still slowing down. It ran at 3.8817 GHz from 4 to 12 ns and 3.8702 GHz from 28 to 36 ns, while vi, vp and vcm stayed within 0.5 mV of the probe's. The probe therefore measured a ring that had not settled, and the vi preset left it about 0.1% slow. Only the ff runs needed the ring kick for their operating point, which starts the ring from a state far from its oscillation, so a slow start-up transient after the kick is the likely cause. This has not been confirmed. The fix to try is a probe that measures after the ring has settled. The settling run at ff, with the fitted ring, settled with a time constant of only 29 ns against 330 ns at tt, which also needs a look. The bench now waits until the ring has settled and takes the correction from a late and an early run (next notes). In its ff run the ring came within 20 ppm 38.3 ns after the start, 3585 ppm fast at 2 ns, which confirms the start-up drift. The largest error over the ten cycles is now 16.2 ps and the correction 71.8%. With the whole-record tail fit the settling run at ff reads a main decay of 110 ns and at tt 69 ns.
+
+Correction read from one run
+   The ten cycles on transistors were one run, and its correction was taken against the settling run's phase. Ring drift after the start and any frequency offset went straight into the figure: at tt about 10 ps of the 171% was drift, and a ring 47 ppm fast with dead pumps would have read 25%. The bench now runs two decks side by side, started 15 ps late and 15 ps early, and takes the correction from half their difference, so drift and offsets cancel. A dead loop reads 0% and a wrong sign reads negative.
+
+Probe taken before the ring settled
+   The probe measured one feedback period at 8.7 to 16.7 ns, while the ring was still slowing down after its start. The probe now runs with the PFD held, finds the time from which the ring's frequency stays within 20 ppm of its final value, and takes the ring's frequency over at least four feedback periods after that. Its two halves must agree within 30 ppm, and the late and early runs hold the PFD at least that long. In a first probe at tt the ring ran 260 ppm slow 4 ns after the start and came within 20 ppm at 25 to 28 ns.
+
+Ring frequency in windows of time
+   The first settling test took the ring's frequency in 8 ns windows of time and never saw it settle, because the divider bends the ring's phase in a pattern that repeats every feedback period (windows at 2 ns steps read -280, -64, +204 and +11 ppm over and over at tt). The feedback period alone also varies by 300 ppm from one period to the next, in a pattern four periods long. fb4 toggles with that pattern and is the likely cause, which was not traced. Every window now holds exactly 31 ring cycles, one feedback period, and the halves of the probe hold whole periods.
+
+Tail fit latched onto the last picoseconds
+   The single exponential on the last 150 cycles followed whatever decay led there. It gave 330 ns at tt and 29 ns at ff for responses that look alike (zero crossing at cycles 15 to 20, 17 to 20% undershoot), and a large fast term could hide a small slow one. The fit now takes the whole record, with a damped pair, a real pole and a slow term capped at three records, weighted by the distance from the final value so that the last ps count. A slow term of 2 ps behind a 1 ns response now reads as over 1 ps of tail.
+
+Ring kick on the analog top at tt
+   With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
+
+Loop bench near its time limit (open)
+   The first run of the bench in this form at tt was stopped by signoff at its former 45-minute limit, on a machine with a load of 9 to 13 on 8 cores. The bench now has 90 minutes and starts the model fit beside the settling run and the probe. Run with tt and ff side by side on four shared ngspice runs, it took 57.3 minutes at tt and 85.8 at ff. At ff the 64 ns probe left fewer than four feedback periods after the ring settled at 38.3 ns, so the bench repeated it at 100 ns (another 25 minutes), and each probe spent about 3 minutes on the two aids that found no operating point before the ring kick. The late and early runs of about 120 to 130 ns took 21 minutes at tt and 33 at ff. A first probe of 100 ns at ff, and the ring kick as the first aid there, are the fixes to try. Neither has been run.
+
+Settling extension lost the oscillator fit
+   In the repaired bench the settling loop stored its tail fit under the same name as the fitted oscillator it had been given. Whenever a run left more than 1 ps of tail, the extended deck was then written from the tail fit, and the bench stopped with a TypeError (seen at ss in an earlier run of that bench). The two now have their own names. None of the tt and ff runs of the bench needed an extension, so the extended path has not run since.
+
 
 Bias
 ----
@@ -169,7 +191,7 @@ No operating point at some ring bias points
 Work not in this tree
 ---------------------
 
-The notes below come from a repaired ring and oscillator bench, bias, vwin, level converter and loop bench that were built and run each on its own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point, and the repaired loop bench had not completed a run. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
+The notes below come from a repaired ring and oscillator bench, bias, vwin and level converter that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
 
 Ring and oscillator bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -200,28 +222,6 @@ Small swing at ss (open)
 
 No operating point at ss with the merged bias
    In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
-
-
-Repaired loop bench
-~~~~~~~~~~~~~~~~~~~
-
-Correction read from one run
-   The ten cycles on transistors were one run, and its correction was taken against the settling run's phase. Ring drift after the start and any frequency offset went straight into the figure: at tt about 10 ps of the 171% was drift, and a ring 47 ppm fast with dead pumps would have read 25%. The bench now runs two decks side by side, started 15 ps late and 15 ps early, and takes the correction from half their difference, so drift and offsets cancel. A dead loop reads 0% and a wrong sign reads negative.
-
-Probe taken before the ring settled
-   The probe measured one feedback period at 8.7 to 16.7 ns, while the ring was still slowing down after its start. The probe now runs with the PFD held, finds the time from which the ring's frequency stays within 20 ppm of its final value, and takes the ring's frequency over at least four feedback periods after that. Its two halves must agree within 30 ppm, and the late and early runs hold the PFD at least that long. In a first probe at tt the ring ran 260 ppm slow 4 ns after the start and came within 20 ppm at 25 to 28 ns.
-
-Ring frequency in windows of time
-   The first settling test took the ring's frequency in 8 ns windows of time and never saw it settle, because the divider bends the ring's phase in a pattern that repeats every feedback period (windows at 2 ns steps read -280, -64, +204 and +11 ppm over and over at tt). The feedback period alone also varies by 300 ppm from one period to the next, in a pattern four periods long. fb4 toggles with that pattern and is the likely cause, which was not traced. Every window now holds exactly 31 ring cycles, one feedback period, and the halves of the probe hold whole periods.
-
-Tail fit latched onto the last picoseconds
-   The single exponential on the last 150 cycles followed whatever decay led there. It gave 330 ns at tt and 29 ns at ff for responses that look alike (zero crossing at cycles 15 to 20, 17 to 20% undershoot), and a large fast term could hide a small slow one. The fit now takes the whole record, with a damped pair, a real pole and a slow term capped at three records, weighted by the distance from the final value so that the last ps count. A slow term of 2 ps behind a 1 ns response now reads as over 1 ps of tail.
-
-Ring kick on the analog top at tt
-   With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
-
-Loop bench over its 45 minutes at tt (open)
-   The first run of the bench in this form at tt was stopped by signoff at its 45-minute limit. The band and fit stage took 8.5 minutes and the fitted settling run 33.6 minutes, and the 64 ns probe had not finished after 39 minutes, so the late and early runs never started. The machine carried a load of 9 to 13 on 8 cores from other runs, and the whole loop on transistors ran at about 14 s of CPU a ns and 40% of a core, against 4.7 s a ns measured earlier. At the earlier rate the probe and the two 117 ns runs would take about 5 and 9 minutes. The bench has not yet been timed on a quiet machine.
 
 
 Bias and vwin

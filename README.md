@@ -38,17 +38,18 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | no figure | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | no figure | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | no figure | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | 16.2 | 77.3 | loop bench, run on transistors alone |
-| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, run on transistors alone |
-| lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438 | loop bench, run on transistors alone |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 | 1.64 | loop bench, settling run (ring and dividers fitted) |
-| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 | 23.8 | loop bench, run on transistors alone |
+| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.4 | 16.2 (first bench) | 16.2 | loop bench, late and early runs on the analog top, schematic |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 (first bench) | 0 | loop bench, late and early runs on the analog top, schematic |
+| lock_correction | share of the start error removed, from half the difference of the two runs (%) | at least 25 | 65.3 | 136 (first bench, one run) | 71.8 | loop bench, late and early runs on the analog top, schematic |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 (first bench) | 1.64 | loop bench, settling run (ring and dividers fitted) |
+| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 (first bench) | 23.9 | loop bench, late and early runs on the analog top, schematic |
+| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.79 | not run | 4.59 | loop bench, model fitted at the corner against the settling run |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. In this form that run still wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of the analog top (spice/txclock.spice) with every block on transistors. Each holds the PFD until the ring has settled, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and lock_correction is half the difference of the two error sequences. model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. The loop rows at tt and ff come from `signoff sim signoff/txclock.toml loop` runs of that bench, not from the CI run above, and the bench has not yet been run at ss in this form, so the ss cells give the first bench's figures from the CI run (marked "first bench"). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 change only signoff/pending, the documents, the osc bench's time-out and the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three).
+The repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model) is now in this tree, on this tree's blocks. A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 and before the repaired loop bench change only signoff/pending, the documents, the osc bench's time-out, the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three), one kit-inverter code driver and a last operating-point aid of the model fit.
 
 
 ## Wall time
@@ -60,11 +61,13 @@ Wall time of each bench in minutes, from the start of each run to its last outpu
 | codes | 10.4 | 9.0 | 11.1 |
 | dcc | 4.2 to 6.3 a sample | 1.3 to 6.9 a sample | 4.5 to 5.7 a sample |
 | logic | 0.7 |  |  |
-| loop | 37.1 | 34.0 | 45.8 |
+| loop (repaired bench, see below) | 57.3 | not run | 85.8 |
 | model | 11.2 | 11.4 | 14.0 |
 | osc | 28.6 | 29.2 | 38.0 |
 | pump | 2.5 to 3.1 a sample | 2.4 to 3.0 a sample | 2.5 to 4.5 a sample |
 | noise (outside CI, `make noise`) | 8.7 | 9.4 | stopped at 20 with no operating point |
+
+The loop row comes from the `signoff sim` runs of the repaired bench named under Results, not from the CI run. tt and ff ran side by side (ss was started with them and stopped after its band search) and shared four ngspice runs at a time, beside other work on the machine. At ff the 64 ns probe left too few settled feedback periods and was repeated at 100 ns, which cost about 18 minutes. Both corners stayed inside the bench's 90 minutes but over the 50 aimed at.
 
 ## Layout of the repository
 
