@@ -291,7 +291,7 @@ def settle(oscillator, vi0):
 TOP = ROOT / "spice" / "txclock.spice"
 KICK_TOP = "ikick 0 xtop.o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
 TOP_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", "rshunt=1e10", KICK_TOP)] + AIDS[2:]
-PROBE_LENGTHS = (64e-9, 100e-9)
+PROBE_LENGTHS = (80e-9, 110e-9)   # ff settles at 38 ns and needs four feedback periods after it
 SETTLE_STEP_CYCLES = 8
 SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value
 PROBE_PERIODS = 4
