@@ -1,17 +1,95 @@
 oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
-.param code=0 vi_set=0.58 dvp=0
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
-* supplies, one per block
+* schedule
+* One transient walks the ring through every band and control level. Only the first point waits
+* out the start-up, where the ring's self-heating settles with a time constant near 5 ns. Later
+* points wait tband after a band switch, tvi after a step of vi and tstep after a step of vp or vcc,
+* which move the tail current and so the ring's temperature. Each window is sized by win() for the
+* lowest frequency that point can have at ss, plus one period for the first crossing.
+* Windows hold a multiple of four cycles, because the prescaler's divide-by-4 load makes every
+* fourth period about 700 ppm longer. The windows after a long wait hold two such halves, which
+* must agree. Codes and levels change through smooth 20 ps steps rather than PWL corners, because
+* ngspice stopped on a PWL breakpoint with "timestep too small" in the prescaler's tail device.
+.param tstart=22n tband=1n tvi=9n tstep=6n
+.func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
+.func up(t0) {0.5*(1+tanh((time-t0)/10p))}
+
+* end of each point's window, lowest frequency at ss in GHz
+.param e0={tstart+win(8, 1.80)}
+.param e1={e0+tband+win(4, 1.95)}
+.param e2={e1+tband+win(4, 2.10)}
+.param e3={e2+tband+win(4, 2.27)}
+.param e4={e3+tband+win(4, 2.45)}
+.param e5={e4+tband+win(4, 2.65)}
+.param e6={e5+tband+win(4, 2.86)}
+.param e7={e6+tband+win(4, 3.09)}
+.param e8={e7+tvi+win(8, 3.47)}
+.param e9={e8+tband+win(4, 3.21)}
+.param e10={e9+tband+win(4, 2.97)}
+.param e11={e10+tband+win(4, 2.75)}
+.param e12={e11+tband+win(4, 2.55)}
+.param e13={e12+tband+win(4, 2.36)}
+.param e14={e13+tband+win(4, 2.19)}
+.param e15={e14+tband+win(4, 2.02)}
+.param e16={e15+tvi+win(8, 1.92)}
+.param e17={e16+tband+win(4, 2.07)}
+.param e18={e17+tband+win(4, 2.24)}
+.param e19={e18+tband+win(4, 2.42)}
+.param e20={e19+tband+win(4, 2.61)}
+.param e21={e20+tband+win(4, 2.82)}
+.param e22={e21+tband+win(4, 3.04)}
+.param e23={e22+tband+win(4, 3.29)}
+.param e24={e23+tstep+win(8, 2.90)}
+.param e25={e24+tband+win(4, 2.30)}
+.param e26={e25+tband+win(4, 1.82)}
+.param e27={e26+tstep+win(16, 2.30)}
+.param e28={e27+tstep+win(16, 2.30)}
+.param pend={e28}
+.csparam tstart={tstart}
+.csparam tband={tband}
+.csparam tvi={tvi}
+.csparam tstep={tstep}
+.csparam pend={pend}
+.csparam e0={e0}
+.csparam e1={e1}
+.csparam e2={e2}
+.csparam e3={e3}
+.csparam e4={e4}
+.csparam e5={e5}
+.csparam e6={e6}
+.csparam e7={e7}
+.csparam e8={e8}
+.csparam e9={e9}
+.csparam e10={e10}
+.csparam e11={e11}
+.csparam e12={e12}
+.csparam e13={e13}
+.csparam e14={e14}
+.csparam e15={e15}
+.csparam e16={e16}
+.csparam e17={e17}
+.csparam e18={e18}
+.csparam e19={e19}
+.csparam e20={e20}
+.csparam e21={e21}
+.csparam e22={e22}
+.csparam e23={e23}
+.csparam e24={e24}
+.csparam e25={e25}
+.csparam e26={e26}
+.csparam e27={e27}
+.csparam e28={e28}
+
+* supplies, one per block, the vcc rail stepped by +25 and -25 mV at the end
 vddl vddl 0 {vdd}
 vddb vddb 0 {vdd}
-vccb vccb 0 {vcc}
-vccv vccv 0 {vcc}
-vccr vccr 0 {vcc}
+bvccb vccb 0 v = {vcc}+25m*up(e26)-50m*up(e27)
+bvccv vccv 0 v = {vcc}+25m*up(e26)-50m*up(e27)
+bvccr vccr 0 v = {vcc}+25m*up(e26)-50m*up(e27)
 vddp vddp 0 {vdd}
-vccp vccp 0 {vcc}
+bvccp vccp 0 v = {vcc}+25m*up(e26)-50m*up(e27)
 vddd vddd 0 {vdd}
-vccd vccd 0 {vcc}
+bvccd vccd 0 v = {vcc}+25m*up(e26)-50m*up(e27)
 
 * control levels through two inverters
 venable den 0 {vdd}
@@ -26,9 +104,15 @@ xipc1a epc1 dpc1 vddl 0 sg13g2_inv_1
 xipc1b pump_code1 epc1 vddl 0 sg13g2_inv_1
 xipc2a epc2 dpc2 vddl 0 sg13g2_inv_1
 xipc2b pump_code2 epc2 vddl 0 sg13g2_inv_1
-vb0 d0 0 {bit0*vdd}
-vb1 d1 0 {bit1*vdd}
-vb2 d2 0 {bit2*vdd}
+
+* band code
+* vi 0.35 V, bands 0 to 7 | vi 0.80 V, 7 to 0 | vi 0.58 V, 0 to 7 | vp step, 7 3 0 | vcc steps, 3 3
+bband0 d0 0 v = {vdd}*(+up(e0)-up(e1)+up(e2)-up(e3)+up(e4)-up(e5)+up(e6)-up(e8)+up(e9)-up(e10)
++ +up(e11)-up(e12)+up(e13)-up(e14)+up(e16)-up(e17)+up(e18)-up(e19)+up(e20)-up(e21)+up(e22)-up(e25)
++ +up(e26))
+bband1 d1 0 v = {vdd}*(+up(e1)-up(e3)+up(e5)-up(e9)+up(e11)-up(e13)+up(e17)-up(e19)+up(e21)
++ -up(e25)+up(e26))
+bband2 d2 0 v = {vdd}*(+up(e3)-up(e11)+up(e19)-up(e24))
 xi0a e0 d0 vddl 0 sg13g2_inv_1
 xi0b band0 e0 vddl 0 sg13g2_inv_1
 xi1a e1 d1 vddl 0 sg13g2_inv_1
@@ -65,8 +149,8 @@ xqtc ibias_c2c ibias_c2c 0 0 npn13G2 Nx=1
 xqto ibias_out ibias_out 0 0 npn13G2 Nx=1
 
 * filter voltages
-vvi vi 0 {vi_set}
-vvp vp vcm {dvp}
+bvi vi 0 v = 0.35+0.45*up(e7)-0.22*up(e15)
+bvp vp vcm v = -0.1*up(e23)+0.1*up(e26)
 
 xvtoi vi vp vcm ibias_vtoi ictl vddl vccv 0 vtoi
 vmeas ictl ictlr 0
@@ -99,60 +183,156 @@ ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)
 
 .control
 set num_threads=1
+save v(o1p) v(o1n) v(vcm) vmeas#branch bvccr#branch bvccv#branch
+tran 5p $&pend 0 5p
 
-* converter output at vcm
-op
-let ictl_mid_ua = i(vmeas)*1e6
-let vcm_v = v(vcm)
-echo "ictl_mid_ua = $&ictl_mid_ua"
-echo "vcm_v = $&vcm_v"
-destroy all
+* one window a point, in schedule order
+compose kind values 0 1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 3 1 1 3 3
+compose cycles values 8 4 4 4 4 4 4 4 8 4 4 4 4 4 4 4 8 4 4 4 4 4 4 4 8 4 4 16 16
+let ends = vector(29)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+  let ends[$k] = e$k
+end
+let f = vector(29)
+let halves = vector(29)
+let short = 0
+let tpoint = 0
+let tlevels = 0
+let k = 0
+while k < 29
+  let settle = tband
+  if kind[k] = 0
+    let settle = tstart
+  end
+  if kind[k] = 2
+    let settle = tvi
+  end
+  if kind[k] = 3
+    let settle = tstep
+  end
+  let tm = tpoint + settle
+  if k = 19
+    let tlevels = tm
+  end
+  let n = cycles[k]
+  let rb = n + 1
+  meas tran ta when v(o1p)=v(o1n) rise=1 td=$&tm
+  meas tran tb when v(o1p)=v(o1n) rise=$&rb td=$&tm
+  let f[k] = n/(tb-ta)
+  if n > 4
+    let rh = n/2 + 1
+    meas tran th when v(o1p)=v(o1n) rise=$&rh td=$&tm
+    let halves[k] = 1e6*((th-ta)/(tb-th)-1)
+  end
+  if tb > ends[k]
+    echo "error: the window of point $&k is too short"
+    let short = 1
+  end
+  let tpoint = ends[k]
+  let k = k + 1
+end
 
-* band frequencies
+* sort the points by control level
 let flo = vector(8)
-let fmid = vector(8)
 let fhi = vector(8)
+let fmid = vector(8)
 let fvp = vector(8)
-let icc_ring = vector(8)
-let icc_vtoi = vector(8)
-foreach c 0 1 2 3 4 5 6 7
-  foreach v 0.35 0.58 0.80
-    alterparam code=$c
-    alterparam vi_set=$v
-    alterparam dvp=0
-    reset
-    tran 4p 12n 0 4p
-    meas tran t_first when v(o1p)=v(o1n) rise=6
-    meas tran t_last when v(o1p)=v(o1n) rise=22
-    let f = 16/(t_last-t_first)
-    if $v = 0.35
-      let flo[$c] = f
-    end
-    if $v = 0.58
-      let fmid[$c] = f
-      let icc_ring[$c] = -mean(i(vccr))
-      let icc_vtoi[$c] = -mean(i(vccv))
-    end
-    if $v = 0.80
-      let fhi[$c] = f
-    end
-    destroy tran1
+let k = 0
+while k < 8
+  let flo[k] = f[k]
+  let fhi[7-k] = f[8+k]
+  let fmid[k] = f[16+k]
+  let k = k + 1
+end
+let fvp[7] = f[24]
+let fvp[3] = f[25]
+let fvp[0] = f[26]
+let fplus = f[27]
+let fminus = f[28]
+
+* start-up drift at band 0, vi 0.35 V
+* settle_ns is the end of the last eight-cycle window more than 200 ppm off the first point's.
+let fw = vector(400)
+let tw_end = vector(400)
+let n = 0
+let r = 1
+let tw8 = 0
+while tw8 < tstart
+  let r8 = r + 8
+  meas tran tw when v(o1p)=v(o1n) rise=$&r
+  meas tran tw8 when v(o1p)=v(o1n) rise=$&r8
+  if tw8 < tstart
+    let fw[n] = 8/(tw8-tw)
+    let tw_end[n] = tw8
+    let n = n + 1
+  end
+  let r = r + 4
+end
+let tlate = 0
+let k = 0
+while k < n
+  if abs(fw[k]/f[0]-1) > 2e-4
+    let tlate = tw_end[k]
+  end
+  let k = k + 1
+end
+let settle_ns = tlate*1e9
+let tstart_ns = tstart*1e9
+let start_drift_ppm = 1e6*(fw[n-1]/f[0]-1)
+echo "tstart_ns = $&tstart_ns"
+echo "settle_ns = $&settle_ns"
+echo "start_drift_ppm = $&start_drift_ppm"
+
+* halves of the long windows
+let halves_max = 0
+foreach k 0 8 16 24 27 28
+  let h = halves[$k]
+  echo "halves_p{$k}_ppm = $&h"
+  if abs(h) > halves_max
+    let halves_max = abs(h)
   end
 end
+echo "halves_max_ppm = $&halves_max"
 
-* proportional gain from a 0.1 V step of vp
-* The step is downward because ngspice found no operating point at ss with vp at 0.68 V.
-foreach c 0 3 7
-  alterparam code=$c
-  alterparam vi_set=0.58
-  alterparam dvp=-0.1
-  reset
-  tran 4p 12n 0 4p
-  meas tran t_first when v(o1p)=v(o1n) rise=6
-  meas tran t_last when v(o1p)=v(o1n) rise=22
-  let fvp[$c] = 16/(t_last-t_first)
-  destroy tran1
-end
+* o1 levels and duty at band 3, vi 0.58 V
+let t1 = tlevels
+let t2 = ends[19]
+meas tran o1_high max v(o1p) from=$&t1 to=$&t2
+meas tran o1_low min v(o1p) from=$&t1 to=$&t2
+meas tran tr1 when v(o1p)=v(o1n) rise=1 td=$&t1
+meas tran tf1 when v(o1p)=v(o1n) fall=1 td=$&tr1
+meas tran tr2 when v(o1p)=v(o1n) rise=2 td=$&t1
+meas tran tf2 when v(o1p)=v(o1n) fall=1 td=$&tr2
+meas tran tr3 when v(o1p)=v(o1n) rise=3 td=$&t1
+meas tran tf3 when v(o1p)=v(o1n) fall=1 td=$&tr3
+meas tran tr4 when v(o1p)=v(o1n) rise=4 td=$&t1
+meas tran tf4 when v(o1p)=v(o1n) fall=1 td=$&tr4
+meas tran tr5 when v(o1p)=v(o1n) rise=5 td=$&t1
+let o1_duty_pct = 100*((tf1-tr1)+(tf2-tr2)+(tf3-tr3)+(tf4-tr4))/(tr5-tr1)
+let o1_swing_v = o1_high - o1_low
+let o1_cm_v = (o1_high + o1_low)/2
+let v20 = o1_low + 0.2*o1_swing_v
+let v80 = o1_low + 0.8*o1_swing_v
+meas tran tlo when v(o1p)=$&v20 rise=1 td=$&tr1
+meas tran thi when v(o1p)=$&v80 rise=1 td=$&tlo
+let o1_rise_ps = (thi-tlo)*1e12
+meas tran icc_ring avg i(bvccr) from=$&t1 to=$&t2
+meas tran icc_vtoi avg i(bvccv) from=$&t1 to=$&t2
+meas tran ictl_mid avg i(vmeas) from=$&t1 to=$&t2
+meas tran vcm_v avg v(vcm) from=$&t1 to=$&t2
+echo "o1_high_v = $&o1_high"
+echo "o1_low_v = $&o1_low"
+echo "o1_swing_v = $&o1_swing_v"
+echo "o1_cm_v = $&o1_cm_v"
+echo "o1_duty_pct = $&o1_duty_pct"
+echo "o1_rise_ps = $&o1_rise_ps"
+let ictl_mid_ua = ictl_mid*1e6
+let icc_ring_ma = -icc_ring*1e3
+let icc_vtoi_ma = -icc_vtoi*1e3
+echo "ictl_mid_ua = $&ictl_mid_ua"
+echo "vcm_v = $&vcm_v"
+echo "icc_ring_ma = $&icc_ring_ma"
+echo "icc_vtoi_ma = $&icc_vtoi_ma"
 
 * figures
 let fmin_ghz = flo[0]/1e9
@@ -177,9 +357,25 @@ foreach c 0 3 7
   let alpha = (fmid[$c]-fvp[$c])/(0.1*fmid[$c])
   echo "alpha_p_b$c = $&alpha"
 end
-let icc_ring_ma = icc_ring[3]*1e3
-let icc_vtoi_ma = icc_vtoi[3]*1e3
-echo "icc_ring_ma = $&icc_ring_ma"
-echo "icc_vtoi_ma = $&icc_vtoi_ma"
+
+* supply pushing at band 3, vi and vp at vcm, the whole vcc rail stepped
+let push = 100*(fplus-fminus)/(0.05*fmid[3])
+let pushing_pct_per_v = abs(push)
+echo "pushing_signed_pct_per_v = $&push"
+echo "pushing_pct_per_v = $&pushing_pct_per_v"
+
+* settling checks
+* A drifting ring voids the run rather than giving figures that look settled.
+if short = 1
+  quit 1
+end
+if settle_ns > tstart_ns - 2
+  echo "error: the ring had not settled 2 ns before the first window"
+  quit 1
+end
+if halves_max > 200
+  echo "error: the two halves of a long window differ by more than 200 ppm"
+  quit 1
+end
 .endc
 .end
