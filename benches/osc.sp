@@ -11,7 +11,7 @@ oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 * fourth period about 700 ppm longer. The windows after a long wait hold two such halves, which
 * must agree. Codes and levels change through smooth 20 ps steps rather than PWL corners, because
 * ngspice stopped on a PWL breakpoint with "timestep too small" in the prescaler's tail device.
-.param tstart=22n tband=1n tvi=10n tsupply=26n
+.param tstart=22n tband=1n tvi=18n tsupply=26n
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}
 
