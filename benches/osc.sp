@@ -4,13 +4,14 @@ oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 * One transient walks the ring through every band and control level, then steps vcc. The first
 * point waits out the start-up, where the ring's self-heating settles with a time constant near
 * 5 ns. Later points wait tband after a band switch, tvi after a step of vi, which moves the tail
-* current and so the ring's temperature, and tsupply after a step of vcc, which takes about 30 ns
-* to settle at tt. Each window is sized by win() for the lowest frequency the point can have at
-* ss, plus one period for the first crossing.
+* current and so the ring's temperature, and tsupply after a step of vcc, which at tt still left
+* 0.25% of error after 7 ns. Each window is sized by win() for the lowest frequency the point can
+* have at ss, plus one period for the first crossing.
 * Windows hold a multiple of four cycles, because the prescaler's divide-by-4 load makes every
 * fourth period about 700 ppm longer. The windows after a long wait hold two such halves, which
-* must agree. Codes and levels change through smooth 20 ps steps rather than PWL corners, because
-* ngspice stopped on a PWL breakpoint with "timestep too small" in the prescaler's tail device.
+* must agree within 200 ppm. Codes and levels change through smooth 20 ps steps rather than PWL
+* corners, because ngspice stopped on a PWL breakpoint with "timestep too small" in the
+* prescaler's tail device.
 .param tstart=22n tband=1n tvi=18n tsupply=30n
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}

@@ -67,6 +67,18 @@ Kick came back at 10 ns
 Start-up with .ic
    An .ic on the ring nodes left the prescaler's latches without a transient operating point, and ngspice stopped. The benches now let the ring start on its own (the loop bench) or with a 100 ps current pulse (the osc bench).
 
+One-transient osc bench without an operating point at ss
+   The one-transient bench from the work not in this tree drives the band code and vi from behavioural sources with smooth steps. On this tree's ring its first run at ss found no operating point: the npn13G2 self-heating network returned NaN, then gmin and source stepping failed. A plain zero source on the same nodes converged, and so did a zero-volt source in series with each behavioural source, at tt, ss and ff. The operating point of this deck is fragile, so every change to its sources was checked with an operating point at the three corners before a full run.
+
+Supply steps read before they settled
+   The first run at tt waited 6 ns after each 25 mV step of vcc. The two halves of the measuring window then differed by 684 and 1380 ppm, and the pushing read -13.7%/V. A separate 100 ns run at tt, band 3, with vcc stepped by +25 mV showed why. The frequency first jumps 1.7% up, because xccl couples the step straight onto vclamp, and then falls with a time constant near 5 ns to 0.66% under its start. It was still 0.25% off 7 ns after the step and within 150 ppm after 26 ns. vcm also swung by about 1 mV over the next 100 ns, and with vi held at 0.58 V the ring followed it, rising 190 ppm between 60 and 98 ns. The bench now waits 30 ns after each vcc step and ties vi to vcm for those two points.
+
+Steps of vi read before they settled at ss
+   With 10 ns after each step of vi, the halves of the first window after the step differed by 390 ppm (band 7, vi 0.80 V) and -294 ppm (band 0, vi 0.58 V) at ss, against 39 ppm at tt. The tail current moves the ring's temperature, and at 125 C that settles more slowly. The bench now waits 18 ns.
+
+Proportional gain left out of the osc bench
+   The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points.
+
 Loop bench
 ----------
 
