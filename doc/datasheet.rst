@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. The four osc bench rows come instead from ``signoff sim signoff/txclock.toml osc`` runs of the one-transient bench at each corner (commit 8174f62 at tt and ss, 42bef66 at ff, which differ only in comments). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,28 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      - Run
    * - lowest frequency, band 0 at vi = 0.35 V (GHz)
      - at most 3.25
-     - 2.571
-     - 2.094
-     - 3.176
-     - osc bench, schematic
+     - 2.566
+     - 2.093
+     - 3.166
+     - osc bench, schematic, settled (signoff sim)
    * - highest frequency, band 7 at vi = 0.80 V (GHz)
      - at least 4.0
-     - 5.205
-     - 4.091
-     - 6.470
-     - osc bench, schematic
+     - 5.214
+     - 4.108
+     - 6.456
+     - osc bench, schematic, settled (signoff sim)
    * - smallest overlap of neighbouring bands (%)
      - at least 20
-     - 75.9
-     - 62.8
-     - 81.8
-     - osc bench, schematic
+     - 73.3
+     - 59.4
+     - 79.1
+     - osc bench, schematic, settled (signoff sim)
+   * - supply pushing, band 3, vcc within 25 mV (%/V)
+     - at most 1.75 (own row)
+     - 25.8
+     - 22.4
+     - 29.4
+     - osc bench, schematic, settled (signoff sim)
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
      - 48.80 to 51.20
@@ -198,7 +204,9 @@ The estimate is far over the 6 ps limit. The ring's frequency follows its tail c
 Supply pushing
 --------------
 
-A ripple of amplitude Vr at frequency fm on vcc modulates the ring by K f0 Vr, where K is the pushing in %/V, and above the loop's bandwidth the loop passes it unchanged. The spur it makes is 20 log(K f0 Vr / 2 fm). For 10 mV at 125 MHz on a 4.0 GHz carrier to stay 10 dB under the -35 dBc limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter, and for 1 mV at 2 MHz (the lowest bandwidth the specification allows) to stay under 1 ps, K must be at most 1.78 %/V. The ring must therefore push by 1.75 %/V at most. The ring in this tree takes its clamp from a divider of vcc and pushes by about 37 %/V, and a clamp with its own current still left 18 to 21.5 %/V (ring_supply_pushing in signoff/pending).
+A ripple of amplitude Vr at frequency fm on vcc moves the ring by K f0 Vr, where K is the pushing in %/V. Above the loop's bandwidth the loop leaves it alone, and it appears as sidebands of 20 log(K f0 Vr / 2 fm) about the carrier. For a 10 mV ripple at 125 MHz on a 4.0 GHz carrier to stay under -45 dBc, 10 dB inside the specification's -35 dBc spur limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter. For a 1 mV tone at 2 MHz, the loop's corner at the lowest bandwidth the specification allows, to add under 1 ps, K must be at most 1.78 %/V. We take 1.75 %/V as the project's own row (supply_pushing).
+
+The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring in this tree pushes by 25.8 %/V at tt, 22.4 %/V at ss and 29.4 %/V at ff (schematic, settled), and its frequency falls as vcc rises. Its clamp level comes from an rppd divider at 0.889 of vcc, while its high level sits one Vbe under vcc, so the clamped swing grows by about 0.11 V per volt of vcc. The figure is 13 to 17 times the limit (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
 
 Logic
 -----
@@ -424,7 +432,7 @@ No block is drawn, so no area is measured, and the logic has not been through it
 Plots
 -----
 
-The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit 2943e5a, whose ring, converter, pumps, filter, osc bench and loop bench this tree still has. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
+The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit 2943e5a, whose ring, converter, pumps, filter and loop bench this tree still has. The tuning plot comes from the old osc bench, measured 2 to 3.5 ns after the start kick, and is within 0.4% of the settled figures at the ends of the range. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
 
 .. image:: img/tuning_tt.png
 .. image:: img/lock_tt.png

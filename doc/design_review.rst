@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 4
      - The band span had too little margin for ss, for extraction and for ff, and the oscillator bench left two ring outputs unloaded.
      - blocks range rows
-     - The osc bench loads the ring with the prescaler and the corrector. With 20 fF floors on two of the three ring nodes the bands span 2.57 to 5.21 GHz at tt, 2.09 to 4.09 GHz at ss and 3.18 to 6.47 GHz at ff (schematic, osc bench in the CI run).
+     - The osc bench loads the ring with the prescaler and the corrector. With 20 fF floors on two of the three ring nodes the settled bands span 2.57 to 5.21 GHz at tt, 2.09 to 4.11 GHz at ss and 3.166 to 6.456 GHz at ff (schematic, one-transient osc bench).
      - The osc bench rows at three corners. The extracted ring is not drawn yet.
    * - 5
      - Three successive-approximation counts can't pick among nine places, and the kept band may miss the target by 0.9%.
@@ -118,13 +118,13 @@ Review of the first loop
    * - L4
      - The ring's clamp is 0.889 vcc from an rppd divider while its high level is vcc - Vbe, so its swing and frequency move about 37%/V with vcc.
      - risks jitter and spurs from the CML rail
-     - A clamp hung from vcc through rppd with a Vbe/R current brought vcc - vclamp to 1.2 mV/V, but the pushing only to 18 to 21.5 %/V, because the tail current follows vcc through the converter's mirrors. The limit it must meet, 1.75 %/V, is derived in the datasheet.
-     - Open (ring_supply_pushing).
+     - A clamp hung from vcc through rppd with a Vbe/R current brought vcc - vclamp to 1.2 mV/V, but the pushing only to 18 to 21.5 %/V, because the tail current follows vcc through the converter's mirrors, and it is not in this tree. The osc bench now measures the pushing of this tree's ring after the ring and its bias have settled, 25.8 %/V at tt, 22.4 at ss and 29.4 at ff (schematic), against the project's own limit of 1.75 %/V derived in the datasheet.
+     - The osc bench's supply_pushing row. Open (supply_pushing in signoff/pending).
    * - L5
      - The range has 2.3% of margin at each end on the schematic, measured 2 to 3.5 ns after the start kick.
      - risks range_high after extraction
-     - An osc bench that waits 22 ns and band capacitors 1.35 times larger gave 2.27 to 4.84 GHz at ss and 3.03 to 7.09 GHz at ff, but they belong with the new clamp, which is not in this tree.
-     - Open (ring_span_margin).
+     - The osc bench now runs in one transient and measures each point after the ring and its bias have settled (22 ns after the kick, 18 ns after a step of vi), with a check that the two halves of each long window agree within 200 ppm. Settled, this tree's ring gives 2.566 to 5.214 GHz at tt, 2.093 to 4.108 GHz at ss and 3.166 to 6.456 GHz at ff, so the margin is 2.7% at the ss top and 2.6% at the ff bottom. Band capacitors 1.35 times larger re-centred the span with the new clamp, which is not in this tree.
+     - The osc bench rows. Open (ring_span_margin).
    * - L6
      - Static phase at ss read -22.8 ps in the pump's zero-charge note and 1.38 ps in the loop bench, and the bench's settling time constant (330 ns at tt, 29 ns at ff) did not match waveforms that looked alike.
      - doubts static_phase
@@ -138,5 +138,5 @@ Review of the first loop
    * - L8
      - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
      - costs margin against CI's limit
-     - Every bench has its own time-out, and the wall time of CI and of each bench is in the README. A one-transient osc bench was built with the new clamp and is not in this tree.
+     - Every bench has its own time-out, and the wall time of CI and of each bench is in the README. The osc bench runs in one transient, 11 to 15 minutes a corner in signoff sim runs, and it has not been timed in CI yet.
      - The README. Open (bench_wall_time).

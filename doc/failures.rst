@@ -76,8 +76,11 @@ Supply steps read before they settled
 Steps of vi read before they settled at ss
    With 10 ns after each step of vi, the halves of the first window after the step differed by 390 ppm (band 7, vi 0.80 V) and -294 ppm (band 0, vi 0.58 V) at ss, against 39 ppm at tt. The tail current moves the ring's temperature, and at 125 C that settles more slowly. The bench now waits 18 ns.
 
+Crossing times rounded late in the run (open)
+   The bench's measures keep crossing times to seven significant digits, so 150 ns into the run a time carries up to 0.05 ps of rounding. In the settled runs at tt and ss several halves read 0 ppm to within 1e-8, which only rounded times give. A four-cycle half near 1.2 ns then resolves about 90 ppm, so the 200 ppm check is coarser than it looks, and the pushing figure resolves about 0.2 %/V. Each window taken as one trig and targ difference would keep the full precision. That has not been tried.
+
 Proportional gain left out of the osc bench
-   The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points.
+   The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points. The transient is now about 200 ns long, and the bench still took 12.7, 11.4 and 15.1 minutes at tt, ss and ff in signoff sim runs, two of them side by side, over the 10 minutes aimed at.
 
 Loop bench
 ----------

@@ -25,13 +25,14 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 603fb08, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 603fb08, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The four osc bench rows are the exception: they come from `signoff sim signoff/txclock.toml osc` runs of the one-transient osc bench, which measures each point after the ring and its bias have settled (commit 8174f62 at tt and ss, 42bef66 at ff, which differ only in comments). The old 24-transient bench, measuring 2 to 3.5 ns after the start kick, gave 2.571, 2.094 and 3.176 GHz for range_low, 5.205, 4.091 and 6.470 GHz for range_high and 75.9, 62.8 and 81.8% for band_overlap at tt, ss and ff in the CI run.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.571 | 2.094 | 3.176 | osc bench, schematic |
-| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.205 | 4.091 | 6.470 | osc bench, schematic |
-| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 75.9 | 62.8 | 81.8 | osc bench, schematic |
+| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.166 | osc bench, schematic, settled (signoff sim) |
+| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic, settled (signoff sim) |
+| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.3 | 59.4 | 79.1 | osc bench, schematic, settled (signoff sim) |
+| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.8 | 22.4 | 29.4 | osc bench, schematic, settled (signoff sim) |
 | duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 48.80 to 51.20 | 49.35 to 50.65 (1 of 5 runs gave none) | 49.64 to 50.36 (3 of 5 runs gave none) | dcc bench, schematic, mismatch |
 | duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.15 to 52.85 | 46.16 to 53.84 (1 of 5 runs gave none) | 48.07 to 51.93 (3 of 5 runs gave none) | dcc bench, schematic, mismatch |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (1 of 5 runs gave none) | -60.4 to -56.8 | pump bench, schematic, mismatch |
@@ -48,12 +49,12 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 
 static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. In this form that run still wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 change only signoff/pending, the documents, the osc bench's time-out and the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three).
+A repaired ring (its clamp set by its own current and a re-centred span), a repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 change signoff/pending, the documents, the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three), the kit-inverter code driver and the model fit's operating-point aid. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
 
 
 ## Wall time
 
-Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`).
+Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`). The one-transient osc bench has not run in CI yet. Its times come from `signoff sim` runs, two of them side by side on the shared machine, and a loop bench ran on the same machine throughout.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -62,7 +63,8 @@ Wall time of each bench in minutes, from the start of each run to its last outpu
 | logic | 0.7 |  |  |
 | loop | 37.1 | 34.0 | 45.8 |
 | model | 11.2 | 11.4 | 14.0 |
-| osc | 28.6 | 29.2 | 38.0 |
+| osc (24 transients, CI run) | 28.6 | 29.2 | 38.0 |
+| osc (one transient, `signoff sim` runs named under Results) | 12.7 | 11.4 | 15.1 |
 | pump | 2.5 to 3.1 a sample | 2.4 to 3.0 a sample | 2.5 to 4.5 a sample |
 | noise (outside CI, `make noise`) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
