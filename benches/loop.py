@@ -443,16 +443,36 @@ def main_pair(band, preset, settled):
         settings.append((tag, aligned, ref_delay))
     stop = max(aligned for _, aligned, _ in settings) + 10.5 * PERIOD
 
+    # The probe's aid comes first, so both runs start as the probe did. Where its operating
+    # point fails (at ss a 1.4 mV change of the preset vi was enough), the next aid starts the
+    # run differently, and the run itself must then show the ring settled before the release.
+    aids = [preset["aid"]] + [aid for aid in TOP_AIDS if aid != preset["aid"]]
+
     def run(item):
         tag, aligned, ref_delay = item
         return top_run(band, preset["vi"], ref_delay, aligned - 3e-9, stop,
-                       WORK / "transistor" / tag, tag, [preset["aid"]])
+                       WORK / "transistor" / tag, tag, aids)
 
     with ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(run, settings))
     results = {}
     for (tag, aligned, _), data in zip(settings, runs):
         t = data["t"]
+        if data["aid"] != preset["aid"]:
+            # the last two feedback periods before the release must agree as the probe's halves do
+            release = aligned - 3e-9
+            rising = measure.crossings(t, data["ring"], 0.0, "rise")
+            rising = rising[rising <= release]
+            held = measure.frequency_halves(rising[-2 * DIVIDE - 1:], 0.0, DIVIDE, 2)
+            if held is None:
+                raise SystemExit(f"loop bench: the {tag} run has fewer than two feedback periods of "
+                                 "ring cycles before its release")
+            note(f"{tag} run started with {data['aid'][0]} instead of the probe's {preset['aid'][0]}: "
+                 f"the two feedback periods before the release at {release * 1e9:.1f} ns differ by "
+                 f"{held['halves'] * 1e6:+.1f} ppm")
+            if abs(held["halves"]) > HALVES_TOLERANCE:
+                raise SystemExit(f"loop bench: the {tag} run, started with {data['aid'][0]}, was still "
+                                 f"drifting at its release ({held['halves'] * 1e6:+.1f} ppm)")
         ref, fb_run = edges(t, data["ref"]), edges(t, data["fb"])
         ref = ref[ref > aligned - 3e-9]
         errors = measure.phase_errors(ref, fb_run)

@@ -36,9 +36,9 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.80 to 50.20 (3 of 5 runs gave none) | 49.45 to 50.55 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
 | duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.23 to 53.77 (3 of 5 runs gave none) | 47.58 to 52.42 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (1 of 5 runs gave none) | -60.4 to -56.8 | pump bench, schematic, mismatch |
-| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | no figure | model bench, model fitted to the schematic |
-| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | no figure | model bench, model fitted to the schematic |
-| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | no figure | model bench, model with the RTL in Icarus |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
+| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 (`signoff sim`, 459d3d4) | model bench, model with the RTL in Icarus |
 | lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.4 | 16.2 (first bench) | 16.2 | loop bench, late and early runs on the analog top, schematic |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 (first bench) | 0 | loop bench, late and early runs on the analog top, schematic |
 | lock_correction | share of the start error removed, from half the difference of the two runs (%) | at least 25 | 65.3 | 136 (first bench, one run) | 71.8 | loop bench, late and early runs on the analog top, schematic |
