@@ -116,7 +116,10 @@ Ring kick on the analog top at tt
    With the 1 mA kick into o2n, the top at tt found its operating point and then stopped at the first time step (timestep too small in an npn13G2 of the ring). Without the kick it starts. The kick therefore stays an aid after the shunt changes, and every deck of a corner uses the aid that its first probe needed.
 
 Loop bench near its time limit (open)
-   The first run of the bench in this form at tt was stopped by signoff at its former 45-minute limit, on a machine with a load of 9 to 13 on 8 cores. The bench now has 90 minutes and starts the model fit beside the settling run and the probe. Run with tt and ff side by side on four shared ngspice runs, it took 57.3 minutes at tt and 85.8 at ff. At ff the 64 ns probe left fewer than four feedback periods after the ring settled at 38.3 ns, so the bench repeated it at 100 ns (another 25 minutes), and each probe spent about 3 minutes on the two aids that found no operating point before the ring kick. The late and early runs of about 120 to 130 ns took 21 minutes at tt and 33 at ff. A first probe of 100 ns at ff, and the ring kick as the first aid there, are the fixes to try. Neither has been run.
+   The first run of the bench in this form at tt was stopped by signoff at its former 45-minute limit, on a machine with a load of 9 to 13 on 8 cores. The bench now has 90 minutes and starts the model fit beside the settling run and the probe. Run with tt and ff side by side on four shared ngspice runs, it took 57.3 minutes at tt and 85.8 at ff. At ff the 64 ns probe left fewer than four feedback periods after the ring settled at 38.3 ns, so the bench repeated it at 100 ns (another 25 minutes), and each probe spent about 3 minutes on the two aids that found no operating point before the ring kick. The late and early runs of about 120 to 130 ns took 21 minutes at tt and 33 at ff. The first probe is now 80 ns, which leaves five feedback periods after the ring settles at ff and four at the tt and ss settling times (27.5 and 25.3 ns), so the repeat should not be needed. The ring kick is still the third aid.
+
+Late run without an operating point at ss
+   The first run of the bench at ss found the probe's operating point with 10 GOhm shunts, but the late run, whose preset vi was 1.4 mV lower (0.6866 against 0.6880 V), found none with the same aid, and the late and early runs were allowed the probe's aid alone. The runs now go on to the next aids, the ring kick among them. A run that starts with another aid than the probe's no longer shares the probe's settling time, so the bench then compares the ring's frequency over the two feedback periods before the release and stops if they differ by more than 30 ppm.
 
 Settling extension lost the oscillator fit
    In the repaired bench the settling loop stored its tail fit under the same name as the fitted oscillator it had been given. Whenever a run left more than 1 ps of tail, the extended deck was then written from the tail fit, and the bench stopped with a TypeError (seen at ss in an earlier run of that bench). The two now have their own names. None of the tt and ff runs of the bench needed an extension, so the extended path has not run since.

@@ -44,13 +44,13 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | lock_correction | share of the start error removed, from half the difference of the two runs (%) | at least 25 | 65.3 | 136 (first bench, one run) | 71.8 | loop bench, late and early runs on the analog top, schematic |
 | static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 (first bench) | 1.64 | loop bench, settling run (ring and dividers fitted) |
 | power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 (first bench) | 23.9 | loop bench, late and early runs on the analog top, schematic |
-| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.79 | not run | 4.59 | loop bench, model fitted at the corner against the settling run |
+| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.79 | no figure | 4.59 | loop bench, model fitted at the corner against the settling run |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
 The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. At ss samples 1, 2 and 4 the bench's ring deck found no operating point (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 36.2 to 41.7% and 61.3 to 65.3% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of the analog top (spice/txclock.spice) with every block on transistors. Each holds the PFD until the ring has settled, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and lock_correction is half the difference of the two error sequences. model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. The loop rows at tt and ff come from `signoff sim signoff/txclock.toml loop` runs of that bench, not from the CI run above, and the bench has not yet been run at ss in this form, so the ss cells give the first bench's figures from the CI run (marked "first bench"). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of the analog top (spice/txclock.spice) with every block on transistors. Each holds the PFD until the ring has settled, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and lock_correction is half the difference of the two error sequences. model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. The loop rows at tt and ff come from `signoff sim signoff/txclock.toml loop` runs of that bench, not from the CI run above, and at ss the top's probe run finds no operating point with any of the bench's aids (NaN in the bias block's bandgap transistor at the initial timepoint), so the bench gives no ss figure and the ss cells keep the first bench's figures from the CI run of 603fb08 (marked "first bench"). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model) is now in this tree, on this tree's blocks. A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 and before the repaired loop bench change only signoff/pending, the documents, the osc bench's time-out, the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three), one kit-inverter code driver and a last operating-point aid of the model fit. Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
 
@@ -64,7 +64,7 @@ Wall time of each bench in minutes, from the start of each run to its last outpu
 | codes | 10.4 | 9.0 | 11.1 |
 | dcc (`signoff sim`, 4411efb) | 3.8 to 5.5 a sample | 5.2 to 5.5 a sample, about 2 for each of the three that stop | 3.4 to 4.6 a sample |
 | logic | 0.7 |  |  |
-| loop (repaired bench, see below) | 57.3 | not run | 85.8 |
+| loop (repaired bench, see below) | 57.3 | 17.4, stopped without an operating point | 85.8 |
 | model | 11.2 | 11.4 | 14.0 |
 | osc (24 transients, CI run) | 28.6 | 29.2 | 38.0 |
 | osc (one transient, `signoff sim` runs named under Results) | 12.7 | 11.4 | 15.1 |
