@@ -90,19 +90,19 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      - 15.4
      - 16.2
      - 16.2
-     - loop bench, late and early runs on the analog top (tt and ff), first bench at ss
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss
    * - ring cycles over ten feedback periods, less 10 N
      - 0
      - 0
      - 0
      - 0
-     - loop bench, late and early runs on the analog top (tt and ff), first bench at ss
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss
    * - share of the start error removed (%)
      - at least 25
      - 65.3
      - 136
      - 71.8
-     - loop bench, late and early runs on the analog top (tt and ff), first bench at ss (one run)
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss (one run)
    * - static phase error at the PFD (ps)
      - at most 25
      - 1.07
@@ -114,13 +114,13 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      - 19.8
      - 16.3
      - 23.9
-     - loop bench, late and early runs on the analog top (tt and ff), first bench at ss
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss
    * - model against the settling run, 1 ns step (% of the step)
      - at most 20
      - 2.79
-     - not run
+     - no figure
      - 4.59
-     - loop bench, model fitted at the corner
+     - loop_top bench outside CI, model fitted at the corner
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0
@@ -144,7 +144,7 @@ How the figures are defined
 
 The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench in this tree does not print it yet (model_agreement in signoff/pending).
 
-The runs on transistors instantiate the analog top. Each holds the PFD from its start until the ring has settled, which takes 27.5 ns at tt and 38.3 ns at ff, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. The figures at tt and ff come from `signoff sim` runs of this bench, and the ss column still holds the first bench's single run, whose correction included drift.
+The runs on transistors of the loop_top bench instantiate the analog top. That bench runs outside CI, because it takes 57 to 86 minutes a corner. The loop bench that CI runs is the first one, which wires the blocks itself and runs ten cycles on transistors alone from 15 ps off the settled phase. At ff it reads 77.3 ps and -438%, from the ring's start-up drift. Each holds the PFD from its start until the ring has settled, which takes 27.5 ns at tt and 38.3 ns at ff, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. The figures at tt and ff come from `signoff sim` runs of this bench, and the ss column still holds the first bench's single run, whose correction included drift.
 
 Lock time
 ---------

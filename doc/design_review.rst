@@ -104,12 +104,12 @@ Review of the first loop
      - The ten cycles on transistors could pass without a working loop. The error kept falling about 4 ps a cycle after it crossed the settled phase, and with dead pumps a ring 47 ppm fast still read 25% of correction. The ff miss was the same start-up drift.
      - blocks lock_corners, voids lock_correction
      - The loop bench holds the PFD (pfd_hold) until the whole loop's ring has settled, measured from the deck's own start at each corner as the time after which every window of one feedback period of ring cycles stays within 20 ppm of the final frequency. It then takes the ring's frequency over at least four feedback periods and requires the two halves to agree within 30 ppm. Two decks started 15 ps late and 15 ps early run side by side, and correction_pct comes from half the difference of their error sequences, so a dead loop reads 0% and a wrong sign reads negative. The ring settled from 27.5 ns at tt and 38.3 ns at ff.
-     - pytest cases of the correction on pure drift (0%, under 25%), on a known share and on a wrong sign. The loop bench on the schematic (`signoff sim`, not CI): at tt the largest error over the ten cycles is 15.4 ps and correction_pct 65.3%, at ff 16.2 ps and 71.8%, where the first bench read 77.3 ps and -438%. Open: at ss the top's probe run finds no operating point with any aid, so there is no ss figure (lock_corners and lock_correction in signoff/pending).
+     - pytest cases of the correction on pure drift (0%, under 25%), on a known share and on a wrong sign. The loop bench on the schematic (`signoff sim`, not CI): at tt the largest error over the ten cycles is 15.4 ps and correction_pct 65.3%, at ff 16.2 ps and 71.8%, where the first bench read 77.3 ps and -438%. Open: the repaired bench runs outside CI as benches/loop_top.py, because at 57 to 86 minutes a corner it would take CI past 120 minutes, and at ss its probe run finds no operating point with any aid, so CI keeps the first bench (lock_corners and lock_correction in signoff/pending).
    * - L2
      - The IP's top netlist was never simulated. The loop bench wired the blocks itself, with a separate filter hold and a lighter ref load.
      - voids the whole-loop rows as evidence
      - The top got a pfd_hold input, which the logic drives, for the state with the PFD held and vi kept. The late and early runs instantiate spice/txclock.spice. Outside it are only the reference through 50 ohm with 100 ps edges, the codes and holds through kit inverters on a bench supply of their own, 50 fF and 30 fF of route on each output side, and kit flip-flops clocked by ref with fb4, cmp, vi_low and vi_high on their data pins, with the routes of those nets.
-     - The loop bench at tt and ff, with count_error 0 and power 19.8 mW at tt and 23.9 mW at ff on the top. Open: at ss the top's probe run finds no operating point with any aid (loop_top_netlist).
+     - The loop bench at tt and ff, with count_error 0 and power 19.8 mW at tt and 23.9 mW at ff on the top. Open: that bench runs outside CI (benches/loop_top.py) and at ss its probe run finds no operating point with any aid, so the loop bench in CI still wires the blocks itself (loop_top_netlist).
    * - L3
      - cml2cmos puts sg13_lv gates on a level shifted down from vcc, about 2 V on them while disabled, and at 125 C with vcc 2.625 V and vdd 1.14 V (ff) N = 32 lost an edge at 5.1 GHz.
      - breaks the divider at an allowed crossing, oxide stress

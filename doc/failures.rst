@@ -118,6 +118,9 @@ Ring kick on the analog top at tt
 Loop bench near its time limit (open)
    The first run of the bench in this form at tt was stopped by signoff at its former 45-minute limit, on a machine with a load of 9 to 13 on 8 cores. The bench now has 90 minutes and starts the model fit beside the settling run and the probe. Run with tt and ff side by side on four shared ngspice runs, it took 57.3 minutes at tt and 85.8 at ff. At ff the 64 ns probe left fewer than four feedback periods after the ring settled at 38.3 ns, so the bench repeated it at 100 ns (another 25 minutes), and each probe spent about 3 minutes on the two aids that found no operating point before the ring kick. The late and early runs of about 120 to 130 ns took 21 minutes at tt and 33 at ff. The first probe is now 80 ns, which leaves five feedback periods after the ring settles at ff and four at the tt and ss settling times (27.5 and 25.3 ns), so the repeat should not be needed. The ring kick is still the third aid.
 
+Repaired loop bench too long for CI
+   In a CI run of 118208f with the repaired loop bench as the loop bench, the other benches held the cores for the first 19 minutes, and at ff its band search alone was still running after 16 minutes. With the 57 to 86 minutes that the bench takes a corner in signoff sim runs, CI would have passed its 120 minutes, so that run was stopped. The repaired bench now runs outside CI as benches/loop_top.py (make loop-top), and CI keeps the first bench. Sharing the model fit with the model bench and starting the late and early runs from the probe's settled state are the changes to try.
+
 Late run without an operating point at ss
    The first run of the bench at ss found the probe's operating point with 10 GOhm shunts, but the late run, whose preset vi was 1.4 mV lower (0.6866 against 0.6880 V), found none with the same aid, and the late and early runs were allowed the probe's aid alone. The runs now go on to the next aids, the ring kick among them. A run that starts with another aid than the probe's no longer shares the probe's settling time, so the bench then compares the ring's frequency over the two feedback periods before the release and stops if they differ by more than 30 ppm.
 

@@ -368,3 +368,17 @@ def test_frequency_halves_of_a_steady_and_a_slowing_ring():
 
 def test_frequency_halves_needs_enough_periods():
     assert measure.frequency_halves(np.arange(400) / 3.875e9, 80e-9, 31, 4) is None
+
+
+# correction from one run, for the first loop bench
+
+def test_correction_one_run_share():
+    assert measure.correction_one_run(25e-12, 10e-12, 10e-12) == pytest.approx(100.0)
+    assert measure.correction_one_run(25e-12, 17.5e-12, 10e-12) == pytest.approx(50.0)
+    assert measure.correction_one_run(-5e-12, 2.5e-12, 10e-12) == pytest.approx(50.0)
+    assert measure.correction_one_run(25e-12, 40e-12, 10e-12) == pytest.approx(-100.0)
+
+
+def test_correction_one_run_without_start_error_fails():
+    with pytest.raises(MeasureError):
+        measure.correction_one_run(10e-12, 12e-12, 10e-12)

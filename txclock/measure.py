@@ -119,6 +119,14 @@ def count_error(ring_edges, fb_edges, divide, cycles=10):
     return abs(int(counted) - cycles * int(divide))
 
 
+def correction_one_run(start_error, end_error, settled):
+    """Share of the start error, taken from the settled phase, that the run removed, in percent."""
+    start = start_error - settled
+    if start == 0:
+        raise MeasureError("the start error equals the settled phase, so no correction can be seen")
+    return 100.0 * (1.0 - (end_error - settled) / start)
+
+
 def correction(late, early):
     """Share of the start error removed over a run, from a pair started late and early, in percent.
 

@@ -39,21 +39,31 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 (`signoff sim`, 459d3d4) | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.4 | 16.2 (first bench) | 16.2 | loop bench, late and early runs on the analog top, schematic |
-| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 (first bench) | 0 | loop bench, late and early runs on the analog top, schematic |
-| lock_correction | share of the start error removed, from half the difference of the two runs (%) | at least 25 | 65.3 | 136 (first bench, one run) | 71.8 | loop bench, late and early runs on the analog top, schematic |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 (first bench) | 1.64 | loop bench, settling run (ring and dividers fitted) |
-| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 (first bench) | 23.9 | loop bench, late and early runs on the analog top, schematic |
-| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.79 | no figure | 4.59 | loop bench, model fitted at the corner against the settling run |
+| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | 16.2 | 77.3 | loop bench, run on transistors alone |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, run on transistors alone |
+| lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438 | loop bench, run on transistors alone |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 | 1.64 | loop bench, settling run (ring and dividers fitted) |
+| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 | 23.8 | loop bench, run on transistors alone |
+| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | no figure | no figure | no figure | the loop bench in CI does not print it |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
 The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. At ss samples 1, 2 and 4 the bench's ring deck found no operating point (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 36.2 to 41.7% and 61.3 to 65.3% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of the analog top (spice/txclock.spice) with every block on transistors. Each holds the PFD until the ring has settled, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and lock_correction is half the difference of the two error sequences. model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. The loop rows at tt and ff come from `signoff sim signoff/txclock.toml loop` runs of that bench, not from the CI run above, and at ss the top's probe run finds no operating point with any of the bench's aids (NaN in the bias block's bandgap transistor at the initial timepoint), so the bench gives no ss figure and the ss cells keep the first bench's figures from the CI run of 603fb08 (marked "first bench"). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. The loop figures are those of the CI run of 603fb08. In this form the run wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-The repaired loop bench (the PFD held until the ring settles, late and early runs on the analog top, the comparison with the model) is now in this tree, on this tree's blocks. A repaired ring (its clamp set by its own current, a re-centred span and a one-transient osc bench), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commits after 603fb08 and before the repaired loop bench change only signoff/pending, the documents, the osc bench's time-out, the cores that `.ci/run` gives `signoff run` (9, so that each planted fault gets three), one kit-inverter code driver and a last operating-point aid of the model fit. Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
+The repaired loop bench, benches/loop_top.py (`make loop-top CORNER=tt`), runs outside CI. It instantiates spice/txclock.spice with only the bench's sources and loads outside, holds the PFD until the ring has settled, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is then half the difference of the two error sequences, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. It takes 57 to 86 minutes a corner, which would take CI past its 120 minutes, and at ss its probe run finds no operating point with any of its aids (NaN in the bias block's bandgap transistor at the initial timepoint). Its figures, from `signoff sim` runs of commit f2ed661 on the schematic, are below.
 
+| Row | tt | ss | ff |
+|---|---|---|---|
+| lock_typical, lock_corners (ps) | 15.4 | no operating point | 16.2 |
+| lock_count | 0 | no operating point | 0 |
+| lock_correction (%) | 65.3 | no operating point | 71.8 |
+| static_phase (ps) | 1.07 | 1.38 (settling run, before the probe stopped) | 1.64 |
+| power (mW) | 19.8 | no operating point | 23.9 |
+| model_agreement (%) | 2.79 | no figure | 4.59 |
+
+A repaired ring (its clamp set by its own current and a re-centred span), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
 
 ## Wall time
 
@@ -64,14 +74,15 @@ Wall time of each bench in minutes, from the start of each run to its last outpu
 | codes | 10.4 | 9.0 | 11.1 |
 | dcc (`signoff sim`, 4411efb) | 3.8 to 5.5 a sample | 5.2 to 5.5 a sample, about 2 for each of the three that stop | 3.4 to 4.6 a sample |
 | logic | 0.7 |  |  |
-| loop (repaired bench, see below) | 57.3 | 17.4, stopped without an operating point | 85.8 |
+| loop (first bench, CI run of 603fb08) | 37.1 | 34.0 | 45.8 |
+| loop_top (repaired bench, `signoff sim`, outside CI) | 57.3 | 17.4, stopped without an operating point | 85.8 |
 | model | 11.2 | 11.4 | 14.0 |
 | osc (24 transients, CI run) | 28.6 | 29.2 | 38.0 |
 | osc (one transient, `signoff sim` runs named under Results) | 12.7 | 11.4 | 15.1 |
 | pump | 2.5 to 3.1 a sample | 2.4 to 3.0 a sample | 2.5 to 4.5 a sample |
 | noise (outside CI, `make noise`) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
-The loop row comes from the `signoff sim` runs of the repaired bench named under Results, not from the CI run. tt and ff ran side by side (ss was started with them and stopped after its band search) and shared four ngspice runs at a time, beside other work on the machine. At ff the 64 ns probe left too few settled feedback periods and was repeated at 100 ns, which cost about 18 minutes. Both corners stayed inside the bench's 90 minutes but over the 50 aimed at.
+The loop_top row comes from the `signoff sim` runs of the repaired bench named under Results, not from a CI run. tt and ff ran side by side (ss was started with them and stopped after its band search) and shared four ngspice runs at a time, beside other work on the machine. At ff the 64 ns probe left too few settled feedback periods and was repeated at 100 ns, which cost about 18 minutes. Both corners stayed inside the bench's 90 minutes but over the 50 aimed at.
 
 ## Layout of the repository
 
@@ -93,6 +104,7 @@ The loop row comes from the `signoff sim` runs of the repaired bench named under
 | `make setup` | Python environment in `.venv` |
 | `make test` | pytest |
 | `make loop CORNER=tt` | loop bench at one corner |
+| `make loop-top CORNER=tt` | repaired loop bench on the analog top at one corner, outside CI |
 | `make osc CORNER=tt` | oscillator bench at one corner |
 | `make logic` | the logic's reset test and cocotb bench in Icarus |
 | `make pump CORNER=tt` | pump bench at one corner, nominal devices |
