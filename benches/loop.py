@@ -271,10 +271,12 @@ def settle(fit, vi0):
         t = data[:, 0]
         ref, fb = edges(t, data[:, 1]), edges(t, data[:, 2])
         errors = measure.phase_errors(ref[1:], fb)
-        final, tail, tau = measure.settling_tail(errors, PERIOD)
+        decay = measure.settling_tail(errors, PERIOD)
+        final, tail, tau = decay.final, decay.tail, decay.tau
         note(f"settling run of {stop * 1e6:.2f} us took {minutes:.1f} min; error "
              f"{errors[0] * 1e12:.0f} ps at the first edge, {final * 1e12:.2f} ps fitted final, "
-             f"{tail * 1e12:.3f} ps of tail left (time constant {tau * 1e9:.0f} ns)")
+             f"{tail * 1e12:.3f} ps of tail left (main decay {tau * 1e9:.0f} ns, slow term "
+             f"{decay.slow_tail * 1e12:+.3f} ps with {decay.slow_tau * 1e9:.0f} ns)")
         if tail < TAIL_LIMIT:
             window = t >= ref[-11]
             return dict(errors=errors, ref=ref, fb=fb, minutes=minutes, stop=stop, tail=tail,
