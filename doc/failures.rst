@@ -121,6 +121,9 @@ Loop bench near its time limit (open)
 Repaired loop bench too long for CI
    In a CI run of 118208f with the repaired loop bench as the loop bench, the other benches held the cores for the first 19 minutes, and at ff its band search alone was still running after 16 minutes. With the 57 to 86 minutes that the bench takes a corner in signoff sim runs, CI would have passed its 120 minutes, so that run was stopped. The repaired bench now runs outside CI as benches/loop_top.py (make loop-top), and CI keeps the first bench. Sharing the model fit with the model bench and starting the late and early runs from the probe's settled state are the changes to try.
 
+First bench broken by the mended tail fit
+   When the first loop bench went back into CI beside the repaired one, it still unpacked three values from the tail fit, which the repair had extended to five (two for the slow term). A CI run of fe3f778 stopped it at every corner right after the settling run. The bench now reads the fit's fields by name and prints the slow term as well.
+
 Late run without an operating point at ss
    The first run of the bench at ss found the probe's operating point with 10 GOhm shunts, but the late run, whose preset vi was 1.4 mV lower (0.6866 against 0.6880 V), found none with the same aid, and the late and early runs were allowed the probe's aid alone. The runs now go on to the next aids, the ring kick among them. A run that starts with another aid than the probe's no longer shares the probe's settling time, so the bench then compares the ring's frequency over the two feedback periods before the release and stops if they differ by more than 30 ppm.
 

@@ -67,18 +67,20 @@ A repaired ring (its clamp set by its own current and a re-centred span), a 100 
 
 ## Wall time
 
+A CI run of commit fe3f778 on a clean clone with an empty HOME ran its spec check in 36 minutes, but failed, because the first loop bench stopped at every corner after its settling run: it unpacked three values from the mended tail fit, which now returns five. Commit 6a45c8d reads them by name. That run's other rows came out as listed in `signoff/pending` or met (the osc, model, logic and codes rows, with the same settled osc figures as the `signoff sim` runs under Results), and it was stopped during its faults check, so the whole of CI was not timed. The codes, model and osc rows below come from it.
+
 Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`). The one-transient osc bench has not run in CI yet. Its times come from `signoff sim` runs, two of them side by side on the shared machine, and a loop bench ran on the same machine throughout.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| codes | 10.4 | 9.0 | 11.1 |
+| codes (CI run of fe3f778) | 12.4 | 12.1 | 12.2 |
 | dcc (`signoff sim`, 4411efb) | 3.8 to 5.5 a sample | 5.2 to 5.5 a sample, about 2 for each of the three that stop | 3.4 to 4.6 a sample |
 | logic | 0.7 |  |  |
 | loop (first bench, CI run of 603fb08) | 37.1 | 34.0 | 45.8 |
 | loop_top (repaired bench, `signoff sim`, outside CI) | 57.3 | 17.4, stopped without an operating point | 85.8 |
-| model | 11.2 | 11.4 | 14.0 |
+| model (CI run of fe3f778) | 13.2 | 13.8 | 17.3 |
 | osc (24 transients, CI run) | 28.6 | 29.2 | 38.0 |
-| osc (one transient, `signoff sim` runs named under Results) | 12.7 | 11.4 | 15.1 |
+| osc (one transient, CI run of fe3f778) | 13.5 | 12.2 | 18.3 |
 | pump | 2.5 to 3.1 a sample | 2.4 to 3.0 a sample | 2.5 to 4.5 a sample |
 | noise (outside CI, `make noise`) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
