@@ -188,6 +188,10 @@ ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)
 set num_threads=1
 save v(o1p) v(o1n) v(vcm) vmeas#branch bvccr#branch bvccv#branch
 tran 5p $&pend 0 5p
+* ngspice keeps a 'when' result to seven digits, which is 0.1 ps late in the run, up to 200 ppm
+* of a four-cycle half at 4.4 GHz. Durations are therefore taken as trig/targ differences,
+* which keep their digits; absolute times only place the windows.
+let od = v(o1p)-v(o1n)
 
 * one window a point, in schedule order
 compose kind values 0 1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 3 3
@@ -219,13 +223,14 @@ while k < 26
   end
   let n = cycles[k]
   let rb = n + 1
-  meas tran ta when v(o1p)=v(o1n) rise=1 td=$&tm
   meas tran tb when v(o1p)=v(o1n) rise=$&rb td=$&tm
-  let f[k] = n/(tb-ta)
+  meas tran tn trig od val=0 rise=1 td=$&tm targ od val=0 rise=$&rb td=$&tm
+  let f[k] = n/tn
   if n > 4
     let rh = n/2 + 1
-    meas tran th when v(o1p)=v(o1n) rise=$&rh td=$&tm
-    let halves[k] = 1e6*((th-ta)/(tb-th)-1)
+    meas tran th1 trig od val=0 rise=1 td=$&tm targ od val=0 rise=$&rh td=$&tm
+    meas tran th2 trig od val=0 rise=$&rh td=$&tm targ od val=0 rise=$&rb td=$&tm
+    let halves[k] = 1e6*(th1/th2-1)
   end
   if tb > ends[k]
     echo "error: the window of point $&k is too short"
@@ -258,10 +263,10 @@ let r = 1
 let tw8 = 0
 while tw8 < tstart
   let r8 = r + 8
-  meas tran tw when v(o1p)=v(o1n) rise=$&r
   meas tran tw8 when v(o1p)=v(o1n) rise=$&r8
   if tw8 < tstart
-    let fw[n] = 8/(tw8-tw)
+    meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
+    let fw[n] = 8/w8
     let tw_end[n] = tw8
     let n = n + 1
   end
@@ -298,23 +303,23 @@ let t1 = tlevels
 let t2 = ends[19]
 meas tran o1_high max v(o1p) from=$&t1 to=$&t2
 meas tran o1_low min v(o1p) from=$&t1 to=$&t2
+let hsum = 0
+foreach r 1 2 3 4
+  meas tran tr when v(o1p)=v(o1n) rise=$r td=$&t1
+  meas tran hr trig od val=0 rise=$r td=$&t1 targ od val=0 fall=1 td=$&tr
+  let hsum = hsum + hr
+end
 meas tran tr1 when v(o1p)=v(o1n) rise=1 td=$&t1
-meas tran tf1 when v(o1p)=v(o1n) fall=1 td=$&tr1
-meas tran tr2 when v(o1p)=v(o1n) rise=2 td=$&t1
-meas tran tf2 when v(o1p)=v(o1n) fall=1 td=$&tr2
-meas tran tr3 when v(o1p)=v(o1n) rise=3 td=$&t1
-meas tran tf3 when v(o1p)=v(o1n) fall=1 td=$&tr3
-meas tran tr4 when v(o1p)=v(o1n) rise=4 td=$&t1
-meas tran tf4 when v(o1p)=v(o1n) fall=1 td=$&tr4
-meas tran tr5 when v(o1p)=v(o1n) rise=5 td=$&t1
-let o1_duty_pct = 100*((tf1-tr1)+(tf2-tr2)+(tf3-tr3)+(tf4-tr4))/(tr5-tr1)
+meas tran p4 trig od val=0 rise=1 td=$&t1 targ od val=0 rise=5 td=$&t1
+let o1_duty_pct = 100*hsum/p4
 let o1_swing_v = o1_high - o1_low
 let o1_cm_v = (o1_high + o1_low)/2
 let v20 = o1_low + 0.2*o1_swing_v
 let v80 = o1_low + 0.8*o1_swing_v
-meas tran tlo when v(o1p)=$&v20 rise=1 td=$&tr1
-meas tran thi when v(o1p)=$&v80 rise=1 td=$&tlo
-let o1_rise_ps = (thi-tlo)*1e12
+* At tr1 o1p sits at mid-swing on a rising edge, so its next 20% crossing and its second 80%
+* crossing after tr1 belong to the next rising edge.
+meas tran trise trig v(o1p) val=$&v20 rise=1 td=$&tr1 targ v(o1p) val=$&v80 rise=2 td=$&tr1
+let o1_rise_ps = trise*1e12
 meas tran icc_ring avg i(bvccr) from=$&t1 to=$&t2
 meas tran icc_vtoi avg i(bvccv) from=$&t1 to=$&t2
 meas tran ictl_mid avg i(vmeas) from=$&t1 to=$&t2
