@@ -76,8 +76,8 @@ Supply steps read before they settled
 Steps of vi read before they settled at ss
    With 10 ns after each step of vi, the halves of the first window after the step differed by 390 ppm (band 7, vi 0.80 V) and -294 ppm (band 0, vi 0.58 V) at ss, against 39 ppm at tt. The tail current moves the ring's temperature, and at 125 C that settles more slowly. The bench now waits 18 ns.
 
-Crossing times rounded late in the run (open)
-   The bench's measures keep crossing times to seven significant digits, so 150 ns into the run a time carries up to 0.05 ps of rounding. In the settled runs at tt and ss several halves read 0 ppm to within 1e-8, which only rounded times give. A four-cycle half near 1.2 ns then resolves about 90 ppm, so the 200 ppm check is coarser than it looks, and the pushing figure resolves about 0.2 %/V. Each window taken as one trig and targ difference would keep the full precision. That has not been tried.
+Crossing times rounded late in the run
+   ngspice keeps the result of a 'when' measure to seven significant digits, so 400 ns into the run a crossing time carries up to 0.05 ps of rounding. A test deck with an ideal 3.3 GHz sine read 82.5 ppm between the two halves of an eight-cycle window at 400 ns and 1.65 ppm at 1 ns. In the CI run of 01c1e59 the band-bit fault's osc run at tt stopped on its own settling check, with the halves of the window after the first vcc step at 4.4 GHz reading 218.8 ppm apart, so band_overlap had no figure and the fault was not caught. Every duration in the bench is now one trig and targ measure, whose difference keeps its digits, and absolute times only place the windows. In a `signoff sim` run at tt of 570e0b3 the ideal-sine deck's error went to 2.5 ppm, the largest halves figure read 97.8 ppm (173.1 before), the range rows were unchanged to five digits, and the fault's copy read band_overlap -213.8% with its halves within 78.7 ppm.
 
 Proportional gain left out of the osc bench
    The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points. The transient is now about 200 ns long, and the bench still took 12.7, 11.4 and 15.1 minutes at tt, ss and ff in signoff sim runs, two of them side by side, over the 10 minutes aimed at.
