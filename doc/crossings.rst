@@ -51,7 +51,7 @@ The first three cases are runs of ``signoff sim``, for example:
    signoff sim signoff/txclock.toml divider --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375
    signoff sim signoff/txclock.toml divider --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625
 
-``signoff sim`` cannot set the passives' corner by itself. Its ``--at`` option adds ``.param`` lines only, and the model sections for res, cap and hbt come from the ``[[corner]]`` entries of the locked limits. For the two typical cases we took the deck and cell netlist that ``signoff sim`` wrote for the slow cold case and changed only their header: ``mos_tt`` and ``dio_tt``, ``res_wcs`` and ``cap_wcs`` (or ``res_bcs`` and ``cap_bcs``), ``hbt_typ``, ``.temp 27``, vdd 1.2 V and vcc 2.5 V. ngspice then ran that deck with the start-up file that ``signoff sim`` uses.
+``signoff sim`` cannot set the passives' corner by itself. Its ``--at`` option adds ``.param`` lines only, and the model sections for res, cap and hbt come from the ``[[corner]]`` entries of the locked limits. For the two typical cases we took the deck and cell netlist that ``signoff sim`` wrote for a crossing (the slow cold case, or the fast hot one with low supplies for vwin) and changed only their header: ``mos_tt`` and ``dio_tt``, ``res_wcs`` and ``cap_wcs`` (or ``res_bcs`` and ``cap_bcs``), ``hbt_typ``, ``.temp 27``, vdd 1.2 V and vcc 2.5 V. ngspice then ran that deck with the start-up file that ``signoff sim`` uses.
 
 Divider chain
 -------------
@@ -104,7 +104,7 @@ The pfd testbench (benches/blocks/pfd.sp) contains the reference buffer, fed thr
 Window comparators
 ------------------
 
-The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. The runs below used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The tree's nmos-input low comparator never sets vi_low at ss and -40 C, listed as vwin_low_cold.
+The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. The slow cold and typical runs used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The tree's nmos-input low comparator never sets vi_low at ss and -40 C, listed as vwin_low_cold. The fast hot and passive runs are of the tree's own vwin and bias block. The references in the table are the averages that the comparators see during the slow ramps, and the offsets are the trip points of the ramps against them.
 
 .. list-table::
    :header-rows: 1
@@ -118,12 +118,18 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
    * - typical (the tt corner itself)
      - tt deck of ``signoff sim`` run by hand with the final vwin
      - Passes. Offsets 0.63 mV and 0.52 mV, kickback 2.92 mV on vwin_lo.
-   * - fast hot, low and split supplies
-     - not run
-     - not run with the final vwin, listed as pending
-   * - typical, slow and fast passives
-     - not run
-     - not run with the final vwin, listed as pending
+   * - fast hot, low supplies
+     - ``signoff sim signoff/txclock.toml vwin --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
+     - Passes. References 0.351 and 0.802 V, offsets 0.41 mV (low) and 0.22 mV (high), kickback 1.67 mV on vwin_lo and 2.09 mV on vwin_hi.
+   * - fast hot, split supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
+     - Passes. References 0.351 and 0.802 V, offsets 0.23 mV and 0.58 mV, kickback 1.67 mV and 2.09 mV.
+   * - typical, slow passives
+     - tt deck by hand, res_wcs and cap_wcs
+     - Passes. References 0.350 and 0.800 V, offsets 0.75 mV and 0.15 mV, kickback 1.04 mV and 1.47 mV.
+   * - typical, fast passives
+     - tt deck by hand, res_bcs and cap_bcs
+     - Passes. References 0.352 and 0.804 V, offsets 0.38 mV and 0.43 mV, kickback 1.26 mV and 1.79 mV. The window moves up by 2 to 4 mV with the bias block's resistors, and vi = 0.81 V is still flagged high.
 
 Bias
 ----
@@ -145,9 +151,12 @@ The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump co
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
      - Same references, but no operating point at pump codes 2 and 3 (a singular matrix in the bandgap's npn13G2), listed as bias_op_crossing.
-   * - typical, slow and fast passives
-     - not run
-     - listed as pending
+   * - typical, slow passives
+     - tt deck by hand, res_wcs and cap_wcs
+     - (this tree's bias) vcm 0.577 V, window references 0.350 and 0.800 V, Ip 33.5 uA, Ii 18.1 uA. After enable the pump current settles in 0.29 us and the windows in 0.90 us.
+   * - typical, fast passives
+     - tt deck by hand, res_bcs and cap_bcs
+     - (this tree's bias) vcm 0.584 V, window references 0.352 and 0.804 V, Ip 41.6 uA, Ii 22.5 uA. After enable the pump current settles in 0.31 us and the windows in 0.63 us.
 
 Charge pump
 -----------
@@ -166,8 +175,11 @@ The pump testbench (benches/blocks/pump.sp) measures the UP/DN match of the inte
    * - fast hot
      - ``--corner ff --at temp=125 --at vdd=1.14``
      - integral match 2.66%, likewise
-   * - typical, slow and fast passives
-     - not run
-     - listed as pending
+   * - typical, slow passives
+     - tt deck by hand, res_wcs and cap_wcs
+     - integral match 1.61% and proportional 1.52%, inside the 2%
+   * - typical, fast passives
+     - tt deck by hand, res_bcs and cap_bcs
+     - the same match. The passives enter only through the loop filter, and the lock charge moved by under 0.01 fC.
 
 The ring and the corrector were not run at the crossings. Both are listed under crossing_runs.
