@@ -56,7 +56,7 @@ The first three cases are runs of ``signoff sim``, for example:
 Divider chain
 -------------
 
-The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz, N = 26 and 32 at 5.1 GHz, and N = 32 at 6.5 GHz, the top band at ff. A last case disables the bias, so every bias current is zero and the ring's taps rest at their high level. In every case it takes the largest voltage between the gate of an sg13_lv device in cml2cmos and its source, drain or vss, as a share of vdd, once the supplies are up. That share must stay at or below 110%. count_error is the worst miscount over all cases and count_error_4g0 the worst over the 4 GHz cases. Note that these runs used the replica-leg cml2cmos described in Design failures, which was taken back because the whole top found no operating point with it. The tree holds the earlier converter again, so the fast hot result below does not hold for it (cml2cmos_levels in signoff/pending).
+The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz and N = 26 and 32 at 5.1 GHz, each from the third to the sixth feedback edge, because power-up can leave a spurious first edge. count_error is the worst miscount over the nine cases, and a case with fewer than six feedback edges in its run counts as zero. The bench also gives the feedback delay from the input edge that ends the count, and the time from each mc edge back to the input edge that launched it and forward to the next one. The last of these is the swallow timing's margin (mc before the sampling edge in the table). The rows below are of this tree's bench and cml2cmos, which shifts its level down from vcc (cml2cmos_levels in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -64,18 +64,23 @@ The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos
    * - Case
      - Command
      - Result
-   * - fast hot, split supplies (the failing case of the review's finding L3)
-     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``, then the same deck by hand for the cases after N = 30
-     - Every N counted at 4 GHz, and N = 26 and 32 at 5.1 GHz and N = 32 at 6.5 GHz read 25.993, 31.993 and 31.991 input cycles a period (count_error 0.009). Gate stress 101.4% of vdd enabled and 100.0% disabled, with 0.27 uA from vcc and 0.17 uA from vdd into the disabled cml2cmos. The first run stopped on the 30-minute time-out of ``signoff sim`` after N = 30 at 4 GHz on a loaded machine, so the bench now allows 90 minutes and the rest of the cases ran in the deck that run wrote.
    * - slow cold
-     - not run
-     - not run with the final cml2cmos. A hand-run deck of the prescaler, cml2cmos and counters at 4.4 GHz with N = 32 counted 4.0 input cycles a clock period there, with the pair's common mode at 0.89 V.
+     - ``signoff sim signoff/txclock.toml divider --corner ss --at temp=-40``
+     - Every N counted (count_error 0.010). Feedback delay 675 ps. The mc edge comes as little as 47 ps (0.24 input cycles) before the sampling edge, against 282 to 324 ps at the other crossings, so the swallow timing has its least margin here.
    * - fast hot, low supplies
-     - not run
-     - not run, listed as pending
-   * - typical, slow and fast passives
-     - not run
-     - not run, listed as pending
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
+     - Every N counted (count_error 0.006). Feedback delay 422 ps, mc 324 ps before the sampling edge.
+   * - fast hot, split supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
+     - Fails with count_error 32. Every N at 4 GHz and N = 26 at 5.1 GHz counted within 0.011, feedback delay 488 ps and mc 309 ps before the sampling edge. At N = 32 and 5.1 GHz the first feedback edge came at 9.0 ns, about one feedback period later than the low-supply run's edges imply, and the sixth fell 0.17 ns after the end of the run. The same deck cut to that case and run 64 input cycles longer by hand counted 32.006, so the count is right and the late start is the miss (divider_split_start in signoff/pending, Design failures).
+   * - typical, slow passives
+     - tt deck by hand, res_wcs and cap_wcs
+     - Every N counted (count_error 0.005). Feedback delay 449 ps, mc 287 ps before the sampling edge.
+   * - typical, fast passives
+     - tt deck by hand, res_bcs and cap_bcs
+     - Every N counted (count_error 0.006). Feedback delay 456 ps, mc 282 ps before the sampling edge.
+
+An earlier run at fast hot with split supplies used the replica-leg cml2cmos described in Design failures and a bench with two more cases (N = 32 at 6.5 GHz, and the bias disabled) and a gate-stress check. It counted every N (count_error 0.009), with gate stress 101.4% of vdd enabled and 100.0% disabled. That converter was taken back because the whole top found no operating point with it, so the result does not hold for this tree.
 
 Phase detector and reference buffer
 -----------------------------------
@@ -134,7 +139,7 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
 Bias
 ----
 
-The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable. These runs used the 100 uA window ladder, which is not in this tree.
+The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable. Ip and Ii are the pump currents at code 4. A settling time is the last time in the bench's window (up to 0.9 us after enable) when a current is more than 2% or vwin_lo more than 2 mV from its operating point, so 0.90 us means that it was still outside at the end of the window. The rows below are of this tree's bias block. Every operating point of the eight pump codes was found in every case, several of them only by gmin stepping after a singular matrix at an npn13G2 of the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -144,19 +149,21 @@ The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump co
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml bias --corner ss --at temp=-40``
-     - vcm 0.578 V, window references 0.353 and 0.789 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.33 us and the windows in 0.30 us.
+     - vcm 0.578 V, window references 0.350 and 0.801 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.31 us and the windows read 0.90 us.
    * - fast hot, low supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
-     - Window references 0.354 and 0.790 V. The proportional pump current takes 0.90 us to settle, as at ff (bias_ff_pump_current in signoff/pending).
+     - vcm 0.580 V, window references 0.351 and 0.802 V, Ip 40.5 uA, Ii 21.9 uA. The windows settle in 0.63 us and the pump current reads 0.90 us. A hand run of the same deck found it 1.7% above its final value 0.9 us after enable and on that value 0.2 us later.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - Same references, but no operating point at pump codes 2 and 3 (a singular matrix in the bandgap's npn13G2), listed as bias_op_crossing.
+     - vcm 0.580 V, window references 0.351 and 0.802 V, Ip 40.5 uA, Ii 21.9 uA. The windows settle in 0.62 us and the pump current reads 0.90 us, as with the low supplies.
    * - typical, slow passives
      - tt deck by hand, res_wcs and cap_wcs
-     - (this tree's bias) vcm 0.577 V, window references 0.350 and 0.800 V, Ip 33.5 uA, Ii 18.1 uA. After enable the pump current settles in 0.29 us and the windows in 0.90 us.
+     - vcm 0.577 V, window references 0.350 and 0.800 V, Ip 33.5 uA, Ii 18.1 uA. The pump current settles in 0.29 us and the windows read 0.90 us. A hand run of the same deck found vwin_lo 2.3 mV under its final value 0.9 us after enable.
    * - typical, fast passives
      - tt deck by hand, res_bcs and cap_bcs
-     - (this tree's bias) vcm 0.584 V, window references 0.352 and 0.804 V, Ip 41.6 uA, Ii 22.5 uA. After enable the pump current settles in 0.31 us and the windows in 0.63 us.
+     - vcm 0.584 V, window references 0.352 and 0.804 V, Ip 41.6 uA, Ii 22.5 uA. The pump current settles in 0.31 us and the windows in 0.63 us.
+
+The pump currents follow the passives by about 24% from wcs to bcs at typical transistors. Earlier runs with a 100 uA window ladder, which is not in this tree, gave window references of 0.353 and 0.789 V slow cold, and at fast hot with split supplies they found no operating point at pump codes 2 and 3.
 
 Charge pump
 -----------
