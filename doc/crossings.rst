@@ -189,4 +189,31 @@ The pump testbench (benches/blocks/pump.sp) measures the UP/DN match of the inte
      - tt deck by hand, res_bcs and cap_bcs
      - the same match. The passives enter only through the loop filter, and the lock charge moved by under 0.01 fC.
 
-The ring and the corrector were not run at the crossings. Both are listed under crossing_runs.
+Ring and V-to-I converter
+-------------------------
+
+The ring testbench (benches/blocks/ring.sp) runs vtoi and the ring with a 50 uA bias current, vcm from a source and the corrector's and prescaler's inputs as capacitors. It sweeps the converter's output current over vi, then counts 40 cycles of each band at vi = 0.35, 0.58 and 0.80 V, from the sixth rising crossing of a 22 ns run started by an .ic. The ring is not settled that early, so these figures compare the crossings with each other and are not those of the osc bench. The range must cover 3.25 to 4.0 GHz with adjacent bands overlapping. The overlap is the share of the band step by which one band's top passes the next band's bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - slow cold
+     - ``signoff sim signoff/txclock.toml ring --corner ss --at temp=-40``
+     - 2.145 to 4.414 GHz, overlap 89 to 190%. The operating point of every run was found by source stepping after gmin stepping failed.
+   * - fast hot, low supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
+     - 2.821 to 5.208 GHz, overlap 104 to 188%
+   * - fast hot, split supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
+     - 2.674 to 4.924 GHz, overlap 84 to 161%. The higher vcc slows every band by 4.4 to 6.4%, the same sign as in the osc bench's supply pushing row.
+   * - typical, slow passives
+     - tt deck by hand, res_wcs and cap_wcs
+     - 2.259 to 4.628 GHz, overlap 83 to 181%
+   * - typical, fast passives
+     - tt deck by hand, res_bcs and cap_bcs
+     - 2.631 to 4.902 GHz, overlap 78 to 160%
+
+Every case covers the range. The top band's margin is smallest slow cold (4.414 GHz, 10% over 4.0 GHz) and the bottom band's fast hot with low supplies (2.821 GHz, 13% under 3.25 GHz).
