@@ -109,7 +109,7 @@ The pfd testbench (benches/blocks/pfd.sp) contains the reference buffer, fed thr
 Window comparators
 ------------------
 
-The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. The slow cold and typical runs used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The tree's nmos-input low comparator never sets vi_low at ss and -40 C, listed as vwin_low_cold. The fast hot and passive runs are of the tree's own vwin and bias block. The references in the table are the averages that the comparators see during the slow ramps, and the offsets are the trip points of the ramps against them.
+The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. Two runs, marked in the table, used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The other runs are of the tree's own vwin, whose low comparator has an nmos input pair, and of the tree's bias block. The references in the table are the averages that the comparators see during the slow ramps, and the offsets are the trip points of the ramps against them.
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +118,13 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
      - Command
      - Result
    * - slow cold
-     - ``--corner ss --at temp=-40``
-     - Passes. Offsets 0.43 mV (low) and 0.21 mV (high), kickback 1.96 mV on vwin_lo. Before the low comparator got its pmos input, vi_low stayed 0 at every step here (Design failures).
-   * - typical (the tt corner itself)
-     - tt deck of ``signoff sim`` run by hand with the final vwin
+     - ``signoff sim signoff/txclock.toml vwin --corner ss --at temp=-40``
+     - Fails. vi_low stays 0 at every step, even at 0.33 V, so the ramp gives no low offset (vwin_low_cold in signoff/pending, Design failures). The high comparator passes, with references 0.350 and 0.801 V and an offset of 0.84 mV.
+   * - slow cold, pmos-input vwin
+     - the same command
+     - Passes. Offsets 0.43 mV (low) and 0.21 mV (high), kickback 1.96 mV on vwin_lo.
+   * - typical (the tt corner itself), pmos-input vwin
+     - tt deck of ``signoff sim`` run by hand
      - Passes. Offsets 0.63 mV and 0.52 mV, kickback 2.92 mV on vwin_lo.
    * - fast hot, low supplies
      - ``signoff sim signoff/txclock.toml vwin --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``

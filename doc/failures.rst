@@ -218,6 +218,9 @@ Output buffer adds up to half a percent (open)
 No operating point for the ring deck at ss (open)
    At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the same deck without the prescaler (corrector, outbuf and kick kept) finds the point in 6 s, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, nodesets of every other node from the deck without the prescaler, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample.
 
+No operating point for the ring deck slow cold (open)
+   At ss, -40 C, vdd 1.14 V and vcc 2.375 V the dcc bench's ring deck, run without mismatch, found no operating point with any of its five aids. ngspice reported NaN from the npn13G2 temperature limiting, then gmin and source stepping failed, and the last aid stopped on the initial time point at the ring's xqref. The ring testbench, which has no bias block, prescaler or corrector, found its operating points at the same crossing by source stepping. This looks like the failure of the mismatch samples at ss in the note above, and the fixes to try are the same.
+
 Jitter estimate
 ---------------
 
