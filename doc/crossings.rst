@@ -66,7 +66,7 @@ The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml divider --corner ss --at temp=-40``
-     - Every N counted (count_error 0.010). Feedback delay 675 ps. The mc edge comes as little as 47 ps (0.24 input cycles) before the sampling edge, against 282 to 324 ps at the other crossings, so the swallow timing has its least margin here.
+     - Every N counted (count_error 0.010). Feedback delay 675 ps. The mc edge comes as little as 47 ps (0.24 input cycles at 5.1 GHz) before the sampling edge, against 282 to 324 ps at the other crossings, so the swallow timing has its least margin here.
    * - fast hot, low supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
      - Every N counted (count_error 0.006). Feedback delay 422 ps, mc 324 ps before the sampling edge.
@@ -220,3 +220,32 @@ The ring testbench (benches/blocks/ring.sp) runs vtoi and the ring with a 50 uA 
      - 2.631 to 4.902 GHz, overlap 78 to 160%
 
 Every case covers the range. The top band's margin is smallest slow cold (4.414 GHz, 10% over 4.0 GHz) and the bottom band's fast hot with low supplies (2.821 GHz, 13% under 3.25 GHz).
+
+Duty-cycle corrector
+--------------------
+
+The dcc bench (benches/dcc.py) runs the ring on transistors with its loads near 4 GHz, reads the duty and edges of o1, and then searches the corrector's trim code on a replica of o1 in one deck, into the serializer load. The duty figures are those of the outbuf's differential output, with the corrector's own output beside them. The sign-off runs it with five mismatch samples, but at the crossings it ran once without mismatch (``--samples 0``, since one sample is not accepted). It reads the corner name for its first band, so the fast hot runs start from the ff setting and the typical runs from tt. For the two typical cases we ran the bench's script by hand with ``SIGNOFF_HEADER`` pointing at a header edited as above, with the cell netlist of the slow cold run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Result
+   * - slow cold
+     - ``signoff sim signoff/txclock.toml dcc --corner ss --at temp=-40 --samples 0``
+     - No figure. The ring deck found no operating point with any of the bench's five aids (dcc_slow_cold_op in signoff/pending, Design failures).
+   * - fast hot, low supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375 --samples 0``
+     - Ring at band 2 and 4.004 GHz, o1 duty 49.71%. Trimmed duty 50.22% at code 32 (corrector 50.00%), untrimmed 50.22%, reach 39.0 to 60.5% from code 0 to 63. The operating point needed klu, the fourth aid.
+   * - fast hot, split supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625 --samples 0``
+     - Ring at band 2 and 3.749 GHz, o1 duty 49.76%. Trimmed duty 50.01% at code 31 (corrector 49.80%), untrimmed 50.30%, reach 40.5 to 59.2%.
+   * - typical, slow passives
+     - bench script by hand, res_wcs and cap_wcs
+     - Ring at band 6 and 3.953 GHz, o1 duty 49.83%. Trimmed duty 50.20% at code 30 (corrector 49.98%), untrimmed 50.73%, reach 42.2 to 58.7%.
+   * - typical, fast passives
+     - bench script by hand, res_bcs and cap_bcs
+     - Ring at band 4 and 4.239 GHz, o1 duty 49.77%. Trimmed duty 50.21% at code 30 (corrector 49.96%), untrimmed 50.71%, reach 42.3 to 58.5%.
+
+Every trimmed duty that ran is inside the specification's 49 to 51% and its 49.5 to 50.5% stretch, without mismatch. The 0.2 to 0.25% between the corrector and the outbuf is the outbuf's own, which the trim does not see (outbuf_offset in signoff/pending).

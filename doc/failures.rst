@@ -150,7 +150,7 @@ Divider
 -------
 
 Sixth feedback edge after the end of the run at split supplies (open)
-   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case, and a nodeset or reset of the counters at power-up is the fix to try if the late start matters to the logic's first count.
+   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case. If the late start is the circuit's, a defined start for the counters at power-up is the fix to try.
 
 Phase detector
 --------------
