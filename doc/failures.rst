@@ -146,6 +146,12 @@ Start-up stuck
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
 
+Divider
+-------
+
+Sixth feedback edge after the end of the run at split supplies (open)
+   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case. If the late start is the circuit's, a defined start for the counters at power-up is the fix to try.
+
 Phase detector
 --------------
 
@@ -211,6 +217,9 @@ Output buffer adds up to half a percent (open)
 
 No operating point for the ring deck at ss (open)
    At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the same deck without the prescaler (corrector, outbuf and kick kept) finds the point in 6 s, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, nodesets of every other node from the deck without the prescaler, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample.
+
+No operating point for the ring deck slow cold (open)
+   At ss, -40 C, vdd 1.14 V and vcc 2.375 V the dcc bench's ring deck, run without mismatch, found no operating point with any of its five aids. ngspice reported NaN from the npn13G2 temperature limiting, then gmin and source stepping failed, and the last aid stopped on the initial time point at the ring's xqref. The ring testbench, which has no bias block, prescaler or corrector, found its operating points at the same crossing by source stepping. This looks like the failure of the mismatch samples at ss in the note above, and the fixes to try are the same.
 
 Jitter estimate
 ---------------
