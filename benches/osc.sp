@@ -5,44 +5,45 @@ oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 * point waits out the start-up, where the ring's self-heating settles with a time constant near
 * 5 ns. Later points wait tband after a band switch, tvi after a step of vi, which moves the tail
 * current and so the ring's temperature, and tsupply after a step of vcc, which at tt still left
-* 0.25% of error after 7 ns. Each window is sized by win() for the lowest frequency the point can
-* have at ss, plus one period for the first crossing.
+* 0.25% of error after 7 ns. Every window is sized by win() for the slowest point at ss (band 0 at
+* vi 0.35 V, with margin), plus one period for the first crossing, so that a ring whose bands come
+* out of order still fills each window.
 * Windows hold a multiple of four cycles, because the prescaler's divide-by-4 load makes every
 * fourth period about 700 ppm longer. The windows after a long wait hold two such halves, which
 * must agree within 200 ppm. Codes and levels change through smooth 20 ps steps rather than PWL
 * corners, because ngspice stopped on a PWL breakpoint with "timestep too small" in the
 * prescaler's tail device.
-.param tstart=22n tband=1n tvi=18n tsupply=30n
+.param tstart=22n tband=1n tvi=18n tsupply=30n fslow=1.80
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}
 
-* end of each point's window, lowest frequency at ss in GHz
-.param e0={tstart+win(8, 1.80)}
-.param e1={e0+tband+win(4, 1.95)}
-.param e2={e1+tband+win(4, 2.10)}
-.param e3={e2+tband+win(4, 2.27)}
-.param e4={e3+tband+win(4, 2.45)}
-.param e5={e4+tband+win(4, 2.65)}
-.param e6={e5+tband+win(4, 2.86)}
-.param e7={e6+tband+win(4, 3.09)}
-.param e8={e7+tvi+win(8, 3.47)}
-.param e9={e8+tband+win(4, 3.21)}
-.param e10={e9+tband+win(4, 2.97)}
-.param e11={e10+tband+win(4, 2.75)}
-.param e12={e11+tband+win(4, 2.55)}
-.param e13={e12+tband+win(4, 2.36)}
-.param e14={e13+tband+win(4, 2.19)}
-.param e15={e14+tband+win(4, 2.02)}
-.param e16={e15+tvi+win(8, 1.92)}
-.param e17={e16+tband+win(4, 2.07)}
-.param e18={e17+tband+win(4, 2.24)}
-.param e19={e18+tband+win(4, 2.42)}
-.param e20={e19+tband+win(4, 2.61)}
-.param e21={e20+tband+win(4, 2.82)}
-.param e22={e21+tband+win(4, 3.04)}
-.param e23={e22+tband+win(4, 3.29)}
-.param e24={e23+tsupply+win(8, 2.30)}
-.param e25={e24+tsupply+win(8, 2.30)}
+* end of each point's window
+.param e0={tstart+win(8, fslow)}
+.param e1={e0+tband+win(4, fslow)}
+.param e2={e1+tband+win(4, fslow)}
+.param e3={e2+tband+win(4, fslow)}
+.param e4={e3+tband+win(4, fslow)}
+.param e5={e4+tband+win(4, fslow)}
+.param e6={e5+tband+win(4, fslow)}
+.param e7={e6+tband+win(4, fslow)}
+.param e8={e7+tvi+win(8, fslow)}
+.param e9={e8+tband+win(4, fslow)}
+.param e10={e9+tband+win(4, fslow)}
+.param e11={e10+tband+win(4, fslow)}
+.param e12={e11+tband+win(4, fslow)}
+.param e13={e12+tband+win(4, fslow)}
+.param e14={e13+tband+win(4, fslow)}
+.param e15={e14+tband+win(4, fslow)}
+.param e16={e15+tvi+win(8, fslow)}
+.param e17={e16+tband+win(4, fslow)}
+.param e18={e17+tband+win(4, fslow)}
+.param e19={e18+tband+win(4, fslow)}
+.param e20={e19+tband+win(4, fslow)}
+.param e21={e20+tband+win(4, fslow)}
+.param e22={e21+tband+win(4, fslow)}
+.param e23={e22+tband+win(4, fslow)}
+.param e24={e23+tsupply+win(8, fslow)}
+.param e25={e24+tsupply+win(8, fslow)}
 .param pend={e25}
 .csparam e0={e0}
 .csparam e1={e1}

@@ -79,6 +79,9 @@ Steps of vi read before they settled at ss
 Crossing times rounded late in the run
    ngspice keeps the result of a 'when' measure to seven significant digits, so 400 ns into the run a crossing time carries up to 0.05 ps of rounding. A test deck with an ideal 3.3 GHz sine read 82.5 ppm between the two halves of an eight-cycle window at 400 ns and 1.65 ppm at 1 ns. In the CI run of 01c1e59 the band-bit fault's osc run at tt stopped on its own settling check, with the halves of the window after the first vcc step at 4.4 GHz reading 218.8 ppm apart, so band_overlap had no figure and the fault was not caught. Every duration in the bench is now one trig and targ measure, whose difference keeps its digits, and absolute times only place the windows. In a `signoff sim` run at tt of 570e0b3 the ideal-sine deck's error went to 2.5 ppm, the largest halves figure read 97.8 ppm (173.1 before), the range rows were unchanged to five digits, and the fault's copy read band_overlap -213.8% with its halves within 78.7 ppm.
 
+Band-bit fault outran its windows at ss
+   With durations taken as trig and targ differences, the band-bit fault's copy failed band_overlap with a figure at tt (-213.8%) and ff (-218.3%), but at ss it stopped on the bench's own check that each window held its cycles (points 4 and 6), so band_overlap had no ss figure. Each window was sized for the lowest frequency that its own band could have at ss, and with the bits reversed band 4 runs at band 1's frequency. Every window is now sized for the slowest point at ss (1.80 GHz, under band 0's 2.09 GHz at vi 0.35 V), which adds about 19 ns to the run, so the bench measures a ring whose bands come out of order.
+
 Proportional gain left out of the osc bench
    The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points. The transient is now about 200 ns long, and the bench still took 12.7, 11.4 and 15.1 minutes at tt, ss and ff in signoff sim runs, two of them side by side, over the 10 minutes aimed at.
 
