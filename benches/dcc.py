@@ -64,35 +64,49 @@ def deck_head(title):
 
 
 # ngspice finds no operating point for some mismatch samples; the next option set is
-# then tried on the same circuit. The last aid finds the operating point with vi at the
-# window's middle and steps vi to its value by 0.1 ns, 10 ns before the ring is measured.
+# then tried on the same circuit. The held start takes every node's starting value from
+# the same deck with the prescaler on an ideal 100 uA, which finds its operating point
+# where the bias block and the prescaler together do not (ss samples 1, 2 and 4). The last
+# aid finds the operating point with vi at the window's middle and steps vi to its value
+# by 0.1 ns, 10 ns before the ring is measured.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
 VI_MIDDLE = 0.58
-AIDS = [("rshunt=1e10", False), ("rshunt=1e9", False), ("rshunt=1e12", False),
-        ("rshunt=1e10 klu", False), ("rshunt=1e10", True)]
+AIDS = [("rshunt=1e10", False, False), ("rshunt=1e10", False, True), ("rshunt=1e9", False, False),
+        ("rshunt=1e12", False, False), ("rshunt=1e10 klu", False, False),
+        ("rshunt=1e10", True, False)]
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
                             "DC solution failed")
 
 
+def aid_label(options, vi_step, held):
+    return (options + (" and a held start" if held else "")
+            + (f" and vi from {VI_MIDDLE} V" if vi_step else ""))
+
+
 def simulate(deck, folder, name):
     aids = [aid for aid in AIDS if not aid[1] or re.search(r"^vvi vi 0 \S+$", deck, re.MULTILINE)]
-    for attempt, (options, vi_step) in enumerate(aids):
+    if not re.search(r"^xprescaler ", deck, re.MULTILINE):
+        aids = [aid for aid in aids if not aid[2]]
+    for attempt, (options, vi_step, held) in enumerate(aids):
         text = deck.replace(OPTION_LINE, f".option method=trap {options}\n")
         if vi_step:
             text = re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_MIDDLE} 0.1n \1)", text,
                           flags=re.MULTILINE)
+        log = Path(folder) / f"{name}.log"
         try:
+            if held:
+                log = Path(folder) / f"{name}_held.log"
+                text = ngspice.held_start(text, folder, name, GUARD_SECONDS)
+                log = Path(folder) / f"{name}.log"
             return ngspice.run(text, folder, name, GUARD_SECONDS)
         except ngspice.NgspiceError:
-            log = Path(folder) / f"{name}.log"
             output = log.read_text(errors="replace") if log.exists() else ""
             if not any(failure in output for failure in OPERATING_POINT_FAILURES):
                 raise
             if attempt + 1 == len(aids):
                 raise
-            following, following_step = aids[attempt + 1]
-            note(f"{name}: no start with {options}, repeated with {following}"
-                 + (f" and vi from {VI_MIDDLE} V" if following_step else ""))
+            note(f"{name}: no start with {aid_label(options, vi_step, held)}, "
+                 f"repeated with {aid_label(*aids[attempt + 1])}")
 
 
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"

@@ -63,26 +63,34 @@ def deck_head(title):
 # corners. They draw 54 pA from vi, which the 20 uA integral pump balances with 0.02 ps of
 # phase. Where Newton still diverges (NaN in an npn13G2, or the prescaler's latch loop with
 # balanced clocks at ff), the run is repeated with the next aid. The kick holds the ring off
-# balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC.
+# balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC. The held
+# start takes every node's starting value from the same deck with the prescaler on an ideal
+# 100 uA, because at ss the bias block and the prescaler together diverge.
 # The circuit is the same in every try.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
 KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-AIDS = [("rshunt=1e10", "rshunt=1e10", ""), ("rshunt=1e12", "rshunt=1e12", ""),
-        ("rshunt=1e10 klu", "rshunt=1e10 klu", "")]
-RING_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", "rshunt=1e10", KICK)] + AIDS[2:]
+AIDS = [("rshunt=1e10", "rshunt=1e10", "", False), ("rshunt=1e12", "rshunt=1e12", "", False),
+        ("rshunt=1e10 klu", "rshunt=1e10 klu", "", False)]
+RING_AIDS = (AIDS[:2] + [("rshunt=1e10 with a ring kick", "rshunt=1e10", KICK, False),
+                         ("rshunt=1e10 with a ring kick and a held start", "rshunt=1e10", KICK, True)]
+             + AIDS[2:])
 OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
                             "DC solution failed")
 
 
 def simulate(deck, folder, name, aids=AIDS):
     """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
-    for attempt, (label, options, extra) in enumerate(aids):
+    for attempt, (label, options, extra, held) in enumerate(aids):
         text = deck.replace(OPTION_LINE, f".option method=trap {options}\n" + extra)
+        log = Path(folder) / f"{name}.log"
         try:
+            if held:
+                log = Path(folder) / f"{name}_held.log"
+                text = ngspice.held_start(text, folder, name)
+                log = Path(folder) / f"{name}.log"
             ngspice.run(text, folder, name)
             return aids[attempt]
         except ngspice.NgspiceError as error:
-            log = Path(folder) / f"{name}.log"
             output = log.read_text(errors="replace") if log.exists() else ""
             if not any(failure in output for failure in OPERATING_POINT_FAILURES):
                 raise

@@ -238,3 +238,79 @@ def read_figures(log_text):
             raise ValueError(f"figure {name} does not parse: {line.strip()!r}")
         figures[name] = number
     return figures
+
+
+# Start from the state of a reduced deck
+
+# The bias block and the prescaler each find their operating point alone, but together
+# Newton diverges at some ss decks: the bias block's output mirror swings with its gate line
+# and the prescaler's 20 tails copy every swing, until an npn13G2 returns NaN.
+PRESCALER_LINE = re.compile(r"^(xprescaler(?: \S+){3}) (\S+) (.*)$", re.MULTILINE)
+HELD_CURRENT = 100e-6
+CONTROL_BLOCK = re.compile(r"^\.control$.*^\.endc$", re.MULTILINE | re.DOTALL)
+SOURCE_LINE = re.compile(r"^v\S* (\S+) 0 ", re.MULTILINE | re.IGNORECASE)
+IC_NODE = re.compile(r"v\((\S+?)\)=")
+
+
+def read_first_point(path):
+    """Every variable of an ascii raw file at its first point."""
+    lines = Path(path).read_text().splitlines()
+    names, values = [], []
+    section = None
+    for line in lines:
+        if line.startswith("Variables:"):
+            section = "variables"
+            continue
+        if line.startswith("Values:"):
+            section = "values"
+            continue
+        fields = line.split()
+        if section == "variables" and len(fields) >= 3:
+            names.append(fields[1])
+        elif section == "values" and fields:
+            values.append(float(fields[-1]))
+            if len(values) == len(names):
+                break
+    if not names or len(values) < len(names):
+        raise NgspiceError(f"{path}: {len(values)} values for {len(names)} variables")
+    return dict(zip(names, values))
+
+
+def held_start(deck_text, folder, name, guard_seconds=None):
+    """The deck with an .ic on every node, from its own operating point with the prescaler
+    fed from an ideal 100 uA in place of the bias block's output."""
+    match = PRESCALER_LINE.search(deck_text)
+    if match is None:
+        raise NgspiceError(f"{name}: a held start needs the prescaler, and the deck has none")
+    pin = match.group(2)
+    reduced = PRESCALER_LINE.sub(rf"\1 {pin}_held \3", deck_text, count=1)
+    reduced = reduced.replace(".control", f"iheld vcc {pin}_held {HELD_CURRENT:g}\n"
+                              f"xsink_held {pin} {pin} 0 0 npn13G2 Nx=1\n.control", 1)
+    # an operating point ignores .ic, so the reduced deck holds those nodes with sources
+    held = []
+    for line in deck_text.splitlines():
+        if line.lower().startswith(".ic"):
+            held += re.findall(r"v\((\S+?)\)=(\S+)", line)
+    reduced = reduced.replace(".control", "".join(f"vheld{index} {node} 0 {value}\n"
+                                                  for index, (node, value) in enumerate(held))
+                              + ".control", 1)
+    reduced = CONTROL_BLOCK.sub(".control\nset num_threads=1\nset filetype=ascii\n"
+                                f"op\nwrite {name}_held.raw\n.endc", reduced, count=1)
+    run(reduced, folder, f"{name}_held", guard_seconds)
+    state = read_first_point(Path(folder) / f"{name}_held.raw")
+
+    fixed = set(SOURCE_LINE.findall(deck_text))
+    for line in deck_text.splitlines():
+        if line.lower().startswith(".ic"):
+            fixed.update(IC_NODE.findall(line))
+    lines = []
+    for node, value in state.items():
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if ("#" in node or "(" in node or node == "time" or node in fixed
+                or node.endswith("_held") or node.startswith("xsink_held.")):
+            continue
+        lines.append(f".ic v({node})={value:.9g}")
+    if not lines:
+        raise NgspiceError(f"{name}: the held start gave no node voltages")
+    return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
