@@ -64,11 +64,11 @@ def deck_head(title):
 
 
 # ngspice finds no operating point for some mismatch samples; the next option set is
-# then tried on the same circuit. The held start takes every node's starting value from
-# the same deck with the prescaler on an ideal 100 uA, which finds its operating point
-# where the bias block and the prescaler together do not (ss samples 1, 2 and 4). The last
-# aid finds the operating point with vi at the window's middle and steps vi to its value
-# by 0.1 ns, 10 ns before the ring is measured.
+# then tried on the same circuit. The held start gives every node an .ic from two reduced
+# decks, the ring deck without the prescaler and the prescaler alone on sources, because
+# at ss the whole deck runs into NaN where each part converges. The last aid finds the
+# operating point with vi at the window's middle and steps vi to its value by 0.1 ns,
+# 10 ns before the ring is measured.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
 VI_MIDDLE = 0.58
 AIDS = [("rshunt=1e10", False, False), ("rshunt=1e10", False, True), ("rshunt=1e9", False, False),
@@ -92,15 +92,15 @@ def simulate(deck, folder, name):
         if vi_step:
             text = re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_MIDDLE} 0.1n \1)", text,
                           flags=re.MULTILINE)
-        log = Path(folder) / f"{name}.log"
+        logs = [Path(folder) / f"{name}.log"]
         try:
             if held:
-                log = Path(folder) / f"{name}_held.log"
+                logs = [Path(folder) / f"{name}_held{step}.log" for step in (1, 2)]
                 text = ngspice.held_start(text, folder, name, GUARD_SECONDS)
-                log = Path(folder) / f"{name}.log"
+                logs = [Path(folder) / f"{name}.log"]
             return ngspice.run(text, folder, name, GUARD_SECONDS)
         except ngspice.NgspiceError:
-            output = log.read_text(errors="replace") if log.exists() else ""
+            output = "".join(log.read_text(errors="replace") for log in logs if log.exists())
             if not any(failure in output for failure in OPERATING_POINT_FAILURES):
                 raise
             if attempt + 1 == len(aids):

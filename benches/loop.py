@@ -64,8 +64,9 @@ def deck_head(title):
 # phase. Where Newton still diverges (NaN in an npn13G2, or the prescaler's latch loop with
 # balanced clocks at ff), the run is repeated with the next aid. The kick holds the ring off
 # balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC. The held
-# start takes every node's starting value from the same deck with the prescaler on an ideal
-# 100 uA, because at ss the bias block and the prescaler together diverge.
+# start gives every node an .ic from two reduced decks, the deck without the prescaler and
+# the prescaler alone on sources, because at ss the whole deck runs into NaN where each
+# part converges.
 # The circuit is the same in every try.
 OPTION_LINE = ".option method=trap rshunt=1e10\n"
 KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
@@ -82,16 +83,16 @@ def simulate(deck, folder, name, aids=AIDS):
     """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
     for attempt, (label, options, extra, held) in enumerate(aids):
         text = deck.replace(OPTION_LINE, f".option method=trap {options}\n" + extra)
-        log = Path(folder) / f"{name}.log"
+        logs = [Path(folder) / f"{name}.log"]
         try:
             if held:
-                log = Path(folder) / f"{name}_held.log"
+                logs = [Path(folder) / f"{name}_held{step}.log" for step in (1, 2)]
                 text = ngspice.held_start(text, folder, name)
-                log = Path(folder) / f"{name}.log"
+                logs = [Path(folder) / f"{name}.log"]
             ngspice.run(text, folder, name)
             return aids[attempt]
         except ngspice.NgspiceError as error:
-            output = log.read_text(errors="replace") if log.exists() else ""
+            output = "".join(log.read_text(errors="replace") for log in logs if log.exists())
             if not any(failure in output for failure in OPERATING_POINT_FAILURES):
                 raise
             if attempt + 1 == len(aids):

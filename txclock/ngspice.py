@@ -240,24 +240,27 @@ def read_figures(log_text):
     return figures
 
 
-# Start from the state of a reduced deck
+# Start from the state of reduced decks
 
-# The bias block and the prescaler each find their operating point alone, but together
-# Newton diverges at some ss decks: the bias block's output mirror swings with its gate line
-# and the prescaler's 20 tails copy every swing, until an npn13G2 returns NaN.
-PRESCALER_LINE = re.compile(r"^(xprescaler(?: \S+){3}) (\S+) (.*)$", re.MULTILINE)
+# Every part of some ss decks finds its operating point alone, but with the bias block, the
+# ring and the prescaler together gmin stepping fails after Newton has run into NaN in an
+# npn13G2. The held start finds the point of the deck without the prescaler, and the
+# prescaler's own point with its clock, mode and bias on sources (the clock and mode at the
+# first deck's values, the bias an ideal 100 uA). Every node then starts from these values
+# through an .ic. The prescaler's outputs and what they drive are inconsistent at first,
+# and settle within the first nanosecond, as does the prescaler's bias.
+PRESCALER_LINE = re.compile(r"^xprescaler (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.MULTILINE)
 HELD_CURRENT = 100e-6
 CONTROL_BLOCK = re.compile(r"^\.control$.*^\.endc$", re.MULTILINE | re.DOTALL)
 SOURCE_LINE = re.compile(r"^v\S* (\S+) 0 ", re.MULTILINE | re.IGNORECASE)
-IC_NODE = re.compile(r"v\((\S+?)\)=")
+IC_NODE = re.compile(r"v\((\S+?)\)=(\S+)")
 
 
 def read_first_point(path):
     """Every variable of an ascii raw file at its first point."""
-    lines = Path(path).read_text().splitlines()
     names, values = [], []
     section = None
-    for line in lines:
+    for line in Path(path).read_text().splitlines():
         if line.startswith("Variables:"):
             section = "variables"
             continue
@@ -273,44 +276,55 @@ def read_first_point(path):
                 break
     if not names or len(values) < len(names):
         raise NgspiceError(f"{path}: {len(values)} values for {len(names)} variables")
-    return dict(zip(names, values))
+    return {(name[2:-1] if name.startswith("v(") else name): value
+            for name, value in zip(names, values)}
+
+
+def _operating_point(deck_text, extra, folder, name, guard_seconds):
+    # an operating point ignores .ic, so those nodes are held with sources
+    held = [pair for line in deck_text.splitlines() if line.lower().startswith(".ic")
+            for pair in IC_NODE.findall(line)]
+    lines = extra + "".join(f"vheld_ic{index} {node} 0 {value}\n"
+                            for index, (node, value) in enumerate(held))
+    text = deck_text.replace(".control", lines + ".control", 1)
+    text = CONTROL_BLOCK.sub(".control\nset num_threads=1\nset filetype=ascii\n"
+                             f"op\nwrite {name}.raw\n.endc", text, count=1)
+    run(text, folder, name, guard_seconds)
+    return read_first_point(Path(folder) / f"{name}.raw")
 
 
 def held_start(deck_text, folder, name, guard_seconds=None):
-    """The deck with an .ic on every node, from its own operating point with the prescaler
-    fed from an ideal 100 uA in place of the bias block's output."""
+    """The deck with an .ic on every node, from two reduced decks of its own."""
     match = PRESCALER_LINE.search(deck_text)
     if match is None:
         raise NgspiceError(f"{name}: a held start needs the prescaler, and the deck has none")
-    pin = match.group(2)
-    reduced = PRESCALER_LINE.sub(rf"\1 {pin}_held \3", deck_text, count=1)
-    reduced = reduced.replace(".control", f"iheld vcc {pin}_held {HELD_CURRENT:g}\n"
-                              f"xsink_held {pin} {pin} 0 0 npn13G2 Nx=1\n.control", 1)
-    # an operating point ignores .ic, so the reduced deck holds those nodes with sources
-    held = []
-    for line in deck_text.splitlines():
-        if line.lower().startswith(".ic"):
-            held += re.findall(r"v\((\S+?)\)=(\S+)", line)
-    reduced = reduced.replace(".control", "".join(f"vheld{index} {node} 0 {value}\n"
-                                                  for index, (node, value) in enumerate(held))
-                              + ".control", 1)
-    reduced = CONTROL_BLOCK.sub(".control\nset num_threads=1\nset filetype=ascii\n"
-                                f"op\nwrite {name}_held.raw\n.endc", reduced, count=1)
-    run(reduced, folder, f"{name}_held", guard_seconds)
-    state = read_first_point(Path(folder) / f"{name}_held.raw")
+    inp, inn, mode, bias, outp, outn, rest = match.groups()
 
+    # without the prescaler
+    without = deck_text.replace(match.group(0), "* prescaler left out", 1)
+    sink = f"xsink_held {bias} {bias} 0 0 npn13G2 Nx=1\n"
+    first = _operating_point(without, sink, folder, f"{name}_held1", guard_seconds)
+
+    # prescaler alone
+    head = [line for line in deck_text[:deck_text.index(".control")].splitlines()
+            if line.startswith((".lib", ".include", ".option", ".temp", ".param", "*"))
+            or line.startswith(("vvdd ", "vvcc "))]
+    alone = ("\n".join(head) + "\n"
+             f"xprescaler {inp}_held {inn}_held {mode}_held {bias}_held {outp} {outn} {rest}\n"
+             f"vheld_inp {inp}_held 0 {first[inp]:.9g}\nvheld_inn {inn}_held 0 {first[inn]:.9g}\n"
+             f"vheld_mode {mode}_held 0 {first[mode]:.9g}\niheld vcc {bias}_held {HELD_CURRENT:g}\n"
+             ".control\n.endc\n.end\n")
+    second = _operating_point(alone, "", folder, f"{name}_held2", guard_seconds)
+
+    state = dict(first)
+    state.update((node, value) for node, value in second.items()
+                 if node.startswith("xprescaler.") or node in (outp, outn))
     fixed = set(SOURCE_LINE.findall(deck_text))
-    for line in deck_text.splitlines():
-        if line.lower().startswith(".ic"):
-            fixed.update(IC_NODE.findall(line))
-    lines = []
-    for node, value in state.items():
-        if node.startswith("v(") and node.endswith(")"):
-            node = node[2:-1]
-        if ("#" in node or "(" in node or node == "time" or node in fixed
-                or node.endswith("_held") or node.startswith("xsink_held.")):
-            continue
-        lines.append(f".ic v({node})={value:.9g}")
+    fixed.update(node for line in deck_text.splitlines() if line.lower().startswith(".ic")
+                 for node, _ in IC_NODE.findall(line))
+    lines = [f".ic v({node})={value:.9g}" for node, value in state.items()
+             if not ("#" in node or "(" in node or node in fixed
+                     or node.endswith("_held") or node.startswith("xsink_held."))]
     if not lines:
         raise NgspiceError(f"{name}: the held start gave no node voltages")
     return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
