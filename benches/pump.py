@@ -110,12 +110,18 @@ def vtoi_deck(vi, vp, name):
             + f"vvi vi 0 {vi:.6f}\nvvp vp 0 {vp:.6f}\n"
               "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
             + ring_input()
+            # Four operating points in place of two DC sweeps, because the sweep's first
+            # point found none in ss sample 2 (singular matrix in the bandgap's npn13G2)
+            # where an operating point at the same vi converges.
             + ".control\nset num_threads=1\n"
-              f"dc vvi {vi - GAIN_STEP / 2:.6f} {vi + GAIN_STEP / 2:.6f} {GAIN_STEP:.6f}\n"
-              f"let gvi = (i(vsense_ictl)[1] - i(vsense_ictl)[0]) / {GAIN_STEP}\n"
-              f"dc vvp {vp - GAIN_STEP / 2:.6f} {vp + GAIN_STEP / 2:.6f} {GAIN_STEP:.6f}\n"
-              f"let gvp = (i(vsense_ictl)[1] - i(vsense_ictl)[0]) / {GAIN_STEP}\n"
-              "echo \"vtoi_gains $&dc1.gvi $&gvp\"\n"
+              f"alter vvi = {vi - GAIN_STEP / 2:.6f}\nop\n"
+              f"alter vvi = {vi + GAIN_STEP / 2:.6f}\nop\n"
+              f"alter vvi = {vi:.6f}\n"
+              f"alter vvp = {vp - GAIN_STEP / 2:.6f}\nop\n"
+              f"alter vvp = {vp + GAIN_STEP / 2:.6f}\nop\n"
+              f"let gvi = (op2.vsense_ictl#branch - op1.vsense_ictl#branch) / {GAIN_STEP}\n"
+              f"let gvp = (op4.vsense_ictl#branch - op3.vsense_ictl#branch) / {GAIN_STEP}\n"
+              "echo \"vtoi_gains $&gvi $&gvp\"\n"
               ".endc\n.end\n")
 
 

@@ -209,8 +209,12 @@ Mean windows cut short below 4 GHz
 Output buffer adds up to half a percent (open)
    With the corrector's output trimmed to within 0.12% of 50%, the outbuf's output still reads up to 50.62% (tt sample 2, corrector 50.12%), 50.48% against 50.01% in tt sample 4 and 50.55% against 50.12% in ff sample 2. The outbuf is outside the loop, so its own distortion is never trimmed. The kit gives every npn13G2 a 10% area mismatch whatever its size, which moves the pair's capacitances as well as its offset, so a larger pair will not help. Sensing the averager after the outbuf, which needs two more corrector ports, is the fix to try and has not been simulated.
 
-No operating point for the ring deck at ss (open)
-   At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the same deck without the prescaler (corrector, outbuf and kick kept) finds the point in 6 s, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, nodesets of every other node from the deck without the prescaler, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample.
+No operating point for the ring deck at ss
+   At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the same deck without the prescaler (corrector, outbuf and kick kept) finds the point in 6 s, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, nodesets of every other node from the deck without the prescaler, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample. The held start below cured it.
+
+Held start for decks with the prescaler at ss
+   Cut down further, the ring deck of ss sample 1 showed that no single block is at fault. The deck without the prescaler converged, and so did the prescaler alone with its clock and bias on ideal sources. The whole deck with the prescaler fed from an ideal 100 uA in place of the bias block's ibias_psc converged through dynamic gmin stepping, but in samples 2 and 3 that deck failed as well, and the bias block with the prescaler alone (clock on sources) failed in sample 1. Newton's first iterations run into NaN in every one of these decks, the converging ones included, and the NaN is then reported from the first npn13G2 in the list, the bandgap's xq1. What decides the outcome is whether gmin stepping recovers. The prescaler alone needs true gmin stepping in sample 2, and in the full deck, where gmin stepping acts on every block at once, it fails. Nodesets of every node from the converged deck did not help either, because the first iteration still starts every junction at its critical voltage. The circuit has its operating point there. A transient started from it keeps the bandgap's gate line at 1.252 V, its value in the converged deck, no node floats, and the start-up branch is off (its node t at 62 mV). The circuit was therefore left as it is.
+   The dcc and loop benches now have a held start. It finds the operating point of the deck without the prescaler, then that of the prescaler alone with its clock and mode at the first deck's values and its bias at 100 uA, and gives every node its value through an .ic. The transient starts next to the real operating point, and the prescaler's bias and outputs settle within the first nanosecond, long before anything is measured. The two reduced decks take about 10 s. It is the dcc bench's second aid and comes after the ring kick in the loop bench. In a signoff sim run of the dcc bench at ss on commit 3bf6993 it found the ring deck's start in all five samples, each of which had failed with 10 GOhm shunts alone.
 
 Jitter estimate
 ---------------
