@@ -244,13 +244,16 @@ def read_figures(log_text):
 
 # Every part of some ss decks finds its operating point alone, but with the bias block, the
 # ring and the prescaler together gmin stepping fails after Newton has run into NaN in an
-# npn13G2. The held start finds the point of the deck without the prescaler, and the
-# prescaler's own point with its clock, mode and bias on sources (the clock and mode at the
-# first deck's values, the bias an ideal 100 uA). Every node then starts from these values
-# through an .ic. The prescaler's outputs and what they drive are inconsistent at first,
-# and settle within the first nanosecond, as does the prescaler's bias.
+# npn13G2. The held start finds the point of the deck without the prescaler, with the
+# prescaler's outputs on sources so that what they drive has defined inputs. The prescaler's
+# own point follows, with its clock and mode at that deck's values and its bias an ideal
+# 100 uA, and then the first deck again with the outputs at the prescaler's levels. Every
+# node starts from these values through an .ic, and the prescaler's bias moves to the bias
+# block's current within the first nanosecond.
 PRESCALER_LINE = re.compile(r"^xprescaler (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.MULTILINE)
 HELD_CURRENT = 100e-6
+# near the swing of the prescaler's outputs (0.42 V in ss sample 2), enough for a first guess
+HELD_SWING = 0.4
 CONTROL_BLOCK = re.compile(r"^\.control$.*^\.endc$", re.MULTILINE | re.DOTALL)
 SOURCE_LINE = re.compile(r"^v\S* (\S+) 0 ", re.MULTILINE | re.IGNORECASE)
 IC_NODE = re.compile(r"v\((\S+?)\)=(\S+)")
@@ -294,16 +297,17 @@ def _operating_point(deck_text, extra, folder, name, guard_seconds):
 
 
 def held_start(deck_text, folder, name, guard_seconds=None):
-    """The deck with an .ic on every node, from two reduced decks of its own."""
+    """The deck with an .ic on every node, from three reduced decks of its own."""
     match = PRESCALER_LINE.search(deck_text)
     if match is None:
         raise NgspiceError(f"{name}: a held start needs the prescaler, and the deck has none")
     inp, inn, mode, bias, outp, outn, rest = match.groups()
-
-    # without the prescaler
     without = deck_text.replace(match.group(0), "* prescaler left out", 1)
     sink = f"xsink_held {bias} {bias} 0 0 npn13G2 Nx=1\n"
-    first = _operating_point(without, sink, folder, f"{name}_held1", guard_seconds)
+
+    # without the prescaler, its outputs one swing apart
+    guess = sink + f"vheld_outp {outp} 0 {{vcc}}\nvheld_outn {outn} 0 {{vcc-{HELD_SWING:g}}}\n"
+    first = _operating_point(without, guess, folder, f"{name}_held1", guard_seconds)
 
     # prescaler alone
     head = [line for line in deck_text[:deck_text.index(".control")].splitlines()
@@ -316,9 +320,12 @@ def held_start(deck_text, folder, name, guard_seconds=None):
              ".control\n.endc\n.end\n")
     second = _operating_point(alone, "", folder, f"{name}_held2", guard_seconds)
 
-    state = dict(first)
-    state.update((node, value) for node, value in second.items()
-                 if node.startswith("xprescaler.") or node in (outp, outn))
+    # without the prescaler again, its outputs at the prescaler's own levels
+    outputs = (sink + f"vheld_outp {outp} 0 {second[outp]:.9g}\n"
+               f"vheld_outn {outn} 0 {second[outn]:.9g}\n")
+    state = _operating_point(without, outputs, folder, f"{name}_held3", guard_seconds)
+
+    state.update((node, value) for node, value in second.items() if node.startswith("xprescaler."))
     fixed = set(SOURCE_LINE.findall(deck_text))
     fixed.update(node for line in deck_text.splitlines() if line.lower().startswith(".ic")
                  for node, _ in IC_NODE.findall(line))
