@@ -46,25 +46,25 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
      - 49.39 to 50.62
-     - 49.80 to 50.20 (3 of 5 runs gave none)
+     - 49.06 to 50.94 (``signoff sim``, 3bf6993)
      - 49.45 to 50.55
      - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
    * - duty before trim, 5 samples (%)
      - reported
      - 47.20 to 52.80
-     - 46.23 to 53.77 (3 of 5 runs gave none)
+     - 46.22 to 53.78 (``signoff sim``, 3bf6993)
      - 47.58 to 52.42
      - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
    * - duty at trim codes 0 and 63, 5 samples (%)
      - reported
      - 40.8 to 45.1, 57.0 to 60.3
-     - 36.2 to 41.7, 61.3 to 65.3 (3 of 5 runs gave none)
+     - 35.9 to 41.7, 59.9 to 65.6 (``signoff sim``, 3bf6993)
      - 43.6 to 46.7, 55.4 to 57.9
      - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
    * - reference spur, 5 samples (dBc)
      - at most -35
      - -62.2 to -58.8
-     - -64.3 to -60.5 (1 of 5 runs gave none)
+     - -64.3 to -60.5 (``signoff sim``, 1fa6e39)
      - -60.4 to -56.8
      - pump bench, schematic, mismatch
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
@@ -134,7 +134,7 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The duty rows come from ``signoff sim signoff/txclock.toml dcc`` at each corner, run outside CI. At ss the bench's ring deck found no operating point in samples 1, 2 and 4. The trim reaches below and above the untrimmed duty in every sample that ran. The outbuf is outside the trim loop and adds up to 0.5% after trim (tt sample 2).
+The duty rows come from ``signoff sim signoff/txclock.toml dcc`` at each corner, run outside CI. At ss the bench's ring deck needs a held start, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.94% at ss (sample 2, corrector 50.25%).
 
 Random jitter is not in the table: the model bench does not print it yet, and the noise bench's estimate is given under Random jitter below. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 

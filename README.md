@@ -33,9 +33,9 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic, settled (signoff sim) |
 | band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.3 | 59.4 | 79.1 | osc bench, schematic, settled (signoff sim) |
 | supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.8 | 22.4 | 29.4 | osc bench, schematic, settled (signoff sim) |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.80 to 50.20 (3 of 5 runs gave none) | 49.45 to 50.55 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.23 to 53.77 (3 of 5 runs gave none) | 47.58 to 52.42 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
-| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (1 of 5 runs gave none) | -60.4 to -56.8 | pump bench, schematic, mismatch |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.06 to 50.94 (`signoff sim`, 3bf6993) | 49.45 to 50.55 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 (`signoff sim`, 3bf6993) | 47.58 to 52.42 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (`signoff sim`, 1fa6e39) | -60.4 to -56.8 | pump bench, schematic, mismatch |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 (`signoff sim`, 459d3d4) | model bench, model with the RTL in Icarus |
@@ -48,7 +48,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
-The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. At ss samples 1, 2 and 4 the bench's ring deck found no operating point (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 36.2 to 41.7% and 61.3 to 65.3% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
+The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. The ss figures come from a run of commit 3bf6993, in which the held start let the ring deck of every sample start (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
 
 static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. The loop figures are those of the CI run of 603fb08. In `signoff sim` runs of 6a45c8d the same bench at ss finds no operating point for its whole-loop probe with any aid, after its settling run gave 1.39 ps, so the ss loop rows are in `signoff/pending`. In this form the run wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
