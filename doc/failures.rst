@@ -128,7 +128,7 @@ First bench broken by the mended tail fit
    When the first loop bench went back into CI beside the repaired one, it still unpacked three values from the tail fit, which the repair had extended to five (two for the slow term). A CI run of fe3f778 stopped it at every corner right after the settling run. The bench now reads the fit's fields by name and prints the slow term as well.
 
 First bench without an operating point at ss (open)
-   In a signoff sim run of 6a45c8d the first loop bench's whole-loop probe at ss found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu, with NaN in the bias block's bandgap npn13G2, as the repaired bench's probe did. The same bench found it in the CI run of 603fb08, and the corrector's larger limiting-stage loads are the only circuit change since. A start with a defined state for the bandgap (a nodeset, or vi moved by a millivolt) has not been tried.
+   In a signoff sim run of 6a45c8d the first loop bench's whole-loop probe at ss found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu, with NaN in the bias block's bandgap npn13G2, as the repaired bench's probe did. The same bench found it in the CI run of 603fb08, and the corrector's larger limiting-stage loads are the only circuit change since. A start with a defined state for the bandgap (a nodeset, or vi moved by a millivolt) has not been tried. The held start (Duty-cycle corrector, Held start for decks with the prescaler at ss) now follows the ring kick in the bench's list. In a signoff sim run of db420cf at ss the probe found no point with the three earlier aids and ran with the held start, and its second probe put the ring 115 ppm from the target, but the run had not reached its ten-cycle run when this note was written, so the note stays open.
 
 Late run without an operating point at ss
    The first run of the bench at ss found the probe's operating point with 10 GOhm shunts, but the late run, whose preset vi was 1.4 mV lower (0.6866 against 0.6880 V), found none with the same aid, and the late and early runs were allowed the probe's aid alone. The runs now go on to the next aids, the ring kick among them. A run that starts with another aid than the probe's no longer shares the probe's settling time, so the bench then compares the ring's frequency over the two feedback periods before the release and stops if they differ by more than 30 ppm.

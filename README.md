@@ -50,7 +50,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 
 The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. The ss figures come from a run of commit 3bf6993, in which the held start let the ring deck of every sample start (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. The loop figures are those of the CI run of 603fb08. In `signoff sim` runs of 6a45c8d the same bench at ss finds no operating point for its whole-loop probe with any aid, after its settling run gave 1.39 ps, so the ss loop rows are in `signoff/pending`. In this form the run wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. The loop figures are those of the CI run of 603fb08. In `signoff sim` runs of 6a45c8d the same bench at ss found no operating point for its whole-loop probe with any aid, after its settling run gave 1.39 ps. With the held start of db420cf the probe runs at ss, but no ss run has finished its ten cycles yet, so the ss loop rows stay in `signoff/pending`. In this form the run wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The repaired loop bench, benches/loop_top.py (`make loop-top CORNER=tt`), runs outside CI. It instantiates spice/txclock.spice with only the bench's sources and loads outside, holds the PFD until the ring has settled, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is then half the difference of the two error sequences, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. It takes 57 to 86 minutes a corner, which would take CI past its 120 minutes, and at ss its probe run finds no operating point with any of its aids (NaN in the bias block's bandgap transistor at the initial timepoint). Its figures, from `signoff sim` runs of commit f2ed661 on the schematic, are below.
 
