@@ -238,3 +238,100 @@ def read_figures(log_text):
             raise ValueError(f"figure {name} does not parse: {line.strip()!r}")
         figures[name] = number
     return figures
+
+
+# Start from the state of reduced decks
+
+# Every part of some ss decks finds its operating point alone, but with the bias block, the
+# ring and the prescaler together gmin stepping fails after Newton has run into NaN in an
+# npn13G2. The held start finds the point of the deck without the prescaler, with the
+# prescaler's outputs on sources so that what they drive has defined inputs. The prescaler's
+# own point follows, with its clock and mode at that deck's values and its bias an ideal
+# 100 uA, and then the first deck again with the outputs at the prescaler's levels. Every
+# node starts from these values through an .ic, and the prescaler's bias moves to the bias
+# block's current within the first nanosecond.
+PRESCALER_LINE = re.compile(r"^xprescaler (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.MULTILINE)
+HELD_CURRENT = 100e-6
+# near the swing of the prescaler's outputs (0.42 V in ss sample 2), enough for a first guess
+HELD_SWING = 0.4
+CONTROL_BLOCK = re.compile(r"^\.control$.*^\.endc$", re.MULTILINE | re.DOTALL)
+SOURCE_LINE = re.compile(r"^v\S* (\S+) 0 ", re.MULTILINE | re.IGNORECASE)
+IC_NODE = re.compile(r"v\((\S+?)\)=(\S+)")
+
+
+def read_first_point(path):
+    """Every variable of an ascii raw file at its first point."""
+    names, values = [], []
+    section = None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("Variables:"):
+            section = "variables"
+            continue
+        if line.startswith("Values:"):
+            section = "values"
+            continue
+        fields = line.split()
+        if section == "variables" and len(fields) >= 3:
+            names.append(fields[1])
+        elif section == "values" and fields:
+            values.append(float(fields[-1]))
+            if len(values) == len(names):
+                break
+    if not names or len(values) < len(names):
+        raise NgspiceError(f"{path}: {len(values)} values for {len(names)} variables")
+    return {(name[2:-1] if name.startswith("v(") else name): value
+            for name, value in zip(names, values)}
+
+
+def _operating_point(deck_text, extra, folder, name, guard_seconds):
+    # an operating point ignores .ic, so those nodes are held with sources
+    held = [pair for line in deck_text.splitlines() if line.lower().startswith(".ic")
+            for pair in IC_NODE.findall(line)]
+    lines = extra + "".join(f"vheld_ic{index} {node} 0 {value}\n"
+                            for index, (node, value) in enumerate(held))
+    text = deck_text.replace(".control", lines + ".control", 1)
+    text = CONTROL_BLOCK.sub(".control\nset num_threads=1\nset filetype=ascii\n"
+                             f"op\nwrite {name}.raw\n.endc", text, count=1)
+    run(text, folder, name, guard_seconds)
+    return read_first_point(Path(folder) / f"{name}.raw")
+
+
+def held_start(deck_text, folder, name, guard_seconds=None):
+    """The deck with an .ic on every node, from three reduced decks of its own."""
+    match = PRESCALER_LINE.search(deck_text)
+    if match is None:
+        raise NgspiceError(f"{name}: a held start needs the prescaler, and the deck has none")
+    inp, inn, mode, bias, outp, outn, rest = match.groups()
+    without = deck_text.replace(match.group(0), "* prescaler left out", 1)
+    sink = f"xsink_held {bias} {bias} 0 0 npn13G2 Nx=1\n"
+
+    # without the prescaler, its outputs one swing apart
+    guess = sink + f"vheld_outp {outp} 0 {{vcc}}\nvheld_outn {outn} 0 {{vcc-{HELD_SWING:g}}}\n"
+    first = _operating_point(without, guess, folder, f"{name}_held1", guard_seconds)
+
+    # prescaler alone
+    head = [line for line in deck_text[:deck_text.index(".control")].splitlines()
+            if line.startswith((".lib", ".include", ".option", ".temp", ".param", "*"))
+            or line.startswith(("vvdd ", "vvcc "))]
+    alone = ("\n".join(head) + "\n"
+             f"xprescaler {inp}_held {inn}_held {mode}_held {bias}_held {outp} {outn} {rest}\n"
+             f"vheld_inp {inp}_held 0 {first[inp]:.9g}\nvheld_inn {inn}_held 0 {first[inn]:.9g}\n"
+             f"vheld_mode {mode}_held 0 {first[mode]:.9g}\niheld vcc {bias}_held {HELD_CURRENT:g}\n"
+             ".control\n.endc\n.end\n")
+    second = _operating_point(alone, "", folder, f"{name}_held2", guard_seconds)
+
+    # without the prescaler again, its outputs at the prescaler's own levels
+    outputs = (sink + f"vheld_outp {outp} 0 {second[outp]:.9g}\n"
+               f"vheld_outn {outn} 0 {second[outn]:.9g}\n")
+    state = _operating_point(without, outputs, folder, f"{name}_held3", guard_seconds)
+
+    state.update((node, value) for node, value in second.items() if node.startswith("xprescaler."))
+    fixed = set(SOURCE_LINE.findall(deck_text))
+    fixed.update(node for line in deck_text.splitlines() if line.lower().startswith(".ic")
+                 for node, _ in IC_NODE.findall(line))
+    lines = [f".ic v({node})={value:.9g}" for node, value in state.items()
+             if not ("#" in node or "(" in node or node in fixed
+                     or node.endswith("_held") or node.startswith("xsink_held."))]
+    if not lines:
+        raise NgspiceError(f"{name}: the held start gave no node voltages")
+    return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
