@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. The four osc bench rows come instead from ``signoff sim signoff/txclock.toml osc`` runs of the one-transient bench at each corner (commit 8174f62 at tt and ss, 42bef66 at ff, which differ only in comments). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 7904ed4, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -33,88 +33,88 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone, f
      - osc bench, schematic, settled (signoff sim)
    * - smallest overlap of neighbouring bands (%)
      - at least 20
-     - 73.3
-     - 59.4
+     - 73.4
+     - 59.3
      - 79.1
-     - osc bench, schematic, settled (signoff sim)
+     - osc bench, schematic
    * - supply pushing, band 3, vcc within 25 mV (%/V)
      - at most 1.75 (own row)
-     - 25.8
-     - 22.4
-     - 29.4
-     - osc bench, schematic, settled (signoff sim)
+     - 25.9
+     - 22.3
+     - 29.3
+     - osc bench, schematic
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
      - 49.39 to 50.62
-     - 49.06 to 50.94 (``signoff sim``, 3bf6993)
+     - 49.06 to 50.94
      - 49.45 to 50.55
-     - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
+     - dcc bench, schematic, mismatch
    * - duty before trim, 5 samples (%)
      - reported
      - 47.20 to 52.80
-     - 46.22 to 53.78 (``signoff sim``, 3bf6993)
+     - 46.22 to 53.78
      - 47.58 to 52.42
-     - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
+     - dcc bench, schematic, mismatch
    * - duty at trim codes 0 and 63, 5 samples (%)
      - reported
      - 40.8 to 45.1, 57.0 to 60.3
-     - 35.9 to 41.7, 59.9 to 65.6 (``signoff sim``, 3bf6993)
+     - 35.9 to 41.7, 59.9 to 65.6
      - 43.6 to 46.7, 55.4 to 57.9
-     - dcc bench, schematic, mismatch (``signoff sim``, 4411efb)
+     - dcc bench, schematic, mismatch
    * - reference spur, 5 samples (dBc)
      - at most -35
      - -62.2 to -58.8
-     - -64.3 to -60.5 (``signoff sim``, 1fa6e39)
+     - -64.3 to -60.5
      - -60.4 to -56.8
      - pump bench, schematic, mismatch
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
      - 2.87 to 2.97
      - 2.43 to 2.57
-     - no figure
+     - 3.05 to 3.13
      - model bench, model fitted to the schematic
    * - phase margin, N = 26 to 32 (deg)
      - at least 55
      - 58.3
      - 58.9
-     - no figure
+     - 57.3
      - model bench, model fitted to the schematic
    * - lock flag after reset, N = 26 to 32 (us)
      - at most 10
      - 8.41
      - 8.41
-     - no figure
+     - 8.41
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
      - 15.4
+     - 21.1
      - 16.2
-     - 16.2
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss (``signoff sim``, 5c83d57)
    * - ring cycles over ten feedback periods, less 10 N
      - 0
      - 0
      - 0
      - 0
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss (``signoff sim``, 5c83d57)
    * - share of the start error removed (%)
      - at least 25
      - 65.3
-     - 136
+     - 178
      - 71.8
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss (one run)
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss, one run with drift (``signoff sim``, 5c83d57)
    * - static phase error at the PFD (ps)
      - at most 25
-     - 1.07
-     - 1.38
-     - 1.64
+     - 1.08
+     - 1.39 (``signoff sim``, 5c83d57)
+     - 1.64 (loop_top, ``signoff sim``, f2ed661)
      - loop bench, settling run (ring and dividers fitted)
    * - both supplies in lock (mW)
      - at most 35 at tt
      - 19.8
      - 16.3
      - 23.9
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff), first bench at ss
+     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss (``signoff sim``, 5c83d57)
    * - model against the settling run, 1 ns step (% of the step)
      - at most 20
      - 2.79

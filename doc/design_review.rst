@@ -123,7 +123,7 @@ Review of the first loop
    * - L5
      - The range has 2.3% of margin at each end on the schematic, measured 2 to 3.5 ns after the start kick.
      - risks range_high after extraction
-     - The osc bench now runs in one transient and measures each point after the ring and its bias have settled (22 ns after the kick, 18 ns after a step of vi), with a check that the two halves of each long window agree within 200 ppm. Settled, this tree's ring gives 2.566 to 5.214 GHz at tt, 2.093 to 4.108 GHz at ss and 3.166 to 6.456 GHz at ff, so the margin is 2.7% at the ss top and 2.6% at the ff bottom. Band capacitors 1.35 times larger re-centred the span with the new clamp, which is not in this tree.
+     - The osc bench now runs in one transient and measures each point after the ring and its bias have settled (22 ns after the kick, 18 ns after a step of vi), with a check that the two halves of each long window agree within 200 ppm. Every duration is one trig and targ measure, because a 'when' time keeps only seven digits and read 0.1 ps late in the run. Settled, this tree's ring gives 2.566 to 5.214 GHz at tt, 2.093 to 4.108 GHz at ss and 3.166 to 6.456 GHz at ff, so the margin is 2.7% at the ss top and 2.6% at the ff bottom. Band capacitors 1.35 times larger re-centred the span with the new clamp, which is not in this tree.
      - The osc bench rows. Open (ring_span_margin).
    * - L6
      - Static phase at ss read -22.8 ps in the pump's zero-charge note and 1.38 ps in the loop bench, and the bench's settling time constant (330 ns at tt, 29 ns at ff) did not match waveforms that looked alike.
@@ -134,7 +134,7 @@ Review of the first loop
      - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
      - doubts duty_trimmed
      - The dcc bench runs the transistor ring at each corner and sample, measures o1's levels, edges and duty, and drives the corrector and the loaded output buffer from a replica of o1 through the ring's load resistance, trimmed to the ring's duty within 0.02%. The trim search makes the logic's decisions with the transistor comparator.
-     - The dcc bench (duty_trimmed, duty_untrimmed). Open: at ss samples 1, 2 and 4 its ring deck finds no operating point, and the outbuf adds up to 0.5% after trim (signoff/pending).
+     - The dcc bench (duty_trimmed, duty_untrimmed). At ss samples 1, 2 and 4 its ring deck starts from a held start (Design failures, Held start for decks with the prescaler at ss), and all five samples trim to 49.06 to 50.94% (`signoff sim` of 7904ed4). Open: the outbuf adds up to 0.7% after trim, so four samples miss the stretch row (outbuf_offset in signoff/pending).
    * - L8
      - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
      - costs margin against CI's limit

@@ -25,39 +25,39 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 603fb08, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The four osc bench rows are the exception: they come from `signoff sim signoff/txclock.toml osc` runs of the one-transient osc bench, which measures each point after the ring and its bias have settled (commit 8174f62 at tt and ss, 42bef66 at ff, which differ only in comments). The old 24-transient bench, measuring 2 to 3.5 ns after the start kick, gave 2.571, 2.094 and 3.176 GHz for range_low, 5.205, 4.091 and 6.470 GHz for range_high and 75.9, 62.8 and 81.8% for band_overlap at tt, ss and ff in the CI run.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7904ed4, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.166 | osc bench, schematic, settled (signoff sim) |
-| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic, settled (signoff sim) |
-| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.3 | 59.4 | 79.1 | osc bench, schematic, settled (signoff sim) |
-| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.8 | 22.4 | 29.4 | osc bench, schematic, settled (signoff sim) |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.06 to 50.94 (`signoff sim`, 3bf6993) | 49.45 to 50.55 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 (`signoff sim`, 3bf6993) | 47.58 to 52.42 | dcc bench, schematic, mismatch (`signoff sim`, 4411efb) |
-| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 (`signoff sim`, 1fa6e39) | -60.4 to -56.8 | pump bench, schematic, mismatch |
-| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
-| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 (`signoff sim`, 459d3d4) | model bench, model fitted to the schematic |
-| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 (`signoff sim`, 459d3d4) | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | 16.2 | 77.3 | loop bench, run on transistors alone |
-| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, run on transistors alone |
-| lock_correction | share of the start error removed (%) | at least 25 | 171 | 136 | -438 | loop bench, run on transistors alone |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 1.07 | 1.38 | 1.64 | loop bench, settling run (ring and dividers fitted) |
-| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 | 23.8 | loop bench, run on transistors alone |
+| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.166 | osc bench, schematic |
+| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic |
+| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.4 | 59.3 | 79.1 | osc bench, schematic |
+| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.9 | 22.3 | 29.3 | osc bench, schematic |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 | 47.58 to 52.42 | dcc bench, schematic, mismatch |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 | -60.4 to -56.8 | pump bench, schematic, mismatch |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
+| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
+| lock_typical, lock_corners | largest phase error, last ten cycles (ps) | at most 50 | 15.2 | no figure (probe) | no figure (ring fit) | loop bench, run on transistors alone |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | no figure (probe) | no figure (ring fit) | loop bench, run on transistors alone |
+| lock_correction | share of the start error removed (%) | at least 25 | 171 | no figure (probe) | no figure (ring fit) | loop bench, run on transistors alone |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 1.08 | no figure (probe) | no figure (ring fit) | loop bench, settling run (ring and dividers fitted) |
+| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | no figure (probe) | no figure (ring fit) | loop bench, run on transistors alone |
 | model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | no figure | no figure | no figure | the loop bench in CI does not print it |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 
-The two duty rows come from `signoff sim signoff/txclock.toml dcc` at each corner on commit 4411efb, outside CI. The ss figures come from a run of commit 3bf6993, in which the held start let the ring deck of every sample start (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample that ran.
+At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample.
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. The loop figures are those of the CI run of 603fb08. In `signoff sim` runs of 6a45c8d the same bench at ss found no operating point for its whole-loop probe with any aid, after its settling run gave 1.39 ps. A held start, which the dcc bench now uses, ran the probe at ss in a `signoff sim` run of db420cf, but that run was stopped before its ten cycles, so this tree's loop bench does not use it yet and the ss loop rows stay in `signoff/pending`. In this form the run wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from ten reference cycles with every block on transistors, started in lock with the reference 15 ps off the settled phase. In the CI run of 7904ed4 the bench at ss found no operating point for its whole-loop probe with any aid, after its settling run gave 1.39 ps, and at ff its ring fit deck (band 1, vi 0.35 V) found none, so the ss and ff loop rows have no figure there and stay in `signoff/pending`. A held start, which the dcc bench now uses, found both: in `signoff sim` runs with it as a loop bench aid the ss bench gave 21.1 ps, count 0, 178% of correction, 1.39 ps of static phase and 16.3 mW (commit 5c83d57), and the ff ring fit started. The CI run of 603fb08, which found every operating point, gave 16.2 ps, 136% and 1.38 ps at ss and 77.3 ps, -438% and 1.64 ps at ff. In this form the run wires the blocks itself rather than instantiating spice/txclock.spice, and at ff the ring's start-up drift makes the error grow, so lock_corners and lock_correction miss there. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The repaired loop bench, benches/loop_top.py (`make loop-top CORNER=tt`), runs outside CI. It instantiates spice/txclock.spice with only the bench's sources and loads outside, holds the PFD until the ring has settled, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is then half the difference of the two error sequences, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. It takes 57 to 86 minutes a corner, which would take CI past its 120 minutes, and at ss its probe run finds no operating point with any of its aids (NaN in the bias block's bandgap transistor at the initial timepoint). Its figures, from `signoff sim` runs of commit f2ed661 on the schematic, are below.
 
 | Row | tt | ss | ff |
 |---|---|---|---|
 | lock_typical, lock_corners (ps) | 15.4 | no operating point | 16.2 |
-| lock_count | 0 | no operating point | 0 |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | no figure (probe) | no figure (ring fit) | loop bench, run on transistors alone |
 | lock_correction (%) | 65.3 | no operating point | 71.8 |
 | static_phase (ps) | 1.07 | 1.38 (settling run, before the probe stopped) | 1.64 |
 | power (mW) | 19.8 | no operating point | 23.9 |
@@ -67,24 +67,23 @@ A repaired ring (its clamp set by its own current and a re-centred span), a 100 
 
 ## Wall time
 
-A CI run of commit fe3f778 on a clean clone with an empty HOME ran its spec check in 36 minutes, but failed, because the first loop bench stopped at every corner after its settling run: it unpacked three values from the mended tail fit, which now returns five. Commit 6a45c8d reads them by name. That run's other rows came out as listed in `signoff/pending` or met (the osc, model, logic and codes rows, with the same settled osc figures as the `signoff sim` runs under Results), and it was stopped during its faults check, so the whole of CI was not timed. The codes, model and osc rows below come from it.
+The whole of `.ci/run` on a clean clone of commit 7904ed4 with an empty HOME took 99.2 minutes (5952 s) on the 8 cores: the spec check 74.0 minutes and the faults check 24.4. Two `signoff sim` runs of the loop bench shared the machine for most of it, so it ran slower than on an idle machine, and it is over the 75 minutes aimed at (bench_wall_time in `signoff/pending`). The loop bench at tt sets the spec check's length: it started 24 minutes in, once cores were free, and took 50 minutes.
 
-Wall time of each bench in minutes, from the start of each run to its last output, in the CI run named above, with the other runs sharing the 8 cores (the loop bench also runs two ngspice of its own). In that run the spec check ended about 76 minutes after `.ci/run` started, and its faults check (three faults, each rerunning its row at three corners) was still running when these tables were written, so the whole run was not timed. It will be over the 75 minutes aimed at (bench_wall_time in `signoff/pending`). The one-transient osc bench has not run in CI yet. Its times come from `signoff sim` runs, two of them side by side on the shared machine, and a loop bench ran on the same machine throughout.
+Wall time of each bench in minutes in that run, from the start of each run to its last output, with the other runs sharing the cores (the loop bench also runs two ngspice of its own).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| codes (CI run of fe3f778) | 12.4 | 12.1 | 12.2 |
-| dcc (`signoff sim`, 4411efb) | 3.8 to 5.5 a sample | 5.2 to 5.5 a sample, about 2 for each of the three that stop | 3.4 to 4.6 a sample |
-| logic | 0.7 |  |  |
-| loop (first bench, CI run of 603fb08) | 37.1 | 34.0 | 45.8 |
-| loop_top (repaired bench, `signoff sim`, outside CI) | 57.3 | 17.4, stopped without an operating point | 85.8 |
-| model (CI run of fe3f778) | 13.2 | 13.8 | 17.3 |
-| osc (24 transients, CI run) | 28.6 | 29.2 | 38.0 |
-| osc (one transient, CI run of fe3f778) | 13.5 | 12.2 | 18.3 |
-| pump | 2.5 to 3.1 a sample | 2.4 to 3.0 a sample | 2.5 to 4.5 a sample |
+| codes | 15.9 | 15.7 | 16.9 |
+| dcc | 4.7 to 7.6 a sample | 6.5 to 7.9 a sample | 5.9 to 6.5 a sample |
+| logic | 1.0 |  |  |
+| loop (first bench) | 50.1 | 32.4, stopped without an operating point | 16.3, stopped without an operating point |
+| model | 17.2 | 17.6 | 21.0 |
+| osc | 19.0 | 17.2 | 24.4 |
+| pump | 3.1 to 4.2 a sample | 3.1 to 3.4 a sample | 4.0 to 6.0 a sample |
+| loop_top (repaired bench, `signoff sim` of f2ed661, outside CI) | 57.3 | 17.4, stopped without an operating point | 85.8 |
 | noise (outside CI, `make noise`) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
-The loop_top row comes from the `signoff sim` runs of the repaired bench named under Results, not from a CI run. tt and ff ran side by side (ss was started with them and stopped after its band search) and shared four ngspice runs at a time, beside other work on the machine. At ff the 64 ns probe left too few settled feedback periods and was repeated at 100 ns, which cost about 18 minutes. Both corners stayed inside the bench's 90 minutes but over the 50 aimed at.
+The loop_top and noise rows come from `signoff sim` and `make noise` runs on a shared machine, not from CI.
 
 ## Layout of the repository
 
