@@ -134,7 +134,7 @@ First bench without an operating point at ss (open)
    In a signoff sim run of 6a45c8d the first loop bench's whole-loop probe at ss found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu, with NaN in the bias block's bandgap npn13G2, as the repaired bench's probe did. The same bench found it in the CI run of 603fb08, and the corrector's larger limiting-stage loads are the only circuit change since. A start with a defined state for the bandgap (a nodeset, or vi moved by a millivolt) has not been tried. The held start (Duty-cycle corrector, Held start for decks with the prescaler at ss) was tried after the ring kick in this bench. In a signoff sim run of db420cf at ss the probe found no point with the three earlier aids and ran with the held start, and its second probe put the ring 115 ppm from the target, but that run was stopped before its ten-cycle run. Because no ss run of the bench has finished with it, the bench in this tree does not use the held start yet, and the note stays open.
 
 Ring fit deck without an operating point at ff (open)
-   In the CI run of 7904ed4 the first loop bench at ff stopped in its ring fit, where the deck for band 1 at vi 0.35 V found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu (timestep too small at the initial timepoint in the ring's xqref). The same deck failed twice more when run alone, so the failure is repeatable. The bench reached its settling run at ff in the CI run of fe3f778, with the same circuits and fit code, and the cause of the change was not found. The held start alone, without the kick, started the deck, while the kick and the held start together did not. A `signoff sim` run at ff with both as the bench's last aids before klu passed the ring fit. Until an ff run with them has finished, the bench in this tree keeps its old aids.
+   In the CI run of 7904ed4 the first loop bench at ff stopped in its ring fit, where the deck for band 1 at vi 0.35 V found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu (timestep too small at the initial timepoint in the ring's xqref). The same deck failed twice more when run alone, so the failure is repeatable. The bench reached its settling run at ff in the CI run of fe3f778, with the same circuits and fit code, and the cause of the change was not found. The held start alone, without the kick, started the deck, while the kick and the held start together did not. A `signoff sim` run at ff of commit 2c11f0c, with both as the bench's last aids before klu, passed the ring fit and finished in about 73 minutes on a loaded machine (count 0, static phase 1.73 ps, lock error 76.2 ps from the start-up drift noted above). A full ff loop would take CI near its 120 minutes, so the bench in this tree keeps its old aids for now.
 
 Late run without an operating point at ss
    The first run of the bench at ss found the probe's operating point with 10 GOhm shunts, but the late run, whose preset vi was 1.4 mV lower (0.6866 against 0.6880 V), found none with the same aid, and the late and early runs were allowed the probe's aid alone. The runs now go on to the next aids, the ring kick among them. A run that starts with another aid than the probe's no longer shares the probe's settling time, so the bench then compares the ring's frequency over the two feedback periods before the release and stops if they differ by more than 30 ppm.
