@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: loop-top setup test tables loop osc logic dcc plots noise noise-plot signoff clean
+.PHONY: setup test tables loop osc logic dcc plots noise noise-plot signoff clean
 
 setup: $(VENV)/.installed
 
@@ -25,10 +25,6 @@ tables: setup
 # whole loop at one corner (main job)
 loop: setup
 	signoff sim signoff/txclock.toml loop --corner $(CORNER)
-
-# repaired loop bench on the analog top, outside CI (about 60 to 90 minutes a corner)
-loop-top: setup
-	signoff sim signoff/txclock.toml loop_top --corner $(CORNER)
 
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)

@@ -69,44 +69,29 @@ def deck_head(title):
 # again), because at ss the whole deck runs into NaN where each part converges. The last aid finds the
 # operating point with vi at the window's middle and steps vi to its value by 0.1 ns,
 # 10 ns before the ring is measured.
-OPTION_LINE = ".option method=trap rshunt=1e10\n"
+OPTION_LINE = ngspice.OPTION_LINE
 VI_MIDDLE = 0.58
-AIDS = [("rshunt=1e10", False, False), ("rshunt=1e10", False, True), ("rshunt=1e9", False, False),
-        ("rshunt=1e12", False, False), ("rshunt=1e10 klu", False, False),
-        ("rshunt=1e10", True, False)]
-OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
-                            "DC solution failed")
+Aid = ngspice.Aid
 
 
-def aid_label(options, vi_step, held):
-    return (options + (" and a held start" if held else "")
-            + (f" and vi from {VI_MIDDLE} V" if vi_step else ""))
+def _vi_from_middle(text):
+    return re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_MIDDLE} 0.1n \1)", text,
+                  flags=re.MULTILINE)
+
+
+AIDS = [Aid("rshunt=1e10"), Aid("rshunt=1e10 and a held start", held=True),
+        Aid("rshunt=1e9", "rshunt=1e9"), Aid("rshunt=1e12", "rshunt=1e12"),
+        Aid("rshunt=1e10 klu", "rshunt=1e10 klu"),
+        Aid(f"rshunt=1e10 and vi from {VI_MIDDLE} V", edit=_vi_from_middle)]
 
 
 def simulate(deck, folder, name):
-    aids = [aid for aid in AIDS if not aid[1] or re.search(r"^vvi vi 0 \S+$", deck, re.MULTILINE)]
-    if not re.search(r"^xprescaler ", deck, re.MULTILINE):
-        aids = [aid for aid in aids if not aid[2]]
-    for attempt, (options, vi_step, held) in enumerate(aids):
-        text = deck.replace(OPTION_LINE, f".option method=trap {options}\n")
-        if vi_step:
-            text = re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_MIDDLE} 0.1n \1)", text,
-                          flags=re.MULTILINE)
-        logs = [Path(folder) / f"{name}.log"]
-        try:
-            if held:
-                logs = [Path(folder) / f"{name}_held{step}.log" for step in (1, 2, 3)]
-                text = ngspice.held_start(text, folder, name, GUARD_SECONDS)
-                logs = [Path(folder) / f"{name}.log"]
-            return ngspice.run(text, folder, name, GUARD_SECONDS)
-        except ngspice.NgspiceError:
-            output = "".join(log.read_text(errors="replace") for log in logs if log.exists())
-            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
-                raise
-            if attempt + 1 == len(aids):
-                raise
-            note(f"{name}: no start with {aid_label(options, vi_step, held)}, "
-                 f"repeated with {aid_label(*aids[attempt + 1])}")
+    """Run a deck with the aids that apply to it; returns the log's path."""
+    aids = [aid for aid in AIDS
+            if (aid.edit is None or re.search(r"^vvi vi 0 \S+$", deck, re.MULTILINE))
+            and (not aid.held or re.search(r"^xprescaler ", deck, re.MULTILINE))]
+    ngspice.run_with_aids(deck, folder, name, aids, GUARD_SECONDS, note=note)
+    return Path(folder) / f"{name}.log"
 
 
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: fitted settling run, then ten reference cycles on transistors alone."""
+"""Loop bench: fitted settling run, then ten reference cycles on the transistor top."""
 
 import os
 import sys
@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txclock import measure, ngspice  # noqa: E402
+from txclock import fit, measure, model, ngspice  # noqa: E402
+from txclock.fit import FitError  # noqa: E402
 from txclock.ngspice import code_bits, level  # noqa: E402
 
 FREF = 125e6
@@ -27,9 +28,6 @@ TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 SETTLE_TIME = 2.6e-6
 SETTLE_EXTENSIONS = 2
 TAIL_LIMIT = 1e-12
-FREQUENCY_TOLERANCE = 1e-4       # ring alone
-LOOP_FREQUENCY_TOLERANCE = 3e-5  # whole loop, PFD held
-PROBE_RUNS = 4
 RING_SETTLE = 2e-9
 RING_WINDOW = 5e-9
 
@@ -63,33 +61,28 @@ def deck_head(title):
 # corners. They draw 54 pA from vi, which the 20 uA integral pump balances with 0.02 ps of
 # phase. Where Newton still diverges (NaN in an npn13G2, or the prescaler's latch loop with
 # balanced clocks at ff), the run is repeated with the next aid. The kick holds the ring off
-# balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC.
-# The circuit is the same in every try.
-OPTION_LINE = ".option method=trap rshunt=1e10\n"
+# balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC. The held
+# start gives every node an .ic from reduced decks of the same corner (the deck without the
+# prescaler, the prescaler alone, the first again). The circuit is the same in every try.
+OPTION_LINE = ngspice.OPTION_LINE
 KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-AIDS = [("rshunt=1e10", "rshunt=1e10", ""), ("rshunt=1e12", "rshunt=1e12", ""),
-        ("rshunt=1e10 klu", "rshunt=1e10 klu", "")]
-RING_AIDS = AIDS[:2] + [("rshunt=1e10 with a ring kick", "rshunt=1e10", KICK)] + AIDS[2:]
-OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
-                            "DC solution failed")
+Aid = ngspice.Aid
+AIDS = [Aid("rshunt=1e10"), Aid("rshunt=1e12", "rshunt=1e12"), Aid("rshunt=1e10 klu", "rshunt=1e10 klu")]
 
 
-def simulate(deck, folder, name, aids=AIDS):
+def kicked(kick):
+    """Aids for a deck with the ring: the kick, and the held start with and without it."""
+    return AIDS[:2] + [Aid("rshunt=1e10 with a ring kick", lines=kick),
+                       Aid("rshunt=1e10 with a ring kick and a held start", lines=kick, held=True),
+                       Aid("rshunt=1e10 and a held start", held=True)] + AIDS[2:]
+
+
+RING_AIDS = kicked(KICK)
+
+
+def simulate(deck, folder, name, aids=AIDS, top=None):
     """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
-    for attempt, (label, options, extra) in enumerate(aids):
-        text = deck.replace(OPTION_LINE, f".option method=trap {options}\n" + extra)
-        try:
-            ngspice.run(text, folder, name)
-            return aids[attempt]
-        except ngspice.NgspiceError as error:
-            log = Path(folder) / f"{name}.log"
-            output = log.read_text(errors="replace") if log.exists() else ""
-            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
-                raise
-            if attempt + 1 == len(aids):
-                raise ngspice.NgspiceError(f"no operating point for {folder}/{name}.sp with any of "
-                                           + ", ".join(aid[0] for aid in aids)) from error
-            note(f"{name}: no operating point with {label}, repeated with {aids[attempt + 1][0]}")
+    return ngspice.run_with_aids(deck, folder, name, aids, note=note, top=top)
 
 
 def supplies():
@@ -236,7 +229,7 @@ def core_loop():
             "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n")
 
 
-def settle_deck(fit, vi0, stop, name):
+def settle_deck(oscillator, vi0, stop, name):
     # the first feedback edge comes START_ERROR after the first reference edge
     first_ref = 10e-9
     phase = -2 * np.pi * (first_ref + START_ERROR) / PERIOD
@@ -246,7 +239,8 @@ def settle_deck(fit, vi0, stop, name):
             + bias_sinks(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
             + core_loop()
             + "xoscillator ictl fb vdd 0 fitted_oscillator "
-              f"f0={fit['f0']:.9e} f1={fit['f1']:.9e} f2={fit['f2']:.9e} i0={fit['i0']:.9e} "
+              f"f0={oscillator['f0']:.9e} f1={oscillator['f1']:.9e} f2={oscillator['f2']:.9e} "
+              f"i0={oscillator['i0']:.9e} "
               f"divide={DIVIDE}\n"
               f".ic v(vi)={vi0:.6f} v(vp)={VCM:.6f} "
               f"v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
@@ -260,26 +254,26 @@ def edges(t, v):
     return measure.crossings(t, v, VDD / 2, "rise")
 
 
-def settle(fit, vi0):
+def settle(oscillator, vi0):
     stop = SETTLE_TIME
     for attempt in range(SETTLE_EXTENSIONS + 1):
         folder = WORK / "settle" / f"run{attempt}"
         started = time.time()
-        simulate(settle_deck(fit, vi0, stop, "settle"), folder, "settle")
+        simulate(settle_deck(oscillator, vi0, stop, "settle"), folder, "settle")
         minutes = (time.time() - started) / 60
         data = ngspice.read_wrdata(folder / "settle.txt")
         t = data[:, 0]
         ref, fb = edges(t, data[:, 1]), edges(t, data[:, 2])
         errors = measure.phase_errors(ref[1:], fb)
         decay = measure.settling_tail(errors, PERIOD)
-        final, tail, tau = decay.final, decay.tail, decay.tau
+        tail = decay.tail
         note(f"settling run of {stop * 1e6:.2f} us took {minutes:.1f} min; error "
-             f"{errors[0] * 1e12:.0f} ps at the first edge, {final * 1e12:.2f} ps fitted final, "
-             f"{tail * 1e12:.3f} ps of tail left (main decay {tau * 1e9:.0f} ns, slow term "
+             f"{errors[0] * 1e12:.0f} ps at the first edge, {decay.final * 1e12:.2f} ps fitted final, "
+             f"{tail * 1e12:.3f} ps of tail left (main decay {decay.tau * 1e9:.0f} ns, slow term "
              f"{decay.slow_tail * 1e12:+.3f} ps with {decay.slow_tau * 1e9:.0f} ns)")
         if tail < TAIL_LIMIT:
             window = t >= ref[-11]
-            return dict(errors=errors, ref=ref, fb=fb, minutes=minutes, stop=stop, tail=tail,
+            return dict(errors=errors, ref=ref, fb=fb, minutes=minutes, stop=stop, decay=decay,
                         vi=float(np.mean(data[window, 3])), vp=float(np.mean(data[window, 4])),
                         t=t, vi_wave=data[:, 3])
         stop += 1.5e-6
@@ -287,111 +281,241 @@ def settle(fit, vi0):
                      f"{stop * 1e6 - 1.5:.2f} us, more than {TAIL_LIMIT * 1e12:g} ps")
 
 
-# Run on transistors alone
+# Run on transistors alone, on the IP's top
 
-def tune_vi(band, vi, vp, target):
-    """Preset vi on the transistor ring, within FREQUENCY_TOLERANCE of the target."""
-    points = []
-    for step in range(6):
-        f, _ = ring_runs([(band, vi, vp, f"tune{step}")])[0]
-        points.append((vi, f))
-        note(f"preset search {step}: vi {vi:.6f} V gives {f / 1e9:.6f} GHz "
-             f"({(f / target - 1) * 1e6:+.0f} ppm)")
-        if abs(f / target - 1) < FREQUENCY_TOLERANCE:
-            return vi
-        if len(points) == 1:
-            slope = 0.2 * target
-        else:
-            (v_a, f_a), (v_b, f_b) = points[-2], points[-1]
-            slope = (f_b - f_a) / (v_b - v_a)
-        vi = float(np.clip(vi + (target - f) / slope, 0.3, 0.85))
-    raise SystemExit("loop bench: the preset vi search did not reach 0.01% in six ring runs")
+TOP = ROOT / "spice" / "txclock.spice"
+KICK_TOP = "ikick 0 xtop.o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
+# On the whole top the held start comes first: at tt the plain start and the kick, with or
+# without a held start, ran into a time step too small at the ring's npn13G2 at the initial
+# timepoint, and the held start alone ran. At ss every one of those found no operating point
+# (NaN in the bias block's bandgap npn13G2), and the shunted start ran: every node starts
+# from the deck's own operating point with 1 GOhm shunts, and the run keeps its 10 GOhm.
+SHUNTED = Aid("rshunt=1e10 and a shunted start (rshunt=1e9)", start_options="rshunt=1e9")
+TOP_AIDS = sorted(kicked(KICK_TOP), key=lambda aid: not (aid.held and not aid.lines))
+TOP_AIDS.insert(1, SHUNTED)
+PROBE_LENGTHS = (100e-9, 130e-9)  # ss settles at 51 ns from its shunted start, and four feedback periods follow
+SETTLE_STEP_CYCLES = 8
+SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value
+PROBE_PERIODS = 4
+HALVES_TOLERANCE = 3e-5
 
 
-def transistor_deck(band, vi, vp, ref_delay, release, stop, name):
-    return (deck_head(f"loop bench on transistors, band {band}, N = {DIVIDE}")
-            + supplies() + bias_block() + reference(ref_delay)
-            + code_bits("p", P - 6, 2) + code_bits("s", S, 2)
-            + held_until(release) + level("filter_hold", 0)
-            + core_loop().replace("xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n", "")
-            + "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
-              "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
-              "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
-              "xconvert prescaler_p prescaler_n ibias_c2c clk vdd vcc 0 cml2cmos\n"
-              "xcounters clk p0 p1 s0 s1 fb mc vdd 0 counters\n"
-              "xfbdiv4 fb fb4 vdd 0 fbdiv4\ncw_fb4 fb4 0 20f\n"
-            + code_bits("band", band, 3) + code_bits("code", DUTY_CODE, 6) +
-            "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc ref dcc_p dcc_n senp senn cmp\n"
-            "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
-            "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
-            "cw_outp outp 0 30f\ncw_outn outn 0 30f\ncserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
-            + f".ic v(vi)={vi:.6f} v(vp)={vp:.6f}\n"
-            ".control\nset num_threads=1\nsave v(ref) v(fb) v(o2p) v(o2n) i(vvdd) i(vvcc) v(vi)\n"
+def drive(name, value):
+    """A bench level through two kit inverters on the bench's own supply."""
+    return level(name, value).replace(" vdd 0 sg13g2_inv_1", " drv 0 sg13g2_inv_1")
+
+
+def drive_bits(prefix, value, width):
+    return code_bits(prefix, value, width).replace(" vdd 0 sg13g2_inv_1", " drv 0 sg13g2_inv_1")
+
+
+def kit_cells(names):
+    """The kit's own netlists of standard cells that no listed block brings along."""
+    library = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    text = library.read_text()
+    blocks = []
+    for name in names:
+        start = text.find(f".subckt {name} ")
+        stop = text.find(".ends", start)
+        if start < 0 or stop < 0:
+            raise FileNotFoundError(f"{library} has no cell {name}")
+        blocks.append(text[start:stop] + ".ends\n")
+    return "".join(blocks)
+
+
+def top_deck(band, vi, ref_delay, release, stop, name):
+    return (f"* loop bench on transistors, analog top, band {band}, N = {DIVIDE}\n"
+            + Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}\n"
+            + kit_cells(["sg13g2_or2_1", "sg13g2_dfrbp_1"]) + OPTION_LINE
+            # the IP's supplies apart from the bench's drivers and loads, so power is the IP's own
+            + "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\nvdrv drv 0 {vdd}\n"
+            + f"vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 125p 125p "
+              f"{PERIOD / 2 - 125e-12:.6e} {PERIOD:.6e})\n"
+              "rref_src ref_src ref_in 50\n"
+            + drive("enable", 1) + drive("hold", 0) + drive_bits("band", band, 3)
+            + drive_bits("p", P - 6, 2) + drive_bits("s", S, 2)
+            + drive_bits("pump_code", PUMP_CODE, 3) + drive_bits("code", DUTY_CODE, 6)
+            + f"vpfd_hold_src pfd_hold_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} "
+              f"{release + 50e-12:.6e} 0)\n"
+              "xpfd_hold_a pfd_hold_b pfd_hold_src drv 0 sg13g2_inv_1\n"
+              "xpfd_hold_b pfd_hold pfd_hold_b drv 0 sg13g2_inv_1\n"
+            + "xtop ref_in enable hold pfd_hold band0 band1 band2 p0 p1 s0 s1\n"
+              "+ pump_code0 pump_code1 pump_code2 code0 code1 code2 code3 code4 code5\n"
+              "+ outp outn ref fb4 cmp vi_low vi_high vdd vcc 0 txclock\n"
+            # serializer and its route on each output side
+              "cserializer_p outp 0 50f\ncserializer_n outn 0 50f\ncw_outp outp 0 30f\ncw_outn outn 0 30f\n"
+            # logic inputs: ref clocks the capture flops, the rest are their data pins
+              "xcapture_fb4 q_fb4 qb_fb4 ref fb4 drv drv 0 sg13g2_dfrbp_1\n"
+              "xcapture_cmp q_cmp qb_cmp ref cmp drv drv 0 sg13g2_dfrbp_1\n"
+              "xcapture_low q_low qb_low ref vi_low drv drv 0 sg13g2_dfrbp_1\n"
+              "xcapture_high q_high qb_high ref vi_high drv drv 0 sg13g2_dfrbp_1\n"
+              "cw_ref ref 0 40f\ncw_fb4 fb4 0 20f\ncw_cmp cmp 0 10f\ncw_vi_low vi_low 0 10f\n"
+              "cw_vi_high vi_high 0 10f\n"
+            + f".ic v(xtop.vi)={vi:.6f}\n"
+            ".control\nset num_threads=1\n"
+            "save v(ref) v(xtop.fb) v(xtop.o2p) v(xtop.o2n) i(vvdd) i(vvcc) v(xtop.vi) v(xtop.vp) "
+            "v(xtop.vcm)\n"
             f"tran 2p {stop:.4e} 0 4p\n"
-            f"wrdata {name}.txt v(ref) v(fb) v(o2p)-v(o2n) i(vvdd) i(vvcc) v(vi)\n"
+            f"wrdata {name}.txt v(ref) v(xtop.fb) v(xtop.o2p)-v(xtop.o2n) i(vvdd) i(vvcc) "
+            "v(xtop.vi) v(xtop.vp) v(xtop.vcm)\n"
             ".endc\n.end\n")
 
 
-def transistor_runs(band, vi, vp, settled, slope):
-    # probe runs: PFD held, reference running, vi trimmed on the whole loop
-    probe_stop = 18.5e-9
-    probe_ref = 2e-9
-    probe_minutes = 0.0
-    for attempt in range(PROBE_RUNS):
-        folder = WORK / "transistor" / f"probe{attempt}"
-        started = time.time()
-        aid = simulate(transistor_deck(band, vi, vp, probe_ref, probe_stop, probe_stop, "probe"),
-                       folder, "probe", RING_AIDS)
-        probe_minutes += (time.time() - started) / 60
-        data = ngspice.read_wrdata(folder / "probe.txt")
-        fb = edges(data[:, 0], data[:, 2])
-        fb = fb[fb > 8e-9]
-        ref = edges(data[:, 0], data[:, 1])
-        if fb.size < 2:
-            raise SystemExit("loop bench: the transistor divider gave under two feedback edges "
-                             f"in 8 to {probe_stop * 1e9:.1f} ns")
-        if ref.size < 1:
-            raise SystemExit("loop bench: the probe run gave no reference edge at the PFD")
-        frequency = DIVIDE / (fb[1] - fb[0])
-        offset = frequency / (DIVIDE * FREF) - 1
-        note(f"probe run {attempt} on transistors took {(time.time() - started) / 60:.1f} min: "
-             f"vi {vi:.6f} V, feedback edges at {fb[0] * 1e9:.4f} and {fb[1] * 1e9:.4f} ns, "
-             f"ring {frequency / 1e9:.6f} GHz ({offset * 1e6:+.0f} ppm)")
-        if abs(offset) < LOOP_FREQUENCY_TOLERANCE:
-            break
-        vi += (DIVIDE * FREF - frequency) / slope
-    else:
-        raise SystemExit(f"loop bench: the whole loop's ring stayed over "
-                         f"{LOOP_FREQUENCY_TOLERANCE * 1e6:.0f} ppm off after {PROBE_RUNS} probe runs")
-
-    # refbuf delay, from the reference's ramp centre to its edge at the PFD
-    ref_in_edges = probe_ref + 62.5e-12 + np.arange(ref.size) * PERIOD
-    refbuf_delay = float(np.median(ref - ref_in_edges))
-
-    # second pass: first reference edge placed TRANSISTOR_ERROR off the settled phase
-    aligned = fb[0] - settled - TRANSISTOR_ERROR
-    ref_delay = aligned - refbuf_delay - 62.5e-12
-    release = aligned - 3e-9
-    stop = aligned + 10.5 * PERIOD
-    folder = WORK / "transistor" / "main"
+def top_run(band, vi, ref_delay, release, stop, folder, name, aids=TOP_AIDS):
     started = time.time()
-    # the probe's aid again, so that the ring starts exactly as in the probe
-    simulate(transistor_deck(band, vi, vp, ref_delay, release, stop, "main"), folder, "main", [aid])
-    minutes = (time.time() - started) / 60
-    data = ngspice.read_wrdata(folder / "main.txt")
-    t = data[:, 0]
-    ref, fb = edges(t, data[:, 1]), edges(t, data[:, 2])
-    ring = measure.crossings(t, data[:, 3], 0.0, "rise")
-    ref = ref[ref > release]
-    errors = measure.phase_errors(ref, fb)
-    note(f"run on transistors alone of {stop * 1e9:.1f} ns took {minutes:.1f} min "
-         f"(vi {vi:.6f} V, refbuf delay {refbuf_delay * 1e12:.1f} ps)")
-    note("phase errors on transistors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-    fb_window = fb[fb > ref[0] - PERIOD / 2]
-    return dict(errors=errors, count=measure.count_error(ring, fb_window, DIVIDE),
-                power=(measure.mean_power(t, -data[:, 4], VDD, ref[1], ref[-1])
-                       + measure.mean_power(t, -data[:, 5], VCC, ref[1], ref[-1])),
-                minutes=minutes + probe_minutes)
+    aid = simulate(top_deck(band, vi, ref_delay, release, stop, name), folder, name, aids,
+                   top=(TOP, "xtop"))
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt")
+    return dict(t=data[:, 0], ref=data[:, 1], fb=data[:, 2], ring=data[:, 3],
+                vdd_current=-data[:, 4], vcc_current=-data[:, 5], vi=data[:, 6], vp=data[:, 7],
+                vcm=data[:, 8], aid=aid, minutes=(time.time() - started) / 60)
+
+
+def ring_settling(t, ring):
+    """Time from which the ring's frequency stays within SETTLE_TOLERANCE of its final value.
+
+    Each window holds exactly DIVIDE ring cycles, because the divider's modulus switching
+    bends the ring's phase in a pattern that repeats every feedback period (about 250 ppm
+    between quarter periods at tt), and only whole periods average it out.
+    """
+    crossings = measure.crossings(t, ring, 0.0, "rise")
+    settled, final, offsets = measure.frequency_settling(crossings, DIVIDE, SETTLE_TOLERANCE)
+    steps = np.arange(0, offsets.size, SETTLE_STEP_CYCLES)
+    return settled, final, offsets[steps], crossings[steps], crossings
+
+
+def probe(crossings, settle_time):
+    """Ring frequency over whole feedback periods after settling, with its halves compared."""
+    return measure.frequency_halves(crossings, settle_time, DIVIDE, PROBE_PERIODS)
+
+
+def require_settled(halves, what):
+    """Stop where two halves of a ring record disagree by more than HALVES_TOLERANCE."""
+    if abs(halves) > HALVES_TOLERANCE:
+        raise SystemExit(f"loop bench: {what} differ by {halves * 1e6:+.1f} ppm, more than "
+                         f"{HALVES_TOLERANCE * 1e6:.0f} ppm, so the ring is still drifting")
+
+
+def refbuf_delay(run, first_edge):
+    ref = edges(run["t"], run["ref"])
+    if ref.size < 1:
+        raise SystemExit("loop bench: the probe run gave no reference edge at the PFD")
+    source = first_edge + 62.5e-12 + np.arange(ref.size) * PERIOD
+    return float(np.median(ref - source))
+
+
+def whole_loop_probe(band, vi, slope, target):
+    """Probe with the PFD held: settling time, whole-loop frequency and the preset for the target."""
+    for length in PROBE_LENGTHS:
+        run = top_run(band, vi, 2e-9, length, length, WORK / "transistor" / "probe", "probe")
+        settle_time, final, offsets, times, crossings = ring_settling(run["t"], run["ring"])
+        note(f"probe of {length * 1e9:.0f} ns took {run['minutes']:.1f} min with "
+             f"{run['aid'].label}: vi {vi:.6f} V, ring within {SETTLE_TOLERANCE * 1e6:.0f} ppm of "
+             f"its final {final / 1e9:.6f} GHz from {settle_time * 1e9:.1f} ns")
+        note("  ring offset over one feedback period of cycles, ppm at ns: "
+             + " ".join(f"{offset * 1e6:.0f}@{time * 1e9:.0f}" for offset, time in zip(offsets, times)))
+        note(f"  vp - vcm {1e3 * (run['vp'][-1] - run['vcm'][-1]):+.3f} mV, vi moved "
+             f"{1e3 * (run['vi'][-1] - run['vi'][0]):+.3f} mV over the probe")
+        result = probe(crossings, settle_time)
+        if result:
+            break
+        note(f"fewer than {PROBE_PERIODS} feedback periods after {settle_time * 1e9:.1f} ns, "
+             "probe repeated longer")
+    else:
+        raise SystemExit(f"loop bench: the whole loop's ring had not settled with "
+                         f"{PROBE_PERIODS} feedback periods left in a {length * 1e9:.0f} ns probe")
+    offset = result["frequency"] / target - 1
+    note(f"probe: {result['periods']} feedback periods of ring cycles after "
+         f"{settle_time * 1e9:.1f} ns, ring {result['frequency'] / 1e9:.6f} GHz "
+         f"({offset * 1e6:+.1f} ppm), halves differ by {result['halves'] * 1e6:+.1f} ppm")
+    require_settled(result["halves"], "the probe's halves")
+
+    # The preset moves by the ring-alone slope, which matched the whole loop's within 1% at
+    # tt. Feedback edges then move in proportion to their time from the start.
+    fb = edges(run["t"], run["fb"])
+    return dict(vi=vi + (target - result["frequency"]) / slope,
+                fb=fb * result["frequency"] / target, settle_time=settle_time,
+                aid=run["aid"], refbuf=refbuf_delay(run, 2e-9), minutes=run["minutes"])
+
+
+def main_pair(band, preset, settled):
+    """Runs started TRANSISTOR_ERROR late and early against the settled phase, side by side."""
+    fb = preset["fb"]
+    first = int(np.nonzero(fb >= preset["settle_time"] + 3e-9 + 2 * TRANSISTOR_ERROR)[0][0])
+    settings = []
+    for sign, tag in ((1, "late"), (-1, "early")):
+        aligned = fb[first] - settled - sign * TRANSISTOR_ERROR
+        ref_delay = aligned - preset["refbuf"] - 62.5e-12
+        ref_delay -= PERIOD * np.floor((ref_delay - 1e-9) / PERIOD)
+        settings.append((tag, aligned, ref_delay))
+    stop = max(aligned for _, aligned, _ in settings) + 10.5 * PERIOD
+
+    # The probe's aid comes first, so both runs start as the probe did. Where its operating
+    # point fails (at ss a 1.4 mV change of the preset vi was enough), the next aid starts the
+    # run differently, and the run itself must then show the ring settled before the release.
+    aids = [preset["aid"]] + [aid for aid in TOP_AIDS if aid != preset["aid"]]
+
+    def run(item):
+        tag, aligned, ref_delay = item
+        return top_run(band, preset["vi"], ref_delay, aligned - 3e-9, stop,
+                       WORK / "transistor" / tag, tag, aids)
+
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(run, settings))
+    results = {}
+    for (tag, aligned, _), data in zip(settings, runs):
+        t = data["t"]
+        if data["aid"] != preset["aid"]:
+            # the last two feedback periods before the release must agree as the probe's halves do
+            release = aligned - 3e-9
+            rising = measure.crossings(t, data["ring"], 0.0, "rise")
+            rising = rising[rising <= release]
+            held = measure.frequency_halves(rising[-2 * DIVIDE - 1:], 0.0, DIVIDE, 2)
+            if held is None:
+                raise SystemExit(f"loop bench: the {tag} run has fewer than two feedback periods of "
+                                 "ring cycles before its release")
+            note(f"{tag} run started with {data['aid'].label} instead of the probe's {preset['aid'].label}: "
+                 f"the two feedback periods before the release at {release * 1e9:.1f} ns differ by "
+                 f"{held['halves'] * 1e6:+.1f} ppm")
+            require_settled(held["halves"], f"the {tag} run's two feedback periods before its release")
+        ref, fb_run = edges(t, data["ref"]), edges(t, data["fb"])
+        ref = ref[ref > aligned - 3e-9]
+        errors = measure.phase_errors(ref, fb_run)
+        if errors.size != 11:
+            raise SystemExit(f"loop bench: the {tag} run gave {errors.size} reference edges after "
+                             "its release, 11 expected")
+        ring = measure.crossings(t, data["ring"], 0.0, "rise")
+        fb_window = fb_run[fb_run > ref[0] - PERIOD / 2]
+        power = (measure.mean_power(t, data["vdd_current"], VDD, ref[1], ref[-1])
+                 + measure.mean_power(t, data["vcc_current"], VCC, ref[1], ref[-1]))
+        results[tag] = dict(errors=errors, count=measure.count_error(ring, fb_window, DIVIDE),
+                            power=power)
+        note(f"{tag} run of {stop * 1e9:.1f} ns took {data['minutes']:.1f} min, PFD released at "
+             f"{(aligned - 3e-9) * 1e9:.2f} ns, power {power * 1e3:.2f} mW")
+        note(f"  phase errors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    return results
+
+
+def model_parameters():
+    """The loop model fitted at this corner, one fit run at a time."""
+    started = time.time()
+    fit.WORKERS = 1
+    parameters = fit.fit_corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                WORK / "model")
+    parameters.to_json(WORK / "model" / "parameters.json")
+    note(f"model fit took {(time.time() - started) / 60:.1f} min")
+    return parameters
+
+
+def model_comparison(parameters, band, settled):
+    """The fitted model given the settling run's phase step."""
+    errors = settled["errors"]
+    response = model.phase_step_response(parameters, DIVIDE, band, float(errors[0]), errors.size)
+    note("model against the settling run, ps at cycles 0, 10, 20, 40 and the last: "
+         + ", ".join(f"{response[k] * 1e12:.1f}/{errors[k] * 1e12:.1f}"
+                     for k in (0, 10, 20, 40, errors.size - 1)))
+    return measure.model_error(response, errors, float(errors[0]))
 
 
 def main():
@@ -399,40 +523,88 @@ def main():
     target = DIVIDE * FREF
     note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz")
 
+    # band and oscillator fit on the ring alone
+    started = time.time()
     band = choose_band(target)
-    fit = fit_oscillator(band)
-    vi0 = vi_for(target, fit["vi_curve"])
+    oscillator = fit_oscillator(band)
+    vi0 = vi_for(target, oscillator["vi_curve"])
     note(f"band {band} kept, preset vi {vi0:.4f} V")
+    note(f"stage time: band and fit {(time.time() - started) / 60:.1f} min")
 
-    settled = settle(fit, vi0)
-    static = measure.static_phase(settled["errors"])
-    mean_error = float(np.mean(settled["errors"][-10:]))
+    # settling run and model fit beside the whole loop's probe
+    started = time.time()
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settle, oscillator, vi0)
+        fitting = pool.submit(model_parameters)
+        vi_points, frequency = oscillator["vi_curve"]
+        slope = float(np.interp(vi0, vi_points, np.gradient(frequency, vi_points)))
+        preset = whole_loop_probe(band, vi0, slope, target)
+        note(f"stage time: probe {(time.time() - started) / 60:.1f} min")
+        settled = settling.result()
+        note(f"stage time: settling run beside it {(time.time() - started) / 60:.1f} min")
+
+        # A failed model fit must not void the transistor figures, so model_error_pct is
+        # left unprinted and its row fails on the missing figure.
+        try:
+            parameters = fitting.result()
+        except (FitError, ngspice.NgspiceError, measure.MeasureError, ValueError) as error:
+            parameters = None
+            print(f"loop bench at {CORNER}: model fit failed, model_error_pct not printed: {error}",
+                  file=sys.stderr, flush=True)
+    note(f"stage time: model fit beside them {(time.time() - started) / 60:.1f} min")
+
+    errors = settled["errors"]
+    static = measure.static_phase(errors)
+    mean_error = float(np.mean(errors[-10:]))
+    tail = settled["decay"]
+    crossing, undershoot = measure.step_shape(errors)
     note(f"settled vi {settled['vi']:.5f} V, vp {settled['vp']:.5f} V, mean phase error "
          f"{mean_error * 1e12:.2f} ps (static_phase_ps from the settling run: PFD, pumps, filter, "
          "converter and bias on transistors, ring and dividers fitted at this corner)")
+    crossing_text = "never" if crossing is None else f"at cycle {crossing:.1f}"
+    note(f"1 ns step response: crosses the final value {crossing_text}, undershoot "
+         f"{undershoot:.1f}% (the loop as planned crosses near cycle 15 to 20 with about 20%); "
+         f"main decay {tail.tau * 1e9:.0f} ns, slow term {tail.slow_tail * 1e12:+.3f} ps left "
+         f"with {tail.slow_tau * 1e9:.0f} ns")
     figure("static_phase_ps", static * 1e12)
     figure("settle_time_us", settled["stop"] * 1e6)
-    figure("settle_tail_ps", settled["tail"] * 1e12)
+    figure("settle_tail_ps", tail.tail * 1e12)
 
-    vi = tune_vi(band, settled["vi"], settled["vp"], target)
-    vi_points, frequency = fit["vi_curve"]
-    slope = float(np.interp(vi, vi_points, np.gradient(frequency, vi_points)))
-    run = transistor_runs(band, vi, settled["vp"], mean_error, slope)
-    errors = run["errors"]
-    note("lock_error_ps, count_error, correction_pct and power_mw from the run on transistors "
-         "alone (every block a schematic of the kit's devices)")
-    figure("lock_error_ps", measure.lock_error(errors) * 1e12)
-    figure("count_error", run["count"])
-    figure("correction_pct", measure.correction_one_run(errors[0], errors[-1], mean_error))
-    figure("power_mw", run["power"] * 1e3)
-    figure("transistor_minutes", run["minutes"])
-    figure("settle_minutes", settled["minutes"])
+    # late and early runs on the whole top
+    started = time.time()
+    note(f"whole-loop preset vi {preset['vi']:.6f} V, ring settled from "
+         f"{preset['settle_time'] * 1e9:.1f} ns, refbuf delay {preset['refbuf'] * 1e12:.1f} ps")
+    runs = main_pair(band, preset, mean_error)
+    note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
+    model_error = None
+    if parameters is not None:
+        try:
+            model_error = model_comparison(parameters, band, settled)
+        except (measure.MeasureError, RuntimeError, ValueError) as error:
+            print(f"loop bench at {CORNER}: model step response failed, model_error_pct not "
+                  f"printed: {error}", file=sys.stderr, flush=True)
+    late, early = runs["late"]["errors"], runs["early"]["errors"]
+    note("response, half the difference of the runs, ps: "
+         + " ".join(f"{0.5 * (a - b) * 1e12:.1f}" for a, b in zip(late, early)))
+    note("common part of the runs, ps: "
+         + " ".join(f"{0.5 * (a + b) * 1e12:.1f}" for a, b in zip(late, early)))
+    note("lock_error_ps, count_error, correction_pct and power_mw from the late and early runs on "
+         "the analog top (every block a schematic of the kit's devices)")
+    figure("lock_error_ps", max(measure.lock_error(late), measure.lock_error(early)) * 1e12)
+    figure("count_error", max(runs["late"]["count"], runs["early"]["count"]))
+    figure("correction_pct", measure.correction(late, early))
+    figure("power_mw", 0.5 * (runs["late"]["power"] + runs["early"]["power"]) * 1e3)
+    note("model_error_pct: the model fitted at this corner against the settling run, largest "
+         "difference over the step response as a share of the step")
+    if model_error is not None:
+        figure("model_error_pct", model_error)
     figure("band", band)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.NgspiceError, FileNotFoundError, ValueError) as error:
+    except (measure.MeasureError, ngspice.NgspiceError, fit.FitError, FileNotFoundError,
+            ValueError, RuntimeError) as error:
         print(f"loop bench failed at {CORNER}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -78,30 +78,30 @@ def _pwl(points):
 # 0.1 ns: at ff and -40 C the ring's npn13G2 tails at vi 0.46 V gave NaN in every other aid
 # (model bench, ff), and the first measuring window opens 20 ns after the step.
 KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-AIDS = (("rshunt=1e10", ""), ("rshunt=1e12", ""), ("rshunt=1e10", KICK), ("rshunt=1e12", KICK),
-        ("rshunt=1e10 klu", ""), ("rshunt=1e10", KICK + "* vi from the window's middle\n"))
-OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
-                            "DC solution failed")
+Aid = ngspice.Aid
+
+
+def _vi_from_middle(text):
+    return re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_SETTLE} 0.1n \1)", text,
+                  flags=re.MULTILINE)
+
+
+AIDS = (Aid("rshunt=1e10"), Aid("rshunt=1e12", "rshunt=1e12"),
+        Aid("rshunt=1e10 with a ring kick", lines=KICK),
+        Aid("rshunt=1e12 with a ring kick", "rshunt=1e12", KICK),
+        Aid("rshunt=1e10 klu", "rshunt=1e10 klu"),
+        Aid("rshunt=1e10 with a ring kick and vi from the window's middle", lines=KICK,
+            edit=_vi_from_middle))
 
 
 def _run(deck, folder, name, aids=AIDS[:2] + AIDS[4:]):
     """Run a deck, with the next aid wherever no operating point is found."""
-    for attempt, (options, extra) in enumerate(aids):
-        text = deck.replace(".option method=trap rshunt=1e10\n",
-                            f".option method=trap {options}\n" + extra)
-        if "vi from the window's middle" in extra:
-            text = re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_SETTLE} 0.1n \1)", text,
-                          flags=re.MULTILINE)
-        try:
-            ngspice.run(text, folder, name, guard_seconds=1800)
-            return
-        except ngspice.NgspiceError as error:
-            log = Path(folder) / f"{name}.log"
-            output = log.read_text(errors="replace") if log.exists() else ""
-            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
-                raise
-            if attempt + 1 == len(aids):
-                raise FitError(f"no operating point for {folder}/{name}.sp with any aid") from error
+    try:
+        ngspice.run_with_aids(deck, folder, name, aids, guard_seconds=1800)
+    except ngspice.NgspiceError as error:
+        if str(error).startswith("no operating point for "):
+            raise FitError(str(error)) from error
+        raise
 
 
 # Filter, from the netlist's loopfilter with its pumps, vwin and converter attached

@@ -8,7 +8,9 @@ import re
 import shutil
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable, Optional
 
 import numpy as np
 
@@ -296,42 +298,163 @@ def _operating_point(deck_text, extra, folder, name, guard_seconds):
     return read_first_point(Path(folder) / f"{name}.raw")
 
 
-def held_start(deck_text, folder, name, guard_seconds=None):
-    """The deck with an .ic on every node, from three reduced decks of its own."""
-    match = PRESCALER_LINE.search(deck_text)
+def _logical_lines(text):
+    """The lines of a deck with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _hierarchy_names(deck_text, top):
+    """Top-level names for the nets of the cell that instance top[1] makes of file top[0]."""
+    path, instance = top
+    instances = [line.split() for line in _logical_lines(deck_text)
+                 if line.split() and line.split()[0].lower() == instance.lower()]
+    if len(instances) != 1:
+        raise NgspiceError(f"held start: the deck has {len(instances)} instances named {instance}")
+    nets, cell = instances[0][1:-1], instances[0][-1]
+    headers = [line.split() for line in _logical_lines(Path(path).read_text())
+               if line.lower().startswith(f".subckt {cell.lower()} ")]
+    if len(headers) != 1 or len(headers[0]) - 2 != len(nets):
+        raise NgspiceError(f"held start: {path} has no .subckt {cell} with {len(nets)} ports")
+    ports = dict(zip(headers[0][2:], nets))
+    return lambda node: "0" if node == "0" else ports.get(node, f"{instance}.{node}")
+
+
+def held_start(deck_text, folder, name, guard_seconds=None, top=None):
+    """The deck with an .ic on every node, from three reduced decks of its own.
+
+    top = (file, instance) finds the prescaler inside the cell that the deck includes from
+    file and instantiates as instance, and names its nets as the flattened deck does.
+    """
+    names = lambda node: node  # noqa: E731
+    reduced = deck_text
+    if top is not None:
+        include = f".include {top[0]}\n"
+        if include not in deck_text:
+            raise NgspiceError(f"{name}: a held start inside {top[0]} needs the deck to include it")
+        names = _hierarchy_names(deck_text, top)
+        reduced = deck_text.replace(include, Path(top[0]).read_text().rstrip("\n") + "\n", 1)
+    match = PRESCALER_LINE.search(reduced)
     if match is None:
         raise NgspiceError(f"{name}: a held start needs the prescaler, and the deck has none")
     inp, inn, mode, bias, outp, outn, rest = match.groups()
-    without = deck_text.replace(match.group(0), "* prescaler left out", 1)
-    sink = f"xsink_held {bias} {bias} 0 0 npn13G2 Nx=1\n"
+    without = reduced.replace(match.group(0), "* prescaler left out", 1)
+    sink = f"xsink_held {names(bias)} {names(bias)} 0 0 npn13G2 Nx=1\n"
 
     # without the prescaler, its outputs one swing apart
-    guess = sink + f"vheld_outp {outp} 0 {{vcc}}\nvheld_outn {outn} 0 {{vcc-{HELD_SWING:g}}}\n"
+    guess = (sink + f"vheld_outp {names(outp)} 0 {{vcc}}\n"
+             f"vheld_outn {names(outn)} 0 {{vcc-{HELD_SWING:g}}}\n")
     first = _operating_point(without, guess, folder, f"{name}_held1", guard_seconds)
 
-    # prescaler alone
+    # prescaler alone, its supplies on the deck's own nets
     head = [line for line in deck_text[:deck_text.index(".control")].splitlines()
             if line.startswith((".lib", ".include", ".option", ".temp", ".param", "*"))
             or line.startswith(("vvdd ", "vvcc "))]
+    *supplies, cell = rest.split()
     alone = ("\n".join(head) + "\n"
-             f"xprescaler {inp}_held {inn}_held {mode}_held {bias}_held {outp} {outn} {rest}\n"
-             f"vheld_inp {inp}_held 0 {first[inp]:.9g}\nvheld_inn {inn}_held 0 {first[inn]:.9g}\n"
-             f"vheld_mode {mode}_held 0 {first[mode]:.9g}\niheld vcc {bias}_held {HELD_CURRENT:g}\n"
+             f"xprescaler held_inp held_inn held_mode held_bias held_outp held_outn "
+             + " ".join(names(net) for net in supplies) + f" {cell}\n"
+             f"vheld_inp held_inp 0 {first[names(inp)]:.9g}\n"
+             f"vheld_inn held_inn 0 {first[names(inn)]:.9g}\n"
+             f"vheld_mode held_mode 0 {first[names(mode)]:.9g}\n"
+             f"iheld vcc held_bias {HELD_CURRENT:g}\n"
              ".control\n.endc\n.end\n")
     second = _operating_point(alone, "", folder, f"{name}_held2", guard_seconds)
 
     # without the prescaler again, its outputs at the prescaler's own levels
-    outputs = (sink + f"vheld_outp {outp} 0 {second[outp]:.9g}\n"
-               f"vheld_outn {outn} 0 {second[outn]:.9g}\n")
+    outputs = (sink + f"vheld_outp {names(outp)} 0 {second['held_outp']:.9g}\n"
+               f"vheld_outn {names(outn)} 0 {second['held_outn']:.9g}\n")
     state = _operating_point(without, outputs, folder, f"{name}_held3", guard_seconds)
 
-    state.update((node, value) for node, value in second.items() if node.startswith("xprescaler."))
+    inside = "" if top is None else f"{top[1]}."
+    state.update((inside + node, value) for node, value in second.items()
+                 if node.startswith("xprescaler."))
+    return _with_state(deck_text, state, name, "the held start")
+
+
+def _with_state(deck_text, state, name, source):
+    """The deck with an .ic for every node of state that no source or .ic of its own sets."""
     fixed = set(SOURCE_LINE.findall(deck_text))
     fixed.update(node for line in deck_text.splitlines() if line.lower().startswith(".ic")
                  for node, _ in IC_NODE.findall(line))
     lines = [f".ic v({node})={value:.9g}" for node, value in state.items()
              if not ("#" in node or "(" in node or node in fixed
-                     or node.endswith("_held") or node.startswith("xsink_held."))]
+                     or node.startswith(("held_", "xsink_held.")))]
     if not lines:
-        raise NgspiceError(f"{name}: the held start gave no node voltages")
+        raise NgspiceError(f"{name}: {source} gave no node voltages")
     return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
+
+
+def shunted_start(deck_text, folder, name, options, guard_seconds=None):
+    """The deck with an .ic on every node, from its own operating point with other options.
+
+    Lower shunts on every node let Newton converge where the deck's own do not (at ss the
+    analog top's bandgap npn13G2 returned NaN with 10 GOhm); the run itself keeps its own.
+    """
+    match = re.search(r"^\.option method=trap .*$", deck_text, re.MULTILINE)
+    if match is None:
+        raise NgspiceError(f"{name}: a shunted start needs the deck's '.option method=trap' line")
+    text = deck_text.replace(match.group(0), f".option method=trap {options}", 1)
+    state = _operating_point(text, "", folder, f"{name}_shunted", guard_seconds)
+    return _with_state(deck_text, state, name, "the shunted start")
+
+
+# Runs with aids
+
+# ngspice at times finds no operating point for a deck that converges when started another
+# way: the npn13G2 self-heating network can return NaN on the first Newton iteration, and
+# the prescaler's latch loop has no defined state with balanced clocks. Each aid starts the
+# same circuit another way (other shunts on every node, KLU, a start kick, a held start, a
+# shunted start, or a source that starts at another value and steps to its own), and a run
+# that ngspice starts with any of them is the circuit's.
+OPTION_LINE = ".option method=trap rshunt=1e10\n"
+OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
+                            "DC solution failed", "operating point failed")
+
+
+@dataclass(frozen=True)
+class Aid:
+    label: str
+    options: str = "rshunt=1e10"   # the .option line after method=trap
+    lines: str = ""                # deck lines placed after it, such as a start kick
+    held: bool = False             # every node from the held start
+    edit: Optional[Callable[[str], str]] = None   # a source's start, as a change of the deck
+    start_options: str = ""        # every node from the deck's operating point with these options
+
+
+def run_with_aids(deck_text, folder, name, aids, guard_seconds=None, note=None, top=None):
+    """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
+    if OPTION_LINE not in deck_text:
+        raise NgspiceError(f"{name}: the deck has no line {OPTION_LINE.strip()!r} for the aids")
+    folder = Path(folder)
+    for attempt, aid in enumerate(aids):
+        text = deck_text.replace(OPTION_LINE, f".option method=trap {aid.options}\n" + aid.lines, 1)
+        if aid.edit is not None:
+            text = aid.edit(text)
+        logs = [folder / f"{name}.log"]
+        try:
+            if aid.held:
+                logs = [folder / f"{name}_held{step}.log" for step in (1, 2, 3)]
+                text = held_start(text, folder, name, guard_seconds, top)
+                logs = [folder / f"{name}.log"]
+            if aid.start_options:
+                logs = [folder / f"{name}_shunted.log"]
+                text = shunted_start(text, folder, name, aid.start_options, guard_seconds)
+                logs = [folder / f"{name}.log"]
+            run(text, folder, name, guard_seconds)
+            return aid
+        except NgspiceError as error:
+            output = "".join(log.read_text(errors="replace") for log in logs if log.exists())
+            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
+                raise
+            if attempt + 1 == len(aids):
+                raise NgspiceError(f"no operating point for {folder / name}.sp with any of "
+                                   + ", ".join(aid.label for aid in aids)) from error
+            if note is not None:
+                note(f"{name}: no operating point with {aid.label}, "
+                     f"repeated with {aids[attempt + 1].label}")

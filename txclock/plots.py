@@ -76,7 +76,6 @@ def lock_transient(corner, out):
     fb = measure.crossings(t, data[:, 2], half)
     errors = measure.phase_errors(ref[1:], fb)
 
-    transistor = folder / "transistor" / "main" / "main.txt"
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.6), dpi=110, sharex=True)
     top.plot(ref[1:] * 1e6, errors * 1e12, lw=1)
     top.set_ylabel("phase error (ps)")
@@ -94,18 +93,22 @@ def lock_transient(corner, out):
     figure.savefig(out / f"lock_{corner}.png")
     plt.close(figure)
 
-    if transistor.is_file():
-        data = ngspice.read_wrdata(transistor)
-        t = data[:, 0]
-        ref = measure.crossings(t, data[:, 1], half)
-        fb = measure.crossings(t, data[:, 2], half)
-        ref = ref[ref > fb[0] - 2e-9]
-        errors = measure.phase_errors(ref, fb)
+    runs = [(tag, folder / "transistor" / tag / f"{tag}.txt") for tag in ("late", "early")]
+    runs = [(tag, path) for tag, path in runs if path.is_file()]
+    if runs:
         figure, axes = plt.subplots(figsize=(5, 2.8), dpi=110)
-        axes.plot(np.arange(errors.size), errors * 1e12, marker="o")
+        for tag, path in runs:
+            data = ngspice.read_wrdata(path)
+            t = data[:, 0]
+            ref = measure.crossings(t, data[:, 1], half)
+            fb = measure.crossings(t, data[:, 2], half)
+            ref = ref[-11:]   # the run ends 10.5 reference periods after its first edge past the release
+            errors = measure.phase_errors(ref, fb)
+            axes.plot(np.arange(errors.size), errors * 1e12, marker="o", label=f"reference {tag}")
         axes.set_xlabel("reference cycle")
         axes.set_ylabel("phase error (ps)")
-        axes.set_title(f"Ten reference cycles on transistors alone, {corner}", fontsize=8)
+        axes.set_title(f"Ten reference cycles on the analog top (transistors), {corner}", fontsize=8)
+        axes.legend(fontsize=7)
         axes.grid(alpha=0.3)
         figure.text(0.01, 0.005, STAMP, fontsize=5, color="0.5")
         figure.tight_layout()
