@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 7904ed4, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit a52f304, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +24,13 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - 2.566
      - 2.093
      - 3.166
-     - osc bench, schematic, settled (signoff sim)
+     - osc bench, schematic, settled
    * - highest frequency, band 7 at vi = 0.80 V (GHz)
      - at least 4.0
      - 5.214
      - 4.108
      - 6.456
-     - osc bench, schematic, settled (signoff sim)
+     - osc bench, schematic, settled
    * - smallest overlap of neighbouring bands (%)
      - at least 20
      - 73.4
@@ -87,40 +87,40 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 15.4
-     - 21.1
-     - 16.2
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss (``signoff sim``, 5c83d57)
+     - 14.9
+     - 16.6
+     - 20.6
+     - loop bench, late and early runs on the analog top
    * - ring cycles over ten feedback periods, less 10 N
      - 0
      - 0
      - 0
      - 0
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss (``signoff sim``, 5c83d57)
+     - loop bench, late and early runs on the analog top
    * - share of the start error removed (%)
      - at least 25
-     - 65.3
-     - 178
-     - 71.8
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss, one run with drift (``signoff sim``, 5c83d57)
+     - 65.4
+     - 52.9
+     - 76.1
+     - loop bench, late and early runs on the analog top
    * - static phase error at the PFD (ps)
      - at most 25
      - 1.08
-     - 1.39 (``signoff sim``, 5c83d57)
-     - 1.64 (loop_top, ``signoff sim``, f2ed661)
+     - 1.39
+     - 1.73
      - loop bench, settling run (ring and dividers fitted)
    * - both supplies in lock (mW)
      - at most 35 at tt
      - 19.8
      - 16.3
      - 23.9
-     - loop_top bench outside CI, late and early runs on the analog top (tt and ff); first bench with a held start at ss (``signoff sim``, 5c83d57)
+     - loop bench, late and early runs on the analog top
    * - model against the settling run, 1 ns step (% of the step)
      - at most 20
-     - 2.79
-     - no figure
-     - 4.59
-     - loop_top bench outside CI, model fitted at the corner
+     - 2.77
+     - 3.82
+     - 6.00
+     - loop bench, model fitted at the corner against the settling run
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0
@@ -134,7 +134,7 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The duty rows come from ``signoff sim signoff/txclock.toml dcc`` at each corner, run outside CI. At ss the bench's ring deck needs a held start, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.94% at ss (sample 2, corrector 50.25%).
+The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck needed a held start in all five samples of that run, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.94% at ss (sample 2, corrector 50.25%).
 
 Random jitter is not in the table: the model bench does not print it yet, and the noise bench's estimate is given under Random jitter below. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -142,9 +142,9 @@ Random jitter is not in the table: the model bench does not print it yet, and th
 How the figures are defined
 ---------------------------
 
-The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench in this tree does not print it yet (model_agreement in signoff/pending).
+The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench prints it at every corner. The oscillator fitted for the settling run comes from ring runs that take the frequency 2 to 7 ns after the ring's start, before the ring has settled (Design failures, Ring fit runs before the ring settles), so its frequency is a few hundred ppm off the settled ring's, alike at every point.
 
-The runs on transistors of the loop_top bench instantiate the analog top. That bench runs outside CI, because it takes 57 to 86 minutes a corner. The loop bench that CI runs is the first one, which wires the blocks itself and runs ten cycles on transistors alone from 15 ps off the settled phase. At ff it reads 77.3 ps and -438%, from the ring's start-up drift. Each holds the PFD from its start until the ring has settled, which takes 27.5 ns at tt and 38.3 ns at ff, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. The figures at tt and ff come from `signoff sim` runs of this bench, and the ss column still holds the first bench's single run, whose correction included drift.
+The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 33.7 ns at tt, 51.7 ns at ss and 36.3 ns at ff in the CI run of a52f304, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.4%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
 
 Lock time
 ---------
@@ -446,7 +446,7 @@ No block is drawn, so no area is measured, and the logic has not been through it
 Plots
 -----
 
-The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit 2943e5a, whose ring, converter, pumps, filter and loop bench this tree still has. The tuning plot comes from the old osc bench, measured 2 to 3.5 ns after the start kick, and is within 0.4% of the settled figures at the ends of the range. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
+The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit a52f304: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
 
 .. image:: img/tuning_tt.png
 .. image:: img/lock_tt.png

@@ -100,8 +100,10 @@ def lock_transient(corner, out):
         for tag, path in runs:
             data = ngspice.read_wrdata(path)
             t = data[:, 0]
-            ref = measure.crossings(t, data[:, 1], half)
-            fb = measure.crossings(t, data[:, 2], half)
+            # the bench's threshold, half the supply, from the high level of ref past its overshoot
+            middle = 0.5 * float(np.percentile(data[:, 1], 95))
+            ref = measure.crossings(t, data[:, 1], middle)
+            fb = measure.crossings(t, data[:, 2], middle)
             ref = ref[-11:]   # the run ends 10.5 reference periods after its first edge past the release
             errors = measure.phase_errors(ref, fb)
             axes.plot(np.arange(errors.size), errors * 1e12, marker="o", label=f"reference {tag}")
