@@ -28,8 +28,6 @@ TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 SETTLE_TIME = 2.6e-6
 SETTLE_EXTENSIONS = 2
 TAIL_LIMIT = 1e-12
-RING_SETTLE = 2e-9
-RING_WINDOW = 5e-9
 
 # Corner from the sign-off command
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -113,9 +111,9 @@ def reference(delay):
             "xrefbuf ref_in ref vdd 0 refbuf\n")
 
 
-def ring_with_loads(band):
-    """Ring, its prescaler and corrector loads, as in the whole loop."""
-    return (code_bits("band", band, 3) + code_bits("code", DUTY_CODE, 6)
+def ring_with_loads():
+    """Ring, its prescaler and corrector loads, as in the whole loop (band bits from the deck)."""
+    return (code_bits("code", DUTY_CODE, 6)
             + level("mc_stub", 0) +
             "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
             "xprescaler o2p o2n mc_stub ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
@@ -140,69 +138,131 @@ def bias_sinks(names):
 
 # Free-running ring
 
-def ring_deck(band, vi, vp, name):
-    return (deck_head(f"loop bench ring run, band {band}, vi {vi:.5f} V, vp {vp:.5f} V")
+# Each ring run waits out the start once, as the osc bench does: the ring and its bias drift
+# by up to 430 ppm for 30 to 50 ns after the start (the probe on the top), so the first
+# setting is read from 40 to 45 ns, after a check that 25 to 35 ns and 35 to 45 ns agree.
+# The run then steps the band code (read 1 ns after the switch) or vi and vp (18 ns after
+# the step, as in the osc bench) by smooth tanh steps, which set no breakpoints.
+RING_START = 45e-9
+RING_WINDOW = 5e-9
+BAND_WAIT = 1e-9
+CONTROL_WAIT = 18e-9
+START_TOLERANCE = 1e-4
+PRESCALE = 4                     # every fourth ring period is longer, so windows hold multiples of 4
+
+
+def steps(values, times):
+    """A smooth step expression through values, switching at times (the first value from 0)."""
+    text = f"{values[0]:.6g}"
+    for before, after, at in zip(values, values[1:], times):
+        if after != before:
+            text += f"{after - before:+.6g}*up({at:.6e})"
+    return text
+
+
+def stepped_bits(prefix, codes, times, width):
+    """The bits of a code that steps through codes, each through two kit inverters."""
+    lines = ""
+    for bit in range(width):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines += (f"blevel_{prefix}{bit} level_{prefix}{bit} 0 v={{vdd}}*({steps(levels, times)})\n"
+                  f"xlevel_{prefix}{bit}_a level_{prefix}{bit}_b level_{prefix}{bit} vdd 0 sg13g2_inv_1\n"
+                  f"xlevel_{prefix}{bit}_b {prefix}{bit} level_{prefix}{bit}_b vdd 0 sg13g2_inv_1\n")
+    return lines
+
+
+def ring_schedule(settings):
+    """Switch times and measuring windows for a run through settings of (band, vi, vp)."""
+    switches, windows = [], [(RING_START - RING_WINDOW, RING_START)]
+    end = RING_START
+    for before, after in zip(settings, settings[1:]):
+        wait = BAND_WAIT if before[1:] == after[1:] else CONTROL_WAIT
+        switches.append(end)
+        windows.append((end + wait, end + wait + RING_WINDOW))
+        end += wait + RING_WINDOW
+    return switches, windows, end
+
+
+def ring_deck(settings, name):
+    switches, _, stop = ring_schedule(settings)
+    bands, vis, vps = zip(*settings)
+    return (deck_head(f"loop bench ring run through {len(settings)} settings")
+            + ".func up(t0) {0.5*(1+tanh((time-t0)/10p))}\n"
             + supplies() + bias_block() + bias_sinks(["ibias_p", "ibias_i"])
-            + f"vvi vi 0 {vi:.6f}\nvvp vp 0 {vp:.6f}\n"
+            + f"bvi vi 0 v={steps(vis, switches)}\nbvp vp 0 v={steps(vps, switches)}\n"
             "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
             "vsense ictl_in ictl 0\n"
-            + ring_with_loads(band) +
+            + stepped_bits("band", bands, switches, 3) + ring_with_loads() +
             ".control\nset num_threads=1\nsave v(o1p) v(o1n) i(vsense)\n"
-            f"tran 2p {RING_SETTLE + RING_WINDOW:.4e} 0 4p\n"
+            f"tran 2p {stop:.4e} 0 4p\n"
             f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense)\n"
             ".endc\n.end\n")
 
 
-def ring_run(band, vi, vp, tag):
+def ring_run(settings, tag):
+    """Frequency and tail current at each setting of one ring run, after its start has settled."""
     folder = WORK / "ring" / tag
-    simulate(ring_deck(band, vi, vp, "ring"), folder, "ring", RING_AIDS)
+    simulate(ring_deck(settings, "ring"), folder, "ring", RING_AIDS)
     data = ngspice.read_wrdata(folder / "ring.txt")
     t, swing, current = data[:, 0], data[:, 1], data[:, 2]
-    late = t >= RING_SETTLE
-    f = measure.frequency(t, swing, 0.0, start=RING_SETTLE)
-    return f, float(np.mean(current[late]))
+    edges = measure.crossings(t, swing, 0.0, "rise")
+    early = measure.window_frequency(edges, RING_START - 20e-9, RING_START - 10e-9, PRESCALE)
+    late = measure.window_frequency(edges, RING_START - 10e-9, RING_START, PRESCALE)
+    if abs(late / early - 1) > START_TOLERANCE:
+        raise SystemExit(f"loop bench: the ring run {tag} was still drifting at its first reading "
+                         f"({(late / early - 1) * 1e6:+.0f} ppm between 25 to 35 and 35 to 45 ns)")
+    note(f"ring run {tag}: {(late / early - 1) * 1e6:+.1f} ppm between 25 to 35 and 35 to 45 ns")
+    _, windows, _ = ring_schedule(settings)
+    return [(measure.window_frequency(edges, start, stop, PRESCALE),
+             float(np.mean(current[(t >= start) & (t <= stop)]))) for start, stop in windows]
 
 
-def ring_runs(settings):
-    workers = 2
-    with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda item: ring_run(*item), settings))
+def ring_runs(runs):
+    """Ring runs side by side, each a list of settings under a tag."""
+    with ThreadPoolExecutor(2) as pool:
+        return list(pool.map(lambda item: ring_run(*item), runs))
 
 
 def choose_band(target):
-    """Band search as the logic makes it, at vi = vp = vcm, on the transistor ring."""
+    """Band search as the logic makes it, at vi = vp = vcm, on the settled transistor ring.
+
+    One run reads every band; the search then goes through them as the logic does.
+    """
+    order = [4, 0, 1, 2, 3, 5, 6, 7]
+    results = ring_runs([([(band, VCM, VCM) for band in order], "bands")])[0]
+    frequency = {band: f for band, (f, _) in zip(order, results)}
     low, high = 0, 7
-    seen = {}
     while low < high:
         middle = (low + high + 1) // 2
-        seen[middle] = ring_runs([(middle, VCM, VCM, f"band{middle}")])[0][0]
-        if seen[middle] > target:
+        if frequency[middle] > target:
             high = middle - 1
         else:
             low = middle
-    for band in (low, low + 1):
-        if 0 <= band <= 7 and band not in seen:
-            seen[band] = ring_runs([(band, VCM, VCM, f"band{band}")])[0][0]
-    candidates = [band for band in (low, low + 1) if band in seen]
-    best = min(candidates, key=lambda band: abs(seen[band] - target))
-    for band in sorted(seen):
-        note(f"band {band} runs at {seen[band] / 1e9:.4f} GHz at vcm (transistor ring)")
+    candidates = [band for band in (low, low + 1) if 0 <= band <= 7]
+    best = min(candidates, key=lambda band: abs(frequency[band] - target))
+    for band in sorted(frequency):
+        note(f"band {band} runs at {frequency[band] / 1e9:.4f} GHz at vcm (transistor ring)")
     return best
 
 
 def fit_oscillator(band):
     """Ring frequency against its tail current, from vi and vp points on transistors."""
-    settings = [(band, vi, VCM, f"fit_vi{vi:.2f}") for vi in (0.35, 0.45, 0.58, 0.70, 0.80)]
-    settings += [(band, VCM, vp, f"fit_vp{vp:.2f}") for vp in (0.45, 0.71)]
-    results = ring_runs(settings)
+    first = [(band, VCM, VCM), (band, 0.45, VCM), (band, 0.35, VCM)]
+    second = [(band, 0.70, VCM), (band, 0.80, VCM), (band, VCM, 0.45), (band, VCM, 0.71)]
+    runs = ring_runs([(first, "fit_low"), (second, "fit_high")])
+    measured = dict(zip(first + second, runs[0] + runs[1]))
+    settings = [(band, vi, VCM) for vi in (0.35, 0.45, VCM, 0.70, 0.80)]
+    settings += [(band, VCM, vp) for vp in (0.45, 0.71)]
+    results = [measured[setting] for setting in settings]
     frequency = np.array([f for f, _ in results])
     current = np.array([i for _, i in results])
     center = float(np.mean(current))
     f2, f1, f0 = np.polyfit(current - center, frequency, 2)
     residual = np.max(np.abs(np.polyval([f2, f1, f0], current - center) - frequency) / frequency)
     vi_points = np.array([s[1] for s in settings[:5]])
-    note(f"fit of band {band}: {len(settings)} ring runs, largest residual {residual * 100:.3f}%")
-    for (b, vi, vp, _), (f, i) in zip(settings, results):
+    note(f"fit of band {band}: {len(settings)} settings in two ring runs, largest residual "
+         f"{residual * 100:.3f}%")
+    for (b, vi, vp), (f, i) in zip(settings, results):
         note(f"  vi {vi:.3f} V, vp {vp:.3f} V: ictl {i * 1e6:.1f} uA, {f / 1e9:.4f} GHz")
     return dict(f0=f0, f1=f1, f2=f2, i0=center,
                 vi_curve=(vi_points, frequency[:5]))

@@ -309,6 +309,20 @@ def frequency_halves(crossings, start, cycles, blocks):
                 periods=2 * half)
 
 
+def window_frequency(edges, start, stop, multiple=1):
+    """Mean frequency over the most whole groups of multiple cycles inside start to stop.
+
+    A divider that lengthens every multiple-th period biases any other count of cycles.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    cycles = (inside.size - 1) // multiple * multiple
+    if cycles < 2 * multiple:
+        raise MeasureError(f"{inside.size} edges in {start:g} to {stop:g} s, "
+                           f"{2 * multiple + 1} needed for a window")
+    return cycles / (inside[cycles] - inside[0])
+
+
 def mean_power(t, current, voltage, start, stop):
     """Mean power drawn from a supply between start and stop.
 
