@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit a52f304, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit a6deace, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +87,9 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 14.9
-     - 16.6
-     - 20.6
+     - 15.0
+     - 17.0
+     - 17.3
      - loop bench, late and early runs on the analog top
    * - ring cycles over ten feedback periods, less 10 N
      - 0
@@ -99,15 +99,15 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - loop bench, late and early runs on the analog top
    * - share of the start error removed (%)
      - at least 25
-     - 65.4
+     - 65.3
      - 52.9
-     - 76.1
+     - 71.6
      - loop bench, late and early runs on the analog top
    * - static phase error at the PFD (ps)
      - at most 25
-     - 1.08
-     - 1.39
-     - 1.73
+     - 1.03
+     - 1.56
+     - 2.07
      - loop bench, settling run (ring and dividers fitted)
    * - both supplies in lock (mW)
      - at most 35 at tt
@@ -117,9 +117,9 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - loop bench, late and early runs on the analog top
    * - model against the settling run, 1 ns step (% of the step)
      - at most 20
-     - 2.77
-     - 3.82
-     - 6.00
+     - 2.97
+     - 4.48
+     - 4.40
      - loop bench, model fitted at the corner against the settling run
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
@@ -142,9 +142,9 @@ Random jitter is not in the table: the model bench does not print it yet, and th
 How the figures are defined
 ---------------------------
 
-The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench prints it at every corner. The oscillator fitted for the settling run comes from ring runs that take the frequency 2 to 7 ns after the ring's start, before the ring has settled (Design failures, Ring fit runs before the ring settles), so its frequency is a few hundred ppm off the settled ring's, alike at every point.
+The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench prints it at every corner. The oscillator fitted for the settling run comes from ring runs that wait out the ring's start (45 ns, with its last two 10 ns windows within 100 ppm) and then step vi and vp, reading each setting 18 ns after its step.
 
-The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 33.7 ns at tt, 51.7 ns at ss and 36.3 ns at ff in the CI run of a52f304, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.4%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
+The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 30.1 ns at tt, 52.5 ns at ss and 47.0 ns at ff in the CI run of a6deace, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
 
 Lock time
 ---------
@@ -446,7 +446,7 @@ No block is drawn, so no area is measured, and the logic has not been through it
 Plots
 -----
 
-The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit a52f304: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
+The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit a6deace: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
 
 .. image:: img/tuning_tt.png
 .. image:: img/lock_tt.png

@@ -103,13 +103,13 @@ Review of the first loop
    * - L1
      - The ten cycles on transistors could pass without a working loop. The error kept falling about 4 ps a cycle after it crossed the settled phase, and with dead pumps a ring 47 ppm fast still read 25% of correction. The ff miss was the same start-up drift.
      - blocks lock_corners, voids lock_correction
-     - The loop bench holds the PFD (pfd_hold) until the whole loop's ring has settled, measured from the deck's own start at each corner as the time after which every window of one feedback period of ring cycles stays within 20 ppm of the final frequency. It then takes the ring's frequency over at least four feedback periods and requires the two halves to agree within 30 ppm. Two decks started 15 ps late and 15 ps early run side by side, and correction_pct comes from half the difference of their error sequences, so a dead loop reads 0% and a wrong sign reads negative. In the CI run of a52f304 the ring settled from 33.7 ns at tt, 51.7 ns at ss and 36.3 ns at ff.
-     - pytest cases of the correction on pure drift (0%, under 25%), on a known share and on a wrong sign. The loop bench in CI, on the analog top (CI run of a52f304): the largest error over the ten cycles is 14.9, 16.6 and 20.6 ps and correction_pct 65.4, 52.9 and 76.1% at tt, ss and ff, where the first bench read 77.3 ps and -438% at ff.
+     - The loop bench holds the PFD (pfd_hold) until the whole loop's ring has settled, measured from the deck's own start at each corner as the time after which every window of one feedback period of ring cycles stays within 20 ppm of the final frequency. It then takes the ring's frequency over at least four feedback periods and requires the two halves to agree within 30 ppm. Two decks started 15 ps late and 15 ps early run side by side, and correction_pct comes from half the difference of their error sequences, so a dead loop reads 0% and a wrong sign reads negative. In the CI run of a6deace the ring settled from 30.1 ns at tt, 52.5 ns at ss and 47.0 ns at ff.
+     - pytest cases of the correction on pure drift (0%, under 25%), on a known share and on a wrong sign. The loop bench in CI, on the analog top (CI run of a6deace): the largest error over the ten cycles is 15.0, 17.0 and 17.3 ps and correction_pct 65.3, 52.9 and 71.6% at tt, ss and ff, where the first bench read 77.3 ps and -438% at ff.
    * - L2
      - The IP's top netlist was never simulated. The loop bench wired the blocks itself, with a separate filter hold and a lighter ref load.
      - voids the whole-loop rows as evidence
      - The top got a pfd_hold input, which the logic drives, for the state with the PFD held and vi kept. The late and early runs instantiate spice/txclock.spice. Outside it are only the reference through 50 ohm with 100 ps edges, the codes and holds through kit inverters on a bench supply of their own, 50 fF and 30 fF of route on each output side, and kit flip-flops clocked by ref with fb4, cmp, vi_low and vi_high on their data pins, with the routes of those nets.
-     - The loop bench in CI (CI run of a52f304), with count_error 0 and power 19.8, 16.3 and 23.9 mW at tt, ss and ff on the top. The first bench, which wired the blocks itself, is gone.
+     - The loop bench in CI (CI run of a6deace), with count_error 0 and power 19.8, 16.3 and 23.9 mW at tt, ss and ff on the top. The first bench, which wired the blocks itself, is gone.
    * - L3
      - cml2cmos puts sg13_lv gates on a level shifted down from vcc, about 2 V on them while disabled, and at 125 C with vcc 2.625 V and vdd 1.14 V (ff) N = 32 lost an edge at 5.1 GHz.
      - breaks the divider at an allowed crossing, oxide stress
@@ -129,7 +129,7 @@ Review of the first loop
      - Static phase at ss read -22.8 ps in the pump's zero-charge note and 1.38 ps in the loop bench, and the bench's settling time constant (330 ns at tt, 29 ns at ff) did not match waveforms that looked alike.
      - doubts static_phase
      - The note's figure came from a deck that was never kept and could not be reproduced, so it was withdrawn. The pump bench finds the zero-charge point at the PFD's pins itself, and at the loop bench's settled vi at ss (0.688 V) it gives +5.0 ps against the loop bench's +1.38 ps, the difference being the fitted oscillator's lighter fb driver. The tail fit now takes the whole record with a damped pair, a real pole and a slower term, weighted so that the last picoseconds count. On the settling runs it reads a main decay of 69 ns at tt and 110 ns at ff, with the zero crossing at cycle 17.8 and 15.7 and 16.9% and 19.7% undershoot, so the two corners now agree with their waveforms. The model fitted at the same corner takes the same 1 ns step, and the bench prints model_error_pct.
-     - A pytest case of the tail fit with a large fast and a small slow term (tail over 1 ps), and one of model_error_pct with the loop gain off by 2 (over 20%). The loop bench in CI (CI run of a52f304): model_error_pct 2.77, 3.82 and 6.00% and static_phase 1.08, 1.39 and 1.73 ps at tt, ss and ff. The pump bench (zero_charge_skew_ps). Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi).
+     - A pytest case of the tail fit with a large fast and a small slow term (tail over 1 ps), and one of model_error_pct with the loop gain off by 2 (over 20%). The loop bench in CI (CI run of a6deace): model_error_pct 2.97, 4.48 and 4.40% and static_phase 1.03, 1.56 and 2.07 ps at tt, ss and ff. The pump bench (zero_charge_skew_ps). Open: at ss the zero-charge point spans -40.4 to +8.5 ps over the lock window (pump_static_phase_vi).
    * - L7
      - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
      - doubts duty_trimmed
@@ -138,5 +138,5 @@ Review of the first loop
    * - L8
      - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
      - costs margin against CI's limit
-     - Every bench has its own time-out, and the wall time of CI and of each bench is in the README. The osc bench runs in one transient. The loop bench on the analog top runs its probe beside the settling run and the model fit, and its late and early runs side by side. The whole of .ci/run on a clean clone of a52f304 took 45.4 minutes.
-     - The README, with the wall time of that CI run and of each of its benches. Open: 45.4 minutes is over the 30 minutes that the specification aims at (bench_wall_time).
+     - Every bench has its own time-out, and the wall time of CI and of each bench is in the README. The osc bench runs in one transient. The loop bench on the analog top runs its probe beside the settling run and the model fit, and its late and early runs side by side. The whole of .ci/run on a clean clone of a6deace took 55.4 minutes.
+     - The README, with the wall time of that CI run and of each of its benches. Open: 55.4 minutes is over the 30 minutes that the specification aims at (bench_wall_time).

@@ -125,7 +125,7 @@ Loop bench near its time limit
    The first run of the bench in this form at tt was stopped by signoff at its former 45-minute limit, on a machine with a load of 9 to 13 on 8 cores. The bench now has 90 minutes and starts the model fit beside the settling run and the probe. Run with tt and ff side by side on four shared ngspice runs, it took 57.3 minutes at tt and 85.8 at ff. At ff the 64 ns probe left fewer than four feedback periods after the ring settled at 38.3 ns, so the bench repeated it at 100 ns (another 25 minutes), and each probe spent about 3 minutes on the two aids that found no operating point before the ring kick. The late and early runs of about 120 to 130 ns took 21 minutes at tt and 33 at ff. The first probe was then made 80 ns, enough at tt and ff (31.1 and 37.6 ns of settling in the next runs), and is now 100 ns for ss (Analog top without an operating point at ss).
 
 Repaired loop bench too long for CI
-   In a CI run of 118208f with the repaired loop bench as the loop bench, the other benches held the cores for the first 19 minutes, and at ff its band search alone was still running after 16 minutes. With the 57 to 86 minutes that the bench took a corner in signoff sim runs then, CI would have passed its 120 minutes, so that run was stopped and the bench ran outside CI as benches/loop_top.py for a while. Most of those minutes were the load of the machine and the repeated ff probe. In signoff sim runs of the next tree, with the three corners side by side on the 8 cores, the held start as the top's first aid and no probe repeated, the bench took 21.5 minutes at tt: 1.6 for the band search and ring fit, 8.3 for the 80 ns probe beside the settling run and the model fit, and 11.4 for the late and early runs of 124.8 ns. It is now the loop bench that CI runs, and the first bench, which wired the blocks itself, is gone. In the CI run of a52f304 it took 24.3, 25.5 and 30.3 minutes at tt, ss and ff, and the whole of .ci/run 45.4 minutes.
+   In a CI run of 118208f with the repaired loop bench as the loop bench, the other benches held the cores for the first 19 minutes, and at ff its band search alone was still running after 16 minutes. With the 57 to 86 minutes that the bench took a corner in signoff sim runs then, CI would have passed its 120 minutes, so that run was stopped and the bench ran outside CI as benches/loop_top.py for a while. Most of those minutes were the load of the machine and the repeated ff probe. In signoff sim runs of the next tree, with the three corners side by side on the 8 cores, the held start as the top's first aid and no probe repeated, the bench took 21.5 minutes at tt: 1.6 for the band search and ring fit, 8.3 for the 80 ns probe beside the settling run and the model fit, and 11.4 for the late and early runs of 124.8 ns. It is now the loop bench that CI runs, and the first bench, which wired the blocks itself, is gone. In the CI run of a52f304 it took 24.3, 25.5 and 30.3 minutes at tt, ss and ff, and the whole of .ci/run 45.4 minutes. With the ring runs waiting out the ring's start (Ring fit runs before the ring settles), the CI run of a6deace took 30.8, 31.5 and 39.6 minutes and 55.4 minutes in all.
 
 First bench broken by the mended tail fit
    When the first loop bench went back into CI beside the repaired one, it still unpacked three values from the tail fit, which the repair had extended to five (two for the slow term). A CI run of fe3f778 stopped it at every corner right after the settling run. The bench now reads the fit's fields by name and prints the slow term as well.
@@ -134,10 +134,10 @@ Analog top without an operating point at ss
    The first loop bench's whole-loop probe at ss, and the repaired bench's probe on the analog top, found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu, with NaN in the bias block's bandgap npn13G2. On the top the held start failed too, in its first reduced deck (the top without the prescaler), with the same NaN. 100 MOhm and 1 GOhm shunts on every node found the point, and gmin 1e-10, gmin stepping alone, source stepping alone and more Newton iterations did not (one 20 ps run of each at ss). The shunted start now takes every node's .ic from the deck's own operating point with 1 GOhm shunts and runs the deck with its 10 GOhm, so the circuit is the one of the other corners. It is the top's second aid, after the held start. From it the ring drifts from +620 ppm and settles within 20 ppm at 50.7 ns (against 31 ns at tt and 38 ns at ff from the held start), so the first probe is now 100 ns and leaves four feedback periods after that.
 
 Ring fit deck without an operating point at ff
-   In the CI run of 7904ed4 the first loop bench at ff stopped in its ring fit, where the deck for band 1 at vi 0.35 V found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu (timestep too small at the initial timepoint in the ring's xqref). The same deck failed twice more when run alone, so the failure is repeatable. The bench reached its settling run at ff in the CI run of fe3f778, with the same circuits and fit code, and the cause of the change was not found. The held start alone, without the kick, starts the deck, while the kick and the held start together do not. Both are now among the ring decks' aids, after the kick and before klu. In a signoff sim run at ff of the loop bench in this form, 8 of the 11 ring decks started with the kick and the other 3 with the held start alone, and the band search and fit took 5.2 minutes.
+   In the CI run of 7904ed4 the first loop bench at ff stopped in its ring fit, where the deck for band 1 at vi 0.35 V found no operating point with 10 GOhm or 1 TOhm shunts, the ring kick or klu (timestep too small at the initial timepoint in the ring's xqref). The same deck failed twice more when run alone, so the failure is repeatable. The bench reached its settling run at ff in the CI run of fe3f778, with the same circuits and fit code, and the cause of the change was not found. The held start alone, without the kick, starts the deck, while the kick and the held start together do not. Both are now among the ring decks' aids, after the kick and before klu. In a signoff sim run at ff of the loop bench in this form, 8 of the 11 ring decks started with the kick and the other 3 with the held start alone, and the band search and fit took 5.2 minutes. Since the ring runs became three longer ones (Ring fit runs before the ring settles), all three start with the kick at ff.
 
-Ring fit runs before the ring settles (open)
-   The loop bench's band search and oscillator fit still run the ring with its loads for 7 ns and take the frequency from 2 to 7 ns, while the ring and its bias drift for 30 to 50 ns after the start (the probe on the top read -258 ppm at 4 ns and -44 ppm at 2 ns at tt against its settled frequency, and -430 ppm at 3 ns at ff). Those runs set the band, the fitted oscillator of the settling run and the first preset of vi. The probe on the settled top then sets the preset of the late and early runs, and an offset of a few hundred ppm that is alike at every point changes the fitted gain by a few hundred ppm of itself, so the loop's figures move by far less than their margins, but the fit is not the settled ring's. Runs of 45 ns would take the band search and fit from 1.6 to about 10 minutes a corner at tt and longer at ff, where three of the eleven decks need the held start. A single run that waits out the start once and then steps vi, as the osc bench does, is the fix to try.
+Ring fit runs before the ring settles
+   The loop bench's band search and oscillator fit ran the ring with its loads for 7 ns and took the frequency from 2 to 7 ns, while the ring and its bias drift for 30 to 50 ns after the start (the probe on the top read -258 ppm at 4 ns against its settled frequency at tt, and -430 ppm at 3 ns at ff). Those runs set the band, the fitted oscillator of the settling run and the first preset of vi, so the fit was not the settled ring's. Eleven runs of 45 ns would have taken the band search and fit from 1.6 to about 10 minutes a corner at tt. The bench now runs the ring as the osc bench does: one run for the band search reads every band at vcm, and two runs side by side read the fit's seven settings of vi and vp on the chosen band. Each run waits 45 ns, reads its first setting from 40 to 45 ns and stops unless 25 to 35 ns and 35 to 45 ns agree within 100 ppm, then steps the band code (read 1 ns after the switch) or vi and vp (read 18 ns after the step) by smooth tanh steps. In the CI run of a6deace the two windows agreed within 18, 10 and 89 ppm at tt, ss and ff (at ff the kick starts the runs and they settle more slowly), and the band search and fit took 7.6, 6.5 and 9.8 minutes.
 
 Late run without an operating point at ss
    The first run of the bench at ss found the probe's operating point with 10 GOhm shunts, but the late run, whose preset vi was 1.4 mV lower (0.6866 against 0.6880 V), found none with the same aid, and the late and early runs were allowed the probe's aid alone. The runs now go on to the next aids, the ring kick among them. A run that starts with another aid than the probe's no longer shares the probe's settling time, so the bench then compares the ring's frequency over the two feedback periods before the release and stops if they differ by more than 30 ppm.

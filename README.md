@@ -25,7 +25,7 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit a52f304, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit a6deace, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -41,12 +41,12 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 14.9 | 16.6 | 20.6 | loop bench, late and early runs on the analog top |
+| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 15.0 | 17.0 | 17.3 | loop bench, late and early runs on the analog top |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, late and early runs on the analog top |
-| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 65.4 | 52.9 | 76.1 | loop bench, late and early runs on the analog top |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 1.08 | 1.39 | 1.73 | loop bench, settling run (ring and dividers fitted) |
+| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 65.3 | 52.9 | 71.6 | loop bench, late and early runs on the analog top |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 1.03 | 1.56 | 2.07 | loop bench, settling run (ring and dividers fitted) |
 | power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 | 23.9 | loop bench, late and early runs on the analog top |
-| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.77 | 3.82 | 6.00 | loop bench, model fitted at the corner |
+| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.97 | 4.48 | 4.40 | loop bench, model fitted at the corner |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
@@ -59,25 +59,25 @@ A repaired ring (its clamp set by its own current and a re-centred span), a 100 
 
 ## Wall time
 
-The whole of `.ci/run` on a clean clone of commit a52f304 with an empty HOME took 45.4 minutes (2722 s) on the 8 cores, with nothing else running: the spec check 38.3 minutes and the faults check 6.7. That is inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the spec check's length: it started about 8 minutes in and took 24.3 to 30.3 minutes a corner.
+The whole of `.ci/run` on a clean clone of commit a6deace with an empty HOME took 55.4 minutes (3324 s) on the 8 cores, with nothing else running: the spec check 47.4 minutes and the faults check 7.5. That is inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the spec check's length: it started about 8 minutes in and took 30.8 to 39.6 minutes a corner. The run of the commit before it, a52f304, whose ring runs read the ring 2 to 7 ns after its start, took 45.4 minutes.
 
-Wall time of each bench in minutes in that run, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own).
+Wall time of each bench in minutes in the run of a6deace, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| codes | 5.9 | 5.8 | 6.5 |
-| dcc | 1.8 to 2.7 a sample | 2.2 to 2.6 a sample | 1.9 to 2.2 a sample |
-| logic | 0.2 |  |  |
-| loop | 24.3 | 25.5 | 30.3 |
-| model | 5.5 | 5.7 | 8.0 |
-| osc | 5.8 | 5.3 | 7.4 |
-| pump | 0.9 to 1.3 a sample | 1.0 to 1.1 a sample | 1.3 to 1.9 a sample |
-| faults: band_bits_reversed (osc) | 5.3 | 4.9 | 6.6 |
-| faults: ripple_capacitor_large (model) | 3.7 | 3.8 | 5.1 |
-| faults: band_search_direction (logic) | 0.3 |  |  |
+| codes | 4.5 | 4.6 | 5.4 |
+| dcc | 1.7 to 2.5 a sample | 2.1 to 2.5 a sample | 1.9 to 2.1 a sample |
+| logic | 0.3 |  |  |
+| loop | 30.8 | 31.5 | 39.6 |
+| model | 4.7 | 4.9 | 6.7 |
+| osc | 5.5 | 5.3 | 7.6 |
+| pump | 1.0 to 1.3 a sample | 1.0 to 1.2 a sample | 1.3 to 2.0 a sample |
+| faults: band_bits_reversed (osc) | 6.0 | 5.5 | 7.5 |
+| faults: ripple_capacitor_large (model) | 4.2 | 4.2 | 5.7 |
+| faults: band_search_direction (logic) | 0.4 |  |  |
 | noise (outside CI, `make noise`, an earlier tree) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
-The loop bench's stages in that run: band search and ring fit 2.6, 2.6 and 7.4 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 10.9, 12.6 and 10.6, and the late and early runs side by side 10.7, 10.2 and 12.2. The noise row comes from `make noise` runs on a shared machine, not from CI.
+The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 10.4, 12.1 and 13.4, and the late and early runs side by side 12.9, 12.8 and 16.4. The noise row comes from `make noise` runs on a shared machine, not from CI.
 
 ## Layout of the repository
 
