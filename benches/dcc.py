@@ -74,15 +74,10 @@ VI_MIDDLE = 0.58
 Aid = ngspice.Aid
 
 
-def _vi_from_middle(text):
-    return re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_MIDDLE} 0.1n \1)", text,
-                  flags=re.MULTILINE)
-
-
 AIDS = [Aid("rshunt=1e10"), Aid("rshunt=1e10 and a held start", held=True),
         Aid("rshunt=1e9", "rshunt=1e9"), Aid("rshunt=1e12", "rshunt=1e12"),
         Aid("rshunt=1e10 klu", "rshunt=1e10 klu"),
-        Aid(f"rshunt=1e10 and vi from {VI_MIDDLE} V", edit=_vi_from_middle)]
+        Aid(f"rshunt=1e10 and vi from {VI_MIDDLE} V", edit=ngspice.vi_stepped_from(VI_MIDDLE))]
 
 
 def simulate(deck, folder, name):

@@ -350,9 +350,9 @@ KICK_TOP = "ikick 0 xtop.o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
 # timepoint, and the held start alone ran. At ss every one of those found no operating point
 # (NaN in the bias block's bandgap npn13G2), and the shunted start ran: every node starts
 # from the deck's own operating point with 1 GOhm shunts, and the run keeps its 10 GOhm.
+HELD = Aid("rshunt=1e10 and a held start", held=True)
 SHUNTED = Aid("rshunt=1e10 and a shunted start (rshunt=1e9)", start_options="rshunt=1e9")
-TOP_AIDS = sorted(kicked(KICK_TOP), key=lambda aid: not (aid.held and not aid.lines))
-TOP_AIDS.insert(1, SHUNTED)
+TOP_AIDS = [HELD, SHUNTED] + [aid for aid in kicked(KICK_TOP) if aid != HELD]
 PROBE_LENGTHS = (100e-9, 130e-9)  # ss settles at 51 ns from its shunted start, and four feedback periods follow
 SETTLE_STEP_CYCLES = 8
 SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value

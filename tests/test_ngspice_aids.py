@@ -48,3 +48,14 @@ def test_held_start_inside_a_top_needs_its_include(tmp_path):
 def test_run_with_aids_needs_the_option_line(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="no line"):
         ngspice.run_with_aids("* deck\n.end\n", tmp_path, "deck", [ngspice.Aid("plain")])
+
+
+def test_vi_stepped_from_moves_only_the_vi_source():
+    edit = ngspice.vi_stepped_from(0.58)
+    deck = "vvi vi 0 0.35\nvvp vp 0 0.58\n"
+    assert edit(deck) == "vvi vi 0 pwl(0 0.58 0.1n 0.35)\nvvp vp 0 0.58\n"
+    assert edit("vvp vp 0 0.58\n") == "vvp vp 0 0.58\n"
+
+
+def test_no_operating_point_is_an_ngspice_error():
+    assert issubclass(ngspice.NoOperatingPoint, ngspice.NgspiceError)

@@ -81,27 +81,20 @@ KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
 Aid = ngspice.Aid
 
 
-def _vi_from_middle(text):
-    return re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {VI_SETTLE} 0.1n \1)", text,
-                  flags=re.MULTILINE)
-
-
 AIDS = (Aid("rshunt=1e10"), Aid("rshunt=1e12", "rshunt=1e12"),
         Aid("rshunt=1e10 with a ring kick", lines=KICK),
         Aid("rshunt=1e12 with a ring kick", "rshunt=1e12", KICK),
         Aid("rshunt=1e10 klu", "rshunt=1e10 klu"),
         Aid("rshunt=1e10 with a ring kick and vi from the window's middle", lines=KICK,
-            edit=_vi_from_middle))
+            edit=ngspice.vi_stepped_from(VI_SETTLE)))
 
 
 def _run(deck, folder, name, aids=AIDS[:2] + AIDS[4:]):
     """Run a deck, with the next aid wherever no operating point is found."""
     try:
         ngspice.run_with_aids(deck, folder, name, aids, guard_seconds=1800)
-    except ngspice.NgspiceError as error:
-        if str(error).startswith("no operating point for "):
-            raise FitError(str(error)) from error
-        raise
+    except ngspice.NoOperatingPoint as error:
+        raise FitError(str(error)) from error
 
 
 # Filter, from the netlist's loopfilter with its pumps, vwin and converter attached

@@ -417,6 +417,18 @@ OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial t
                             "DC solution failed", "operating point failed")
 
 
+class NoOperatingPoint(NgspiceError):
+    """No aid found the deck's operating point."""
+
+
+def vi_stepped_from(start):
+    """An aid's edit: the vi source starts at start and steps to its own value by 0.1 ns."""
+    def edit(text):
+        return re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {start} 0.1n \1)", text,
+                      flags=re.MULTILINE)
+    return edit
+
+
 @dataclass(frozen=True)
 class Aid:
     label: str
@@ -436,6 +448,9 @@ def run_with_aids(deck_text, folder, name, aids, guard_seconds=None, note=None, 
         text = deck_text.replace(OPTION_LINE, f".option method=trap {aid.options}\n" + aid.lines, 1)
         if aid.edit is not None:
             text = aid.edit(text)
+        # logs of an earlier aid's reduced decks must not decide this one
+        for step in ("held1", "held2", "held3", "shunted"):
+            (folder / f"{name}_{step}.log").unlink(missing_ok=True)
         logs = [folder / f"{name}.log"]
         try:
             if aid.held:
@@ -453,7 +468,7 @@ def run_with_aids(deck_text, folder, name, aids, guard_seconds=None, note=None, 
             if not any(failure in output for failure in OPERATING_POINT_FAILURES):
                 raise
             if attempt + 1 == len(aids):
-                raise NgspiceError(f"no operating point for {folder / name}.sp with any of "
+                raise NoOperatingPoint(f"no operating point for {folder / name}.sp with any of "
                                    + ", ".join(aid.label for aid in aids)) from error
             if note is not None:
                 note(f"{name}: no operating point with {aid.label}, "
