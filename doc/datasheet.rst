@@ -178,7 +178,7 @@ The model bench measures 8.408 us at every N at tt and ss (model fitted at the c
 Random jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The noise bench (``make noise``, benches/noise/run.py) measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, takes the ring's noise currents from .noise at eight bias points of its cycle, and takes the noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer from .noise at their lock bias. Each source goes through the loop's transfer function and the sum is integrated from 100 kHz to 62.5 MHz. The figures below are that estimate, made on the schematic at N = 31 with the standard dual-path loop built from the bench's own measured gains.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The noise bench (``make noise``, benches/noise/run.py) measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, takes the ring's noise currents from .noise at eight bias points of its cycle, and takes the noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer from .noise at their lock bias. Each source goes through the loop's transfer function and the sum is integrated from 100 kHz to 62.5 MHz. The figures below are that estimate, made on the schematic at N = 31 with the standard dual-path loop built from the bench's own measured gains, in `make noise` runs recorded with commit 27f0a0f and not rerun on this tree.
 
 .. list-table::
    :header-rows: 1

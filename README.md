@@ -37,7 +37,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch; missed, gates nothing |
 | duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 | 47.58 to 52.42 | dcc bench, schematic, mismatch |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 | -60.4 to -56.8 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz (ps rms) | at most 6 (4.5 stretch) | no figure (estimate 39.8) | no figure (estimate 44.3) | no figure | the model bench does not print it; the estimates come from the noise bench outside CI, from simulated sensitivities and device noise on the schematic of an earlier tree |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz (ps rms) | at most 6 (4.5 stretch) | no figure (estimate 39.8) | no figure (estimate 44.3) | no figure | the model bench does not print it; the estimates come from `make noise` runs outside CI, recorded with commit 27f0a0f and not rerun since, from simulated sensitivities and device noise on the schematic |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
@@ -75,7 +75,7 @@ Wall time of each bench in minutes in the run of a6deace, from the start of each
 | faults: band_bits_reversed (osc) | 6.0 | 5.5 | 7.5 |
 | faults: ripple_capacitor_large (model) | 4.2 | 4.2 | 5.7 |
 | faults: band_search_direction (logic) | 0.4 |  |  |
-| noise (outside CI, `make noise`, an earlier tree) | 8.7 | 9.4 | stopped at 20 with no operating point |
+| noise (outside CI, `make noise`, recorded with 27f0a0f) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
 The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 10.4, 12.1 and 13.4, and the late and early runs side by side 12.9, 12.8 and 16.4. The noise row comes from `make noise` runs on a shared machine, not from CI.
 
