@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test tables loop osc logic dcc plots noise noise-plot signoff clean
+.PHONY: setup test tables loop osc logic dcc plots model noise-plot signoff clean
 
 setup: $(VENV)/.installed
 
@@ -41,9 +41,11 @@ dcc: setup
 plots: setup
 	$(PYTHON) -m txclock.plots
 
-# random jitter estimate at one corner, and its phase noise plot
-noise: setup
-	signoff sim signoff/txclock.toml noise --corner $(CORNER)
+# loop model at one corner: bandwidth, phase margin, lock time and the jitter estimate
+model: setup
+	signoff sim signoff/txclock.toml model --corner $(CORNER)
+
+# phase noise by source, from the last model run at that corner
 
 noise-plot: setup
 	$(PYTHON) -m txclock.jitter --corner $(CORNER)

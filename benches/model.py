@@ -2,6 +2,7 @@
 """Model bench: loop model fitted at the corner, then its figures for each N."""
 
 import importlib.util
+import json
 import os
 import sys
 import time
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txclock import fit, model, ngspice  # noqa: E402
+from txclock import fit, jitter, model, ngspice  # noqa: E402
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / CORNER))
@@ -22,6 +23,7 @@ PARAMETERS_OUT = os.environ.get("TXCLOCK_PARAMETERS_OUT")
 
 STEP_ERROR = 1e-9
 STEP_CYCLES = 400
+JITTER_DIVIDE = 31
 
 
 def note(text):
@@ -93,6 +95,39 @@ def step_response(parameters):
     figure("model_static_phase_ps", settled * 1e12)
 
 
+def jitter_figures(parameters, header, netlist):
+    """Random jitter estimate at one N, through the loop fitted here."""
+    p = parameters
+    n = JITTER_DIVIDE
+    band = model.calibrated_band(p, n)
+    vi = p.lock_vi(n, band)
+    header_text = Path(header).read_text()
+    vdd, vcc = fit.header_value(header_text, "vdd"), fit.header_value(header_text, "vcc")
+    started = time.time()
+    result = jitter.estimate(header, netlist, WORK / "jitter",
+                             lambda f: model.open_loop_gain(p, n, band, f), n, band, vi, vdd, vcc)
+
+    note(f"jitter at N = {n} alone (band {band}, vi {vi:.3f} V): an estimate from the ring's "
+         "simulated impulse sensitivity and the blocks' .noise on the schematic, through the "
+         "loop model fitted here")
+    figure("jitter_rms_ps", result["rms_s"] * 1e12)
+    for source, value in result["contributions_s"].items():
+        figure(f"jitter_{source}_ps", value * 1e12)
+    figure("ring_gain_ghz_per_ma", result["ring_gain_hz_per_a"] / 1e12)
+    figure("jitter_minutes", (time.time() - started) / 60)
+
+    # signoff empties its run folder on the next run, so the phase-noise plot reads a copy
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+              for key, value in result.items() if key != "phase_psd"}
+    record["phase_psd"] = {source: psd.tolist() for source, psd in result["phase_psd"].items()}
+    record["corner"] = CORNER
+    text = json.dumps(record, indent=1)
+    (WORK / "jitter.json").write_text(text)
+    keep = ROOT / "build" / "jitter" / CORNER
+    keep.mkdir(parents=True, exist_ok=True)
+    (keep / "jitter.json").write_text(text)
+
+
 def lock_times(parameters_path):
     if importlib.util.find_spec("txclock.cosim") is None:
         note("lock_time_us not printed: the logic's co-simulation (txclock.cosim) is not in this tree")
@@ -127,10 +162,8 @@ def main():
     loop_figures(parameters)
     step_response(parameters)
 
-    # jitter_rms_ps from txclock.jitter is printed here, once for each N
-    note("jitter_rms_ps not printed: the jitter estimate is not in this tree")
-
     lock_times(parameters_path)
+    jitter_figures(parameters, header, netlist)
     figure("bench_minutes", (time.time() - started) / 60)
 
 

@@ -67,6 +67,12 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - -64.3 to -60.5
      - -60.4 to -56.8
      - pump bench, schematic, mismatch
+   * - integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms)
+     - at most 6 (4.5 stretch)
+     - 38.98
+     - 43.01
+     - 32.28
+     - model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
      - 2.87 to 2.97
@@ -136,7 +142,7 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
 
 The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck needed a held start in all five samples of that run, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.94% at ss (sample 2, corrector 50.25%).
 
-Random jitter is not in the table: the model bench does not print it yet, and the noise bench's estimate is given under Random jitter below. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
+Random jitter is far over its limit, and Random jitter below gives it by source. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
 
 How the figures are defined
@@ -178,7 +184,7 @@ The model bench measures 8.408 us at every N at tt and ss (model fitted at the c
 Random jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The noise bench (``make noise``, benches/noise/run.py) measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, takes the ring's noise currents from .noise at eight bias points of its cycle, and takes the noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer from .noise at their lock bias. Each source goes through the loop's transfer function and the sum is integrated from 100 kHz to 62.5 MHz. The figures below are that estimate, made on the schematic at N = 31 with the standard dual-path loop built from the bench's own measured gains, in `make noise` runs recorded with commit 27f0a0f and not rerun on this tree.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from ``signoff sim signoff/txclock.toml model`` at each corner on this tree (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -186,32 +192,41 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
    * - Source (ps rms)
      - tt
      - ss
+     - ff
    * - Total
-     - 39.8
-     - 44.3
+     - 38.98
+     - 43.01
+     - 32.28
    * - Ring
-     - 8.2
-     - 11.5
+     - 8.12
+     - 10.61
+     - 7.26
    * - V-to-I converter
-     - 24.0
-     - 25.6
+     - 23.58
+     - 24.93
+     - 20.01
    * - Bias (ibias_vtoi)
-     - 30.6
-     - 34.3
+     - 29.96
+     - 33.39
+     - 24.25
    * - Loop filter resistor
-     - 0.51
-     - 0.57
+     - 0.50
+     - 0.55
+     - 0.42
    * - Integral pump
      - 0.22
      - 0.25
+     - 0.19
    * - Proportional pump
-     - 0.31
-     - 0.36
+     - 0.30
+     - 0.35
+     - 0.24
    * - Reference buffer
      - 0.04
      - 0.05
+     - 0.04
 
-The estimate is far over the 6 ps limit. The ring's frequency follows its tail current almost one to one, and the tail carries 8 to 10 pA/sqrt(Hz) of converter and bias noise at 1 MHz. A low-pass on the gate of the ibias_vtoi source and lower mirror gain with degeneration in the converter are the fixes to try. At ff the opened ring found no operating point at most bias points, so there is no ff figure. The jitter row reads model.jitter_rms_ps, which the model bench does not print yet.
+The estimate is far over the 6 ps limit at every corner, and worst at ss. The ring's frequency follows its tail current almost one to one, and the whole tail carries the converter's and the bias's mirror noise. The ring's own devices alone give 8.1 ps at tt and 10.6 ps at ss, over the limit as well, so the ring needs more charge swing too. The opened ring's .noise takes its operating point from a power-up of the same deck from zero supplies, because from a cold guess Newton ran the npn13G2 thermal nodes into NaN at ff (Design failures, No operating point at some ring bias points).
 
 .. image:: img/phase_noise_ss.png
 
@@ -446,7 +461,7 @@ No block is drawn, so no area is measured, and the logic has not been through it
 Plots
 -----
 
-The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit a6deace: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the noise bench.
+The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit a6deace: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the last model bench run at ss.
 
 .. image:: img/tuning_tt.png
 .. image:: img/lock_tt.png

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A 3 MHz open-loop crossover was sized, but the row judges the closed-loop bandwidth, which came out at 4.4 to 5.2 MHz.
      - blocks bandwidth
      - Crossover 1.75 MHz, closed loop about 2.9 MHz, with C1 near 30 pF, C2 2.8 pF and R 8 kOhm in the loopfilter.
-     - The model bench's bandwidth and phase_margin rows, and pytest cases of the bandwidth routine on loops with known answers (an integrator, an integrator with delay, a second-order loop). The model bench at ff finds no operating point in its ring fit (signoff/pending).
+     - The model bench's bandwidth and phase_margin rows, and pytest cases of the bandwidth routine on loops with known answers (an integrator, an integrator with delay, a second-order loop).
    * - 3
      - Static phase is the integral pump's mismatch times t_on. With a 5% match and t_on of 0.5 to 0.72 ns it reaches 25 ps at tt and 36 ps at ss.
      - blocks static phase at ss

@@ -247,7 +247,10 @@ Reference buffer had no operating point
    The .noise of the reference buffer needs a DC point with its input at the threshold. With the PFD as its load every gmin and source step failed, because the PFD's flip-flops have no single DC state with a mid-rail clock. The buffer is now loaded with seven kit inverters, the 53 fF that it is sized to drive.
 
 No operating point at some ring bias points
-   With the ring opened and its first stage's input forced, ngspice found no operating point at one of twelve bias points at tt (NaN from the npn13G2 self-heating network) and took six minutes over gmin and source stepping at another. All bias points now go in one run. If that run finds no operating point, each point gets its own run, stopped after one minute and repeated with a 1 GOhm shunt, then 1 TOhm, then a larger gmin. KLU is left out of these aids because it breaks .noise. At ff the bench still ran past its 20 minutes twice, once in the first form (one run for each point, two minutes each) and once in this form. There the run with all points found no operating point, and the points alone needed a shunt aid at three of the first four (NaN from the npn13G2 self-heating network), so no ff estimate exists yet. The bench now has 30 minutes. Nodesets for the ring's nodes from the unkicked run are the fix to try.
+   With the ring opened and its first stage's input forced, ngspice found no operating point at one of twelve bias points at tt (NaN from the npn13G2 self-heating network) and took six minutes over gmin and source stepping at another. The first fix put all bias points in one run and, where that failed, gave each point its own run with a 1 GOhm shunt, then 1 TOhm, then a larger gmin. At ff, -40 C, the fourth of the eight points still failed with every aid, NaN in the bias block's bandgap npn13G2 (xbias.xq1), so the model bench exited without a jitter figure there. The cause is Newton's cold guess, which runs the npn13G2 thermal nodes into NaN. The aids are gone from these runs. The opened ring now powers up once from zero supplies with uic and steps its input through the eight points, 20 ns each after 160 ns of settling, and each point's .noise starts Newton from that run's state on every node through .nodeset. All eight points converge at tt, ss and ff, and at tt the estimate is unchanged to five digits.
+
+Power-up stopped at its first time point at ss
+   The first power-up of the opened ring ramped only vdd and vcc, while the logic levels, vi and the ring's forced input stood at their values from time zero. At ss and 125 C the bias block's npn13G2 (xbias.xq1) returned NaN at the first time point. Every source of the deck now comes up with the supplies, each logic high, vi and the forced input ramping from zero over the same 3 ns.
 
 Work not in this tree
 ---------------------

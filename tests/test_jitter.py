@@ -120,17 +120,6 @@ def test_too_few_kicks_fail():
 
 # Loop
 
-def test_standard_loop_crossover():
-    gain, current, ratio, n = 5e12, 37e-6, 0.3, 31
-
-    def flat(f):
-        return ratio + 0 * f
-    loop = jitter.standard_open_loop(gain, 0.0, flat, current, flat, n)
-    crossover = gain * current * ratio / (2 * math.pi * n)
-    assert abs(loop(np.array([crossover])))[0] == pytest.approx(1.0, rel=1e-9)
-    assert abs(loop(np.array([2 * crossover])))[0] == pytest.approx(0.5, rel=1e-9)
-
-
 def test_loop_shapes_split_the_band():
     def loop(f):
         return 1e6 / (1j * f)
@@ -205,6 +194,58 @@ def test_garbled_raw_fails(tmp_path):
         jitter.read_ascii_raw(raw)
     with pytest.raises(FileNotFoundError):
         jitter.read_ascii_raw(tmp_path / "missing.raw")
+
+
+def write_powerup(path, times):
+    lines = ["Plotname: Transient Analysis", "Flags: real", "No. Variables: 4",
+             f"No. Points: {len(times)}", "Variables:", "\t0\ttime\ttime",
+             "\t1\tv(xbias.xq1.t)\tvoltage", "\t2\tv(q.xbias.xq1.qnpn13g2#collci)\tvoltage",
+             "\t3\ti(vvdd)\tcurrent", "Values:"]
+    for index, time in enumerate(times):
+        lines += [f" {index}\t{time:.9e}", f"\t{0.1 * (index + 1)}", "\t2.0", "\t-1e-3"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_powerup_states_at_each_hold(tmp_path):
+    raw = tmp_path / "powerup.raw"
+    write_powerup(raw, [160e-9, 180e-9, 200e-9])
+    states = jitter.powerup_states(raw, [200e-9, 160e-9])
+    assert states == [{"xbias.xq1.t": pytest.approx(0.3)}, {"xbias.xq1.t": pytest.approx(0.1)}]
+
+
+def test_powerup_state_at_a_missing_time_fails(tmp_path):
+    raw = tmp_path / "powerup.raw"
+    write_powerup(raw, [160e-9, 180e-9])
+    with pytest.raises(jitter.JitterError, match="no point at 1.7e-07"):
+        jitter.powerup_states(raw, [170e-9])
+
+
+def test_powerup_holds_fall_on_output_points():
+    # the power-up's interpolated output steps are POINT_HOLD apart from the first hold
+    assert (jitter.POWERUP_SETTLE / jitter.POINT_HOLD) == pytest.approx(
+        round(jitter.POWERUP_SETTLE / jitter.POINT_HOLD), abs=1e-9)
+
+
+def test_powerup_deck_holds_each_point(tmp_path):
+    import re
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt ring ictl b0 b1 b2 o1p o1n o2p o2n vdd vcc vss\n"
+                       "xq1 o1p o3n e vss npn13G2 Nx=1\nxq2 o1n o3p e vss npn13G2 Nx=1\n.ends\n")
+    points = [(1.4 + 0.01 * k, 1.6 - 0.01 * k) for k in range(8)]
+    deck = jitter.Decks(header, netlist, 1.2, 2.5).ring_powerup(3, 0.58, points)
+    assert "pwl(0 0 3e-09 1.2)" in deck and " uic" in deck
+    assert "vvi vi 0 pwl(0 0 3e-09 0.580000)" in deck
+    assert re.search(r"^vlevelband0 levelband0 0 pwl\(0 0 3e-09 \{vdd\}\)$", deck, re.M)
+    assert re.search(r"^vlevelband2 levelband2 0 0$", deck, re.M)
+    for side, column in (("p", 0), ("n", 1)):
+        fields = re.search(rf"^vin1{side} in1{side} 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+        times, values = np.array(fields[0::2], float), np.array(fields[1::2], float)
+        for index, point in enumerate(points):
+            hold = jitter.POWERUP_SETTLE + index * jitter.POINT_HOLD
+            assert np.interp(hold, times, values) == pytest.approx(point[column])
+            assert np.interp(hold - jitter.POINT_HOLD + jitter.POINT_STEP, times, values) == pytest.approx(point[column])
+        assert values[0] == 0 and times[1] == pytest.approx(jitter.SUPPLY_RAMP)
 
 
 def test_transfer_file_without_imaginary_part_fails(tmp_path):

@@ -44,7 +44,6 @@ FREF = 125e6
 BAND_LOW = 1e5
 BAND_HIGH = 62.5e6
 STAGES = 3
-VCM_NOMINAL = 0.58
 
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
@@ -57,8 +56,11 @@ GAIN_STEP_VI = 0.02
 GAIN_WAIT = 4e-9
 GAIN_WINDOW = 3e-9
 BIAS_POINTS = 8
-SEARCH_RUN = 8e-9
-SEARCH_STEP = 4e-12
+SUPPLY_RAMP = 3e-9
+POWERUP_SETTLE = 160e-9         # a multiple of POINT_HOLD, so that output points fall on it
+POINT_HOLD = 20e-9
+POINT_STEP = 200e-12
+POWERUP_STEP = 100e-12
 GUARD_SECONDS = 900
 NOISE_GUARD_SECONDS = 60
 
@@ -219,20 +221,6 @@ def ring_phase_psd(f, carrier, phases, sensitivity, noise_phases, white, flicker
 
 # Loop
 
-def standard_open_loop(gain_hz_per_a, current_i, transfer_i, current_p, transfer_p, n,
-                       fref=FREF):
-    """Open-loop gain at the PFD of the dual-path charge-pump loop, as a callable of f.
-
-    transfer_i and transfer_p are callables giving the ictl current per ampere of pump
-    current into vi and vp. The PFD's half-period sampling delay is included.
-    """
-    def open_loop(f):
-        f = np.asarray(f, dtype=float)
-        pump = (current_i * transfer_i(f) + current_p * transfer_p(f)) / (2 * math.pi)
-        return gain_hz_per_a * pump / (1j * f) / n * np.exp(-1j * math.pi * f / fref)
-    return open_loop
-
-
 def loop_shapes(open_loop, f):
     g = np.asarray(open_loop(np.asarray(f, dtype=float)), dtype=complex)
     if g.shape != np.shape(f) or not np.all(np.isfinite(g)):
@@ -302,6 +290,23 @@ def read_ascii_raw(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def powerup_states(path, times):
+    """Every node voltage of a transient raw file at each of times (exact output points)."""
+    vectors = read_ascii_raw(path)
+    if "time" not in vectors:
+        raise JitterError(f"{path} is not a transient")
+    t = np.real(vectors["time"])
+    states = []
+    for when in times:
+        index = int(np.argmin(np.abs(t - when)))
+        if abs(t[index] - when) > 1e-12:
+            raise JitterError(f"{path} has no point at {when:g} s (nearest {t[index]:g} s)")
+        # node voltages only; the models' own internal nodes (name#node) are left to Newton
+        states.append({name[2:-1]: float(np.real(values[index])) for name, values in vectors.items()
+                       if name.startswith("v(") and "#" not in name})
+    return states
+
+
 def device_noise(vectors):
     """Per-device output noise densities (V/sqrt(Hz)) of a .noise run with a summary.
 
@@ -346,22 +351,31 @@ class Decks:
         self.vdd = vdd
         self.vcc = vcc
 
-    def head(self, title, extra=""):
-        return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n{extra}"
-                f"vvdd vdd 0 {self.vdd:g}\nvvcc vcc 0 {self.vcc:g}\n")
+    def head(self, title, extra="", ramp=False):
+        if ramp:
+            supplies = (f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {self.vdd:g})\n"
+                        f"vvcc vcc 0 pwl(0 0 {SUPPLY_RAMP:g} {self.vcc:g})\n")
+        else:
+            supplies = f"vvdd vdd 0 {self.vdd:g}\nvvcc vcc 0 {self.vcc:g}\n"
+        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n{extra}" + supplies
 
     @staticmethod
-    def level(name, value):
-        volts = "{vdd}" if value else "0"
+    def level(name, value, ramp=False):
+        if not value:
+            volts = "0"
+        elif ramp:
+            volts = f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})"
+        else:
+            volts = "{vdd}"
         return (f"vlevel{name} level{name} 0 {volts}\n"
                 f"xlevel{name}a level{name}b level{name} vdd 0 sg13g2_inv_1\n"
                 f"xlevel{name}b {name} level{name}b vdd 0 sg13g2_inv_1\n")
 
-    def bits(self, prefix, value, width):
-        return "".join(self.level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
+    def bits(self, prefix, value, width, ramp=False):
+        return "".join(self.level(f"{prefix}{bit}", (value >> bit) & 1, ramp) for bit in range(width))
 
-    def bias(self):
-        return (self.level("enable", 1) + self.bits("pumpcode", 4, 3)
+    def bias(self, ramp=False):
+        return (self.level("enable", 1, ramp) + self.bits("pumpcode", 4, 3, ramp)
                 + "xbias enable pumpcode0 pumpcode1 pumpcode2 ibiasp ibiasi ibiasvtoi ibiaspsc\n"
                   "+ ibiasc2c ibiasdcc ibiasout vcm vwinlo vwinhi vdd vcc 0 bias\n")
 
@@ -396,8 +410,8 @@ class Decks:
         return (f".subckt ringopen {' '.join(ports)} in1p in1n\n" + "\n".join(lines)
                 + "\n.ends ringopen\n")
 
-    def ring_loads(self, band, ring="ring", extra_ports=""):
-        return (self.bits("band", band, 3) + self.bits("code", 32, 6) + self.level("mc", 0)
+    def ring_loads(self, band, ring="ring", extra_ports="", ramp=False):
+        return (self.bits("band", band, 3, ramp) + self.bits("code", 32, 6, ramp) + self.level("mc", 0)
                 + self.level("cmpclk", 0)
                 + f"xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 {extra_ports}{ring}\n"
                   "cwo1p o1p 0 8f\ncwo1n o1n 0 8f\ncwo2p o2p 0 8f\ncwo2n o2n 0 8f\n"
@@ -409,8 +423,10 @@ class Decks:
         return ("xpsc o2p o2n mc ibiaspsc pscp pscn vdd vcc 0 prescaler\n"
                 "clpscp pscp 0 20f\nclpscn pscn 0 20f\n")
 
-    def converter(self, vi, step_at=None):
-        if step_at is None:
+    def converter(self, vi, step_at=None, ramp=False):
+        if ramp:
+            source = f"vvi vi 0 pwl(0 0 {SUPPLY_RAMP:g} {vi:.6f})\n"
+        elif step_at is None:
             source = f"vvi vi 0 {vi:.6f}\n"
         else:
             source = (f"vvi vi 0 pwl(0 {vi:.6f} {step_at:.6e} {vi:.6f} {step_at + 100e-12:.6e} "
@@ -438,20 +454,55 @@ class Decks:
                 f"wrdata {name}.txt v(o1p)-v(o1n) v(xring.o3p) v(xring.o3n) i(vsense)\n"
                 ".endc\n.end\n")
 
-    def ring_noise(self, band, vi, points):
-        """Ring opened at stage 1, .noise of the differential o1 with the input at each point."""
-        first_p, first_n = points[0]
-        control = ""
+    def _open_ring(self, band, vi, title, inputs, ramp=False):
+        return (self.head(title, self.open_ring(), ramp)
+                + self.bias(ramp) + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
+                + self.converter(vi, ramp=ramp) + self.ring_loads(band, "ringopen", "in1p in1n ", ramp)
+                + inputs
+                + "iinject o1n o1p dc 0 ac 1\n")
+
+    def ring_powerup(self, band, vi, points):
+        """Opened ring from zero supplies, its input stepped through the points in turn.
+
+        The raw file holds every node at the end of each point's hold, the first after the
+        bias has started and settled. Every source comes up with the supplies, because at
+        ss and 125 C a bias npn13G2 returned NaN at the first time point while the inputs
+        and vi stood at their values on zero rails.
+        """
+        times, inputs = [0.0, SUPPLY_RAMP], {"p": [0.0, points[0][0]], "n": [0.0, points[0][1]]}
         for index, (in_p, in_n) in enumerate(points):
-            control += (f"alter vin1p dc={in_p:.6f}\nalter vin1n dc={in_n:.6f}\n"
-                        "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
-                        f"setplot noise{2 * index + 1}\nwrite ringnoise{index:02d}.raw all\n")
-        return (self.head("ring noise at the cycle's bias points", self.open_ring())
-                + self.bias() + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
-                + self.converter(vi) + self.ring_loads(band, "ringopen", "in1p in1n ")
-                + f"vin1p in1p 0 {first_p:.6f}\nvin1n in1n 0 {first_n:.6f}\n"
-                "iinject o1n o1p dc 0 ac 1\n"
-                ".control\nset num_threads=1\nset filetype=ascii\n" + control + ".endc\n.end\n")
+            end = POWERUP_SETTLE + index * POINT_HOLD
+            if index:
+                times.append(end - POINT_HOLD + POINT_STEP)
+                inputs["p"].append(in_p)
+                inputs["n"].append(in_n)
+            times.append(end)
+            inputs["p"].append(in_p)
+            inputs["n"].append(in_n)
+        sources = "".join(f"vin1{side} in1{side} 0 pwl("
+                          + " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, inputs[side])) + ")\n"
+                          for side in ("p", "n"))
+        first = POWERUP_SETTLE - POINT_HOLD
+        return (self._open_ring(band, vi, "opened ring from a supply ramp", sources, ramp=True)
+                + ".option interp\n"
+                ".control\nset num_threads=1\nset filetype=ascii\n"
+                f"tran {POINT_HOLD:.4e} {times[-1]:.6e} {first:.6e} {POWERUP_STEP:.4e} uic\n"
+                "write powerup.raw all\n.endc\n.end\n")
+
+    def ring_noise(self, band, vi, point, state):
+        """Opened ring, .noise of the differential o1 at one input point.
+
+        Newton starts from the power-up's state at this point on every node, because from
+        a cold guess the npn13G2 thermal nodes can run into NaN (opened ring at ff, -40 C).
+        """
+        in_p, in_n = point
+        nodesets = "".join(f".nodeset v({node})={value:.9g}\n" for node, value in state.items())
+        return (self._open_ring(band, vi, "ring noise at one of the cycle's bias points",
+                                f"vin1p in1p 0 {in_p:.6f}\nvin1n in1n 0 {in_n:.6f}\n")
+                + nodesets
+                + ".control\nset num_threads=1\nset filetype=ascii\n"
+                "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
+                "setplot noise1\nwrite ringnoise.raw all\n.endc\n.end\n")
 
     def control_noise(self, band, vi, inject):
         """ictl noise of vtoi, bias and filter at lock, and the transfer from a pump current."""
@@ -571,51 +622,12 @@ def _ring_frequency(data, start):
     return measure.frequency(data[:, 0], data[:, 1], 0.0, start=start)
 
 
-def lock_point(header_path, netlist_path, work, n, vdd, vcc):
-    """Band and vi at which the ring runs at n x 125 MHz, from short free-running runs.
-
-    The band is kept as the band search keeps it, the one nearest the target at vcm; vi
-    then comes from a secant step. Runs are 12 ns, long enough to choose a band, not to
-    trim vi to the loop's precision.
-    """
-    decks = Decks(header_path, netlist_path, vdd, vcc)
-    work = Path(work)
-    target = n * FREF
-    seen = {}
-
-    def frequency_at(band, vi):
-        key = (band, round(vi, 6))
-        if key not in seen:
-            folder = work / f"search_b{band}_{vi:.4f}"
-            _run(decks.ring_transient(band, vi, SEARCH_RUN, SEARCH_STEP, name="ring"), folder, "ring")
-            data = ngspice.read_wrdata(folder / "ring.txt")
-            seen[key] = _ring_frequency(data, 3e-9)
-        return seen[key]
-
-    low, high = 0, 7
-    while low < high:
-        middle = (low + high + 1) // 2
-        if frequency_at(middle, VCM_NOMINAL) > target:
-            high = middle - 1
-        else:
-            low = middle
-    candidates = [low] + ([low + 1] if low < 7 else [])
-    band = min(candidates, key=lambda b: abs(frequency_at(b, VCM_NOMINAL) - target))
-
-    f_mid = frequency_at(band, VCM_NOMINAL)
-    step = 0.05 if target > f_mid else -0.05
-    f_step = frequency_at(band, VCM_NOMINAL + step)
-    vi = VCM_NOMINAL + step * (target - f_mid) / (f_step - f_mid)
-    return band, float(np.clip(vi, 0.35, 0.80))
-
-
 def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, vcc=None):
     """Random jitter estimate at one corner, with each source's share.
 
-    open_loop is a callable of frequency (Hz) giving the loop's open-loop gain at the PFD,
-    or None to use the standard dual-path loop built from this run's own pump currents,
-    converter transfers and ring gain. Returns rms jitter in s over 100 kHz to 62.5 MHz,
-    total and by source, with the spectra behind them.
+    open_loop is a callable of frequency (Hz) giving the loop's open-loop gain at the PFD.
+    Returns rms jitter in s over 100 kHz to 62.5 MHz, total and by source, with the
+    spectra behind them.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.2)) if vdd is None else vdd
     vcc = float(os.environ.get("SIGNOFF_VCC", 2.5)) if vcc is None else vcc
@@ -675,17 +687,17 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         points.append((float(np.interp(time, t, reference[:, 2])),
                        float(np.interp(time, t, reference[:, 3]))))
 
-    # All points in one run first. Where one of them finds no operating point, each point
-    # gets its own run with the aids, so one hard point does not repeat the others.
-    folder = work / "ring_noise"
-    raws = [folder / f"ringnoise{index:02d}.raw" for index in range(BIAS_POINTS)]
-    try:
-        _run(decks.ring_noise(band, vi, points), folder, "noise", NOISE_GUARD_SECONDS * 2, aids=AIDS[:1])
-    except ngspice.NgspiceError:
-        for index, point in enumerate(points):
-            single = work / f"ring_noise_{index:02d}"
-            _run(decks.ring_noise(band, vi, [point]), single, "noise", NOISE_GUARD_SECONDS)
-            raws[index] = single / "ringnoise00.raw"
+    # One power-up through every point, then one .noise a point from its state
+    folder = work / "ring_powerup"
+    _run(decks.ring_powerup(band, vi, points), folder, "powerup", aids=AIDS[:1])
+    states = powerup_states(folder / "powerup.raw",
+                            [POWERUP_SETTLE + index * POINT_HOLD for index in range(BIAS_POINTS)])
+    raws = []
+    for index, point in enumerate(points):
+        single = work / f"ring_noise_{index:02d}"
+        _run(decks.ring_noise(band, vi, point, states[index]), single, "noise",
+             NOISE_GUARD_SECONDS, aids=AIDS[:1])
+        raws.append(single / "ringnoise.raw")
     white, flicker = [], []
     for index in range(BIAS_POINTS):
         vectors = read_ascii_raw(raws[index])
@@ -750,8 +762,6 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
 
     # Everything on one grid
     f = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 121)
-    if open_loop is None:
-        open_loop = standard_open_loop(gain, current_i, transfer_i, current_p, transfer_p, n)
     high_pass, low_pass = loop_shapes(open_loop, f)
 
     def on_grid(f_source, psd):
@@ -839,14 +849,14 @@ def refbuf_phase_psd(f, f_noise, output_psd, input_psd, input_slope, output_slop
 
 # Plot
 
-PLOT_STAMP = "Generated by python -m txclock.jitter from a noise bench run; do not edit."
+PLOT_STAMP = "Generated by python -m txclock.jitter from a model bench run; do not edit."
 LABELS = {"ring": "ring devices", "vtoi": "V-to-I converter", "bias": "bias",
           "filter": "loop filter", "pump_i": "integral pump", "pump_p": "proportional pump",
           "refbuf": "reference buffer"}
 
 
 def plot_phase_noise(record_path, png_path):
-    """Phase noise by source at the ring output from a noise bench run's jitter.json."""
+    """Phase noise by source at the ring output from a model bench run's jitter.json."""
     import json
 
     import matplotlib
@@ -855,7 +865,7 @@ def plot_phase_noise(record_path, png_path):
 
     record_path = Path(record_path)
     if not record_path.is_file():
-        raise FileNotFoundError(f"no noise bench record {record_path} (run the noise bench first)")
+        raise FileNotFoundError(f"no jitter record {record_path} (run the model bench first)")
     record = json.loads(record_path.read_text())
     try:
         f = np.asarray(record["frequency_hz"])
@@ -884,11 +894,11 @@ def plot_phase_noise(record_path, png_path):
 
 def main(argv=None):
     import argparse
-    parser = argparse.ArgumentParser(description="Phase noise plot from a noise bench run")
+    parser = argparse.ArgumentParser(description="Phase noise plot from a model bench run")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--out", default="doc/img")
     arguments = parser.parse_args(argv)
-    record = Path("build/noise") / arguments.corner / "jitter.json"
+    record = Path("build/jitter") / arguments.corner / "jitter.json"
     plot_phase_noise(record, Path(arguments.out) / f"phase_noise_{arguments.corner}.png")
 
 

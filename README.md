@@ -37,7 +37,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch; missed, gates nothing |
 | duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 | 47.58 to 52.42 | dcc bench, schematic, mismatch |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 | -60.4 to -56.8 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz (ps rms) | at most 6 (4.5 stretch) | no figure (estimate 39.8) | no figure (estimate 44.3) | no figure | the model bench does not print it; the estimates come from `make noise` runs outside CI, recorded with commit 27f0a0f and not rerun since, from simulated sensitivities and device noise on the schematic |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 38.98 | 43.01 | 32.28 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
@@ -53,7 +53,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 
 At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample.
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise (the noise bench, run outside CI): 39.8 ps rms at tt and 44.3 ps at ss, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 A repaired ring (its clamp set by its own current and a re-centred span), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
 
@@ -75,9 +75,8 @@ Wall time of each bench in minutes in the run of a6deace, from the start of each
 | faults: band_bits_reversed (osc) | 6.0 | 5.5 | 7.5 |
 | faults: ripple_capacitor_large (model) | 4.2 | 4.2 | 5.7 |
 | faults: band_search_direction (logic) | 0.4 |  |  |
-| noise (outside CI, `make noise`, recorded with 27f0a0f) | 8.7 | 9.4 | stopped at 20 with no operating point |
 
-The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 10.4, 12.1 and 13.4, and the late and early runs side by side 12.9, 12.8 and 16.4. The noise row comes from `make noise` runs on a shared machine, not from CI.
+The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 10.4, 12.1 and 13.4, and the late and early runs side by side 12.9, 12.8 and 16.4.
 
 ## Layout of the repository
 
@@ -85,7 +84,7 @@ The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 m
 |---|---|
 | spice/ | one subcircuit a file for each leaf block, and `txclock.spice`, the analog top |
 | rtl/ | the logic in SystemVerilog, top module `txclock_logic` |
-| benches/ | the sign-off benches: `osc.sp`, `loop.py`, `model.py`, `pump.py`, `dcc.py`, `logic.py` with its cocotb cases in `logic/`, `codes.py`, and the noise bench in `noise/` |
+| benches/ | the sign-off benches: `osc.sp`, `loop.py`, `model.py`, `pump.py`, `dcc.py`, `logic.py` with its cocotb cases in `logic/`, and `codes.py` |
 | benches/blocks/ | block testbenches, run with `signoff sim signoff/txclock.toml NAME --corner tt` |
 | txclock/ | Python: the loop model and its fit, the jitter estimate, the co-simulation of the logic, measurements, the ngspice runner, sizing tables and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -103,8 +102,8 @@ The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 m
 | `make logic` | the logic's reset test and cocotb bench in Icarus |
 | `make pump CORNER=tt` | pump bench at one corner, nominal devices |
 | `make dcc CORNER=tt` | corrector bench at one corner, five mismatch samples |
-| `make noise CORNER=tt` | the random-jitter estimate at one corner (about 9 minutes) |
-| `make noise-plot CORNER=ss` | phase noise by source into doc/img, from the last noise run |
+| `make model CORNER=tt` | model bench at one corner: bandwidth, phase margin, lock time and the random-jitter estimate |
+| `make noise-plot CORNER=ss` | phase noise by source into doc/img, from the last model run at that corner |
 | `make loop-parameters` | the fitted tt parameters of the loop model into tests/cases/loop_tt.json, for the logic bench |
 | `make tables` | gm/ID and fT tables of sg13_lv, sg13_hv and npn13G2 from ngspice sweeps, in build/tables |
 | `make plots` | tuning curves and lock transients into doc/img, from the last osc and loop runs |
