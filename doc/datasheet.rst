@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit a6deace, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 58016ef, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ How the figures are defined
 
 The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench prints it at every corner. The oscillator fitted for the settling run comes from ring runs that wait out the ring's start (45 ns, with its last two 10 ns windows within 100 ppm) and then step vi and vp, reading each setting 18 ns after its step.
 
-The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 30.1 ns at tt, 52.5 ns at ss and 47.0 ns at ff in the CI run of a6deace, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
+The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 30.1 ns at tt, 52.5 ns at ss and 47.0 ns at ff in the CI run of 58016ef, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
 
 Lock time
 ---------
@@ -184,7 +184,7 @@ The model bench measures 8.408 us at every N at tt and ss (model fitted at the c
 Random jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from ``signoff sim signoff/txclock.toml model`` at each corner on this tree (schematic).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the CI run of commit 58016ef (schematic), and ``signoff sim signoff/txclock.toml model`` gives the same figures at each corner.
 
 .. list-table::
    :header-rows: 1

@@ -10,15 +10,16 @@ start. The kicks' corners are breakpoints, so the 5 ps step limit only applies b
 The phase still creeps by a few percent of the shift after two cycles, while the swing
 recovers, so the sensitivity reads a little low.
 
-The ring's own noise comes from .noise at eight bias points along the cycle, all in one
-run. We open the ring at the first stage's input, force that input to the voltages that the
-unkicked run had at each phase, and divide the ring devices' share of the differential
+The ring's own noise comes from .noise at eight bias points along the cycle. We open the
+ring at the first stage's input, force that input to the voltages that the unkicked run had
+at each phase, and divide the ring devices' share of the differential
 output noise at o1 by the node's transimpedance (onoise over inoise, with a current input
 between o1p and o1n). This gives the noise current at the kicked node. Stage 1's output then
 sits at its quasi-static level for that input, a little ahead of the transient's. White
 noise enters as the phase average of h^2 times the noise, three stages alike. .noise gives
 flicker noise no sign, so we take the worst case, the square of the phase average of |h|
-times its amplitude.
+times its amplitude. Each point's .noise starts Newton from one power-up of the opened ring,
+which steps its input through the eight points in turn.
 
 The converter, bias and filter resistor are read as noise of the ring's control current
 ictl, which the ring's gain K_I (Hz/A) turns into frequency noise. K_I comes from a 20 mV

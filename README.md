@@ -25,7 +25,7 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit a6deace, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 58016ef, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -59,24 +59,24 @@ A repaired ring (its clamp set by its own current and a re-centred span), a 100 
 
 ## Wall time
 
-The whole of `.ci/run` on a clean clone of commit a6deace with an empty HOME took 55.4 minutes (3324 s) on the 8 cores, with nothing else running: the spec check 47.4 minutes and the faults check 7.5. That is inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the spec check's length: it started about 8 minutes in and took 30.8 to 39.6 minutes a corner. The run of the commit before it, a52f304, whose ring runs read the ring 2 to 7 ns after its start, took 45.4 minutes.
+The whole of `.ci/run` on a clean clone of commit 58016ef with an empty HOME took 67.7 minutes (4060 s) on the 8 cores, with nothing else running: the spec check 56.6 minutes and the faults check 10.6. That is inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the spec check's length: it started about 9 minutes in and took 38.2 to 47.5 minutes a corner. The run of a6deace, before the model bench made the jitter estimate, took 55.4 minutes.
 
-Wall time of each bench in minutes in the run of a6deace, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own).
+Wall time of each bench in minutes in the run of 58016ef, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| codes | 4.5 | 4.6 | 5.4 |
-| dcc | 1.7 to 2.5 a sample | 2.1 to 2.5 a sample | 1.9 to 2.1 a sample |
+| codes | 6.5 | 6.0 | 7.5 |
+| dcc | 2.0 to 3.0 a sample | 2.6 to 2.8 a sample | 2.2 to 2.4 a sample |
 | logic | 0.3 |  |  |
-| loop | 30.8 | 31.5 | 39.6 |
-| model | 4.7 | 4.9 | 6.7 |
-| osc | 5.5 | 5.3 | 7.6 |
-| pump | 1.0 to 1.3 a sample | 1.0 to 1.2 a sample | 1.3 to 2.0 a sample |
-| faults: band_bits_reversed (osc) | 6.0 | 5.5 | 7.5 |
-| faults: ripple_capacitor_large (model) | 4.2 | 4.2 | 5.7 |
-| faults: band_search_direction (logic) | 0.4 |  |  |
+| loop | 38.2 | 39.3 | 47.5 |
+| model | 11.1 | 12.3 | 14.3 |
+| osc | 6.8 | 6.0 | 8.6 |
+| pump | 1.1 to 1.5 a sample | 1.2 to 1.4 a sample | 1.5 to 2.3 a sample |
+| faults: band_bits_reversed (osc) | 6.9 | 6.3 | 8.2 |
+| faults: ripple_capacitor_large (model) | 8.0 | 8.9 | 10.5 |
+| faults: band_search_direction (logic) | 0.5 |  |  |
 
-The loop bench's stages in that run: band search and ring fit 7.6, 6.5 and 9.8 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 10.4, 12.1 and 13.4, and the late and early runs side by side 12.9, 12.8 and 16.4.
+The loop bench's stages in that run: band search and ring fit 10.8, 9.7 and 14.3 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 13.2, 15.2 and 14.3, and the late and early runs side by side 14.2, 14.4 and 18.9. The model bench's jitter estimate takes about 3 minutes of it at each corner when run alone (`signoff sim`).
 
 ## Layout of the repository
 
