@@ -236,8 +236,8 @@ def test_powerup_deck_holds_each_point(tmp_path):
     deck = jitter.Decks(header, netlist, 1.2, 2.5).ring_powerup(3, 0.58, points)
     assert "pwl(0 0 3e-09 1.2)" in deck and " uic" in deck
     assert "vvi vi 0 pwl(0 0 3e-09 0.580000)" in deck
-    assert re.search(r"^vlevelband0 levelband0 0 pwl\(0 0 3e-09 \{vdd\}\)$", deck, re.M)
-    assert re.search(r"^vlevelband2 levelband2 0 0$", deck, re.M)
+    assert re.search(r"^vlevel_band0 level_band0 0 pwl\(0 0 3e-09 \{vdd\}\)$", deck, re.M)
+    assert re.search(r"^vlevel_band2 level_band2 0 0$", deck, re.M)
     for side, column in (("p", 0), ("n", 1)):
         fields = re.search(rf"^vin1{side} in1{side} 0 pwl\((.*)\)$", deck, re.M).group(1).split()
         times, values = np.array(fields[0::2], float), np.array(fields[1::2], float)

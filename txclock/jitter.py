@@ -40,6 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from txclock import measure, ngspice
+from txclock.ngspice import code_bits, level
 
 FREF = 125e6
 BAND_LOW = 1e5
@@ -62,6 +63,9 @@ POWERUP_SETTLE = 160e-9         # a multiple of POINT_HOLD, so that output point
 POINT_HOLD = 20e-9
 POINT_STEP = 200e-12
 POWERUP_STEP = 100e-12
+# The power-up's vcm is still 15 to 30 mV from its DC value at the holds (tt, ss), while with
+# no bias current vcm_ref, and so vcm, has nothing to lift it from 0 V.
+POWERUP_MATCH = 50e-3
 GUARD_SECONDS = 900
 NOISE_GUARD_SECONDS = 60
 
@@ -360,23 +364,8 @@ class Decks:
             supplies = f"vvdd vdd 0 {self.vdd:g}\nvvcc vcc 0 {self.vcc:g}\n"
         return f"* {title}\n.include {self.header}\n.include {self.netlist}\n{extra}" + supplies
 
-    @staticmethod
-    def level(name, value, ramp=False):
-        if not value:
-            volts = "0"
-        elif ramp:
-            volts = f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})"
-        else:
-            volts = "{vdd}"
-        return (f"vlevel{name} level{name} 0 {volts}\n"
-                f"xlevel{name}a level{name}b level{name} vdd 0 sg13g2_inv_1\n"
-                f"xlevel{name}b {name} level{name}b vdd 0 sg13g2_inv_1\n")
-
-    def bits(self, prefix, value, width, ramp=False):
-        return "".join(self.level(f"{prefix}{bit}", (value >> bit) & 1, ramp) for bit in range(width))
-
-    def bias(self, ramp=False):
-        return (self.level("enable", 1, ramp) + self.bits("pumpcode", 4, 3, ramp)
+    def bias(self, ramp=None):
+        return (level("enable", 1, ramp) + code_bits("pumpcode", 4, 3, ramp)
                 + "xbias enable pumpcode0 pumpcode1 pumpcode2 ibiasp ibiasi ibiasvtoi ibiaspsc\n"
                   "+ ibiasc2c ibiasdcc ibiasout vcm vwinlo vwinhi vdd vcc 0 bias\n")
 
@@ -411,9 +400,9 @@ class Decks:
         return (f".subckt ringopen {' '.join(ports)} in1p in1n\n" + "\n".join(lines)
                 + "\n.ends ringopen\n")
 
-    def ring_loads(self, band, ring="ring", extra_ports="", ramp=False):
-        return (self.bits("band", band, 3, ramp) + self.bits("code", 32, 6, ramp) + self.level("mc", 0)
-                + self.level("cmpclk", 0)
+    def ring_loads(self, band, ring="ring", extra_ports="", ramp=None):
+        return (code_bits("band", band, 3, ramp) + code_bits("code", 32, 6, ramp) + level("mc", 0)
+                + level("cmpclk", 0)
                 + f"xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 {extra_ports}{ring}\n"
                   "cwo1p o1p 0 8f\ncwo1n o1n 0 8f\ncwo2p o2p 0 8f\ncwo2n o2n 0 8f\n"
                   "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibiasdcc cmpclk dccp dccn senp senn cmp\n"
@@ -456,9 +445,10 @@ class Decks:
                 ".endc\n.end\n")
 
     def _open_ring(self, band, vi, title, inputs, ramp=False):
+        levels = SUPPLY_RAMP if ramp else None
         return (self.head(title, self.open_ring(), ramp)
-                + self.bias(ramp) + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
-                + self.converter(vi, ramp=ramp) + self.ring_loads(band, "ringopen", "in1p in1n ", ramp)
+                + self.bias(levels) + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
+                + self.converter(vi, ramp=ramp) + self.ring_loads(band, "ringopen", "in1p in1n ", levels)
                 + inputs
                 + "iinject o1n o1p dc 0 ac 1\n")
 
@@ -502,6 +492,7 @@ class Decks:
                                 f"vin1p in1p 0 {in_p:.6f}\nvin1n in1n 0 {in_n:.6f}\n")
                 + nodesets
                 + ".control\nset num_threads=1\nset filetype=ascii\n"
+                "op\nlet vcm_op = v(vcm)\necho \"vcm_op = $&vcm_op\"\n"
                 "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
                 "setplot noise1\nwrite ringnoise.raw all\n.endc\n.end\n")
 
@@ -510,13 +501,13 @@ class Decks:
         return (self.head(f"control current noise, input at {inject}")
                 + self.bias() + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout",
                                             "ibiaspsc", "ibiasdcc"])
-                + self.level("hold", 0)
+                + level("hold", 0)
                 + "xfilter vi vp vcm hold vdd 0 loopfilter\n"
                 # vi is set through 10 MOhm, whose corner with C1 lies near 500 Hz
                 + f"vvi viset 0 {vi:.6f}\nrviset viset vi 10meg\n"
                 "xvtoi vi vp vcm ibiasvtoi ictlin vdd vcc 0 vtoi\nvsense ictlin ictl 0\n"
                 f"hprobe probe 0 vsense 1\n"
-                + self.bits("band", band, 3)
+                + code_bits("band", band, 3)
                 + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
                 f"iinject 0 {inject} dc 0 ac 1\n"
                 ".control\nset num_threads=1\n"
@@ -528,7 +519,7 @@ class Decks:
         """Both pumps with UP and DN on at the lock voltages, output current noise and currents."""
         return (self.head("pump noise with UP and DN on")
                 + self.bias() + self.sinks(["ibiasvtoi", "ibiasc2c", "ibiasout", "ibiaspsc", "ibiasdcc"])
-                + self.level("up", 1) + self.level("upb", 0) + self.level("dn", 1) + self.level("dnb", 0)
+                + level("up", 1) + level("upb", 0) + level("dn", 1) + level("dnb", 0)
                 + "xpumpp up upb dn dnb ibiasp outp vdd 0 pump\n"
                   "xpumpi up upb dn dnb ibiasi outi vdd 0 pump\n"
                 f"vsensei outi viset 0\nvvi viset 0 {vi:.6f}\n"
@@ -541,11 +532,11 @@ class Decks:
                 "setplot noise1\nset filetype=ascii\nwrite pumpi.raw all\n"
                 "noise v(probep) vdummy dec 10 1e4 1e9 1\n"
                 "setplot noise3\nwrite pumpp.raw all\n"
-                f"alter vleveldn dc=0\nalter vleveldnb dc={self.vdd:g}\n"
+                f"alter vlevel_dn dc=0\nalter vlevel_dnb dc={self.vdd:g}\n"
                 "op\nlet up_i = -i(vsensei)\nlet up_p = -i(vsensep)\n"
                 "echo \"up_i = $&up_i\"\necho \"up_p = $&up_p\"\n"
-                f"alter vleveldn dc={self.vdd:g}\nalter vleveldnb dc=0\n"
-                f"alter vlevelup dc=0\nalter vlevelupb dc={self.vdd:g}\n"
+                f"alter vlevel_dn dc={self.vdd:g}\nalter vlevel_dnb dc=0\n"
+                f"alter vlevel_up dc=0\nalter vlevel_upb dc={self.vdd:g}\n"
                 "op\nlet dn_i = i(vsensei)\nlet dn_p = i(vsensep)\n"
                 "echo \"dn_i = $&dn_i\"\necho \"dn_p = $&dn_p\"\n"
                 ".endc\n.end\n")
@@ -556,7 +547,7 @@ class Decks:
         high = period / 2 - 125e-12
         return (self.head("PFD both-on time")
                 + self.bias() + self.sinks(["ibiasvtoi", "ibiasc2c", "ibiasout", "ibiaspsc", "ibiasdcc"])
-                + self.level("hold", 0)
+                + level("hold", 0)
                 + f"vrefsrc refsrc 0 pulse(0 {{vdd}} 2n 125p 125p {high:.6e} {period:.6e})\n"
                 "rrefsrc refsrc refin 50\nxrefbuf refin ref vdd 0 refbuf\n"
                 f"vfbsrc fbsrc 0 pulse(0 {{vdd}} 2n 125p 125p {high:.6e} {period:.6e})\n"
@@ -696,8 +687,13 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     raws = []
     for index, point in enumerate(points):
         single = work / f"ring_noise_{index:02d}"
-        _run(decks.ring_noise(band, vi, point, states[index]), single, "noise",
-             NOISE_GUARD_SECONDS, aids=AIDS[:1])
+        log = _run(decks.ring_noise(band, vi, point, states[index]), single, "noise",
+                   NOISE_GUARD_SECONDS, aids=AIDS[:1])
+        # the bias has a second state with no current, which Newton could still find
+        vcm = ngspice.read_figures(log.read_text()).get("vcm_op")
+        if vcm is None or abs(vcm - states[index]["vcm"]) > POWERUP_MATCH:
+            raise JitterError(f"ring noise point {index}: vcm {vcm} V at the operating point against "
+                              f"{states[index]['vcm']:.4f} V in the power-up")
         raws.append(single / "ringnoise.raw")
     white, flicker = [], []
     for index in range(BIAS_POINTS):

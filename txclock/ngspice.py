@@ -78,17 +78,25 @@ def spiceinit_text(kit="ihp-sg13g2"):
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
-def level(name, value):
-    """A digital input driven from a DC level through two kit inverters."""
-    volts = "{vdd}" if value else "0"
+def level(name, value, ramp=None):
+    """A digital input driven from a DC level through two kit inverters.
+
+    With ramp (s), a high level rises from zero with a supply ramp of that length.
+    """
+    if not value:
+        volts = "0"
+    elif ramp is not None:
+        volts = f"pwl(0 0 {ramp:g} {{vdd}})"
+    else:
+        volts = "{vdd}"
     return (f"vlevel_{name} level_{name} 0 {volts}\n"
             f"xlevel_{name}_a level_{name}_b level_{name} vdd 0 sg13g2_inv_1\n"
             f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
 
 
-def code_bits(prefix, value, width):
+def code_bits(prefix, value, width, ramp=None):
     """The bits of a code, each through two kit inverters, bit 0 first."""
-    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
+    return "".join(level(f"{prefix}{bit}", (value >> bit) & 1, ramp) for bit in range(width))
 
 
 # Log lines that mean a broken run
