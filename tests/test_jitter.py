@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from txclock import jitter
+from txclock import jitter, ngspice
 
 F0 = 3.875e9
 LOW, HIGH = 1e5, 62.5e6
@@ -169,7 +169,7 @@ def test_raw_reader_and_device_totals(tmp_path):
         "\t2\tonoise_r1\tvoltage-density\n\t3\tonoise_r1_thermal\tvoltage-density\n"
         "\t4\tonoise_q.xring.xq1.q\tvoltage-density\n\t5\tonoise_q.xring.xq1.q_ic noise\tvoltage-density\n"
         "Values:\n 0\t1e3\n\t5\n\t3\n\t3\n\t4\n\t4\n 1\t1e4\n\t5\n\t3\n\t3\n\t4\n\t4\n")
-    vectors = jitter.read_ascii_raw(raw)
+    vectors = ngspice.read_raw(raw)
     devices = jitter.device_noise(vectors)
     assert sorted(devices) == ["q.xring.xq1.q", "r1"]
     powers = jitter.group_power(devices, {"ring": jitter.RING_GROUP, "other": r"."})
@@ -183,17 +183,17 @@ def test_raw_totals_that_do_not_add_up_fail(tmp_path):
         "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tv\n\t2\tonoise_r1\tv\n"
         "Values:\n 0\t1e3\n\t5\n\t3\n")
     with pytest.raises(jitter.JitterError, match="add up"):
-        jitter.device_noise(jitter.read_ascii_raw(raw))
+        jitter.device_noise(ngspice.read_raw(raw))
 
 
 def test_garbled_raw_fails(tmp_path):
     raw = tmp_path / "noise.raw"
     raw.write_text("Plotname: Noise\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
                    "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tv\nValues:\n 0\t1e3\n\t5\n")
-    with pytest.raises(jitter.JitterError, match="values"):
-        jitter.read_ascii_raw(raw)
+    with pytest.raises(ngspice.NgspiceError, match="values"):
+        ngspice.read_raw(raw)
     with pytest.raises(FileNotFoundError):
-        jitter.read_ascii_raw(tmp_path / "missing.raw")
+        ngspice.read_raw(tmp_path / "missing.raw")
 
 
 def write_powerup(path, times):
@@ -209,15 +209,15 @@ def write_powerup(path, times):
 def test_powerup_states_at_each_hold(tmp_path):
     raw = tmp_path / "powerup.raw"
     write_powerup(raw, [160e-9, 180e-9, 200e-9])
-    states = jitter.powerup_states(raw, [200e-9, 160e-9])
+    states = ngspice.states_at(raw, [200e-9, 160e-9])
     assert states == [{"xbias.xq1.t": pytest.approx(0.3)}, {"xbias.xq1.t": pytest.approx(0.1)}]
 
 
 def test_powerup_state_at_a_missing_time_fails(tmp_path):
     raw = tmp_path / "powerup.raw"
     write_powerup(raw, [160e-9, 180e-9])
-    with pytest.raises(jitter.JitterError, match="no point at 1.7e-07"):
-        jitter.powerup_states(raw, [170e-9])
+    with pytest.raises(ngspice.NgspiceError, match="no point at 1.7e-07"):
+        ngspice.states_at(raw, [170e-9])
 
 
 def test_powerup_holds_fall_on_output_points():

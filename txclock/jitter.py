@@ -58,7 +58,7 @@ GAIN_STEP_VI = 0.02
 GAIN_WAIT = 4e-9
 GAIN_WINDOW = 3e-9
 BIAS_POINTS = 8
-SUPPLY_RAMP = 3e-9
+SUPPLY_RAMP = ngspice.SUPPLY_RAMP
 POWERUP_SETTLE = 160e-9         # a multiple of POINT_HOLD, so that output points fall on it
 POINT_HOLD = 20e-9
 POINT_STEP = 200e-12
@@ -253,63 +253,6 @@ def read_complex_wrdata(path):
     if data.shape[1] != 3 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise JitterError(f"{path}: expected rows of frequency, real and imaginary part")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
-
-
-def read_ascii_raw(path):
-    """Vectors of the last plot in an ngspice ASCII raw file, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no raw file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    starts = [index for index, line in enumerate(lines) if line.startswith("Plotname:")]
-    if not starts:
-        raise JitterError(f"{path} holds no plot")
-    lines = lines[starts[-1]:]
-    try:
-        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        complex_data = "complex" in next(line for line in lines if line.startswith("Flags:"))
-        head = lines.index("Variables:")
-        names = [lines[head + 1 + index].split("\t")[2] for index in range(variables)]
-        body = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError):
-        raise JitterError(f"{path}: not an ngspice ASCII raw file") from None
-    values = []
-    for line in lines[body + 1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        values.append(fields[-1])
-    if len(values) != variables * points:
-        raise JitterError(f"{path}: {len(values)} values, expected {variables * points}")
-    try:
-        if complex_data:
-            numbers = [complex(*map(float, value.split(","))) for value in values]
-        else:
-            numbers = [float(value) for value in values]
-    except ValueError:
-        raise JitterError(f"{path}: a value does not parse") from None
-    data = np.array(numbers).reshape(points, variables)
-    if not np.all(np.isfinite(data)):
-        raise JitterError(f"{path} holds a value that is not a number")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def powerup_states(path, times):
-    """Every node voltage of a transient raw file at each of times (exact output points)."""
-    vectors = read_ascii_raw(path)
-    if "time" not in vectors:
-        raise JitterError(f"{path} is not a transient")
-    t = np.real(vectors["time"])
-    states = []
-    for when in times:
-        index = int(np.argmin(np.abs(t - when)))
-        if abs(t[index] - when) > 1e-12:
-            raise JitterError(f"{path} has no point at {when:g} s (nearest {t[index]:g} s)")
-        # node voltages only; the models' own internal nodes (name#node) are left to Newton
-        states.append({name[2:-1]: float(np.real(values[index])) for name, values in vectors.items()
-                       if name.startswith("v(") and "#" not in name})
-    return states
 
 
 def device_noise(vectors):
@@ -682,7 +625,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     # One power-up through every point, then one .noise a point from its state
     folder = work / "ring_powerup"
     _run(decks.ring_powerup(band, vi, points), folder, "powerup", aids=AIDS[:1])
-    states = powerup_states(folder / "powerup.raw",
+    states = ngspice.states_at(folder / "powerup.raw",
                             [POWERUP_SETTLE + index * POINT_HOLD for index in range(BIAS_POINTS)])
     raws = []
     for index, point in enumerate(points):
@@ -697,7 +640,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         raws.append(single / "ringnoise.raw")
     white, flicker = [], []
     for index in range(BIAS_POINTS):
-        vectors = read_ascii_raw(raws[index])
+        vectors = ngspice.read_raw(raws[index])
         impedance = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
         powers = group_power(device_noise(vectors), {"ring": RING_GROUP, "other": r"."})
         current_psd = powers["ring"] / impedance ** 2
@@ -714,7 +657,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         _run(decks.control_noise(band, vi, inject), folder, "control", NOISE_GUARD_SECONDS)
         transfers[inject] = folder / "transfer.txt"
         if control is None:
-            vectors = read_ascii_raw(folder / "controlnoise.raw")
+            vectors = ngspice.read_raw(folder / "controlnoise.raw")
             f_control = np.real(vectors["frequency"])
             control = group_power(device_noise(vectors), CONTROL_GROUPS)
 
@@ -739,7 +682,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     current_p = (abs(figures["up_p"]) + abs(figures["dn_p"])) / 2
     pump_psd = {}
     for key, raw in (("pump_i", "pumpi.raw"), ("pump_p", "pumpp.raw")):
-        vectors = read_ascii_raw(pump_folder / raw)
+        vectors = ngspice.read_raw(pump_folder / raw)
         f_pump = np.real(vectors["frequency"])
         pump_psd[key] = vectors["onoise_spectrum"] ** 2
 
@@ -753,7 +696,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     # Reference buffer
     refbuf_folder = work / "refbuf_noise"
     _run(decks.refbuf_noise(), refbuf_folder, "refbuf", NOISE_GUARD_SECONDS)
-    vectors = read_ascii_raw(refbuf_folder / "refbufnoise.raw")
+    vectors = ngspice.read_raw(refbuf_folder / "refbufnoise.raw")
     f_refbuf = np.real(vectors["frequency"])
     input_slope = 0.8 * vdd / 100e-12
 

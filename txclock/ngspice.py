@@ -99,6 +99,95 @@ def code_bits(prefix, value, width, ramp=None):
     return "".join(level(f"{prefix}{bit}", (value >> bit) & 1, ramp) for bit in range(width))
 
 
+# Starting a deck
+
+# No deck with the ring, a CML latch or the bias block asks for an operating point: its
+# supplies and every source ramp from zero over SUPPLY_RAMP and the run is `tran ... uic`,
+# so the bias start-up runs as on silicon. A bench that makes many runs from one state
+# powers up once and starts the later runs from that run's last point (with_state).
+SUPPLY_RAMP = 3e-9
+
+
+def ramped(value, length=SUPPLY_RAMP):
+    """A source value that rises from zero with the supplies."""
+    return f"pwl(0 0 {length:g} {value})"
+
+
+def supplies(length=SUPPLY_RAMP):
+    """vdd and vcc ramped from zero."""
+    return (f"vvdd vdd 0 {ramped('{vdd}', length)}\n"
+            f"vvcc vcc 0 {ramped('{vcc}', length)}\n")
+
+
+def read_raw(path):
+    """Vectors of the last plot in an ngspice ASCII raw file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("Plotname:")]
+    if not starts:
+        raise NgspiceError(f"{path} holds no plot")
+    lines = lines[starts[-1]:]
+    try:
+        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        complex_data = "complex" in next(line for line in lines if line.startswith("Flags:"))
+        head = lines.index("Variables:")
+        names = [lines[head + 1 + index].split("\t")[2] for index in range(variables)]
+        body = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise NgspiceError(f"{path}: not an ngspice ASCII raw file") from None
+    values = []
+    for line in lines[body + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        values.append(fields[-1])
+    if len(values) != variables * points:
+        raise NgspiceError(f"{path}: {len(values)} values, expected {variables * points}")
+    try:
+        if complex_data:
+            numbers = [complex(*map(float, value.split(","))) for value in values]
+        else:
+            numbers = [float(value) for value in values]
+    except ValueError:
+        raise NgspiceError(f"{path}: a value does not parse") from None
+    data = np.array(numbers).reshape(points, variables)
+    if not np.all(np.isfinite(data)):
+        raise NgspiceError(f"{path} holds a value that is not a number")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _node_voltages(vectors, index):
+    # node voltages only; the models' own internal nodes (name#node) are left to the run
+    return {name[2:-1]: float(np.real(values[index])) for name, values in vectors.items()
+            if name.startswith("v(") and "#" not in name}
+
+
+def states_at(path, times):
+    """Every node voltage of a transient raw file at each of times (exact output points)."""
+    vectors = read_raw(path)
+    if "time" not in vectors:
+        raise NgspiceError(f"{path} is not a transient")
+    t = np.real(vectors["time"])
+    states = []
+    for when in times:
+        index = int(np.argmin(np.abs(t - when)))
+        if abs(t[index] - when) > 1e-12:
+            raise NgspiceError(f"{path} has no point at {when:g} s (nearest {t[index]:g} s)")
+        states.append(_node_voltages(vectors, index))
+    return states
+
+
+def last_state(path):
+    """Every node voltage of a transient raw file at its last point, and that point's time."""
+    vectors = read_raw(path)
+    if "time" not in vectors:
+        raise NgspiceError(f"{path} is not a transient")
+    return _node_voltages(vectors, -1), float(np.real(vectors["time"][-1]))
+
+
 # Log lines that mean a broken run
 
 # ngspice goes on after most of these and exits with status 0, so the log is the
@@ -382,10 +471,10 @@ def held_start(deck_text, folder, name, guard_seconds=None, top=None):
     inside = "" if top is None else f"{top[1]}."
     state.update((inside + node, value) for node, value in second.items()
                  if node.startswith("xprescaler."))
-    return _with_state(deck_text, state, name, "the held start")
+    return with_state(deck_text, state, name, "the held start")
 
 
-def _with_state(deck_text, state, name, source):
+def with_state(deck_text, state, name, source="the power-up"):
     """The deck with an .ic for every node of state that no source or .ic of its own sets."""
     fixed = set(SOURCE_LINE.findall(deck_text))
     fixed.update(node for line in deck_text.splitlines() if line.lower().startswith(".ic")
@@ -409,7 +498,7 @@ def shunted_start(deck_text, folder, name, options, guard_seconds=None):
         raise NgspiceError(f"{name}: a shunted start needs the deck's '.option method=trap' line")
     text = deck_text.replace(match.group(0), f".option method=trap {options}", 1)
     state = _operating_point(text, "", folder, f"{name}_shunted", guard_seconds)
-    return _with_state(deck_text, state, name, "the shunted start")
+    return with_state(deck_text, state, name, "the shunted start")
 
 
 # Runs with aids
