@@ -45,11 +45,13 @@ xps s g vcc vcc sg13_hv_pmos w=8u l=2u ng=1                      $ unit leg sens
 xns s s vss vss sg13_hv_nmos w=2u l=1u ng=1                      $ diode for the sense current
 xnk t s vss vss sg13_hv_nmos w=2u l=1u ng=1                      $ copies the sense current against xpk
 xpk t enb_hv vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1               $ about 6 uA of pull-up, half the nominal leg
-* The kick charges the amplifier output slowly, so that the gate line follows it and the kick
-* ends near the operating point. A 1 by 1 um kick ran cd2 far past it before t fell, and
-* the overshoot of every current drove vcm_ref to 1.7 V at ff, over the 1.32 V that the
-* buffer's sg13_lv gate may see.
-xkick vcc t cd2 vss sg13_hv_nmos w=0.5u l=4u ng=1                $ long and narrow for a few uA into the 1 pF of xcc
+* t is clamped at two Vgs, so the kick lifts cd2 quickly to about one Vgs of xmx and then
+* only creeps. From an unclamped t a 1 by 1 um kick ran cd2 to 1.35 V before the sense leg
+* saw any core current, and the overshoot of every current drove vcm_ref to 1.7 V at ff,
+* over the 1.32 V that the buffer's sg13_lv gate may see.
+xkick vcc t cd2 vss sg13_hv_nmos w=4u l=1u ng=1                  $ wide, so the clamp and not the device sets cd2
+xclt1 t t tc vss sg13_hv_nmos w=1u l=1u ng=1                     $ clamp diode, takes the pull-up of xpk near 1.9 V with xclt2
+xclt2 tc tc vss vss sg13_hv_nmos w=1u l=1u ng=1                  $ second clamp diode
 xinj vcc t qa vss sg13_hv_nmos w=0.5u l=2u ng=1                  $ unbalances the amplifier while t is high
 xoff_t t enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1               $ keeps the kick off while disabled
 
