@@ -169,6 +169,47 @@ def test_correction_needs_the_late_run_first():
         measure.correction(early, late)
 
 
+# common part of a late and an early run
+
+def decaying_pair(offset, share, start=15e-12, cycles=11, rate=0.88):
+    """Late and early runs whose common part decays as their half difference does."""
+    half = start * rate ** np.arange(cycles)
+    common = offset + share * half
+    return common + half, common - half
+
+
+def test_common_part_of_a_known_offset():
+    late, early = decaying_pair(-9e-12, 1.6)
+    part = measure.common_part(late, early)
+    assert part.offset == pytest.approx(-9e-12, abs=1e-16)
+    assert part.share == pytest.approx(1.6)
+    assert part.residual < 1e-18
+
+
+def test_common_part_is_not_the_mean_of_the_last_cycles():
+    # the common part still carries 4 ps of start transient at the last cycle
+    late, early = decaying_pair(-30e-12, 1.2)
+    assert abs(np.mean(0.5 * (late + early)[-5:]) + 30e-12) > 3e-12
+    assert measure.common_part(late, early).offset == pytest.approx(-30e-12, abs=1e-16)
+
+
+def test_common_part_of_dead_pumps_fails():
+    late, early = decaying_pair(-9e-12, 1.0, rate=1.0)
+    with pytest.raises(MeasureError, match="cannot be told"):
+        measure.common_part(late, early)
+
+
+@pytest.mark.parametrize("late, early", [
+    (np.zeros(11), np.zeros(10)),
+    (np.full(3, 1e-12), np.full(3, -1e-12)),
+    (np.array([1e-12, 0.5e-12, np.nan, 0.1e-12]), np.array([-1e-12, -0.5e-12, 0.0, 0.0])),
+    decaying_pair(0.0, 1.0)[::-1],
+])
+def test_common_part_of_garbled_runs_fails(late, early):
+    with pytest.raises(MeasureError):
+        measure.common_part(late, early)
+
+
 @pytest.mark.parametrize("late, early", [
     (np.zeros(11), np.zeros(10)),
     (np.array([1e-12]), np.array([-1e-12])),

@@ -149,6 +149,45 @@ def correction(late, early):
     return 100.0 * (1.0 - half[-1] / half[0])
 
 
+class CommonPart(NamedTuple):
+    offset: float       # common part once the start has decayed (s)
+    share: float        # common part's start transient per unit of half difference
+    residual: float     # largest misfit of the common part (s)
+
+
+# half differences that move by less than this share of their start hold no decay to fit
+DECAY_SHARE = 0.2
+
+
+def common_part(late, early):
+    """Common part of a late and an early run, fitted as offset + share x half difference.
+
+    Both runs carry the same start transient of the common part, and in a linear loop it
+    decays as the half difference does, so the offset is the static phase.
+    """
+    late = np.asarray(late, dtype=float)
+    early = np.asarray(early, dtype=float)
+    if late.ndim != 1 or late.shape != early.shape:
+        raise MeasureError(f"the two runs differ in length: {late.shape} against {early.shape}")
+    if late.size < 4:
+        raise MeasureError(f"{late.size} cycles of each run, at least 4 needed to fit the common part")
+    if not (np.all(np.isfinite(late)) and np.all(np.isfinite(early))):
+        raise MeasureError("a phase error is not a number")
+    half = 0.5 * (late - early)
+    common = 0.5 * (late + early)
+    if half[0] <= 0:
+        raise MeasureError(f"the late run starts {2 * half[0] * 1e12:.2f} ps from the early one, "
+                           "so it is not the later of the two")
+    moved = (half.max() - half.min()) / half[0]
+    if moved < DECAY_SHARE:
+        raise MeasureError(f"the half difference moves by {moved * 100:.1f}% of its start, so its "
+                           "decay cannot be told from the common part's offset")
+    design = np.column_stack([np.ones_like(half), half])
+    (offset, share), *_ = np.linalg.lstsq(design, common, rcond=None)
+    residual = float(np.max(np.abs(design @ np.array([offset, share]) - common)))
+    return CommonPart(float(offset), float(share), residual)
+
+
 class Tail(NamedTuple):
     final: float        # fitted final error (s)
     tail: float         # fitted error left at the last cycle, magnitude (s)
