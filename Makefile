@@ -22,9 +22,10 @@ test: setup
 tables: setup
 	$(PYTHON) -m txclock.tables --out build/tables --corner $(CORNER)
 
-# whole loop at one corner (main job)
+# whole loop at one corner and one N from 26 to 32 (main job)
+N ?= 31
 loop: setup
-	signoff sim signoff/txclock.toml loop --corner $(CORNER)
+	LOOP_N=$(N) signoff sim signoff/txclock.toml loop --corner $(CORNER) --out build/sim_loop_$(CORNER)_n$(N)
 
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)

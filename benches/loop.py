@@ -18,7 +18,10 @@ from txclock.ngspice import code_bits, level  # noqa: E402
 
 FREF = 125e6
 PERIOD = 1 / FREF
-DIVIDE = 31                      # P = 7, S = 3, so both moduli of the prescaler are used
+# N = 31 in CI: P = 7, S = 3, so both moduli of the prescaler are used
+DIVIDE = int(os.environ.get("LOOP_N", "31"))
+if not 26 <= DIVIDE <= 32:
+    raise SystemExit(f"loop bench: N = {DIVIDE} from LOOP_N is outside 26 to 32")
 P, S = divmod(DIVIDE, 4)
 VCM = 0.58
 PUMP_CODE = 4
@@ -578,6 +581,32 @@ def model_comparison(parameters, band, settled):
     return measure.model_error(response, errors, float(errors[0]))
 
 
+def top_figures(parameters, band, late, early):
+    """The top's own static phase and model comparison, printed beside the rows' figures.
+
+    static_phase_ps and model_error_pct still come from the settling run, because the top's
+    ten cycles are started from held and shunted starts, not from a supply ramp.
+    """
+    try:
+        common = measure.common_part(late, early)
+        note(f"static phase from the top: common part {common.offset * 1e12:+.2f} ps once settled "
+             f"(share {common.share:+.3f} of the half difference, misfit {common.residual * 1e12:.2f} ps)")
+    except measure.MeasureError as error:
+        note(f"static phase from the top: no fit ({error})")
+    if parameters is None:
+        note("top against the model: no model fit at this corner")
+        return
+    try:
+        half = 0.5 * (np.asarray(late) - np.asarray(early))
+        response = model.phase_step_response(parameters, DIVIDE, band, TRANSISTOR_ERROR, half.size)
+        error = measure.model_error(response, half, TRANSISTOR_ERROR)
+        note(f"top against the model's {TRANSISTOR_ERROR * 1e12:.0f} ps step: largest difference "
+             f"{error:.1f}% of the step; model/top, ps: "
+             + " ".join(f"{m * 1e12:.1f}/{h * 1e12:.1f}" for m, h in zip(response, half)))
+    except (measure.MeasureError, RuntimeError, ValueError) as error:
+        note(f"top against the model: no comparison ({error})")
+
+
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     target = DIVIDE * FREF
@@ -650,6 +679,7 @@ def main():
          + " ".join(f"{0.5 * (a + b) * 1e12:.1f}" for a, b in zip(late, early)))
     note("lock_error_ps, count_error, correction_pct and power_mw from the late and early runs on "
          "the analog top (every block a schematic of the kit's devices)")
+    top_figures(parameters, band, late, early)
     figure("lock_error_ps", max(measure.lock_error(late), measure.lock_error(early)) * 1e12)
     figure("count_error", max(runs["late"]["count"], runs["early"]["count"]))
     figure("correction_pct", measure.correction(late, early))
