@@ -142,7 +142,7 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
 Bias
 ----
 
-The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable. Ip and Ii are the pump currents at code 4. A settling time is the last time in the bench's window (up to 0.9 us after enable) when a current is more than 2% or vwin_lo more than 2 mV from its operating point, so 0.90 us means that it was still outside at the end of the window. The rows below are of this tree's bias block. Every operating point of the eight pump codes was found in every case, several of them only by gmin stepping after a singular matrix at an npn13G2 of the bandgap.
+The bias testbench (benches/blocks/bias.sp) powers the block up from a 3 ns supply ramp with enable high, steps the pump code and loads vcm, disables the block for 400 ns and enables it again, and then repeats the power-up with a 20 us ramp. Every figure comes from the transient, and no operating point is asked for. Ip and Ii are the pump currents at code 4, read 1.1 us after power-up. A settling time is the last time, up to 1.1 us after the second enable, when a current is more than 2% or a window reference more than 2 mV from its value after power-up, and vcm_ref peak is the highest vcm_ref over all three events (vcm_ref_peak row, at most 1.32 V). The runs below are of commit 017c7fb, with the clamped start-up kick (Design failures, Bias).
 
 .. list-table::
    :header-rows: 1
@@ -152,21 +152,21 @@ The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump co
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml bias --corner ss --at temp=-40``
-     - vcm 0.578 V, window references 0.350 and 0.801 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.31 us and the windows read 0.90 us.
+     - vcm 0.578 V, window references 0.353 and 0.789 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.30 us, the windows in 0.32 us and vcm in 0.23 us. vcm_ref peak 0.89 V.
    * - fast hot, low supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
-     - vcm 0.580 V, window references 0.351 and 0.802 V, Ip 40.5 uA, Ii 21.9 uA. The windows settle in 0.63 us and the pump current reads 0.90 us. A hand run of the same deck found it 1.7% above its final value 0.9 us after enable and on that value 0.2 us later.
+     - vcm 0.580 V, window references 0.354 and 0.790 V, Ip 40.5 uA, Ii 21.9 uA. The pump current settles in 0.27 us, the windows in 0.24 us and vcm in 0.21 us. vcm_ref peak 0.79 V.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - vcm 0.580 V, window references 0.351 and 0.802 V, Ip 40.5 uA, Ii 21.9 uA. The windows settle in 0.62 us and the pump current reads 0.90 us, as with the low supplies.
+     - vcm 0.580 V, window references 0.354 and 0.790 V, Ip 40.5 uA, Ii 21.9 uA. The pump current settles in 0.25 us, the windows in 0.22 us and vcm in 0.20 us. vcm_ref peak 0.88 V.
    * - typical, slow passives
      - tt deck by hand, res_wcs and cap_wcs
-     - vcm 0.577 V, window references 0.350 and 0.800 V, Ip 33.5 uA, Ii 18.1 uA. The pump current settles in 0.29 us and the windows read 0.90 us. A hand run of the same deck found vwin_lo 2.3 mV under its final value 0.9 us after enable.
+     - vcm 0.577 V, window references 0.353 and 0.788 V, Ip 33.5 uA, Ii 18.1 uA. The pump current settles in 0.24 us, the windows in 0.30 us and vcm in 0.24 us. vcm_ref peak 0.91 V.
    * - typical, fast passives
      - tt deck by hand, res_bcs and cap_bcs
-     - vcm 0.584 V, window references 0.352 and 0.804 V, Ip 41.6 uA, Ii 22.5 uA. The pump current settles in 0.31 us and the windows in 0.63 us.
+     - vcm 0.584 V, window references 0.355 and 0.792 V, Ip 41.6 uA, Ii 22.5 uA. The pump current settles in 0.24 us, the windows in 0.20 us and vcm in 0.21 us. vcm_ref peak 0.91 V.
 
-The pump currents follow the passives by about 24% from wcs to bcs at typical transistors. Earlier runs with a 100 uA window ladder, which is not in this tree, gave window references of 0.353 and 0.789 V slow cold, and at fast hot with split supplies they found no operating point at pump codes 2 and 3.
+Every case settles within a third of the logic's 1.02 us bias wait. The pump currents follow the passives by about 24% from wcs to bcs at typical transistors. At the corners themselves the bench reads a vcm_ref peak of 0.91 V at tt, 0.73 V at ss and 1.06 V at ff, the highest of all cases, and settling times of at most 0.35 us (the pump current at ff).
 
 Charge pump
 -----------

@@ -158,6 +158,30 @@ Start-up stuck
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
 
+Window references slow after enable
+   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering. The ladder draws 75 uA more from vcc (0.19 mW). This ladder was first taken out again because the whole top then found no operating point. No deck asks for one now, and it is back in the tree. In the bias testbench, which powers up from a supply ramp (signoff sim of commit 017c7fb, schematic), both references settle within 2 mV in 0.23 us at tt, 0.32 us at ss and 0.23 us at ff after an enable.
+
+Window references outside the control window
+   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window. The bias testbench reads vwin_lo 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it. The vwin testbench flags vi = 0.81 V high at ss.
+
+vwin low comparator dead when slow and cold
+   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of an earlier vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is 2 um. From a supply ramp the vwin testbench now sets vi_low at 0.33 and 0.34 V slow cold.
+
+Start-up kick drove vcm_ref over 1.32 V
+   At ff the start-up's kick device (1 by 1 um, gate on t at vcc) lifted the amplifier output cd2 to 1.35 V before the sense leg saw any core current, because the gate line is heavily loaded and follows late. Every mirror of the gate line then ran at about three times its current, and vcm_ref (0.25 pF) rose to 1.69 V after the supply ramp and to 1.72 V at a later enable. It stayed over 1.32 V for 11 ns, on the gate of the vcm buffer's sg13_lv input pair. Three repairs were run in the bias testbench (signoff sim, schematic):
+
+   #. The vcm ladder fed from vdd through the vdd bias line kept vcm_ref under vdd (1.11 V at ff), but the two extra mirrors moved vcm to 0.602, 0.585 and 0.630 V at tt, ss and ff. It was dropped.
+   #. A 0.5 by 4 um kick device (commit cc99763) charged cd2 slowly and kept vcm_ref at 0.87, 0.68 and 1.08 V at tt, ss and ff. The core then started late, about 130 ns after the ramp at tt and 220 ns at ss, and in a power-up of the analog top at tt vcm_ref had only begun to rise at 120 ns.
+   #. t is now clamped at two Vgs by two diode-connected sg13_hv_nmos, and a 4 by 1 um kick follows it (commit 017c7fb). cd2 rises quickly to about one Vgs of xmx and then only creeps, so the kick ends near the operating point.
+
+   With the clamp the highest vcm_ref is 0.91, 0.73 and 1.06 V at tt, ss and ff (1.29, 0.97 and 1.72 V with the old kick), and vwin_hi peaks at 0.81 V at ff (1.06 V before). vcm comes within 5 mV 0.22, 0.27 and 0.17 us after an enable (0.22, 0.25 and 0.20 us with the old kick). The vcm_ref_peak row holds this at every corner. A 150 ns power-up of the analog top from a supply ramp with uic (enable high, PFD held, no .ic, signoff sim of a hand-written deck on commit 017c7fb) ran without error at tt and ff. vcm_ref peaked at 0.91 V at tt (83 ns) and 1.05 V at ff (56 ns), and the ring ran at 2.99 and 3.88 GHz over the last 25 ns with vi still near 0 V. vcm was still settling at 150 ns (0.52 V at tt, 0.60 V at ff).
+
+vwin low flag dithers near its threshold (open)
+   On the slow ramp of the vwin testbench the pmos-input low comparator does not switch once. At tt vi_low first clears at vi = 0.350 V and then sets and clears again every few cycles until vi = 0.360 V, and at ff the band reaches 0.357 V. The testbench takes the last clearing as the trip point, so offset_lo reads 6.3 mV at tt and 5.6 mV at ff (0.6 mV slow cold, 0.9 mV at ss). The kickback on vwin_lo is 3.5 mV peak to peak at tt and 5.0 mV at ff, and it decays only partly within the 8 ns clock period (about 1.9 kOhm of ladder on 2 pF), so each decision moves the reference that the next one sees. Every step of the testbench is decided right. A larger vwin_lo capacitor is the fix to try.
+
+Pump current read through trap ringing
+   At ff the bias testbench read the proportional pump current 2.2% under its operating point 0.9 us after enable, and the current jumped to it when the vcm load step began. Every node of the current loop had settled. With the trapezoidal method the current of the measuring source rings from one time point to the next (39.9 and 43.9 uA about a mean of 41.88 uA at ff, 0.2 ns steps) and goes on until a breakpoint resets it, and the testbench had compared single time points with the operating point. The testbench now judges the currents averaged over each pair of time points. The pump current then comes within 2% in 0.24, 0.25 and 0.35 us after an enable at tt, ss and ff. After a pump code step the current loop rings for about 150 ns (up to 5 uA at ff 20 ns after the step), so each code of the sweep is held for 250 ns and read over its last 50 ns.
+
 Divider
 -------
 
@@ -255,7 +279,7 @@ Power-up stopped at its first time point at ss
 Work not in this tree
 ---------------------
 
-The notes below come from a repaired ring and oscillator bench, bias, vwin and level converter that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
+The notes below come from a repaired ring and oscillator bench and level converter that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
 
 Ring and oscillator bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,22 +310,6 @@ Small swing at ss (open)
 
 No operating point at ss with the merged bias
    In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
-
-
-Bias and vwin
-~~~~~~~~~~~~~
-
-Window references slow after enable
-   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering, and settles in 0.24, 0.28 and 0.18 us. The ladder draws 75 uA more from vcc (0.19 mW).
-
-Window references outside the control window
-   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
-
-Pump current after enable at ff (open)
-   At ff the proportional pump current overshoots to 108 uA after enable, falls to 40.3 uA by 0.5 us and creeps back to 41.0 uA, still 2.2% under its operating point of 41.9 uA, by 0.9 us. At 1 us the bench's vcm load step begins and the current jumps to 41.9 uA, while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
-
-vwin low comparator dead when slow and cold
-   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
 
 
 Level converter
