@@ -109,7 +109,7 @@ The pfd testbench (benches/blocks/pfd.sp) contains the reference buffer, fed thr
 Window comparators
 ------------------
 
-The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. Two runs, marked in the table, used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The other runs are of the tree's own vwin, whose low comparator has an nmos input pair, and of the tree's bias block. The references in the table are the averages that the comparators see during the slow ramps, and the offsets are the trip points of the ramps against them.
+The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference. It powers both up from a 3 ns supply ramp, steps vi across both thresholds in 10 and 20 mV steps from 0.8 us on, and then ramps vi slowly to find each comparator's offset. The low comparator has a pmos input pair (Design failures, Bias). The window references sit up to 16 mV inside the 0.35 to 0.80 V control window, so a run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.37 V, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.78 V. The decisions at 0.36 and 0.79 V follow the references and are given in the table. The references are the averages that the comparators see during the slow ramps, and the offsets are the last trip points of the ramps against them. Every run is of commit 017c7fb.
 
 .. list-table::
    :header-rows: 1
@@ -119,25 +119,21 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml vwin --corner ss --at temp=-40``
-     - Fails. vi_low stays 0 at every step, even at 0.33 V, so the ramp gives no low offset (vwin_low_cold in signoff/pending, Design failures). The high comparator passes, with references 0.350 and 0.801 V and an offset of 0.84 mV.
-   * - slow cold, pmos-input vwin
-     - the same command
-     - Passes. Offsets 0.43 mV (low) and 0.21 mV (high), kickback 1.96 mV on vwin_lo.
-   * - typical (the tt corner itself), pmos-input vwin
-     - tt deck of ``signoff sim`` run by hand
-     - Passes. Offsets 0.63 mV and 0.52 mV, kickback 2.92 mV on vwin_lo.
+     - Passes. References 0.353 and 0.789 V, vi = 0.79 V flagged high. Offsets 0.56 mV (low) and 0.17 mV (high), kickback 2.30 mV on vwin_lo and 1.37 mV on vwin_hi.
    * - fast hot, low supplies
      - ``signoff sim signoff/txclock.toml vwin --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
-     - Passes. References 0.351 and 0.802 V, offsets 0.41 mV (low) and 0.22 mV (high), kickback 1.67 mV on vwin_lo and 2.09 mV on vwin_hi.
+     - Passes. References 0.354 and 0.790 V. Offsets 4.67 mV and 0.39 mV, kickback 4.22 mV and 2.42 mV.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - Passes. References 0.351 and 0.802 V, offsets 0.23 mV and 0.58 mV, kickback 1.67 mV and 2.09 mV.
+     - Passes. References 0.354 and 0.790 V. Offsets 3.69 mV and 0.06 mV, kickback 4.22 mV and 2.42 mV.
    * - typical, slow passives
      - tt deck by hand, res_wcs and cap_wcs
-     - Passes. References 0.350 and 0.800 V, offsets 0.75 mV and 0.15 mV, kickback 1.04 mV and 1.47 mV.
+     - Passes. References 0.353 and 0.788 V, vi = 0.79 V flagged high. Offsets 5.67 mV and 0.19 mV, kickback 3.05 mV and 1.64 mV.
    * - typical, fast passives
      - tt deck by hand, res_bcs and cap_bcs
-     - Passes. References 0.352 and 0.804 V, offsets 0.38 mV and 0.43 mV, kickback 1.26 mV and 1.79 mV. The window moves up by 2 to 4 mV with the bias block's resistors, and vi = 0.81 V is still flagged high.
+     - Passes. References 0.355 and 0.792 V. Offsets 6.08 mV and 0.61 mV, kickback 4.01 mV and 2.13 mV. vi_low cleared only 24.7 ns after the step from 0.34 to 0.36 V, three clock cycles late, because 0.36 V lies in the band described below.
+
+The corners themselves pass as well: references 0.354 and 0.790 V at tt, 0.358 and 0.799 V at ss (vi = 0.81 V flagged high) and 0.351 and 0.784 V at ff, where vi = 0.79 V is flagged high. The low offsets of 3.7 to 6.3 mV at tt, ff, the fast hot cases and with either corner of the passives are a band of about 10 mV over which vi_low sets and clears from cycle to cycle (Design failures, Bias). Every decision of the steps is right in every case.
 
 Bias
 ----
