@@ -65,3 +65,8 @@ loop-parameters: setup
 .PHONY: pump
 pump: setup
 	signoff sim signoff/txclock.toml pump --corner $(CORNER) --samples 0
+
+# analog top from zero supplies to the end of the logic's bias wait, about an hour a corner
+.PHONY: powerup
+powerup: setup
+	signoff sim signoff/txclock.toml powerup --corner $(CORNER) --out build/sim_powerup_$(CORNER)
