@@ -36,6 +36,7 @@ ENABLE_DELAY = 0.15e-9           # clock to output of the logic's flop
 ENABLE_EDGE_TIME = 50e-12
 
 SETTLE_BAND = 2e-3
+SMOOTHING = 1e-9
 FINAL_WINDOW = PERIOD            # final value: mean over the last reference cycle
 # The first prescaler and fb4 edges are those from which the output keeps toggling, so a
 # single step of an output as its bias comes on is not taken for a divided edge.
@@ -353,11 +354,9 @@ def column_index(names):
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 
 
-def largest_pair_voltages(data, columns, devices, chunk=20000):
-    """Largest voltage across each terminal pair of each device, with its point index.
-
-    Returns an array of (devices, pairs) maxima and one of their point indices.
-    """
+def largest_pair_voltages(data, columns, devices, chunk=20000, limit=LV_LIMIT):
+    """Largest voltage across each terminal pair of each device, its point index, and the time
+    that the pair spends above limit, each as a (devices, pairs) array."""
     terminals = "dgsb"
     pair_columns = []
     for _, _, nodes in devices:
@@ -372,17 +371,34 @@ def largest_pair_voltages(data, columns, devices, chunk=20000):
     flat_b = pair_columns[:, :, 1].ravel()
     best = np.full(flat_a.size, -1.0)
     where = np.zeros(flat_a.size, dtype=np.int64)
+    over = np.zeros(flat_a.size)
+    time_column = columns["time"]
+    previous = None
     for start in range(0, data.shape[0], chunk):
         block = np.asarray(data[start:start + chunk])
         padded = np.concatenate([block, np.zeros((block.shape[0], 1))], axis=1)
         across = np.abs(padded[:, flat_a] - padded[:, flat_b])
+        times = block[:, time_column]
+        steps = np.diff(times, prepend=times[0] if previous is None else previous)
+        previous = times[-1]
+        over += steps @ (across > limit)
         local = np.argmax(across, axis=0)
         values = across[local, np.arange(flat_a.size)]
         better = values > best
         best[better] = values[better]
         where[better] = local[better] + start
     shape = pair_columns.shape[:2]
-    return best.reshape(shape), where.reshape(shape)
+    return best.reshape(shape), where.reshape(shape), over.reshape(shape)
+
+
+def smoothed(t, v, width=SMOOTHING, step=10e-12):
+    """v on a uniform grid, averaged over width, so ripple at the ring's and the prescaler's
+    frequencies does not count as unsettled."""
+    grid = np.arange(t[0], t[-1], step)
+    values = np.interp(grid, t, v)
+    count = max(1, int(round(width / step)))
+    kernel = np.ones(count) / count
+    return grid[count - 1:], np.convolve(values, kernel, mode="valid")
 
 
 def settle_time(t, v, final, band=SETTLE_BAND):
@@ -471,7 +487,7 @@ def report(raw, devices, stop):
     for label, node in BIAS_NODES.items():
         v = wave(node)
         final = final_value(t, v)
-        settled = settle_time(t, v, final)
+        settled = settle_time(*smoothed(t, v), final)
         peak = int(np.argmax(v))
         if settled is None:
             note(f"{label} ({node}) ends {final:.4f} V and is not within 2 mV of it at the end")
@@ -524,7 +540,7 @@ def report(raw, devices, stop):
         figure(f"powerup_{supply}_peak_ns", t[peak] * 1e9)
 
     # sg13_lv terminal pairs
-    best, where = largest_pair_voltages(data, columns, devices)
+    best, where, over_time = largest_pair_voltages(data, columns, devices)
     worst_pair = best.argmax(axis=1)
     worst = best[np.arange(len(devices)), worst_pair]
     ip = np.array([path.startswith("xtop.") for path, _, _ in devices])
@@ -535,11 +551,22 @@ def report(raw, devices, stop):
         path, cell, _ = devices[index]
         pair = PAIRS[worst_pair[index]]
         note(f"  {path} ({cell}) {pair[0]}-{pair[1]}: {worst[index]:.4f} V at "
-             f"{t[where[index, worst_pair[index]]] * 1e9:.2f} ns")
+             f"{t[where[index, worst_pair[index]]] * 1e9:.2f} ns, "
+             f"{over_time[index].max() * 1e9:.3f} ns over {LV_LIMIT} V")
+    longest = over_time.max(axis=1)
+    blocks = {}
+    for index in np.nonzero(ip & (worst > LV_LIMIT))[0]:
+        block = ".".join(devices[index][0].split(".")[:2])
+        count, peak, span = blocks.get(block, (0, 0.0, 0.0))
+        blocks[block] = (count + 1, max(peak, worst[index]), max(span, longest[index]))
+    for block, (count, peak, span) in sorted(blocks.items()):
+        note(f"  {block}: {count} devices over {LV_LIMIT} V, worst {peak:.4f} V, "
+             f"longest {span * 1e9:.3f} ns over")
     over = int(np.sum(worst[ip] > LV_LIMIT))
     note(f"{over} of {int(ip.sum())} sg13_lv devices of the IP see more than {LV_LIMIT} V")
     figure("powerup_sg13_lv_max_v", float(worst[ip].max()))
     figure("powerup_sg13_lv_over_count", over)
+    figure("powerup_sg13_lv_longest_over_ns", float(longest[ip].max()) * 1e9)
     if (~ip).any():
         bench = order[~ip[order]][0]
         path, cell, _ = devices[bench]

@@ -89,7 +89,7 @@ def test_largest_pair_voltage_known_answer_across_chunks():
     data = np.column_stack([t, gate, drain])
     columns = {"time": 0, "g1": 1, "d1": 2}
     devices = [("x1", "sg13_lv_nmos", ("d1", "g1", "0", "0"))]
-    best, where = powerup.largest_pair_voltages(data, columns, devices, chunk=100)
+    best, where, over = powerup.largest_pair_voltages(data, columns, devices, chunk=100)
     pairs = dict(zip(powerup.PAIRS, best[0]))
     assert pairs[("g", "s")] == pytest.approx(1.5)
     assert pairs[("d", "g")] == pytest.approx(0.5)
@@ -124,3 +124,21 @@ def test_ring_start_waits_for_the_swing():
     start = powerup.ring_start(t, swing, amplitude)
     assert amplitude == pytest.approx(0.6, rel=0.01)
     assert 9.3e-9 < start < 9.7e-9
+
+
+def test_time_over_the_limit_adds_the_steps_above_it():
+    t = np.arange(1000) * 1e-12
+    gate = np.where((np.arange(1000) >= 300) & (np.arange(1000) < 350), 1.5, 0.6)
+    data = np.column_stack([t, gate])
+    devices = [("x1", "sg13_lv_nmos", ("0", "g1", "0", "0"))]
+    _, _, over = powerup.largest_pair_voltages(data, {"time": 0, "g1": 1}, devices, chunk=128)
+    assert over[0, powerup.PAIRS.index(("g", "s"))] == pytest.approx(50e-12)
+    assert over[0, powerup.PAIRS.index(("d", "s"))] == 0.0
+
+
+def test_smoothing_removes_ring_ripple_but_keeps_the_step():
+    t = np.linspace(0, 40e-9, 40001)
+    v = 0.58 * (t > 10e-9) + 0.004 * np.sin(2 * np.pi * 4e9 * t)
+    grid, mean = powerup.smoothed(t, v)
+    assert powerup.settle_time(t, v, 0.58) > 39e-9
+    assert powerup.settle_time(grid, mean, 0.58) == pytest.approx(11e-9, abs=0.1e-9)
