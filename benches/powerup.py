@@ -354,7 +354,7 @@ def column_index(names):
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 
 
-def largest_pair_voltages(data, columns, devices, chunk=20000, limit=LV_LIMIT):
+def largest_pair_voltages(data, columns, devices, chunk=4000, limit=LV_LIMIT):
     """Largest voltage across each terminal pair of each device, its point index, and the time
     that the pair spends above limit, each as a (devices, pairs) array."""
     terminals = "dgsb"
