@@ -37,6 +37,9 @@ ENABLE_EDGE_TIME = 50e-12
 
 SETTLE_BAND = 2e-3
 SMOOTHING = 1e-9
+DRIFT_WINDOW = 100e-9
+ESTIMATE_WINDOW = 200e-9
+HELD_TO_VCM = ("vi", "vp")      # hold ties them to vcm, so vcm's final value is theirs
 FINAL_WINDOW = PERIOD            # final value: mean over the last reference cycle
 # The first prescaler and fb4 edges are those from which the output keeps toggling, so a
 # single step of an output as its bias comes on is not taken for a divided edge.
@@ -415,6 +418,28 @@ def final_value(t, v, window=FINAL_WINDOW):
     return float(np.mean(v[t >= t[-1] - window]))
 
 
+def drift(t, v, window=DRIFT_WINDOW):
+    """Change of v's mean over a reference cycle from window before the end to the end."""
+    earlier = (t >= t[-1] - window - FINAL_WINDOW) & (t < t[-1] - window)
+    return final_value(t, v) - float(np.mean(v[earlier]))
+
+
+def settle_estimate(t, v, target, band=SETTLE_BAND, window=ESTIMATE_WINDOW):
+    """When an exponential fitted to the last window of v comes within band of target.
+
+    None where the gap does not shrink over the window.
+    """
+    grid, mean = smoothed(t, v)
+    pick = grid >= grid[-1] - window
+    gap = np.abs(target - mean[pick])
+    if np.any(gap <= 0):
+        return None
+    slope, intercept = np.polyfit(grid[pick], np.log(gap), 1)
+    if slope >= 0:
+        return None
+    return float((np.log(band) - intercept) / slope)
+
+
 def hysteresis_edges(t, v, low, high):
     """Times where v goes from below low to above high or back, at the crossing of their middle."""
     middle = 0.5 * (low + high)
@@ -484,19 +509,31 @@ def report(raw, devices, stop):
     enable = enable_time()
 
     # settling against each node's value over the last reference cycle
+    vcm_final = final_value(t, wave("xtop.vcm"))
     for label, node in BIAS_NODES.items():
         v = wave(node)
-        final = final_value(t, v)
+        final = vcm_final if label in HELD_TO_VCM else final_value(t, v)
         settled = settle_time(*smoothed(t, v), final)
+        moved = drift(t, v)
         peak = int(np.argmax(v))
-        if settled is None:
-            note(f"{label} ({node}) ends {final:.4f} V and is not within 2 mV of it at the end")
-            continue
-        note(f"{label} ({node}): final {final:.4f} V, within 2 mV from {settled * 1e9:.1f} ns "
-             f"({(settled - enable) * 1e9:.1f} ns after enable), peak {v[peak]:.4f} V at "
-             f"{t[peak] * 1e9:.2f} ns")
-        figure(f"powerup_{label}_settle_ns", (settled - enable) * 1e9)
+        note(f"{label} ({node}): peak {v[peak]:.4f} V at {t[peak] * 1e9:.2f} ns, ends at "
+             f"{final_value(t, v):.4f} V, moved {moved * 1e3:+.2f} mV over the last "
+             f"{DRIFT_WINDOW * 1e9:.0f} ns")
         figure(f"powerup_{label}_peak_v", v[peak])
+        if label in HELD_TO_VCM:
+            figure(f"powerup_{label}_end_gap_mv", (final_value(t, v) - vcm_final) * 1e3)
+        if settled is None or abs(moved) > SETTLE_BAND:
+            note(f"  {label} has not settled by the end of the run (final taken as {final:.4f} V)")
+            # only where the final value is known: vcm for the nodes that hold ties to it
+            estimate = settle_estimate(t, v, final) if label in HELD_TO_VCM else None
+            if estimate is not None:
+                note(f"  an exponential through its last {ESTIMATE_WINDOW * 1e9:.0f} ns comes within "
+                     f"2 mV at {estimate * 1e9:.0f} ns ({(estimate - enable) * 1e9:.0f} ns after enable)")
+                figure(f"powerup_{label}_settle_estimate_ns", (estimate - enable) * 1e9)
+            continue
+        note(f"  within 2 mV of {final:.4f} V from {settled * 1e9:.1f} ns "
+             f"({(settled - enable) * 1e9:.1f} ns after enable)")
+        figure(f"powerup_{label}_settle_ns", (settled - enable) * 1e9)
 
     # ring, prescaler and fb4
     swing = wave("xtop.o2p") - wave("xtop.o2n")

@@ -142,3 +142,11 @@ def test_smoothing_removes_ring_ripple_but_keeps_the_step():
     grid, mean = powerup.smoothed(t, v)
     assert powerup.settle_time(t, v, 0.58) > 39e-9
     assert powerup.settle_time(grid, mean, 0.58) == pytest.approx(11e-9, abs=0.1e-9)
+
+
+def test_settle_estimate_extrapolates_an_exponential():
+    t = np.linspace(0, 1e-6, 100001)
+    v = 0.58 * (1 - np.exp(-t / 180e-9))
+    estimate = powerup.settle_estimate(t, v, 0.58)
+    assert estimate == pytest.approx(180e-9 * np.log(290), rel=0.01)
+    assert powerup.drift(t, v) == pytest.approx(0.58 * (np.exp(-0.9e-6 / 180e-9) - np.exp(-1e-6 / 180e-9)), rel=0.05)
