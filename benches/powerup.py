@@ -56,6 +56,8 @@ TOP = ROOT / "spice" / "txclock.spice"
 # run length and step, overridable for the short runs that choose the step
 STOP = float(os.environ.get("POWERUP_STOP", "0")) or None
 MAX_STEP = float(os.environ.get("POWERUP_MAX_STEP", "4e-12"))
+# an earlier run's folder, whose raw file is reduced again with its own cell netlist
+AGAIN = os.environ.get("POWERUP_AGAIN")
 
 
 def note(text):
@@ -487,6 +489,13 @@ def main():
     stop = STOP or bias_wait_end() + 2e-9
     note(f"enable at {enable_time() * 1e9:.3f} ns, bias wait ends at {bias_wait_end() * 1e9:.3f} ns, "
          f"run to {stop * 1e9:.1f} ns with a {MAX_STEP * 1e12:g} ps max step")
+    if AGAIN:
+        folder = Path(AGAIN)
+        os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
+        _, devices, _ = deck(stop, MAX_STEP)
+        note(f"no run: the raw file of {folder} reduced again, {len(devices)} sg13_lv devices")
+        report(folder / "powerup.raw", devices, stop)
+        return
     text, devices, nodes = deck(stop, MAX_STEP)
     note(f"{len(devices)} sg13_lv devices, {len(nodes)} nodes saved")
     started = time.time()
