@@ -426,6 +426,19 @@ def drift(t, v, window=DRIFT_WINDOW):
     return final_value(t, v) - float(np.mean(v[earlier]))
 
 
+def asymptote(t, v, window=ESTIMATE_WINDOW):
+    """Final value and time constant of an exponential through three equally spaced points of
+    the last window of v (after smoothing); None where the three do not lie on one."""
+    grid, mean = smoothed(t, v)
+    times = grid[-1] - window * np.array([1.0, 0.5, 0.0])
+    first, second, third = np.interp(times, grid, mean)
+    curvature = first + third - 2 * second
+    ratio = (third - second) / (second - first) if second != first else 0.0
+    if curvature == 0 or not 0 < ratio < 1:
+        return None
+    return (first * third - second ** 2) / curvature, -0.5 * window / np.log(ratio)
+
+
 def settle_estimate(t, v, target, band=SETTLE_BAND, window=ESTIMATE_WINDOW):
     """When an exponential fitted to the last window of v comes within band of target.
 
@@ -539,6 +552,10 @@ def report(raw, devices, stop):
                 note(f"  an exponential through its last {ESTIMATE_WINDOW * 1e9:.0f} ns comes within "
                      f"2 mV at {estimate * 1e9:.0f} ns ({(estimate - enable) * 1e9:.0f} ns after enable)")
                 figure(f"powerup_{label}_settle_estimate_ns", (estimate - enable) * 1e9)
+            heading = asymptote(t, v) if label in HELD_TO_VCM else None
+            if heading is not None:
+                note(f"  with its final value free, the same stretch heads for {heading[0]:.4f} V "
+                     f"({(heading[0] - final) * 1e3:+.1f} mV from vcm) with {heading[1] * 1e9:.0f} ns")
             continue
         note(f"  within 2 mV of {final:.4f} V from {settled * 1e9:.1f} ns "
              f"({(settled - enable) * 1e9:.1f} ns after enable)")

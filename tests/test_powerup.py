@@ -150,3 +150,11 @@ def test_settle_estimate_extrapolates_an_exponential():
     estimate = powerup.settle_estimate(t, v, 0.58)
     assert estimate == pytest.approx(180e-9 * np.log(290), rel=0.01)
     assert powerup.drift(t, v) == pytest.approx(0.58 * (np.exp(-0.9e-6 / 180e-9) - np.exp(-1e-6 / 180e-9)), rel=0.05)
+
+
+def test_asymptote_finds_a_final_value_short_of_the_target():
+    t = np.linspace(0, 1e-6, 100001)
+    v = 0.575 - 0.3 * np.exp(-t / 250e-9)
+    final, tau = powerup.asymptote(t, v)
+    assert final == pytest.approx(0.575, abs=1e-4)
+    assert tau == pytest.approx(250e-9, rel=0.02)
