@@ -252,6 +252,18 @@ No operating point at some ring bias points
 Power-up stopped at its first time point at ss
    The first power-up of the opened ring ramped only vdd and vcc, while the logic levels, vi and the ring's forced input stood at their values from time zero. At ss and 125 C the bias block's npn13G2 (xbias.xq1) returned NaN at the first time point. Every source of the deck now comes up with the supplies, each logic high, vi and the forced input ramping from zero over the same 3 ns.
 
+Power-up
+--------
+
+Coarser time steps stopped at the bias start-up
+   The power-up of the analog top integrates at its 4 ps step limit almost everywhere, so a microsecond takes about 100 minutes a corner. At tt a 20 ps limit stopped the run at 63.3 ns (the npn13G2 temperature limiting received NaN, then a time step too small at the output buffer's xqb), and a 10 ps limit at 64.0 ns (time step too small at the level converter's xqsb). Both stops come where the bias has just come on, the vcc current rises past 15 mA and the prescaler starts to toggle, about 35 ns after enable. With 4 ps the same deck ran through. The bench keeps 4 ps, and a larger limit from some time after the ring has started (a second run from the first one's last state) has not been tried.
+
+vi short of vcm at the end of the bias wait at ss (open)
+   In the power-up of the analog top at ss, on the tree before the bias start-up repair, vi ended the 1.024 us bias wait 13.2 mV under vcm and was still rising 5.6 mV per 100 ns. vi charges from zero to vcm through the loop filter's hold switches (nmos 1 by 0.5 um, pmos 2 by 0.5 um) into 30 pF, and near vcm, at 125 C and vdd 1.14 V, their overdrive is small, so the time constant grows to about 230 ns. An exponential through the last 200 ns reaches 2 mV of vcm about 1.55 us after enable. Wider hold switches, or a stronger path that presets vi to vcm while enable is low, are the fixes to try. Otherwise the bias wait and the lock time must grow.
+
+sg13_lv devices over 1.32 V at power-up (open)
+   The power-up runs put 73 of the IP's 544 sg13_lv devices over 1.32 V at tt (130 ns) and 38 at ss (the whole bias wait). The converter's input gates sit at 2.0 V while the bias is off (cml2cmos_levels). The band switches that are off float their drains to 1.65 V through the band capacitors (the design review's M5), and they stay there for most of the run. Internal nodes of the counters, fbdiv4, the PFD, the corrector's latch, the window comparators and the kit's stacked cells are pushed 0.13 to 0.30 V past a rail by gate coupling, reaching 1.33 to 1.50 V. None of these has been repaired.
+
 Work not in this tree
 ---------------------
 
