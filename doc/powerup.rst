@@ -37,7 +37,7 @@ vdd, vcc and the bench's own driver supply drv rise from zero over 3 ns, and eve
 
 The reference comes from a 0 to vdd pulse source through 50 Ohm into ref_in, with its first edge at 4 ns, after the supplies are up. Reset is taken as released between the third and fourth reference edges, so the top is disabled for about 25 ns after the supplies reach their values and is then enabled. The bias wait ends at 1052.2 ns, and the run stops 2 ns later. The loads are those of the loop bench: four kit flip-flops on drv capture fb4, cmp, vi_low and vi_high on ref, with wire capacitors on each, and outp and outn carry 50 fF of serializer input and 30 fF of route each.
 
-The bench saves the four terminals of every sg13_lv instance in the deck, found by flattening the netlist that ``signoff sim`` writes together with spice/txclock.spice and the kit cells that the top adds (756 instances on 430 nodes, 544 of them inside the IP). The raw file is written by ngspice as the run goes, which keeps a microsecond of these nodes out of the simulator's memory, and is then read from disk in blocks.
+The bench saves the four terminals of every sg13_lv instance in the deck, found by flattening the netlist that ``signoff sim`` writes together with spice/txclock.spice and the kit cells that the top adds (756 instances on about 430 nodes, 544 of them inside the IP before the bias repair and 546 after it). The raw file is written by ngspice as the run goes, which keeps a microsecond of these nodes out of the simulator's memory, and is then read from disk in blocks.
 
 Running it
 ----------
@@ -48,7 +48,7 @@ Running it
    # which runs
    signoff sim signoff/txclock.toml powerup --corner ss --out build/sim_powerup_ss
 
-The bench is outside CI. A corner takes about 100 minutes on one core. For short runs, ``POWERUP_STOP`` (s) ends the run earlier and ``POWERUP_MAX_STEP`` (s) sets the time step limit, 4 ps by default.
+The bench is outside CI. A corner takes about 85 minutes on one core (ss took 83.6). For short runs, ``POWERUP_STOP`` (s) ends the run earlier and ``POWERUP_MAX_STEP`` (s) sets the time step limit, 4 ps by default.
 
 The run integrates at its 4 ps limit almost everywhere, even while the ring runs, so a larger limit would have been proportionally faster. It did not survive the bias start-up, though. At tt with a 20 ps limit the run stopped at 63.3 ns, and with 10 ps at 64.0 ns, each with a time step too small in an npn13G2 (the output buffer's and the level converter's) just as the bias comes on and the vcc current rises past 15 mA (Design failures, Power-up). The long runs therefore use 4 ps throughout.
 
