@@ -3,34 +3,64 @@
 
 * bias
 xqbias ibias ibias vss vss npn13G2 Nx=1 $ diode for the 100 uA reference, Vbe 0.79 V
-xcbias ibias vss cap_cmim w=8u l=8u $ about 100 fF against follower kickback
-
-* followers and resistive level shift
-* The drop is 100 uA across rppd, so the common mode at the pair (0.9 V at tt) moves with
-* vcc minus one Vbe, and these two trends cancel at the ss and ff corners.
-xqfp vcc inp fp vss npn13G2 Nx=1 $ follower at 100 uA, a few fF on the prescaler output
-xqfn vcc inn fn vss npn13G2 Nx=1
-xrlp fp lp vss rppd w=0.5u l=12.43u $ 6.5 kohm, 0.65 V drop at 100 uA
-xrln fn ln vss rppd w=0.5u l=12.43u
-xclp fp lp cap_cmim w=6u l=6u $ 55 fF bypass, about 7x the gate and sink load at lp
-xcln fn ln cap_cmim w=6u l=6u
-xqslp lp ibias vss vss npn13G2 Nx=1 $ 100 uA sink, Vce 0.9 V
-xqsln ln ibias vss vss npn13G2 Nx=1
+xcbias ibias vss cap_cmim w=8u l=8u $ about 100 fF against kickback
 
 * tail bias, folded into the vdd domain
 xqsb pb ibias vss vss npn13G2 Nx=1 $ 100 uA pulled from the pmos diode
-xmpb pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ long diode, Vsg about 0.6 V at 100 uA
-xmpn nb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ 1:1 copy into the nmos diode
-xmnb nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ long device for a flat mirror
-xmnt cs nb vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ 150 uA tail at 1.5x, Vdsat near 0.15 V
+xmpb pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ long diode, Vsg 0.56 to 0.69 V at 100 uA over corners
+xmpn nb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ 1:1 copy into the nmos diode
+xmnb nb nb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ long device for a flat mirror, wide for a low Vdsat
+xmnt cs nb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ 150 uA tail at 1.5x, Vdsat under 0.15 V at ss and -40 C
+
+* enable sense from the folded bias
+* The block has no enable pin, so it takes its state from its own bias current: with the
+* bias block off, nb carries only leakage and the weak pull-up wins by three decades.
+xmsen enb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ a quarter of xmnb, 25 uA of pull-down when biased
+xmpen enb vss vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak pull-up, long and narrow
+xmien en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static inverter, small
+xmnen en enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static inverter, small
+
+* off_hv at vcc while disabled, 0 while enabled
+xlsn1 off_hv en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ pulls down against the weak pmos with a 1.14 V gate
+xlsn2 on_hv enb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ same as xlsn1
+xlsp1 off_hv on_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 $ weak cross-coupled load, a quarter of the nmos width
+xlsp2 on_hv off_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 $ same as xlsp1
+
+* followers and level shift
+* The hv pmos opens each leg while disabled. Without it the followers, whose bases sit at vcc,
+* would feed the pull-downs on lp and ln through the shift resistors.
+xqfp vcc inp fp vss npn13G2 Nx=1 $ follower, a few fF on the prescaler output
+xqfn vcc inn fn vss npn13G2 Nx=1
+xmsp sp off_hv fp fp sg13_hv_pmos w=8u l=0.45u ng=2 $ body on the source, wide so its drop is small against the shift resistor
+xmsn sn off_hv fn fn sg13_hv_pmos w=8u l=0.45u ng=2
+xrlp sp lp vss rppd w=0.5u l=9.56u $ 5 kohm, about 0.6 V of shift
+xrln sn ln vss rppd w=0.5u l=9.56u
+xclp sp lp cap_cmim w=6u l=6u $ 55 fF bypass, about 4x the gate and sink load at lp
+xcln sn ln cap_cmim w=6u l=6u
+xqslp lp r vss vss npn13G2 Nx=1 $ copy of the replica current
+xqsln ln r vss vss npn13G2 Nx=1
+xmdlp lp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds lp low while disabled
+xmdln ln enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* replica of the level shift
+* Two units from each leg's switch output into an npn diode carry the mean of the two legs'
+* currents, and the sinks copy it, so lp and ln sit one Vbe above vss whatever vcc is. The replica
+* hangs on the same switch outputs, so it follows the legs with no lag during the supply ramp.
+xrrp1 sp rp vss rppd w=0.5u l=9.56u $ 5 kohm unit, two in series make the 10 kohm half of a 5 kohm replica
+xrrp2 rp r vss rppd w=0.5u l=9.56u
+xrrn1 sn rn vss rppd w=0.5u l=9.56u
+xrrn2 rn r vss rppd w=0.5u l=9.56u
+xqdr r r vss vss npn13G2 Nx=1 $ sets the sinks of both legs
 
 * pair with mirror load
 * The mirror copies at one half because its turn-off lags the direct pull-down, which would
-* stretch the high time. At one half the duty stays within 47.5 to 52.5% at 1.4 GHz over corners.
+* stretch the high time. At one half the clock's duty read 45% at 1.6 GHz (ff, 125 C) and 43% at
+* 1.1 GHz (ss, -40 C).
 xmn1 d1 lp cs vss sg13_lv_nmos w=4u l=0.13u ng=2 $ steers 150 uA with 0.25 V of input per side
 xmn2 amp ln cs vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ mirror near 0.15 V overdrive at 150 uA
 xmp2 amp d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ half-size copy
+xmpa amp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ parks amp high while disabled, no crowbar in xinv1
 
 * clock drivers
 xinv1 ampb amp vdd vss sg13g2_inv_1
