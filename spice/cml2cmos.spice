@@ -10,7 +10,7 @@ xqsb pb ibias vss vss npn13G2 Nx=1 $ 100 uA pulled from the pmos diode
 xmpb pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ long diode, Vsg 0.56 to 0.69 V at 100 uA over corners
 xmpn nb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ 1:1 copy into the nmos diode
 xmnb nb nb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ long device for a flat mirror, wide for a low Vdsat
-xmnt cs nb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ 150 uA tail at 1.5x, Vdsat under 0.15 V at ss and -40 C
+xmnt cs nb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ 150 uA tail at 1.5x, 133 uA with 0.15 V across it at ss and -40 C
 
 * enable sense from the folded bias
 * The block has no enable pin, so it takes its state from its own bias current: with the
@@ -23,7 +23,8 @@ xmnen en enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static inverter, small
 * off_hv at vcc while disabled, 0 while enabled
 * The switches' gates follow it through 30 kohm, so the legs close over about 2 ns. Closed at
 * once, they stepped sp and sn by 1.5 V through the bypass caps onto lp and ln before the sinks
-* drew their current, and ln reached 1.24 V and amp 1.40 V at ff and -40 C.
+* drew their current, and ln reached 1.24 V and amp 1.40 V at ff and -40 C (a deck of the
+* prescaler and this block, its bias arriving at 10 ns).
 xrgate off_hv gate_hv vss rppd w=0.5u l=57.4u $ 30 kohm into the two switch gates, about 60 fF
 xlsn1 off_hv en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ pulls down against the weak pmos with a 1.14 V gate
 xlsn2 on_hv enb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ same as xlsn1
@@ -69,8 +70,8 @@ xqdr r r vss vss npn13G2 Nx=1 $ sets the sinks of both legs
 
 * pair with mirror load
 * The mirror copies at one half because its turn-off lags the direct pull-down, which would
-* stretch the high time. At one half the clock's duty read 45% at 1.6 GHz (ff, 125 C) and 43% at
-* 1.1 GHz (ss, -40 C).
+* stretch the high time. At one half the clock's duty read 45% at 1 GHz at ss and -40 C, in a deck
+* of the prescaler and this block.
 xmn1 d1 lp cs vss sg13_lv_nmos w=4u l=0.13u ng=2 $ steers 150 uA with 0.25 V of input per side
 xmn2 amp ln cs vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ mirror near 0.15 V overdrive at 150 uA
