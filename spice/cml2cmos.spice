@@ -67,6 +67,7 @@ xrrp2 rp r vss rppd w=0.5u l=9.56u
 xrrn1 sn rn vss rppd w=0.5u l=9.56u
 xrrn2 rn r vss rppd w=0.5u l=9.56u
 xqdr r r vss vss npn13G2 Nx=1 $ sets the sinks of both legs
+xcr r vss cap_cmim w=4u l=4u $ 25 fF on the sinks' bases, without it ngspice stopped on a time step too small in xqdr at ff and 125 C
 
 * pair with mirror load
 * The mirror copies at one half because its turn-off lags the direct pull-down, which would
