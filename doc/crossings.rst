@@ -56,7 +56,7 @@ The first three cases are runs of ``signoff sim``, for example:
 Divider chain
 -------------
 
-The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz and N = 26 and 32 at 5.1 GHz, each from the third to the sixth feedback edge, because power-up can leave a spurious first edge. count_error is the worst miscount over the nine cases, and a case with fewer than six feedback edges in its run counts as zero. The bench also gives the feedback delay from the input edge that ends the count, and the time from each mc edge back to the input edge that launched it and forward to the next one. The last of these is the swallow timing's margin (mc before the sampling edge in the table). The rows below are of this tree's bench and cml2cmos, which shifts its level down from vcc (cml2cmos_levels in signoff/pending).
+The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 and counts the input cycles between feedback edges. Its first transient powers up the bias block, vtoi and the ring from a supply ramp, steps the ring through its eight bands with vi and vp at vcm, and takes the high and low levels and the 10 to 90% time of o2 in the band nearest 4 GHz. Every later transient drives the divider alone from a smooth source with those levels and that edge time, starting from a supply ramp with uic. It counts all seven N at 4 GHz and N = 26 and 32 at 5.1 GHz, each from the third to the sixth feedback edge, because power-up can leave a spurious first edge, and a last case runs with the bias disabled. count_error is the worst miscount over the nine counted cases, and a case with fewer than six feedback edges in its run counts as zero. The bench also gives the feedback delay from the input edge that ends the count, the margin of the swallow timing (mc before the sampling edge), the largest voltage across any two terminals of an sg13_lv device in cml2cmos over each run (supply ramp included), and the converter's tail current while the pair steers it into the mirror.
 
 .. list-table::
    :header-rows: 1
@@ -66,21 +66,41 @@ The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml divider --corner ss --at temp=-40``
-     - Every N counted (count_error 0.010). Feedback delay 675 ps. The mc edge comes as little as 47 ps (0.24 input cycles at 5.1 GHz) before the sampling edge, against 282 to 324 ps at the other crossings, so the swallow timing has its least margin here.
-   * - fast hot, low supplies
-     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
-     - Every N counted (count_error 0.006). Feedback delay 422 ps, mc 324 ps before the sampling edge.
-   * - fast hot, split supplies
-     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - Fails with count_error 32. Every N at 4 GHz and N = 26 at 5.1 GHz counted within 0.011, feedback delay 488 ps and mc 309 ps before the sampling edge. At N = 32 and 5.1 GHz the first feedback edge came at 9.0 ns, about one feedback period later than the low-supply run's edges imply, and the sixth fell 0.17 ns after the end of the run. The same deck cut to that case and run 64 input cycles longer by hand counted 32.006, so the count is right and the late start is the miss (divider_split_start in signoff/pending, Design failures).
-   * - typical, slow passives
-     - tt deck by hand, res_wcs and cap_wcs
-     - Every N counted (count_error 0.005). Feedback delay 449 ps, mc 287 ps before the sampling edge.
-   * - typical, fast passives
-     - tt deck by hand, res_bcs and cap_bcs
-     - Every N counted (count_error 0.006). Feedback delay 456 ps, mc 282 ps before the sampling edge.
+     - Ring at band 7 and 3.36 GHz, o2 from 1.423 to 1.283 V with 109 ps from 10 to 90%. Every N at 4 GHz counted (within 0.004) and N = 32 at 5.1 GHz too, but N = 26 at 5.1 GHz read 24.996, so count_error is 1.004 (divider_slow_cold_5g1 in signoff/pending). Feedback delay 638 to 641 ps, mc 88 ps (0.45 input cycles) before the sampling edge. Largest sg13_lv stress 1.184 V enabled and 1.140 V disabled. Tail 141 uA while steering into the mirror (110 uA on average) with its drain at 0.19 V, fold bias pb at 0.456 V, lp at 0.846 V on average. Run of commit 60f447b with cml2cmos of eb00160, which lacks only the 25 fF on the sinks' bases, 21 minutes.
+FAST_HOT_SPLIT_ROW
+The runs before this converter and bench used a fixed stand-in at 0.8 and 1.1 V under vcc with 30 ps edges and the first loop's cml2cmos, which shifted its level down from vcc. Their results are kept below for comparison. The fast hot case with low supplies and the two typical cases have not been run with this tree's converter and bench.
 
-An earlier run at fast hot with split supplies used the replica-leg cml2cmos described in Design failures and a bench with two more cases (N = 32 at 6.5 GHz, and the bias disabled) and a gate-stress check. It counted every N (count_error 0.009), with gate stress 101.4% of vdd enabled and 100.0% disabled. That converter was taken back because the whole top found no operating point with it, so the result does not hold for this tree.
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - count_error
+     - Feedback delay
+     - mc before the sampling edge
+   * - typical (the tt corner, run of b306d96)
+     - 0.005
+     - 446 to 449 ps
+     - 290 ps
+   * - slow cold
+     - 0.010
+     - 675 ps
+     - 47 ps
+   * - fast hot, low supplies
+     - 0.006
+     - 422 ps
+     - 324 ps
+   * - fast hot, split supplies
+     - 32 (N = 32 at 5.1 GHz had its first feedback edge at 9.0 ns and its sixth after the end of the run)
+     - 488 ps
+     - 309 ps
+   * - typical, slow passives
+     - 0.005
+     - 449 ps
+     - 287 ps
+   * - typical, fast passives
+     - 0.006
+     - 456 ps
+     - 282 ps
 
 Phase detector and reference buffer
 -----------------------------------

@@ -161,6 +161,27 @@ vwin high comparator 19 mV off
 Divider
 -------
 
+Level converter above vdd at high vcc
+   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
+
+Replica behind the legs during the supply ramp
+   The first replica had a follower of its own, with its base on the prescaler's output common mode through two 40 kOhm rppd and 25 fF. During a supply ramp with the bias present from the start, the replica's base lagged, its current came about 1 ns after the legs', and lp and ln followed the followers to 1.35 and 1.44 V at ss and -40 C (a deck of the prescaler and converter, ideal bias currents). The replica is now two pairs of the shift resistor's unit from the legs' switch outputs into the npn diode, so it carries the mean of the two legs' currents with no lag, and lp stays under 1.15 V during the same ramp.
+
+Tail starved by the folded bias
+   The folded bias mirrored 100 uA into a 2 um by 0.5 um pmos diode, which cannot carry it within 1.14 V at any corner (an operating point of the diode alone at 100 uA puts its drain below vss). The npn that pulls the current saturated with pb at 57 mV at ss and -40 C, and the tail ran 83 uA on average with its drain at 0.16 V (same deck as above). The pmos pair is now 16 um wide (Vsg 0.56 to 0.69 V at 100 uA over the corners) and the nmos mirror four times as wide as before.
+
+Oxide stress when the bias arrives late
+   In the analog top the bias reaches the converter only after the bias start-up (about 34 ns at tt). When the legs' switches then closed at once, their gate and well charge first pulled sp, sn and through the bypass caps lp and ln to 0.24 V below vss, and the closing legs then stepped lp and ln by about 1.2 V before the sinks drew current. amp, left floating, was pumped above vdd through xmn2. The largest voltage across an sg13_lv device reached 1.38 V on the top at tt and 1.45 V at ff in a deck of the prescaler and converter with the bias arriving at 10 ns. The switches' gates now follow the level shifter through 30 kOhm, and the pull-downs on lp and ln and an nmos park on amp let go about 4 ns after enable through 50 kOhm and 80 fF, behind an inverter of their own, because on enb that delay slowed the weak pull-up so much that a disabled converter switched its legs on. The same deck now reads at most 1.30 V (the clock output's overshoot above vdd at ff).
+
+Whole top without an operating point
+   With the first replica converter in the analog top, the loop bench's probe deck at tt found no operating point with any of its aids (NaN in the npn13G2 temperature limiting), so that converter was taken back. No deck with the top asks for an operating point any more, and the top starts from a supply ramp with uic (Starting a deck in the architecture).
+
+Ring stand-in above the ring's level
+   The divider testbench drove the prescaler from a source at 0.8 and 1.1 V under vcc, 300 mV a side with 30 ps edges. At ss and -40 C the ring's o2, at band 7 and 3.36 GHz with vi and vp at vcm, runs from 0.952 to 1.093 V under vcc (141 mV a side) with 109 ps from 10 to 90%, so the stand-in's high level sat 150 mV over the ring's. The testbench now powers up the bias block, vtoi and the ring in its first transient, takes o2's levels and edge time in the band nearest 4 GHz, and drives the divider from a source with those figures.
+
+Pulse stand-in stopped at ss and -40 C
+   With the ring's levels and a pulse of the ring's edge time (clamped to a quarter period), the divider testbench stopped at ss and -40 C with a time step too small in the prescaler's xqta at 32.4 ns of its first case. The stand-in is now a smooth wave, tanh(k sin) between the two levels with k set for the ring's 10 to 90% time, which sets no breakpoints.
+
 Sixth feedback edge after the end of the run at split supplies (open)
    The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case. If the late start is the circuit's, a defined start for the counters at power-up is the fix to try.
 
@@ -255,7 +276,7 @@ Power-up stopped at its first time point at ss
 Work not in this tree
 ---------------------
 
-The notes below come from a repaired ring and oscillator bench, bias, vwin and level converter that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
+The notes below come from a repaired ring and oscillator bench, bias and vwin that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
 
 Ring and oscillator bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,15 +324,3 @@ Pump current after enable at ff (open)
 vwin low comparator dead when slow and cold
    At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
 
-
-Level converter
-~~~~~~~~~~~~~~~
-
-Level converter above vdd at high vcc
-   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
-
-Slow start of the replica
-   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
-
-Replica converter left the whole top without an operating point
-   With the replica-leg cml2cmos in the analog top, the loop bench's probe deck at tt found no operating point with 10 GOhm or 1 TOhm shunts, the start kick or klu, and ngspice reported NaN in the npn13G2 temperature limiting. The same deck with the earlier cml2cmos and every other block unchanged converged by gmin stepping within two minutes. Decks that kept the new converter and took back the ring, the bias or vwin instead showed the same NaN and had not converged when they were stopped, so the converter is the likely cause. Setting selft=0 on the converter's npn13G2 did not help. The earlier converter is back in the tree and finding L3 stays open (cml2cmos_levels in signoff/pending). A defined start for the replica's base, such as a nodeset at the prescaler's output common mode, is the next thing to try.
