@@ -67,7 +67,10 @@ The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos
    * - slow cold
      - ``signoff sim signoff/txclock.toml divider --corner ss --at temp=-40``
      - Ring at band 7 and 3.36 GHz, o2 from 1.423 to 1.283 V with 109 ps from 10 to 90%. Every N at 4 GHz counted (within 0.004) and N = 32 at 5.1 GHz too, but N = 26 at 5.1 GHz read 24.996, so count_error is 1.004 (divider_slow_cold_5g1 in signoff/pending). Feedback delay 638 to 641 ps, mc 88 ps (0.45 input cycles) before the sampling edge. Largest sg13_lv stress 1.184 V enabled and 1.140 V disabled. Tail 141 uA while steering into the mirror (110 uA on average) with its drain at 0.19 V, fold bias pb at 0.456 V, lp at 0.846 V on average. Run of commit 60f447b with cml2cmos of eb00160, which lacks only the 25 fF on the sinks' bases, 21 minutes.
-FAST_HOT_SPLIT_ROW
+   * - fast hot, split supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
+     - Ring at band 6 and 4.02 GHz, o2 from 1.803 to 1.658 V with 88 ps from 10 to 90%. Every N counted (count_error 0.007), N = 32 at 5.1 GHz among them with its first feedback edge at 3.1 ns. Feedback delay 470 to 473 ps, mc 276 ps before the sampling edge. Largest sg13_lv stress 1.162 V enabled and 1.140 V disabled. Tail 149 uA while steering (126 uA on average) with its drain at 0.23 V, lp at 0.700 V on average. The converter draws 564 uA from vcc and 401 uA from vdd, and 0.3 uA and 2.8 uA disabled. Run of commit 60f447b, 22 minutes.
+
 The runs before this converter and bench used a fixed stand-in at 0.8 and 1.1 V under vcc with 30 ps edges and the first loop's cml2cmos, which shifted its level down from vcc. Their results are kept below for comparison. The fast hot case with low supplies and the two typical cases have not been run with this tree's converter and bench.
 
 .. list-table::

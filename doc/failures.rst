@@ -182,8 +182,11 @@ Ring stand-in above the ring's level
 Pulse stand-in stopped at ss and -40 C
    With the ring's levels and a pulse of the ring's edge time (clamped to a quarter period), the divider testbench stopped at ss and -40 C with a time step too small in the prescaler's xqta at 32.4 ns of its first case. The stand-in is now a smooth wave, tanh(k sin) between the two levels with k set for the ring's 10 to 90% time, which sets no breakpoints.
 
-Sixth feedback edge after the end of the run at split supplies (open)
-   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case. If the late start is the circuit's, a defined start for the counters at power-up is the fix to try.
+Codes bench stopped at split supplies (open)
+   With this converter the codes bench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted N = 26 to 29, 31 and 32 within 0.005 input cycles, but its transient at N = 30 stopped with a time step too small in cml2cmos's replica diode xqdr at 11.32 ns, so the bench failed. 25 fF on the diode's node left the stop where it was, at the same time. A smooth stand-in in place of the pulse stopped N = 26 and 27 instead (xqdr at 9.9 ns, the prescaler's xqbias at 3.5 ns), so the pulse is kept. The cause is not found. The same bench at tt, ss and ff runs through with count_error 0.
+
+Sixth feedback edge after the end of the run at split supplies
+   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V gave count_error 32 for N = 32 at 5.1 GHz, because its first feedback edge came at 9.0 ns and the sixth fell after the end of the run, while every period it saw counted right. The first loop's converter put lp and ln above vdd there and squeezed the pair's tail. With the replica converter the first feedback edge of that case comes at 3.1 ns and it counts 31.993 input cycles a period (count_error 0.007 over the bench).
 
 Phase detector
 --------------
