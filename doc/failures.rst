@@ -182,6 +182,9 @@ Ring stand-in above the ring's level
 Pulse stand-in stopped at ss and -40 C
    With the ring's levels and a pulse of the ring's edge time (clamped to a quarter period), the divider testbench stopped at ss and -40 C with a time step too small in the prescaler's xqta at 32.4 ns of its first case. The stand-in is now a smooth wave, tanh(k sin) between the two levels with k set for the ring's 10 to 90% time, which sets no breakpoints.
 
+Miscount at 5.1 GHz slow cold with the ring's levels (open)
+   At ss and -40 C, with the stand-in at the ring's o2 levels (141 mV a side, 109 ps from 10 to 90%), the divider testbench counted N = 26 at 5.1 GHz as 24.996 input cycles a period, while every N at 4 GHz and N = 32 at 5.1 GHz counted right. The mc edge there comes 88 ps (0.45 input cycles) before the sampling edge at best, and the ring at this corner reaches about 4.1 GHz at most, so the case lies outside the loop's use. Whether the prescaler's swallow timing or its sensitivity to the smaller swing loses the cycle was not traced.
+
 Codes bench stopped at split supplies (open)
    With this converter the codes bench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted N = 26 to 29, 31 and 32 within 0.005 input cycles, but its transient at N = 30 stopped with a time step too small in cml2cmos's replica diode xqdr at 11.32 ns, so the bench failed. 25 fF on the diode's node left the stop where it was, at the same time. A smooth stand-in in place of the pulse stopped N = 26 and 27 instead (xqdr at 9.9 ns, the prescaler's xqbias at 3.5 ns), so the pulse is kept. The cause is not found. The same bench at tt, ss and ff runs through with count_error 0.
 
