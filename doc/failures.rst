@@ -174,7 +174,7 @@ Oxide stress when the bias arrives late
    In the analog top the bias reaches the converter only after the bias start-up (about 34 ns at tt). When the legs' switches then closed at once, their gate and well charge first pulled sp, sn and through the bypass caps lp and ln to 0.24 V below vss, and the closing legs then stepped lp and ln by about 1.2 V before the sinks drew current. amp, left floating, was pumped above vdd through xmn2. The largest voltage across an sg13_lv device reached 1.38 V on the top at tt and 1.45 V at ff in a deck of the prescaler and converter with the bias arriving at 10 ns. The switches' gates now follow the level shifter through 30 kOhm, and the pull-downs on lp and ln and an nmos park on amp let go about 4 ns after enable through 50 kOhm and 80 fF, behind an inverter of their own, because on enb that delay slowed the weak pull-up so much that a disabled converter switched its legs on. The same deck now reads at most 1.30 V (the clock output's overshoot above vdd at ff).
 
 Whole top without an operating point
-   With the first replica converter in the analog top, the loop bench's probe deck at tt found no operating point with any of its aids (NaN in the npn13G2 temperature limiting), so that converter was taken back. No deck with the top asks for an operating point any more, and the top starts from a supply ramp with uic (Starting a deck in the architecture). A transient of the top with this converter, ramped from zero with uic, the PFD held and enable high (a deck outside the benches, 150 ns at tt), ran without error: the bias released the converter at about 34 ns, the ring ran from 42 ns, and fb toggled from 39 ns with periods of 31 ring cycles from its fifth edge on, with fb4 toggling too. The largest voltage across an sg13_lv device of the converter was 1.27 V there. vi, preset to 0.58 V by an .ic, fell to 6 mV while the supplies were still low, so the ring ran at its lowest control (3.01 GHz at band 3).
+   With the first replica converter in the analog top, the loop bench's probe deck at tt found no operating point with any of its aids (NaN in the npn13G2 temperature limiting), so that converter was taken back. No deck with the top asks for an operating point any more, and the top starts from a supply ramp with uic (Starting a deck in the architecture). A transient of the top with this converter, ramped from zero with uic, the PFD held and enable high (a deck outside the benches, 150 ns at tt), ran without error: the bias released the converter at about 34 ns, the ring ran from 42 ns, and fb toggled from 39 ns with periods of 31 ring cycles from its fifth edge on, with fb4 toggling too. The largest voltage across an sg13_lv device of the converter was 1.27 V there. vi, preset to 0.58 V by an .ic, fell to 6 mV while the supplies were still low, so the ring ran at its lowest control (3.01 GHz at band 3). At ss the same deck also ran without error: fb toggled from 60 ns and the ring from 72 ns, the periods settled at 31 ring cycles, fb4 toggled, and the converter's largest sg13_lv voltage was 1.18 V.
 
 Ring stand-in above the ring's level
    The divider testbench drove the prescaler from a source at 0.8 and 1.1 V under vcc, 300 mV a side with 30 ps edges. At ss and -40 C the ring's o2, at band 7 and 3.36 GHz with vi and vp at vcm, runs from 0.952 to 1.093 V under vcc (141 mV a side) with 109 ps from 10 to 90%, so the stand-in's high level sat 150 mV over the ring's. The testbench now powers up the bias block, vtoi and the ring in its first transient, takes o2's levels and edge time in the band nearest 4 GHz, and drives the divider from a source with those figures.
