@@ -1,24 +1,99 @@
 ring and vtoi with stand-in loads
-.param code=0 vi_set=0.58 dvp=0
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+* schedule
+* One transient from a supply ramp steps the band code and the control levels. The first point
+* waits out the ring's self-heating from the ramp, later points wait tband after a band switch
+* and tvi after a step of vi or vp, which moves the tail current and so the ring's temperature.
+* Windows are sized by win() for the slowest point at ss with margin, plus one period for the
+* first crossing.
+.param tstart=30n tband=1n tvi=18n fslow=1.60
+.func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
+.func up(t0) {0.5*(1+tanh((time-t0)/10p))}
+
+* end of each point's window
+* vi 0.35 V, bands 0 to 7 | vi 0.80 V, 7 to 0 | vi 0.58 V, 0 to 7 | vp 0.1 V up, bands 7, 3, 0
+.param e0={tstart+win(8, fslow)}
+.param e1={e0+tband+win(8, fslow)}
+.param e2={e1+tband+win(8, fslow)}
+.param e3={e2+tband+win(8, fslow)}
+.param e4={e3+tband+win(8, fslow)}
+.param e5={e4+tband+win(8, fslow)}
+.param e6={e5+tband+win(8, fslow)}
+.param e7={e6+tband+win(8, fslow)}
+.param e8={e7+tvi+win(8, fslow)}
+.param e9={e8+tband+win(8, fslow)}
+.param e10={e9+tband+win(8, fslow)}
+.param e11={e10+tband+win(8, fslow)}
+.param e12={e11+tband+win(8, fslow)}
+.param e13={e12+tband+win(8, fslow)}
+.param e14={e13+tband+win(8, fslow)}
+.param e15={e14+tband+win(8, fslow)}
+.param e16={e15+tvi+win(8, fslow)}
+.param e17={e16+tband+win(8, fslow)}
+.param e18={e17+tband+win(8, fslow)}
+.param e19={e18+tband+win(8, fslow)}
+.param e20={e19+tband+win(8, fslow)}
+.param e21={e20+tband+win(8, fslow)}
+.param e22={e21+tband+win(8, fslow)}
+.param e23={e22+tband+win(8, fslow)}
+.param e24={e23+tvi+win(8, fslow)}
+.param e25={e24+tband+win(8, fslow)}
+.param e26={e25+tband+win(8, fslow)}
+.param pend={e26}
+.csparam e0={e0}
+.csparam e1={e1}
+.csparam e2={e2}
+.csparam e3={e3}
+.csparam e4={e4}
+.csparam e5={e5}
+.csparam e6={e6}
+.csparam e7={e7}
+.csparam e8={e8}
+.csparam e9={e9}
+.csparam e10={e10}
+.csparam e11={e11}
+.csparam e12={e12}
+.csparam e13={e13}
+.csparam e14={e14}
+.csparam e15={e15}
+.csparam e16={e16}
+.csparam e17={e17}
+.csparam e18={e18}
+.csparam e19={e19}
+.csparam e20={e20}
+.csparam e21={e21}
+.csparam e22={e22}
+.csparam e23={e23}
+.csparam e24={e24}
+.csparam e25={e25}
+.csparam e26={e26}
+.csparam tstart={tstart}
+.csparam tband={tband}
+.csparam tvi={tvi}
+.csparam pend={pend}
+
+* supply ramp
+* Every source rises from zero with this ramp and the run starts under uic.
+vramp ramp 0 pwl(0 0 3n 1)
 
 * supplies, one per block
-vddb vdd 0 {vdd}
-vccr vccr 0 {vcc}
-vccv vccv 0 {vcc}
+bvddb vdd 0 v = {vdd}*v(ramp)
+bvccr vccr 0 v = {vcc}*v(ramp)
+bvccv vccv 0 v = {vcc}*v(ramp)
 
 * bias stand-ins
-iibias vdd ibias 50u
-vvcm vcm 0 0.58
+iibias vdd ibias pwl(0 0 3n 50u)
+bvcm vcm 0 v = 0.58*v(ramp)
 
 * filter voltages
-vvi vi 0 {vi_set}
-vvp vp vcm {dvp}
+bvi vi 0 v = 0.35*v(ramp)+0.45*up(e7)-0.22*up(e15)
+bvp vp 0 v = v(vcm)+0.1*up(e23)
 
 * band bits through two inverters
-vb0 d0 0 {bit0*vdd}
-vb1 d1 0 {bit1*vdd}
-vb2 d2 0 {bit2*vdd}
+bband0 d0 0 v = {vdd}*(+up(e0)-up(e1)+up(e2)-up(e3)+up(e4)-up(e5)+up(e6)-up(e8)+up(e9)-up(e10)
++ +up(e11)-up(e12)+up(e13)-up(e14)+up(e16)-up(e17)+up(e18)-up(e19)+up(e20)-up(e21)+up(e22)-up(e25))
+bband1 d1 0 v = {vdd}*(+up(e1)-up(e3)+up(e5)-up(e9)+up(e11)-up(e13)+up(e17)-up(e19)+up(e21)-up(e25))
+bband2 d2 0 v = {vdd}*(+up(e3)-up(e11)+up(e19)-up(e24))
 xi0a e0 d0 vdd 0 sg13g2_inv_1
 xi0b band0 e0 vdd 0 sg13g2_inv_1
 xi1a e1 d1 vdd 0 sg13g2_inv_1
@@ -42,72 +117,108 @@ cin_o2n o2n 0 40f
 cw_o2p o2p 0 8f
 cw_o2n o2n 0 8f
 
-.ic v(o1p)=1.7 v(o1n)=1.4
 .option method=trap
 
 .control
 set num_threads=1
+save v(o1p) v(o1n) vmeas#branch bvccr#branch bvccv#branch
+tran 4p $&pend 0 4p uic
+* Durations are trig/targ differences, which keep their digits, as in the oscillator bench.
+let od = v(o1p)-v(o1n)
+
+* one window a point, in schedule order
+compose kind values 0 1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 2 1 1
+let ends = vector(27)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  let ends[$k] = e$k
+end
+let f = vector(27)
+let ictl = vector(27)
+let icc_ring = 0
+let icc_vtoi = 0
+let short = 0
+let tpoint = 0
+let k = 0
+while k < 27
+  let settle = tband
+  if kind[k] = 0
+    let settle = tstart
+  end
+  if kind[k] = 2
+    let settle = tvi
+  end
+  let tm = tpoint + settle
+  meas tran ta when v(o1p)=v(o1n) rise=1 td=$&tm
+  meas tran tb when v(o1p)=v(o1n) rise=9 td=$&tm
+  meas tran tn trig od val=0 rise=1 td=$&tm targ od val=0 rise=9 td=$&tm
+  let f[k] = 8/tn
+  meas tran iw avg i(vmeas) from=$&ta to=$&tb
+  let ictl[k] = iw
+  if k = 19
+    meas tran ir avg i(bvccr) from=$&ta to=$&tb
+    meas tran iv avg i(bvccv) from=$&ta to=$&tb
+    let icc_ring = -ir
+    let icc_vtoi = -iv
+  end
+  if tb > ends[k]
+    echo "error: the window of point $&k is too short"
+    let short = 1
+  end
+  let tpoint = ends[k]
+  let k = k + 1
+end
+
+* start-up drift at band 0, vi 0.35 V
+* settle_ns is the end of the last eight-cycle window more than 200 ppm off the first point's.
+let fw = vector(400)
+let tw_end = vector(400)
+let n = 0
+let r = 1
+let tw8 = 0
+while tw8 < tstart
+  let r8 = r + 8
+  meas tran tw8 when v(o1p)=v(o1n) rise=$&r8
+  if tw8 < tstart
+    meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
+    let fw[n] = 8/w8
+    let tw_end[n] = tw8
+    let n = n + 1
+  end
+  let r = r + 4
+end
+let tlate = 0
+let k = 0
+while k < n
+  if abs(fw[k]/f[0]-1) > 2e-4
+    let tlate = tw_end[k]
+  end
+  let k = k + 1
+end
+let settle_ns = tlate*1e9
+let tstart_ns = tstart*1e9
+echo "tstart_ns = $&tstart_ns"
+echo "settle_ns = $&settle_ns"
 
 * converter transfer at band 0
-op
-let ictl_mid = i(vmeas)
-dc vvi 0.35 0.80 0.225
-let ictl_lo = i(vmeas)[0]
-let ictl_hi = i(vmeas)[2]
-let ictl_lo_ua = ictl_lo*1e6
-let ictl_mid_ua = op1.ictl_mid*1e6
-let ictl_hi_ua = ictl_hi*1e6
+let ictl_lo_ua = ictl[0]*1e6
+let ictl_mid_ua = ictl[16]*1e6
+let ictl_hi_ua = ictl[15]*1e6
+let alpha_i = (ictl[26]-ictl[16])/(ictl[16]*0.1)
 echo "ictl_lo_ua = $&ictl_lo_ua"
 echo "ictl_mid_ua = $&ictl_mid_ua"
 echo "ictl_hi_ua = $&ictl_hi_ua"
-dc vvp 0 0.1 0.1
-let alpha_i = (i(vmeas)[1]-i(vmeas)[0])/(i(vmeas)[0]*0.1)
 echo "alpha_i_per_v = $&alpha_i"
-destroy all
 
-* band frequencies
+* sort the points by control level
 let flo = vector(8)
-let fmid = vector(8)
 let fhi = vector(8)
-let fvp = vector(8)
-let icc_ring = vector(8)
-let icc_vtoi = vector(8)
-foreach c 0 1 2 3 4 5 6 7
-  foreach v 0.35 0.58 0.80
-    alterparam code=$c
-    alterparam vi_set=$v
-    alterparam dvp=0
-    reset
-    tran 4p 22n 0 4p
-    meas tran t_first when v(o1p)=v(o1n) rise=6
-    meas tran t_last when v(o1p)=v(o1n) rise=46
-    let f = 40/(t_last-t_first)
-    if $v = 0.35
-      let flo[$c] = f
-    end
-    if $v = 0.58
-      let fmid[$c] = f
-      let icc_ring[$c] = -mean(i(vccr))
-      let icc_vtoi[$c] = -mean(i(vccv))
-    end
-    if $v = 0.80
-      let fhi[$c] = f
-    end
-    destroy tran1
-  end
-end
-
-* proportional gain from a 0.1 V step of vp
-foreach c 0 3 7
-  alterparam code=$c
-  alterparam vi_set=0.58
-  alterparam dvp=0.1
-  reset
-  tran 4p 22n 0 4p
-  meas tran t_first when v(o1p)=v(o1n) rise=6
-  meas tran t_last when v(o1p)=v(o1n) rise=46
-  let fvp[$c] = 40/(t_last-t_first)
-  destroy tran1
+let fmid = vector(8)
+let k = 0
+while k < 8
+  let flo[k] = f[k]
+  let fhi[7-k] = f[8+k]
+  let fmid[k] = f[16+k]
+  let k = k + 1
 end
 
 * figures
@@ -129,13 +240,22 @@ foreach c 0 1 2 3 4 5 6 7
   echo "fhi_b{$c}_ghz = $&fh"
   echo "kvi_b{$c}_pct_per_v = $&kvi"
 end
-foreach c 0 3 7
-  let alpha = (fvp[$c]-fmid[$c])/(0.1*fmid[$c])
-  echo "alpha_p_b$c = $&alpha"
-end
-let icc_ring_ma = icc_ring[3]*1e3
-let icc_vtoi_ma = icc_vtoi[3]*1e3
+
+* proportional gain from a 0.1 V step of vp
+let alpha = (f[26]-fmid[0])/(0.1*fmid[0])
+echo "alpha_p_b0 = $&alpha"
+let alpha = (f[25]-fmid[3])/(0.1*fmid[3])
+echo "alpha_p_b3 = $&alpha"
+let alpha = (f[24]-fmid[7])/(0.1*fmid[7])
+echo "alpha_p_b7 = $&alpha"
+let icc_ring_ma = icc_ring*1e3
+let icc_vtoi_ma = icc_vtoi*1e3
 echo "icc_ring_ma = $&icc_ring_ma"
 echo "icc_vtoi_ma = $&icc_vtoi_ma"
+
+* A window that ends past its point voids the run.
+if short = 1
+  quit 1
+end
 .endc
 .end
