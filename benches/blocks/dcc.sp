@@ -7,21 +7,26 @@ dcc and outbuf block testbench
 .option method=trap
 
 * supplies
-vccd vccd 0 {vcc}
-vcco vcco 0 {vcc}
-vddd vddd 0 {vdd}
-vddb vddb 0 {vdd}
-vccb vccb 0 {vcc}
+* Every source rises from zero over 3 ns and the transient starts under uic. The dc values
+* set the operating point of the ac run, with the comparator clock held low.
+vccd vccd 0 dc {vcc} pwl(0 0 3n {vcc})
+vcco vcco 0 dc {vcc} pwl(0 0 3n {vcc})
+vddd vddd 0 dc {vdd} pwl(0 0 3n {vdd})
+vddb vddb 0 dc {vdd} pwl(0 0 3n {vdd})
+vccb vccb 0 dc {vcc} pwl(0 0 3n {vcc})
 
 * bias currents
-idcc vccb ibias_dcc 100u
-iout vccb ibias_out 100u
+idcc vccb ibias_dcc dc 100u pwl(0 0 3n 100u)
+iout vccb ibias_out dc 100u pwl(0 0 3n 100u)
 
 * ring tap
 * Complementary pulses through the ring's load resistance, so the duty is that of the differential crossing.
-* The dc value is the tap's common mode and sets the operating point of the ac run.
-vsrcp srcp 0 dc {vcc - 0.2} ac 0.5 pulse({ring_lo} {ring_hi} 1n {edge} {edge} {duty_in/100*period - edge} {period})
-vsrcn srcn 0 dc {vcc - 0.2} ac 0.5 180 pulse({ring_hi} {ring_lo} 1n {edge} {edge} {duty_in/100*period - edge} {period})
+* Each side is its low level, ramped with the supplies, under a pulse that starts after the ramp.
+* The dc values add up to the tap's common mode for the ac run.
+vbasep basep 0 dc {vcc - 0.35} pwl(0 0 3n {ring_lo})
+vbasen basen 0 dc {vcc - 0.35} pwl(0 0 3n {ring_lo})
+vsrcp srcp basep dc 0.15 ac 0.5 pulse(0 {ring_hi - ring_lo} 3n {edge} {edge} {duty_in/100*period - edge} {period})
+vsrcn srcn basen dc 0.15 ac 0.5 180 pulse(0 {ring_hi - ring_lo} {3n + duty_in/100*period} {edge} {edge} {(1 - duty_in/100)*period - edge} {period})
 rsrcp srcp tapp 400
 rsrcn srcn tapn 400
 cw_inp tapp 0 10f
@@ -30,16 +35,16 @@ vsensp tapp inp 0
 vsensn tapn inn 0
 
 * comparator clock
-vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
+vclk clksrc 0 dc 0 pulse(0 {vdd} 10n 100p 100p 3.9n 8n)
 rclk clksrc cmp_clk 50
 
 * duty code, one window each for 0, 16, 32, 48 and 63
-vbit0 nbit0 0 pwl(0 {vdd} 390n {vdd} 390.1n 0)
-vbit1 nbit1 0 pwl(0 {vdd} 390n {vdd} 390.1n 0)
-vbit2 nbit2 0 pwl(0 {vdd} 390n {vdd} 390.1n 0)
-vbit3 nbit3 0 pwl(0 {vdd} 390n {vdd} 390.1n 0)
-vbit4 nbit4 0 pwl(0 {vdd} 120n {vdd} 120.1n 0 210n 0 210.1n {vdd} 300n {vdd} 300.1n 0)
-vbit5 nbit5 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
+vbit0 nbit0 0 dc {vdd} pwl(0 0 3n {vdd} 390n {vdd} 390.1n 0)
+vbit1 nbit1 0 dc {vdd} pwl(0 0 3n {vdd} 390n {vdd} 390.1n 0)
+vbit2 nbit2 0 dc {vdd} pwl(0 0 3n {vdd} 390n {vdd} 390.1n 0)
+vbit3 nbit3 0 dc {vdd} pwl(0 0 3n {vdd} 390n {vdd} 390.1n 0)
+vbit4 nbit4 0 dc {vdd} pwl(0 0 3n {vdd} 120n {vdd} 120.1n 0 210n 0 210.1n {vdd} 300n {vdd} 300.1n 0)
+vbit5 nbit5 0 dc {vdd} pwl(0 0 3n {vdd} 210n {vdd} 210.1n 0)
 xdrv0 code0 nbit0 vddb 0 sg13g2_inv_1
 xdrv1 code1 nbit1 vddb 0 sg13g2_inv_1
 xdrv2 code2 nbit2 vddb 0 sg13g2_inv_1
@@ -62,14 +67,14 @@ xsync cmp_load cmp vddb 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 1p 480n 0 5p
+tran 1p 480n 0 5p uic
 
 * fraction of each window's time spent with the output high
 * Crossings inside a step are interpolated, so the figure resolves far below one time step.
 let vd = v(outp) - v(outn)
 let vm = v(mid_p) - v(mid_n)
-let vdd_level = v(vddd)[0]
-let vcc_level = v(vccd)[0]
+let vdd_level = vecmax(v(vddd))
+let vcc_level = vecmax(v(vccd))
 let n = length(vd)
 let ta = time[0,n-2]
 let tb = time[1,n-1]
