@@ -330,7 +330,7 @@ No restart from a power-up's last point
    A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. Every pump bench run is therefore its own transient from the ramp and waits 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay.
 
 Ring block bench in one transient
-   The ring bench took an operating point, DC sweeps of the converter and 27 transients of 22 ns, each from its own operating point. It now runs one transient from the ramp that steps band, vi and vp with 8-cycle windows, in 1.2 minutes at tt against 3.1. Its first window at 30 ns came too early, with settle_ns = 29.1 at tt, so it now opens at 50 ns (settle_ns 39.9 at ss). At tt the figures agree with the earlier ones within 0.12% (fmax 4.735 against 4.741 GHz, the 8-cycle window against 40 cycles) and the converter currents within 0.01%.
+   The ring bench took an operating point, DC sweeps of the converter and 27 transients of 22 ns, each from its own operating point. It now runs one transient from the ramp that steps band, vi and vp with 8-cycle windows, in 1.2 minutes at tt against 3.1. Its first window at 30 ns came too early, with settle_ns = 29.1 at tt. At 50 ns it read settle_ns 42.4, 39.9 and 40.0 at tt, ss and ff, so the window now opens at 60 ns (settle_ns 45.7 at tt, ss and ff not rerun). At tt the figures agree with the earlier ones within 0.12% (fmin 2.411 against 2.413 GHz, fmax 4.735 against 4.741 GHz, the 8-cycle window against 40 cycles) and the converter currents within 0.01%.
 
 First dcc window still settling
    Started from the ramp, the dcc bench reads every window as before except the first (code 0, 108 to 118 ns), where sen reads -39.37 mV against -40.21 mV and the output duty 44.310 against 44.302%. The sense filter has not settled in that window from either start.

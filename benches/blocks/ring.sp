@@ -6,7 +6,7 @@ ring and vtoi with stand-in loads
 * and tvi after a step of vi or vp, which moves the tail current and so the ring's temperature.
 * Windows are sized by win() for the slowest point at ss with margin, plus one period for the
 * first crossing.
-.param tstart=50n tband=1n tvi=18n fslow=1.60
+.param tstart=60n tband=1n tvi=18n fslow=1.60
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}
 
