@@ -25,7 +25,7 @@ tables: setup
 # whole loop at one corner and one N from 26 to 32 (main job)
 N ?= 31
 loop: setup
-	LOOP_N=$(N) signoff sim signoff/txclock.toml loop --corner $(CORNER) --out build/sim_loop_$(CORNER)_n$(N)
+	LOOP_N=$(N) signoff sim signoff/txclock.toml loop --corner $(CORNER)
 
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)
