@@ -17,7 +17,6 @@ from txclock.cosim import RTL  # noqa: E402
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "codes"))
 FREF = 125e6
 GUARD_SECONDS = 3000
-TOGGLE_AFTER_RAMP = 0.5e-9
 
 
 class BenchError(RuntimeError):
@@ -52,10 +51,6 @@ def deck(codes):
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff sim)")
     ns = sorted(codes)
 
-    ramped = ngspice.ramped
-    ramp_ns = ngspice.SUPPLY_RAMP*1e9
-    toggle = ngspice.SUPPLY_RAMP + TOGGLE_AFTER_RAMP
-
     def vector(values):
         return " ".join(f"{value:g}" for value in values)
 
@@ -64,34 +59,32 @@ def deck(codes):
 .include {netlist}
 .param per=300p bp0=0 bp1=0 bs0=0 bs1=0
 
-* supplies, every source ramped from zero over {ramp_ns:g} ns
-vcc_psc vcc_psc 0 {ramped("{vcc}")}
-vcc_c2c vcc_c2c 0 {ramped("{vcc}")}
-vdd_psc vdd_psc 0 {ramped("{vdd}")}
-vdd_c2c vdd_c2c 0 {ramped("{vdd}")}
-vdd_cnt vdd_cnt 0 {ramped("{vdd}")}
-vdd_div vdd_div 0 {ramped("{vdd}")}
-vdd_drv vdd_drv 0 {ramped("{vdd}")}
-vhalf half 0 {ramped("{vdd/2}")}
+* supplies, ramped because the chain's DC operating point does not converge reliably
+vcc_psc vcc_psc 0 dc {{vcc}} pwl(0 0 0.5n {{vcc}})
+vcc_c2c vcc_c2c 0 dc {{vcc}} pwl(0 0 0.5n {{vcc}})
+vcc_src vcc_src 0 dc {{vcc}} pwl(0 0 0.5n {{vcc}})
+vdd_psc vdd_psc 0 dc {{vdd}} pwl(0 0 0.5n {{vdd}})
+vdd_c2c vdd_c2c 0 dc {{vdd}} pwl(0 0 0.5n {{vdd}})
+vdd_cnt vdd_cnt 0 dc {{vdd}} pwl(0 0 0.5n {{vdd}})
+vdd_div vdd_div 0 dc {{vdd}} pwl(0 0 0.5n {{vdd}})
+vdd_drv vdd_drv 0 dc {{vdd}} pwl(0 0 0.5n {{vdd}})
+vhalf half 0 {{vdd/2}}
 
 * bias references
-ipsc vcc_psc ibias_psc {ramped("100u")}
-ic2c vcc_c2c ibias_c2c {ramped("100u")}
+ipsc vcc_psc ibias_psc dc 100u pwl(0 0 0.5n 100u)
+ic2c vcc_c2c ibias_c2c dc 100u pwl(0 0 0.5n 100u)
 
 * ring stand-in at N times the reference: o2 levels, 30 ps edges, 50 ohm a side
-* Both sides rise with the supplies and toggle once the ramp is over.
-vbp srcp_base 0 {ramped("{vcc-1.1}")}
-vsp srcp srcp_base pulse(0 0.3 {toggle:g} 30p 30p {{per/2-30p}} {{per}})
-vbn srcn_base 0 {ramped("{vcc-0.8}")}
-vsn srcn srcn_base pulse(0 -0.3 {toggle:g} 30p 30p {{per/2-30p}} {{per}})
+vsp srcp vcc_src pulse(-1.1 -0.8 0.7n 30p 30p {{per/2-30p}} {{per}})
+vsn srcn vcc_src pulse(-0.8 -1.1 0.7n 30p 30p {{per/2-30p}} {{per}})
 rsp srcp inp 50
 rsn srcn inn 50
 
 * codes through kit inverters
-vp0 p0_b 0 {ramped("{vdd*(1-bp0)}")}
-vp1 p1_b 0 {ramped("{vdd*(1-bp1)}")}
-vs0 s0_b 0 {ramped("{vdd*(1-bs0)}")}
-vs1 s1_b 0 {ramped("{vdd*(1-bs1)}")}
+vp0 p0_b 0 {{vdd*(1-bp0)}}
+vp1 p1_b 0 {{vdd*(1-bp1)}}
+vs0 s0_b 0 {{vdd*(1-bs0)}}
+vs1 s1_b 0 {{vdd*(1-bs1)}}
 xip0 p0 p0_b vdd_drv 0 sg13g2_inv_1
 xip1 p1 p1_b vdd_drv 0 sg13g2_inv_1
 xis0 s0 s0_b vdd_drv 0 sg13g2_inv_1
@@ -132,7 +125,7 @@ while k < length(ncase)
   alterparam per = $&perk
   reset
   let tstep = perk/25
-  let tstop = (5*nk + 8)*perk + {toggle + 0.5e-9:g}
+  let tstop = (5*nk + 8)*perk + 1n
   tran $&tstep $&tstop uic
 
   * fb periods 3 and 4 in input cycles

@@ -56,7 +56,7 @@ The first three cases are runs of ``signoff sim``, for example:
 Divider chain
 -------------
 
-The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 and counts the input cycles between feedback edges. Its first transient powers up the bias block, vtoi and the ring from a supply ramp, steps the ring through its eight bands with vi and vp at vcm, and takes the high and low levels and the 10 to 90% time of o2 in the band nearest 4 GHz. Every later transient drives the divider alone from a smooth source with those levels and that edge time, starting from a supply ramp with uic. It counts all seven N at 4 GHz and N = 26 and 32 at 5.1 GHz, each from the third to the sixth feedback edge, because power-up can leave a spurious first edge, and a last case runs with the bias disabled. count_error is the worst miscount over the nine counted cases, and a case with fewer than six feedback edges in its run counts as zero. The bench also gives the feedback delay from the input edge that ends the count, the margin of the swallow timing (mc before the sampling edge), the largest voltage across any two terminals of an sg13_lv device in cml2cmos over each run (supply ramp included), and the converter's tail current while the pair steers it into the mirror.
+The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos, the counters and fbdiv4 from a CML source with the ring's levels and counts the input cycles between feedback edges. It counts all seven N at 4 GHz and N = 26 and 32 at 5.1 GHz, each from the third to the sixth feedback edge, because power-up can leave a spurious first edge. count_error is the worst miscount over the nine cases, and a case with fewer than six feedback edges in its run counts as zero. The bench also gives the feedback delay from the input edge that ends the count, and the time from each mc edge back to the input edge that launched it and forward to the next one. The last of these is the swallow timing's margin (mc before the sampling edge in the table). The rows below are of this tree's bench and cml2cmos, which shifts its level down from vcc (cml2cmos_levels in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -66,44 +66,21 @@ The divider testbench (benches/blocks/divider.sp) drives the prescaler, cml2cmos
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml divider --corner ss --at temp=-40``
-     - Ring at band 7 and 3.36 GHz, o2 from 1.423 to 1.283 V with 109 ps from 10 to 90%. Every N at 4 GHz counted (within 0.004) and N = 32 at 5.1 GHz too, but N = 26 at 5.1 GHz read 24.996, so count_error is 1.004 (divider_slow_cold_5g1 in signoff/pending). Feedback delay 638 to 641 ps, mc 88 ps (0.45 input cycles) before the sampling edge. Largest sg13_lv stress 1.184 V enabled and 1.140 V disabled. Tail 141 uA while steering into the mirror (110 uA on average) with its drain at 0.19 V, fold bias pb at 0.456 V, lp at 0.846 V on average. Run of commit 60f447b with cml2cmos of eb00160, which lacks only the 25 fF on the sinks' bases, 21 minutes.
+     - Every N counted (count_error 0.010). Feedback delay 675 ps. The mc edge comes as little as 47 ps (0.24 input cycles at 5.1 GHz) before the sampling edge, against 282 to 324 ps at the other crossings, so the swallow timing has its least margin here.
+   * - fast hot, low supplies
+     - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
+     - Every N counted (count_error 0.006). Feedback delay 422 ps, mc 324 ps before the sampling edge.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - Ring at band 6 and 4.02 GHz, o2 from 1.803 to 1.658 V with 88 ps from 10 to 90%. Every N counted (count_error 0.007), N = 32 at 5.1 GHz among them with its first feedback edge at 3.1 ns. Feedback delay 470 to 473 ps, mc 276 ps before the sampling edge. Largest sg13_lv stress 1.162 V enabled and 1.140 V disabled. Tail 149 uA while steering (126 uA on average) with its drain at 0.23 V, lp at 0.700 V on average. The converter draws 564 uA from vcc and 401 uA from vdd, and 0.3 uA and 2.8 uA disabled. Run of commit 60f447b, 22 minutes.
-
-The runs before this converter and bench used a fixed stand-in at 0.8 and 1.1 V under vcc with 30 ps edges and the first loop's cml2cmos, which shifted its level down from vcc. Their results are kept below for comparison. The fast hot case with low supplies and the two typical cases have not been run with this tree's converter and bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - count_error
-     - Feedback delay
-     - mc before the sampling edge
-   * - typical (the tt corner, run of b306d96)
-     - 0.005
-     - 446 to 449 ps
-     - 290 ps
-   * - slow cold
-     - 0.010
-     - 675 ps
-     - 47 ps
-   * - fast hot, low supplies
-     - 0.006
-     - 422 ps
-     - 324 ps
-   * - fast hot, split supplies
-     - 32 (N = 32 at 5.1 GHz had its first feedback edge at 9.0 ns and its sixth after the end of the run)
-     - 488 ps
-     - 309 ps
+     - Fails with count_error 32. Every N at 4 GHz and N = 26 at 5.1 GHz counted within 0.011, feedback delay 488 ps and mc 309 ps before the sampling edge. At N = 32 and 5.1 GHz the first feedback edge came at 9.0 ns, about one feedback period later than the low-supply run's edges imply, and the sixth fell 0.17 ns after the end of the run. The same deck cut to that case and run 64 input cycles longer by hand counted 32.006, so the count is right and the late start is the miss (divider_split_start in signoff/pending, Design failures).
    * - typical, slow passives
-     - 0.005
-     - 449 ps
-     - 287 ps
+     - tt deck by hand, res_wcs and cap_wcs
+     - Every N counted (count_error 0.005). Feedback delay 449 ps, mc 287 ps before the sampling edge.
    * - typical, fast passives
-     - 0.006
-     - 456 ps
-     - 282 ps
+     - tt deck by hand, res_bcs and cap_bcs
+     - Every N counted (count_error 0.006). Feedback delay 456 ps, mc 282 ps before the sampling edge.
+
+An earlier run at fast hot with split supplies used the replica-leg cml2cmos described in Design failures and a bench with two more cases (N = 32 at 6.5 GHz, and the bias disabled) and a gate-stress check. It counted every N (count_error 0.009), with gate stress 101.4% of vdd enabled and 100.0% disabled. That converter was taken back because the whole top found no operating point with it, so the result does not hold for this tree.
 
 Phase detector and reference buffer
 -----------------------------------
@@ -132,7 +109,7 @@ The pfd testbench (benches/blocks/pfd.sp) contains the reference buffer, fed thr
 Window comparators
 ------------------
 
-The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference. It powers both up from a 3 ns supply ramp, steps vi across both thresholds in 10 and 20 mV steps from 0.8 us on, and then ramps vi slowly to find each comparator's offset. The low comparator has a pmos input pair (Design failures, Bias). The window references sit up to 16 mV inside the 0.35 to 0.80 V control window, so a run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.37 V, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.78 V. The decisions at 0.36 and 0.79 V follow the references and are given in the table. The references are the averages that the comparators see during the slow ramps, and the offsets are the last trip points of the ramps against them. Every run is of commit 017c7fb.
+The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its reference and steps vi across both thresholds (0.35 and 0.80 V) in 10 and 20 mV steps, then ramps it slowly to find each comparator's offset. A run passes when vi_low is 1 at 0.33 and 0.34 V and 0 at 0.36 V and above, and vi_high is 1 at 0.81 and 0.82 V and 0 at 0.79 V and below. Two runs, marked in the table, used a vwin whose low comparator has a pmos input pair, which is not in this tree (Design failures, Work not in this tree). The other runs are of the tree's own vwin, whose low comparator has an nmos input pair, and of the tree's bias block. The references in the table are the averages that the comparators see during the slow ramps, and the offsets are the trip points of the ramps against them.
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +119,30 @@ The vwin testbench (benches/blocks/vwin.sp) runs vwin with the bias block as its
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml vwin --corner ss --at temp=-40``
-     - Passes. References 0.353 and 0.789 V, vi = 0.79 V flagged high. Offsets 0.56 mV (low) and 0.17 mV (high), kickback 2.30 mV on vwin_lo and 1.37 mV on vwin_hi.
+     - Fails. vi_low stays 0 at every step, even at 0.33 V, so the ramp gives no low offset (vwin_low_cold in signoff/pending, Design failures). The high comparator passes, with references 0.350 and 0.801 V and an offset of 0.84 mV.
+   * - slow cold, pmos-input vwin
+     - the same command
+     - Passes. Offsets 0.43 mV (low) and 0.21 mV (high), kickback 1.96 mV on vwin_lo.
+   * - typical (the tt corner itself), pmos-input vwin
+     - tt deck of ``signoff sim`` run by hand
+     - Passes. Offsets 0.63 mV and 0.52 mV, kickback 2.92 mV on vwin_lo.
    * - fast hot, low supplies
      - ``signoff sim signoff/txclock.toml vwin --corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
-     - Passes. References 0.354 and 0.790 V. Offsets 4.67 mV and 0.39 mV, kickback 4.22 mV and 2.42 mV.
+     - Passes. References 0.351 and 0.802 V, offsets 0.41 mV (low) and 0.22 mV (high), kickback 1.67 mV on vwin_lo and 2.09 mV on vwin_hi.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - Passes. References 0.354 and 0.790 V. Offsets 3.69 mV and 0.06 mV, kickback 4.22 mV and 2.42 mV.
+     - Passes. References 0.351 and 0.802 V, offsets 0.23 mV and 0.58 mV, kickback 1.67 mV and 2.09 mV.
    * - typical, slow passives
      - tt deck by hand, res_wcs and cap_wcs
-     - Passes. References 0.353 and 0.788 V, vi = 0.79 V flagged high. Offsets 5.67 mV and 0.19 mV, kickback 3.05 mV and 1.64 mV.
+     - Passes. References 0.350 and 0.800 V, offsets 0.75 mV and 0.15 mV, kickback 1.04 mV and 1.47 mV.
    * - typical, fast passives
      - tt deck by hand, res_bcs and cap_bcs
-     - Passes. References 0.355 and 0.792 V. Offsets 6.08 mV and 0.61 mV, kickback 4.01 mV and 2.13 mV. vi_low cleared only 24.7 ns after the step from 0.34 to 0.36 V, three clock cycles late, because 0.36 V lies in the band described below.
-
-The corners themselves pass as well: references 0.354 and 0.790 V at tt, 0.358 and 0.799 V at ss (vi = 0.81 V flagged high) and 0.351 and 0.784 V at ff, where vi = 0.79 V is flagged high. The low offsets of 3.7 to 6.3 mV at tt, ff, the fast hot cases and with either corner of the passives are a band of about 10 mV over which vi_low sets and clears from cycle to cycle (Design failures, Bias). Every decision of the steps is right in every case.
+     - Passes. References 0.352 and 0.804 V, offsets 0.38 mV and 0.43 mV, kickback 1.26 mV and 1.79 mV. The window moves up by 2 to 4 mV with the bias block's resistors, and vi = 0.81 V is still flagged high.
 
 Bias
 ----
 
-The bias testbench (benches/blocks/bias.sp) powers the block up from a 3 ns supply ramp with enable high, steps the pump code and loads vcm, disables the block for 400 ns and enables it again, and then repeats the power-up with a 20 us ramp. Every figure comes from the transient, and no operating point is asked for. Ip and Ii are the pump currents at code 4, read 1.1 us after power-up. A settling time is the last time, up to 1.1 us after the second enable, when a current is more than 2% or a window reference more than 2 mV from its value after power-up, and vcm_ref peak is the highest vcm_ref over all three events (vcm_ref_peak row, at most 1.32 V). The runs below are of commit 017c7fb, with the clamped start-up kick (Design failures, Bias).
+The bias testbench (benches/blocks/bias.sp) enables the block, steps the pump code and vcm, and reads the references and their settling after enable. Ip and Ii are the pump currents at code 4. A settling time is the last time in the bench's window (up to 0.9 us after enable) when a current is more than 2% or vwin_lo more than 2 mV from its operating point, so 0.90 us means that it was still outside at the end of the window. The rows below are of this tree's bias block. Every operating point of the eight pump codes was found in every case, several of them only by gmin stepping after a singular matrix at an npn13G2 of the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -171,21 +152,21 @@ The bias testbench (benches/blocks/bias.sp) powers the block up from a 3 ns supp
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml bias --corner ss --at temp=-40``
-     - vcm 0.578 V, window references 0.353 and 0.789 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.30 us, the windows in 0.32 us and vcm in 0.23 us. vcm_ref peak 0.89 V.
+     - vcm 0.578 V, window references 0.350 and 0.801 V, Ip 33.8 uA, Ii 18.3 uA. After enable the pump current settles in 0.31 us and the windows read 0.90 us.
    * - fast hot, low supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375``
-     - vcm 0.580 V, window references 0.354 and 0.790 V, Ip 40.5 uA, Ii 21.9 uA. The pump current settles in 0.27 us, the windows in 0.24 us and vcm in 0.21 us. vcm_ref peak 0.79 V.
+     - vcm 0.580 V, window references 0.351 and 0.802 V, Ip 40.5 uA, Ii 21.9 uA. The windows settle in 0.63 us and the pump current reads 0.90 us. A hand run of the same deck found it 1.7% above its final value 0.9 us after enable and on that value 0.2 us later.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625``
-     - vcm 0.580 V, window references 0.354 and 0.790 V, Ip 40.5 uA, Ii 21.9 uA. The pump current settles in 0.25 us, the windows in 0.22 us and vcm in 0.20 us. vcm_ref peak 0.88 V.
+     - vcm 0.580 V, window references 0.351 and 0.802 V, Ip 40.5 uA, Ii 21.9 uA. The windows settle in 0.62 us and the pump current reads 0.90 us, as with the low supplies.
    * - typical, slow passives
      - tt deck by hand, res_wcs and cap_wcs
-     - vcm 0.577 V, window references 0.353 and 0.788 V, Ip 33.5 uA, Ii 18.1 uA. The pump current settles in 0.24 us, the windows in 0.30 us and vcm in 0.24 us. vcm_ref peak 0.91 V.
+     - vcm 0.577 V, window references 0.350 and 0.800 V, Ip 33.5 uA, Ii 18.1 uA. The pump current settles in 0.29 us and the windows read 0.90 us. A hand run of the same deck found vwin_lo 2.3 mV under its final value 0.9 us after enable.
    * - typical, fast passives
      - tt deck by hand, res_bcs and cap_bcs
-     - vcm 0.584 V, window references 0.355 and 0.792 V, Ip 41.6 uA, Ii 22.5 uA. The pump current settles in 0.24 us, the windows in 0.20 us and vcm in 0.21 us. vcm_ref peak 0.91 V.
+     - vcm 0.584 V, window references 0.352 and 0.804 V, Ip 41.6 uA, Ii 22.5 uA. The pump current settles in 0.31 us and the windows in 0.63 us.
 
-Every case settles within a third of the logic's 1.02 us bias wait. The pump currents follow the passives by about 24% from wcs to bcs at typical transistors. At the corners themselves the bench reads a vcm_ref peak of 0.91 V at tt, 0.73 V at ss and 1.06 V at ff, the highest of all cases, and settling times of at most 0.35 us (the pump current at ff).
+The pump currents follow the passives by about 24% from wcs to bcs at typical transistors. Earlier runs with a 100 uA window ladder, which is not in this tree, gave window references of 0.353 and 0.789 V slow cold, and at fast hot with split supplies they found no operating point at pump codes 2 and 3.
 
 Charge pump
 -----------

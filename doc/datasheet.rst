@@ -163,7 +163,7 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
    * - Step
      - Cycles
      - Time (us)
-   * - Bias wait after reset (bias testbench: window references, vcm and pump currents settle within 0.35 us after enable at every corner and crossing; the power-up bench at ss ended the wait with vi 13.2 mV short of vcm)
+   * - Bias wait after reset (window references settle in 0.18 to 0.28 us, pump currents within 0.9 us)
      - 128
      - 1.024
    * - Band search, four counts of 8 settling and 128 counting cycles
@@ -433,7 +433,7 @@ Blocks
      - CML 4/5 of npn13G2 latches clocked straight from the ring's tap
    * - cml2cmos
      - vcc, vdd
-     - CML to CMOS converter for the counters, its input level one Vbe above vss through a replica leg, legs opened and inputs held low while the bias is off
+     - CML to CMOS converter for the counters
    * - counters
      - vdd
      - TSPC pulse-swallow program and swallow counters, fb retimed on clk
@@ -442,7 +442,7 @@ Blocks
      - two TSPC flops
    * - vwin
      - vdd
-     - two StrongARM comparators with latches, the low one with a pmos input pair for 0.35 V of common mode
+     - two StrongARM comparators with NOR latches
    * - dcc
      - vcc, vdd
      - CML offset stage with a 6-bit DAC, limiting stage with 6 by 11.3 um rppd loads, two-section RC averager on the limiting stage's output, preamplified StrongARM comparator

@@ -158,25 +158,25 @@ The tree with the logic, the loop model and the corner benches was read again, w
    * - M3
      - The replica level converter, the 100 uA window ladder and the pmos-input low comparator worked alone but were taken out, because the analog top then found no operating point. The operating point is asked of a ring, balanced latches and a bandgap with two states.
      - blocks the repairs of L3 and the windows
-     - The three repairs are in the tree. The bias, vwin, divider and codes benches and the ring and dcc block benches start from a 3 ns supply ramp with uic. The converter's folded bias pmos was also too small for 100 uA at any corner (its node at 57 mV at ss and -40 C), and its legs now close over 2 ns while the bias arrives.
-     - The codes bench at tt, ss and ff (count_error 0), the divider testbench at the slow cold and split-supply crossings, the vwin and bias testbenches at every corner and crossing (Crossing runs). The top with the new blocks starts from a supply ramp at tt and ss. Open: the osc, pump, dcc, model and loop benches still take an operating point, and no run restarts from a power-up's state (ramp_start_benches, ramp_restart in signoff/pending).
+     - The three repairs were merged with ramp-started bias, vwin, divider and codes benches. The converter's folded bias pmos was also too small for 100 uA at any corner (its node at 57 mV at ss and -40 C), and its legs now close over 2 ns while the bias arrives. The ring and dcc block benches here start from a 3 ns supply ramp with uic.
+     - The codes bench passed at tt, ss and ff with the new converter in the CI run of f994509, but that run failed in the loop bench at tt and the model bench at ss (Design failures, Merged blocks failed the CI run). Open: the repairs are on branch supply-ramp, and the osc, pump, dcc, model and loop benches still take an operating point (merged_blocks, ramp_start_benches, ramp_restart in signoff/pending).
    * - M4
      - The top's power-up had never been simulated. At ff the bias start-up kick drove vcm_ref to 1.69 V, over 1.32 V on an sg13_lv gate at every enable.
      - risks the band search and oxide life
-     - The start-up kick is now driven from a node clamped at two Vgs, so it ends near the operating point. vcm_ref peaks at 0.91, 0.73 and 1.06 V at tt, ss and ff. The power-up bench runs the top from zero supplies with the logic's reset outputs to the end of the bias wait (Power-up of the analog top).
-     - The bias bench's vcm_ref_peak row at every corner in CI. The power-up bench, run outside CI. Open: vi is 13.2 mV short of vcm at the end of the wait at ss, sg13_lv devices reach 2.0 V at power-up, and only ss ran the whole wait (powerup_vi_settling, powerup_lv_overstress, powerup_corners).
+     - A start-up kick driven from a node clamped at two Vgs ends near the operating point, and the bias bench reads a vcm_ref peak of 0.905, 0.731 and 1.050 V at tt, ss and ff (CI run of f994509). The power-up bench runs the top from zero supplies with the logic's reset outputs to the end of the bias wait (Power-up of the analog top).
+     - The power-up bench, outside CI. Open: the repaired kick is on branch supply-ramp (merged_blocks), vi is 13.2 mV short of vcm at the end of the wait at ss, sg13_lv devices reach 2.0 V at power-up, and only ss ran the whole wait (powerup_vi_settling, powerup_lv_overstress, powerup_corners).
    * - M6
      - static_phase came from the settling run's fitted ring and dividers, while the top's late and early runs settle near -9 ps at tt.
      - doubts static_phase at ss
-     - measure.common_part fits the common part of the late and early runs as an offset plus a share of their half difference. The loop bench prints this offset for the top beside the rows.
+     - measure.common_part fits the common part of the late and early runs as an offset plus a share of their half difference. The loop bench prints this offset for the top beside the rows. In the CI run of f994509 it read -18.94 ps at ss and -4.68 ps at ff.
      - pytest cases of common_part. Open: the row still reads the settling run (loop_top_static_phase).
    * - M7
      - Only correction_pct could fail on the top with dead pumps, and the model was never compared with the transistor ring.
      - voids the lock rows as evidence of dynamics
-     - The loop bench prints the half difference of the top's two runs against the model's response to the same 15 ps step, cycle by cycle.
-     - The loop bench's log in CI. Open: the comparison judges no row yet (loop_top_static_phase).
+     - The loop bench prints the half difference of the top's two runs against the model's response to the same 15 ps step, cycle by cycle. In the CI run of f994509 the largest difference was 50.6% of the step at ss and 6.8% at ff, so at ss the transistor loop decays much more slowly than the model.
+     - The loop bench's log. Open: the comparison judges no row yet, and the model misses the top by far at ss (loop_top_static_phase).
    * - M12
      - cml2cmos was starved at ss and -40 C (tail 44 uA), and the divider bench's stand-in sat 140 mV above the ring's o2 there.
      - risks the divider at a crossing
-     - The replica converter with a larger folded bias pmos (tail 141 uA at ss and -40 C). The divider testbench powers up the bias, converter and ring at the corner and takes o2's levels and edge time from the band nearest 4 GHz.
-     - The divider testbench at the slow cold and split-supply crossings (Crossing runs). Open: N = 26 at 5.1 GHz miscounts slow cold with the ring's levels (divider_slow_cold_5g1), and the codes bench stops at N = 30 at the split-supply crossing (divider_codes_fast_hot).
+     - The replica converter with a larger folded bias pmos (tail 141 uA at ss and -40 C), and a divider testbench that powers up the bias, converter and ring at the corner and takes o2's levels and edge time from the band nearest 4 GHz.
+     - Runs of the divider testbench at the slow cold and split-supply crossings, on branch supply-ramp. Open: those changes are not in this tree (merged_blocks, cml2cmos_levels), and with the ring's levels N = 26 at 5.1 GHz miscounts slow cold.

@@ -158,62 +158,11 @@ Start-up stuck
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
 
-Window references slow after enable
-   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering. The ladder draws 75 uA more from vcc (0.19 mW). This ladder was first taken out again because the whole top then found no operating point. No deck asks for one now, and it is back in the tree. In the bias testbench, which powers up from a supply ramp (signoff sim of commit 017c7fb, schematic), both references settle within 2 mV in 0.23 us at tt, 0.32 us at ss and 0.23 us at ff after an enable.
-
-Window references outside the control window
-   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window. The bias testbench reads vwin_lo 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it. The vwin testbench flags vi = 0.81 V high at ss.
-
-vwin low comparator dead when slow and cold
-   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of an earlier vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is 2 um. From a supply ramp the vwin testbench now sets vi_low at 0.33 and 0.34 V slow cold.
-
-Start-up kick drove vcm_ref over 1.32 V
-   At ff the start-up's kick device (1 by 1 um, gate on t at vcc) lifted the amplifier output cd2 to 1.35 V before the sense leg saw any core current, because the gate line is heavily loaded and follows late. Every mirror of the gate line then ran at about three times its current, and vcm_ref (0.25 pF) rose to 1.69 V after the supply ramp and to 1.72 V at a later enable. It stayed over 1.32 V for 11 ns, on the gate of the vcm buffer's sg13_lv input pair. Three repairs were run in the bias testbench (signoff sim, schematic):
-
-   #. The vcm ladder fed from vdd through the vdd bias line kept vcm_ref under vdd (1.11 V at ff), but the two extra mirrors moved vcm to 0.602, 0.585 and 0.630 V at tt, ss and ff. It was dropped.
-   #. A 0.5 by 4 um kick device (commit cc99763) charged cd2 slowly and kept vcm_ref at 0.87, 0.68 and 1.08 V at tt, ss and ff. The core then started late, about 130 ns after the ramp at tt and 220 ns at ss, and in a power-up of the analog top at tt vcm_ref had only begun to rise at 120 ns.
-   #. t is now clamped at two Vgs by two diode-connected sg13_hv_nmos, and a 4 by 1 um kick follows it (commit 017c7fb). cd2 rises quickly to about one Vgs of xmx and then only creeps, so the kick ends near the operating point.
-
-   With the clamp the highest vcm_ref is 0.91, 0.73 and 1.06 V at tt, ss and ff (1.29, 0.97 and 1.72 V with the old kick), and vwin_hi peaks at 0.81 V at ff (1.06 V before). vcm comes within 5 mV 0.22, 0.27 and 0.17 us after an enable (0.22, 0.25 and 0.20 us with the old kick). The vcm_ref_peak row holds this at every corner. A 150 ns power-up of the analog top from a supply ramp with uic (enable high, PFD held, no .ic, signoff sim of a hand-written deck on commit 017c7fb) ran without error at tt and ff. vcm_ref peaked at 0.91 V at tt (83 ns) and 1.05 V at ff (56 ns), and the ring ran at 2.99 and 3.88 GHz over the last 25 ns with vi still near 0 V. vcm was still settling at 150 ns (0.52 V at tt, 0.60 V at ff).
-
-vwin low flag dithers near its threshold (open)
-   On the slow ramp of the vwin testbench the pmos-input low comparator does not switch once. At tt vi_low first clears at vi = 0.350 V and then sets and clears again every few cycles until vi = 0.360 V, and at ff the band reaches 0.357 V. The testbench takes the last clearing as the trip point, so offset_lo reads 6.3 mV at tt and 5.6 mV at ff (0.6 mV slow cold, 0.9 mV at ss). The kickback on vwin_lo is 3.5 mV peak to peak at tt and 5.0 mV at ff, and it decays only partly within the 8 ns clock period (about 1.9 kOhm of ladder on 2 pF), so each decision moves the reference that the next one sees. Every step of the testbench is decided right. A larger vwin_lo capacitor is the fix to try.
-
-Pump current read through trap ringing
-   At ff the bias testbench read the proportional pump current 2.2% under its operating point 0.9 us after enable, and the current jumped to it when the vcm load step began. Every node of the current loop had settled. With the trapezoidal method the current of the measuring source rings from one time point to the next (39.9 and 43.9 uA about a mean of 41.88 uA at ff, 0.2 ns steps) and goes on until a breakpoint resets it, and the testbench had compared single time points with the operating point. The testbench now judges the currents averaged over each pair of time points. The pump current then comes within 2% in 0.24, 0.25 and 0.35 us after an enable at tt, ss and ff. After a pump code step the current loop rings for about 150 ns (up to 5 uA at ff 20 ns after the step), so each code of the sweep is held for 250 ns and read over its last 50 ns.
-
 Divider
 -------
 
-Level converter above vdd at high vcc
-   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
-
-Replica behind the legs during the supply ramp
-   The first replica had a follower of its own, with its base on the prescaler's output common mode through two 40 kOhm rppd and 25 fF. During a supply ramp with the bias present from the start, the replica's base lagged, its current came about 1 ns after the legs', and lp and ln followed the followers to 1.35 and 1.44 V at ss and -40 C (a deck of the prescaler and converter, ideal bias currents). The replica is now two pairs of the shift resistor's unit from the legs' switch outputs into the npn diode, so it carries the mean of the two legs' currents with no lag, and lp stays under 1.15 V during the same ramp.
-
-Tail starved by the folded bias
-   The folded bias mirrored 100 uA into a 2 um by 0.5 um pmos diode, which cannot carry it within 1.14 V at any corner (an operating point of the diode alone at 100 uA puts its drain below vss). The npn that pulls the current saturated with pb at 57 mV at ss and -40 C, and the tail ran 83 uA on average with its drain at 0.16 V (same deck as above). The pmos pair is now 16 um wide (Vsg 0.56 to 0.69 V at 100 uA over the corners) and the nmos mirror four times as wide as before.
-
-Oxide stress when the bias arrives late
-   In the analog top the bias reaches the converter only after the bias start-up (about 34 ns at tt). When the legs' switches then closed at once, their gate and well charge first pulled sp, sn and through the bypass caps lp and ln to 0.24 V below vss, and the closing legs then stepped lp and ln by about 1.2 V before the sinks drew current. amp, left floating, was pumped above vdd through xmn2. The largest voltage across an sg13_lv device reached 1.38 V on the top at tt and 1.45 V at ff in a deck of the prescaler and converter with the bias arriving at 10 ns. The switches' gates now follow the level shifter through 30 kOhm, and the pull-downs on lp and ln and an nmos park on amp let go about 4 ns after enable through 50 kOhm and 80 fF, behind an inverter of their own, because on enb that delay slowed the weak pull-up so much that a disabled converter switched its legs on. The same deck now reads at most 1.30 V (the clock output's overshoot above vdd at ff).
-
-Whole top without an operating point
-   With the first replica converter in the analog top, the loop bench's probe deck at tt found no operating point with any of its aids (NaN in the npn13G2 temperature limiting), so that converter was taken back. No deck with the top asks for an operating point any more, and the top starts from a supply ramp with uic (Starting a deck in the architecture). A transient of the top with this converter, ramped from zero with uic, the PFD held and enable high (a deck outside the benches, 150 ns at tt), ran without error: the bias released the converter at about 34 ns, the ring ran from 42 ns, and fb toggled from 39 ns with periods of 31 ring cycles from its fifth edge on, with fb4 toggling too. The largest voltage across an sg13_lv device of the converter was 1.27 V there. vi, preset to 0.58 V by an .ic, fell to 6 mV while the supplies were still low, so the ring ran at its lowest control (3.01 GHz at band 3). At ss the same deck also ran without error: fb toggled from 60 ns and the ring from 72 ns, the periods settled at 31 ring cycles, fb4 toggled, and the converter's largest sg13_lv voltage was 1.18 V.
-
-Ring stand-in above the ring's level
-   The divider testbench drove the prescaler from a source at 0.8 and 1.1 V under vcc, 300 mV a side with 30 ps edges. At ss and -40 C the ring's o2, at band 7 and 3.36 GHz with vi and vp at vcm, runs from 0.952 to 1.093 V under vcc (141 mV a side) with 109 ps from 10 to 90%, so the stand-in's high level sat 150 mV over the ring's. The testbench now powers up the bias block, vtoi and the ring in its first transient, takes o2's levels and edge time in the band nearest 4 GHz, and drives the divider from a source with those figures.
-
-Pulse stand-in stopped at ss and -40 C
-   With the ring's levels and a pulse of the ring's edge time (clamped to a quarter period), the divider testbench stopped at ss and -40 C with a time step too small in the prescaler's xqta at 32.4 ns of its first case. The stand-in is now a smooth wave, tanh(k sin) between the two levels with k set for the ring's 10 to 90% time, which sets no breakpoints.
-
-Miscount at 5.1 GHz slow cold with the ring's levels (open)
-   At ss and -40 C, with the stand-in at the ring's o2 levels (141 mV a side, 109 ps from 10 to 90%), the divider testbench counted N = 26 at 5.1 GHz as 24.996 input cycles a period, while every N at 4 GHz and N = 32 at 5.1 GHz counted right. The mc edge there comes 88 ps (0.45 input cycles) before the sampling edge at best, and the ring at this corner reaches about 4.1 GHz at most, so the case lies outside the loop's use. Whether the prescaler's swallow timing or its sensitivity to the smaller swing loses the cycle was not traced.
-
-Codes bench stopped at split supplies (open)
-   With this converter the codes bench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted N = 26 to 29, 31 and 32 within 0.005 input cycles, but its transient at N = 30 stopped with a time step too small in cml2cmos's replica diode xqdr at 11.32 ns, so the bench failed. 25 fF on the diode's node left the stop where it was, at the same time. A smooth stand-in in place of the pulse stopped N = 26 and 27 instead (xqdr at 9.9 ns, the prescaler's xqbias at 3.5 ns), so the pulse is kept. The cause is not found. The same bench at tt, ss and ff runs through with count_error 0.
-
-Sixth feedback edge after the end of the run at split supplies
-   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V gave count_error 32 for N = 32 at 5.1 GHz, because its first feedback edge came at 9.0 ns and the sixth fell after the end of the run, while every period it saw counted right. The first loop's converter put lp and ln above vdd there and squeezed the pair's tail. With the replica converter the first feedback edge of that case comes at 3.1 ns and it counts 31.993 input cycles a period (count_error 0.007 over the bench).
+Sixth feedback edge after the end of the run at split supplies (open)
+   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case. If the late start is the circuit's, a defined start for the counters at power-up is the fix to try.
 
 Phase detector
 --------------
@@ -338,7 +287,11 @@ First dcc window still settling
 Work not in this tree
 ---------------------
 
-The notes below come from a repaired ring and oscillator bench that was built and run on its own, then taken out again before landing. Merged, it left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's ring and osc bench, and the notes are kept for the next attempt.
+Merged blocks failed the CI run (branch supply-ramp)
+   The 100 uA window ladder, the pmos-input low comparator, the bias start-up kick clamped at two Vgs and the replica-leg converter were merged and run in CI on a clean clone of f994509 (67.8 minutes, SIGNOFF FAIL). Two benches stopped. At tt the loop bench's settling run aborted at 1.082 us with a time step too small in the bandgap's xbias.xq1, although every bias node (vcm, qa, qb, the gate line, cd2, t) had been steady to 0.1 mV since 1.0 us. The cause is not found. At ss the model bench's ring noise point found vcm at 0.582 V against 0.689 V in its power-up, because with the new kick vcm still rings at the power-up's first hold (160 ns); the power-up now settles 400 ns on the branch. The codes bench passed at every corner with the new converter, the bias bench read a vcm_ref peak of 0.905, 0.731 and 1.050 V at tt, ss and ff, and the loop bench at ss and ff gave all its figures. This tree keeps the earlier bias, vwin and converter, and the merged blocks, with their failure notes and crossing runs, are on branch supply-ramp.
+
+
+The notes below come from a repaired ring and oscillator bench, bias, vwin and level converter that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
 
 Ring and oscillator bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -371,3 +324,30 @@ No operating point at ss with the merged bias
    In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
 
 
+Bias and vwin
+~~~~~~~~~~~~~
+
+Window references slow after enable
+   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering, and settles in 0.24, 0.28 and 0.18 us. The ladder draws 75 uA more from vcc (0.19 mW).
+
+Window references outside the control window
+   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
+
+Pump current after enable at ff (open)
+   At ff the proportional pump current overshoots to 108 uA after enable, falls to 40.3 uA by 0.5 us and creeps back to 41.0 uA, still 2.2% under its operating point of 41.9 uA, by 0.9 us. At 1 us the bench's vcm load step begins and the current jumps to 41.9 uA, while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
+
+vwin low comparator dead when slow and cold
+   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
+
+
+Level converter
+~~~~~~~~~~~~~~~
+
+Level converter above vdd at high vcc
+   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
+
+Slow start of the replica
+   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
+
+Replica converter left the whole top without an operating point
+   With the replica-leg cml2cmos in the analog top, the loop bench's probe deck at tt found no operating point with 10 GOhm or 1 TOhm shunts, the start kick or klu, and ngspice reported NaN in the npn13G2 temperature limiting. The same deck with the earlier cml2cmos and every other block unchanged converged by gmin stepping within two minutes. Decks that kept the new converter and took back the ring, the bias or vwin instead showed the same NaN and had not converged when they were stopped, so the converter is the likely cause. Setting selft=0 on the converter's npn13G2 did not help. The earlier converter is back in the tree and finding L3 stays open (cml2cmos_levels in signoff/pending). A defined start for the replica's base, such as a nodeset at the prescaler's output common mode, is the next thing to try.

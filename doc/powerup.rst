@@ -82,7 +82,7 @@ The nodes read for settling are the bias block's gate line g (which sets every v
 Runs
 ----
 
-Three runs were made, on one shared ngspice run slot, so only ss went out to the end of the bias wait. The ss and tt runs were made on the tree before the bias start-up repair (cc99763 and 017c7fb) and the 100 uA window ladder (a67f8f9) landed; the ff run was made on the merged tree.
+Three runs were made, on one shared ngspice run slot, so only ss went out to the end of the bias wait. The ss and tt runs were made on the tree before the bias start-up repair (cc99763 and 017c7fb) and the 100 uA window ladder (a67f8f9) landed; the ff run was made on the merged tree. This tree keeps the bias, vwin and converter from before those changes, which are on branch supply-ramp (Design failures, Merged blocks failed the CI run), so the ss and tt runs are the ones of this tree's blocks.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -216,4 +216,4 @@ At ff, on the merged tree, 196 devices exceed 1.32 V in the first 150 ns, most o
 
 **Supply currents.** vcc draws 18.0 mA at tt and 10.4 mA at ss as the bias comes on, against about 5 and 6 mA once settled. vdd peaks at 3.7 mA at tt and 4.4 mA at ss.
 
-**vcm_ref.** On the tree before the repair vcm_ref peaked at 1.267 V at tt and 0.945 V at ss. 1.050_TEXT
+**vcm_ref.** On the tree before the repair vcm_ref peaked at 1.267 V at tt and 0.945 V at ss. On the merged tree at ff it peaked at 1.050 V.

@@ -45,29 +45,16 @@ xps s g vcc vcc sg13_hv_pmos w=8u l=2u ng=1                      $ unit leg sens
 xns s s vss vss sg13_hv_nmos w=2u l=1u ng=1                      $ diode for the sense current
 xnk t s vss vss sg13_hv_nmos w=2u l=1u ng=1                      $ copies the sense current against xpk
 xpk t enb_hv vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1               $ about 6 uA of pull-up, half the nominal leg
-* t is clamped at two Vgs, so the kick lifts cd2 quickly to about one Vgs of xmx and then
-* only creeps. From an unclamped t a 1 by 1 um kick ran cd2 to 1.35 V before the sense leg
-* saw any core current, and the overshoot of every current drove vcm_ref to 1.7 V at ff,
-* over the 1.32 V that the buffer's sg13_lv gate may see.
-xkick vcc t cd2 vss sg13_hv_nmos w=4u l=1u ng=1                  $ wide, so the clamp and not the device sets cd2
-xclt1 t t tc vss sg13_hv_nmos w=1u l=1u ng=1                     $ clamp diode, takes the pull-up of xpk near 1.9 V with xclt2
-xclt2 tc tc vss vss sg13_hv_nmos w=1u l=1u ng=1                  $ second clamp diode
+xkick vcc t cd2 vss sg13_hv_nmos w=1u l=1u ng=1                  $ lifts the amplifier output past Vgs of xmx while t is high
 xinj vcc t qa vss sg13_hv_nmos w=0.5u l=2u ng=1                  $ unbalances the amplifier while t is high
 xoff_t t enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1               $ keeps the kick off while disabled
 
 * window ladder
-* The window references carry large kickback capacitors, so they get their own ladder
-* to keep vcm and the pump taps fast. At 25 uA through 31.5 kOhm they took up to 0.96 us
-* to settle after enable, so the ladder runs at 100 uA through four strings in parallel.
-xpwin vwin_hi g vcc vcc sg13_hv_pmos w=64u l=2u ng=8             $ eight units, 100 uA
-xrwa1 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ 17.1 kOhm, 0.790 V to 0.354 V at 25 uA
-xrwa2 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ same as xrwa1, whole strings keep the ratio
-xrwa3 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ same as xrwa1
-xrwa4 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ same as xrwa1
-xrwb1 vwin_lo vss vss rppd w=1u l=53.84u                        $ 13.9 kOhm, 0.354 V at 25 uA
-xrwb2 vwin_lo vss vss rppd w=1u l=53.84u                        $ same as xrwb1
-xrwb3 vwin_lo vss vss rppd w=1u l=53.84u                        $ same as xrwb1
-xrwb4 vwin_lo vss vss rppd w=1u l=53.84u                        $ same as xrwb1
+* The window references carry large kickback capacitors and settle in about 0.6 us,
+* so they get their own ladder to keep vcm and the pump taps fast.
+xpwin vwin_hi g vcc vcc sg13_hv_pmos w=16u l=2u ng=2             $ two units, 25 uA
+xrwa vwin_hi vwin_lo vss rppd w=1u l=68.7u                       $ 17.7 kOhm, 0.80 V to 0.35 V
+xrwb vwin_lo vss vss rppd w=1u l=53.37u                          $ 13.8 kOhm, 0.35 V
 xcwl vwin_lo vss cap_cmim w=37u l=37u                            $ 2 pF holds comparator kickback near 1 mV
 xcwh vwin_hi vss cap_cmim w=52u l=52u                            $ 4 pF, twice xcwl because the ladder top sees twice the resistance
 

@@ -59,14 +59,12 @@ GAIN_WAIT = 4e-9
 GAIN_WINDOW = 3e-9
 BIAS_POINTS = 8
 SUPPLY_RAMP = ngspice.SUPPLY_RAMP
-# a multiple of POINT_HOLD, so that output points fall on it; the bias's vcm rings for
-# 250 to 300 ns after the ramp, and at 160 ns it read 0.689 V against 0.582 V at ss
-POWERUP_SETTLE = 400e-9
+POWERUP_SETTLE = 160e-9         # a multiple of POINT_HOLD, so that output points fall on it
 POINT_HOLD = 20e-9
 POINT_STEP = 200e-12
 POWERUP_STEP = 100e-12
-# With no bias current vcm_ref, and so vcm, has nothing to lift it from 0 V, so a bias that
-# Newton finds off reads far outside this.
+# The power-up's vcm is still 15 to 30 mV from its DC value at the holds (tt, ss), while with
+# no bias current vcm_ref, and so vcm, has nothing to lift it from 0 V.
 POWERUP_MATCH = 50e-3
 GUARD_SECONDS = 900
 NOISE_GUARD_SECONDS = 60

@@ -1,86 +1,37 @@
-divider chain: prescaler, cml2cmos, counters and fbdiv4 from a CML clock at the ring's levels
-.param per=250p bp0=0 bp1=0 bs0=0 bs1=0 enable=1 ring_run=1 vhigh=1.5 vlow=1.2 sharp=0.01
-.func up(t0) {0.5*(1+tanh((time-t0)/10p))}
-
-* Starting
-* Every transient starts from zero with all sources ramped over 3 ns and runs with uic, so the
-* bias start-up runs as on silicon. The first transient (ring_run=1) powers up the bias block, vtoi
-* and the ring alone, and the stand-in below takes its high and low levels and its 10 to 90% time
-* from o2 in the band nearest 4 GHz. Every later transient (ring_run=0) powers the divider alone.
-* A stand-in is kept because the counts need exact input frequencies, 5.1 GHz among them,
-* which the ring does not reach at ss.
-
-* ring at this corner
-vdd_ring vdd_ring 0 pwl(0 0 3n {vdd*ring_run})
-vcc_ring vcc_ring 0 pwl(0 0 3n {vcc*ring_run})
-ven_ring den_ring 0 pwl(0 0 3n {vdd*ring_run})
-xien_ring_a een_ring den_ring vdd_ring 0 sg13g2_inv_1
-xien_ring_b en_ring een_ring vdd_ring 0 sg13g2_inv_1
-xbias en_ring 0 0 0 rb_p rb_i rb_vtoi rb_psc rb_c2c rb_dcc rb_out r_vcm r_vwin_lo r_vwin_hi
-+ vdd_ring vcc_ring 0 bias
-xrbp rb_p rb_p 0 0 sg13_lv_nmos w=10u l=1u ng=2
-xrbi rb_i rb_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
-xrbc rb_c2c rb_c2c 0 0 npn13G2 Nx=1
-xrbd rb_dcc rb_dcc 0 0 npn13G2 Nx=1
-xrbo rb_out rb_out 0 0 npn13G2 Nx=1
-
-* bands 0 to 7 from 100 ns, 3 ns each, vi and vp at vcm
-* At ss the bias start-up was still on at 60 ns, so the first band window opens at 101 ns.
-bband0 r_d0 0 v = (up(103n)-up(106n)+up(109n)-up(112n)+up(115n)-up(118n)+up(121n))*{vdd*ring_run}
-bband1 r_d1 0 v = (up(106n)-up(112n)+up(118n))*{vdd*ring_run}
-bband2 r_d2 0 v = up(112n)*{vdd*ring_run}
-xib0a r_e0 r_d0 vdd_ring 0 sg13g2_inv_1
-xib0b r_band0 r_e0 vdd_ring 0 sg13g2_inv_1
-xib1a r_e1 r_d1 vdd_ring 0 sg13g2_inv_1
-xib1b r_band1 r_e1 vdd_ring 0 sg13g2_inv_1
-xib2a r_e2 r_d2 vdd_ring 0 sg13g2_inv_1
-xib2b r_band2 r_e2 vdd_ring 0 sg13g2_inv_1
-xvtoi r_vcm r_vcm r_vcm rb_vtoi r_ictl vdd_ring vcc_ring 0 vtoi
-xring r_ictl r_band0 r_band1 r_band2 r_o1p r_o1n r_o2p r_o2n vdd_ring vcc_ring 0 ring
-
-* ring loads: the dcc input on o1, a prescaler on o2, 40 um of wire each
-cr_o1p r_o1p 0 38f
-cr_o1n r_o1n 0 38f
-cr_o2p r_o2p 0 8f
-cr_o2n r_o2n 0 8f
-xrpsc r_o2p r_o2n 0 rb_psc r_psc_p r_psc_n vdd_ring vcc_ring 0 prescaler
-cr_psc_p r_psc_p 0 20f
-cr_psc_n r_psc_n 0 20f
+divider chain: prescaler, cml2cmos, counters and fbdiv4 from a CML clock
+.param per=250p bp0=0 bp1=0 bs0=0 bs1=0
 
 * supplies, one source per block for its current
-vcc_psc vcc_psc 0 pwl(0 0 3n {vcc*(1-ring_run)})
-vcc_c2c vcc_c2c 0 pwl(0 0 3n {vcc*(1-ring_run)})
-vdd_psc vdd_psc 0 pwl(0 0 3n {vdd*(1-ring_run)})
-vdd_c2c vdd_c2c 0 pwl(0 0 3n {vdd*(1-ring_run)})
-vdd_cnt vdd_cnt 0 pwl(0 0 3n {vdd*(1-ring_run)})
-vdd_div vdd_div 0 pwl(0 0 3n {vdd*(1-ring_run)})
-vdd_drv vdd_drv 0 pwl(0 0 3n {vdd*(1-ring_run)})
-vhalf half 0 pwl(0 0 3n {vdd/2})
-.csparam vdd_level={vdd}
+* Transients start from zero with the supplies and bias ramped over 0.5 ns, because the DC
+* operating point of the whole chain does not converge reliably.
+vcc_psc vcc_psc 0 dc {vcc} pwl(0 0 0.5n {vcc})
+vcc_c2c vcc_c2c 0 dc {vcc} pwl(0 0 0.5n {vcc})
+vcc_src vcc_src 0 dc {vcc} pwl(0 0 0.5n {vcc})
+vdd_psc vdd_psc 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_c2c vdd_c2c 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_cnt vdd_cnt 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_div vdd_div 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vdd_drv vdd_drv 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vhalf half 0 {vdd/2}
 
-* bias references, off while the bias block is disabled
-ipsc vcc_psc ibias_psc pwl(0 0 3n {100u*enable*(1-ring_run)})
-ic2c vcc_c2c ibias_c2c pwl(0 0 3n {100u*enable*(1-ring_run)})
+* bias references
+ipsc vcc_psc ibias_psc dc 100u pwl(0 0 0.5n 100u)
+ic2c vcc_c2c ibias_c2c dc 100u pwl(0 0 0.5n 100u)
 
-* ring stand-in, 50 ohm a side
-* The wave is tanh(sharp*sin) between the ring's levels, with sharp set per case for the ring's
-* 10 to 90% time, because a pulse with the ring's edges stopped ngspice with a time step too
-* small in the prescaler's xqta at ss and -40 C. Both sides rise with the supplies and toggle
-* from 3.5 ns. A disabled ring has no tail current, so both taps rest at the high level then.
-bsp srcp 0 v = min(time/3n, 1)*{(vhigh-enable*(vhigh-vlow)/2)*(1-ring_run)}
-+ + up(3.5n)*{enable*(vhigh-vlow)/2*(1-ring_run)}*tanh({sharp}*sin(6.2831853*(time-3.5n)/{per}))/tanh({sharp})
-bsn srcn 0 v = min(time/3n, 1)*{(vhigh-enable*(vhigh-vlow)/2)*(1-ring_run)}
-+ - up(3.5n)*{enable*(vhigh-vlow)/2*(1-ring_run)}*tanh({sharp}*sin(6.2831853*(time-3.5n)/{per}))/tanh({sharp})
+* ring stand-in: o2 levels one Vbe under a plain CML level (1.7 and 1.4 V at tt),
+* 30 ps edges, 50 ohm per side
+vsp srcp vcc_src pulse(-1.1 -0.8 0.7n 30p 30p {per/2-30p} {per})
+vsn srcn vcc_src pulse(-0.8 -1.1 0.7n 30p 30p {per/2-30p} {per})
 rsp srcp inp_s 50
 rsn srcn inn_s 50
 vip inp_s inp 0
 vin inn_s inn 0
 
 * codes through kit inverters, levels set per case
-vp0 p0_b 0 pwl(0 0 3n {vdd*(1-bp0)*(1-ring_run)})
-vp1 p1_b 0 pwl(0 0 3n {vdd*(1-bp1)*(1-ring_run)})
-vs0 s0_b 0 pwl(0 0 3n {vdd*(1-bs0)*(1-ring_run)})
-vs1 s1_b 0 pwl(0 0 3n {vdd*(1-bs1)*(1-ring_run)})
+vp0 p0_b 0 {vdd*(1-bp0)}
+vp1 p1_b 0 {vdd*(1-bp1)}
+vs0 s0_b 0 {vdd*(1-bs0)}
+vs1 s1_b 0 {vdd*(1-bs1)}
 xip0 p0 p0_b vdd_drv 0 sg13g2_inv_1
 xip1 p1 p1_b vdd_drv 0 sg13g2_inv_1
 xis0 s0 s0_b vdd_drv 0 sg13g2_inv_1
@@ -97,91 +48,20 @@ cpfd fb 0 10f
 csync fb4 0 20f
 
 .option method=trap
-.save v(inp) v(inn) v(outp) v(outn) v(clk) v(mc) v(fb) v(fb4) v(half) v(r_o2p) v(r_o2n)
+.save v(inp) v(inn) v(outp) v(outn) v(clk) v(mc) v(fb) v(fb4) v(half)
 + i(vcc_psc) i(vcc_c2c) i(vdd_psc) i(vdd_c2c) i(vdd_cnt) i(vdd_div) i(vip)
-+ v(vdd_c2c) v(xc2c.amp) v(xc2c.ampb) v(xc2c.cs) v(xc2c.d1) v(xc2c.en) v(xc2c.enb) v(xc2c.ln)
-+ v(xc2c.lp) v(xc2c.nb) v(xc2c.pb) v(xc2c.pd) v(xc2c.pdr) @n.xc2c.xmnt.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
 
-* ring levels
-let ring_high_v = 0
-let ring_low_v = 0
-let ring_rise = 0
-tran 5p 124n 0 5p uic
-let od = v(r_o2p) - v(r_o2n)
-let best = 1e12
-let fring = 0
-let bandring = -1
-let k = 0
-while k < 8
-  let ws = 101n + 3n*k
-  let we = ws + 2n
-  let ta = -1
-  let tb = -1
-  meas tran ta when od=0 rise=1 from=$&ws
-  meas tran tb when od=0 rise=4 from=$&ws
-  let fk = 3/(tb - ta)
-  if tb > we
-    let fk = 0
-  end
-  if abs(fk - 4e9) < best
-    let best = abs(fk - 4e9)
-    let fring = fk
-    let bandring = k
-    let ring_start = ws
-    let ring_stop = we
-  end
-  let k = k + 1
-end
-meas tran o2_high max v(r_o2p) from=$&ring_start to=$&ring_stop
-meas tran o2_low min v(r_o2p) from=$&ring_start to=$&ring_stop
-let l10 = o2_low + 0.1*(o2_high - o2_low)
-let l90 = o2_low + 0.9*(o2_high - o2_low)
-meas tran t10 when v(r_o2p)=$&l10 rise=1 from=$&ring_start
-meas tran t90 when v(r_o2p)=$&l90 rise=1 from=t10
-let ring_high_v = o2_high
-let ring_low_v = o2_low
-let ring_rise = t90 - t10
-let fring_ghz = fring/1e9
-let rise_ps = ring_rise*1e12
-echo "ring_band = $&bandring"
-echo "ring_ghz = $&fring_ghz"
-echo "ring_high_v = $&ring_high_v"
-echo "ring_low_v = $&ring_low_v"
-echo "ring_rise_ps = $&rise_ps"
-alterparam ring_run = 0
-alterparam vhigh = $&ring_high_v
-alterparam vlow = $&ring_low_v
-
-* the ring run's plot holds nothing the cases need
-setplot const
-
-* cases: P, S, their code bits, the input frequency and enable
-* The last case has the bias disabled.
-compose pcase values 6 6 7 7 7 7 8 6 8 8
-compose scase values 2 3 0 1 2 3 0 2 0 0
-compose p0case values 0 0 1 1 1 1 0 0 0 0
-compose p1case values 0 0 0 0 0 0 1 0 1 1
-compose s0case values 0 1 0 1 0 1 0 0 0 0
-compose s1case values 1 1 0 0 1 1 0 1 0 0
-compose fcase values 4e9 4e9 4e9 4e9 4e9 4e9 4e9 5.1e9 5.1e9 4e9
-compose encase values 1 1 1 1 1 1 1 1 1 0
-
-* terminal pairs of every sg13_lv device in cml2cmos, the kit inverters included
-set stress_one = ( xc2c.amp xc2c.amp xc2c.amp xc2c.amp xc2c.amp xc2c.amp xc2c.ampb xc2c.ampb clk xc2c.cs xc2c.cs xc2c.cs xc2c.cs xc2c.d1 xc2c.d1 xc2c.en xc2c.en xc2c.en xc2c.enb xc2c.enb xc2c.ln xc2c.lp xc2c.nb xc2c.nb xc2c.pb xc2c.pdr )
-set stress_two = ( xc2c.ampb xc2c.cs xc2c.d1 xc2c.ln xc2c.pd vdd_c2c clk vdd_c2c vdd_c2c xc2c.d1 xc2c.ln xc2c.lp xc2c.nb xc2c.lp vdd_c2c xc2c.enb xc2c.pdr vdd_c2c xc2c.nb vdd_c2c xc2c.pd xc2c.pd xc2c.pb vdd_c2c vdd_c2c vdd_c2c )
-set stress_grounded = ( xc2c.amp xc2c.ampb clk xc2c.cs xc2c.d1 xc2c.en xc2c.enb xc2c.ln xc2c.lp xc2c.nb xc2c.pd xc2c.pdr vdd_c2c )
-let stress_on = 0
-let stress_off = 0
-let icc_off_ua = 0
-let idd_off_ua = 0
-let tail_ua = 0
-let tail_mean_ua = 0
-let tail_drain = 0
-let fold = 0
-let lp_mean = 0
+* cases: P, S, their code bits and the input frequency
+compose pcase values 6 6 7 7 7 7 8 6 8
+compose scase values 2 3 0 1 2 3 0 2 0
+compose p0case values 0 0 1 1 1 1 0 0 0
+compose p1case values 0 0 0 0 0 0 1 0 1
+compose s0case values 0 1 0 1 0 1 0 0 0
+compose s1case values 1 1 0 0 1 1 0 1 0
+compose fcase values 4e9 4e9 4e9 4e9 4e9 4e9 4e9 5.1e9 5.1e9
 let worst = 0
 let mc_after = 100
 let mc_before = 100
@@ -207,71 +87,11 @@ while k < length(pcase)
   alterparam bs0 = $&b
   let b = s1case[k]
   alterparam bs1 = $&b
-  let b = encase[k]
-  alterparam enable = $&b
   alterparam per = $&perk
-
-  * sharpness for the ring's 10 to 90% time at this frequency
-  * Half that time is the phase from the zero crossing to 80% of the half swing, reached by
-  * bisection. A sine is the slowest wave the family holds.
-  let target = pi*fk*ring_rise
-  let sharp = 0.01
-  if target < 0.92
-    let lower = 0.01
-    let upper = 100
-    let theta = vector(2001)*pi/4000
-    let n = 0
-    while n < 40
-      let sharp = (lower + upper)/2
-      let wave = tanh(sharp*sin(theta))/tanh(sharp)
-      let reach = mean(wave lt 0.8)*pi/2
-      if reach > target
-        let lower = sharp
-      else
-        let upper = sharp
-      end
-      let n = n + 1
-    end
-  end
-  alterparam sharp = $&sharp
   reset
   let tstep = perk/50
-  let tstop = (6*nk + 8)*perk + 6n
-  if encase[k] < 0.5
-    let tstop = 20n
-  end
+  let tstop = (6*nk + 8)*perk + 1n
   tran $&tstep $&tstop uic
-
-  * largest voltage across two terminals, supply ramp included
-  let stress = 0
-  set j = 1
-  foreach node $stress_one
-    let pair = vecmax(abs(v($node) - v($stress_two[$j])))
-    if pair > stress
-      let stress = pair
-    end
-    let next = $j + 1
-    set j = $&next
-  end
-  foreach node $stress_grounded
-    let pair = vecmax(abs(v($node)))
-    if pair > stress
-      let stress = pair
-    end
-  end
-
-  if encase[k] < 0.5
-    let stress_off = stress
-    meas tran icc_off avg i(vcc_c2c) from=10n to=20n
-    meas tran idd_off avg i(vdd_c2c) from=10n to=20n
-    let icc_off_ua = -icc_off*1e6
-    let idd_off_ua = -idd_off*1e6
-    let k = k + 1
-    continue
-  end
-  if stress > stress_on
-    let stress_on = stress
-  end
 
   * fb periods 3 to 5, counted in input cycles
   * The first two fb edges are skipped, since power-up can leave a spurious edge and a stale
@@ -308,17 +128,6 @@ while k < length(pcase)
   end
   if fk > 4.5e9 and nint = 32
     echo "count_n32_5g1 = $&count"
-  end
-
-  * first fb edge, to tell a late start from a lost edge
-  let tfb0 = -1
-  meas tran tfb0 when v(fb)=v(half) rise=1
-  let first_ns = tfb0*1e9
-  if fk < 4.5e9 and nint = 32
-    echo "fb_first_ns_n32 = $&first_ns"
-  end
-  if fk > 4.5e9 and nint = 32
-    echo "fb_first_ns_n32_5g1 = $&first_ns"
   end
 
   * fb delay from the input edge that ends the count
@@ -371,9 +180,7 @@ while k < length(pcase)
     end
   end
 
-  * supply currents and the converter's tail at N = 32 and 4 GHz
-  * The tail is read while lp is above ln, when the pair steers it into the mirror. In the other
-  * half the pair pulls amp to vss and leaves the tail in triode.
+  * supply currents at N = 32 and 4 GHz
   if nint = 32 and fk < 4.5e9
     meas tran icc_psc avg i(vcc_psc) from=tfb2 to=tfb5
     meas tran icc_c2c avg i(vcc_c2c) from=tfb2 to=tfb5
@@ -381,20 +188,6 @@ while k < length(pcase)
     meas tran idd_c2c avg i(vdd_c2c) from=tfb2 to=tfb5
     meas tran idd_cnt avg i(vdd_cnt) from=tfb2 to=tfb5
     meas tran idd_div avg i(vdd_div) from=tfb2 to=tfb5
-    let steer = v(xc2c.lp) gt v(xc2c.ln)
-    let steer_ids = steer*@n.xc2c.xmnt.nsg13_lv_nmos[ids]
-    let steer_cs = steer*v(xc2c.cs)
-    meas tran steer_share avg steer from=tfb2 to=tfb5
-    meas tran steer_tail avg steer_ids from=tfb2 to=tfb5
-    meas tran steer_drain avg steer_cs from=tfb2 to=tfb5
-    meas tran tail_mean avg @n.xc2c.xmnt.nsg13_lv_nmos[ids] from=tfb2 to=tfb5
-    meas tran fold_avg avg v(xc2c.pb) from=tfb2 to=tfb5
-    meas tran lp_avg avg v(xc2c.lp) from=tfb2 to=tfb5
-    let tail_ua = steer_tail/steer_share*1e6
-    let tail_drain = steer_drain/steer_share
-    let tail_mean_ua = tail_mean*1e6
-    let fold = fold_avg
-    let lp_mean = lp_avg
     let icc_psc_ua = -icc_psc*1e6
     let icc_c2c_ua = -icc_c2c*1e6
     let idd_psc_ua = -idd_psc*1e6
@@ -406,15 +199,6 @@ while k < length(pcase)
 end
 
 echo "count_error = $&worst"
-echo "lv_stress_enabled_v = $&stress_on"
-echo "lv_stress_disabled_v = $&stress_off"
-echo "tail_cml2cmos_ua = $&tail_ua"
-echo "tail_mean_cml2cmos_ua = $&tail_mean_ua"
-echo "tail_drain_cml2cmos_v = $&tail_drain"
-echo "fold_bias_cml2cmos_v = $&fold"
-echo "lp_mean_cml2cmos_v = $&lp_mean"
-echo "icc_cml2cmos_disabled_ua = $&icc_off_ua"
-echo "idd_cml2cmos_disabled_ua = $&idd_off_ua"
 echo "mc_after_cycles = $&mc_after"
 echo "mc_before_cycles = $&mc_before"
 echo "mc_after_ps = $&mc_after_ps"

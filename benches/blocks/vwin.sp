@@ -1,14 +1,13 @@
 vwin block testbench with the bias block as reference
 .param period=8n
 
-* supplies and every high level ramp up from zero
-vvdd vdd 0 pwl(0 0 3n {vdd})
-vvcc vcc 0 pwl(0 0 3n {vcc})
-vvddw vddw 0 pwl(0 0 3n {vdd})
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+vvddw vddw 0 {vdd}
 
 * bias block with its consumer stand-ins
 ven_in en_in 0 0
-vcode_in code_in 0 pwl(0 0 3n {vdd})
+vcode_in code_in 0 {vdd}
 vcode2_in code2_in 0 0
 xien enable en_in vdd 0 sg13g2_inv_1
 xic0 code0 code_in vdd 0 sg13g2_inv_1
@@ -24,15 +23,15 @@ xqdcc ibdcc ibdcc 0 0 npn13G2 Nx=1
 xqout ibout ibout 0 0 npn13G2 Nx=1
 cvcm vcm 0 3p
 
-* reference clock through 50 ohm and a buffer, first edge one period after the ramp's start
-vclk clk_src 0 pulse(0 {vdd} {period} 100p 100p {period/2-100p} {period})
+* reference clock through 50 ohm and a buffer
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclk clk_src clk_pad 50
 xclk1 clk_b clk_pad vdd 0 sg13g2_inv_2
 xclk2 clk clk_b vdd 0 sg13g2_inv_2
 cw_clk clk 0 20f
 
 * vi: integral filter node, stepped through 100 ohm
-vvi vi_src 0 pwl(0 0 3n 0.33 800n 0.33 800.1n 0.34 840n 0.34 840.1n 0.36 880n 0.36 880.1n 0.37
+vvi vi_src 0 pwl(0 0.33 800n 0.33 800.1n 0.34 840n 0.34 840.1n 0.36 880n 0.36 880.1n 0.37
 + 920n 0.37 920.1n 0.78 960n 0.78 960.1n 0.79 1000n 0.79 1000.1n 0.81 1040n 0.81 1040.1n 0.82
 + 1080n 0.82 1080.1n 0.30 1140n 0.30 2140n 0.40 2200n 0.75 3200n 0.85)
 rvi vi_src vi 100
@@ -49,7 +48,7 @@ cw_hi vi_high 0 10f
 .option method=trap
 .control
 set num_threads=1
-tran 20p 3200n 0 160p uic
+tran 20p 3200n 0 160p
 
 * decisions at the end of each step, just before the next clock edge
 meas tran raw_vi_low_at_0p33 find v(vi_low) at=795n
@@ -62,7 +61,7 @@ meas tran raw_vi_high_at_0p81 find v(vi_high) at=1035n
 meas tran raw_vi_high_at_0p82 find v(vi_high) at=1075n
 meas tran raw_vi_low_at_0p78 find v(vi_low) at=955n
 meas tran raw_vi_high_at_0p37 find v(vi_high) at=915n
-meas tran vdd_level avg v(vdd) from=700n to=800n
+let vdd_level = v(vdd)[0]
 foreach name vi_low_at_0p33 vi_low_at_0p34 vi_low_at_0p36 vi_low_at_0p37 vi_high_at_0p78 vi_high_at_0p79 vi_high_at_0p81 vi_high_at_0p82 vi_low_at_0p78 vi_high_at_0p37
   let bit = raw_$name gt vdd_level/2
   echo "$name = $&bit"

@@ -55,9 +55,9 @@ At ss the dcc bench's ring deck starts every sample from a held start, in which 
 
 static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-The 100 uA window ladder and the start-up kick clamped at two Vgs are in the bias block, vwin's low comparator has a pmos input pair, and cml2cmos shifts its level to one Vbe above vss through a replica leg. The bias, vwin, divider, codes and the ring and dcc block benches start from a 3 ns supply ramp with uic. The osc, pump, dcc, model and loop benches still start from an operating point with shunts, start kicks and held or shunted starts, because from a supply ramp the bias block's vcm rings for 250 to 300 ns and a run cannot restart from a power-up's state, which makes those benches too long for CI (Design failures, Benches started from a supply ramp, and ramp_start_benches in `signoff/pending`). The repaired ring (its clamp set by its own current and a re-centred span) is still not in this tree, and doc/failures.rst keeps its notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason.
+A repaired ring (its clamp set by its own current and a re-centred span), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
 
-The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the logic's reset outputs to the end of the bias wait. Its results are in doc/powerup.rst.
+The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the logic's reset outputs to the end of the bias wait, and its results are in doc/powerup.rst. The loop bench also prints the top's own static phase (the common part of its late and early runs) and the half difference of those runs against the model's response to the same 15 ps step. They judge no row yet (loop_top_static_phase in `signoff/pending`). The bias start-up repair, the window ladder, the pmos-input comparator and the replica converter were merged and run in CI once, which failed in the loop bench at tt and the model bench at ss. They are kept on branch supply-ramp (Design failures, Merged blocks failed the CI run).
 
 ## Wall time
 
