@@ -422,7 +422,8 @@ class Decks:
         return (self._open_ring(band, vi, "opened ring from a supply ramp", sources, ramp=True)
                 + ".option interp\n"
                 ".control\nset num_threads=1\nset filetype=ascii\n"
-                f"tran {POINT_HOLD:.4e} {times[-1]:.6e} {first:.6e} {POWERUP_STEP:.4e} uic\n"
+                # half a hold past the last point, so rounding never drops it from the output
+                f"tran {POINT_HOLD:.4e} {times[-1] + POINT_HOLD / 2:.6e} {first:.6e} {POWERUP_STEP:.4e} uic\n"
                 "write powerup.raw all\n.endc\n.end\n")
 
     def ring_noise(self, band, vi, point, state):
