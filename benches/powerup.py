@@ -573,24 +573,19 @@ def report(raw, devices, stop):
     prescaler = wave("xtop.prescaler_p") - wave("xtop.prescaler_n")
     late = prescaler[t >= t[-1] - 10e-9]
     half = 0.25 * (np.percentile(late, 99) - np.percentile(late, 1))
-    edges = hysteresis_edges(t, prescaler, -half, half)
-    first = steady_edges(edges[edges > SUPPLY_RAMP], PRESCALER_GAP)
-    if first is not None:
-        figure("powerup_prescaler_edge_ns", (first - enable) * 1e9)
-    else:
-        note("no prescaler edge")
-    edges = hysteresis_edges(t, wave("xtop.clk"), 0.2 * VDD, 0.8 * VDD)
-    first = steady_edges(edges[edges > SUPPLY_RAMP], PRESCALER_GAP)
-    if first is not None:
-        figure("powerup_converter_edge_ns", (first - enable) * 1e9)
-    else:
-        note("no edge of the level converter's clock")
-    edges = hysteresis_edges(t, wave("fb4"), 0.2 * VDD, 0.8 * VDD)
-    first = steady_edges(edges[edges > SUPPLY_RAMP], FB4_GAP)
-    if first is not None:
-        figure("powerup_fb4_edge_ns", (first - enable) * 1e9)
-    else:
-        note("no fb4 edge")
+    first_edges = (
+        ("powerup_prescaler_edge_ns", "no prescaler edge",
+         hysteresis_edges(t, prescaler, -half, half), PRESCALER_GAP),
+        ("powerup_converter_edge_ns", "no edge of the level converter's clock",
+         hysteresis_edges(t, wave("xtop.clk"), 0.2 * VDD, 0.8 * VDD), PRESCALER_GAP),
+        ("powerup_fb4_edge_ns", "no fb4 edge",
+         hysteresis_edges(t, wave("fb4"), 0.2 * VDD, 0.8 * VDD), FB4_GAP))
+    for name, missing, edges, gap in first_edges:
+        first = steady_edges(edges[edges > SUPPLY_RAMP], gap)
+        if first is not None:
+            figure(name, (first - enable) * 1e9)
+        else:
+            note(missing)
 
     # supply currents
     for supply, source in (("vdd", "i(vvdd)"), ("vcc", "i(vvcc)")):
