@@ -67,7 +67,7 @@ loop-parameters: setup
 pump: setup
 	signoff sim signoff/txclock.toml pump --corner $(CORNER) --samples 0
 
-# analog top from zero supplies to the end of the logic's bias wait, about an hour a corner
+# analog top from zero supplies to the end of the logic's bias wait, about 85 minutes at ss
 .PHONY: powerup
 powerup: setup
 	signoff sim signoff/txclock.toml powerup --corner $(CORNER) --out build/sim_powerup_$(CORNER)
