@@ -182,6 +182,47 @@ vwin low flag dithers near its threshold (open)
 Pump current read through trap ringing
    At ff the bias testbench read the proportional pump current 2.2% under its operating point 0.9 us after enable, and the current jumped to it when the vcm load step began. Every node of the current loop had settled. With the trapezoidal method the current of the measuring source rings from one time point to the next (39.9 and 43.9 uA about a mean of 41.88 uA at ff, 0.2 ns steps) and goes on until a breakpoint resets it, and the testbench had compared single time points with the operating point. The testbench now judges the currents averaged over each pair of time points. The pump current then comes within 2% in 0.24, 0.25 and 0.35 us after an enable at tt, ss and ff. After a pump code step the current loop rings for about 150 ns (up to 5 uA at ff 20 ns after the step), so each code of the sweep is held for 250 ns and read over its last 50 ns.
 
+Where the bias block spends its settling time
+   A ramp deck of the bias block alone with the bias testbench's loads (3 ns ramp of every source, enable high, code 4, disabled at 1.0 us and enabled again at 1.3 us, schematic, commit 8395428) gives the times below. Each is the last time an output or node is more than 0.2 mV (voltages) or 0.1% (currents, averaged over pairs of time points) from its value over 0.9 to 1.0 us. The kick is counted as released when t falls under 1 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - After the ramp (ns)
+        - tt
+        - ss
+        - ff
+      * - kick released
+        - 57
+        - 83
+        - 41
+      * - core (qb, cd2, g)
+        - 275, 260, 276
+        - 342, 327, 349
+        - 241, 230, 241
+      * - ibias_vtoi and the 100 uA outputs
+        - 274
+        - 341
+        - 241
+      * - vcm_ref, vcm
+        - 326, 332
+        - 370, 382
+        - 373, 377
+      * - vref
+        - 318
+        - 347
+        - 401
+      * - ibias_p, ibias_i
+        - 495, 384
+        - 472, 350
+        - 734, 616
+      * - vwin_lo, vwin_hi
+        - 318, 331
+        - 368, 393
+        - 254, 298
+
+   Three causes were found. The core loop rings at about 8 MHz after the kick releases (ibias_vtoi peaks at 86, 59 and 118 uA against 51, 46 and 57 uA), because the gate line's pole, about 3.5 pF of mirror gates on the 50 uA diode, lies close to the loop's crossover. The two pump current loops ring at 10 to 20 MHz for 200 to 700 ns, because their pass gates (0.5 pF) hang on a diode of a sixth of the pass current, and the ringing kicks back through the amplifiers' input gates onto vref and the shared ladder, so vcm_ref and vcm follow it. The window ladder is a plain RC of about 38 ns (7.75 kOhm on 4 pF at vwin_hi) and needs about 8 time constants to come within 0.2 mV.
+
 Divider
 -------
 
