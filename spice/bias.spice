@@ -31,7 +31,8 @@ xpi1 cd1 qa ct vcc sg13_hv_pmos w=10u l=1u ng=1                  $ wide pair for
 xpi2 cd2 qb ct vcc sg13_hv_pmos w=10u l=1u ng=1                  $ matches xpi1
 xni1 cd1 cd1 vss vss sg13_hv_nmos w=2u l=1u ng=1                 $ mirror load at 12.5 uA
 xni2 cd2 cd1 vss vss sg13_hv_nmos w=2u l=1u ng=1                 $ matches xni1
-xcc cd2 vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole, 1 pF settled the core with a 12 ns time constant
+xcc cz vss cap_cmim w=15u l=15u                                  $ 0.35 pF dominant pole, 1 pF settled the core with a 12 ns time constant
+xrz cd2 cz vss rppd w=1u l=22.6u                                 $ 6 kOhm zero near the gate line's pole, damps the core after the kick
 xmx g cd2 vss vss sg13_hv_nmos w=48u l=1u ng=24                  $ 24 loads wide for 300 uA at the load's Vgs, so no systematic offset
 xmd g g vcc vcc sg13_hv_pmos w=192u l=2u ng=24                   $ 24 units, keeps the pole of the gate line clear of the core loop's crossover
 xoff_cd cd2 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1            $ holds xmx off while disabled
@@ -117,7 +118,8 @@ xip1 dp1 vref tp vdd sg13_lv_pmos w=8u l=1u ng=1                 $ long pair for
 xip2 dp2 fbp tp vdd sg13_lv_pmos w=8u l=1u ng=1                  $ matches xip1
 xlp1 dp1 dp1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ long load for gain, 0.35 V keeps the pair saturated
 xlp2 dp2 dp1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ matches xlp1
-xcp dp2 vss cap_cmim w=26u l=26u                                 $ 1 pF dominant pole, 0.5 pF rang for 150 ns
+xcp czp vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole
+xrzp dp2 czp vss rppd w=1u l=22.6u                               $ 6 kOhm zero, settles the loop 40 ns sooner than 1 pF alone
 xgp gp dp2 vss vss sg13_lv_nmos w=18u l=2u ng=2                  $ xlp2's current density at 37 uA, so no systematic offset
 xdgp gp gp sp vdd sg13_lv_pmos w=12u l=2u ng=2                   $ same as xpassp, puts the pass gates' pole well over the loop's crossover
 xswp sp enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2              $ 20 mV at 100 uA, opens every leg while disabled
@@ -131,7 +133,8 @@ xii1 di1 vref ti vdd sg13_lv_pmos w=8u l=1u ng=1                 $ long pair for
 xii2 di2 fbi ti vdd sg13_lv_pmos w=8u l=1u ng=1                  $ matches xii1
 xli1 di1 di1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ long load for gain, 0.35 V keeps the pair saturated
 xli2 di2 di1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ matches xli1
-xci di2 vss cap_cmim w=26u l=26u                                 $ 1 pF dominant pole, as xcp
+xci czi vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole, as xcp
+xrzi di2 czi vss rppd w=1u l=22.6u                               $ as xrzp
 xgi gi di2 vss vss sg13_lv_nmos w=9.5u l=2u ng=1                 $ near xli2's current density at 20 uA, fbi within 0.3 mV of vref
 xdgi gi gi si vdd sg13_lv_pmos w=6.5u l=2u ng=1                  $ same as xpassi, as xdgp
 xswi si enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1              $ 20 mV at 50 uA, opens every leg while disabled
