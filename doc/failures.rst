@@ -224,9 +224,9 @@ Where the bias block spends its settling time
    Three causes were found. The core loop rings at about 8 MHz after the kick releases (ibias_vtoi peaks at 86, 59 and 118 uA against 51, 46 and 57 uA), because the gate line's pole, about 3.5 pF of mirror gates on the 50 uA diode, lies close to the loop's crossover. The two pump current loops ring at 10 to 20 MHz for 200 to 700 ns, because their pass gates (0.5 pF) hang on a diode of a sixth of the pass current, and the ringing kicks back through the amplifiers' input gates onto vref and the shared ladder, so vcm_ref and vcm follow it. The window ladder is a plain RC of about 38 ns (7.75 kOhm on 4 pF at vwin_hi) and needs about 8 time constants to come within 0.2 mV.
 
 Settling after a supply ramp shortened, not yet 100 ns (open)
-   Three changes follow from the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density) and the core's dominant capacitor drops from 1 to 0.5 pF, so the core settles with a time constant near 5 ns instead of 12 ns and without ringing. The pump loops' gate diodes xdgp and xdgi are now as wide as their pass devices, with 1 pF dominant capacitors, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The operating values hold to the printed digits except the pump currents, which move by up to 0.15% (32.950 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.14 V at ff after the ramp (0.81 V before), still under 1.32 V.
+   The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.05 V at ff after the ramp (0.81 V before), still under 1.32 V.
 
-   The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit b461030 (schematic) give:
+   The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit 42eaed1 (schematic) give:
 
    .. list-table::
       :header-rows: 1
@@ -237,52 +237,76 @@ Settling after a supply ramp shortened, not yet 100 ns (open)
         - vcm_ref_peak_v
         - vwin_hi_peak_v
       * - tt
-        - 127.3
-        - 123.5
-        - 0.812
-        - 1.018
+        - 103.5
+        - 102.9
+        - 0.774
+        - 0.959
       * - ss
-        - 169.9
-        - 163.0
-        - 0.665
-        - 0.877
+        - 128.7
+        - 131.9
+        - 0.663
+        - 0.865
       * - ff
-        - 111.1
-        - 104.1
-        - 0.932
-        - 1.138
+        - 80.5
+        - 79.4
+        - 0.874
+        - 1.050
       * - slow cold
-        - 144.1
-        - 124.7
-        - 0.809
-        - 0.991
+        - 112.7
+        - 111.5
+        - 0.765
+        - 0.916
       * - fast hot, low supplies
-        - 130.1
-        - 128.3
-        - 0.706
-        - 0.928
+        - 115.7
+        - 114.5
+        - 0.705
+        - 0.919
       * - fast hot, split supplies
-        - 131.7
-        - 121.1
-        - 0.779
-        - 1.012
+        - 108.3
+        - 107.1
+        - 0.758
+        - 0.978
       * - typical, slow passives
-        - 135.7
-        - 129.1
-        - 0.795
-        - 0.989
+        - 98.1
+        - 98.5
+        - 0.741
+        - 0.912
       * - typical, fast passives
-        - 124.3
-        - 116.3
-        - 0.826
-        - 1.046
+        - 103.7
+        - 103.0
+        - 0.806
+        - 1.007
 
-   The kick now releases at 30, 43 and 21 ns after the ramp (tt, ss, ff) and ibias_vtoi is within 0.1% at 103, 126 and 80 ns, so the core is still the first link of the chain. The ladder and vref follow about 10 ns behind it, and the pump loops, whose tails come from the vdd bias line, start only when that line arrives and settle last (127, 170 and 111 ns). A start-up that pulls the gate line itself, rather than the amplifier output, is the next step to try. A stronger sense mirror in the start-up (xnk two and four times wider) and 0.5 pF on the pump loops were tried at ss and gained under 5 ns on the last output.
+   Before the repair the last output (ibias_p) came in at 495, 472 and 734 ns after the ramp at tt, ss and ff (ramp deck above). The kick releases at 29, 41 and 20 ns after the ramp (tt, ss, ff) and ibias_vtoi is within 0.1% at 77, 113 and 69 ns. The last output is vcm at tt and ss, which follows vcm_ref through its buffer, and the window references at the fast hot crossings. Note that a voltage band of 0.2 mV is 0.025 to 0.06% of the references, so the core current must settle about three times tighter than the 0.1% band of the currents before the references are in. At ss the core's last approach still has a time constant near 12 ns. These were tried and dropped: a tail of four units in the core amplifier (settled faster at ss but moved every current by 0.1 to 0.2%), a stronger start-up pull-up xpk (faster release, but ibias_vtoi peaked at 166 uA and vcm_ref at 1.22 V at ff), weaker clamp diodes or a stronger sense mirror in the start-up, and the vcm ladder at 50 uA through two strings. A start-up that pulls the gate line itself, rather than the amplifier output, is the next step to try.
 
-   The output noise did not rise. A .noise of the block with the testbench's loads (operating point from .nodeset at the ramp run's state at 990 ns) gives for ibias_vtoi 92.86, 31.77 and 16.92 pA/rtHz at 10 kHz, 100 kHz and 1 MHz at tt (92.86, 31.77 and 17.00 before) and for vcm 1105, 378 and 199 nV/rtHz (1105, 378 and 200 before), with the same agreement at ff. At ss the operating point of the changed block was not found (NaN in an npn13G2 temperature limiting, then every gmin and source step failed), so ss has no figure after the change. Before it, ss read 97.5, 33.8 and 18.7 pA/rtHz and 1308, 452 and 247 nV/rtHz.
+   The output noise did not rise. A .noise of the block with the testbench's loads (operating point from .nodeset at the ramp run's state at 990 ns) gives the figures below at 10 kHz, 100 kHz and 1 MHz. At ss no operating point was found for the repaired block (NaN in an npn13G2 temperature limiting, then every gmin and source step failed), so ss has no figure after the repair.
 
-Pump outputs pulled under ground at enable (open)
-   When enable rises, sp jumps from about 0.32 V to vdd within 0.1 ns through the 0.13 um switches, and ibias_p and ibias_i, which float on their consumer diodes while disabled, are pulled to -0.67 and -0.56 V for about 0.5 ns at ff. xoutp then sees 1.93 V from drain to source (1.81 V before the settling change). In the power-up from the ramp, ibias_p dips to -0.07 V at ff and xoutp sees 1.33 V (1.47 V for xouti before the change). Both are over the 1.32 V that an sg13_lv device may see. The coupling path was not traced. Slower switches, or a clamp on the outputs while disabled, are the fixes to try.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ibias_vtoi before (pA/rtHz)
+        - ibias_vtoi after (pA/rtHz)
+        - vcm before (nV/rtHz)
+        - vcm after (nV/rtHz)
+      * - tt
+        - 92.9, 31.8, 17.0
+        - 92.9, 31.8, 16.9
+        - 1105, 378, 200
+        - 1105, 378, 199
+      * - ss
+        - 97.5, 33.8, 18.7
+        - no operating point
+        - 1308, 452, 247
+        - no operating point
+      * - ff
+        - 89.1, 30.2, 15.8
+        - 89.1, 30.2, 15.7
+        - 945, 320, 166
+        - 945, 320, 166
+
+Pump outputs pulled under ground (open)
+   ibias_p and ibias_i float on their consumer diodes while disabled and while the pump loops start. When the pass gates gp and gi fall fast, the output devices' gate-drain capacitance pulls the outputs under ground. After an enable, sp jumps to vdd within 0.1 ns through the 0.13 um switches, and ibias_p reaches -0.65 V at ff for about 0.5 ns, so xoutp sees 1.91 V from drain to source (1.81 V before the settling repair). In the power-up from the ramp, xoutp sees 1.32, 1.15 and 1.43 V at tt, ss and ff (1.34, 1.17 and 1.47 V before, the last on xouti). These figures come from the ramp deck above with the testbench's diode loads. Every one over 1.32 V breaks the limit for an sg13_lv device. A slower switch, or a clamp that holds the outputs while the loops start, is the fix to try.
 
 Divider
 -------
