@@ -48,6 +48,7 @@ xpk t enb_hv vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1               $ about 6 uA of
 * saw any core current, and the overshoot of every current drove vcm_ref to 1.7 V at ff,
 * over the 1.32 V that the buffer's sg13_lv gate may see.
 xkick vcc t cd2 vss sg13_hv_nmos w=4u l=1u ng=1                  $ wide, so the clamp and not the device sets cd2
+xkg g t vss vss sg13_hv_nmos w=2u l=2u ng=1                      $ pulls the gate line beside xmx while t is high, so the core starts sooner
 xclt1 t t tc vss sg13_hv_nmos w=1u l=1u ng=1                     $ clamp diode, takes the pull-up of xpk near 1.9 V with xclt2
 xclt2 tc tc vss vss sg13_hv_nmos w=1u l=1u ng=1                  $ second clamp diode
 xinj vcc t qa vss sg13_hv_nmos w=0.5u l=2u ng=1                  $ unbalances the amplifier while t is high
