@@ -224,9 +224,9 @@ Where the bias block spends its settling time
    Three causes were found. The core loop rings at about 8 MHz after the kick releases (ibias_vtoi peaks at 86, 59 and 118 uA against 51, 46 and 57 uA), because the gate line's pole, about 3.5 pF of mirror gates on the 50 uA diode, lies close to the loop's crossover. The two pump current loops ring at 10 to 20 MHz for 200 to 700 ns, because their pass gates (0.5 pF) hang on a diode of a sixth of the pass current, and the ringing kicks back through the amplifiers' input gates onto vref and the shared ladder, so vcm_ref and vcm follow it. The window ladder is a plain RC of about 38 ns (7.75 kOhm on 4 pF at vwin_hi) and needs about 8 time constants to come within 0.2 mV.
 
 Settling after a supply ramp shortened, not yet 100 ns (open)
-   The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.05 V at ff after the ramp (0.81 V before), still under 1.32 V.
+   The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. While the kick is on, a small nmos on t (xkg) also pulls the gate line, so the core starts sooner and overshoots less. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.01 V at ff after the ramp (0.81 V before), still under 1.32 V.
 
-   The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit 42eaed1 (schematic) give:
+   The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit cde1e28 (schematic) give:
 
    .. list-table::
       :header-rows: 1
@@ -237,49 +237,49 @@ Settling after a supply ramp shortened, not yet 100 ns (open)
         - vcm_ref_peak_v
         - vwin_hi_peak_v
       * - tt
-        - 103.5
-        - 102.9
-        - 0.774
-        - 0.959
+        - 92.9
+        - 93.7
+        - 0.737
+        - 0.920
       * - ss
-        - 128.7
-        - 131.9
-        - 0.663
-        - 0.865
+        - 128.5
+        - 135.5
+        - 0.634
+        - 0.836
       * - ff
-        - 80.5
-        - 79.4
-        - 0.874
-        - 1.050
+        - 79.5
+        - 78.4
+        - 0.833
+        - 1.006
       * - slow cold
-        - 112.7
-        - 111.5
-        - 0.765
-        - 0.916
+        - 106.3
+        - 107.3
+        - 0.720
+        - 0.871
       * - fast hot, low supplies
+        - 116.9
         - 115.7
-        - 114.5
-        - 0.705
-        - 0.919
+        - 0.679
+        - 0.889
       * - fast hot, split supplies
-        - 108.3
-        - 107.1
-        - 0.758
-        - 0.978
+        - 109.7
+        - 108.5
+        - 0.727
+        - 0.942
       * - typical, slow passives
-        - 98.1
-        - 98.5
-        - 0.741
-        - 0.912
+        - 96.3
+        - 88.3
+        - 0.703
+        - 0.873
       * - typical, fast passives
-        - 103.7
-        - 103.0
-        - 0.806
-        - 1.007
+        - 102.3
+        - 102.0
+        - 0.771
+        - 0.969
 
-   Before the repair the last output (ibias_p) came in at 495, 472 and 734 ns after the ramp at tt, ss and ff (ramp deck above). The kick releases at 29, 41 and 20 ns after the ramp (tt, ss, ff) and ibias_vtoi is within 0.1% at 77, 113 and 69 ns. The last output is vcm at tt and ss, which follows vcm_ref through its buffer, and the window references at the fast hot crossings. Note that a voltage band of 0.2 mV is 0.025 to 0.06% of the references, so the core current must settle about three times tighter than the 0.1% band of the currents before the references are in. At ss the core's last approach still has a time constant near 12 ns. These were tried and dropped: a tail of four units in the core amplifier (settled faster at ss but moved every current by 0.1 to 0.2%), a stronger start-up pull-up xpk (faster release, but ibias_vtoi peaked at 166 uA and vcm_ref at 1.22 V at ff), weaker clamp diodes or a stronger sense mirror in the start-up, and the vcm ladder at 50 uA through two strings. A start-up that pulls the gate line itself, rather than the amplifier output, is the next step to try.
+   Before the repair the last output (ibias_p) came in at 495, 472 and 734 ns after the ramp at tt, ss and ff (ramp deck above). The kick releases at 30, 43 and 21 ns after the ramp (tt, ss, ff) and ibias_vtoi is within 0.1% at 76, 94 and 68 ns. At ss the last outputs are vcm and the window references. vcm follows vcm_ref through its buffer, which adds a settling of its own with a time constant near 8 ns at ss (90 ns after the ramp, vcm - vcm_ref is 14.8 mV against -2.9 mV settled). Note that a voltage band of 0.2 mV is 0.025 to 0.06% of the references, so the core current must settle about three times tighter than the 0.1% band of the currents before the references are in. These were tried and dropped: a tail of four units in the core amplifier (settled faster at ss but moved every current by 0.1 to 0.2%), a stronger start-up pull-up xpk (faster release, but ibias_vtoi peaked at 166 uA and vcm_ref at 1.22 V at ff), weaker clamp diodes or a stronger sense mirror in the start-up, the vcm ladder at 50 uA through two strings, 0.25 pF for the core, and 0.1 pF on vcm_ref and vref (slower, because the buffer's and the pump amplifiers' kickback then moves them more). A faster vcm buffer is the next step to try, but it must be checked with the loop filter's load on vcm.
 
-   The output noise did not rise. A .noise of the block with the testbench's loads (operating point from .nodeset at the ramp run's state at 990 ns) gives the figures below at 10 kHz, 100 kHz and 1 MHz. At ss no operating point was found for the repaired block (NaN in an npn13G2 temperature limiting, then every gmin and source step failed), so ss has no figure after the repair.
+   The output noise did not rise. A .noise of the block with the testbench's loads (operating point from .nodeset at the ramp run's state at 990 ns, schematic, commits 8395428 and cde1e28) gives the figures below at 10 kHz, 100 kHz and 1 MHz. At ss the operating point of an earlier step of the repair (without xkg) was not found from its own state (NaN in an npn13G2 temperature limiting), while the final block's was.
 
    .. list-table::
       :header-rows: 1
@@ -296,9 +296,9 @@ Settling after a supply ramp shortened, not yet 100 ns (open)
         - 1105, 378, 199
       * - ss
         - 97.5, 33.8, 18.7
-        - no operating point
+        - 97.5, 33.8, 18.6
         - 1308, 452, 247
-        - no operating point
+        - 1308, 452, 246
       * - ff
         - 89.1, 30.2, 15.8
         - 89.1, 30.2, 15.7
@@ -306,7 +306,7 @@ Settling after a supply ramp shortened, not yet 100 ns (open)
         - 945, 320, 166
 
 Pump outputs pulled under ground (open)
-   ibias_p and ibias_i float on their consumer diodes while disabled and while the pump loops start. When the pass gates gp and gi fall fast, the output devices' gate-drain capacitance pulls the outputs under ground. After an enable, sp jumps to vdd within 0.1 ns through the 0.13 um switches, and ibias_p reaches -0.65 V at ff for about 0.5 ns, so xoutp sees 1.91 V from drain to source (1.81 V before the settling repair). In the power-up from the ramp, xoutp sees 1.32, 1.15 and 1.43 V at tt, ss and ff (1.34, 1.17 and 1.47 V before, the last on xouti). These figures come from the ramp deck above with the testbench's diode loads. Every one over 1.32 V breaks the limit for an sg13_lv device. A slower switch, or a clamp that holds the outputs while the loops start, is the fix to try.
+   ibias_p and ibias_i float on their consumer diodes while disabled and while the pump loops start. When the pass gates gp and gi fall fast, the output devices' gate-drain capacitance pulls the outputs under ground. After an enable, sp jumps to vdd within 0.1 ns through the 0.13 um switches, and ibias_p reaches -0.65 V at ff for about 0.5 ns, so xoutp sees 1.91 V from drain to source (1.81 V before the settling repair). In the power-up from the ramp, xoutp sees 1.31, 1.15 and 1.42 V at tt, ss and ff (1.34, 1.17 and 1.47 V before, the last on xouti). These figures come from the ramp deck above with the testbench's diode loads. Every one over 1.32 V breaks the limit for an sg13_lv device. A slower switch, or a clamp that holds the outputs while the loops start, is the fix to try.
 
 Divider
 -------
