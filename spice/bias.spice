@@ -121,7 +121,7 @@ xlp1 dp1 dp1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ long load for
 xlp2 dp2 dp1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ matches xlp1
 xcp czp vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole
 xrzp dp2 czp vss rppd w=1u l=22.6u                               $ 6 kOhm zero, settles the loop 40 ns sooner than 1 pF alone
-xgp gp dp2 vss vss sg13_lv_nmos w=18u l=2u ng=2                  $ xlp2's current density at 37 uA, so no systematic offset
+xgp gp dp2 vss vss sg13_lv_nmos w=18u l=2u ng=2                  $ sized so fbp sits within 0.1 mV of vref
 xdgp gp gp sp vdd sg13_lv_pmos w=12u l=2u ng=2                   $ same as xpassp, puts the pass gates' pole well over the loop's crossover
 xswp sp enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2              $ 20 mV at 100 uA, opens every leg while disabled
 xpassp fbp gp sp vdd sg13_lv_pmos w=12u l=2u ng=2                $ Vov near 0.35 V, headroom left at code 7 and 1.14 V
