@@ -185,6 +185,132 @@ vwin low flag dithers near its threshold (open)
 Pump current read through trap ringing
    At ff the bias testbench read the proportional pump current 2.2% under its operating point 0.9 us after enable, and the current jumped to it when the vcm load step began. Every node of the current loop had settled. With the trapezoidal method the current of the measuring source rings from one time point to the next (39.9 and 43.9 uA about a mean of 41.88 uA at ff, 0.2 ns steps) and goes on until a breakpoint resets it, and the testbench had compared single time points with the operating point. The testbench now judges the currents averaged over each pair of time points. The pump current then comes within 2% in 0.24, 0.25 and 0.35 us after an enable at tt, ss and ff. After a pump code step the current loop rings for about 150 ns (up to 5 uA at ff 20 ns after the step), so each code of the sweep is held for 250 ns and read over its last 50 ns.
 
+Where the bias block spends its settling time
+   A ramp deck of the bias block alone with the bias testbench's loads (3 ns ramp of every source, enable high, code 4, disabled at 1.0 us and enabled again at 1.3 us, schematic, commit 8395428) gives the times below. Each is the last time an output or node is more than 0.2 mV (voltages) or 0.1% (currents, averaged over pairs of time points) from its value over 0.9 to 1.0 us. The kick is counted as released when t falls under 1 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - After the ramp (ns)
+        - tt
+        - ss
+        - ff
+      * - kick released
+        - 57
+        - 83
+        - 41
+      * - core (qb, cd2, g)
+        - 275, 260, 276
+        - 342, 327, 349
+        - 241, 230, 241
+      * - ibias_vtoi and the 100 uA outputs
+        - 274
+        - 341
+        - 241
+      * - vcm_ref, vcm
+        - 326, 332
+        - 370, 382
+        - 373, 377
+      * - vref
+        - 318
+        - 347
+        - 401
+      * - ibias_p, ibias_i
+        - 495, 384
+        - 472, 350
+        - 734, 616
+      * - vwin_lo, vwin_hi
+        - 318, 331
+        - 368, 393
+        - 254, 298
+
+   Three causes were found. The core loop rings at about 8 MHz after the kick releases (ibias_vtoi peaks at 86, 59 and 118 uA against 51, 46 and 57 uA), because the gate line's pole, about 3.5 pF of mirror gates on the 50 uA diode, lies close to the loop's crossover. The two pump current loops ring at 10 to 20 MHz for 200 to 700 ns, because their pass gates (0.5 pF) hang on a diode of a sixth of the pass current, and the ringing kicks back through the amplifiers' input gates onto vref and the shared ladder, so vcm_ref and vcm follow it. The window ladder is a plain RC of about 38 ns (7.75 kOhm on 4 pF at vwin_hi) and needs about 8 time constants to come within 0.2 mV.
+
+Settling after a supply ramp shortened, not yet 100 ns (open)
+   The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. While the kick is on, a small nmos on t (xkg) also pulls the gate line, so the core starts sooner and overshoots less. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.01 V at ff after the ramp (0.81 V before), still under 1.32 V.
+
+   The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit cde1e28 (schematic) give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - settle_ramp_ns
+        - settle_enable_ns
+        - vcm_ref_peak_v
+        - vwin_hi_peak_v
+      * - tt
+        - 92.9
+        - 93.7
+        - 0.737
+        - 0.920
+      * - ss
+        - 128.5
+        - 135.5
+        - 0.634
+        - 0.836
+      * - ff
+        - 79.5
+        - 78.4
+        - 0.833
+        - 1.006
+      * - slow cold
+        - 106.3
+        - 107.3
+        - 0.720
+        - 0.871
+      * - fast hot, low supplies
+        - 116.9
+        - 115.7
+        - 0.679
+        - 0.889
+      * - fast hot, split supplies
+        - 109.7
+        - 108.5
+        - 0.727
+        - 0.942
+      * - typical, slow passives
+        - 96.3
+        - 88.3
+        - 0.703
+        - 0.873
+      * - typical, fast passives
+        - 102.3
+        - 102.0
+        - 0.771
+        - 0.969
+
+   Before the repair the last output (ibias_p) came in at 495, 472 and 734 ns after the ramp at tt, ss and ff (ramp deck above). The kick releases at 30, 43 and 21 ns after the ramp (tt, ss, ff) and ibias_vtoi is within 0.1% at 76, 94 and 68 ns. At ss the last outputs are vcm and the window references. vcm follows vcm_ref through its buffer, which adds a settling of its own with a time constant near 8 ns at ss (90 ns after the ramp, vcm - vcm_ref is 14.8 mV against -2.9 mV settled). Note that a voltage band of 0.2 mV is 0.025 to 0.06% of the references, so the core current must settle about three times tighter than the 0.1% band of the currents before the references are in. These were tried and dropped: a tail of four units in the core amplifier (settled faster at ss but moved every current by 0.1 to 0.2%), a stronger start-up pull-up xpk (faster release, but ibias_vtoi peaked at 166 uA and vcm_ref at 1.22 V at ff), weaker clamp diodes or a stronger sense mirror in the start-up, the vcm ladder at 50 uA through two strings, 0.25 pF for the core, and 0.1 pF on vcm_ref and vref (slower, because the buffer's and the pump amplifiers' kickback then moves them more). A faster vcm buffer is the next step to try, but it must be checked with the loop filter's load on vcm.
+
+   The output noise did not rise. A .noise of the block with the testbench's loads (operating point from .nodeset at the ramp run's state at 990 ns, schematic, commits 8395428 and cde1e28) gives the figures below at 10 kHz, 100 kHz and 1 MHz. At ss the operating point of an earlier step of the repair (without xkg) was not found from its own state (NaN in an npn13G2 temperature limiting), while the final block's was.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ibias_vtoi before (pA/rtHz)
+        - ibias_vtoi after (pA/rtHz)
+        - vcm before (nV/rtHz)
+        - vcm after (nV/rtHz)
+      * - tt
+        - 92.9, 31.8, 17.0
+        - 92.9, 31.8, 16.9
+        - 1105, 378, 200
+        - 1105, 378, 199
+      * - ss
+        - 97.5, 33.8, 18.7
+        - 97.5, 33.8, 18.6
+        - 1308, 452, 247
+        - 1308, 452, 246
+      * - ff
+        - 89.1, 30.2, 15.8
+        - 89.1, 30.2, 15.7
+        - 945, 320, 166
+        - 945, 320, 166
+
+Pump outputs pulled under ground (open)
+   ibias_p and ibias_i float on their consumer diodes while disabled and while the pump loops start. When the pass gates gp and gi fall fast, the output devices' gate-drain capacitance pulls the outputs under ground. After an enable, sp jumps to vdd within 0.1 ns through the 0.13 um switches, and ibias_p reaches -0.65 V at ff for about 0.5 ns, so xoutp sees 1.91 V from drain to source (1.81 V before the settling repair). In the power-up from the ramp, xoutp sees 1.31, 1.15 and 1.42 V at tt, ss and ff (1.34, 1.17 and 1.47 V before, the last on xouti). These figures come from the ramp deck above with the testbench's diode loads. Every one over 1.32 V breaks the limit for an sg13_lv device. A slower switch, or a clamp that holds the outputs while the loops start, is the fix to try.
+
 Divider
 -------
 
