@@ -8,6 +8,11 @@ xncopy ncopyd ibias vss vss sg13_lv_nmos w=23.87u l=1u ng=4    ; feeds the PMOS 
 xncopyc pgate prep ncopyd vss sg13_lv_nmos w=4u l=0.2u ng=4    ; same as xnrefc
 xnrepf nrep ibias vss vss sg13_lv_nmos w=24u l=1u ng=4         ; 1:1 feed for the PMOS replica diode
 
+* Start-up
+* pgate is pulled down only through xncopyc, whose gate prep comes from xprepf on pgate, so from
+* a supply ramp the references can stay with no current while ibias rises past its level.
+xnstart pgate ibias ncopyd vss sg13_lv_nmos w=4u l=1u            ; beside xncopyc, sees all of ibias when stuck and only ibias - ncopyd (60 mV) in operation
+
 * PMOS reference and replica diodes
 xpref prefd pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4       ; gm/ID near 19 at 20 uA, leaves 0.17 V source-drain at tt
 xprefc pgate nrep prefd vdd sg13_lv_pmos w=6u l=0.2u ng=4      ; copy of the source steering switch, holds prefd at the source's drain voltage
