@@ -40,6 +40,26 @@ Lock windows before time zero
 V-to-I gain deck without an operating point in ss sample 2
    The pump bench took the converter's gains from two DC sweeps of two points each. In ss sample 2 the first sweep found no point at vi = 0.570 V (singular matrix at the internal base of the bandgap's xq2 units during gmin stepping, then NaN), although an operating point of the same deck at the same vi converged through dynamic gmin stepping in 2 s. A sweep run right after such an op failed the same way, and why the sweep's first point fails where the op converges was not traced. The deck now solves four operating points with alter, which gave the same gains to six digits as the sweeps in ss sample 1 (17.875 and 13.359 uA/V). In a signoff sim run of the pump bench at ss on commit 1fa6e39 every sample ran, and ref_spur read -64.3 to -60.5 dBc (-62.9 dBc in sample 2).
 
+References without current after a supply ramp
+   From a supply ramp both pumps' references stayed in a state with no current at tt and ff, and started only 1.1 to 1.6 us after the ramp at ss. The cascode gate prep comes from xprepf, whose gate pgate is pulled down only through xncopyc, whose gate is prep, so neither side turns on first, and ibias rises past its level to near vdd. An operating point had found the conducting state and hid this. A follower from vdd to prep with its gate on ibias (w=0.3u l=1u) was tried first. It started the loop only once ibias had risen to about 0.9 V, which at 10 mV/ns on the 2 pF of ibias came 40 to 80 ns after the bias current, so it was dropped.
+
+   The cell now has xnstart (w=4u l=1u) beside xncopyc, from pgate to ncopyd with its gate on ibias. While the references are stuck ncopyd sits at ground and xnstart sees all of ibias, so it pulls pgate down as soon as ibias overshoots. In operation it sees only ibias - ncopyd, about 60 mV, and carries 3.5 nA at tt, 6.9 nA at ss, 1.8 nA at ff, 0.5 nA slow cold and 19 nA fast hot with low supplies (mean of its current over the last 100 ns of the power-up, in a copy of the cell with a sense source), at most 0.09% of the 20 uA reference. With w=1u the references came on 6 to 16 ns later at tt.
+
+   The pump bench's power-up (``signoff sim signoff/txclock.toml pump --samples 0 --at startonly=1`` at each case, schematic, nominal sample, cell of commit c31ef00) takes a reference as on once its pgate has fallen halfway from vdd to its settled level. Both references come on within 14 ns of the bias block's current reaching ibias, and the start times are set by the bias block:
+
+   ==========================  ==============  ===========  ===========
+   Case                        bias current    pump_p on    pump_i on
+   ==========================  ==============  ===========  ===========
+   tt                          80.5 ns         88.5 ns      89.0 ns
+   ss                          123.4 ns        136.7 ns     136.8 ns
+   ff                          55.4 ns         60.7 ns      61.0 ns
+   slow cold                   104.2 ns        112.8 ns     115.0 ns
+   fast hot, low supplies      87.2 ns         91.4 ns      86.7 ns
+   fast hot, split supplies    73.9 ns         78.0 ns      73.9 ns
+   ==========================  ==============  ===========  ===========
+
+   Without xnstart the same run fails at tt (pgate 152 mV under vdd at 500 ns) and starts 190 ns after the bias current at ss. At ss the references cannot come on within 100 ns of the ramp, because the bias block's current itself arrives at 123 ns. The bench prints these times (start_p_ns, start_i_ns and start_after_bias_ns) in every run.
+
 Oscillator
 ----------
 
