@@ -23,7 +23,7 @@ from txclock.ngspice import SUPPLY_RAMP, code_bits, level  # noqa: E402
 SETTLE = 500e-9
 POWERUP_GRID = 5e-9
 POWERUP_STEP = 0.5e-9
-RING_STEP = 5e-12                # at 0.5 ns the ring's npn13G2 thermal node ran into NaN at 403 ns
+RING_STEP = 20e-12               # ring power-up; at 0.5 ns its npn13G2 thermal node ran into NaN at 403 ns (tt)
 RESTART_CHECK = 0.9e-9
 RESTART_TOLERANCE = 1e-3
 
