@@ -303,6 +303,18 @@ def start_times(folder):
     return times
 
 
+def restart_step(t, waves, state, run):
+    """Largest move of the given nodes from the power-up's last point, RESTART_CHECK into a restart.
+
+    A draw of the mismatch other than the power-up's moves the bias within the first ns.
+    """
+    step = max(abs(float(np.interp(RESTART_CHECK, t, wave)) - state[node]) for node, wave in waves.items())
+    if step > RESTART_TOLERANCE:
+        raise measure.MeasureError(f"the restarted {run} run moves a bias node by {step * 1e3:.2f} mV "
+                                   f"within {RESTART_CHECK * 1e9:g} ns of its start")
+    return step
+
+
 def lock_powerup():
     folder = WORK / "lock_powerup"
     SETTLE_OF[folder.name] = SETTLE
@@ -324,13 +336,8 @@ def lock_run(delays, max_step, tag, powerup):
     wave = {name: data[:, column + 1] for column, name in enumerate(names)}
     wave["t"] = data[:, 0]
 
-    # a draw of the mismatch other than the power-up's moves the bias within the first ns
-    step = max(abs(float(np.interp(RESTART_CHECK, wave["t"], wave[f"check {node}"])) - state[node])
-               for node in CHECK_NODES)
-    wave["restart_step"] = step
-    if step > RESTART_TOLERANCE:
-        raise measure.MeasureError(f"the restarted lock run moves a bias node by {step * 1e3:.2f} mV "
-                                   f"within {RESTART_CHECK * 1e9:g} ns of its start")
+    wave["restart_step"] = restart_step(wave["t"], {node: wave[f"check {node}"] for node in CHECK_NODES},
+                                        state, "lock")
 
     # one window a reference cycle, from a quarter period before its edge at the PFD
     ref = measure.crossings(wave["t"], wave["ref"], VDD / 2, "rise")
@@ -487,9 +494,9 @@ def ring_deck(vi, vp, name):
     return (ring_netlist(f"pump bench ring run, band {RING_BAND}, vi {vi:.4f} V, vp {vp:.4f} V, "
                          f"each stepped by {GAIN_STEP * 1e3:.0f} mV", False,
                          f"vvi vi 0 {stepped(vi, 1)}\n", f"vvp vp 0 {stepped(vp, 2)}\n")
-            + ".control\nset num_threads=1\nsave v(o1p) v(o1n) i(vsense)\n"
+            + ".control\nset num_threads=1\nsave v(o1p) v(o1n) i(vsense) v(vcm) v(ibias_vtoi)\n"
               f"tran 2p {stop:.4e} 0 5p\n"
-              f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense)\n"
+              f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense) v(vcm) v(ibias_vtoi)\n"
               ".endc\n.end\n")
 
 
@@ -512,10 +519,12 @@ def ring_gain(vi, vp, powerup):
     frequencies would not do.
     """
     folder = WORK / "ring"
-    deck, _ = restarted(ring_deck(vi, vp, "ring"), powerup, "ring")
+    deck, state = restarted(ring_deck(vi, vp, "ring"), powerup, "ring")
     ngspice.run(deck, folder, "ring")
     data = ngspice.read_wrdata(folder / "ring.txt")
     t, current = data[:, 0], data[:, 2]
+    step = restart_step(t, {"vcm": data[:, 3], "ibias_vtoi": data[:, 4]}, state, "ring")
+    figure("ring_restart_step_mv", 1e3 * step)
     edges = measure.crossings(t, data[:, 1], 0.0, "rise")
     base, gain = measure.current_gain(edges, t, current, RING_SETTLE, gain_segments()[-1][1])
     late = t >= RING_SETTLE
