@@ -183,16 +183,17 @@ def powerup_control(stop, start, max_step, saves, data_name):
             ".endc\n.end\n")
 
 
+# end of each power-up run, by folder name
+POWERUP_END = {}
+
+
 def restarted(deck_text, folder, name):
     """The deck with an .ic for every node at the last point of the power-up in folder."""
     state, stop = ngspice.last_state(folder / "powerup.raw")
-    if abs(stop - SETTLE_OF[folder.name]) > 1e-12:
+    if abs(stop - POWERUP_END[folder.name]) > 1e-12:
         raise ngspice.NgspiceError(f"{folder}: the power-up ends at {stop:g} s, "
-                                   f"not at {SETTLE_OF[folder.name]:g} s")
+                                   f"not at {POWERUP_END[folder.name]:g} s")
     return ngspice.with_state(deck_text, state, name), state
-
-
-SETTLE_OF = {}
 
 
 # Lock netlist: reference through refbuf, fb through kit inverters, PFD, pumps, filter, window
@@ -317,7 +318,7 @@ def restart_step(t, waves, state, run):
 
 def lock_powerup():
     folder = WORK / "lock_powerup"
-    SETTLE_OF[folder.name] = SETTLE
+    POWERUP_END[folder.name] = SETTLE
     ngspice.run(lock_powerup_deck(), folder, "powerup")
     times = start_times(folder)
     figure("start_p_ns", times["p"] * 1e9)
@@ -503,7 +504,7 @@ def ring_deck(vi, vp, name):
 def vtoi_gains(vi, vp):
     """Tail current against vi and vp, in A/V, from holds either side of the lock point."""
     folder = WORK / "ring_powerup"
-    SETTLE_OF[folder.name] = vtoi_ends()[-1]
+    POWERUP_END[folder.name] = vtoi_ends()[-1]
     ngspice.run(ring_powerup_deck(vi, vp), folder, "powerup")
     data = ngspice.read_wrdata(folder / "vtoi.txt")
     current = hold_means(data[:, 0], data[:, 1], vtoi_ends()[:4], VTOI_AVERAGE)

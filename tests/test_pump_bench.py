@@ -102,7 +102,7 @@ def test_restart_holds_every_node_but_the_sourced_and_internal_ones(pump, tmp_pa
     for number, row in enumerate(rows):
         lines += [f" {number}\t{row[0]:.9e}"] + [f"\t{value:.9e}" for value in row[1:]]
     (folder / "powerup.raw").write_text("\n".join(lines) + "\n")
-    pump.SETTLE_OF[folder.name] = pump.SETTLE
+    pump.POWERUP_END[folder.name] = pump.SETTLE
     deck, state = pump.restarted(pump.lock_deck([-50e-12] * 3, 20e-12, "lock"), folder, "lock")
     held = dict(re.findall(r"^\.ic v\((\S+)\)=(\S+)$", deck, re.MULTILINE))
     assert held == {"vi": "0.58", "xpump_i.prep": "0.68", "xbias.xq1.t": "27.4"}
@@ -116,7 +116,7 @@ def test_restart_refuses_a_power_up_that_stopped_early(pump, tmp_path):
              "No. Variables: 2", "No. Points: 1", "Variables:", "\t0\ttime\ttime", "\t1\tv(vi)\tvoltage",
              "Values:", f" 0\t{0.9 * pump.SETTLE:.9e}", "\t5.8e-01"]
     (folder / "powerup.raw").write_text("\n".join(lines) + "\n")
-    pump.SETTLE_OF[folder.name] = pump.SETTLE
+    pump.POWERUP_END[folder.name] = pump.SETTLE
     with pytest.raises(pump.ngspice.NgspiceError):
         pump.restarted(pump.lock_deck([-50e-12] * 3, 20e-12, "lock"), folder, "lock")
 
