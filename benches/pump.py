@@ -21,6 +21,9 @@ from txclock.ngspice import SUPPLY_RAMP, code_bits, level  # noqa: E402
 # the power-up's last point, every node held by an .ic while the operating point solves only
 # the models' internal nodes, which an .ic cannot reach.
 SETTLE = 500e-9
+# The filter's hold switches bring vi to vcm slowly near vcm (vi 85 to 120 mV under vcm at
+# 500 ns at ss), so the lock netlist powers up for longer.
+LOCK_SETTLE = 2e-6
 POWERUP_GRID = 5e-9
 POWERUP_STEP = 0.5e-9
 RING_STEP = 20e-12               # ring power-up; at 0.5 ns its npn13G2 thermal node ran into NaN at 403 ns (tt)
@@ -256,7 +259,8 @@ def lock_powerup_deck():
     deck = lock_netlist("pump bench lock netlist, power-up", True, "0", "0", None)
     if VI_START is not None:
         deck += f".ic v(vi)={VI_START:.4f} v(vp)=0\n"
-    return deck + powerup_control(SETTLE, 0.0, POWERUP_STEP, [f"v({node})" for node in START_NODES], "start")
+    return deck + powerup_control(LOCK_SETTLE, 0.0, POWERUP_STEP, [f"v({node})" for node in START_NODES],
+                                  "start")
 
 
 def lock_deck(delays, max_step, name):
@@ -318,9 +322,11 @@ def restart_step(t, waves, state, run):
 
 def lock_powerup():
     folder = WORK / "lock_powerup"
-    POWERUP_END[folder.name] = SETTLE
+    POWERUP_END[folder.name] = LOCK_SETTLE
     ngspice.run(lock_powerup_deck(), folder, "powerup")
     times = start_times(folder)
+    state, _ = ngspice.last_state(folder / "powerup.raw")
+    figure("vi_start_mv", 1e3 * (state["vi"] - state["vcm"]))
     figure("start_p_ns", times["p"] * 1e9)
     figure("start_i_ns", times["i"] * 1e9)
     figure("start_after_bias_ns", max(times["delay_p"], times["delay_i"]) * 1e9)

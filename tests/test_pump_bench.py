@@ -77,7 +77,7 @@ def test_power_ups_measure_after_the_settling_time(pump):
     assert float(tran(pump.match_deck("match"))[3]) >= pump.SETTLE
     assert min(pump.match_ends()) - pump.MATCH_AVERAGE >= pump.SETTLE
     assert min(pump.vtoi_ends()) - pump.VTOI_AVERAGE >= pump.SETTLE
-    assert float(tran(pump.lock_powerup_deck())[2]) == pytest.approx(pump.SETTLE)
+    assert float(tran(pump.lock_powerup_deck())[2]) == pytest.approx(pump.LOCK_SETTLE)
 
 
 def test_restarts_keep_the_power_up_netlist(pump):
