@@ -60,6 +60,31 @@ References without current after a supply ramp
 
    Without xnstart the same run fails at tt (pgate 152 mV under vdd at 500 ns) and starts 190 ns after the bias current at ss. At ss the references cannot come on within 100 ns of the ramp, because the bias block's current itself arrives at 123 ns. The bench prints these times (start_p_ns, start_i_ns and start_after_bias_ns) in every run.
 
+Pump bench from a supply ramp
+   The pump bench took an operating point for each of its decks. It now powers up each netlist once a sample from a 3 ns supply ramp under uic and waits at least 500 ns before a figure, because the bias block's taps take up to 467 ns to settle. The lock netlist (bias, refbuf, PFD, both pumps, filter, vwin and the converter on the ring's tail input) powers up for 2 us with ref and fb low, the PFD in reset and the filter held at vcm. The ring netlist (bias, converter, ring and its loads) powers up with vi and vp at the lock point and then holds each a step either side of it for 20 ns, which gives the converter's gains. The search run, the lock runs and the ring run then start from their power-up's last point with an .ic on every node and without uic, so ngspice holds every node at its value and solves only the models' internal nodes. Each restarted deck keeps the power-up's devices line for line, so a mismatch sample draws the same values. The runs check this, because a bias node that has moved by more than 1 mV from the power-up's last point 0.9 ns into a restart fails the run (restart_step_mv and ring_restart_step_mv). The static match stays one run from the ramp.
+
+   Three things went wrong on the way. With a 500 ns power-up of the lock netlist the filter's hold switches had left vi 11 mV under vcm at tt and 85 to 120 mV under it at ss (the slow hold near vcm noted under Power-up), so the ss samples locked at vi 0.50 to 0.55 V and read zero_charge_skew_ps from -46.6 to -4.7 (signoff sim at ss on commit 77fb2d2). The lock netlist now powers up for 2 us, which leaves vi within 0.33 mV of vcm at ss (vi_start_mv, nominal sample) and costs about 20 s a sample. With a 0.5 ns step limit the ring's power-up stopped at 403 ns at tt (NaN in the npn13G2 temperature limiting of xring.xqt3), so it runs at 20 ps, which gives the converter's gains within 0.9% of a 5 ps run in less than half the time (50 ps was 3% off). The match run read the first DN point 0.3 uA low, because the source current rang from one time point to the next for 10 ns after the swap from UP to DN (6 uA about 20 uA under trap integration) and the averaging window cut into a step. Each hold now has a breakpoint 1.1 ns before its end, which ends the ringing, and the mean is taken over whole time steps.
+
+   At tt the figures agree with the operating-point start of the same tree and cell (``signoff sim signoff/txclock.toml pump --corner tt`` on commit 550c6d2 against the earlier bench, run by hand on this branch's cells with each sample's header, schematic). Both lock at the same vi:
+
+   ======================  ================  ================  ================  ================
+   Sample                  1                 2                 3                 4
+   ======================  ================  ================  ================  ================
+   vi at lock (V)          0.5850            0.5796            0.5688            0.6222
+   integral_match_pct      3.542 (3.524)     1.198 (1.226)     3.555 (3.466)     2.909 (2.836)
+   zero_charge_skew_ps     -18.02 (-18.05)   6.49 (6.37)       2.93 (2.86)       1.08 (0.97)
+   ripple_vi_mv            0.141 (0.141)     0.148 (0.147)     0.144 (0.143)     0.155 (0.154)
+   ripple_vp_mv            0.606 (0.596)     0.582 (0.560)     0.583 (0.558)     0.808 (0.779)
+   ring_ghz                4.323 (4.260)     4.148 (4.087)     4.451 (4.386)     4.857 (4.786)
+   ref_spur_dbc            -76.40 (-76.59)   -74.39 (-72.76)   -76.38 (-74.90)   -69.91 (-68.77)
+   ======================  ================  ================  ================  ================
+
+   The operating-point figures are in parentheses. Sample 5 was not run from an operating point. From the ramp the ring reads 1.5% faster in every sample, as the earlier ramp version of this bench did (4.399 against 4.352 GHz, 1.1%). The operating-point ring read 4.3509 GHz after 150 ns of settling against 4.3507 GHz after 20 ns, so the difference is not settling time. Its cause has not been traced. The gain is scaled to 4.0 GHz from the ring's own frequency, so the spur moves by less than 1.7 dB.
+
+   ``signoff sim signoff/txclock.toml pump`` on commit 550c6d2 (schematic, five mismatch samples a corner) meets the ref_spur row at every corner, with ref_spur_dbc from -76.4 to -69.9 at tt, -76.4 to -73.7 at ss and -71.5 to -64.9 at ff. The references came on at 88 to 91 ns at tt, 136 to 140 ns at ss and 61 to 62 ns at ff. At ss sample 1 the zero-charge point sits at -37.2 ps with vi at vcm (0.587 V), beyond the 25 ps static phase, with an integral match of 3.2%. The other samples read -11.4, -9.9, -4.1 and +3.9 ps. The restarts moved no bias node by more than 0.0001 mV in the lock runs and 0.1 mV in the ring run.
+
+   A sample takes 5.3 to 12.6 minutes of wall time (bench_minutes), and a corner of five samples took 712 s at tt, 653 s at ss and 758 s at ff with two ngspice runs at a time on a machine shared with other runs, against about 1.4 minutes a sample from the operating point. The ring's power-up (600 ns at a 20 ps step limit) is the longest run. When three corners shared the two runs, samples passed the bench's 15 minute limit and failed.
+
 Oscillator
 ----------
 
