@@ -127,6 +127,27 @@ def correction_one_run(start_error, end_error, settled):
     return 100.0 * (1.0 - (end_error - settled) / start)
 
 
+def _pair(late, early, cycles):
+    late = np.asarray(late, dtype=float)
+    early = np.asarray(early, dtype=float)
+    if late.ndim != 1 or late.shape != early.shape:
+        raise MeasureError(f"the two runs differ in length: {late.shape} against {early.shape}")
+    if late.size < cycles:
+        raise MeasureError(f"{late.size} cycles of each run, at least {cycles} needed")
+    if not (np.all(np.isfinite(late)) and np.all(np.isfinite(early))):
+        raise MeasureError("a phase error is not a number")
+    half = 0.5 * (late - early)
+    if half[0] <= 0:
+        raise MeasureError(f"the late run starts {2 * half[0] * 1e12:.2f} ps from the early one, "
+                           "so it is not the later of the two")
+    return half, 0.5 * (late + early)
+
+
+def half_difference(late, early):
+    """Half the difference of a late and an early run, the loop's own response to their step."""
+    return _pair(late, early, 2)[0]
+
+
 def correction(late, early):
     """Share of the start error removed over a run, from a pair started late and early, in percent.
 
@@ -134,18 +155,7 @@ def correction(late, early):
     phase. Half their difference is the loop's own response: drift, a frequency offset and the
     settled phase are common to both and cancel. A dead loop reads 0 and a wrong sign negative.
     """
-    late = np.asarray(late, dtype=float)
-    early = np.asarray(early, dtype=float)
-    if late.ndim != 1 or late.shape != early.shape:
-        raise MeasureError(f"the two runs differ in length: {late.shape} against {early.shape}")
-    if late.size < 2:
-        raise MeasureError("a correction needs at least two cycles of each run")
-    if not (np.all(np.isfinite(late)) and np.all(np.isfinite(early))):
-        raise MeasureError("a phase error is not a number")
-    half = 0.5 * (late - early)
-    if half[0] <= 0:
-        raise MeasureError(f"the late run starts {2 * half[0] * 1e12:.2f} ps from the early one, "
-                           "so it is not the later of the two")
+    half = half_difference(late, early)
     return 100.0 * (1.0 - half[-1] / half[0])
 
 
@@ -165,19 +175,7 @@ def common_part(late, early):
     Both runs carry the same start transient of the common part, and in a linear loop it
     decays as the half difference does, so the offset is the static phase.
     """
-    late = np.asarray(late, dtype=float)
-    early = np.asarray(early, dtype=float)
-    if late.ndim != 1 or late.shape != early.shape:
-        raise MeasureError(f"the two runs differ in length: {late.shape} against {early.shape}")
-    if late.size < 4:
-        raise MeasureError(f"{late.size} cycles of each run, at least 4 needed to fit the common part")
-    if not (np.all(np.isfinite(late)) and np.all(np.isfinite(early))):
-        raise MeasureError("a phase error is not a number")
-    half = 0.5 * (late - early)
-    common = 0.5 * (late + early)
-    if half[0] <= 0:
-        raise MeasureError(f"the late run starts {2 * half[0] * 1e12:.2f} ps from the early one, "
-                           "so it is not the later of the two")
+    half, common = _pair(late, early, 4)
     moved = (half.max() - half.min()) / half[0]
     if moved < DECAY_SHARE:
         raise MeasureError(f"the half difference moves by {moved * 100:.1f}% of its start, so its "
