@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: fitted settling run, then ten reference cycles on the transistor top."""
 
+import json
 import os
 import sys
 import time
@@ -581,30 +582,66 @@ def model_comparison(parameters, band, settled):
     return measure.model_error(response, errors, float(errors[0]))
 
 
-def top_figures(parameters, band, late, early):
-    """The top's own static phase and model comparison, printed beside the rows' figures.
+def read_pair(path):
+    """A recorded late and early run: corner, divide, band and the two runs' phase errors."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no recorded pair {path}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise measure.MeasureError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise measure.MeasureError(f"{path} holds no record of a pair")
+    missing = [key for key in ("corner", "divide", "band", "late", "early") if key not in record]
+    if missing:
+        raise measure.MeasureError(f"{path} lacks {', '.join(missing)}")
+    runs = []
+    for key in ("late", "early"):
+        try:
+            runs.append(np.asarray(record[key], dtype=float))
+        except (TypeError, ValueError):
+            raise measure.MeasureError(f"{path}: {key} is not a list of numbers") from None
+        if runs[-1].ndim != 1:
+            raise measure.MeasureError(f"{path}: {key} is not a flat list of numbers")
+    return record, runs[0], runs[1]
 
-    static_phase_ps and model_error_pct still come from the settling run, because the top's
-    ten cycles are started from held and shunted starts, not from a supply ramp.
+
+def write_pair(path, band, late, early):
+    record = dict(corner=CORNER, divide=DIVIDE, band=int(band), step=TRANSISTOR_ERROR,
+                  late=[float(e) for e in late], early=[float(e) for e in early])
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def top_static_phase(late, early):
+    """Magnitude of the runs' common part once its start has decayed with their half difference."""
+    common = measure.common_part(late, early)
+    return abs(common.offset), common
+
+
+def top_model_error(parameters, band, late, early):
+    """The model given the runs' own step, against their half difference, cycle by cycle.
+
+    The step is the half difference at the first reference edge after the release, which sits
+    within a picosecond of TRANSISTOR_ERROR when the preset is right. Returns the largest
+    difference in percent of that step and the model's response.
     """
-    try:
-        common = measure.common_part(late, early)
-        note(f"static phase from the top: common part {common.offset * 1e12:+.2f} ps once settled "
-             f"(share {common.share:+.3f} of the half difference, misfit {common.residual * 1e12:.2f} ps)")
-    except measure.MeasureError as error:
-        note(f"static phase from the top: no fit ({error})")
-    if parameters is None:
-        note("top against the model: no model fit at this corner")
-        return
-    try:
-        half = 0.5 * (np.asarray(late) - np.asarray(early))
-        response = model.phase_step_response(parameters, DIVIDE, band, TRANSISTOR_ERROR, half.size)
-        error = measure.model_error(response, half, TRANSISTOR_ERROR)
-        note(f"top against the model's {TRANSISTOR_ERROR * 1e12:.0f} ps step: largest difference "
-             f"{error:.1f}% of the step; model/top, ps: "
-             + " ".join(f"{m * 1e12:.1f}/{h * 1e12:.1f}" for m, h in zip(response, half)))
-    except (measure.MeasureError, RuntimeError, ValueError) as error:
-        note(f"top against the model: no comparison ({error})")
+    half = measure.half_difference(late, early)
+    step = float(half[0])
+    if abs(step - TRANSISTOR_ERROR) > 0.5 * TRANSISTOR_ERROR:
+        raise measure.MeasureError(f"the runs start {step * 1e12:.2f} ps either side of their common "
+                                   f"part, not {TRANSISTOR_ERROR * 1e12:.0f} ps")
+    response = model.phase_step_response(parameters, DIVIDE, band, step, half.size)
+    return measure.model_error(response, half, step), response
+
+
+def model_agreement(settling_error, top_error):
+    """The worse of the settling run's and the top's comparison with the model."""
+    errors = [settling_error, top_error]
+    if any(error is None or not np.isfinite(error) or error < 0 for error in errors):
+        raise measure.MeasureError(f"a comparison with the model is missing or not a share: "
+                                   f"settling run {settling_error!r}, top {top_error!r}")
+    return max(errors)
 
 
 def main():
@@ -643,19 +680,17 @@ def main():
     note(f"stage time: model fit beside them {(time.time() - started) / 60:.1f} min")
 
     errors = settled["errors"]
-    static = measure.static_phase(errors)
     mean_error = float(np.mean(errors[-10:]))
     tail = settled["decay"]
     crossing, undershoot = measure.step_shape(errors)
-    note(f"settled vi {settled['vi']:.5f} V, vp {settled['vp']:.5f} V, mean phase error "
-         f"{mean_error * 1e12:.2f} ps (static_phase_ps from the settling run: PFD, pumps, filter, "
-         "converter and bias on transistors, ring and dividers fitted at this corner)")
+    note(f"settling run (PFD, pumps, filter, converter and bias on transistors, ring and dividers "
+         f"fitted): vi {settled['vi']:.5f} V, vp {settled['vp']:.5f} V, mean phase error "
+         f"{mean_error * 1e12:.2f} ps over the last ten cycles")
     crossing_text = "never" if crossing is None else f"at cycle {crossing:.1f}"
     note(f"1 ns step response: crosses the final value {crossing_text}, undershoot "
          f"{undershoot:.1f}% (the loop as planned crosses near cycle 15 to 20 with about 20%); "
          f"main decay {tail.tau * 1e9:.0f} ns, slow term {tail.slow_tail * 1e12:+.3f} ps left "
          f"with {tail.slow_tau * 1e9:.0f} ns")
-    figure("static_phase_ps", static * 1e12)
     figure("settle_time_us", settled["stop"] * 1e6)
     figure("settle_tail_ps", tail.tail * 1e12)
 
@@ -665,29 +700,54 @@ def main():
          f"{preset['settle_time'] * 1e9:.1f} ns, refbuf delay {preset['refbuf'] * 1e12:.1f} ps")
     runs = main_pair(band, preset, mean_error)
     note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
-    model_error = None
-    if parameters is not None:
-        try:
-            model_error = model_comparison(parameters, band, settled)
-        except (measure.MeasureError, RuntimeError, ValueError) as error:
-            print(f"loop bench at {CORNER}: model step response failed, model_error_pct not "
-                  f"printed: {error}", file=sys.stderr, flush=True)
     late, early = runs["late"]["errors"], runs["early"]["errors"]
+    write_pair(WORK / "transistor" / "pair.json", band, late, early)
     note("response, half the difference of the runs, ps: "
          + " ".join(f"{0.5 * (a - b) * 1e12:.1f}" for a, b in zip(late, early)))
     note("common part of the runs, ps: "
          + " ".join(f"{0.5 * (a + b) * 1e12:.1f}" for a, b in zip(late, early)))
-    note("lock_error_ps, count_error, correction_pct and power_mw from the late and early runs on "
-         "the analog top (every block a schematic of the kit's devices)")
-    top_figures(parameters, band, late, early)
+    note("every figure below but settle_* and the settling run's share of model_error_pct comes "
+         "from the late and early runs on the analog top (every block a schematic of the kit's "
+         "devices)")
+
+    # A figure that cannot be measured is left unprinted, so its row fails.
+    try:
+        static, common = top_static_phase(late, early)
+        note(f"static phase: common part {common.offset * 1e12:+.2f} ps once settled (start "
+             f"transient {common.share:+.3f} of the half difference, misfit "
+             f"{common.residual * 1e12:.2f} ps); the settling run read {mean_error * 1e12:+.2f} ps")
+        figure("static_phase_ps", static * 1e12)
+    except measure.MeasureError as error:
+        print(f"loop bench at {CORNER}: static_phase_ps not printed: {error}", file=sys.stderr,
+              flush=True)
+
+    if parameters is not None:
+        settling_error = top_error = None
+        try:
+            settling_error = model_comparison(parameters, band, settled)
+            note(f"model against the settling run's 1 ns step: {settling_error:.1f}% of the step")
+        except (measure.MeasureError, RuntimeError, ValueError) as error:
+            print(f"loop bench at {CORNER}: model against the settling run failed: {error}",
+                  file=sys.stderr, flush=True)
+        try:
+            top_error, response = top_model_error(parameters, band, late, early)
+            half = measure.half_difference(late, early)
+            note(f"model against the top's half difference: {top_error:.1f}% of the step; "
+                 "model/top, ps: "
+                 + " ".join(f"{m * 1e12:.1f}/{h * 1e12:.1f}" for m, h in zip(response, half)))
+        except (measure.MeasureError, RuntimeError, ValueError) as error:
+            print(f"loop bench at {CORNER}: model against the top failed: {error}",
+                  file=sys.stderr, flush=True)
+        try:
+            figure("model_error_pct", model_agreement(settling_error, top_error))
+        except measure.MeasureError as error:
+            print(f"loop bench at {CORNER}: model_error_pct not printed: {error}",
+                  file=sys.stderr, flush=True)
+
     figure("lock_error_ps", max(measure.lock_error(late), measure.lock_error(early)) * 1e12)
     figure("count_error", max(runs["late"]["count"], runs["early"]["count"]))
     figure("correction_pct", measure.correction(late, early))
     figure("power_mw", 0.5 * (runs["late"]["power"] + runs["early"]["power"]) * 1e3)
-    note("model_error_pct: the model fitted at this corner against the settling run, largest "
-         "difference over the step response as a share of the step")
-    if model_error is not None:
-        figure("model_error_pct", model_error)
     figure("band", band)
 
 
