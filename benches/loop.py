@@ -619,19 +619,31 @@ def top_static_phase(late, early):
     return abs(common.offset), common
 
 
+def model_half_difference(parameters, band, step, cycles):
+    """Half the difference of the model started step late and step early.
+
+    The model's own step response also carries the model's static phase, which it reaches from
+    zero as the loop settles (-15.7 ps at ss), while the top's half difference has its common
+    part taken out. The model is therefore run as the top is, late and early.
+    """
+    late = model.phase_step_response(parameters, DIVIDE, band, step, cycles)
+    early = model.phase_step_response(parameters, DIVIDE, band, -step, cycles)
+    return 0.5 * (late - early)
+
+
 def top_model_error(parameters, band, late, early):
-    """The model given the runs' own step, against their half difference, cycle by cycle.
+    """The model's half difference against the top's, cycle by cycle, for the runs' own step.
 
     The step is the half difference at the first reference edge after the release, which sits
     within a picosecond of TRANSISTOR_ERROR when the preset is right. Returns the largest
-    difference in percent of that step and the model's response.
+    difference in percent of that step and the model's half difference.
     """
     half = measure.half_difference(late, early)
     step = float(half[0])
     if abs(step - TRANSISTOR_ERROR) > 0.5 * TRANSISTOR_ERROR:
         raise measure.MeasureError(f"the runs start {step * 1e12:.2f} ps either side of their common "
                                    f"part, not {TRANSISTOR_ERROR * 1e12:.0f} ps")
-    response = model.phase_step_response(parameters, DIVIDE, band, step, half.size)
+    response = model_half_difference(parameters, band, step, half.size)
     return measure.model_error(response, half, step), response
 
 
