@@ -623,8 +623,8 @@ def model_half_difference(parameters, band, step, cycles):
     """Half the difference of the model started step late and step early.
 
     The model's own step response also carries the model's static phase, which it reaches from
-    zero as the loop settles (-15.7 ps at ss), while the top's half difference has its common
-    part taken out. The model is therefore run as the top is, late and early.
+    zero as it settles, while the top's half difference has its common part taken out. We
+    therefore run the model as the top is run, late and early.
     """
     late = model.phase_step_response(parameters, DIVIDE, band, step, cycles)
     early = model.phase_step_response(parameters, DIVIDE, band, -step, cycles)
