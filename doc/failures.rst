@@ -149,7 +149,7 @@ Top compared with the model's own static phase
    The top's late and early runs were compared with the model's response to one 15 ps step. That response also carries the model's static phase, which the model reaches from zero error as it settles (-15.7 ps at ss, from its pump tables), while the top's half difference has its common part taken out. At ss this alone read 50.5% of the step: at cycle 10 the model's step response was at -0.5 ps and the model's own half difference at 7.0 ps. The model is now run late and early as the top is, and its half difference is compared. On the ss runs of the loop bench at commit 8395428 (schematic) the top's half difference went from 14.94 to 7.08 ps over ten cycles and the model's from 14.94 to 6.99 ps, 2.09% of the step at most. The pump currents, filter and ring gain handed to the model were not the cause.
 
 Model fitted on a ring 6% slower than the top's (open)
-   At ss the model's band 6 runs at 3.644 GHz at vi 0.686 V, where the top's ring runs at the 3.875 GHz of lock, so the model locks at vi 0.887 V and reads a ring gain of 1.14 GHz/V, against 1.22 GHz/V from the loop bench's own ring runs. The model fit's ring deck puts 8 fF of route estimate on each of o1p, o1n, o2p and o2n, and the analog top and the loop bench's ring runs have none. Copies of the fit's deck at ss, band 6, vi 0.70 V, started from a supply ramp, ran at 3.6784 GHz with the caps and 3.9054 GHz without, at the same 44.46 uA of tail current 190 ns after the ramp. The fit's capacitors in place of the converter and output buffer made 0.05% of difference. The half difference still agrees within 2.1% at ss, because the pumps and filter set most of the response, but the model's operating point is not the top's. Either the top carries the route estimate as well or the fit drops it, and neither is done here.
+   At ss the model's band 6 runs at 3.644 GHz at vi 0.686 V, where the top's ring runs at the 3.875 GHz of lock, so the model locks at vi 0.887 V and reads a ring gain of 1.14 GHz/V, against 1.22 GHz/V from the loop bench's own ring runs. The model fit's ring deck puts 8 fF of route estimate on each of o1p, o1n, o2p and o2n, and the analog top and the loop bench's ring runs have none. Copies of the fit's deck at ss, band 6, vi 0.70 V, started from a supply ramp, ran at 3.6784 GHz with the caps and 3.9054 GHz without, at the same 44.46 uA of tail current 190 ns after the ramp. The fit's capacitors in place of the converter and output buffer made 0.05% of difference. The half difference agrees within 2.1% at ss all the same. With every band of the fitted model scaled by the 6.2% the model locks at vi 0.691 V with 1.23 GHz/V, near the top's, and the comparison reads 2.2%, so over ten cycles the ring gain hardly shows. The model's operating point is still not the top's. Either the top carries the route estimate as well or the fit drops it, and neither is done here.
 
 Static phase from the top
    static_phase_ps now comes from the late and early runs on the analog top. Their common part is fitted as a constant plus a share of their half difference, because both runs carry the same start transient and in a linear loop it decays with the half difference. The constant is the static phase. On the ss runs at commit 8395428 the common part went from -0.8 to -11.4 ps over ten cycles and the fit gives -18.44 ps, with a misfit of 1.37 ps from the feedback period's four-cycle pattern. The settling run on the fitted ring read -0.07 ps at the same corner, so the row now sees the IP's own feedback path and the pumps at the top's vi. Ten cycles were enough for the fit at ss, where the half difference moved by 53% of its start.
