@@ -133,6 +133,9 @@ Band-bit fault outran its windows at ss
 Proportional gain left out of the osc bench
    The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points. The transient is now about 200 ns long, and the bench still took 12.7, 11.4 and 15.1 minutes at tt, ss and ff in signoff sim runs, two of them side by side, over the 10 minutes aimed at.
 
+Osc bench from a supply ramp
+   The osc bench took its operating point with 10 GOhm shunts and a 1 mA start kick into o2n. It now ramps every source from zero over 3 ns and runs its one transient under uic with no kick. The bias start-up releases at 56.9 ns at tt and vcm then rings for another 250 ns, so the first window opens at 400 ns. In ``signoff sim signoff/txclock.toml osc --corner tt`` on commit 6a14be5 (schematic, bandgap npn13G2 with the kit's self-heating) the bench read settle_ns 317.7, range 2.5655 to 5.2131 GHz, smallest overlap 73.34% and pushing 25.39 %/V, against 2.5663 to 5.2140 GHz, 73.38% and 25.40 %/V from the operating-point start in CI on f994509. The run took 13.5 minutes, against 6.3 minutes at tt in that CI, because the 378 ns of added settling are integrated at the 5 ps step with the ring running. ss and ff were not run from the ramp on this tree. On an older tree the same deck took 13.4 and 19.2 minutes there, with settle_ns 312.3 and 260.7.
+
 Loop bench
 ----------
 
