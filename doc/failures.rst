@@ -504,16 +504,16 @@ sg13_lv devices over 1.32 V at power-up (open)
 Benches started from a supply ramp
 ----------------------------------
 
-The ring and dcc block benches now start from a 3 ns supply ramp under uic and ask for no operating point. The osc and pump benches were run in that form too (figures below), but this tree keeps their operating-point start, because from the ramp the osc bench needs 13 to 19 minutes a corner and the pump bench 11 to 15 minutes a sample, more than CI's time allows. The pfd and pump cell benches keep their operating point, because their decks hold no ring, latch or bias block.
+The bias, vwin, divider, codes, osc and pump benches and the ring and dcc block benches start from a 3 ns supply ramp under uic and ask for no operating point. The dcc, model and loop benches keep their operating-point start in this tree, because from the ramp the model bench took 37 minutes at tt on one ngspice and a dcc sample about 8 minutes, more than CI's time allows, and at ff the ramp-started dcc trim deck did not start (branch starts2). The pfd and pump cell benches keep their operating point, because their decks hold no ring, latch or bias block.
 
 Bias settles for about 300 ns after the ramp
-   A deck of the bias block alone with the osc bench's loads, run by hand from the ramp at each corner, releases the start-up kick at 35 ns (tt), 60 ns (ss) and 71 ns (ff). The core amplifier then overshoots, and vcm comes within 0.2 mV of its final value only at 310, 338 and 365 ns, the pump tap vref at up to 467 ns (ff). With its first window at 150 ns the osc bench at ss read band 0 at vi = 0.35 V 4% low (2.010 against 2.093 GHz). The first window now opens at 400 ns. The osc bench (schematic, commit a85b92a) then reads settle_ns = 292.6, 312.3 and 260.7 at tt, ss and ff, and its range, overlap and pushing agree with the earlier op-started runs to the printed digits: range 2.566, 2.093 and 3.165 GHz low and 5.213, 4.108 and 6.456 GHz high, smallest overlap 73.4, 59.4 and 79.2%, pushing 25.8, 22.3 and 29.4 %/V. The longer transient takes the bench from 6 to 9 minutes a corner to 15.3, 13.4 and 19.2 minutes on a machine loaded with eight runs. The settling time is the bias block's own and has not been shortened.
+   A deck of the bias block alone with the osc bench's loads, run by hand from the ramp at each corner, releases the start-up kick at 35 ns (tt), 60 ns (ss) and 71 ns (ff). The core amplifier then overshoots, and vcm comes within 0.2 mV of its final value only at 310, 338 and 365 ns, the pump tap vref at up to 467 ns (ff). With its first window at 150 ns the osc bench at ss read band 0 at vi = 0.35 V 4% low (2.010 against 2.093 GHz). The first window now opens at 400 ns. The osc bench (schematic, commit a85b92a) then reads settle_ns = 292.6, 312.3 and 260.7 at tt, ss and ff, and its range, overlap and pushing agree with the earlier op-started runs to the printed digits: range 2.566, 2.093 and 3.165 GHz low and 5.213, 4.108 and 6.456 GHz high, smallest overlap 73.4, 59.4 and 79.2%, pushing 25.8, 22.3 and 29.4 %/V. The longer transient takes the bench from 6 to 9 minutes a corner to 15.3, 13.4 and 19.2 minutes on a machine loaded with eight runs. The settling time is the bias block's own. It was shortened later (Bias, Settling after a supply ramp shortened, not yet 100 ns), and the osc bench's first window still opens at 400 ns.
 
-Pump references stay off after a supply ramp (open)
-   From the ramp both pumps of the pump bench stay in a second, zero-current state at tt and ff, and start at ss. After 1.02 us at tt the integral pump's ibias input sits at 1.19 V against the bias block's output, its cascode gate prep at 0.25 V and its replica node nrep at 0.02 V. The bench's match run then reads no UP or DN current and the bench fails at tt and ff (commit 4b534be). The NMOS cascodes xnrefc and xncopyc take their gate from the PMOS replica feed xprepf, whose gate pgate is pulled down only through xncopyc, so neither side can turn on first. An operating point found the conducting state, which hid this. In a copy of the pump cell an NMOS follower from vdd to prep with its gate on ibias (w=0.3u l=1u) starts the loop while ibias sits high and is off in operation (ibias 0.28 V, prep 0.68 V at tt). With it an earlier version of the bench at tt gave integral_match_pct 1.36, zero_charge_skew_ps -2.14, ripple 0.306 and 0.539 mV and ref_spur_dbc -61.55, against 1.20, -1.12, 0.314, 0.525 and -61.56 from the op-started bench. That version ramped the ring's own rails only after the bias had settled and read band 5 1.1% fast (4.399 against 4.352 GHz), so the ring run now ramps with everything else. The follower is not in the pump cell. At ss, where the pumps start, the bench gives integral_match_pct 1.46, zero_charge_skew_ps -22.93, ripple 0.242 and 0.858 mV and ref_spur_dbc -63.91 in 14.7 minutes.
+Pump references stay off after a supply ramp
+   From the ramp both pumps of the pump bench stay in a second, zero-current state at tt and ff, and start at ss. After 1.02 us at tt the integral pump's ibias input sits at 1.19 V against the bias block's output, its cascode gate prep at 0.25 V and its replica node nrep at 0.02 V. The bench's match run then reads no UP or DN current and the bench fails at tt and ff (commit 4b534be). The NMOS cascodes xnrefc and xncopyc take their gate from the PMOS replica feed xprepf, whose gate pgate is pulled down only through xncopyc, so neither side can turn on first. An operating point found the conducting state, which hid this. In a copy of the pump cell an NMOS follower from vdd to prep with its gate on ibias (w=0.3u l=1u) starts the loop while ibias sits high and is off in operation (ibias 0.28 V, prep 0.68 V at tt). With it an earlier version of the bench at tt gave integral_match_pct 1.36, zero_charge_skew_ps -2.14, ripple 0.306 and 0.539 mV and ref_spur_dbc -61.55, against 1.20, -1.12, 0.314, 0.525 and -61.56 from the op-started bench. That version ramped the ring's own rails only after the bias had settled and read band 5 1.1% fast (4.399 against 4.352 GHz), so the ring run now ramps with everything else. The follower was dropped for a start-up device beside xncopyc (Charge pump, References without current after a supply ramp). At ss, where the pumps started without either, the bench gives integral_match_pct 1.46, zero_charge_skew_ps -22.93, ripple 0.242 and 0.858 mV and ref_spur_dbc -63.91 in 14.7 minutes.
 
 No restart from a power-up's last point
-   A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. Every pump bench run is therefore its own transient from the ramp and waits 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay.
+   A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. At first every pump bench run was therefore its own transient from the ramp and waited 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay. The pump bench now restarts its later runs with an .ic on every node and no uic, so that ngspice holds every node at the power-up's value and solves only the internal nodes, and each restarted run checks that its bias nodes have not moved.
 
 Ring block bench in one transient
    The ring bench took an operating point, DC sweeps of the converter and 27 transients of 22 ns, each from its own operating point. It now runs one transient from the ramp that steps band, vi and vp with 8-cycle windows, in 1.2 minutes at tt against 3.1. Its first window at 30 ns came too early, with settle_ns = 29.1 at tt. At 50 ns it read settle_ns 42.4, 39.9 and 40.0 at tt, ss and ff, so the window now opens at 60 ns (settle_ns 45.7 at tt, ss and ff not rerun). At tt the figures agree with the earlier ones within 0.12% (fmin 2.411 against 2.413 GHz, fmax 4.735 against 4.741 GHz, the 8-cycle window against 40 cycles) and the converter currents within 0.01%.
