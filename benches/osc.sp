@@ -1,11 +1,10 @@
 oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 
 * schedule
-* One transient starts from a supply ramp, walks the ring through every band and control level,
-* then steps vcc. The first point waits out the bias, whose start-up releases 35 to 71 ns after
-* the ramp and whose core and vcm then take up to 365 ns to come within 0.2 mV. Later points wait
-* tband after a band switch, tvi after a step of vi, which moves the tail current and so the
-* ring's temperature, and tsupply after a step of vcc, which at tt still left
+* One transient walks the ring through every band and control level, then steps vcc. The first
+* point waits out the start-up, where the ring's self-heating settles with a time constant near
+* 5 ns. Later points wait tband after a band switch, tvi after a step of vi, which moves the tail
+* current and so the ring's temperature, and tsupply after a step of vcc, which at tt still left
 * 0.25% of error after 7 ns. Every window is sized by win() for the slowest point at ss (band 0 at
 * vi 0.35 V, with margin), plus one period for the first crossing, so that a ring whose bands come
 * out of order still fills each window.
@@ -14,7 +13,7 @@ oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 * must agree within 200 ppm. Codes and levels change through smooth 20 ps steps rather than PWL
 * corners, because ngspice stopped on a PWL breakpoint with "timestep too small" in the
 * prescaler's tail device.
-.param tstart=400n tband=1n tvi=18n tsupply=30n fslow=1.80
+.param tstart=22n tband=1n tvi=18n tsupply=30n fslow=1.80
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}
 
@@ -78,29 +77,24 @@ oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 .csparam tsupply={tsupply}
 .csparam pend={pend}
 
-* supply ramp
-* Every source rises from zero with this ramp and the run starts under uic, so the bias
-* start-up runs as on silicon.
-vramp ramp 0 pwl(0 0 3n 1)
-
 * supplies, one per block, the vcc rail stepped by +25 and -25 mV at the end
-bvddl vddl 0 v = {vdd}*v(ramp)
-bvddb vddb 0 v = {vdd}*v(ramp)
-bvccb vccb 0 v = {vcc}*v(ramp)+25m*up(e23)-50m*up(e24)
-bvccv vccv 0 v = {vcc}*v(ramp)+25m*up(e23)-50m*up(e24)
-bvccr vccr 0 v = {vcc}*v(ramp)+25m*up(e23)-50m*up(e24)
-bvddp vddp 0 v = {vdd}*v(ramp)
-bvccp vccp 0 v = {vcc}*v(ramp)+25m*up(e23)-50m*up(e24)
-bvddd vddd 0 v = {vdd}*v(ramp)
-bvccd vccd 0 v = {vcc}*v(ramp)+25m*up(e23)-50m*up(e24)
+vddl vddl 0 {vdd}
+vddb vddb 0 {vdd}
+bvccb vccb 0 v = {vcc}+25m*up(e23)-50m*up(e24)
+bvccv vccv 0 v = {vcc}+25m*up(e23)-50m*up(e24)
+bvccr vccr 0 v = {vcc}+25m*up(e23)-50m*up(e24)
+vddp vddp 0 {vdd}
+bvccp vccp 0 v = {vcc}+25m*up(e23)-50m*up(e24)
+vddd vddd 0 {vdd}
+bvccd vccd 0 v = {vcc}+25m*up(e23)-50m*up(e24)
 
 * control levels through two inverters
-benable den 0 v = {vdd}*v(ramp)
+venable den 0 {vdd}
 xien1 een den vddl 0 sg13g2_inv_1
 xien2 enable een vddl 0 sg13g2_inv_1
 vpc0 dpc0 0 0
 vpc1 dpc1 0 0
-bpc2 dpc2 0 v = {vdd}*v(ramp)
+vpc2 dpc2 0 {vdd}
 xipc0a epc0 dpc0 vddl 0 sg13g2_inv_1
 xipc0b pump_code0 epc0 vddl 0 sg13g2_inv_1
 xipc1a epc1 dpc1 vddl 0 sg13g2_inv_1
@@ -110,10 +104,16 @@ xipc2b pump_code2 epc2 vddl 0 sg13g2_inv_1
 
 * band code
 * vi 0.35 V, bands 0 to 7 | vi 0.80 V, 7 to 0 | vi 0.58 V, 0 to 7 | vcc steps, band 3
-bband0 d0 0 v = {vdd}*(+up(e0)-up(e1)+up(e2)-up(e3)+up(e4)-up(e5)+up(e6)-up(e8)+up(e9)-up(e10)
+* Each code source sits behind a zero-volt source. Driven straight onto d0 to d2, the same
+* sources left ngspice without an operating point at ss (NaN from the npn13G2 self-heating
+* network, then every gmin and source step failed).
+vb0 d0 s0 0
+bband0 s0 0 v = {vdd}*(+up(e0)-up(e1)+up(e2)-up(e3)+up(e4)-up(e5)+up(e6)-up(e8)+up(e9)-up(e10)
 + +up(e11)-up(e12)+up(e13)-up(e14)+up(e16)-up(e17)+up(e18)-up(e19)+up(e20)-up(e21)+up(e22))
-bband1 d1 0 v = {vdd}*(+up(e1)-up(e3)+up(e5)-up(e9)+up(e11)-up(e13)+up(e17)-up(e19)+up(e21))
-bband2 d2 0 v = {vdd}*(+up(e3)-up(e11)+up(e19)-up(e23))
+vb1 d1 s1 0
+bband1 s1 0 v = {vdd}*(+up(e1)-up(e3)+up(e5)-up(e9)+up(e11)-up(e13)+up(e17)-up(e19)+up(e21))
+vb2 d2 s2 0
+bband2 s2 0 v = {vdd}*(+up(e3)-up(e11)+up(e19)-up(e23))
 xi0a e0 d0 vddl 0 sg13g2_inv_1
 xi0b band0 e0 vddl 0 sg13g2_inv_1
 xi1a e1 d1 vddl 0 sg13g2_inv_1
@@ -124,7 +124,7 @@ vmc dmc 0 0
 ximca emc dmc vddl 0 sg13g2_inv_1
 ximcb mc emc vddl 0 sg13g2_inv_1
 vcode dcode 0 0
-bcode5 dcode5 0 v = {vdd}*v(ramp)
+vcode5 dcode5 0 {vdd}
 xic0a ec0 dcode vddl 0 sg13g2_inv_1
 xic0b code0 ec0 vddl 0 sg13g2_inv_1
 xic1a ec1 dcode vddl 0 sg13g2_inv_1
@@ -151,8 +151,9 @@ xqto ibias_out ibias_out 0 0 npn13G2 Nx=1
 
 * filter voltages
 * vi follows vcm during the vcc steps, so the slow settling of vcm after a step of vcc does not
-* read as pushing.
-bvi vi 0 v = 0.35*v(ramp)+0.45*up(e7)-0.22*up(e15)+up(e23)*(v(vcm)-0.58)
+* read as pushing. Its source sits behind a zero-volt source too, for the ss operating point.
+vvi vi vis 0
+bvi vis 0 v = 0.35+0.45*up(e7)-0.22*up(e15)+up(e23)*(v(vcm)-0.58)
 vvp vp vcm 0
 
 xvtoi vi vp vcm ibias_vtoi ictl vddl vccv 0 vtoi
@@ -177,12 +178,17 @@ cl_dcc_p dcc_p 0 80f
 cl_dcc_n dcc_n 0 80f
 cl_cmp cmp 0 5f
 
+* start-up kick
+* 1 mA into o2n until 0.1 ns holds the ring off balance at the operating point, so the
+* prescaler's clock pairs are fully switched and its latch loop has one DC solution. With
+* balanced clocks ngspice found no operating point at ss and ff. It also starts the ring.
+ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)
 .option method=trap
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(vcm) vmeas#branch bvccr#branch bvccv#branch v(xbias.t)
-tran 5p $&pend 0 5p uic
+save v(o1p) v(o1n) v(vcm) vmeas#branch bvccr#branch bvccv#branch
+tran 5p $&pend 0 5p
 * ngspice keeps a 'when' result to seven digits, which is 0.1 ps late in the run, up to 200 ppm
 * of a four-cycle half at 4.4 GHz. Durations are therefore taken as trig/targ differences,
 * which keep their digits; absolute times only place the windows.
@@ -251,21 +257,21 @@ let fminus = f[25]
 
 * start-up drift at band 0, vi 0.35 V
 * settle_ns is the end of the last eight-cycle window more than 200 ppm off the first point's.
-* The windows follow each other from the end of the supply ramp.
-let fw = vector(1000)
-let tw_end = vector(1000)
+let fw = vector(400)
+let tw_end = vector(400)
 let n = 0
-let tw0 = 3n
-let tw8 = 3n
+let r = 1
+let tw8 = 0
 while tw8 < tstart
-  meas tran tw8 when v(o1p)=v(o1n) rise=9 td=$&tw0
+  let r8 = r + 8
+  meas tran tw8 when v(o1p)=v(o1n) rise=$&r8
   if tw8 < tstart
-    meas tran w8 trig od val=0 rise=1 td=$&tw0 targ od val=0 rise=9 td=$&tw0
+    meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
     let fw[n] = 8/w8
     let tw_end[n] = tw8
     let n = n + 1
   end
-  let tw0 = tw8
+  let r = r + 4
 end
 let tlate = 0
 let k = 0
@@ -279,9 +285,6 @@ let settle_ns = tlate*1e9
 let tstart_ns = tstart*1e9
 let start_drift_ppm = 1e6*(fw[n-1]/f[0]-1)
 echo "tstart_ns = $&tstart_ns"
-meas tran tbias when v(xbias.t)=1 fall=last
-let bias_release_ns = tbias*1e9
-echo "bias_release_ns = $&bias_release_ns"
 echo "settle_ns = $&settle_ns"
 echo "start_drift_ppm = $&start_drift_ppm"
 

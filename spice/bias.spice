@@ -31,10 +31,9 @@ xpi1 cd1 qa ct vcc sg13_hv_pmos w=10u l=1u ng=1                  $ wide pair for
 xpi2 cd2 qb ct vcc sg13_hv_pmos w=10u l=1u ng=1                  $ matches xpi1
 xni1 cd1 cd1 vss vss sg13_hv_nmos w=2u l=1u ng=1                 $ mirror load at 12.5 uA
 xni2 cd2 cd1 vss vss sg13_hv_nmos w=2u l=1u ng=1                 $ matches xni1
-xcc cz vss cap_cmim w=15u l=15u                                  $ 0.35 pF dominant pole, 1 pF settled the core with a 12 ns time constant
-xrz cd2 cz vss rppd w=1u l=22.6u                                 $ 6 kOhm zero near the gate line's pole, damps the core after the kick
-xmx g cd2 vss vss sg13_hv_nmos w=48u l=1u ng=24                  $ 24 loads wide for 300 uA at the load's Vgs, so no systematic offset
-xmd g g vcc vcc sg13_hv_pmos w=192u l=2u ng=24                   $ 24 units, keeps the pole of the gate line clear of the core loop's crossover
+xcc cd2 vss cap_cmim w=26u l=26u                                 $ 1 pF dominant pole, under the pole of the gate line
+xmx g cd2 vss vss sg13_hv_nmos w=8u l=1u ng=4                    $ four loads wide for 50 uA at the load's Vgs, so no systematic offset
+xmd g g vcc vcc sg13_hv_pmos w=32u l=2u ng=4                     $ four units, lowers the gate-line impedance
 xoff_cd cd2 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1            $ holds xmx off while disabled
 xoff_g g en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1             $ parks the gate line at vcc while disabled
 
@@ -48,7 +47,6 @@ xpk t enb_hv vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1               $ about 6 uA of
 * saw any core current, and the overshoot of every current drove vcm_ref to 1.7 V at ff,
 * over the 1.32 V that the buffer's sg13_lv gate may see.
 xkick vcc t cd2 vss sg13_hv_nmos w=4u l=1u ng=1                  $ wide, so the clamp and not the device sets cd2
-xkg g t vss vss sg13_hv_nmos w=2u l=2u ng=1                      $ pulls the gate line beside xmx while t is high, so the core starts sooner
 xclt1 t t tc vss sg13_hv_nmos w=1u l=1u ng=1                     $ clamp diode, takes the pull-up of xpk near 1.9 V with xclt2
 xclt2 tc tc vss vss sg13_hv_nmos w=1u l=1u ng=1                  $ second clamp diode
 xinj vcc t qa vss sg13_hv_nmos w=0.5u l=2u ng=1                  $ unbalances the amplifier while t is high
@@ -56,18 +54,17 @@ xoff_t t enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1               $ keeps the kic
 
 * window ladder
 * The window references carry large kickback capacitors, so they get their own ladder
-* to keep vcm and the pump taps fast. The ladder is a plain RC into those capacitors and
-* needs about eight time constants to come within 0.2 mV, so it runs at 400 uA through
-* four wide strings (1.9 kOhm at vwin_hi, about 10 ns on 4 pF).
-xpwin vwin_hi g vcc vcc sg13_hv_pmos w=256u l=2u ng=32           $ 32 units, 400 uA
-xrwa1 vwin_hi vwin_lo vss rppd w=4u l=65.80u                     $ 4.3 kOhm, 0.790 V to 0.354 V at 100 uA, length trimmed for the width bias
-xrwa2 vwin_hi vwin_lo vss rppd w=4u l=65.80u                     $ same as xrwa1, whole strings keep the ratio
-xrwa3 vwin_hi vwin_lo vss rppd w=4u l=65.80u                     $ same as xrwa1
-xrwa4 vwin_hi vwin_lo vss rppd w=4u l=65.80u                     $ same as xrwa1
-xrwb1 vwin_lo vss vss rppd w=4u l=53.36u                        $ 3.5 kOhm, 0.354 V at 100 uA, trimmed as xrwa1
-xrwb2 vwin_lo vss vss rppd w=4u l=53.36u                        $ same as xrwb1
-xrwb3 vwin_lo vss vss rppd w=4u l=53.36u                        $ same as xrwb1
-xrwb4 vwin_lo vss vss rppd w=4u l=53.36u                        $ same as xrwb1
+* to keep vcm and the pump taps fast. At 25 uA through 31.5 kOhm they took up to 0.96 us
+* to settle after enable, so the ladder runs at 100 uA through four strings in parallel.
+xpwin vwin_hi g vcc vcc sg13_hv_pmos w=64u l=2u ng=8             $ eight units, 100 uA
+xrwa1 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ 17.1 kOhm, 0.790 V to 0.354 V at 25 uA
+xrwa2 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ same as xrwa1, whole strings keep the ratio
+xrwa3 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ same as xrwa1
+xrwa4 vwin_hi vwin_lo vss rppd w=1u l=66.39u                     $ same as xrwa1
+xrwb1 vwin_lo vss vss rppd w=1u l=53.84u                        $ 13.9 kOhm, 0.354 V at 25 uA
+xrwb2 vwin_lo vss vss rppd w=1u l=53.84u                        $ same as xrwb1
+xrwb3 vwin_lo vss vss rppd w=1u l=53.84u                        $ same as xrwb1
+xrwb4 vwin_lo vss vss rppd w=1u l=53.84u                        $ same as xrwb1
 xcwl vwin_lo vss cap_cmim w=37u l=37u                            $ 2 pF holds comparator kickback near 1 mV
 xcwh vwin_hi vss cap_cmim w=52u l=52u                            $ 4 pF, twice xcwl because the ladder top sees twice the resistance
 
@@ -119,10 +116,9 @@ xip1 dp1 vref tp vdd sg13_lv_pmos w=8u l=1u ng=1                 $ long pair for
 xip2 dp2 fbp tp vdd sg13_lv_pmos w=8u l=1u ng=1                  $ matches xip1
 xlp1 dp1 dp1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ long load for gain, 0.35 V keeps the pair saturated
 xlp2 dp2 dp1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ matches xlp1
-xcp czp vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole
-xrzp dp2 czp vss rppd w=1u l=22.6u                               $ 6 kOhm zero, settles the loop 40 ns sooner than 1 pF alone
-xgp gp dp2 vss vss sg13_lv_nmos w=18u l=2u ng=2                  $ sized so fbp sits within 0.1 mV of vref
-xdgp gp gp sp vdd sg13_lv_pmos w=12u l=2u ng=2                   $ same as xpassp, puts the pass gates' pole well over the loop's crossover
+xcp dp2 vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole
+xgp gp dp2 vss vss sg13_lv_nmos w=4u l=2u ng=1                   $ same as xlp2 at the same current, so no systematic offset
+xdgp gp gp sp vdd sg13_lv_pmos w=2u l=2u ng=1                    $ 1/6 of xpassp, 6.2 uA at code 4
 xswp sp enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2              $ 20 mV at 100 uA, opens every leg while disabled
 xpassp fbp gp sp vdd sg13_lv_pmos w=12u l=2u ng=2                $ Vov near 0.35 V, headroom left at code 7 and 1.14 V
 xoutp ibias_p gp sp vdd sg13_lv_pmos w=12u l=2u ng=2             $ 1:1 copy of xpassp
@@ -134,10 +130,9 @@ xii1 di1 vref ti vdd sg13_lv_pmos w=8u l=1u ng=1                 $ long pair for
 xii2 di2 fbi ti vdd sg13_lv_pmos w=8u l=1u ng=1                  $ matches xii1
 xli1 di1 di1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ long load for gain, 0.35 V keeps the pair saturated
 xli2 di2 di1 vss vss sg13_lv_nmos w=4u l=2u ng=1                 $ matches xli1
-xci czi vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole, as xcp
-xrzi di2 czi vss rppd w=1u l=22.6u                               $ as xrzp
-xgi gi di2 vss vss sg13_lv_nmos w=9.5u l=2u ng=1                 $ near xli2's current density at 20 uA, fbi within 0.3 mV of vref
-xdgi gi gi si vdd sg13_lv_pmos w=6.5u l=2u ng=1                  $ same as xpassi, as xdgp
+xci di2 vss cap_cmim w=18u l=18u                                 $ 0.5 pF dominant pole
+xgi gi di2 vss vss sg13_lv_nmos w=4u l=2u ng=1                   $ same as xli2 at the same current, so no systematic offset
+xdgi gi gi si vdd sg13_lv_pmos w=2u l=2u ng=1                    $ 1/3.3 of xpassi, 6.1 uA at code 4
 xswi si enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1              $ 20 mV at 50 uA, opens every leg while disabled
 xpassi fbi gi si vdd sg13_lv_pmos w=6.5u l=2u ng=1               $ 20/37 of xpassp for the same Vsg
 xouti ibias_i gi si vdd sg13_lv_pmos w=6.5u l=2u ng=1            $ 1:1 copy of xpassi

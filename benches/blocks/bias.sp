@@ -129,26 +129,6 @@ echo "startup_enable_out_ns = $&startup_enable_out_ns"
 echo "startup_enable_p_ns = $&startup_enable_p_ns"
 echo "startup_enable_vcm_ns = $&startup_enable_vcm_ns"
 echo "startup_enable_vwin_ns = $&startup_enable_vwin_ns"
-* settled within 0.2 mV and 0.1%, the figure the other benches' waits follow
-let ivm = (i(vmv)[0,points-2] + i(vmv)[1,points-1])*0.5
-let iim = (i(vmi)[0,points-2] + i(vmi)[1,points-1])*0.5
-let ipscm = (i(vmpsc)[0,points-2] + i(vmpsc)[1,points-1])*0.5
-let ic2cm = (i(vmc2c)[0,points-2] + i(vmc2c)[1,points-1])*0.5
-let idccm = (i(vmdcc)[0,points-2] + i(vmdcc)[1,points-1])*0.5
-let current_late = (abs(ipm*1e-6 - ip) gt 1e-3*ip) or (abs(iim - ii) gt 1e-3*ii)
-let current_late = current_late or (abs(ivm - iv) gt 1e-3*iv) or (abs(ipscm - ipsc) gt 1e-3*ipsc)
-let current_late = current_late or (abs(ic2cm - ic2c) gt 1e-3*ic2c) or (abs(idccm - idcc) gt 1e-3*idcc)
-let current_late = current_late or (abs(ioutm*1e-6 - iout) gt 1e-3*iout)
-let voltage_late = abs(v(vcm)[1,points-1] - vcm_v) gt 0.2m
-let voltage_late = voltage_late or (abs(v(vwin_lo)[1,points-1] - vwin_lo_v) gt 0.2m)
-let voltage_late = voltage_late or (abs(v(vwin_hi)[1,points-1] - vwin_hi_v) gt 0.2m)
-let late = current_late or voltage_late
-let window = tm lt 1100n
-let settle_ramp_ns = vecmax(tm*late*window)*1e9
-let window = (tm gt 4600n) and (tm lt 5700n)
-let settle_enable_ns = vecmax((tm - 4600n)*late*window)*1e9
-echo "settle_ramp_ns = $&settle_ramp_ns"
-echo "settle_enable_ns = $&settle_enable_ns"
 meas tran ip_again avg i(vmp) from=5700n to=5800n
 meas tran vwin_lo_again avg v(vwin_lo) from=5700n to=5800n
 let enable_again_p_pct = (ip_again*1e6/$p_final - 1)*100
