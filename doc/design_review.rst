@@ -159,11 +159,11 @@ The tree with the logic, the loop model and the corner benches was read again, w
      - The replica level converter, the 100 uA window ladder and the pmos-input low comparator worked alone but were taken out, because the analog top then found no operating point. The operating point is asked of a ring, balanced latches and a bandgap with two states.
      - blocks the repairs of L3 and the windows
      - The three repairs are in the tree. The bias, vwin, divider and codes benches and the ring and dcc block benches start from a 3 ns supply ramp with uic. The converter's folded bias pmos was also too small for 100 uA at any corner (its node at 57 mV at ss and -40 C), and its legs now close over 2 ns while the bias arrives.
-     - The codes bench at tt, ss and ff (count_error 0), the divider testbench at the slow cold and split-supply crossings, the vwin and bias testbenches at every corner and crossing (Crossing runs). The osc and pump benches also start from the ramp, and the pump bench restarts its later runs from its power-up's state. Open: the dcc, model and loop benches still take an operating point (ramp_start_benches, ramp_restart in signoff/pending).
+     - The codes bench at tt, ss and ff (count_error 0), the divider testbench at the slow cold and split-supply crossings, the vwin and bias testbenches at every corner and crossing (Crossing runs). Open: the osc, pump, dcc, model and loop benches still take an operating point, and their ramp-started forms, kept on branches, took CI past its time (ramp_start_benches, ramp_restart in signoff/pending).
    * - M4
      - The top's power-up had never been simulated. At ff the bias start-up kick drove vcm_ref to 1.69 V, over 1.32 V on an sg13_lv gate at every enable.
      - risks the band search and oxide life
-     - The start-up kick is now driven from a node clamped at two Vgs, so it ends near the operating point, and a faster core loop with a stiffer gate line settles every output within 93, 129 and 80 ns of the ramp at tt, ss and ff. vcm_ref peaks at 0.74, 0.63 and 0.83 V. The power-up bench runs the top from zero supplies with the logic's reset outputs to the end of the bias wait (Power-up of the analog top).
+     - The start-up kick is now driven from a node clamped at two Vgs, so it ends near the operating point. vcm_ref peaks at 0.91, 0.73 and 1.06 V at tt, ss and ff. A block that also settles its outputs within about 130 ns of the ramp, against about 500 ns, is kept on branch bias2 (bias_settle_100ns). The power-up bench runs the top from zero supplies with the logic's reset outputs to the end of the bias wait (Power-up of the analog top).
      - The bias bench's vcm_ref_peak row at every corner in CI. The power-up bench, run outside CI. Open: vi is 13.2 mV short of vcm at the end of the wait at ss, sg13_lv devices reach 2.0 V at power-up, and only ss ran the whole wait (powerup_vi_settling, powerup_lv_overstress, powerup_corners).
    * - M6
      - static_phase came from the settling run's fitted ring and dividers, while the top's late and early runs settle near -9 ps at tt.

@@ -58,10 +58,10 @@ References without current after a supply ramp
    fast hot, split supplies    73.9 ns         78.0 ns      73.9 ns
    ==========================  ==============  ===========  ===========
 
-   Without xnstart the same run fails at tt (pgate 152 mV under vdd at 500 ns) and starts 190 ns after the bias current at ss. At ss the references cannot come on within 100 ns of the ramp, because the bias block's current itself arrives at 123 ns. The bench prints these times (start_p_ns, start_i_ns and start_after_bias_ns) in every run.
+   Without xnstart the same run fails at tt (pgate 152 mV under vdd at 500 ns) and starts 190 ns after the bias current at ss. At ss the references cannot come on within 100 ns of the ramp, because the bias block's current itself arrives at 123 ns. The bench of branch pump2 prints these times (start_p_ns, start_i_ns and start_after_bias_ns) in every run. The cell with xnstart is in this tree, while the pump bench of this tree still takes an operating point (next note).
 
-Pump bench from a supply ramp
-   The pump bench took an operating point for each of its decks. It now powers up each netlist once a sample from a 3 ns supply ramp under uic and waits at least 500 ns before a figure, because the bias block's taps take up to 467 ns to settle. The lock netlist (bias, refbuf, PFD, both pumps, filter, vwin and the converter on the ring's tail input) powers up for 2 us with ref and fb low, the PFD in reset and the filter held at vcm. The ring netlist (bias, converter, ring and its loads) powers up with vi and vp at the lock point and then holds each a step either side of it for 20 ns, which gives the converter's gains. The search run, the lock runs and the ring run then start from their power-up's last point with an .ic on every node and without uic, so ngspice holds every node at its value and solves only the models' internal nodes. Each restarted deck keeps the power-up's devices line for line, so a mismatch sample draws the same values. The runs check this, because a bias node that has moved by more than 1 mV from the power-up's last point 0.9 ns into a restart fails the run (restart_step_mv and ring_restart_step_mv). The static match stays one run from the ramp.
+Pump bench from a supply ramp (held back)
+   The pump bench took an operating point for each of its decks. On branch pump2 it powers up each netlist once a sample from a 3 ns supply ramp under uic and waits at least 500 ns before a figure, because the bias block's taps take up to 467 ns to settle. The lock netlist (bias, refbuf, PFD, both pumps, filter, vwin and the converter on the ring's tail input) powers up for 2 us with ref and fb low, the PFD in reset and the filter held at vcm. The ring netlist (bias, converter, ring and its loads) powers up with vi and vp at the lock point and then holds each a step either side of it for 20 ns, which gives the converter's gains. The search run, the lock runs and the ring run then start from their power-up's last point with an .ic on every node and without uic, so ngspice holds every node at its value and solves only the models' internal nodes. Each restarted deck keeps the power-up's devices line for line, so a mismatch sample draws the same values. The runs check this, because a bias node that has moved by more than 1 mV from the power-up's last point 0.9 ns into a restart fails the run (restart_step_mv and ring_restart_step_mv). The static match stays one run from the ramp.
 
    Three things went wrong on the way. With a 500 ns power-up of the lock netlist the filter's hold switches had left vi 11 mV under vcm at tt and 85 to 120 mV under it at ss (the slow hold near vcm noted under Power-up), so the ss samples locked at vi 0.50 to 0.55 V and read zero_charge_skew_ps from -46.6 to -4.7 (signoff sim at ss on commit 77fb2d2). The lock netlist now powers up for 2 us, which leaves vi within 0.33 mV of vcm at ss (vi_start_mv, nominal sample) and costs about 20 s a sample. With a 0.5 ns step limit the ring's power-up stopped at 403 ns at tt (NaN in the npn13G2 temperature limiting of xring.xqt3), so it runs at 20 ps, which gives the converter's gains within 0.9% of a 5 ps run in less than half the time (50 ps was 3% off). The match run read the first DN point 0.3 uA low, because the source current rang from one time point to the next for 10 ns after the swap from UP to DN (6 uA about 20 uA under trap integration) and the averaging window cut into a step. Each hold now has a breakpoint 1.1 ns before its end, which ends the ringing, and the mean is taken over whole time steps.
 
@@ -84,6 +84,8 @@ Pump bench from a supply ramp
    ``signoff sim signoff/txclock.toml pump`` on commit 550c6d2 (schematic, five mismatch samples a corner) meets the ref_spur row at every corner, with ref_spur_dbc from -76.4 to -69.9 at tt, -76.4 to -73.7 at ss and -71.5 to -64.9 at ff. The references came on at 88 to 91 ns at tt, 136 to 140 ns at ss and 61 to 62 ns at ff. At ss sample 1 the zero-charge point sits at -37.2 ps with vi at vcm (0.587 V), beyond the 25 ps static phase, with an integral match of 3.2%. The other samples read -11.4, -9.9, -4.1 and +3.9 ps. The restarts moved no bias node by more than 0.0001 mV in the lock runs and 0.1 mV in the ring run.
 
    A sample takes 5.3 to 12.6 minutes of wall time (bench_minutes), and a corner of five samples took 712 s at tt, 653 s at ss and 758 s at ff with two ngspice runs at a time on a machine shared with other runs, against about 1.4 minutes a sample from the operating point. The ring's power-up (600 ns at a 20 ps step limit) is the longest run. When three corners shared the two runs, samples passed the bench's 15 minute limit and failed.
+
+   This form of the bench is kept on branch pump2 and is not in this tree. A sample took 5.3 to 12.6 minutes, against about 1.5 from an operating point, and in CI the fifteen samples come ahead of the loop bench, so the loop bench started about 25 minutes into the run of commit b9e0897 and the whole run would have gone well past 75 minutes. The ramp-started form waits for a shorter power-up (a faster bias block, below) or a bench that runs its samples in less time.
 
 Oscillator
 ----------
@@ -133,8 +135,8 @@ Band-bit fault outran its windows at ss
 Proportional gain left out of the osc bench
    The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points. The transient is now about 200 ns long, and the bench still took 12.7, 11.4 and 15.1 minutes at tt, ss and ff in signoff sim runs, two of them side by side, over the 10 minutes aimed at.
 
-Osc bench from a supply ramp
-   The osc bench took its operating point with 10 GOhm shunts and a 1 mA start kick into o2n. It now ramps every source from zero over 3 ns and runs its one transient under uic with no kick. The bias start-up releases at 56.9 ns at tt and vcm then rings for another 250 ns, so the first window opens at 400 ns. In ``signoff sim signoff/txclock.toml osc --corner tt`` on commit 6a14be5 (schematic, bandgap npn13G2 with the kit's self-heating) the bench read settle_ns 317.7, range 2.5655 to 5.2131 GHz, smallest overlap 73.34% and pushing 25.39 %/V, against 2.5663 to 5.2140 GHz, 73.38% and 25.40 %/V from the operating-point start in CI on f994509. The run took 13.5 minutes, against 6.3 minutes at tt in that CI, because the 378 ns of added settling are integrated at the 5 ps step with the ring running. ss and ff were not run from the ramp on this tree. On an older tree the same deck took 13.4 and 19.2 minutes there, with settle_ns 312.3 and 260.7.
+Osc bench from a supply ramp (held back)
+   The osc bench took its operating point with 10 GOhm shunts and a 1 mA start kick into o2n. It now ramps every source from zero over 3 ns and runs its one transient under uic with no kick. The bias start-up releases at 56.9 ns at tt and vcm then rings for another 250 ns, so the first window opens at 400 ns. In ``signoff sim signoff/txclock.toml osc --corner tt`` on commit 6a14be5 (schematic, bandgap npn13G2 with the kit's self-heating) the bench read settle_ns 317.7, range 2.5655 to 5.2131 GHz, smallest overlap 73.34% and pushing 25.39 %/V, against 2.5663 to 5.2140 GHz, 73.38% and 25.40 %/V from the operating-point start in CI on f994509. The run took 13.5 minutes, against 6.3 minutes at tt in that CI, because the 378 ns of added settling are integrated at the 5 ps step with the ring running. ss and ff were not run from the ramp on this tree. On an older tree the same deck took 13.4 and 19.2 minutes there, with settle_ns 312.3 and 260.7. In CI on a clean clone of b9e0897 the run at ff did not end within the bench's 30 minutes, with the machine shared by nine runs, so this deck is kept on branch starts2 and the tree keeps the operating-point start.
 
 Loop bench
 ----------
@@ -283,8 +285,8 @@ Where the bias block spends its settling time
 
    Three causes were found. The core loop rings at about 8 MHz after the kick releases (ibias_vtoi peaks at 86, 59 and 118 uA against 51, 46 and 57 uA), because the gate line's pole, about 3.5 pF of mirror gates on the 50 uA diode, lies close to the loop's crossover. The two pump current loops ring at 10 to 20 MHz for 200 to 700 ns, because their pass gates (0.5 pF) hang on a diode of a sixth of the pass current, and the ringing kicks back through the amplifiers' input gates onto vref and the shared ladder, so vcm_ref and vcm follow it. The window ladder is a plain RC of about 38 ns (7.75 kOhm on 4 pF at vwin_hi) and needs about 8 time constants to come within 0.2 mV.
 
-Settling after a supply ramp shortened, not yet 100 ns (open)
-   The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. While the kick is on, a small nmos on t (xkg) also pulls the gate line, so the core starts sooner and overshoots less. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.01 V at ff after the ramp (0.81 V before), still under 1.32 V.
+Settling after a supply ramp shortened, not yet 100 ns (held back)
+   The repair below is kept on branch bias2 and is not in this tree. With it the dcc bench, which still takes an operating point, found none for its ring deck at any corner or sample in CI on a clean clone of b9e0897, and on the tree before it the same bench had run at ff. It returns once the dcc bench starts from a ramp. The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. While the kick is on, a small nmos on t (xkg) also pulls the gate line, so the core starts sooner and overshoots less. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.01 V at ff after the ramp (0.81 V before), still under 1.32 V.
 
    The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit cde1e28 (schematic) give:
 
@@ -504,16 +506,16 @@ sg13_lv devices over 1.32 V at power-up (open)
 Benches started from a supply ramp
 ----------------------------------
 
-The bias, vwin, divider, codes, osc and pump benches and the ring and dcc block benches start from a 3 ns supply ramp under uic and ask for no operating point. The dcc, model and loop benches keep their operating-point start in this tree, because from the ramp the model bench took 37 minutes at tt on one ngspice and a dcc sample about 8 minutes, more than CI's time allows, and at ff the ramp-started dcc trim deck did not start (branch starts2). The pfd and pump cell benches keep their operating point, because their decks hold no ring, latch or bias block.
+The bias, vwin, divider and codes benches and the ring and dcc block benches start from a 3 ns supply ramp under uic and ask for no operating point. The osc, pump, dcc, model and loop benches keep their operating-point start in this tree. From the ramp the osc bench timed out at ff in CI, a pump sample took 5 to 13 minutes, the model bench 37 minutes at tt on one ngspice and a dcc sample about 8 minutes, more than CI's time allows, and at ff the ramp-started dcc trim deck did not start (branches pump2 and starts2). The pfd and pump cell benches keep their operating point, because their decks hold no ring, latch or bias block.
 
 Bias settles for about 300 ns after the ramp
-   A deck of the bias block alone with the osc bench's loads, run by hand from the ramp at each corner, releases the start-up kick at 35 ns (tt), 60 ns (ss) and 71 ns (ff). The core amplifier then overshoots, and vcm comes within 0.2 mV of its final value only at 310, 338 and 365 ns, the pump tap vref at up to 467 ns (ff). With its first window at 150 ns the osc bench at ss read band 0 at vi = 0.35 V 4% low (2.010 against 2.093 GHz). The first window now opens at 400 ns. The osc bench (schematic, commit a85b92a) then reads settle_ns = 292.6, 312.3 and 260.7 at tt, ss and ff, and its range, overlap and pushing agree with the earlier op-started runs to the printed digits: range 2.566, 2.093 and 3.165 GHz low and 5.213, 4.108 and 6.456 GHz high, smallest overlap 73.4, 59.4 and 79.2%, pushing 25.8, 22.3 and 29.4 %/V. The longer transient takes the bench from 6 to 9 minutes a corner to 15.3, 13.4 and 19.2 minutes on a machine loaded with eight runs. The settling time is the bias block's own. It was shortened later (Bias, Settling after a supply ramp shortened, not yet 100 ns), and the osc bench's first window still opens at 400 ns.
+   A deck of the bias block alone with the osc bench's loads, run by hand from the ramp at each corner, releases the start-up kick at 35 ns (tt), 60 ns (ss) and 71 ns (ff). The core amplifier then overshoots, and vcm comes within 0.2 mV of its final value only at 310, 338 and 365 ns, the pump tap vref at up to 467 ns (ff). With its first window at 150 ns the osc bench at ss read band 0 at vi = 0.35 V 4% low (2.010 against 2.093 GHz). The first window now opens at 400 ns. The osc bench (schematic, commit a85b92a) then reads settle_ns = 292.6, 312.3 and 260.7 at tt, ss and ff, and its range, overlap and pushing agree with the earlier op-started runs to the printed digits: range 2.566, 2.093 and 3.165 GHz low and 5.213, 4.108 and 6.456 GHz high, smallest overlap 73.4, 59.4 and 79.2%, pushing 25.8, 22.3 and 29.4 %/V. The longer transient takes the bench from 6 to 9 minutes a corner to 15.3, 13.4 and 19.2 minutes on a machine loaded with eight runs. The settling time is the bias block's own. A faster block is kept on branch bias2 (Bias, Settling after a supply ramp shortened, not yet 100 ns).
 
 Pump references stay off after a supply ramp
    From the ramp both pumps of the pump bench stay in a second, zero-current state at tt and ff, and start at ss. After 1.02 us at tt the integral pump's ibias input sits at 1.19 V against the bias block's output, its cascode gate prep at 0.25 V and its replica node nrep at 0.02 V. The bench's match run then reads no UP or DN current and the bench fails at tt and ff (commit 4b534be). The NMOS cascodes xnrefc and xncopyc take their gate from the PMOS replica feed xprepf, whose gate pgate is pulled down only through xncopyc, so neither side can turn on first. An operating point found the conducting state, which hid this. In a copy of the pump cell an NMOS follower from vdd to prep with its gate on ibias (w=0.3u l=1u) starts the loop while ibias sits high and is off in operation (ibias 0.28 V, prep 0.68 V at tt). With it an earlier version of the bench at tt gave integral_match_pct 1.36, zero_charge_skew_ps -2.14, ripple 0.306 and 0.539 mV and ref_spur_dbc -61.55, against 1.20, -1.12, 0.314, 0.525 and -61.56 from the op-started bench. That version ramped the ring's own rails only after the bias had settled and read band 5 1.1% fast (4.399 against 4.352 GHz), so the ring run now ramps with everything else. The follower was dropped for a start-up device beside xncopyc (Charge pump, References without current after a supply ramp). At ss, where the pumps started without either, the bench gives integral_match_pct 1.46, zero_charge_skew_ps -22.93, ripple 0.242 and 0.858 mV and ref_spur_dbc -63.91 in 14.7 minutes.
 
 No restart from a power-up's last point
-   A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. At first every pump bench run was therefore its own transient from the ramp and waited 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay. The pump bench now restarts its later runs with an .ic on every node and no uic, so that ngspice holds every node at the power-up's value and solves only the internal nodes, and each restarted run checks that its bias nodes have not moved.
+   A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. At first every pump bench run was therefore its own transient from the ramp and waited 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay. The pump bench of branch pump2 restarts its later runs with an .ic on every node and no uic, so that ngspice holds every node at the power-up's value and solves only the internal nodes, and each restarted run checks that its bias nodes have not moved.
 
 Ring block bench in one transient
    The ring bench took an operating point, DC sweeps of the converter and 27 transients of 22 ns, each from its own operating point. It now runs one transient from the ramp that steps band, vi and vp with 8-cycle windows, in 1.2 minutes at tt against 3.1. Its first window at 30 ns came too early, with settle_ns = 29.1 at tt. At 50 ns it read settle_ns 42.4, 39.9 and 40.0 at tt, ss and ff, so the window now opens at 60 ns (settle_ns 45.7 at tt, ss and ff not rerun). At tt the figures agree with the earlier ones within 0.12% (fmin 2.411 against 2.413 GHz, fmax 4.735 against 4.741 GHz, the 8-cycle window against 40 cycles) and the converter currents within 0.01%.
