@@ -297,7 +297,11 @@ def settle_deck(oscillator, vi0, stop, name):
     # the first feedback edge comes START_ERROR after the first reference edge
     first_ref = 10e-9
     phase = -2 * np.pi * (first_ref + START_ERROR) / PERIOD
-    return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {DIVIDE}")
+    # Gear, not trap: under trap this deck stopped at a reference edge near 1.1 us on a
+    # Newton failure in the bandgap's npn13G2, which runs without self-heating. Its ring
+    # is the fitted stand-in, so no ring frequency is integrated here.
+    head = deck_head(f"loop bench settling run, fitted ring and dividers, N = {DIVIDE}")
+    return (head.replace("method=trap", "method=gear")
             + supplies() + bias_block() + reference(first_ref - 0.3e-9)
             + held_until(first_ref - 3e-9) + level("filter_hold", 0)
             + bias_sinks(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])

@@ -196,7 +196,7 @@ Settling extension lost the oscillator fit
    In the repaired bench the settling loop stored its tail fit under the same name as the fitted oscillator it had been given. Whenever a run left more than 1 ps of tail, the extended deck was then written from the tail fit, and the bench stopped with a TypeError (seen at ss in an earlier run of that bench). The two now have their own names. None of the tt and ff runs of the bench needed an extension, so the extended path has not run since.
 
 Settling run stopped at 1.08 us in the bandgap diode
-   In CI on a clean clone of f994509 the settling run at tt (fitted ring, transistor pumps, filter, converter and bias block) stopped at 1.082 us with a time step too small in xbias.xq1, while every node of the bias block stood within 0.1 mV. The same deck run by hand stopped at the same point, at a reference edge, and without its 10 GOhm shunts at 1.178 us. Under gear it ran to 2.6 us. The step that failed is a Newton failure, not a truncation limit: the time step fell from 50 ps to 6 x 10^-23 s within a few tries, and in the saved run only the diode's internal collector and substrate nodes moved, by under 0.1 uV. The bandgap's npn13G2 then ran with the kit's self-heating switched off (selft = 0), which was only there to get operating points from a cold guess (Operating point at ss and ff). With the kit's self-heating back on, the same deck under trap ran to 2.6 us in 4.8 minutes. The nine transistors of the core now keep the kit's self-heating. Why the VBIC model with no thermal resistance fails to converge there was not traced further.
+   In CI on a clean clone of f994509 the settling run at tt (fitted ring, transistor pumps, filter, converter and bias block) stopped at 1.082 us with a time step too small in xbias.xq1, while every node of the bias block stood within 0.1 mV. The same deck run by hand stopped at the same point, at a reference edge, and without its 10 GOhm shunts at 1.178 us. Under gear it ran to 2.6 us. The step that failed is a Newton failure, not a truncation limit: the time step fell from 50 ps to 6 x 10^-23 s within a few tries, and in the saved run only the diode's internal collector and substrate nodes moved, by under 0.1 uV. The bandgap's npn13G2 then ran with the kit's self-heating switched off (selft = 0), which was only there to get operating points from a cold guess (Operating point at ss and ff). With the kit's self-heating back on, the same deck under trap ran to 2.6 us in 4.8 minutes, and the loop bench then ran at tt. But in CI on a clean clone of c4825e6 the osc bench, which still takes an operating point, found none at tt with self-heating on in the core (time step too small on the initial time point in xbias.xq1), while the dcc, pump, model and codes benches ran. The core therefore keeps selft = 0 until the osc bench starts from a ramp, and the settling run, whose ring is the fitted stand-in, now integrates with gear. Why the VBIC model with no thermal resistance fails to converge under trap was not traced further.
 
 Top compared with the model's own static phase
    The top's late and early runs were compared with the model's response to one 15 ps step. That response also carries the model's static phase, which the model reaches from zero error as it settles (-15.7 ps at ss, from its pump tables), while the top's half difference has its common part taken out. At ss this alone read 50.5% of the step: at cycle 10 the model's step response was at -0.5 ps and the model's own half difference at 7.0 ps. The model is now run late and early as the top is, and its half difference is compared. On the ss runs of the loop bench at commit 8395428 (schematic) the top's half difference went from 14.94 to 7.08 ps over ten cycles and the model's from 14.94 to 6.99 ps, 2.09% of the step at most. The pump currents, filter and ring gain handed to the model were not the cause.

@@ -10,15 +10,18 @@ xls_p1 enb_hv en_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1     $ weak cross-cou
 xls_p2 en_hv enb_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1     $ same as xls_p1
 
 * current-mode bandgap core
-xq1 qa qa vss vss npn13G2 Nx=1                        $ unit emitter of the 8:1 pair
-xq2_1 qc qc vss vss npn13G2 Nx=1                        $ eight units against xq1 for 54 mV of dVbe
-xq2_2 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
-xq2_3 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
-xq2_4 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
-xq2_5 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
-xq2_6 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
-xq2_7 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
-xq2_8 qc qc vss vss npn13G2 Nx=1                        $ part of the eight-unit emitter
+* The core's npn13G2 run with the kit's self-heating switch off (selft=0), because that
+* network can return NaN on ngspice's first Newton step (Design failures). Each device
+* dissipates under 10 uW, which heats it by about 0.1 K through its 11 kK/W.
+xq1 qa qa vss vss npn13G2 Nx=1 selft=0                        $ unit emitter of the 8:1 pair
+xq2_1 qc qc vss vss npn13G2 Nx=1 selft=0                        $ eight units against xq1 for 54 mV of dVbe
+xq2_2 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
+xq2_3 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
+xq2_4 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
+xq2_5 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
+xq2_6 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
+xq2_7 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
+xq2_8 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
 xr1 qb qc vss rppd w=1u l=49.75u                                 $ dVbe over 12.8 kOhm sets 4.2 uA PTAT
 xr3a qa vss vss rppd w=1u l=324.8u                               $ 6.5 times xr1, flattens the ladder from -40 to 125 C
 xr3b qb vss vss rppd w=1u l=324.8u                               $ matches xr3a
