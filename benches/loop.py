@@ -297,11 +297,7 @@ def settle_deck(oscillator, vi0, stop, name):
     # the first feedback edge comes START_ERROR after the first reference edge
     first_ref = 10e-9
     phase = -2 * np.pi * (first_ref + START_ERROR) / PERIOD
-    # Gear, not trap: under trap this deck stopped at a reference edge near 1.1 us on a
-    # Newton failure in the bandgap's npn13G2, which runs without self-heating. Its ring
-    # is the fitted stand-in, so no ring frequency is integrated here.
-    head = deck_head(f"loop bench settling run, fitted ring and dividers, N = {DIVIDE}")
-    return (head.replace("method=trap", "method=gear")
+    return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {DIVIDE}")
             + supplies() + bias_block() + reference(first_ref - 0.3e-9)
             + held_until(first_ref - 3e-9) + level("filter_hold", 0)
             + bias_sinks(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
@@ -312,6 +308,10 @@ def settle_deck(oscillator, vi0, stop, name):
               f"divide={DIVIDE}\n"
               f".ic v(vi)={vi0:.6f} v(vp)={VCM:.6f} "
               f"v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
+              # Gear, not trap: under trap this deck stopped at a reference edge near 1.1 us on
+              # a Newton failure in the bandgap's npn13G2, which runs without self-heating. The
+              # ring here is the fitted stand-in, and this line comes after the aids' options.
+              ".option method=gear\n"
               ".control\nset num_threads=1\nsave v(ref) v(fb) v(vi) v(vp)\n"
               f"tran 5p {stop:.4e} 0 50p\n"
               f"wrdata {name}.txt v(ref) v(fb) v(vi) v(vp)\n"

@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 58016ef, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 95104e8, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -39,39 +39,39 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - osc bench, schematic
    * - supply pushing, band 3, vcc within 25 mV (%/V)
      - at most 1.75 (own row)
-     - 25.9
-     - 22.3
+     - 25.4
+     - 21.9
      - 29.3
      - osc bench, schematic
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
-     - 49.39 to 50.62
-     - 49.06 to 50.94
-     - 49.45 to 50.55
+     - 49.56 to 50.44
+     - 49.28 to 50.72
+     - 49.56 to 50.44
      - dcc bench, schematic, mismatch
    * - duty before trim, 5 samples (%)
      - reported
-     - 47.20 to 52.80
-     - 46.22 to 53.78
-     - 47.58 to 52.42
+     - 48.63 to 51.37
+     - 46.81 to 53.19
+     - 48.88 to 51.12
      - dcc bench, schematic, mismatch
    * - duty at trim codes 0 and 63, 5 samples (%)
      - reported
-     - 40.8 to 45.1, 57.0 to 60.3
-     - 35.9 to 41.7, 59.9 to 65.6
-     - 43.6 to 46.7, 55.4 to 57.9
+     - 40.0 to 43.3, 56.1 to 59.2
+     - 34.2 to 39.3, 57.9 to 64.0
+     - 43.3 to 45.4, 55.0 to 57.2
      - dcc bench, schematic, mismatch
    * - reference spur, 5 samples (dBc)
      - at most -35
-     - -62.2 to -58.8
-     - -64.3 to -60.5
-     - -60.4 to -56.8
+     - -76.6 to -68.7
+     - -76.3 to -73.5
+     - -71.3 to -63.9
      - pump bench, schematic, mismatch
    * - integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms)
      - at most 6 (4.5 stretch)
-     - 38.98
-     - 43.01
-     - 32.28
+     - 39.12
+     - 43.18
+     - 32.37
      - model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
@@ -140,7 +140,7 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck needed a held start in all five samples of that run, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.94% at ss (sample 2, corrector 50.25%).
+The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck takes a held start in every sample, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.72% at ss.
 
 Random jitter is far over its limit, and Random jitter below gives it by source. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -194,9 +194,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - ss
      - ff
    * - Total
-     - 38.98
-     - 43.01
-     - 32.28
+     - 39.12
+     - 43.18
+     - 32.37
    * - Ring
      - 8.12
      - 10.61

@@ -25,19 +25,19 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 58016ef, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 95104e8, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
 | range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.166 | osc bench, schematic |
 | range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic |
 | band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.4 | 59.3 | 79.1 | osc bench, schematic |
-| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.9 | 22.3 | 29.3 | osc bench, schematic |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch |
-| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch; missed, gates nothing |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 | 47.58 to 52.42 | dcc bench, schematic, mismatch |
-| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 | -60.4 to -56.8 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 38.98 | 43.01 | 32.28 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner |
+| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.4 | 21.9 | 29.3 | osc bench, schematic |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.56 to 50.44 | 49.28 to 50.72 | 49.56 to 50.44 | dcc bench, schematic, mismatch |
+| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.56 to 50.44 | 49.28 to 50.72 | 49.56 to 50.44 | dcc bench, schematic, mismatch; missed at ss, gates nothing |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.63 to 51.37 | 46.81 to 53.19 | 48.88 to 51.12 | dcc bench, schematic, mismatch |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -68.7 | -76.3 to -73.5 | -71.3 to -63.9 | pump bench, schematic, mismatch |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.12 | 43.18 | 32.37 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
@@ -51,7 +51,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
 
-At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample.
+At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.0 to 43.3% and 56.1 to 59.2% at tt, 34.2 to 39.3% and 57.9 to 64.0% at ss, and 43.3 to 45.4% and 55.0 to 57.2% at ff, so it covers the untrimmed spread of every sample.
 
 The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is their common part, fitted as a constant plus a share of the half difference. model_agreement is the worse of two comparisons with the loop model fitted at the same corner: the model run 15 ps late and early against the top's half difference, and a 1 ns phase step against the settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
