@@ -61,24 +61,19 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Wall time
 
-The whole of `.ci/run` on a clean clone of commit 58016ef with an empty HOME took 67.7 minutes (4060 s) on the 8 cores, with nothing else running: the spec check 56.6 minutes and the faults check 10.6. That is inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the spec check's length: it started about 9 minutes in and took 38.2 to 47.5 minutes a corner. The run of a6deace, before the model bench made the jitter estimate, took 55.4 minutes.
+The whole of `.ci/run` has not run to its end on this tree. On a clean clone of commit 95104e8 with an empty HOME it ran every bench of the spec check, and every one gave its figures except the loop bench, whose settling run at each corner stopped the bench on a wrong option line, 27 minutes into a corner (fixed in the next commit; the loop rows of the table come from `signoff sim` runs of the fixed bench, below). That run was stopped there, 43 minutes in, so the faults check did not run. The last whole run, on commit 58016ef, took 67.7 minutes (4060 s) on the 8 cores, the spec check 56.6 minutes and the faults check 10.6, inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the length: in the run of 95104e8 it started 11 minutes in, and its band search and ring fit took 13.1, 11.8 and 15.3 minutes and the probe 11.9, 13.8 and 14.0 at tt, ss and ff.
 
-Wall time of each bench in minutes in the run of 58016ef, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own).
+Wall time of each bench in minutes in the run of 95104e8, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own). The loop line comes from the run of 58016ef.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| codes | 6.5 | 6.0 | 7.5 |
-| dcc | 2.0 to 3.0 a sample | 2.6 to 2.8 a sample | 2.2 to 2.4 a sample |
+| codes | 8 | 8 | 9 |
+| dcc | 2.5 to 3.4 a sample | 2.5 to 4.3 a sample | 2.4 to 2.8 a sample |
 | logic | 0.3 |  |  |
-| loop | 38.2 | 39.3 | 47.5 |
-| model | 11.1 | 12.3 | 14.3 |
-| osc | 6.8 | 6.0 | 8.6 |
-| pump | 1.1 to 1.5 a sample | 1.2 to 1.4 a sample | 1.5 to 2.3 a sample |
-| faults: band_bits_reversed (osc) | 6.9 | 6.3 | 8.2 |
-| faults: ripple_capacitor_large (model) | 8.0 | 8.9 | 10.5 |
-| faults: band_search_direction (logic) | 0.5 |  |  |
-
-The loop bench's stages in that run: band search and ring fit 10.8, 9.7 and 14.3 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 13.2, 15.2 and 14.3, and the late and early runs side by side 14.2, 14.4 and 18.9. The model bench's jitter estimate takes about 3 minutes of it at each corner when run alone (`signoff sim`).
+| loop (58016ef) | 38.2 | 39.3 | 47.5 |
+| model | 13.1 | 14.4 | 15.6 |
+| osc | 8 | 8 | 10 |
+| pump | 1.2 to 2.0 a sample | 1.3 to 1.5 a sample | 1.8 to 3.0 a sample |
 
 ## Layout of the repository
 
