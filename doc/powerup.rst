@@ -216,4 +216,10 @@ At ff, on the merged tree, 196 devices exceed 1.32 V in the first 150 ns, most o
 
 **Supply currents.** vcc draws 18.0 mA at tt and 10.4 mA at ss as the bias comes on, against about 5 and 6 mA once settled. vdd peaks at 3.7 mA at tt and 4.4 mA at ss.
 
-**vcm_ref.** On the tree before the repair vcm_ref peaked at 1.267 V at tt and 0.945 V at ss. 1.050_TEXT
+**vcm_ref.** On the tree before the repair vcm_ref peaked at 1.267 V at tt and 0.945 V at ss. On the merged tree at ff it peaked at 1.050 V.
+
+Run with the faster bias block
+------------------------------
+
+A fourth run at ss went out to the end of the bias wait on a tree with the faster-settling bias block and the pump cell's start-up device (branch pw, commit 1c04049, made from the bias block of branch bias2; schematic, ``signoff sim signoff/txclock.toml powerup --corner ss``). The bias outputs came within 2 mV of their final values 81 to 132 ns after enable (ibias_vtoi 81 ns, ibias_i 132 ns), vcm at 161 ns, vp at 159 ns and ictl at 621 ns. vi still ended 13.3 mV under vcm, and an exponential through its last 200 ns comes within 2 mV at 1555 ns after enable, as before the repair, so the hold switches and not the bias set it. The first prescaler edge came at 40.6 ns, fb4 at 47.8 ns and the ring's steady swing at 51.2 ns. vcc peaked at 7.91 mA and vdd at 3.32 mA. 41 of the IP's 557 sg13_lv devices saw more than 1.32 V, the worst 1.645 V on the ring's off band switches for 376 to 422 ns (M5), 1.48 V on two pmos loads of the window comparators for 5 ns and up to 1.40 V on the counters' dynamic nodes. The tt and ff runs of that tree were stopped before the end and give no figures.
+
