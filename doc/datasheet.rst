@@ -148,7 +148,7 @@ Random jitter is far over its limit, and Random jitter below gives it by source.
 How the figures are defined
 ---------------------------
 
-static_phase_ps comes from the late and early runs on the analog top described below. Both runs carry the same start transient and the same static phase, so their common part, half their sum cycle by cycle, is fitted as a constant plus a share of their half difference, and the constant is the static phase. For example, at tt the common part moves from -0.8 to -6.8 ps over the ten cycles while the half difference decays from 15 to 5 ps, and the fit gives about -10.5 ps once the start has died away. model_error_pct is the worse of two comparisons with the loop model fitted at the same corner. The first starts the settling run, in which the ring and dividers are an oscillator model fitted at the corner, with a 1 ns phase error and takes the largest difference from the model's response to the same step, cycle by cycle. The second runs the model 15 ps late and 15 ps early, as the top is run, and takes the largest difference between the model's half difference and the top's, as a share of the 15 ps. The oscillator fitted for the settling run comes from ring runs that wait out the ring's start (45 ns, with its last two 10 ns windows within 100 ppm) and then step vi and vp, reading each setting 18 ns after its step.
+static_phase_ps comes from the late and early runs on the analog top described below. Both runs carry the same start transient and the same static phase, so their common part, half their sum cycle by cycle, is fitted as a constant plus a share of their half difference, and the constant is the static phase. For example, at tt the common part moves from -4.1 to -7.8 ps over the ten cycles while the half difference decays, and the fit gives -10.16 ps once the start has died away (signoff sim of the loop bench on 308f855). model_error_pct is the worse of two comparisons with the loop model fitted at the same corner. The first starts the settling run, in which the ring and dividers are an oscillator model fitted at the corner, with a 1 ns phase error and takes the largest difference from the model's response to the same step, cycle by cycle. The second runs the model 15 ps late and 15 ps early, as the top is run, and takes the largest difference between the model's half difference and the top's, as a share of the 15 ps. The oscillator fitted for the settling run comes from ring runs that wait out the ring's start (45 ns, with its last two 10 ns windows within 100 ppm) and then step vi and vp, reading each setting 18 ns after its step.
 
 The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 30.1 ns at tt, 52.5 ns at ss and 47.0 ns at ff in the CI run of 58016ef, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
 
