@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 58016ef, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 95104e8, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -39,39 +39,39 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - osc bench, schematic
    * - supply pushing, band 3, vcc within 25 mV (%/V)
      - at most 1.75 (own row)
-     - 25.9
-     - 22.3
+     - 25.4
+     - 21.9
      - 29.3
      - osc bench, schematic
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
-     - 49.39 to 50.62
-     - 49.06 to 50.94
-     - 49.45 to 50.55
+     - 49.56 to 50.44
+     - 49.28 to 50.72
+     - 49.56 to 50.44
      - dcc bench, schematic, mismatch
    * - duty before trim, 5 samples (%)
      - reported
-     - 47.20 to 52.80
-     - 46.22 to 53.78
-     - 47.58 to 52.42
+     - 48.63 to 51.37
+     - 46.81 to 53.19
+     - 48.88 to 51.12
      - dcc bench, schematic, mismatch
    * - duty at trim codes 0 and 63, 5 samples (%)
      - reported
-     - 40.8 to 45.1, 57.0 to 60.3
-     - 35.9 to 41.7, 59.9 to 65.6
-     - 43.6 to 46.7, 55.4 to 57.9
+     - 40.0 to 43.3, 56.1 to 59.2
+     - 34.2 to 39.3, 57.9 to 64.0
+     - 43.3 to 45.4, 55.0 to 57.2
      - dcc bench, schematic, mismatch
    * - reference spur, 5 samples (dBc)
      - at most -35
-     - -62.2 to -58.8
-     - -64.3 to -60.5
-     - -60.4 to -56.8
+     - -76.6 to -68.7
+     - -76.3 to -73.5
+     - -71.3 to -63.9
      - pump bench, schematic, mismatch
    * - integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms)
      - at most 6 (4.5 stretch)
-     - 38.98
-     - 43.01
-     - 32.28
+     - 39.12
+     - 43.18
+     - 32.37
      - model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
@@ -114,19 +114,19 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - 1.03
      - 1.56
      - 2.07
-     - loop bench, settling run (ring and dividers fitted)
+     - loop bench, late and early runs on the analog top
    * - both supplies in lock (mW)
      - at most 35 at tt
      - 19.8
      - 16.3
      - 23.9
      - loop bench, late and early runs on the analog top
-   * - model against the settling run, 1 ns step (% of the step)
+   * - model against the settling run (1 ns step) and the top (15 ps late and early), worse of the two (% of the step)
      - at most 20
      - 2.97
      - 4.48
      - 4.40
-     - loop bench, model fitted at the corner against the settling run
+     - loop bench, model fitted at the corner against the settling run and the top
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0
@@ -140,7 +140,7 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck needed a held start in all five samples of that run, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.94% at ss (sample 2, corrector 50.25%).
+The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck takes a held start in every sample, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.72% at ss.
 
 Random jitter is far over its limit, and Random jitter below gives it by source. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -148,7 +148,7 @@ Random jitter is far over its limit, and Random jitter below gives it by source.
 How the figures are defined
 ---------------------------
 
-The loop bench starts its settling run with a 1 ns phase error and takes static_phase_ps as the magnitude of the mean error at the PFD's pins over the last ten reference cycles. The model's agreement (model_error_pct) is defined as the largest difference, cycle by cycle, between that run's phase error and the error of the loop model fitted at the same corner and given the same 1 ns step, as a share of the step. The loop bench prints it at every corner. The oscillator fitted for the settling run comes from ring runs that wait out the ring's start (45 ns, with its last two 10 ns windows within 100 ppm) and then step vi and vp, reading each setting 18 ns after its step.
+static_phase_ps comes from the late and early runs on the analog top described below. Both runs carry the same start transient and the same static phase, so their common part, half their sum cycle by cycle, is fitted as a constant plus a share of their half difference, and the constant is the static phase. For example, at tt the common part moves from -4.1 to -7.8 ps over the ten cycles while the half difference decays, and the fit gives -10.16 ps once the start has died away (signoff sim of the loop bench on 308f855). model_error_pct is the worse of two comparisons with the loop model fitted at the same corner. The first starts the settling run, in which the ring and dividers are an oscillator model fitted at the corner, with a 1 ns phase error and takes the largest difference from the model's response to the same step, cycle by cycle. The second runs the model 15 ps late and 15 ps early, as the top is run, and takes the largest difference between the model's half difference and the top's, as a share of the 15 ps. The oscillator fitted for the settling run comes from ring runs that wait out the ring's start (45 ns, with its last two 10 ns windows within 100 ppm) and then step vi and vp, reading each setting 18 ns after its step.
 
 The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD from its start (pfd_hold) until the ring has settled, which took 30.1 ns at tt, 52.5 ns at ss and 47.0 ns at ff in the CI run of 58016ef, then releases it with the reference 15 ps late in one run and 15 ps early in the other, and runs ten reference cycles. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. For example, at tt the half difference falls from 15.0 to 5.2 ps over the ten cycles, which gives 65.3%. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, because Newton finds none with the deck's 10 GOhm there (Design failures, Analog top without an operating point at ss).
 
@@ -163,7 +163,7 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
    * - Step
      - Cycles
      - Time (us)
-   * - Bias wait after reset (window references settle in 0.18 to 0.28 us, pump currents within 0.9 us)
+   * - Bias wait after reset (bias testbench: window references, vcm and pump currents settle within 0.35 us after enable at every corner and crossing; the power-up bench at ss ended the wait with vi 13.2 mV short of vcm)
      - 128
      - 1.024
    * - Band search, four counts of 8 settling and 128 counting cycles
@@ -194,9 +194,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - ss
      - ff
    * - Total
-     - 38.98
-     - 43.01
-     - 32.28
+     - 39.12
+     - 43.18
+     - 32.37
    * - Ring
      - 8.12
      - 10.61
@@ -433,7 +433,7 @@ Blocks
      - CML 4/5 of npn13G2 latches clocked straight from the ring's tap
    * - cml2cmos
      - vcc, vdd
-     - CML to CMOS converter for the counters
+     - CML to CMOS converter for the counters, its input level one Vbe above vss through a replica leg, legs opened and inputs held low while the bias is off
    * - counters
      - vdd
      - TSPC pulse-swallow program and swallow counters, fb retimed on clk
@@ -442,7 +442,7 @@ Blocks
      - two TSPC flops
    * - vwin
      - vdd
-     - two StrongARM comparators with NOR latches
+     - two StrongARM comparators with latches, the low one with a pmos input pair for 0.35 V of common mode
    * - dcc
      - vcc, vdd
      - CML offset stage with a 6-bit DAC, limiting stage with 6 by 11.3 um rppd loads, two-section RC averager on the limiting stage's output, preamplified StrongARM comparator

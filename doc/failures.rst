@@ -40,6 +40,53 @@ Lock windows before time zero
 V-to-I gain deck without an operating point in ss sample 2
    The pump bench took the converter's gains from two DC sweeps of two points each. In ss sample 2 the first sweep found no point at vi = 0.570 V (singular matrix at the internal base of the bandgap's xq2 units during gmin stepping, then NaN), although an operating point of the same deck at the same vi converged through dynamic gmin stepping in 2 s. A sweep run right after such an op failed the same way, and why the sweep's first point fails where the op converges was not traced. The deck now solves four operating points with alter, which gave the same gains to six digits as the sweeps in ss sample 1 (17.875 and 13.359 uA/V). In a signoff sim run of the pump bench at ss on commit 1fa6e39 every sample ran, and ref_spur read -64.3 to -60.5 dBc (-62.9 dBc in sample 2).
 
+References without current after a supply ramp
+   From a supply ramp both pumps' references stayed in a state with no current at tt and ff, and started only 1.1 to 1.6 us after the ramp at ss. The cascode gate prep comes from xprepf, whose gate pgate is pulled down only through xncopyc, whose gate is prep, so neither side turns on first, and ibias rises past its level to near vdd. An operating point had found the conducting state and hid this. A follower from vdd to prep with its gate on ibias (w=0.3u l=1u) was tried first. It started the loop only once ibias had risen to about 0.9 V, which at 10 mV/ns on the 2 pF of ibias came 40 to 80 ns after the bias current, so it was dropped.
+
+   The cell now has xnstart (w=4u l=1u) beside xncopyc, from pgate to ncopyd with its gate on ibias. While the references are stuck ncopyd sits at ground and xnstart sees all of ibias, so it pulls pgate down as soon as ibias overshoots. In operation it sees only ibias - ncopyd, about 60 mV, and carries 3.5 nA at tt, 6.9 nA at ss, 1.8 nA at ff, 0.5 nA slow cold and 19 nA fast hot with low supplies (mean of its current over the last 100 ns of the power-up, in a copy of the cell with a sense source), at most 0.09% of the 20 uA reference. With w=1u the references came on 6 to 16 ns later at tt.
+
+   The pump bench's power-up (``signoff sim signoff/txclock.toml pump --samples 0 --at startonly=1`` at each case, schematic, nominal sample, cell of commit c31ef00) takes a reference as on once its pgate has fallen halfway from vdd to its settled level. Both references come on within 14 ns of the bias block's current reaching ibias, and the start times are set by the bias block:
+
+   ==========================  ==============  ===========  ===========
+   Case                        bias current    pump_p on    pump_i on
+   ==========================  ==============  ===========  ===========
+   tt                          80.5 ns         88.5 ns      89.0 ns
+   ss                          123.4 ns        136.7 ns     136.8 ns
+   ff                          55.4 ns         60.7 ns      61.0 ns
+   slow cold                   104.2 ns        112.8 ns     115.0 ns
+   fast hot, low supplies      87.2 ns         91.4 ns      86.7 ns
+   fast hot, split supplies    73.9 ns         78.0 ns      73.9 ns
+   ==========================  ==============  ===========  ===========
+
+   Without xnstart the same run fails at tt (pgate 152 mV under vdd at 500 ns) and starts 190 ns after the bias current at ss. At ss the references cannot come on within 100 ns of the ramp, because the bias block's current itself arrives at 123 ns. The bench of branch pump2 prints these times (start_p_ns, start_i_ns and start_after_bias_ns) in every run. The cell with xnstart is in this tree, while the pump bench of this tree still takes an operating point (next note).
+
+Pump bench from a supply ramp (held back)
+   The pump bench took an operating point for each of its decks. On branch pump2 it powers up each netlist once a sample from a 3 ns supply ramp under uic and waits at least 500 ns before a figure, because the bias block's taps take up to 467 ns to settle. The lock netlist (bias, refbuf, PFD, both pumps, filter, vwin and the converter on the ring's tail input) powers up for 2 us with ref and fb low, the PFD in reset and the filter held at vcm. The ring netlist (bias, converter, ring and its loads) powers up with vi and vp at the lock point and then holds each a step either side of it for 20 ns, which gives the converter's gains. The search run, the lock runs and the ring run then start from their power-up's last point with an .ic on every node and without uic, so ngspice holds every node at its value and solves only the models' internal nodes. Each restarted deck keeps the power-up's devices line for line, so a mismatch sample draws the same values. The runs check this, because a bias node that has moved by more than 1 mV from the power-up's last point 0.9 ns into a restart fails the run (restart_step_mv and ring_restart_step_mv). The static match stays one run from the ramp.
+
+   Three things went wrong on the way. With a 500 ns power-up of the lock netlist the filter's hold switches had left vi 11 mV under vcm at tt and 85 to 120 mV under it at ss (the slow hold near vcm noted under Power-up), so the ss samples locked at vi 0.50 to 0.55 V and read zero_charge_skew_ps from -46.6 to -4.7 (signoff sim at ss on commit 77fb2d2). The lock netlist now powers up for 2 us, which leaves vi within 0.33 mV of vcm at ss (vi_start_mv, nominal sample) and costs about 20 s a sample. With a 0.5 ns step limit the ring's power-up stopped at 403 ns at tt (NaN in the npn13G2 temperature limiting of xring.xqt3), so it runs at 20 ps, which gives the converter's gains within 0.9% of a 5 ps run in less than half the time (50 ps was 3% off). The match run read the first DN point 0.3 uA low, because the source current rang from one time point to the next for 10 ns after the swap from UP to DN (6 uA about 20 uA under trap integration) and the averaging window cut into a step. Each hold now has a breakpoint 1.1 ns before its end, which ends the ringing, and the mean is taken over whole time steps.
+
+   At tt the figures agree with the operating-point start of the same tree and cell (``signoff sim signoff/txclock.toml pump --corner tt`` on commit 550c6d2 against the earlier bench, run by hand on this branch's cells with each sample's header, schematic). Both lock at the same vi:
+
+   ======================  ================  ================  ================  ================
+   Sample                  1                 2                 3                 4
+   ======================  ================  ================  ================  ================
+   vi at lock (V)          0.5850            0.5796            0.5688            0.6222
+   integral_match_pct      3.542 (3.524)     1.198 (1.226)     3.555 (3.466)     2.909 (2.836)
+   zero_charge_skew_ps     -18.02 (-18.05)   6.49 (6.37)       2.93 (2.86)       1.08 (0.97)
+   ripple_vi_mv            0.141 (0.141)     0.148 (0.147)     0.144 (0.143)     0.155 (0.154)
+   ripple_vp_mv            0.606 (0.596)     0.582 (0.560)     0.583 (0.558)     0.808 (0.779)
+   ring_ghz                4.323 (4.260)     4.148 (4.087)     4.451 (4.386)     4.857 (4.786)
+   ref_spur_dbc            -76.40 (-76.59)   -74.39 (-72.76)   -76.38 (-74.90)   -69.91 (-68.77)
+   ======================  ================  ================  ================  ================
+
+   The operating-point figures are in parentheses. Sample 5 was not run from an operating point. From the ramp the ring reads 1.5% faster in every sample, as the earlier ramp version of this bench did (4.399 against 4.352 GHz, 1.1%). The operating-point ring read 4.3509 GHz after 150 ns of settling against 4.3507 GHz after 20 ns, so the difference is not settling time. Its cause has not been traced. The gain is scaled to 4.0 GHz from the ring's own frequency, so the spur moves by less than 1.7 dB.
+
+   ``signoff sim signoff/txclock.toml pump`` on commit 550c6d2 (schematic, five mismatch samples a corner) meets the ref_spur row at every corner, with ref_spur_dbc from -76.4 to -69.9 at tt, -76.4 to -73.7 at ss and -71.5 to -64.9 at ff. The references came on at 88 to 91 ns at tt, 136 to 140 ns at ss and 61 to 62 ns at ff. At ss sample 1 the zero-charge point sits at -37.2 ps with vi at vcm (0.587 V), beyond the 25 ps static phase, with an integral match of 3.2%. The other samples read -11.4, -9.9, -4.1 and +3.9 ps. The restarts moved no bias node by more than 0.0001 mV in the lock runs and 0.1 mV in the ring run.
+
+   A sample takes 5.3 to 12.6 minutes of wall time (bench_minutes), and a corner of five samples took 712 s at tt, 653 s at ss and 758 s at ff with two ngspice runs at a time on a machine shared with other runs, against about 1.4 minutes a sample from the operating point. The ring's power-up (600 ns at a 20 ps step limit) is the longest run. When three corners shared the two runs, samples passed the bench's 15 minute limit and failed.
+
+   This form of the bench is kept on branch pump2 and is not in this tree. A sample took 5.3 to 12.6 minutes, against about 1.5 from an operating point, and in CI the fifteen samples come ahead of the loop bench, so the loop bench started about 25 minutes into the run of commit b9e0897 and the whole run would have gone well past 75 minutes. The ramp-started form waits for a shorter power-up (a faster bias block, below) or a bench that runs its samples in less time.
+
 Oscillator
 ----------
 
@@ -87,6 +134,9 @@ Band-bit fault outran its windows at ss
 
 Proportional gain left out of the osc bench
    The one-transient bench also stepped vp at three bands for alpha_p. With the longer waits above the run would have needed about 15 more ns, so those points were dropped. No row reads alpha_p, and the model bench fits its own from the converter's DC points. The transient is now about 200 ns long, and the bench still took 12.7, 11.4 and 15.1 minutes at tt, ss and ff in signoff sim runs, two of them side by side, over the 10 minutes aimed at.
+
+Osc bench from a supply ramp (held back)
+   The osc bench took its operating point with 10 GOhm shunts and a 1 mA start kick into o2n. It now ramps every source from zero over 3 ns and runs its one transient under uic with no kick. The bias start-up releases at 56.9 ns at tt and vcm then rings for another 250 ns, so the first window opens at 400 ns. In ``signoff sim signoff/txclock.toml osc --corner tt`` on commit 6a14be5 (schematic, bandgap npn13G2 with the kit's self-heating) the bench read settle_ns 317.7, range 2.5655 to 5.2131 GHz, smallest overlap 73.34% and pushing 25.39 %/V, against 2.5663 to 5.2140 GHz, 73.38% and 25.40 %/V from the operating-point start in CI on f994509. The run took 13.5 minutes, against 6.3 minutes at tt in that CI, because the 378 ns of added settling are integrated at the 5 ps step with the ring running. ss and ff were not run from the ramp on this tree. On an older tree the same deck took 13.4 and 19.2 minutes there, with settle_ns 312.3 and 260.7. In CI on a clean clone of b9e0897 the run at ff did not end within the bench's 30 minutes, with the machine shared by nine runs, so this deck is kept on branch starts2 and the tree keeps the operating-point start.
 
 Loop bench
 ----------
@@ -145,6 +195,18 @@ Late run without an operating point at ss
 Settling extension lost the oscillator fit
    In the repaired bench the settling loop stored its tail fit under the same name as the fitted oscillator it had been given. Whenever a run left more than 1 ps of tail, the extended deck was then written from the tail fit, and the bench stopped with a TypeError (seen at ss in an earlier run of that bench). The two now have their own names. None of the tt and ff runs of the bench needed an extension, so the extended path has not run since.
 
+Settling run stopped at 1.08 us in the bandgap diode
+   In CI on a clean clone of f994509 the settling run at tt (fitted ring, transistor pumps, filter, converter and bias block) stopped at 1.082 us with a time step too small in xbias.xq1, while every node of the bias block stood within 0.1 mV. The same deck run by hand stopped at the same point, at a reference edge, and without its 10 GOhm shunts at 1.178 us. Under gear it ran to 2.6 us. The step that failed is a Newton failure, not a truncation limit: the time step fell from 50 ps to 6 x 10^-23 s within a few tries, and in the saved run only the diode's internal collector and substrate nodes moved, by under 0.1 uV. The bandgap's npn13G2 then ran with the kit's self-heating switched off (selft = 0), which was only there to get operating points from a cold guess (Operating point at ss and ff). With the kit's self-heating back on, the same deck under trap ran to 2.6 us in 4.8 minutes, and the loop bench then ran at tt. But in CI on a clean clone of c4825e6 the osc bench, which still takes an operating point, found none at tt with self-heating on in the core (time step too small on the initial time point in xbias.xq1), while the dcc, pump, model and codes benches ran. The core therefore keeps selft = 0 until the osc bench starts from a ramp, and the settling run, whose ring is the fitted stand-in, now integrates with gear. Why the VBIC model with no thermal resistance fails to converge under trap was not traced further.
+
+Top compared with the model's own static phase
+   The top's late and early runs were compared with the model's response to one 15 ps step. That response also carries the model's static phase, which the model reaches from zero error as it settles (-15.7 ps at ss, from its pump tables), while the top's half difference has its common part taken out. At ss this alone read 50.5% of the step: at cycle 10 the model's step response was at -0.5 ps and the model's own half difference at 7.0 ps. The model is now run late and early as the top is, and its half difference is compared. On the ss runs of the loop bench at commit 8395428 (schematic) the top's half difference went from 14.94 to 7.08 ps over ten cycles and the model's from 14.94 to 6.99 ps, 2.09% of the step at most. The pump currents, filter and ring gain handed to the model were not the cause.
+
+Model fitted on a ring 6% slower than the top's (open)
+   At ss the model's band 6 runs at 3.644 GHz at vi 0.686 V, where the top's ring runs at the 3.875 GHz of lock, so the model locks at vi 0.887 V and reads a ring gain of 1.14 GHz/V, against 1.22 GHz/V from the loop bench's own ring runs. The model fit's ring deck puts 8 fF of route estimate on each of o1p, o1n, o2p and o2n, and the analog top and the loop bench's ring runs have none. Copies of the fit's deck at ss, band 6, vi 0.70 V, started from a supply ramp, ran at 3.6784 GHz with the caps and 3.9054 GHz without, at the same 44.46 uA of tail current 190 ns after the ramp. The fit's capacitors in place of the converter and output buffer made 0.05% of difference. The half difference agrees within 2.1% at ss all the same. With every band of the fitted model scaled by the 6.2% the model locks at vi 0.691 V with 1.23 GHz/V, near the top's, and the comparison reads 2.2%, so over ten cycles the ring gain hardly shows. The model's operating point is still not the top's. Either the top carries the route estimate as well or the fit drops it, and neither is done here.
+
+Static phase from the top
+   static_phase_ps now comes from the late and early runs on the analog top. Their common part is fitted as a constant plus a share of their half difference, because both runs carry the same start transient and in a linear loop it decays with the half difference. The constant is the static phase. On the ss runs at commit 8395428 the common part went from -0.8 to -11.4 ps over ten cycles and the fit gives -18.44 ps, with a misfit of 1.37 ps from the feedback period's four-cycle pattern. The settling run on the fitted ring read -0.07 ps at the same corner, so the row now sees the IP's own feedback path and the pumps at the top's vi. Ten cycles were enough for the fit at ss, where the half difference moved by 53% of its start.
+
 
 Bias
 ----
@@ -158,11 +220,188 @@ Start-up stuck
 vwin high comparator 19 mV off
    Kickback onto a 0.5 pF reference and a NAND latch whose load depended on its state. Half-size input pairs, 2 and 4 pF reference capacitors and a NOR latch behind inverters fixed it.
 
+Window references slow after enable
+   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering. The ladder draws 75 uA more from vcc (0.19 mW). This ladder was first taken out again because the whole top then found no operating point. No deck asks for one now, and it is back in the tree. In the bias testbench, which powers up from a supply ramp (signoff sim of commit 017c7fb, schematic), both references settle within 2 mV in 0.23 us at tt, 0.32 us at ss and 0.23 us at ff after an enable.
+
+Window references outside the control window
+   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window. The bias testbench reads vwin_lo 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it. The vwin testbench flags vi = 0.81 V high at ss.
+
+vwin low comparator dead when slow and cold
+   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of an earlier vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is 2 um. From a supply ramp the vwin testbench now sets vi_low at 0.33 and 0.34 V slow cold.
+
+Start-up kick drove vcm_ref over 1.32 V
+   At ff the start-up's kick device (1 by 1 um, gate on t at vcc) lifted the amplifier output cd2 to 1.35 V before the sense leg saw any core current, because the gate line is heavily loaded and follows late. Every mirror of the gate line then ran at about three times its current, and vcm_ref (0.25 pF) rose to 1.69 V after the supply ramp and to 1.72 V at a later enable. It stayed over 1.32 V for 11 ns, on the gate of the vcm buffer's sg13_lv input pair. Three repairs were run in the bias testbench (signoff sim, schematic):
+
+   #. The vcm ladder fed from vdd through the vdd bias line kept vcm_ref under vdd (1.11 V at ff), but the two extra mirrors moved vcm to 0.602, 0.585 and 0.630 V at tt, ss and ff. It was dropped.
+   #. A 0.5 by 4 um kick device (commit cc99763) charged cd2 slowly and kept vcm_ref at 0.87, 0.68 and 1.08 V at tt, ss and ff. The core then started late, about 130 ns after the ramp at tt and 220 ns at ss, and in a power-up of the analog top at tt vcm_ref had only begun to rise at 120 ns.
+   #. t is now clamped at two Vgs by two diode-connected sg13_hv_nmos, and a 4 by 1 um kick follows it (commit 017c7fb). cd2 rises quickly to about one Vgs of xmx and then only creeps, so the kick ends near the operating point.
+
+   With the clamp the highest vcm_ref is 0.91, 0.73 and 1.06 V at tt, ss and ff (1.29, 0.97 and 1.72 V with the old kick), and vwin_hi peaks at 0.81 V at ff (1.06 V before). vcm comes within 5 mV 0.22, 0.27 and 0.17 us after an enable (0.22, 0.25 and 0.20 us with the old kick). The vcm_ref_peak row holds this at every corner. A 150 ns power-up of the analog top from a supply ramp with uic (enable high, PFD held, no .ic, signoff sim of a hand-written deck on commit 017c7fb) ran without error at tt and ff. vcm_ref peaked at 0.91 V at tt (83 ns) and 1.05 V at ff (56 ns), and the ring ran at 2.99 and 3.88 GHz over the last 25 ns with vi still near 0 V. vcm was still settling at 150 ns (0.52 V at tt, 0.60 V at ff).
+
+vwin low flag dithers near its threshold (open)
+   On the slow ramp of the vwin testbench the pmos-input low comparator does not switch once. At tt vi_low first clears at vi = 0.350 V and then sets and clears again every few cycles until vi = 0.360 V, and at ff the band reaches 0.357 V. The testbench takes the last clearing as the trip point, so offset_lo reads 6.3 mV at tt and 5.6 mV at ff (0.6 mV slow cold, 0.9 mV at ss). The kickback on vwin_lo is 3.5 mV peak to peak at tt and 5.0 mV at ff, and it decays only partly within the 8 ns clock period (about 1.9 kOhm of ladder on 2 pF), so each decision moves the reference that the next one sees. Every step of the testbench is decided right. A larger vwin_lo capacitor is the fix to try.
+
+Pump current read through trap ringing
+   At ff the bias testbench read the proportional pump current 2.2% under its operating point 0.9 us after enable, and the current jumped to it when the vcm load step began. Every node of the current loop had settled. With the trapezoidal method the current of the measuring source rings from one time point to the next (39.9 and 43.9 uA about a mean of 41.88 uA at ff, 0.2 ns steps) and goes on until a breakpoint resets it, and the testbench had compared single time points with the operating point. The testbench now judges the currents averaged over each pair of time points. The pump current then comes within 2% in 0.24, 0.25 and 0.35 us after an enable at tt, ss and ff. After a pump code step the current loop rings for about 150 ns (up to 5 uA at ff 20 ns after the step), so each code of the sweep is held for 250 ns and read over its last 50 ns.
+
+Where the bias block spends its settling time
+   A ramp deck of the bias block alone with the bias testbench's loads (3 ns ramp of every source, enable high, code 4, disabled at 1.0 us and enabled again at 1.3 us, schematic, commit 8395428) gives the times below. Each is the last time an output or node is more than 0.2 mV (voltages) or 0.1% (currents, averaged over pairs of time points) from its value over 0.9 to 1.0 us. The kick is counted as released when t falls under 1 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - After the ramp (ns)
+        - tt
+        - ss
+        - ff
+      * - kick released
+        - 57
+        - 83
+        - 41
+      * - core (qb, cd2, g)
+        - 275, 260, 276
+        - 342, 327, 349
+        - 241, 230, 241
+      * - ibias_vtoi and the 100 uA outputs
+        - 274
+        - 341
+        - 241
+      * - vcm_ref, vcm
+        - 326, 332
+        - 370, 382
+        - 373, 377
+      * - vref
+        - 318
+        - 347
+        - 401
+      * - ibias_p, ibias_i
+        - 495, 384
+        - 472, 350
+        - 734, 616
+      * - vwin_lo, vwin_hi
+        - 318, 331
+        - 368, 393
+        - 254, 298
+
+   Three causes were found. The core loop rings at about 8 MHz after the kick releases (ibias_vtoi peaks at 86, 59 and 118 uA against 51, 46 and 57 uA), because the gate line's pole, about 3.5 pF of mirror gates on the 50 uA diode, lies close to the loop's crossover. The two pump current loops ring at 10 to 20 MHz for 200 to 700 ns, because their pass gates (0.5 pF) hang on a diode of a sixth of the pass current, and the ringing kicks back through the amplifiers' input gates onto vref and the shared ladder, so vcm_ref and vcm follow it. The window ladder is a plain RC of about 38 ns (7.75 kOhm on 4 pF at vwin_hi) and needs about 8 time constants to come within 0.2 mV.
+
+Settling after a supply ramp shortened, not yet 100 ns (held back)
+   The repair below is kept on branch bias2 and is not in this tree. With it the dcc bench, which still takes an operating point, found none for its ring deck at any corner or sample in CI on a clean clone of b9e0897, and on the tree before it the same bench had run at ff. It returns once the dcc bench starts from a ramp. The repair follows the causes above. The gate-line diode xmd grows from 4 to 24 units (300 uA, with xmx widened to keep its current density), which moves the gate line's pole well clear of the core loop. The core's compensation is now 0.35 pF in series with 6 kOhm instead of 1 pF, so the loop is faster and the zero damps the overshoot after the kick. With 0.5 pF alone the core still settled with a 12 ns tail after an undershoot. While the kick is on, a small nmos on t (xkg) also pulls the gate line, so the core starts sooner and overshoots less. The pump loops' gate diodes xdgp and xdgi are as wide as their pass devices, and their compensation is 0.5 pF in series with 6 kOhm, so they no longer ring onto vref. The window ladder runs at 400 uA through four strings of 4 um rppd (lengths trimmed by 0.9% for the width bias), which puts its time constant near 10 ns. The block draws 0.55 mA more from vcc and 45 uA more from vdd (power_mw 3.75 against 2.30 at tt). The settled currents and references move by less than 0.005%, except the pump currents, which move by up to 0.15% (32.949 against 32.999 uA at ss). Because the ladder now follows the gate line's overshoot faster, vwin_hi peaks at 1.01 V at ff after the ramp (0.81 V before), still under 1.32 V.
+
+   The bias testbench now prints settle_ramp_ns and settle_enable_ns, the last time at which any of the seven output currents is more than 0.1% or vcm, vwin_lo or vwin_hi more than 0.2 mV from its settled value, after the ramp and after the second enable. Runs of signoff sim on commit cde1e28 (schematic) give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - settle_ramp_ns
+        - settle_enable_ns
+        - vcm_ref_peak_v
+        - vwin_hi_peak_v
+      * - tt
+        - 92.9
+        - 93.7
+        - 0.737
+        - 0.920
+      * - ss
+        - 128.5
+        - 135.5
+        - 0.634
+        - 0.836
+      * - ff
+        - 79.5
+        - 78.4
+        - 0.833
+        - 1.006
+      * - slow cold
+        - 106.3
+        - 107.3
+        - 0.720
+        - 0.871
+      * - fast hot, low supplies
+        - 116.9
+        - 115.7
+        - 0.679
+        - 0.889
+      * - fast hot, split supplies
+        - 109.7
+        - 108.5
+        - 0.727
+        - 0.942
+      * - typical, slow passives
+        - 96.3
+        - 88.3
+        - 0.703
+        - 0.873
+      * - typical, fast passives
+        - 102.3
+        - 102.0
+        - 0.771
+        - 0.969
+
+   Before the repair the last output (ibias_p) came in at 495, 472 and 734 ns after the ramp at tt, ss and ff (ramp deck above). The kick releases at 30, 43 and 21 ns after the ramp (tt, ss, ff) and ibias_vtoi is within 0.1% at 76, 94 and 68 ns. At ss the last outputs are vcm and the window references. vcm follows vcm_ref through its buffer, which adds a settling of its own with a time constant near 8 ns at ss (90 ns after the ramp, vcm - vcm_ref is 14.8 mV against -2.9 mV settled). Note that a voltage band of 0.2 mV is 0.025 to 0.06% of the references, so the core current must settle about three times tighter than the 0.1% band of the currents before the references are in. These were tried and dropped: a tail of four units in the core amplifier (settled faster at ss but moved every current by 0.1 to 0.2%), a stronger start-up pull-up xpk (faster release, but ibias_vtoi peaked at 166 uA and vcm_ref at 1.22 V at ff), weaker clamp diodes or a stronger sense mirror in the start-up, the vcm ladder at 50 uA through two strings, 0.25 pF for the core, and 0.1 pF on vcm_ref and vref (slower, because the buffer's and the pump amplifiers' kickback then moves them more). A faster vcm buffer is the next step to try, but it must be checked with the loop filter's load on vcm.
+
+   The output noise did not rise. A .noise of the block with the testbench's loads (operating point from .nodeset at the ramp run's state at 990 ns, schematic, commits 8395428 and cde1e28) gives the figures below at 10 kHz, 100 kHz and 1 MHz. At ss the operating point of an earlier step of the repair (without xkg) was not found from its own state (NaN in an npn13G2 temperature limiting), while the final block's was.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ibias_vtoi before (pA/rtHz)
+        - ibias_vtoi after (pA/rtHz)
+        - vcm before (nV/rtHz)
+        - vcm after (nV/rtHz)
+      * - tt
+        - 92.9, 31.8, 17.0
+        - 92.9, 31.8, 16.9
+        - 1105, 378, 200
+        - 1105, 378, 199
+      * - ss
+        - 97.5, 33.8, 18.7
+        - 97.5, 33.8, 18.6
+        - 1308, 452, 247
+        - 1308, 452, 246
+      * - ff
+        - 89.1, 30.2, 15.8
+        - 89.1, 30.2, 15.7
+        - 945, 320, 166
+        - 945, 320, 166
+
+Pump outputs pulled under ground (open)
+   ibias_p and ibias_i float on their consumer diodes while disabled and while the pump loops start. When the pass gates gp and gi fall fast, the output devices' gate-drain capacitance pulls the outputs under ground. After an enable, sp jumps to vdd within 0.1 ns through the 0.13 um switches, and ibias_p reaches -0.65 V at ff for about 0.5 ns, so xoutp sees 1.91 V from drain to source (1.81 V before the settling repair). In the power-up from the ramp, xoutp sees 1.31, 1.15 and 1.42 V at tt, ss and ff (1.34, 1.17 and 1.47 V before, the last on xouti). These figures come from the ramp deck above with the testbench's diode loads. Every one over 1.32 V breaks the limit for an sg13_lv device. A slower switch, or a clamp that holds the outputs while the loops start, is the fix to try.
+
 Divider
 -------
 
-Sixth feedback edge after the end of the run at split supplies (open)
-   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted every N at 4 GHz and N = 26 at 5.1 GHz, but gave count_error 32 for N = 32 at 5.1 GHz. Its first feedback edge came at 9.0 ns, about one feedback period later than the edges of the low-supply run imply, so the sixth edge fell 0.17 ns after the run's end and the case read a count of zero. The same deck, cut to that case and run 64 input cycles longer by hand, counted 32.006 input cycles a period. The periods that the bench saw are right, and the miss is in the start. We have not traced why the counters start one period late there, and the converter's level at these supplies (cml2cmos_levels) is the first suspect. Running the bench one feedback period longer would tell a late start from a lost edge in every case. If the late start is the circuit's, a defined start for the counters at power-up is the fix to try.
+Level converter above vdd at high vcc
+   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
+
+Replica behind the legs during the supply ramp
+   The first replica had a follower of its own, with its base on the prescaler's output common mode through two 40 kOhm rppd and 25 fF. During a supply ramp with the bias present from the start, the replica's base lagged, its current came about 1 ns after the legs', and lp and ln followed the followers to 1.35 and 1.44 V at ss and -40 C (a deck of the prescaler and converter, ideal bias currents). The replica is now two pairs of the shift resistor's unit from the legs' switch outputs into the npn diode, so it carries the mean of the two legs' currents with no lag, and lp stays under 1.15 V during the same ramp.
+
+Tail starved by the folded bias
+   The folded bias mirrored 100 uA into a 2 um by 0.5 um pmos diode, which cannot carry it within 1.14 V at any corner (an operating point of the diode alone at 100 uA puts its drain below vss). The npn that pulls the current saturated with pb at 57 mV at ss and -40 C, and the tail ran 83 uA on average with its drain at 0.16 V (same deck as above). The pmos pair is now 16 um wide (Vsg 0.56 to 0.69 V at 100 uA over the corners) and the nmos mirror four times as wide as before.
+
+Oxide stress when the bias arrives late
+   In the analog top the bias reaches the converter only after the bias start-up (about 34 ns at tt). When the legs' switches then closed at once, their gate and well charge first pulled sp, sn and through the bypass caps lp and ln to 0.24 V below vss, and the closing legs then stepped lp and ln by about 1.2 V before the sinks drew current. amp, left floating, was pumped above vdd through xmn2. The largest voltage across an sg13_lv device reached 1.38 V on the top at tt and 1.45 V at ff in a deck of the prescaler and converter with the bias arriving at 10 ns. The switches' gates now follow the level shifter through 30 kOhm, and the pull-downs on lp and ln and an nmos park on amp let go about 4 ns after enable through 50 kOhm and 80 fF, behind an inverter of their own, because on enb that delay slowed the weak pull-up so much that a disabled converter switched its legs on. The same deck now reads at most 1.30 V (the clock output's overshoot above vdd at ff).
+
+Whole top without an operating point
+   With the first replica converter in the analog top, the loop bench's probe deck at tt found no operating point with any of its aids (NaN in the npn13G2 temperature limiting), so that converter was taken back. No deck with the top asks for an operating point any more, and the top starts from a supply ramp with uic (Starting a deck in the architecture). A transient of the top with this converter, ramped from zero with uic, the PFD held and enable high (a deck outside the benches, 150 ns at tt), ran without error: the bias released the converter at about 34 ns, the ring ran from 42 ns, and fb toggled from 39 ns with periods of 31 ring cycles from its fifth edge on, with fb4 toggling too. The largest voltage across an sg13_lv device of the converter was 1.27 V there. vi, preset to 0.58 V by an .ic, fell to 6 mV while the supplies were still low, so the ring ran at its lowest control (3.01 GHz at band 3). At ss the same deck also ran without error: fb toggled from 60 ns and the ring from 72 ns, the periods settled at 31 ring cycles, fb4 toggled, and the converter's largest sg13_lv voltage was 1.18 V.
+
+Ring stand-in above the ring's level
+   The divider testbench drove the prescaler from a source at 0.8 and 1.1 V under vcc, 300 mV a side with 30 ps edges. At ss and -40 C the ring's o2, at band 7 and 3.36 GHz with vi and vp at vcm, runs from 0.952 to 1.093 V under vcc (141 mV a side) with 109 ps from 10 to 90%, so the stand-in's high level sat 150 mV over the ring's. The testbench now powers up the bias block, vtoi and the ring in its first transient, takes o2's levels and edge time in the band nearest 4 GHz, and drives the divider from a source with those figures.
+
+Pulse stand-in stopped at ss and -40 C
+   With the ring's levels and a pulse of the ring's edge time (clamped to a quarter period), the divider testbench stopped at ss and -40 C with a time step too small in the prescaler's xqta at 32.4 ns of its first case. The stand-in is now a smooth wave, tanh(k sin) between the two levels with k set for the ring's 10 to 90% time, which sets no breakpoints.
+
+Miscount at 5.1 GHz slow cold with the ring's levels (open)
+   At ss and -40 C, with the stand-in at the ring's o2 levels (141 mV a side, 109 ps from 10 to 90%), the divider testbench counted N = 26 at 5.1 GHz as 24.996 input cycles a period, while every N at 4 GHz and N = 32 at 5.1 GHz counted right. The mc edge there comes 88 ps (0.45 input cycles) before the sampling edge at best, and the ring at this corner reaches about 4.1 GHz at most, so the case lies outside the loop's use. Whether the prescaler's swallow timing or its sensitivity to the smaller swing loses the cycle was not traced.
+
+Codes bench stopped at split supplies (open)
+   With this converter the codes bench at ff, 125 C, vdd 1.14 V and vcc 2.625 V counted N = 26 to 29, 31 and 32 within 0.005 input cycles, but its transient at N = 30 stopped with a time step too small in cml2cmos's replica diode xqdr at 11.32 ns, so the bench failed. 25 fF on the diode's node left the stop where it was, at the same time. A smooth stand-in in place of the pulse stopped N = 26 and 27 instead (xqdr at 9.9 ns, the prescaler's xqbias at 3.5 ns), so the pulse is kept. The cause is not found. The same bench at tt, ss and ff runs through with count_error 0.
+
+Sixth feedback edge after the end of the run at split supplies
+   The divider testbench at ff, 125 C, vdd 1.14 V and vcc 2.625 V gave count_error 32 for N = 32 at 5.1 GHz, because its first feedback edge came at 9.0 ns and the sixth fell after the end of the run, while every period it saw counted right. The first loop's converter put lp and ln above vdd there and squeezed the pair's tail. With the replica converter the first feedback edge of that case comes at 3.1 ns and it counts 31.993 input cycles a period (count_error 0.007 over the bench).
 
 Phase detector
 --------------
@@ -267,16 +506,16 @@ sg13_lv devices over 1.32 V at power-up (open)
 Benches started from a supply ramp
 ----------------------------------
 
-The ring and dcc block benches now start from a 3 ns supply ramp under uic and ask for no operating point. The osc and pump benches were run in that form too (figures below), but this tree keeps their operating-point start, because from the ramp the osc bench needs 13 to 19 minutes a corner and the pump bench 11 to 15 minutes a sample, more than CI's time allows. The pfd and pump cell benches keep their operating point, because their decks hold no ring, latch or bias block.
+The bias, vwin, divider and codes benches and the ring and dcc block benches start from a 3 ns supply ramp under uic and ask for no operating point. The osc, pump, dcc, model and loop benches keep their operating-point start in this tree. From the ramp the osc bench timed out at ff in CI, a pump sample took 5 to 13 minutes, the model bench 37 minutes at tt on one ngspice and a dcc sample about 8 minutes, more than CI's time allows, and at ff the ramp-started dcc trim deck did not start (branches pump2 and starts2). The pfd and pump cell benches keep their operating point, because their decks hold no ring, latch or bias block.
 
 Bias settles for about 300 ns after the ramp
-   A deck of the bias block alone with the osc bench's loads, run by hand from the ramp at each corner, releases the start-up kick at 35 ns (tt), 60 ns (ss) and 71 ns (ff). The core amplifier then overshoots, and vcm comes within 0.2 mV of its final value only at 310, 338 and 365 ns, the pump tap vref at up to 467 ns (ff). With its first window at 150 ns the osc bench at ss read band 0 at vi = 0.35 V 4% low (2.010 against 2.093 GHz). The first window now opens at 400 ns. The osc bench (schematic, commit a85b92a) then reads settle_ns = 292.6, 312.3 and 260.7 at tt, ss and ff, and its range, overlap and pushing agree with the earlier op-started runs to the printed digits: range 2.566, 2.093 and 3.165 GHz low and 5.213, 4.108 and 6.456 GHz high, smallest overlap 73.4, 59.4 and 79.2%, pushing 25.8, 22.3 and 29.4 %/V. The longer transient takes the bench from 6 to 9 minutes a corner to 15.3, 13.4 and 19.2 minutes on a machine loaded with eight runs. The settling time is the bias block's own and has not been shortened.
+   A deck of the bias block alone with the osc bench's loads, run by hand from the ramp at each corner, releases the start-up kick at 35 ns (tt), 60 ns (ss) and 71 ns (ff). The core amplifier then overshoots, and vcm comes within 0.2 mV of its final value only at 310, 338 and 365 ns, the pump tap vref at up to 467 ns (ff). With its first window at 150 ns the osc bench at ss read band 0 at vi = 0.35 V 4% low (2.010 against 2.093 GHz). The first window now opens at 400 ns. The osc bench (schematic, commit a85b92a) then reads settle_ns = 292.6, 312.3 and 260.7 at tt, ss and ff, and its range, overlap and pushing agree with the earlier op-started runs to the printed digits: range 2.566, 2.093 and 3.165 GHz low and 5.213, 4.108 and 6.456 GHz high, smallest overlap 73.4, 59.4 and 79.2%, pushing 25.8, 22.3 and 29.4 %/V. The longer transient takes the bench from 6 to 9 minutes a corner to 15.3, 13.4 and 19.2 minutes on a machine loaded with eight runs. The settling time is the bias block's own. A faster block is kept on branch bias2 (Bias, Settling after a supply ramp shortened, not yet 100 ns).
 
-Pump references stay off after a supply ramp (open)
-   From the ramp both pumps of the pump bench stay in a second, zero-current state at tt and ff, and start at ss. After 1.02 us at tt the integral pump's ibias input sits at 1.19 V against the bias block's output, its cascode gate prep at 0.25 V and its replica node nrep at 0.02 V. The bench's match run then reads no UP or DN current and the bench fails at tt and ff (commit 4b534be). The NMOS cascodes xnrefc and xncopyc take their gate from the PMOS replica feed xprepf, whose gate pgate is pulled down only through xncopyc, so neither side can turn on first. An operating point found the conducting state, which hid this. In a copy of the pump cell an NMOS follower from vdd to prep with its gate on ibias (w=0.3u l=1u) starts the loop while ibias sits high and is off in operation (ibias 0.28 V, prep 0.68 V at tt). With it an earlier version of the bench at tt gave integral_match_pct 1.36, zero_charge_skew_ps -2.14, ripple 0.306 and 0.539 mV and ref_spur_dbc -61.55, against 1.20, -1.12, 0.314, 0.525 and -61.56 from the op-started bench. That version ramped the ring's own rails only after the bias had settled and read band 5 1.1% fast (4.399 against 4.352 GHz), so the ring run now ramps with everything else. The follower is not in the pump cell. At ss, where the pumps start, the bench gives integral_match_pct 1.46, zero_charge_skew_ps -22.93, ripple 0.242 and 0.858 mV and ref_spur_dbc -63.91 in 14.7 minutes.
+Pump references stay off after a supply ramp
+   From the ramp both pumps of the pump bench stay in a second, zero-current state at tt and ff, and start at ss. After 1.02 us at tt the integral pump's ibias input sits at 1.19 V against the bias block's output, its cascode gate prep at 0.25 V and its replica node nrep at 0.02 V. The bench's match run then reads no UP or DN current and the bench fails at tt and ff (commit 4b534be). The NMOS cascodes xnrefc and xncopyc take their gate from the PMOS replica feed xprepf, whose gate pgate is pulled down only through xncopyc, so neither side can turn on first. An operating point found the conducting state, which hid this. In a copy of the pump cell an NMOS follower from vdd to prep with its gate on ibias (w=0.3u l=1u) starts the loop while ibias sits high and is off in operation (ibias 0.28 V, prep 0.68 V at tt). With it an earlier version of the bench at tt gave integral_match_pct 1.36, zero_charge_skew_ps -2.14, ripple 0.306 and 0.539 mV and ref_spur_dbc -61.55, against 1.20, -1.12, 0.314, 0.525 and -61.56 from the op-started bench. That version ramped the ring's own rails only after the bias had settled and read band 5 1.1% fast (4.399 against 4.352 GHz), so the ring run now ramps with everything else. The follower was dropped for a start-up device beside xncopyc (Charge pump, References without current after a supply ramp). At ss, where the pumps started without either, the bench gives integral_match_pct 1.46, zero_charge_skew_ps -22.93, ripple 0.242 and 0.858 mV and ref_spur_dbc -63.91 in 14.7 minutes.
 
 No restart from a power-up's last point
-   A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. Every pump bench run is therefore its own transient from the ramp and waits 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay.
+   A lock deck restarted under uic with an .ic on every node of its own power-up's last point stops at the first time point (time step too small in an npn13G2, xqref or xbias.xq1). So did the same deck with only the top-level nets, or without the thermal nodes. The kit's OSDI devices have internal nodes (1354 in the lock deck, named with '#') that an .ic cannot reach, so they start at zero beside terminals at their settled voltages. At first every pump bench run was therefore its own transient from the ramp and waited 500 ns before its first figure. With the lock runs' 10 and 20 ps steps this makes the bench about 11 minutes a sample at tt, against about 1 minute before. A 200 ps step for the lock run was tried and moved the charge per cycle by 0.02 to 0.35 fC, so the steps stay. The pump bench of branch pump2 restarts its later runs with an .ic on every node and no uic, so that ngspice holds every node at the power-up's value and solves only the internal nodes, and each restarted run checks that its bias nodes have not moved.
 
 Ring block bench in one transient
    The ring bench took an operating point, DC sweeps of the converter and 27 transients of 22 ns, each from its own operating point. It now runs one transient from the ramp that steps band, vi and vp with 8-cycle windows, in 1.2 minutes at tt against 3.1. Its first window at 30 ns came too early, with settle_ns = 29.1 at tt. At 50 ns it read settle_ns 42.4, 39.9 and 40.0 at tt, ss and ff, so the window now opens at 60 ns (settle_ns 45.7 at tt, ss and ff not rerun). At tt the figures agree with the earlier ones within 0.12% (fmin 2.411 against 2.413 GHz, fmax 4.735 against 4.741 GHz, the 8-cycle window against 40 cycles) and the converter currents within 0.01%.
@@ -287,11 +526,7 @@ First dcc window still settling
 Work not in this tree
 ---------------------
 
-Merged blocks failed the CI run (branch supply-ramp)
-   The 100 uA window ladder, the pmos-input low comparator, the bias start-up kick clamped at two Vgs and the replica-leg converter were merged and run in CI on a clean clone of f994509 (67.8 minutes, SIGNOFF FAIL). Two benches stopped. At tt the loop bench's settling run aborted at 1.082 us with a time step too small in the bandgap's xbias.xq1, although every bias node (vcm, qa, qb, the gate line, cd2, t) had been steady to 0.1 mV since 1.0 us. The cause is not found. At ss the model bench's ring noise point found vcm at 0.582 V against 0.689 V in its power-up, because with the new kick vcm still rings at the power-up's first hold (160 ns); the power-up now settles 400 ns on the branch. The codes bench passed at every corner with the new converter, the bias bench read a vcm_ref peak of 0.905, 0.731 and 1.050 V at tt, ss and ff, and the loop bench at ss and ff gave all its figures. This tree keeps the earlier bias, vwin and converter, and the merged blocks, with their failure notes and crossing runs, are on branch supply-ramp.
-
-
-The notes below come from a repaired ring and oscillator bench, bias, vwin and level converter that were built and run each on their own, then taken out again before landing. Merged, they left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's versions of these parts, and the notes are kept for the next attempt.
+The notes below come from a repaired ring and oscillator bench that was built and run on its own, then taken out again before landing. Merged, it left the osc deck at ss and the whole analog top at tt without an operating point. The tree keeps the first loop's ring and osc bench, and the notes are kept for the next attempt.
 
 Ring and oscillator bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,30 +559,3 @@ No operating point at ss with the merged bias
    In the first CI run of the merged tree the osc deck at ss found no operating point (NaN in the npn13G2 temperature limiting, then every gmin and source step failed), and the three range rows had no ss figure. Operating-point decks of the same netlist converged with the earlier bias and the new ring, and with the new bias and the earlier ring, so neither block is wrong alone. They also converged with 1 TOhm shunts, or with a 3 mA start kick in place of 1 mA. The kick is now 3 mA, which converged at tt, ss and ff, because it is local to the bench and leaves the shunts of the other benches as they are.
 
 
-Bias and vwin
-~~~~~~~~~~~~~
-
-Window references slow after enable
-   The window ladder ran at 25 uA through 31.5 kOhm into its 2 and 4 pF kickback capacitors and took 0.77 us at tt, 0.90 us at ss and 0.58 us at ff to come within 2 mV after enable, close to the logic's 128-cycle bias wait. It now runs at 100 uA through four strings of the same resistors in parallel, which keeps the ratio and the kickback filtering, and settles in 0.24, 0.28 and 0.18 us. The ladder draws 75 uA more from vcc (0.19 mW).
-
-Window references outside the control window
-   The window references move together by about 1% over corners while vcm stays within 0.3%, so vwin_hi read 0.811 V at ss and vwin_lo 0.348 V at ff, and vi at 0.81 V was not flagged high at ss. The cause of the ladder's own spread against the vcm ladder was not traced. The ladder is now set so that its spread lies inside the control window: vwin_lo is 0.354, 0.358 and 0.351 V and vwin_hi 0.790, 0.799 and 0.784 V at tt, ss and ff, so each flag is raised at most 16 mV inside the window edge and never outside it.
-
-Pump current after enable at ff (open)
-   At ff the proportional pump current overshoots to 108 uA after enable, falls to 40.3 uA by 0.5 us and creeps back to 41.0 uA, still 2.2% under its operating point of 41.9 uA, by 0.9 us. At 1 us the bench's vcm load step begins and the current jumps to 41.9 uA, while the OTA's gate and feedback nodes do not move. The bias bench therefore reports 0.90 us. Whether this is a slow node outside the saved ones or a simulator effect was not found.
-
-vwin low comparator dead when slow and cold
-   At ss, -40 C and 1.14 V the low comparator never flagged vi, even at 0.33 V, although both references read within 1 mV of 0.35 and 0.80 V. Its nmos input pair does not conduct at 0.35 V of common mode there. The low comparator now has a pmos input pair and pmos tail, clocked through an inverter, with its outputs reset low and a nand latch behind the inverters. With a 4 um tail the tt run of the vwin testbench stopped at 232 ns on a timestep error in the bias block's bandgap diode. The old comparator ran past that point in the same deck, and a 2 um tail ran through, so the tail is now 2 um.
-
-
-Level converter
-~~~~~~~~~~~~~~~
-
-Level converter above vdd at high vcc
-   cml2cmos shifted the prescaler's output down by a follower's Vbe and a fixed 0.65 V across rppd, so the common mode at its sg13_lv pair followed vcc. At 125 C with vcc at 2.625 V and vdd at 1.14 V (ff devices), lp and ln swung from 1.06 to 1.34 V, above vdd, and the pair's tail was squeezed. In a hand-run deck of the prescaler and converter at 5.1 GHz the pair's output swung only 0.50 to 0.76 V and the clock came out at 74% duty. The review of the first loop (finding L3) ran the divider bench at that crossing, and it lost the sixth feedback edge at N = 32 and 5.1 GHz (count_error 32). While the bias block was disabled the sinks were off, so lp and ln floated to about 2 V on the thin-oxide gates. The shift current now comes from a replica leg that ends in an npn diode, and the signal legs' sinks copy it, so the pair's common mode sits one Vbe above vss whatever vcc is (0.71 V at that crossing, 0.89 V at ss and -40 C). The replica's base is the prescaler's output common mode, taken through two 40 kOhm rppd. An sg13_hv pmos opens each leg while the bias is off and an nmos pulls lp and ln to vss. The block senses its own folded bias current for this, so its ports did not change.
-
-Slow start of the replica
-   The first replica took its base through 150 fF of filter, so from a cold start the converter's clock stayed still for about 6 ns while the shift legs waited for it. The divider bench at 125 C with vcc at 2.625 V and vdd at 1.14 V then saw only five feedback edges at N = 26 and 5.1 GHz inside its window, although every period was 26 input cycles. The two sides' swings cancel at the replica's base, so the filter is now 25 fF, and the first good feedback edge came at 7.8 ns instead of 10.8 ns. The bench also runs 2 ns longer in each case.
-
-Replica converter left the whole top without an operating point
-   With the replica-leg cml2cmos in the analog top, the loop bench's probe deck at tt found no operating point with 10 GOhm or 1 TOhm shunts, the start kick or klu, and ngspice reported NaN in the npn13G2 temperature limiting. The same deck with the earlier cml2cmos and every other block unchanged converged by gmin stepping within two minutes. Decks that kept the new converter and took back the ring, the bias or vwin instead showed the same NaN and had not converged when they were stopped, so the converter is the likely cause. Setting selft=0 on the converter's npn13G2 did not help. The earlier converter is back in the tree and finding L3 stays open (cml2cmos_levels in signoff/pending). A defined start for the replica's base, such as a nodeset at the prescaler's output common mode, is the next thing to try.

@@ -25,19 +25,19 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 58016ef, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 95104e8, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
 | range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.166 | osc bench, schematic |
 | range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic |
 | band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.4 | 59.3 | 79.1 | osc bench, schematic |
-| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.9 | 22.3 | 29.3 | osc bench, schematic |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch |
-| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.39 to 50.62 | 49.06 to 50.94 | 49.45 to 50.55 | dcc bench, schematic, mismatch; missed, gates nothing |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 47.20 to 52.80 | 46.22 to 53.78 | 47.58 to 52.42 | dcc bench, schematic, mismatch |
-| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -62.2 to -58.8 | -64.3 to -60.5 | -60.4 to -56.8 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 38.98 | 43.01 | 32.28 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner |
+| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.4 | 21.9 | 29.3 | osc bench, schematic |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.56 to 50.44 | 49.28 to 50.72 | 49.56 to 50.44 | dcc bench, schematic, mismatch |
+| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.56 to 50.44 | 49.28 to 50.72 | 49.56 to 50.44 | dcc bench, schematic, mismatch; missed at ss, gates nothing |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.63 to 51.37 | 46.81 to 53.19 | 48.88 to 51.12 | dcc bench, schematic, mismatch |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -68.7 | -76.3 to -73.5 | -71.3 to -63.9 | pump bench, schematic, mismatch |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.12 | 43.18 | 32.37 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
@@ -51,34 +51,29 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
 
-At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.8 to 45.1% and 57.0 to 60.3% at tt, 35.9 to 41.7% and 59.9 to 65.6% at ss, and 43.6 to 46.7% and 55.4 to 57.9% at ff, so it covers the untrimmed spread of every sample.
+At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.0 to 43.3% and 56.1 to 59.2% at tt, 34.2 to 39.3% and 57.9 to 64.0% at ss, and 43.3 to 45.4% and 55.0 to 57.2% at ff, so it covers the untrimmed spread of every sample.
 
-static_phase comes from the loop bench's settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. The other loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel, and model_agreement compares the loop model fitted at the same corner with the settling run's response to a 1 ns phase step. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is their common part, fitted as a constant plus a share of the half difference. model_agreement is the worse of two comparisons with the loop model fitted at the same corner: the model run 15 ps late and early against the top's half difference, and a 1 ns phase step against the settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-A repaired ring (its clamp set by its own current and a re-centred span), a 100 uA window ladder in the bias, a pmos-input low comparator in vwin and a level converter referenced to a Vbe were built and run each on its own. Merged, they left the osc deck at ss and the whole top at tt without an operating point, so this tree keeps the first loop's versions of those parts. Commit 27f0a0f holds them all merged, and doc/failures.rst keeps their notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason. Commit 4411efb enlarges the corrector's limiting-stage loads and repairs the dcc bench. The loads sit behind the corrector's input pair, so the ring's load is the same. The one-transient osc bench, built with the repaired ring, now runs on this tree's ring with settled windows, and it adds the supply_pushing row.
+The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, and each pump's reference has a start-up device. The bias, vwin, divider and codes benches and the ring and dcc block benches start from a 3 ns supply ramp with uic. The osc, pump, dcc, model and loop benches still start from an operating point with shunts, start kicks and held or shunted starts. Their ramp-started forms, and a bias block that settles in about 130 ns against about 500, are kept on branches, because together they took CI well past its time and with the faster bias block the op-started dcc bench found no operating point (Design failures, Benches started from a supply ramp, and ramp_start_benches in `signoff/pending`). The repaired ring (its clamp set by its own current and a re-centred span) is still not in this tree, and doc/failures.rst keeps its notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason.
 
-The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the logic's reset outputs to the end of the bias wait, and its results are in doc/powerup.rst. The loop bench also prints the top's own static phase (the common part of its late and early runs) and the half difference of those runs against the model's response to the same 15 ps step. They judge no row yet (loop_top_static_phase in `signoff/pending`). The bias start-up repair, the window ladder, the pmos-input comparator and the replica converter were merged and run in CI once, which failed in the loop bench at tt and the model bench at ss. They are kept on branch supply-ramp (Design failures, Merged blocks failed the CI run).
+The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the logic's reset outputs to the end of the bias wait. Its results are in doc/powerup.rst.
 
 ## Wall time
 
-The whole of `.ci/run` on a clean clone of commit 58016ef with an empty HOME took 67.7 minutes (4060 s) on the 8 cores, with nothing else running: the spec check 56.6 minutes and the faults check 10.6. That is inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the spec check's length: it started about 9 minutes in and took 38.2 to 47.5 minutes a corner. The run of a6deace, before the model bench made the jitter estimate, took 55.4 minutes.
+The whole of `.ci/run` has not run to its end on this tree. On a clean clone of commit 95104e8 with an empty HOME it ran every bench of the spec check, and every one gave its figures except the loop bench, whose settling run at each corner stopped the bench on a wrong option line, 27 minutes into a corner (fixed in the next commit; the loop rows of the table come from `signoff sim` runs of the fixed bench, below). That run was stopped there, 43 minutes in, so the faults check did not run. The last whole run, on commit 58016ef, took 67.7 minutes (4060 s) on the 8 cores, the spec check 56.6 minutes and the faults check 10.6, inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the length: in the run of 95104e8 it started 11 minutes in, and its band search and ring fit took 13.1, 11.8 and 15.3 minutes and the probe 11.9, 13.8 and 14.0 at tt, ss and ff.
 
-Wall time of each bench in minutes in the run of 58016ef, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own).
+Wall time of each bench in minutes in the run of 95104e8, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own). The loop line comes from the run of 58016ef.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| codes | 6.5 | 6.0 | 7.5 |
-| dcc | 2.0 to 3.0 a sample | 2.6 to 2.8 a sample | 2.2 to 2.4 a sample |
+| codes | 8 | 8 | 9 |
+| dcc | 2.5 to 3.4 a sample | 2.5 to 4.3 a sample | 2.4 to 2.8 a sample |
 | logic | 0.3 |  |  |
-| loop | 38.2 | 39.3 | 47.5 |
-| model | 11.1 | 12.3 | 14.3 |
-| osc | 6.8 | 6.0 | 8.6 |
-| pump | 1.1 to 1.5 a sample | 1.2 to 1.4 a sample | 1.5 to 2.3 a sample |
-| faults: band_bits_reversed (osc) | 6.9 | 6.3 | 8.2 |
-| faults: ripple_capacitor_large (model) | 8.0 | 8.9 | 10.5 |
-| faults: band_search_direction (logic) | 0.5 |  |  |
-
-The loop bench's stages in that run: band search and ring fit 10.8, 9.7 and 14.3 minutes (tt, ss, ff), the 100 ns probe on the top beside the settling run and the model fit 13.2, 15.2 and 14.3, and the late and early runs side by side 14.2, 14.4 and 18.9. The model bench's jitter estimate takes about 3 minutes of it at each corner when run alone (`signoff sim`).
+| loop (58016ef) | 38.2 | 39.3 | 47.5 |
+| model | 13.1 | 14.4 | 15.6 |
+| osc | 8 | 8 | 10 |
+| pump | 1.2 to 2.0 a sample | 1.3 to 1.5 a sample | 1.8 to 3.0 a sample |
 
 ## Layout of the repository
 
