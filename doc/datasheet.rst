@@ -93,40 +93,40 @@ Every figure in this table is from the ``signoff run`` of CI on a clean clone of
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 15.0
-     - 17.0
-     - 17.3
-     - loop bench, late and early runs on the analog top
+     - 19.8
+     - 17.6
+     - 19.0
+     - loop bench, signoff sim of 308f855, late and early runs on the analog top
    * - ring cycles over ten feedback periods, less 10 N
      - 0
      - 0
      - 0
      - 0
-     - loop bench, late and early runs on the analog top
+     - loop bench, signoff sim of 308f855, late and early runs on the analog top
    * - share of the start error removed (%)
      - at least 25
-     - 65.3
-     - 52.9
-     - 71.6
-     - loop bench, late and early runs on the analog top
+     - 64.6
+     - 52.7
+     - 73.9
+     - loop bench, signoff sim of 308f855, late and early runs on the analog top
    * - static phase error at the PFD (ps)
      - at most 25
-     - 1.03
-     - 1.56
-     - 2.07
-     - loop bench, late and early runs on the analog top
+     - 10.16
+     - 18.33
+     - 4.81
+     - loop bench, signoff sim of 308f855, late and early runs on the analog top
    * - both supplies in lock (mW)
      - at most 35 at tt
-     - 19.8
-     - 16.3
-     - 23.9
-     - loop bench, late and early runs on the analog top
+     - 20.3
+     - 16.7
+     - 24.5
+     - loop bench, signoff sim of 308f855, late and early runs on the analog top
    * - model against the settling run (1 ns step) and the top (15 ps late and early), worse of the two (% of the step)
      - at most 20
-     - 2.97
-     - 4.48
-     - 4.40
-     - loop bench, model fitted at the corner against the settling run and the top
+     - 3.46
+     - 3.00
+     - 4.25
+     - loop bench, signoff sim of 308f855, model fitted at the corner against the top and the settling run
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0

@@ -41,12 +41,12 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 15.0 | 17.0 | 17.3 | loop bench, late and early runs on the analog top |
-| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, late and early runs on the analog top |
-| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 65.3 | 52.9 | 71.6 | loop bench, late and early runs on the analog top |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 1.03 | 1.56 | 2.07 | loop bench, settling run (ring and dividers fitted) |
-| power | both supplies in lock (mW) | at most 35 at tt | 19.8 | 16.3 | 23.9 | loop bench, late and early runs on the analog top |
-| model_agreement | largest difference of model and settling run after a 1 ns step (% of the step) | at most 20 | 2.97 | 4.48 | 4.40 | loop bench, model fitted at the corner |
+| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 19.8 | 17.6 | 19.0 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
+| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.6 | 52.7 | 73.9 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
+| static_phase | static phase error at the PFD (ps) | at most 25 | 10.16 | 18.33 | 4.81 | loop bench, signoff sim of 308f855, late and early runs on the analog top, common part of the two runs |
+| power | both supplies in lock (mW) | at most 35 at tt | 20.3 | 16.7 | 24.5 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
+| model_agreement | largest difference of model and top (15 ps late and early) or settling run (1 ns step), worse of the two (% of the step) | at most 20 | 3.46 | 3.00 | 4.25 | loop bench, signoff sim of 308f855, model fitted at the corner against the top and the settling run |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
