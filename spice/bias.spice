@@ -10,9 +10,9 @@ xls_p1 enb_hv en_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1     $ weak cross-cou
 xls_p2 en_hv enb_hv vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1     $ same as xls_p1
 
 * current-mode bandgap core
-* The core's npn13G2 run with the kit's self-heating switch off (selft=0), because that
-* network can return NaN on ngspice's first Newton step (Design failures). Each device
-* dissipates under 10 uW, which heats it by about 0.1 K through its 11 kK/W.
+* The core's npn13G2 run with the kit's self-heating switch off (selft=0), because with it on
+* the osc bench's operating point at tt is not found (Design failures, Settling run stopped at
+* 1.08 us in the bandgap diode). Each device dissipates under 10 uW, about 0.1 K of heating.
 xq1 qa qa vss vss npn13G2 Nx=1 selft=0                        $ unit emitter of the 8:1 pair
 xq2_1 qc qc vss vss npn13G2 Nx=1 selft=0                        $ eight units against xq1 for 54 mV of dVbe
 xq2_2 qc qc vss vss npn13G2 Nx=1 selft=0                        $ part of the eight-unit emitter
