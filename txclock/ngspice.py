@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -101,10 +102,6 @@ def code_bits(prefix, value, width, ramp=None):
 
 # Starting a deck
 
-# No deck with the ring, a CML latch or the bias block asks for an operating point: its
-# supplies and every source ramp from zero over SUPPLY_RAMP and the run is `tran ... uic`,
-# so the bias start-up runs as on silicon. A bench that makes many runs from one state
-# powers up once and starts the later runs from that run's last point (with_state).
 SUPPLY_RAMP = 3e-9
 
 
@@ -245,8 +242,27 @@ def run_slot():
     raise NgspiceError(f"no free run slot in {folder} after {SLOT_TRIES} tries")
 
 
+# ngspice goes on with the control block after a transient has stopped, and a loop over a
+# failed measure can then run for ever, so these lines stop the run at once.
+ABORTS = [
+    re.compile(r"Timestep too small"),
+    re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"Simulation interrupted"),
+    re.compile(r"operating point could not be simulated", re.IGNORECASE),
+]
+
+
+def _stop(process):
+    with contextlib.suppress(ProcessLookupError):
+        process.kill()
+    process.wait()
+
+
 def run(deck_text, folder, name, guard_seconds=None):
-    """Run one deck in batch mode in folder and return the log's path."""
+    """Run one deck in batch mode in folder and return the log's path.
+
+    A line of ABORTS stops ngspice at once and fails the run with that line as its reason.
+    """
     executable = shutil.which("ngspice")
     if executable is None:
         raise NgspiceError("ngspice is not on PATH")
@@ -259,23 +275,39 @@ def run(deck_text, folder, name, guard_seconds=None):
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
 
     # The guard only stops a hung run. It never turns one into a pass.
-    try:
-        with run_slot():
-            result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True, errors="replace", timeout=guard_seconds)
-        output = result.stdout
-    except subprocess.TimeoutExpired as expired:
-        output = expired.stdout or ""
-        if isinstance(output, bytes):
-            output = output.decode(errors="replace")
-        log.write_text(output)
-        raise NgspiceError(f"{deck} still running after {guard_seconds} s, stopped\n"
-                           f"{_tail(output)}") from None
+    lines, reasons = [], []
+    with run_slot():
+        process = subprocess.Popen([executable, "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, errors="replace")
+
+        def guard():
+            reasons.append(f"still running after {guard_seconds} s, stopped")
+            _stop(process)
+
+        timer = threading.Timer(guard_seconds, guard) if guard_seconds is not None else None
+        if timer is not None:
+            timer.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if any(pattern.search(line) for pattern in ABORTS):
+                    reasons.append(line.strip())
+                    _stop(process)
+                    break
+        finally:
+            if timer is not None:
+                timer.cancel()
+            process.stdout.close()
+            returncode = process.wait()
+    reason = reasons[0] if reasons else None
+    output = "".join(lines)
     log.write_text(output)
 
-    if result.returncode != 0:
-        raise NgspiceError(f"ngspice exited with status {result.returncode} on {deck}\n"
+    if reason is not None:
+        raise NgspiceError(f"{deck} stopped: {reason}\n{_tail(output)}")
+    if returncode != 0:
+        raise NgspiceError(f"ngspice exited with status {returncode} on {deck}\n"
                            f"{_tail(output)}")
     errors = log_errors(output)
     if errors:
@@ -339,64 +371,47 @@ def read_figures(log_text):
     return figures
 
 
-# Start from the state of reduced decks
+# Held power-up and restart
 
-# Every part of some ss decks finds its operating point alone, but with the bias block, the
-# ring and the prescaler together gmin stepping fails after Newton has run into NaN in an
-# npn13G2. The held start finds the point of the deck without the prescaler, with the
-# prescaler's outputs on sources so that what they drive has defined inputs. The prescaler's
-# own point follows, with its clock and mode at that deck's values and its bias an ideal
-# 100 uA, and then the first deck again with the outputs at the prescaler's levels. Every
-# node starts from these values through an .ic, and the prescaler's bias moves to the bias
-# block's current within the first nanosecond.
-PRESCALER_LINE = re.compile(r"^xprescaler (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.MULTILINE)
-HELD_CURRENT = 100e-6
-# near the swing of the prescaler's outputs (0.42 V in ss sample 2), enough for a first guess
-HELD_SWING = 0.4
-CONTROL_BLOCK = re.compile(r"^\.control$.*^\.endc$", re.MULTILINE | re.DOTALL)
-SOURCE_LINE = re.compile(r"^v\S* (\S+) 0 ", re.MULTILINE | re.IGNORECASE)
-IC_NODE = re.compile(r"v\((\S+?)\)=(\S+)")
+# A deck with the ring, a CML latch or the bandgap never asks for an operating point from a
+# cold guess. Its power-up ramps every source from zero over SUPPLY_RAMP under uic, with
+# every tail on and whatever would run by itself held still by a floating source, and writes
+# every node with wrnodev. The restart is the deck itself with that file included and no
+# uic: ngspice holds every node at its value while it solves the kit's internal nodes, then
+# lets go, and the release of the hold starts the ring.
+POWERUP_STOP = 1e-6
+POWERUP_STEP = 1e-9
+HOLD_VOLTAGE = 0.3
+BIAS_TOLERANCE = 1e-3
 
-
-def read_first_point(path):
-    """Every variable of an ascii raw file at its first point."""
-    names, values = [], []
-    section = None
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("Variables:"):
-            section = "variables"
-            continue
-        if line.startswith("Values:"):
-            section = "values"
-            continue
-        fields = line.split()
-        if section == "variables" and len(fields) >= 3:
-            names.append(fields[1])
-        elif section == "values" and fields:
-            values.append(float(fields[-1]))
-            if len(values) == len(names):
-                break
-    if not names or len(values) < len(names):
-        raise NgspiceError(f"{path}: {len(values)} values for {len(names)} variables")
-    return {(name[2:-1] if name.startswith("v(") else name): value
-            for name, value in zip(names, values)}
+SOURCE = re.compile(r"^([vi]\S*)\s+(\S+)\s+(\S+)\s*(.*)$", re.IGNORECASE)
+BEHAVIOURAL = re.compile(r"^(b\S*\s+\S+\s+\S+\s+[vi]\s*=\s*)(.*)$", re.IGNORECASE)
+FUNCTION = re.compile(r"^\.func\b", re.IGNORECASE)
+TIME = re.compile(r"\btime\b", re.IGNORECASE)
+STATE_LINE = re.compile(r"^\.ic\s+v\((\S+?)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
-def _operating_point(deck_text, extra, folder, name, guard_seconds):
-    # an operating point ignores .ic, so those nodes are held with sources
-    held = [pair for line in deck_text.splitlines() if line.lower().startswith(".ic")
-            for pair in IC_NODE.findall(line)]
-    lines = extra + "".join(f"vheld_ic{index} {node} 0 {value}\n"
-                            for index, (node, value) in enumerate(held))
-    text = deck_text.replace(".control", lines + ".control", 1)
-    text = CONTROL_BLOCK.sub(".control\nset num_threads=1\nset filetype=ascii\n"
-                             f"op\nwrite {name}.raw\n.endc", text, count=1)
-    run(text, folder, name, guard_seconds)
-    return read_first_point(Path(folder) / f"{name}.raw")
+def _first_value(spec):
+    """A source's value at t = 0, from its DC, PULSE, PWL or SIN form."""
+    words = re.sub(r"\bac\s+\S+(\s+\S+)?", "", spec, flags=re.IGNORECASE).strip()
+    words = re.sub(r"^dc\s+", "", words, flags=re.IGNORECASE)
+    match = re.match(r"^(pulse|pwl|sin)\s*\((.*)\)\s*$", words, re.IGNORECASE | re.DOTALL)
+    if match is None:
+        if not words:
+            return "0"
+        if len(words.split()) != 1 and not (words.startswith("{") and words.endswith("}")):
+            raise NgspiceError(f"held power-up: no DC value in a source's {spec!r}")
+        return words
+    kind, arguments = match.group(1).lower(), match.group(2).split()
+    if kind == "pwl":
+        if len(arguments) < 2 or arguments[0] not in ("0", "0.0", "0s"):
+            raise NgspiceError(f"held power-up: a PWL that does not start at t = 0: {spec!r}")
+        return arguments[1]
+    return arguments[0]
 
 
-def _logical_lines(text):
-    """The lines of a deck with '+' continuations joined."""
+def _logical(text):
+    """A deck's lines with '+' continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -406,167 +421,110 @@ def _logical_lines(text):
     return lines
 
 
-def _hierarchy_names(deck_text, top):
-    """Top-level names for the nets of the cell that instance top[1] makes of file top[0]."""
-    path, instance = top
-    instances = [line.split() for line in _logical_lines(deck_text)
-                 if line.split() and line.split()[0].lower() == instance.lower()]
-    if len(instances) != 1:
-        raise NgspiceError(f"held start: the deck has {len(instances)} instances named {instance}")
-    nets, cell = instances[0][1:-1], instances[0][-1]
-    headers = [line.split() for line in _logical_lines(Path(path).read_text())
-               if line.lower().startswith(f".subckt {cell.lower()} ")]
-    if len(headers) != 1 or len(headers[0]) - 2 != len(nets):
-        raise NgspiceError(f"held start: {path} has no .subckt {cell} with {len(nets)} ports")
-    ports = dict(zip(headers[0][2:], nets))
-    return lambda node: "0" if node == "0" else ports.get(node, f"{instance}.{node}")
+def powerup_deck(deck_text, holds, stop=POWERUP_STOP, state="held.ic"):
+    """The power-up of a restart deck: its sources ramped to their t = 0 values, holds added.
 
-
-def held_start(deck_text, folder, name, guard_seconds=None, top=None):
-    """The deck with an .ic on every node, from three reduced decks of its own.
-
-    top = (file, instance) finds the prescaler inside the cell that the deck includes from
-    file and instantiates as instance, and names its nets as the flattened deck does.
+    holds is a list of (node, node): a floating HOLD_VOLTAGE across each pair. The deck's own
+    .ic lines are left to the restart, which sets them after the power-up.
     """
-    names = lambda node: node  # noqa: E731
-    reduced = deck_text
-    if top is not None:
-        include = f".include {top[0]}\n"
-        if include not in deck_text:
-            raise NgspiceError(f"{name}: a held start inside {top[0]} needs the deck to include it")
-        names = _hierarchy_names(deck_text, top)
-        reduced = deck_text.replace(include, Path(top[0]).read_text().rstrip("\n") + "\n", 1)
-    match = PRESCALER_LINE.search(reduced)
-    if match is None:
-        raise NgspiceError(f"{name}: a held start needs the prescaler, and the deck has none")
-    inp, inn, mode, bias, outp, outn, rest = match.groups()
-    without = reduced.replace(match.group(0), "* prescaler left out", 1)
-    sink = f"xsink_held {names(bias)} {names(bias)} 0 0 npn13G2 Nx=1\n"
-
-    # without the prescaler, its outputs one swing apart
-    guess = (sink + f"vheld_outp {names(outp)} 0 {{vcc}}\n"
-             f"vheld_outn {names(outn)} 0 {{vcc-{HELD_SWING:g}}}\n")
-    first = _operating_point(without, guess, folder, f"{name}_held1", guard_seconds)
-
-    # prescaler alone, its supplies on the deck's own nets
-    head = [line for line in deck_text[:deck_text.index(".control")].splitlines()
-            if line.startswith((".lib", ".include", ".option", ".temp", ".param", "*"))
-            or line.startswith(("vvdd ", "vvcc "))]
-    *supplies, cell = rest.split()
-    alone = ("\n".join(head) + "\n"
-             f"xprescaler held_inp held_inn held_mode held_bias held_outp held_outn "
-             + " ".join(names(net) for net in supplies) + f" {cell}\n"
-             f"vheld_inp held_inp 0 {first[names(inp)]:.9g}\n"
-             f"vheld_inn held_inn 0 {first[names(inn)]:.9g}\n"
-             f"vheld_mode held_mode 0 {first[names(mode)]:.9g}\n"
-             f"iheld vcc held_bias {HELD_CURRENT:g}\n"
-             ".control\n.endc\n.end\n")
-    second = _operating_point(alone, "", folder, f"{name}_held2", guard_seconds)
-
-    # without the prescaler again, its outputs at the prescaler's own levels
-    outputs = (sink + f"vheld_outp {names(outp)} 0 {second['held_outp']:.9g}\n"
-               f"vheld_outn {names(outn)} 0 {second['held_outn']:.9g}\n")
-    state = _operating_point(without, outputs, folder, f"{name}_held3", guard_seconds)
-
-    inside = "" if top is None else f"{top[1]}."
-    state.update((inside + node, value) for node, value in second.items()
-                 if node.startswith("xprescaler."))
-    return with_state(deck_text, state, name, "the held start")
+    if ".control" not in deck_text:
+        raise NgspiceError("held power-up: the deck has no .control block")
+    netlist = deck_text[:deck_text.index(".control")]
+    lines = []
+    ramp = f"min(time/{SUPPLY_RAMP:g},1)"
+    for number, line in enumerate(_logical(netlist)):
+        source = SOURCE.match(line) if number else None
+        behavioural = BEHAVIOURAL.match(line) if number else None
+        if line.lower().startswith(".ic"):
+            continue
+        if source and not line.startswith("."):
+            name, plus, minus, spec = source.groups()
+            line = f"{name} {plus} {minus} {ramped(_first_value(spec))}"
+        elif behavioural:
+            line = behavioural.group(1) + f"({TIME.sub('0', behavioural.group(2))})*{ramp}"
+        elif FUNCTION.match(line):
+            line = TIME.sub("0", line)
+        lines.append(line)
+    for index, (plus, minus) in enumerate(holds):
+        lines.append(f"vheld{index} {plus} {minus} {HOLD_VOLTAGE:g}")
+    # Gear, not trap: at a 1 ns step trap rings from point to point, and at tt that drove the
+    # corrector's npn13G2 into NaN near 210 ns.
+    lines.append(".option method=gear")
+    return ("\n".join(lines) + "\n.control\nset num_threads=1\n"
+            f"tran {POWERUP_STEP:g} {stop:g} 0 {POWERUP_STEP:g} uic\n"
+            f"wrnodev {state}\n.endc\n.end\n")
 
 
-def with_state(deck_text, state, name, source="the power-up"):
-    """The deck with an .ic for every node of state that no source or .ic of its own sets."""
-    fixed = set(SOURCE_LINE.findall(deck_text))
-    fixed.update(node for line in deck_text.splitlines() if line.lower().startswith(".ic")
-                 for node, _ in IC_NODE.findall(line))
+def read_state(path):
+    """Node voltages of a wrnodev file, by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"no held state {path}")
+    state = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = STATE_LINE.match(line)
+        if match is None:
+            raise NgspiceError(f"{path}: not a node line: {line.strip()[:60]!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise NgspiceError(f"{path}: node {match.group(1)} is {match.group(2)}")
+        state[match.group(1)] = value
+    if not state:
+        raise NgspiceError(f"{path} holds no node voltages")
+    return state
+
+
+def power_up(deck_text, folder, holds, stop=POWERUP_STOP, guard_seconds=600):
+    """Run the held power-up of a restart deck in folder; returns its node voltages."""
+    folder = Path(folder)
+    run(powerup_deck(deck_text, holds, stop), folder, "powerup", guard_seconds)
+    return read_state(folder / "held.ic")
+
+
+def restart_deck(deck_text, state):
+    """The deck started from a held state, without uic: every node that no source or .ic of
+    the deck sets gets an .ic, and only the kit's internal nodes are solved."""
+    if ".control" not in deck_text:
+        raise NgspiceError("restart: the deck has no .control block")
+    netlist = deck_text[:deck_text.index(".control")]
+    if re.search(r"^\s*tran\b.*\buic\b", deck_text[deck_text.index(".control"):],
+                 re.MULTILINE | re.IGNORECASE):
+        raise NgspiceError("restart: a restart runs without uic")
+    own = {node.lower() for line in _logical(netlist) if line.lower().startswith(".ic")
+           for node in re.findall(r"v\((\S+?)\)", line)}
     lines = [f".ic v({node})={value:.9g}" for node, value in state.items()
-             if not ("#" in node or "(" in node or node in fixed
-                     or node.startswith(("held_", "xsink_held.")))]
-    if not lines:
-        raise NgspiceError(f"{name}: {source} gave no node voltages")
+             if node.lower() not in own]
     return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
 
 
-def shunted_start(deck_text, folder, name, options, guard_seconds=None):
-    """The deck with an .ic on every node, from its own operating point with other options.
+def nodeset_deck(deck_text, state):
+    """The deck with a .nodeset at every held node, for an .op, .ac, .dc or .noise."""
+    if ".control" not in deck_text:
+        raise NgspiceError("nodeset: the deck has no .control block")
+    lines = [f".nodeset v({node})={value:.9g}" for node, value in state.items()]
+    return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
 
-    Lower shunts on every node let Newton converge where the deck's own do not (at ss the
-    analog top's bandgap npn13G2 returned NaN with 10 GOhm); the run itself keeps its own.
+
+def bias_moved(state, values, tolerance=BIAS_TOLERANCE):
+    """Largest move of the bias nodes of values {node: volts} from the held state.
+
+    Each value is the node's mean over the restart's measuring window, because a bias line
+    that feeds a switching block ripples with it by a few mV. Raises NgspiceError when a node is missing from the state or moved by tolerance or more.
     """
-    match = re.search(r"^\.option method=trap .*$", deck_text, re.MULTILINE)
-    if match is None:
-        raise NgspiceError(f"{name}: a shunted start needs the deck's '.option method=trap' line")
-    text = deck_text.replace(match.group(0), f".option method=trap {options}", 1)
-    state = _operating_point(text, "", folder, f"{name}_shunted", guard_seconds)
-    return with_state(deck_text, state, name, "the shunted start")
-
-
-# Runs with aids
-
-# ngspice at times finds no operating point for a deck that converges when started another
-# way: the npn13G2 self-heating network can return NaN on the first Newton iteration, and
-# the prescaler's latch loop has no defined state with balanced clocks. Each aid starts the
-# same circuit another way (other shunts on every node, KLU, a start kick, a held start, a
-# shunted start, or a source that starts at another value and steps to its own), and a run
-# that ngspice starts with any of them is the circuit's.
-OPTION_LINE = ".option method=trap rshunt=1e10\n"
-OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
-                            "DC solution failed", "operating point failed")
-
-
-class NoOperatingPoint(NgspiceError):
-    """No aid found the deck's operating point."""
-
-
-def vi_stepped_from(start):
-    """An aid's edit: the vi source starts at start and steps to its own value by 0.1 ns."""
-    def edit(text):
-        return re.sub(r"^vvi vi 0 (\S+)$", rf"vvi vi 0 pwl(0 {start} 0.1n \1)", text,
-                      flags=re.MULTILINE)
-    return edit
-
-
-@dataclass(frozen=True)
-class Aid:
-    label: str
-    options: str = "rshunt=1e10"   # the .option line after method=trap
-    lines: str = ""                # deck lines placed after it, such as a start kick
-    held: bool = False             # every node from the held start
-    edit: Optional[Callable[[str], str]] = None   # a source's start, as a change of the deck
-    start_options: str = ""        # every node from the deck's operating point with these options
-
-
-def run_with_aids(deck_text, folder, name, aids, guard_seconds=None, note=None, top=None):
-    """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
-    if OPTION_LINE not in deck_text:
-        raise NgspiceError(f"{name}: the deck has no line {OPTION_LINE.strip()!r} for the aids")
-    folder = Path(folder)
-    for attempt, aid in enumerate(aids):
-        text = deck_text.replace(OPTION_LINE, f".option method=trap {aid.options}\n" + aid.lines, 1)
-        if aid.edit is not None:
-            text = aid.edit(text)
-        # logs of an earlier aid's reduced decks must not decide this one
-        for step in ("held1", "held2", "held3", "shunted"):
-            (folder / f"{name}_{step}.log").unlink(missing_ok=True)
-        logs = [folder / f"{name}.log"]
-        try:
-            if aid.held:
-                logs = [folder / f"{name}_held{step}.log" for step in (1, 2, 3)]
-                text = held_start(text, folder, name, guard_seconds, top)
-                logs = [folder / f"{name}.log"]
-            if aid.start_options:
-                logs = [folder / f"{name}_shunted.log"]
-                text = shunted_start(text, folder, name, aid.start_options, guard_seconds)
-                logs = [folder / f"{name}.log"]
-            run(text, folder, name, guard_seconds)
-            return aid
-        except NgspiceError as error:
-            output = "".join(log.read_text(errors="replace") for log in logs if log.exists())
-            if not any(failure in output for failure in OPERATING_POINT_FAILURES):
-                raise
-            if attempt + 1 == len(aids):
-                raise NoOperatingPoint(f"no operating point for {folder / name}.sp with any of "
-                                   + ", ".join(aid.label for aid in aids)) from error
-            if note is not None:
-                note(f"{name}: no operating point with {aid.label}, "
-                     f"repeated with {aids[attempt + 1].label}")
+    if not values:
+        raise NgspiceError("bias check: no bias nodes given")
+    moves = {}
+    for node, value in values.items():
+        if node not in state:
+            raise NgspiceError(f"bias check: node {node} is not in the held state")
+        moves[node] = abs(float(value) - state[node])
+    worst = max(moves, key=moves.get)
+    if not moves[worst] < tolerance:
+        raise NgspiceError(f"bias check: {worst} moved {moves[worst] * 1e3:.3f} mV from the held "
+                           f"state, {tolerance * 1e3:g} mV allowed")
+    return moves[worst]

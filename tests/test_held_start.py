@@ -1,0 +1,131 @@
+"""Held power-up and restart decks, the held state, the bias check and a transient abort."""
+
+import time
+
+import pytest
+
+from txclock import ngspice
+
+RESTART = """* restart deck
+.param vdd=1.2
+.func up(t0) {0.5*(1+tanh((time-t0)/10p))}
+vvdd vdd 0 {vdd}
+vref ref 0 pulse(0 {vdd} 4n 125p 125p 3.8n 8n)
+vcode code 0 pwl(0 1.2 10n 1.2 10.1n 0)
+vmeter a b 0
+iload out 0 dc 50u
+bstep step 0 v = {vdd}*up(20n)
+.ic v(vi)=0.58
+.control
+tran 5p 60n 0 5p
+.endc
+.end
+"""
+
+
+def netlist(text):
+    return text[:text.index(".control")]
+
+
+def test_powerup_ramps_every_source_to_its_first_value():
+    deck = ngspice.powerup_deck(RESTART, [("o2p", "o2n")])
+    lines = netlist(deck).splitlines()
+    assert "vvdd vdd 0 pwl(0 0 3e-09 {vdd})" in lines
+    assert "vref ref 0 pwl(0 0 3e-09 0)" in lines
+    assert "vcode code 0 pwl(0 0 3e-09 1.2)" in lines
+    assert "vmeter a b pwl(0 0 3e-09 0)" in lines
+    assert "iload out 0 pwl(0 0 3e-09 50u)" in lines
+
+
+def test_powerup_freezes_time_in_behavioural_sources_and_functions():
+    deck = ngspice.powerup_deck(RESTART, [])
+    step = next(line for line in deck.splitlines() if line.startswith("bstep"))
+    assert step.startswith("bstep step 0 v = ({vdd}*up(20n))*min(time/3e-09,1)")
+    function = next(line for line in deck.splitlines() if line.startswith(".func"))
+    assert "time" not in function
+
+
+def test_powerup_holds_leaves_ic_to_the_restart_and_runs_under_uic():
+    deck = ngspice.powerup_deck(RESTART, [("o2p", "o2n"), ("xtop.lsp", "xtop.lsn")])
+    assert "vheld0 o2p o2n 0.3" in deck and "vheld1 xtop.lsp xtop.lsn 0.3" in deck
+    assert ".ic v(vi)" not in deck
+    assert "tran 1e-09 1e-06 0 1e-09 uic" in deck and "wrnodev held.ic" in deck
+    assert ".option method=gear" in deck
+
+
+def test_powerup_refuses_a_pwl_that_starts_late():
+    deck = RESTART.replace("pwl(0 1.2", "pwl(1n 1.2")
+    with pytest.raises(ngspice.NgspiceError, match="PWL"):
+        ngspice.powerup_deck(deck, [])
+
+
+def test_restart_keeps_the_decks_own_ic_and_refuses_uic():
+    state = {"vi": 0.4, "vcm": 0.58, "xring.n1": 1.7}
+    deck = ngspice.restart_deck(RESTART, state)
+    assert ".ic v(vcm)=0.58" in deck and ".ic v(xring.n1)=1.7" in deck
+    assert ".ic v(vi)=0.4" not in deck and ".ic v(vi)=0.58" in deck
+    with pytest.raises(ngspice.NgspiceError, match="uic"):
+        ngspice.restart_deck(RESTART.replace("tran 5p 60n 0 5p", "tran 5p 60n 0 5p uic"), state)
+
+
+def test_read_state(tmp_path):
+    path = tmp_path / "held.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vcm) = 0.580025\n"
+                    ".ic v(xtop.o2p) = 1.67051\n")
+    assert ngspice.read_state(path) == {"vcm": 0.580025, "xtop.o2p": 1.67051}
+
+
+@pytest.mark.parametrize("text, match", [
+    (".ic v(vcm) = nan\n", "nan"),
+    (".ic v(vcm) 0.58\n", "not a node line"),
+    ("* nothing\n", "no node"),
+])
+def test_read_state_refuses_a_bad_file(tmp_path, text, match):
+    path = tmp_path / "held.ic"
+    path.write_text(text)
+    with pytest.raises(ngspice.NgspiceError, match=match):
+        ngspice.read_state(path)
+
+
+def test_read_state_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="no held state"):
+        ngspice.read_state(tmp_path / "held.ic")
+
+
+def test_bias_moved_gives_the_largest_move_in_both_orders():
+    state = {"vcm": 0.58, "ibias_p": 0.70}
+    assert ngspice.bias_moved(state, {"vcm": 0.5803, "ibias_p": 0.7006}) == pytest.approx(0.6e-3)
+    assert ngspice.bias_moved(state, {"vcm": 0.5794, "ibias_p": 0.7002}) == pytest.approx(0.6e-3)
+
+
+def test_bias_moved_fails_at_a_millivolt_or_a_missing_node():
+    state = {"vcm": 0.58}
+    with pytest.raises(ngspice.NgspiceError, match="vcm moved 1.500 mV"):
+        ngspice.bias_moved(state, {"vcm": 0.5815})
+    with pytest.raises(ngspice.NgspiceError, match="not in the held state"):
+        ngspice.bias_moved(state, {"vwin_lo": 0.40})
+    with pytest.raises(ngspice.NgspiceError, match="no bias nodes"):
+        ngspice.bias_moved(state, {})
+
+
+ABORTING = """* a transient that stops, then a loop that would never end
+v1 a 0 pwl(0 0 1n 0 1.000000000000001n 1e30)
+d1 a b dmod
+r1 b 0 1
+.model dmod d is=1e-14
+.control
+tran 1p 5n
+let k = 0
+while k < 1e12
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def test_a_transient_that_aborts_fails_the_run_within_a_minute(tmp_path):
+    started = time.monotonic()
+    with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
+        ngspice.run(ABORTING, tmp_path, "abort")
+    assert time.monotonic() - started < 60
