@@ -67,7 +67,7 @@ loop-parameters: setup
 pump: setup
 	signoff sim signoff/txclock.toml pump --corner $(CORNER) --samples 0
 
-# analog top from zero supplies to the end of the logic's bias wait, about 85 minutes at ss
+# analog top from zero supplies to the end of the logic's bias wait, about 100 minutes a corner
 .PHONY: powerup
 powerup: setup
-	signoff sim signoff/txclock.toml powerup --corner $(CORNER) --out build/sim_powerup_$(CORNER)
+	signoff sim signoff/txclock.toml powerup --corner $(CORNER) --out build/powerup/$(CORNER)

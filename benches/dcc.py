@@ -27,8 +27,13 @@ FIRST_SETTING = {"tt": (5, VCM), "ss": (7, VI_HIGH), "ff": (2, VCM)}
 RING_TRIES = 2
 RING_OFF = 0.07
 RING_SETTLE = 10e-9
+RING_WAIT_STEP = 10e-9
+SETTLE_TRIES = 3
 RING_WINDOW = 6e-9
 RING_DRIFT = 0.1
+HOLDS = [("o2p", "o2n")]
+BIAS_NODES = ("ibias_p", "ibias_i", "ibias_vtoi", "ibias_psc", "ibias_c2c", "ibias_dcc",
+              "ibias_out", "vcm", "vwin_lo", "vwin_hi")
 
 # The ring's load resistor, the same rppd as xr1p in the ring.
 LOAD_RESISTOR = "rppd w=1u l=4u"
@@ -43,6 +48,20 @@ REPLICA_TRIM = 0.02
 REPLICA_START = 0.5e-9
 
 GUARD_SECONDS = 1800
+
+# Every step of the search restarts from one power-up at code 32. The code sources move to
+# the step's code CODE_SWITCH after the start, because a power-up for each code would cost
+# more than the steps themselves. The DAC's switches have settled long before the mean
+# window opens at MEAN_START.
+HELD_CODE = 32
+CODE_SWITCH = 20e-12
+
+# The preamplifier and its followers get no .ic from the held state, so the restart's
+# operating point puts them where the preset averager drives them. Held at the power-up's
+# values they would slew for tens of ns from the power-up's sense levels, and every decision
+# would follow that slew.
+SENSE_PATH = ("xdcc.pre_p", "xdcc.pre_n", "xdcc.epre", "xdcc.lsp", "xdcc.lsn", "xdcc.xckp.1",
+              "xdcc.xckn.1")
 
 
 def note(text):
@@ -59,34 +78,54 @@ def deck_head(title):
     if header is None or netlist is None:
         raise SystemExit("dcc bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
                          "(run it through signoff sim or signoff run)")
-    return (f"* {title}\n{Path(header).read_text()}\n.include {netlist}\n"
-            + OPTION_LINE)
+    return f"* {title}\n{Path(header).read_text()}\n.include {netlist}\n"
 
 
-# ngspice finds no operating point for some mismatch samples; the next option set is
-# then tried on the same circuit. The held start gives every node an .ic from reduced
-# decks (the ring deck without the prescaler, the prescaler alone on sources, then the first
-# again), because at ss the whole deck runs into NaN where each part converges. The last aid finds the
-# operating point with vi at the window's middle and steps vi to its value by 0.1 ns,
-# 10 ns before the ring is measured.
-OPTION_LINE = ngspice.OPTION_LINE
-VI_MIDDLE = 0.58
-Aid = ngspice.Aid
+# Held power-up and restart
+
+REPEATED_PWL = re.compile(r"^(v\S+ \S+ \S+) pwl\(\s*0\.?0*(?:e[+-]?0+)?\s+(\S+)[^)]*\)\s+r=\S+\s*$",
+                          re.IGNORECASE | re.MULTILINE)
 
 
-AIDS = [Aid("rshunt=1e10"), Aid("rshunt=1e10 and a held start", held=True),
-        Aid("rshunt=1e9", "rshunt=1e9"), Aid("rshunt=1e12", "rshunt=1e12"),
-        Aid("rshunt=1e10 klu", "rshunt=1e10 klu"),
-        Aid(f"rshunt=1e10 and vi from {VI_MIDDLE} V", edit=ngspice.vi_stepped_from(VI_MIDDLE))]
+def powerup_text(deck):
+    """The deck with each repeated PWL source at its first value, which the power-up reads."""
+    return REPEATED_PWL.sub(r"\1 \2", deck)
 
 
-def simulate(deck, folder, name):
-    """Run a deck with the aids that apply to it; returns the log's path."""
-    aids = [aid for aid in AIDS
-            if (aid.edit is None or re.search(r"^vvi vi 0 \S+$", deck, re.MULTILINE))
-            and (not aid.held or re.search(r"^xprescaler ", deck, re.MULTILINE))]
-    ngspice.run_with_aids(deck, folder, name, aids, GUARD_SECONDS, note=note)
-    return Path(folder) / f"{name}.log"
+def held_state(deck, folder, holds=()):
+    return ngspice.power_up(powerup_text(deck), folder, holds=list(holds))
+
+
+def bias_means(log_text):
+    """The restart runs' bias means, one {node: volts} a run, from its 'bias_mean' lines."""
+    runs = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "bias_mean":
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"bias line does not parse: {line.strip()!r}")
+        runs.setdefault(int(float(fields[1])), {})[fields[2]] = float(fields[3])
+    if not runs:
+        raise ValueError("the log holds no bias means")
+    for index, means in runs.items():
+        if set(means) != set(BIAS_NODES):
+            raise ValueError(f"run {index} gives bias means for {', '.join(sorted(means))}")
+    return [runs[index] for index in sorted(runs)]
+
+
+def released(state, nodes):
+    """The held state without nodes, which the restart's operating point then solves."""
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise ngspice.NgspiceError(f"the held state has no {', '.join(missing)}")
+    return {node: value for node, value in state.items() if node not in nodes}
+
+
+def check_bias(state, runs, label):
+    worst = max(ngspice.bias_moved(state, means) for means in runs)
+    note(f"{label}: bias nodes within {worst * 1e3:.3f} mV of the held state over {len(runs)} runs")
+    return worst
 
 
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"
@@ -107,7 +146,7 @@ CORRECTOR = ("xdcc {inp} {inn} code0 code1 code2 code3 code4 code5 ibias_dcc cmp
 
 # Ring run
 
-def ring_deck(band, vi):
+def ring_deck(band, vi, settle):
     return (deck_head(f"dcc bench ring run, band {band}, vi {vi:.3f} V")
             + SUPPLIES + BIAS
             + "xsink_c2c ibias_c2c ibias_c2c 0 0 npn13G2 Nx=1\n"
@@ -119,33 +158,61 @@ def ring_deck(band, vi):
             "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
             "xprescaler o2p o2n mc ibias_psc psc_p psc_n vdd vcc 0 prescaler\n"
             "cl_psc_p psc_p 0 20f\ncl_psc_n psc_n 0 20f\n"
-            + CORRECTOR.format(inp="o1p", inn="o1n") +
-            # Holds the ring off balance at the operating point, as in the osc bench.
-            "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-            ".control\nset num_threads=1\n"
-            "save v(o1p) v(o1n) v(outp) v(outn)\n"
-            f"tran 4p {RING_SETTLE + RING_WINDOW:.4e} {RING_SETTLE - 1e-9:.4e} 4p\n"
-            "wrdata ring.txt v(o1p) v(o1n) v(outp) v(outn)\n"
+            + CORRECTOR.format(inp="o1p", inn="o1n")
+            + ".control\nset num_threads=1\n"
+            "save v(o1p) v(o1n) v(outp) v(outn) " + bias_saves() + "\n"
+            f"tran 4p {settle + RING_WINDOW:.4e} {settle - 1e-9:.4e} 4p\n"
+            "wrdata ring.txt v(o1p) v(o1n) v(outp) v(outn) " + bias_saves() + "\n"
             ".endc\n.end\n")
 
 
+def bias_saves():
+    return " ".join(f"v({node})" for node in BIAS_NODES)
+
+
 def ring_run(band, vi):
+    """o1 and the output over RING_WINDOW, once the o1 duty has settled after the release.
+
+    The duty of each half of the window must agree within RING_DRIFT. Each retry waits
+    RING_WAIT_STEP longer, from the same power-up.
+    """
     folder = WORK / f"ring_b{band}_vi{vi:.2f}"
-    simulate(ring_deck(band, vi), folder, "ring")
-    data = ngspice.read_wrdata(folder / "ring.txt")
-    t = data[:, 0]
-    keep = t >= RING_SETTLE
-    return t[keep], data[keep, 1], data[keep, 2], data[keep, 3], data[keep, 4]
+    state = held_state(ring_deck(band, vi, RING_SETTLE), folder / "powerup", HOLDS)
+    for attempt in range(SETTLE_TRIES):
+        settle = RING_SETTLE + attempt * RING_WAIT_STEP
+        run_folder = folder / f"settle{attempt}"
+        ngspice.run(ngspice.restart_deck(ring_deck(band, vi, settle), state), run_folder, "ring")
+        data = ngspice.read_wrdata(run_folder / "ring.txt")
+        if data.shape[1] != 5 + len(BIAS_NODES):
+            raise measure.MeasureError(f"{run_folder / 'ring.txt'} holds {data.shape[1] - 1} vectors, "
+                                       f"{4 + len(BIAS_NODES)} expected")
+        t = data[:, 0]
+        keep = t >= settle
+        t, o1p, o1n = t[keep], data[keep, 1], data[keep, 2]
+        middle = t[0] + RING_WINDOW / 2
+        early = duty_pair(t, o1p, o1n, t[0], middle)[2]
+        late = duty_pair(t, o1p, o1n, middle, t[-1])[2]
+        note(f"ring at band {band}, vi {vi:.2f} V, from {settle * 1e9:.0f} ns after release: o1 duty "
+             f"{early:.3f}% then {late:.3f}%")
+        if abs(early - late) <= RING_DRIFT:
+            break
+    else:
+        raise measure.MeasureError(f"the ring's o1 duty moved from {early:.3f}% to {late:.3f}% "
+                                   f"between the halves of its window {settle * 1e9:.0f} ns after release")
+    means = {node: float(np.trapezoid(data[keep, 5 + index], t) / (t[-1] - t[0]))
+             for index, node in enumerate(BIAS_NODES)}
+    check_bias(state, [means], "ring")
+    return t, o1p, o1n, data[keep, 3], data[keep, 4], early
 
 
 def ring_near_target():
     """The ring's o1 near 4.0 GHz: one run at the corner's setting, one more if it is far off."""
     band, vi = FIRST_SETTING.get(CORNER, (4, VCM))
     for attempt in range(RING_TRIES):
-        t, o1p, o1n, outp, outn = ring_run(band, vi)
+        t, o1p, o1n, outp, outn, early = ring_run(band, vi)
         f = measure.frequency(t, o1p - o1n, 0.0)
         note(f"ring at band {band}, vi {vi:.2f} V: {f / 1e9:.4f} GHz")
-        result = band, vi, f, t, o1p, o1n, outp, outn
+        result = band, vi, f, t, o1p, o1n, outp, outn, early
         if f < (1 - RING_OFF) * TARGET and band < 7:
             band += 1
         elif f < (1 - RING_OFF) * TARGET and vi < VI_HIGH:
@@ -227,9 +294,9 @@ def replica_sources(period, p_side, n_side):
 # the corrector's output, because no DC current flows in it. Each step here starts the
 # averager at that mean (.ic) and takes the comparator's decision at the first reference
 # edge. The start is moved and the step run again until it is within SETTLE_TOLERANCE of
-# the mean that the run measures. The output starts from its operating point, which moves
-# the averager by about 3 mV before the edge, but the preamplifier's output pole (near
-# 10 ns) passes only a tenth of that, so the decision is the one that 16 cycles give.
+# the mean that the run measures. The output starts from the held state, which moves the
+# averager a little before the edge, but the preamplifier's output pole (near 10 ns)
+# passes only a tenth of that, so the decision is the one that 16 cycles give.
 # preamp_drift_mv shows how far the preamplifier's output moved before the edge.
 SETTLE_TOLERANCE = 0.1e-3
 STEP_TRIES = 5
@@ -256,9 +323,17 @@ foreach extreme 0 63
   reset
   delete all
   tran 1p {stop:.4e} 0 4p
+  {bias}
   wrdata reach{{$extreme}}.txt v(outp) v(outn)
 end
 """
+
+
+def bias_lines(start, stop):
+    """Control lines that print the bias means of the last run and count the runs."""
+    lines = [f"meas tran bias_{node} avg v({node}) from={start:.5e} to={stop:.5e}" for node in BIAS_NODES]
+    lines += [f'echo "bias_mean $&run_count {node} $&bias_{node}"' for node in BIAS_NODES]
+    return "\n  ".join(lines + ["let run_count = run_count + 1"])
 
 
 def trim_deck(period, p_side, n_side, ring_duty):
@@ -285,17 +360,20 @@ def trim_deck(period, p_side, n_side, ring_duty):
         f"let hi = (tb + {window_start + MEAN_PERIODS * period:.6e} - abs(tb - {window_start + MEAN_PERIODS * period:.6e}))/2",
         "let overlap = (hi - lo + abs(hi - lo))/2",
         "let replica_duty = 100*mean(overlap*high)/mean(overlap)"])
-    bits = "".join(f"vlevel_code{bit} level_code{bit} 0 {{b{bit}*vdd}}\n"
+    held = ["{vdd}" if (HELD_CODE >> bit) & 1 else "0" for bit in range(6)]
+    bits = "".join(f"vlevel_code{bit} level_code{bit} 0 pwl(0 {held[bit]} {CODE_SWITCH:.4e} {{b{bit}*vdd}})\n"
                    f"xlevel_code{bit}_a level_code{bit}_b level_code{bit} vdd 0 sg13g2_inv_1\n"
                    f"xlevel_code{bit}_b code{bit} level_code{bit}_b vdd 0 sg13g2_inv_1\n"
                    for bit in range(6))
     set_code = "\n  ".join(f"alterparam b{bit} = $&bit{bit}" for bit in range(6))
     split_code = "\n  ".join(f"let bit{bit} = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
                              for bit in range(6))
-    reach = REACH.format(split=split_code, setc=set_code, stop=stop_time)
+    bias = bias_lines(MEAN_START, mean_stop)
+    reach = REACH.format(split=split_code, setc=set_code, stop=stop_time, bias=bias)
     control = f"""
 .control
 set num_threads=1
+let run_count = 0
 save v(outp) v(outn) v(inp) v(inn) v(dcc_p) v(dcc_n) v(cmp) v(senp) v(senn) v(xdcc.set) v(xdcc.reset) v(xdcc.pre_p) v(xdcc.pre_n)
 let vdd_level = {VDD}
 let codes = vector(7)
@@ -351,6 +429,7 @@ while step < 7
     meas tran pre_start_n find v(xdcc.pre_n) at=0
     meas tran pre_edge find v(xdcc.pre_p) at={CLOCK_EDGE:.5e}
     meas tran pre_edge_n find v(xdcc.pre_n) at={CLOCK_EDGE:.5e}
+    {bias}
     let drift = (pre_edge - pre_edge_n) - (pre_start - pre_start_n)
     let miss = (mean_p - mean_n) - (start_p - start_n)
     let r_p = mean_p - start_p
@@ -479,7 +558,9 @@ end
               "rref_src ref_src ref_in 50\n"
               "xrefbuf ref_in cmp_clk vdd 0 refbuf\n"
             + bits + CORRECTOR.format(inp="inp", inn="inn")
+            # cap_cmim has an inner node, which would keep the held state's charge
             + ".ic v(xdcc.avp)={ic_p} v(senp)={ic_p} v(xdcc.avn)={ic_n} v(senn)={ic_n}\n"
+              ".ic v(xdcc.xcap.1)={ic_p} v(xdcc.xcbp.1)={ic_p} v(xdcc.xcan.1)={ic_n} v(xdcc.xcbn.1)={ic_n}\n"
             + control
             + ".end\n")
 
@@ -500,14 +581,10 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
 
     # ring and its o1
-    band, vi, f, t, o1p, o1n, ring_outp, ring_outn = ring_near_target()
+    band, vi, f, t, o1p, o1n, ring_outp, ring_outn, early = ring_near_target()
     middle = t[0] + RING_WINDOW / 2
-    early = duty_pair(t, o1p, o1n, t[0], middle)[2]
     ring_duty = duty_pair(t, o1p, o1n, middle, t[-1])[2]
     figure("ring_o1_duty_early_pct", early)
-    if abs(early - ring_duty) > RING_DRIFT:
-        raise SystemExit(f"dcc bench: the ring's o1 duty moved from {early:.3f}% to {ring_duty:.3f}% "
-                         "between the halves of its window, so it has not settled")
     late = t >= middle
     t, o1p, o1n, ring_outp, ring_outn = t[late], o1p[late], o1n[late], ring_outp[late], ring_outn[late]
     p_side, n_side = edges_of(t, o1p), edges_of(t, o1n)
@@ -526,8 +603,13 @@ def main():
 
     # trim search on the replica
     folder = WORK / "trim"
-    log = simulate(trim_deck(period, p_side, n_side, ring_duty), folder, "trim")
-    results = ngspice.read_figures(log.read_text(errors="replace"))
+    deck = trim_deck(period, p_side, n_side, ring_duty)
+    state = held_state(deck, folder / "powerup")
+    log = ngspice.run(ngspice.restart_deck(deck, released(state, SENSE_PATH)), folder, "trim",
+                      GUARD_SECONDS)
+    text = log.read_text(errors="replace")
+    check_bias(state, bias_means(text), "trim")
+    results = ngspice.read_figures(text)
     codes = [int(results[f"code_step{k}"]) for k in range(7)]
     runs = [int(results[f"runs_step{k}"]) for k in range(7)]
     note("codes " + " ".join(map(str, codes)) + ", runs " + " ".join(map(str, runs)))

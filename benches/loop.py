@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Loop bench: fitted settling run, then ten reference cycles on the transistor top."""
+"""Loop bench: fitted settling runs at every N, then ten reference cycles on the transistor top."""
 
 import json
+import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,8 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txclock import fit, measure, model, ngspice  # noqa: E402
-from txclock.fit import FitError  # noqa: E402
+from txclock import measure, model, ngspice  # noqa: E402
 from txclock.ngspice import code_bits, level  # noqa: E402
 
 FREF = 125e6
@@ -23,21 +24,44 @@ PERIOD = 1 / FREF
 DIVIDE = int(os.environ.get("LOOP_N", "31"))
 if not 26 <= DIVIDE <= 32:
     raise SystemExit(f"loop bench: N = {DIVIDE} from LOOP_N is outside 26 to 32")
+DIVIDES = tuple(range(26, 33))
 P, S = divmod(DIVIDE, 4)
+LONG = os.environ.get("LOOP_LONG", "0")
+if LONG not in ("0", "1"):
+    raise SystemExit(f"loop bench: LOOP_LONG must be 0 or 1, not {LONG!r}")
+LONG = LONG == "1"
 VCM = 0.58
 PUMP_CODE = 4
 DUTY_CODE = 32
 START_ERROR = 1e-9               # settling run
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
+FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
 SETTLE_TIME = 2.6e-6
+STEP_SETTLE_TIME = 2.6e-6
 SETTLE_EXTENSIONS = 2
+EXTENSION = 1.5e-6
 TAIL_LIMIT = 1e-12
+
+# The bench runs at most seven ngspice at once, each on one core: six of its own, of which
+# three at most for the settling runs at other N, and the model fit's one.
+PARALLEL_RUNS = 6
+RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
+OTHER_SETTLING_RUNS = threading.BoundedSemaphore(3)
 
 # Corner from the sign-off command
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "2.5"))
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / CORNER))
+
+RING_HOLD = [("o2p", "o2n")]
+TOP_HOLD = [("xtop.o2p", "xtop.o2n")]
+BIAS_NODES = ("ibias_p", "ibias_i", "ibias_vtoi", "ibias_psc", "ibias_c2c", "ibias_dcc",
+              "ibias_out", "vcm", "vwin_lo", "vwin_hi")
+
+
+class StartError(RuntimeError):
+    pass
 
 
 def note(text):
@@ -48,6 +72,10 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def complain(text):
+    print(f"loop bench at {CORNER}: {text}", file=sys.stderr, flush=True)
+
+
 def deck_head(title):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else None
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -55,36 +83,35 @@ def deck_head(title):
         raise SystemExit("loop bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
                          "(run it through signoff sim or signoff run)")
     return (f"* {title}\n{header}\n.include {netlist}\n"
-            f".include {ROOT / 'benches' / 'fitted_oscillator.spice'}\n"
-            + OPTION_LINE)
+            f".include {ROOT / 'benches' / 'fitted_oscillator.spice'}\n")
 
 
-# 10 GOhm shunts on every node let ngspice find the whole loop's operating point at most
-# corners. They draw 54 pA from vi, which the 20 uA integral pump balances with 0.02 ps of
-# phase. Where Newton still diverges (NaN in an npn13G2, or the prescaler's latch loop with
-# balanced clocks at ff), the run is repeated with the next aid. The kick holds the ring off
-# balance with 1 mA into o2n until 0.1 ns, so every latch sees a full clock at DC. The held
-# start gives every node an .ic from reduced decks of the same corner (the deck without the
-# prescaler, the prescaler alone, the first again). The circuit is the same in every try.
-OPTION_LINE = ngspice.OPTION_LINE
-KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-Aid = ngspice.Aid
-AIDS = [Aid("rshunt=1e10"), Aid("rshunt=1e12", "rshunt=1e12"), Aid("rshunt=1e10 klu", "rshunt=1e10 klu")]
+# Held power-up and restart
+
+def simulate(deck, folder, name, holds, state=None):
+    """Restart a deck from a held state, made here by its own power-up unless given; returns it."""
+    with RUNS:
+        if state is None:
+            state = ngspice.power_up(deck, folder, holds)
+        ngspice.run(ngspice.restart_deck(deck, state), folder, name)
+    return state
 
 
-def kicked(kick):
-    """Aids for a deck with the ring: the kick, and the held start with and without it."""
-    return AIDS[:2] + [Aid("rshunt=1e10 with a ring kick", lines=kick),
-                       Aid("rshunt=1e10 with a ring kick and a held start", lines=kick, held=True),
-                       Aid("rshunt=1e10 and a held start", held=True)] + AIDS[2:]
+def bias_check(state, t, columns, start, stop, prefix=""):
+    """Largest move of the bias nodes' means over start to stop from the held state."""
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"no bias samples between {start:g} and {stop:g} s")
+    means = {prefix + node: float(np.mean(columns[node][window])) for node in BIAS_NODES}
+    return ngspice.bias_moved(state, means)
 
 
-RING_AIDS = kicked(KICK)
+def bias_columns(data, first):
+    return {node: data[:, first + index] for index, node in enumerate(BIAS_NODES)}
 
 
-def simulate(deck, folder, name, aids=AIDS, top=None):
-    """Run a deck, with the next aid wherever ngspice finds no operating point; returns the aid."""
-    return ngspice.run_with_aids(deck, folder, name, aids, note=note, top=top)
+def bias_vectors(prefix=""):
+    return " ".join(f"v({prefix}{node})" for node in BIAS_NODES)
 
 
 def supplies():
@@ -105,14 +132,6 @@ def bias_block():
     return (level("enable", 1) + code_bits("pump_code", PUMP_CODE, 3)
             + "xbias enable pump_code0 pump_code1 pump_code2 ibias_p ibias_i ibias_vtoi ibias_psc\n"
               "+ ibias_c2c ibias_dcc ibias_out vcm vwin_lo vwin_hi vdd vcc 0 bias\n")
-
-
-def reference(delay):
-    # 125 ps ramps give 100 ps from 10 to 90%
-    high = PERIOD / 2 - 125e-12
-    return (f"vref_src ref_src 0 pulse(0 {{vdd}} {delay:.6e} 125p 125p {high:.6e} {PERIOD:.6e})\n"
-            "rref_src ref_src ref_in 50\n"
-            "xrefbuf ref_in ref vdd 0 refbuf\n")
 
 
 def ring_with_loads():
@@ -142,12 +161,13 @@ def bias_sinks(names):
 
 # Free-running ring
 
-# Each ring run waits out the start once, as the osc bench does: the ring and its bias drift
-# by up to 430 ppm for 30 to 50 ns after the start (the probe on the top), so the first
-# setting is read from 40 to 45 ns, after a check that 25 to 35 ns and 35 to 45 ns agree.
-# The run then steps the band code (read 1 ns after the switch) or vi and vp (18 ns after
-# the step, as in the osc bench) by smooth tanh steps, which set no breakpoints.
-RING_START = 45e-9
+# Each ring run restarts from its own held power-up, and the release of the hold starts the
+# ring. The ring and its bias still drift by about 190, 75 and 27 ppm in the three decades
+# after 20 ns, so the first setting is read from 50 to 55 ns, after a check that 35 to 45 ns
+# and 45 to 55 ns agree. The run then steps the band code (read 1 ns after the switch) or vi
+# and vp (18 ns after the step, as in the osc bench) by smooth tanh steps, which set no
+# breakpoints.
+RING_START = 55e-9
 RING_WINDOW = 5e-9
 BAND_WAIT = 1e-9
 CONTROL_WAIT = 18e-9
@@ -197,25 +217,29 @@ def ring_deck(settings, name):
             "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
             "vsense ictl_in ictl 0\n"
             + stepped_bits("band", bands, switches, 3) + ring_with_loads() +
-            ".control\nset num_threads=1\nsave v(o1p) v(o1n) i(vsense)\n"
+            ".control\nset num_threads=1\n"
+            f"save v(o1p) v(o1n) i(vsense) {bias_vectors()}\n"
             f"tran 2p {stop:.4e} 0 4p\n"
-            f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense)\n"
+            f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense) {bias_vectors()}\n"
             ".endc\n.end\n")
 
 
 def ring_run(settings, tag):
     """Frequency and tail current at each setting of one ring run, after its start has settled."""
     folder = WORK / "ring" / tag
-    simulate(ring_deck(settings, "ring"), folder, "ring", RING_AIDS)
+    state = simulate(ring_deck(settings, "ring"), folder, "ring", RING_HOLD)
     data = ngspice.read_wrdata(folder / "ring.txt")
     t, swing, current = data[:, 0], data[:, 1], data[:, 2]
     edges = measure.crossings(t, swing, 0.0, "rise")
     early = measure.window_frequency(edges, RING_START - 20e-9, RING_START - 10e-9, PRESCALE)
     late = measure.window_frequency(edges, RING_START - 10e-9, RING_START, PRESCALE)
-    if abs(late / early - 1) > START_TOLERANCE:
-        raise SystemExit(f"loop bench: the ring run {tag} was still drifting at its first reading "
-                         f"({(late / early - 1) * 1e6:+.0f} ppm between 25 to 35 and 35 to 45 ns)")
-    note(f"ring run {tag}: {(late / early - 1) * 1e6:+.1f} ppm between 25 to 35 and 35 to 45 ns")
+    drift = late / early - 1
+    if abs(drift) > START_TOLERANCE:
+        raise StartError(f"the ring run {tag} was still drifting at its first reading "
+                         f"({drift * 1e6:+.0f} ppm between 35 to 45 and 45 to 55 ns)")
+    moved = bias_check(state, t, bias_columns(data, 3), RING_START - RING_WINDOW, RING_START)
+    note(f"ring run {tag}: {drift * 1e6:+.1f} ppm between 35 to 45 and 45 to 55 ns, bias "
+         f"{moved * 1e3:.3f} mV from the held state")
     _, windows, _ = ring_schedule(settings)
     return [(measure.window_frequency(edges, start, stop, PRESCALE),
              float(np.mean(current[(t >= start) & (t <= stop)]))) for start, stop in windows]
@@ -223,18 +247,15 @@ def ring_run(settings, tag):
 
 def ring_runs(runs):
     """Ring runs side by side, each a list of settings under a tag."""
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         return list(pool.map(lambda item: ring_run(*item), runs))
 
 
-def choose_band(target):
-    """Band search as the logic makes it, at vi = vp = vcm, on the settled transistor ring.
+BAND_ORDER = [4, 0, 1, 2, 3, 5, 6, 7]
 
-    One run reads every band; the search then goes through them as the logic does.
-    """
-    order = [4, 0, 1, 2, 3, 5, 6, 7]
-    results = ring_runs([([(band, VCM, VCM) for band in order], "bands")])[0]
-    frequency = {band: f for band, (f, _) in zip(order, results)}
+
+def search_band(frequency, target):
+    """The band that the logic's search keeps for target, from each band's frequency at vcm."""
     low, high = 0, 7
     while low < high:
         middle = (low + high + 1) // 2
@@ -243,20 +264,35 @@ def choose_band(target):
         else:
             low = middle
     candidates = [band for band in (low, low + 1) if 0 <= band <= 7]
-    best = min(candidates, key=lambda band: abs(frequency[band] - target))
+    return min(candidates, key=lambda band: abs(frequency[band] - target))
+
+
+def choose_bands(divides):
+    """Band of each N, searched as the logic does on one run through every band at vcm."""
+    results = ring_runs([([(band, VCM, VCM) for band in BAND_ORDER], "bands")])[0]
+    frequency = {band: f for band, (f, _) in zip(BAND_ORDER, results)}
     for band in sorted(frequency):
         note(f"band {band} runs at {frequency[band] / 1e9:.4f} GHz at vcm (transistor ring)")
-    return best
+    return {n: search_band(frequency, n * FREF) for n in divides}
 
 
-def fit_oscillator(band):
-    """Ring frequency against its tail current, from vi and vp points on transistors."""
-    first = [(band, VCM, VCM), (band, 0.45, VCM), (band, 0.35, VCM)]
-    second = [(band, 0.70, VCM), (band, 0.80, VCM), (band, VCM, 0.45), (band, VCM, 0.71)]
-    runs = ring_runs([(first, "fit_low"), (second, "fit_high")])
-    measured = dict(zip(first + second, runs[0] + runs[1]))
-    settings = [(band, vi, VCM) for vi in (0.35, 0.45, VCM, 0.70, 0.80)]
-    settings += [(band, VCM, vp) for vp in (0.45, 0.71)]
+FIT_LOW = (0.45, 0.35)
+FIT_HIGH = (0.70, 0.80)
+FIT_VP = (0.45, 0.71)
+
+
+def fit_settings(band):
+    # Both runs power up at vi = vp = vcm: the power-up of band 4 at vi 0.70 V stopped at
+    # 48 ns at tt with NaN in the output buffer's npn13G2 self-heating.
+    first = [(band, VCM, VCM)] + [(band, vi, VCM) for vi in FIT_LOW]
+    second = [(band, VCM, VCM)] + [(band, vi, VCM) for vi in FIT_HIGH] + [(band, VCM, vp) for vp in FIT_VP]
+    return first, second
+
+
+def oscillator_fit(band, measured):
+    """Ring frequency against its tail current from {setting: (frequency, current)}."""
+    settings = [(band, vi, VCM) for vi in sorted(FIT_LOW + (VCM,) + FIT_HIGH)]
+    settings += [(band, VCM, vp) for vp in FIT_VP]
     results = [measured[setting] for setting in settings]
     frequency = np.array([f for f, _ in results])
     current = np.array([i for _, i in results])
@@ -266,10 +302,24 @@ def fit_oscillator(band):
     vi_points = np.array([s[1] for s in settings[:5]])
     note(f"fit of band {band}: {len(settings)} settings in two ring runs, largest residual "
          f"{residual * 100:.3f}%")
-    for (b, vi, vp), (f, i) in zip(settings, results):
+    for (_, vi, vp), (f, i) in zip(settings, results):
         note(f"  vi {vi:.3f} V, vp {vp:.3f} V: ictl {i * 1e6:.1f} uA, {f / 1e9:.4f} GHz")
-    return dict(f0=f0, f1=f1, f2=f2, i0=center,
-                vi_curve=(vi_points, frequency[:5]))
+    return dict(f0=f0, f1=f1, f2=f2, i0=center, vi_curve=(vi_points, frequency[:5]))
+
+
+def fit_oscillators(bands):
+    """The oscillator fit of each band, from two ring runs each, all side by side."""
+    runs, keys = [], []
+    for band in sorted(set(bands)):
+        first, second = fit_settings(band)
+        runs += [(first, f"fit{band}_low"), (second, f"fit{band}_high")]
+        keys += [first, second]
+    results = ring_runs(runs)
+    measured = {}
+    for settings, values in zip(keys, results):
+        for setting, value in zip(settings, values):
+            measured.setdefault(setting, value)
+    return {band: oscillator_fit(band, measured) for band in sorted(set(bands))}
 
 
 def vi_for(target, curve):
@@ -281,7 +331,46 @@ def vi_for(target, curve):
     return float(np.interp(target, frequency[order], vi_points[order]))
 
 
+def vi_slope(vi, curve):
+    vi_points, frequency = curve
+    return float(np.interp(vi, vi_points, np.gradient(frequency, vi_points)))
+
+
 # Settling run: PFD, pumps, filter, converter and bias on transistors
+
+FIRST_REFERENCE = 10e-9
+REFERENCE_LEAD = 0.3e-9          # source edge ahead of the PFD's, for the refbuf
+RAMP = 125e-12                   # 100 ps from 10 to 90%
+
+
+def reference_starts(stop, step_time=None, relative_step=0.0):
+    """Start times of the reference source's rising ramps up to stop, and the index of the edge
+    after which the period is shorter by relative_step (None without a step)."""
+    first = FIRST_REFERENCE - REFERENCE_LEAD
+    count = int(math.floor((stop - first) / PERIOD)) + 1
+    starts = first + PERIOD * np.arange(count)
+    if step_time is None:
+        return starts, None
+    step = int(math.ceil((step_time - first) / PERIOD))
+    if not 0 < step < count - 1:
+        raise ValueError(f"a reference step at {step_time:g} s lies outside the run to {stop:g} s")
+    shorter = PERIOD / (1 + relative_step)
+    after = starts[step] + shorter * np.arange(1, int((stop - starts[step]) / shorter) + 1)
+    return np.concatenate((starts[:step + 1], after)), step
+
+
+def reference_pwl(starts):
+    """The reference source as a PWL through 50 ohm and refbuf, with 125 ps ramps."""
+    points = ["0 0"]
+    periods = np.diff(np.append(starts, starts[-1] + PERIOD))
+    for start, period in zip(starts, periods):
+        high = period / 2 - RAMP
+        points += [f"{start:.7e} 0", f"{start + RAMP:.7e} {{vdd}}",
+                   f"{start + RAMP + high:.7e} {{vdd}}", f"{start + 2 * RAMP + high:.7e} 0"]
+    lines = ["vref_src ref_src 0 pwl(" + " ".join(points[:8])]
+    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(8, len(points), 8)]
+    return "\n".join(lines) + ")\nrref_src ref_src ref_in 50\nxrefbuf ref_in ref vdd 0 refbuf\n"
+
 
 def core_loop():
     return ("xpfd ref fb hold up upb dn dnb vdd 0 pfd\n"
@@ -293,28 +382,27 @@ def core_loop():
             "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n")
 
 
-def settle_deck(oscillator, vi0, stop, name):
+def settle_deck(divide, oscillator, vi0, starts, stop, name):
     # the first feedback edge comes START_ERROR after the first reference edge
-    first_ref = 10e-9
-    phase = -2 * np.pi * (first_ref + START_ERROR) / PERIOD
-    return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {DIVIDE}")
-            + supplies() + bias_block() + reference(first_ref - 0.3e-9)
-            + held_until(first_ref - 3e-9) + level("filter_hold", 0)
+    phase = -2 * np.pi * (FIRST_REFERENCE + START_ERROR) / PERIOD
+    return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {divide}")
+            + supplies() + bias_block() + reference_pwl(starts)
+            + held_until(FIRST_REFERENCE - 3e-9) + level("filter_hold", 0)
             + bias_sinks(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
             + core_loop()
             + "xoscillator ictl fb vdd 0 fitted_oscillator "
               f"f0={oscillator['f0']:.9e} f1={oscillator['f1']:.9e} f2={oscillator['f2']:.9e} "
-              f"i0={oscillator['i0']:.9e} "
-              f"divide={DIVIDE}\n"
+              f"i0={oscillator['i0']:.9e} divide={divide}\n"
               f".ic v(vi)={vi0:.6f} v(vp)={VCM:.6f} "
               f"v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
-              # Gear, not trap: under trap this deck stopped at a reference edge near 1.1 us on
-              # a Newton failure in the bandgap's npn13G2, which runs without self-heating. The
-              # ring here is the fitted stand-in, and this line comes after the aids' options.
+              # Under trap this deck stopped at a reference edge near 1.1 us on a Newton
+              # failure in the bandgap's npn13G2, so it integrates with gear. The ring here is
+              # the fitted stand-in, whose edges come from a smooth tanh.
               ".option method=gear\n"
-              ".control\nset num_threads=1\nsave v(ref) v(fb) v(vi) v(vp)\n"
+              ".control\nset num_threads=1\n"
+              f"save v(ref) v(fb) v(vi) v(vp) {bias_vectors()}\n"
               f"tran 5p {stop:.4e} 0 50p\n"
-              f"wrdata {name}.txt v(ref) v(fb) v(vi) v(vp)\n"
+              f"wrdata {name}.txt v(ref) v(fb) v(vi) v(vp) {bias_vectors()}\n"
               ".endc\n.end\n")
 
 
@@ -322,50 +410,83 @@ def edges(t, v):
     return measure.crossings(t, v, VDD / 2, "rise")
 
 
-def settle(oscillator, vi0):
-    stop = SETTLE_TIME
+def settling_record(errors, step_edge):
+    """A settling run's errors split at a reference step: the phase step's, up to the last edge
+    of the old spacing, and the frequency step's, from that edge on (None without a step)."""
+    if step_edge is None:
+        return errors, None
+    # errors start at the PFD's second reference edge
+    if not 0 < step_edge < errors.size:
+        raise measure.MeasureError(f"the reference step at edge {step_edge} lies outside the "
+                                   f"{errors.size} measured errors")
+    return errors[:step_edge], errors[step_edge - 1:]
+
+
+def settle(divide, band, oscillator, vi0, frequency_step=False):
+    """Settling run from a 1 ns phase step, extended until it has settled (bounded by count).
+
+    With frequency_step, the run goes on with the reference FREQUENCY_STEP faster from the
+    first edge after the phase step's record and runs until that has settled as well.
+    """
+    phase_end = SETTLE_TIME
+    stop = phase_end + (STEP_SETTLE_TIME if frequency_step else 0.0)
     for attempt in range(SETTLE_EXTENSIONS + 1):
-        folder = WORK / "settle" / f"run{attempt}"
+        folder = WORK / "settle" / f"n{divide}" / f"run{attempt}"
+        starts, step = reference_starts(stop, phase_end if frequency_step else None,
+                                        FREQUENCY_STEP)
         started = time.time()
-        simulate(settle_deck(oscillator, vi0, stop, "settle"), folder, "settle")
+        state = simulate(settle_deck(divide, oscillator, vi0, starts, stop, "settle"), folder,
+                         "settle", holds=[])
         minutes = (time.time() - started) / 60
         data = ngspice.read_wrdata(folder / "settle.txt")
         t = data[:, 0]
         ref, fb = edges(t, data[:, 1]), edges(t, data[:, 2])
-        errors = measure.phase_errors(ref[1:], fb)
+        errors, stepped = settling_record(measure.phase_errors(ref[1:], fb), step)
         decay = measure.settling_tail(errors, PERIOD)
-        tail = decay.tail
-        note(f"settling run of {stop * 1e6:.2f} us took {minutes:.1f} min; error "
+        settled = decay.tail < TAIL_LIMIT
+        note(f"N = {divide}: settling run of {stop * 1e6:.2f} us took {minutes:.1f} min; error "
              f"{errors[0] * 1e12:.0f} ps at the first edge, {decay.final * 1e12:.2f} ps fitted final, "
-             f"{tail * 1e12:.3f} ps of tail left (main decay {decay.tau * 1e9:.0f} ns, slow term "
-             f"{decay.slow_tail * 1e12:+.3f} ps with {decay.slow_tau * 1e9:.0f} ns)")
-        if tail < TAIL_LIMIT:
-            window = t >= ref[-11]
-            return dict(errors=errors, ref=ref, fb=fb, minutes=minutes, stop=stop, decay=decay,
-                        vi=float(np.mean(data[window, 3])), vp=float(np.mean(data[window, 4])),
-                        t=t, vi_wave=data[:, 3])
-        stop += 1.5e-6
-    raise SystemExit(f"loop bench: the settling run still had {tail * 1e12:.2f} ps of tail after "
-                     f"{stop * 1e6 - 1.5:.2f} us, more than {TAIL_LIMIT * 1e12:g} ps")
+             f"{decay.tail * 1e12:.3f} ps of tail left (main decay {decay.tau * 1e9:.0f} ns, slow "
+             f"term {decay.slow_tail * 1e12:+.3f} ps with {decay.slow_tau * 1e9:.0f} ns)")
+        step_decay = None
+        if stepped is not None:
+            step_decay = measure.settling_tail(stepped, PERIOD)
+            note(f"N = {divide}: frequency step of {FREQUENCY_STEP * 100:g}% at {ref[step + 1] * 1e6:.3f} us, "
+                 f"peak {stepped[np.argmax(np.abs(stepped - stepped[-1]))] * 1e12:.1f} ps, "
+                 f"{step_decay.tail * 1e12:.3f} ps of tail left")
+        if settled and (step_decay is None or step_decay.tail < TAIL_LIMIT):
+            window = (t >= ref[errors.size - 10]) & (t <= ref[errors.size])
+            moved = bias_check(state, t, bias_columns(data, 5), ref[errors.size - 10],
+                               ref[errors.size])
+            return dict(errors=errors, stepped=stepped, minutes=minutes, stop=stop, decay=decay,
+                        static=float(np.mean(errors[-10:])), band=band, vi0=vi0, bias=moved,
+                        vi=float(np.mean(data[window, 3])), vp=float(np.mean(data[window, 4])))
+        if not settled:
+            phase_end += EXTENSION
+            stop += EXTENSION
+        else:
+            stop += EXTENSION
+    raise StartError(f"the settling run at N = {divide} had not settled to "
+                     f"{TAIL_LIMIT * 1e12:g} ps of tail after {SETTLE_EXTENSIONS} extensions")
+
+
+def settle_other(*arguments):
+    """A settling run at another N, which leaves cores to the runs that the top's figures wait for."""
+    with OTHER_SETTLING_RUNS:
+        return settle(*arguments)
 
 
 # Run on transistors alone, on the IP's top
 
 TOP = ROOT / "spice" / "txclock.spice"
-KICK_TOP = "ikick 0 xtop.o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-# On the whole top the held start comes first: at tt the plain start and the kick, with or
-# without a held start, ran into a time step too small at the ring's npn13G2 at the initial
-# timepoint, and the held start alone ran. At ss every one of those found no operating point
-# (NaN in the bias block's bandgap npn13G2), and the shunted start ran: every node starts
-# from the deck's own operating point with 1 GOhm shunts, and the run keeps its 10 GOhm.
-HELD = Aid("rshunt=1e10 and a held start", held=True)
-SHUNTED = Aid("rshunt=1e10 and a shunted start (rshunt=1e9)", start_options="rshunt=1e9")
-TOP_AIDS = [HELD, SHUNTED] + [aid for aid in kicked(KICK_TOP) if aid != HELD]
-PROBE_LENGTHS = (100e-9, 130e-9)  # ss settles at 51 ns from its shunted start, and four feedback periods follow
+PROBE_LENGTHS = (100e-9, 130e-9)
 SETTLE_STEP_CYCLES = 8
 SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value
 PROBE_PERIODS = 4
 HALVES_TOLERANCE = 3e-5
+EDGE_TOLERANCE = 2e-12           # last feedback edge before the release, against the probe's
+COMMON_TOLERANCE = 5e-12         # first common error after the release, against the settled phase
+LONG_CYCLES = 48
 
 
 def drive(name, value):
@@ -391,11 +512,14 @@ def kit_cells(names):
     return "".join(blocks)
 
 
-def top_deck(band, vi, ref_delay, release, stop, name):
+
+
+def top_deck(band, vi, ref_delay, release, stop, name, vp=None):
+    preset = f".ic v(xtop.vi)={vi:.6f}" + (f" v(xtop.vp)={vp:.6f}" if vp is not None else "")
     return (f"* loop bench on transistors, analog top, band {band}, N = {DIVIDE}\n"
             + Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}\n"
-            + kit_cells(["sg13g2_or2_1", "sg13g2_dfrbp_1"]) + OPTION_LINE
+            + kit_cells(["sg13g2_or2_1", "sg13g2_dfrbp_1"])
             # the IP's supplies apart from the bench's drivers and loads, so power is the IP's own
             + "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\nvdrv drv 0 {vdd}\n"
             + f"vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 125p 125p "
@@ -420,24 +544,36 @@ def top_deck(band, vi, ref_delay, release, stop, name):
               "xcapture_high q_high qb_high ref vi_high drv drv 0 sg13g2_dfrbp_1\n"
               "cw_ref ref 0 40f\ncw_fb4 fb4 0 20f\ncw_cmp cmp 0 10f\ncw_vi_low vi_low 0 10f\n"
               "cw_vi_high vi_high 0 10f\n"
-            + f".ic v(xtop.vi)={vi:.6f}\n"
+            + preset + "\n"
             ".control\nset num_threads=1\n"
             "save v(ref) v(xtop.fb) v(xtop.o2p) v(xtop.o2n) i(vvdd) i(vvcc) v(xtop.vi) v(xtop.vp) "
-            "v(xtop.vcm)\n"
+            f"v(xtop.vcm) {bias_vectors('xtop.')}\n"
             f"tran 2p {stop:.4e} 0 4p\n"
             f"wrdata {name}.txt v(ref) v(xtop.fb) v(xtop.o2p)-v(xtop.o2n) i(vvdd) i(vvcc) "
-            "v(xtop.vi) v(xtop.vp) v(xtop.vcm)\n"
+            f"v(xtop.vi) v(xtop.vp) v(xtop.vcm) {bias_vectors('xtop.')}\n"
             ".endc\n.end\n")
 
 
-def top_run(band, vi, ref_delay, release, stop, folder, name, aids=TOP_AIDS):
+def top_powerup(deck):
+    """The one held power-up of the top that the probe and every later run restart from."""
+    with RUNS:
+        return ngspice.power_up(deck, WORK / "transistor" / "powerup", TOP_HOLD)
+
+
+def require_same_powerup(deck, reference):
+    """Stop unless deck's power-up is the reference deck's, source for source."""
+    if ngspice.powerup_deck(deck, TOP_HOLD) != ngspice.powerup_deck(reference, TOP_HOLD):
+        raise StartError("a run on the top would power up otherwise than the probe, so its "
+                         "divider could start from another state")
+
+
+def top_run(deck, folder, name, state):
     started = time.time()
-    aid = simulate(top_deck(band, vi, ref_delay, release, stop, name), folder, name, aids,
-                   top=(TOP, "xtop"))
+    simulate(deck, folder, name, TOP_HOLD, state)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt")
     return dict(t=data[:, 0], ref=data[:, 1], fb=data[:, 2], ring=data[:, 3],
                 vdd_current=-data[:, 4], vcc_current=-data[:, 5], vi=data[:, 6], vp=data[:, 7],
-                vcm=data[:, 8], aid=aid, minutes=(time.time() - started) / 60)
+                vcm=data[:, 8], bias=bias_columns(data, 9), minutes=(time.time() - started) / 60)
 
 
 def ring_settling(t, ring):
@@ -461,26 +597,37 @@ def probe(crossings, settle_time):
 def require_settled(halves, what):
     """Stop where two halves of a ring record disagree by more than HALVES_TOLERANCE."""
     if abs(halves) > HALVES_TOLERANCE:
-        raise SystemExit(f"loop bench: {what} differ by {halves * 1e6:+.1f} ppm, more than "
+        raise StartError(f"{what} differ by {halves * 1e6:+.1f} ppm, more than "
                          f"{HALVES_TOLERANCE * 1e6:.0f} ppm, so the ring is still drifting")
 
 
 def refbuf_delay(run, first_edge):
     ref = edges(run["t"], run["ref"])
     if ref.size < 1:
-        raise SystemExit("loop bench: the probe run gave no reference edge at the PFD")
+        raise StartError("the probe run gave no reference edge at the PFD")
     source = first_edge + 62.5e-12 + np.arange(ref.size) * PERIOD
     return float(np.median(ref - source))
 
 
 def whole_loop_probe(band, vi, slope, target):
-    """Probe with the PFD held: settling time, whole-loop frequency and the preset for the target."""
+    """Probe with the PFD held: settling time, whole-loop frequency and the preset for the target.
+
+    The probe, the late and early runs and the long run all restart from one held power-up
+    of the top, made from the probe's deck. Their sources agree at t = 0 (PFD held, reference
+    low), so the divider leaves the power-up in the same state in every run, and each run's
+    feedback edges before its release repeat the probe's.
+    """
+    state = None
     for length in PROBE_LENGTHS:
-        run = top_run(band, vi, 2e-9, length, length, WORK / "transistor" / "probe", "probe")
+        deck = top_deck(band, vi, 2e-9, length, length, "probe")
+        if state is None:
+            reference, state = deck, top_powerup(deck)
+        require_same_powerup(deck, reference)
+        run = top_run(deck, WORK / "transistor" / "probe", "probe", state)
         settle_time, final, offsets, times, crossings = ring_settling(run["t"], run["ring"])
-        note(f"probe of {length * 1e9:.0f} ns took {run['minutes']:.1f} min with "
-             f"{run['aid'].label}: vi {vi:.6f} V, ring within {SETTLE_TOLERANCE * 1e6:.0f} ppm of "
-             f"its final {final / 1e9:.6f} GHz from {settle_time * 1e9:.1f} ns")
+        note(f"probe of {length * 1e9:.0f} ns took {run['minutes']:.1f} min: vi {vi:.6f} V, ring "
+             f"within {SETTLE_TOLERANCE * 1e6:.0f} ppm of its final {final / 1e9:.6f} GHz from "
+             f"{settle_time * 1e9:.1f} ns")
         note("  ring offset over one feedback period of cycles, ppm at ns: "
              + " ".join(f"{offset * 1e6:.0f}@{time * 1e9:.0f}" for offset, time in zip(offsets, times)))
         note(f"  vp - vcm {1e3 * (run['vp'][-1] - run['vcm'][-1]):+.3f} mV, vi moved "
@@ -491,82 +638,150 @@ def whole_loop_probe(band, vi, slope, target):
         note(f"fewer than {PROBE_PERIODS} feedback periods after {settle_time * 1e9:.1f} ns, "
              "probe repeated longer")
     else:
-        raise SystemExit(f"loop bench: the whole loop's ring had not settled with "
-                         f"{PROBE_PERIODS} feedback periods left in a {length * 1e9:.0f} ns probe")
+        raise StartError(f"the whole loop's ring had not settled with {PROBE_PERIODS} feedback "
+                         f"periods left in a {length * 1e9:.0f} ns probe")
     offset = result["frequency"] / target - 1
+    moved = bias_check(state, run["t"], run["bias"], settle_time, run["t"][-1], "xtop.")
     note(f"probe: {result['periods']} feedback periods of ring cycles after "
          f"{settle_time * 1e9:.1f} ns, ring {result['frequency'] / 1e9:.6f} GHz "
-         f"({offset * 1e6:+.1f} ppm), halves differ by {result['halves'] * 1e6:+.1f} ppm")
+         f"({offset * 1e6:+.1f} ppm), halves differ by {result['halves'] * 1e6:+.1f} ppm, bias "
+         f"{moved * 1e3:.3f} mV from the held state")
     require_settled(result["halves"], "the probe's halves")
 
     # The preset moves by the ring-alone slope, which matched the whole loop's within 1% at
-    # tt. Feedback edges then move in proportion to their time from the start.
+    # tt. Feedback edges then move in proportion to their time from the release.
     fb = edges(run["t"], run["fb"])
-    return dict(vi=vi + (target - result["frequency"]) / slope,
-                fb=fb * result["frequency"] / target, settle_time=settle_time,
-                aid=run["aid"], refbuf=refbuf_delay(run, 2e-9), minutes=run["minutes"])
+    return dict(vi=vi + (target - result["frequency"]) / slope, frequency=result["frequency"],
+                fb=fb * result["frequency"] / target, settle_time=settle_time, state=state,
+                deck=reference, refbuf=refbuf_delay(run, 2e-9), minutes=run["minutes"])
+
+
+def release_plan(preset, settled, offsets):
+    """The index of the first feedback edge after release, and for each offset the PFD's
+    reference edge and the source's delay that put the first error at settled + offset."""
+    fb = preset["fb"]
+    first = int(np.nonzero(fb >= preset["settle_time"] + 3e-9 + 2 * TRANSISTOR_ERROR)[0][0])
+    plans = []
+    for offset in offsets:
+        aligned = fb[first] - settled - offset
+        ref_delay = aligned - preset["refbuf"] - 62.5e-12
+        ref_delay -= PERIOD * np.floor((ref_delay - 1e-9) / PERIOD)
+        plans.append((aligned, ref_delay))
+    return first, plans
+
+
+def released_run(tag, data, release, cycles):
+    """Phase errors, count, power and start of one run released at release."""
+    t = data["t"]
+    rising = measure.crossings(t, data["ring"], 0.0, "rise")
+    held = measure.frequency_halves(rising[rising <= release][-2 * DIVIDE - 1:], 0.0, DIVIDE, 2)
+    if held is None:
+        raise StartError(f"the {tag} run has fewer than two feedback periods of ring cycles "
+                         "before its release")
+    require_settled(held["halves"], f"the {tag} run's two feedback periods before its release")
+    ref, fb = edges(t, data["ref"]), edges(t, data["fb"])
+    before = fb[fb < release]
+    if before.size == 0:
+        raise StartError(f"the {tag} run has no feedback edge before its release")
+    ref = ref[ref > release]
+    errors = measure.phase_errors(ref, fb)
+    if errors.size != cycles + 1:
+        raise StartError(f"the {tag} run gave {errors.size} reference edges after its release, "
+                         f"{cycles + 1} expected")
+    fb_window = fb[fb > ref[0] - PERIOD / 2]
+    power = (measure.mean_power(t, data["vdd_current"], VDD, ref[1], ref[-1])
+             + measure.mean_power(t, data["vcc_current"], VCC, ref[1], ref[-1]))
+    return dict(errors=errors, edge=float(before[-1]), power=power,
+                count=measure.count_error(rising, fb_window, DIVIDE, min(cycles, 10)),
+                window=(ref[1], ref[-1]))
 
 
 def main_pair(band, preset, settled):
     """Runs started TRANSISTOR_ERROR late and early against the settled phase, side by side."""
-    fb = preset["fb"]
-    first = int(np.nonzero(fb >= preset["settle_time"] + 3e-9 + 2 * TRANSISTOR_ERROR)[0][0])
-    settings = []
-    for sign, tag in ((1, "late"), (-1, "early")):
-        aligned = fb[first] - settled - sign * TRANSISTOR_ERROR
-        ref_delay = aligned - preset["refbuf"] - 62.5e-12
-        ref_delay -= PERIOD * np.floor((ref_delay - 1e-9) / PERIOD)
-        settings.append((tag, aligned, ref_delay))
-    stop = max(aligned for _, aligned, _ in settings) + 10.5 * PERIOD
-
-    # The probe's aid comes first, so both runs start as the probe did. Where its operating
-    # point fails (at ss a 1.4 mV change of the preset vi was enough), the next aid starts the
-    # run differently, and the run itself must then show the ring settled before the release.
-    aids = [preset["aid"]] + [aid for aid in TOP_AIDS if aid != preset["aid"]]
+    first, plans = release_plan(preset, settled, (TRANSISTOR_ERROR, -TRANSISTOR_ERROR))
+    stop = max(aligned for aligned, _ in plans) + 10.5 * PERIOD
+    items = []
+    for tag, (aligned, ref_delay) in zip(("late", "early"), plans):
+        deck = top_deck(band, preset["vi"], ref_delay, aligned - 3e-9, stop, tag)
+        require_same_powerup(deck, preset["deck"])
+        items.append((tag, deck, aligned - 3e-9))
 
     def run(item):
-        tag, aligned, ref_delay = item
-        return top_run(band, preset["vi"], ref_delay, aligned - 3e-9, stop,
-                       WORK / "transistor" / tag, tag, aids)
+        tag, deck, _ = item
+        return top_run(deck, WORK / "transistor" / tag, tag, preset["state"])
 
     with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(run, settings))
+        runs = list(pool.map(run, items))
     results = {}
-    for (tag, aligned, _), data in zip(settings, runs):
-        t = data["t"]
-        if data["aid"] != preset["aid"]:
-            # the last two feedback periods before the release must agree as the probe's halves do
-            release = aligned - 3e-9
-            rising = measure.crossings(t, data["ring"], 0.0, "rise")
-            rising = rising[rising <= release]
-            held = measure.frequency_halves(rising[-2 * DIVIDE - 1:], 0.0, DIVIDE, 2)
-            if held is None:
-                raise SystemExit(f"loop bench: the {tag} run has fewer than two feedback periods of "
-                                 "ring cycles before its release")
-            note(f"{tag} run started with {data['aid'].label} instead of the probe's {preset['aid'].label}: "
-                 f"the two feedback periods before the release at {release * 1e9:.1f} ns differ by "
-                 f"{held['halves'] * 1e6:+.1f} ppm")
-            require_settled(held["halves"], f"the {tag} run's two feedback periods before its release")
-        ref, fb_run = edges(t, data["ref"]), edges(t, data["fb"])
-        ref = ref[ref > aligned - 3e-9]
-        errors = measure.phase_errors(ref, fb_run)
-        if errors.size != 11:
-            raise SystemExit(f"loop bench: the {tag} run gave {errors.size} reference edges after "
-                             "its release, 11 expected")
-        ring = measure.crossings(t, data["ring"], 0.0, "rise")
-        fb_window = fb_run[fb_run > ref[0] - PERIOD / 2]
-        power = (measure.mean_power(t, data["vdd_current"], VDD, ref[1], ref[-1])
-                 + measure.mean_power(t, data["vcc_current"], VCC, ref[1], ref[-1]))
-        results[tag] = dict(errors=errors, count=measure.count_error(ring, fb_window, DIVIDE),
-                            power=power)
+    for (tag, _, release), data in zip(items, runs):
+        result = released_run(tag, data, release, 10)
+        moved = bias_check(preset["state"], data["t"], data["bias"], *result["window"], "xtop.")
+        results[tag] = result
         note(f"{tag} run of {stop * 1e9:.1f} ns took {data['minutes']:.1f} min, PFD released at "
-             f"{(aligned - 3e-9) * 1e9:.2f} ns, power {power * 1e3:.2f} mW")
-        note(f"  phase errors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-    return results
+             f"{release * 1e9:.2f} ns, last feedback edge before it at {result['edge'] * 1e9:.4f} ns "
+             f"(probe {preset['fb'][first - 1] * 1e9:.4f} ns), power {result['power'] * 1e3:.2f} mW, "
+             f"bias {moved * 1e3:.3f} mV from the held state")
+        note(f"  phase errors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in result["errors"]))
+    return results, float(preset["fb"][first - 1])
+
+
+def start_problems(probe_edge, run_edges, late, early, settled):
+    """Reasons why a late and early pair did not start where the probe left the loop.
+
+    run_edges holds each run's last feedback edge before its release by name, and probe_edge
+    the probe's at the same place. The list is empty when every edge lies within
+    EDGE_TOLERANCE of the probe's and the runs' first common error within COMMON_TOLERANCE of
+    the settled phase.
+    """
+    values = [probe_edge, settled] + list(run_edges.values())
+    if not run_edges or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise measure.MeasureError(f"a start edge or the settled phase is missing or not a number: "
+                                   f"probe {probe_edge!r}, runs {run_edges!r}, settled {settled!r}")
+    late, early = np.asarray(late, dtype=float), np.asarray(early, dtype=float)
+    if late.size == 0 or early.size == 0 or not np.isfinite(late[0]) or not np.isfinite(early[0]):
+        raise measure.MeasureError("a run has no first phase error")
+    problems = []
+    for name, edge in run_edges.items():
+        if abs(edge - probe_edge) > EDGE_TOLERANCE:
+            problems.append(f"the {name} run's last feedback edge before its release lies "
+                            f"{(edge - probe_edge) * 1e12:+.1f} ps from the probe's, more than "
+                            f"{EDGE_TOLERANCE * 1e12:g} ps")
+    common = 0.5 * (late[0] + early[0])
+    if abs(common - settled) > COMMON_TOLERANCE:
+        problems.append(f"the runs' first common error {common * 1e12:+.1f} ps lies "
+                        f"{(common - settled) * 1e12:+.1f} ps from the settled phase, more than "
+                        f"{COMMON_TOLERANCE * 1e12:g} ps")
+    return problems
+
+
+def long_run(band, preset, settled, slope):
+    """The top restarted with the settling run's vi, vp and phase for LONG_CYCLES cycles."""
+    frequency = DIVIDE * FREF + slope * (settled["vi"] - preset["vi"])
+    scaled = dict(preset, fb=preset["fb"] * DIVIDE * FREF / frequency)
+    first, [(aligned, ref_delay)] = release_plan(scaled, settled["static"], (0.0,))
+    release = aligned - 3e-9
+    stop = aligned + (LONG_CYCLES + 0.5) * PERIOD
+    deck = top_deck(band, settled["vi"], ref_delay, release, stop, "long", vp=settled["vp"])
+    require_same_powerup(deck, preset["deck"])
+    data = top_run(deck, WORK / "transistor" / "long", "long", preset["state"])
+    result = released_run("long", data, release, LONG_CYCLES)
+    moved = bias_check(preset["state"], data["t"], data["bias"], *result["window"], "xtop.")
+    errors = result["errors"]
+    note(f"long run of {stop * 1e9:.1f} ns took {data['minutes']:.1f} min from vi "
+         f"{settled['vi']:.5f} V and vp {settled['vp']:.5f} V, last feedback edge before the "
+         f"release {(result['edge'] - scaled['fb'][first - 1]) * 1e12:+.1f} ps from the one "
+         f"expected, bias {moved * 1e3:.3f} mV from the held state")
+    note("  phase errors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    note(f"static phase over the last ten cycles: top {np.mean(errors[-10:]) * 1e12:+.2f} ps, "
+         f"settling run {settled['static'] * 1e12:+.2f} ps")
+    figure("long_static_phase_ps", measure.static_phase(errors))
+    figure("settle_static_phase_ps", abs(settled["static"]))
 
 
 def model_parameters():
     """The loop model fitted at this corner, one fit run at a time."""
+    from txclock import fit
+
     started = time.time()
     fit.WORKERS = 1
     parameters = fit.fit_corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -576,14 +791,32 @@ def model_parameters():
     return parameters
 
 
-def model_comparison(parameters, band, settled):
-    """The fitted model given the settling run's phase step."""
+def settling_model_errors(parameters, band, settled):
+    """The fitted model against the settling run's phase step and frequency step, in percent."""
     errors = settled["errors"]
-    response = model.phase_step_response(parameters, DIVIDE, band, float(errors[0]), errors.size)
-    note("model against the settling run, ps at cycles 0, 10, 20, 40 and the last: "
-         + ", ".join(f"{response[k] * 1e12:.1f}/{errors[k] * 1e12:.1f}"
+    phase = model.phase_step_response(parameters, DIVIDE, band, float(errors[0]), errors.size)
+    note("model against the settling run's phase step, ps at cycles 0, 10, 20, 40 and the last: "
+         + ", ".join(f"{phase[k] * 1e12:.1f}/{errors[k] * 1e12:.1f}"
                      for k in (0, 10, 20, 40, errors.size - 1)))
-    return measure.model_error(response, errors, float(errors[0]))
+    stepped = settled["stepped"]
+    frequency = model.frequency_step_response(parameters, DIVIDE, band, FREQUENCY_STEP,
+                                              stepped.size)
+    note("model against the settling run's frequency step, ps at cycles 0, 10, 20, 40 and the "
+         "last: " + ", ".join(f"{frequency[k] * 1e12:.1f}/{stepped[k] * 1e12:.1f}"
+                              for k in (0, 10, 20, 40, stepped.size - 1)))
+    return (response_error(phase, errors, float(errors[0]) - float(np.mean(errors[-10:]))),
+            response_error(frequency, stepped, None))
+
+
+def response_error(response, measured, step=None):
+    """The worst feature of a measured step response against the model's, in percent."""
+    kind = "frequency" if step is None else "phase"
+    agreement = measure.response_agreement(response, measured, kind, step)
+    note(f"  {kind} step: largest difference {agreement.difference:.1f}%, crossing "
+         f"{agreement.measured.crossing:.1f} against {agreement.model.crossing:.1f} cycles "
+         f"({agreement.crossing:.1f}%), undershoot {agreement.undershoot:.1f}%, settled value "
+         f"{agreement.settled:.1f}%")
+    return agreement.worst
 
 
 def read_pair(path):
@@ -609,18 +842,6 @@ def read_pair(path):
         if runs[-1].ndim != 1:
             raise measure.MeasureError(f"{path}: {key} is not a flat list of numbers")
     return record, runs[0], runs[1]
-
-
-def write_pair(path, band, late, early):
-    record = dict(corner=CORNER, divide=DIVIDE, band=int(band), step=TRANSISTOR_ERROR,
-                  late=[float(e) for e in late], early=[float(e) for e in early])
-    Path(path).write_text(json.dumps(record, indent=1) + "\n")
-
-
-def top_static_phase(late, early):
-    """Magnitude of the runs' common part once its start has decayed with their half difference."""
-    common = measure.common_part(late, early)
-    return abs(common.offset), common
 
 
 def model_half_difference(parameters, band, step, cycles):
@@ -651,115 +872,183 @@ def top_model_error(parameters, band, late, early):
     return measure.model_error(response, half, step), response
 
 
-def model_agreement(settling_error, top_error):
-    """The worse of the settling run's and the top's comparison with the model."""
-    errors = [settling_error, top_error]
-    if any(error is None or not np.isfinite(error) or error < 0 for error in errors):
+
+def write_pair(path, band, late, early, start):
+    record = dict(corner=CORNER, divide=DIVIDE, band=int(band), step=TRANSISTOR_ERROR,
+                  late=[float(e) for e in late], early=[float(e) for e in early], **start)
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def write_settling(path, band, settled):
+    record = dict(corner=CORNER, divide=DIVIDE, band=int(band), start_error=START_ERROR,
+                  frequency_step=FREQUENCY_STEP, static=settled["static"],
+                  errors=[float(e) for e in settled["errors"]],
+                  stepped=None if settled["stepped"] is None else [float(e) for e in settled["stepped"]])
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def top_static_phase(late, early):
+    """Magnitude of the runs' common part once its start has decayed with their half difference."""
+    common = measure.common_part(late, early)
+    return abs(common.offset), common
+
+
+def model_agreement(*errors):
+    """The worst of the comparisons with the model."""
+    if not errors or any(error is None or not np.isfinite(error) or error < 0 for error in errors):
         raise measure.MeasureError(f"a comparison with the model is missing or not a share: "
-                                   f"settling run {settling_error!r}, top {top_error!r}")
+                                   f"{errors!r}")
     return max(errors)
+
+
+def worst_static_phase(statics):
+    """The N with the largest static phase magnitude, and that magnitude, from {N: signed}."""
+    if not statics or any(not np.isfinite(value) for value in statics.values()):
+        raise measure.MeasureError(f"a static phase is missing or not a number: {statics!r}")
+    worst = max(statics, key=lambda n: abs(statics[n]))
+    return worst, abs(statics[worst])
 
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     target = DIVIDE * FREF
-    note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz")
+    divides = (DIVIDE,) if LONG else DIVIDES
+    note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz; settling runs at N = "
+         + ", ".join(str(n) for n in divides))
 
-    # band and oscillator fit on the ring alone
-    started = time.time()
-    band = choose_band(target)
-    oscillator = fit_oscillator(band)
-    vi0 = vi_for(target, oscillator["vi_curve"])
-    note(f"band {band} kept, preset vi {vi0:.4f} V")
-    note(f"stage time: band and fit {(time.time() - started) / 60:.1f} min")
+    with ThreadPoolExecutor(len(divides) + 1) as pool:
+        fitting = None if LONG else pool.submit(model_parameters)
 
-    # settling run and model fit beside the whole loop's probe
-    started = time.time()
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle, oscillator, vi0)
-        fitting = pool.submit(model_parameters)
-        vi_points, frequency = oscillator["vi_curve"]
-        slope = float(np.interp(vi0, vi_points, np.gradient(frequency, vi_points)))
-        preset = whole_loop_probe(band, vi0, slope, target)
+        # bands and oscillator fits on the ring alone
+        started = time.time()
+        bands = choose_bands(divides)
+        oscillators = fit_oscillators(bands.values())
+        presets = {n: vi_for(n * FREF, oscillators[bands[n]]["vi_curve"]) for n in divides}
+        for n in divides:
+            note(f"N = {n}: band {bands[n]} kept, preset vi {presets[n]:.4f} V")
+        note(f"stage time: bands and fits {(time.time() - started) / 60:.1f} min")
+
+        # settling runs, the bench's own N first and with the frequency step
+        started = time.time()
+        band = bands[DIVIDE]
+        curve = oscillators[band]["vi_curve"]
+        settling = {n: pool.submit(settle_other if n != DIVIDE else settle, n, bands[n],
+                                   oscillators[bands[n]], presets[n], n == DIVIDE and not LONG)
+                    for n in divides}
+        slope = vi_slope(presets[DIVIDE], curve)
+        preset = whole_loop_probe(band, presets[DIVIDE], slope, target)
         note(f"stage time: probe {(time.time() - started) / 60:.1f} min")
-        settled = settling.result()
-        note(f"stage time: settling run beside it {(time.time() - started) / 60:.1f} min")
+        own = settling[DIVIDE].result()
+        write_settling(WORK / "settle" / f"n{DIVIDE}" / "record.json", band, own)
+        note(f"stage time: settling run at N = {DIVIDE} {(time.time() - started) / 60:.1f} min")
+
+        if LONG:
+            long_run(band, preset, own, slope)
+            return
+
+        started = time.time()
+        note(f"whole-loop preset vi {preset['vi']:.6f} V, ring settled from "
+             f"{preset['settle_time'] * 1e9:.1f} ns, refbuf delay {preset['refbuf'] * 1e12:.1f} ps")
+        # A failed pair must not void the settling runs' figures, so its rows are left unprinted.
+        try:
+            runs, probe_edge = main_pair(band, preset, own["static"])
+        except (StartError, measure.MeasureError, ngspice.NgspiceError, ValueError) as error:
+            runs = None
+            complain(f"late and early runs failed, their rows not printed: {error}")
+        note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
+
+        statics = {}
+        for n in divides:
+            try:
+                result = settling[n].result()
+            except (StartError, measure.MeasureError, ngspice.NgspiceError, ValueError) as error:
+                complain(f"settling run at N = {n} failed: {error}")
+                continue
+            statics[n] = result["static"]
+            note(f"N = {n}: band {result['band']}, preset vi {result['vi0']:.4f} V, settled vi "
+                 f"{result['vi']:.5f} V, vp {result['vp']:.5f} V, static phase "
+                 f"{result['static'] * 1e12:+.2f} ps over the last ten cycles, bias "
+                 f"{result['bias'] * 1e3:.3f} mV from the held state")
 
         # A failed model fit must not void the transistor figures, so model_error_pct is
         # left unprinted and its row fails on the missing figure.
         try:
             parameters = fitting.result()
-        except (FitError, ngspice.NgspiceError, measure.MeasureError, ValueError) as error:
+        except Exception as error:  # noqa: BLE001 - any failure of the fit voids only its row
             parameters = None
-            print(f"loop bench at {CORNER}: model fit failed, model_error_pct not printed: {error}",
-                  file=sys.stderr, flush=True)
-    note(f"stage time: model fit beside them {(time.time() - started) / 60:.1f} min")
+            complain(f"model fit failed, model_error_pct not printed: {error!r}")
 
-    errors = settled["errors"]
-    mean_error = float(np.mean(errors[-10:]))
-    tail = settled["decay"]
+    errors = own["errors"]
+    tail = own["decay"]
     crossing, undershoot = measure.step_shape(errors)
-    note(f"settling run (PFD, pumps, filter, converter and bias on transistors, ring and dividers "
-         f"fitted): vi {settled['vi']:.5f} V, vp {settled['vp']:.5f} V, mean phase error "
-         f"{mean_error * 1e12:.2f} ps over the last ten cycles")
     crossing_text = "never" if crossing is None else f"at cycle {crossing:.1f}"
-    note(f"1 ns step response: crosses the final value {crossing_text}, undershoot "
-         f"{undershoot:.1f}% (the loop as planned crosses near cycle 15 to 20 with about 20%); "
-         f"main decay {tail.tau * 1e9:.0f} ns, slow term {tail.slow_tail * 1e12:+.3f} ps left "
-         f"with {tail.slow_tau * 1e9:.0f} ns")
-    figure("settle_time_us", settled["stop"] * 1e6)
+    note(f"1 ns step response at N = {DIVIDE}: crosses the final value {crossing_text}, undershoot "
+         f"{undershoot:.1f}%; main decay {tail.tau * 1e9:.0f} ns, slow term "
+         f"{tail.slow_tail * 1e12:+.3f} ps left with {tail.slow_tau * 1e9:.0f} ns")
+    figure("settle_time_us", own["stop"] * 1e6)
     figure("settle_tail_ps", tail.tail * 1e12)
 
-    # late and early runs on the whole top
-    started = time.time()
-    note(f"whole-loop preset vi {preset['vi']:.6f} V, ring settled from "
-         f"{preset['settle_time'] * 1e9:.1f} ns, refbuf delay {preset['refbuf'] * 1e12:.1f} ps")
-    runs = main_pair(band, preset, mean_error)
-    note(f"stage time: late and early runs {(time.time() - started) / 60:.1f} min")
+    if len(statics) == len(divides):
+        worst, static = worst_static_phase(statics)
+        note(f"static phase: worst at N = {worst} of the settling runs (PFD, pumps, filter, "
+             "converter and bias on transistors, ring and dividers fitted)")
+        figure("static_phase_ps", static * 1e12)
+    else:
+        complain("static_phase_ps not printed: a settling run gave no static phase")
+
+    if runs is None:
+        if parameters is not None:
+            complain("model_error_pct not printed: the top's comparison is missing")
+        return
     late, early = runs["late"]["errors"], runs["early"]["errors"]
-    write_pair(WORK / "transistor" / "pair.json", band, late, early)
+    start = dict(settled=own["static"], probe_edge=probe_edge, late_edge=runs["late"]["edge"],
+                 early_edge=runs["early"]["edge"], input_period=1 / target)
+    write_pair(WORK / "transistor" / "pair.json", band, late, early, start)
     note("response, half the difference of the runs, ps: "
          + " ".join(f"{0.5 * (a - b) * 1e12:.1f}" for a, b in zip(late, early)))
     note("common part of the runs, ps: "
          + " ".join(f"{0.5 * (a + b) * 1e12:.1f}" for a, b in zip(late, early)))
-    note("every figure below but settle_* and the settling run's share of model_error_pct comes "
-         "from the late and early runs on the analog top (every block a schematic of the kit's "
-         "devices)")
-
-    # A figure that cannot be measured is left unprinted, so its row fails.
     try:
         static, common = top_static_phase(late, early)
-        note(f"static phase: common part {common.offset * 1e12:+.2f} ps once settled (start "
-             f"transient {common.share:+.3f} of the half difference, misfit "
-             f"{common.residual * 1e12:.2f} ps); the settling run read {mean_error * 1e12:+.2f} ps")
-        figure("static_phase_ps", static * 1e12)
+        note(f"top's common part (printed only): {common.offset * 1e12:+.2f} ps once settled "
+             f"(start transient {common.share:+.3f} of the half difference, misfit "
+             f"{common.residual * 1e12:.2f} ps)")
     except measure.MeasureError as error:
-        print(f"loop bench at {CORNER}: static_phase_ps not printed: {error}", file=sys.stderr,
-              flush=True)
+        note(f"top's common part not fitted: {error}")
 
+    problems = start_problems(probe_edge, {"late": runs["late"]["edge"],
+                                           "early": runs["early"]["edge"]}, late, early,
+                              own["static"])
+    for problem in problems:
+        complain(f"{problem}; the rows of the late and early runs are not printed")
+
+    settling_errors = top_error = None
     if parameters is not None:
-        settling_error = top_error = None
         try:
-            settling_error = model_comparison(parameters, band, settled)
-            note(f"model against the settling run's 1 ns step: {settling_error:.1f}% of the step")
-        except (measure.MeasureError, RuntimeError, ValueError) as error:
-            print(f"loop bench at {CORNER}: model against the settling run failed: {error}",
-                  file=sys.stderr, flush=True)
-        try:
-            top_error, response = top_model_error(parameters, band, late, early)
-            half = measure.half_difference(late, early)
-            note(f"model against the top's half difference: {top_error:.1f}% of the step; "
-                 "model/top, ps: "
-                 + " ".join(f"{m * 1e12:.1f}/{h * 1e12:.1f}" for m, h in zip(response, half)))
-        except (measure.MeasureError, RuntimeError, ValueError) as error:
-            print(f"loop bench at {CORNER}: model against the top failed: {error}",
-                  file=sys.stderr, flush=True)
-        try:
-            figure("model_error_pct", model_agreement(settling_error, top_error))
-        except measure.MeasureError as error:
-            print(f"loop bench at {CORNER}: model_error_pct not printed: {error}",
-                  file=sys.stderr, flush=True)
+            settling_errors = settling_model_errors(parameters, band, own)
+            note(f"model against the settling run: phase step {settling_errors[0]:.1f}%, "
+                 f"frequency step {settling_errors[1]:.1f}%")
+        except (measure.MeasureError, RuntimeError, ValueError, AttributeError) as error:
+            complain(f"model against the settling run failed: {error}")
+        if not problems:
+            try:
+                top_error, response = top_model_error(parameters, band, late, early)
+                half = measure.half_difference(late, early)
+                note(f"model against the top's half difference: {top_error:.1f}% of the step; "
+                     "model/top, ps: "
+                     + " ".join(f"{m * 1e12:.1f}/{h * 1e12:.1f}" for m, h in zip(response, half)))
+            except (measure.MeasureError, RuntimeError, ValueError) as error:
+                complain(f"model against the top failed: {error}")
+        if settling_errors is not None and top_error is not None:
+            figure("model_error_pct", model_agreement(*settling_errors, top_error))
+        else:
+            complain("model_error_pct not printed: a comparison is missing")
 
+    if problems:
+        return
+    note("lock_error_ps, count_error, correction_pct, power_mw and the top's share of "
+         "model_error_pct come from the late and early runs on the analog top (every block a "
+         "schematic of the kit's devices)")
     figure("lock_error_ps", max(measure.lock_error(late), measure.lock_error(early)) * 1e12)
     figure("count_error", max(runs["late"]["count"], runs["early"]["count"]))
     figure("correction_pct", measure.correction(late, early))
@@ -770,7 +1059,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.NgspiceError, fit.FitError, FileNotFoundError,
+    except (measure.MeasureError, ngspice.NgspiceError, StartError, FileNotFoundError,
             ValueError, RuntimeError) as error:
         print(f"loop bench failed at {CORNER}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -58,6 +58,13 @@ def fitted_figures(parameters, report):
     figure("vcm_v", p.vcm)
     figure("alpha_p_per_v", float(np.mean(p.alpha_p)))
     note(f"ring fit windows drift by at most {report['drift'] * 100:.3f}% between their halves")
+    note(f"ring restarts: band 0 measured {report['ring_wait'] * 1e9:g} ns after release, "
+         f"where the last two {fit.SETTLE_WINDOW * 1e9:g} ns windows differ by at most "
+         f"{abs(report['settling_ppm']):.1f} ppm; the divider's fb delays repeat within "
+         f"{report['divider']['spread'] * 1e12:.2f} ps; the pump's warm-up event repeats within "
+         f"{report['pump']['repeat'] * 100:.3f}% of the largest charge")
+    figure("fit_ring_settling_ppm", report["settling_ppm"])
+    figure("fit_bias_moved_mv", report["bias_moved"] * 1e3)
     for band in range(model.BANDS):
         low = p.band_frequency_at(band, 0.35)
         high = p.band_frequency_at(band, 0.80)
@@ -114,6 +121,8 @@ def jitter_figures(parameters, header, netlist):
     for source, value in result["contributions_s"].items():
         figure(f"jitter_{source}_ps", value * 1e12)
     figure("ring_gain_ghz_per_ma", result["ring_gain_hz_per_a"] / 1e12)
+    figure("jitter_ring_settling_ppm", result["ring_settling_ppm"])
+    figure("jitter_bias_moved_mv", result["bias_moved_v"] * 1e3)
     figure("jitter_minutes", (time.time() - started) / 60)
 
     # signoff empties its run folder on the next run, so the phase-noise plot reads a copy

@@ -1,19 +1,20 @@
 oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 
 * schedule
-* One transient walks the ring through every band and control level, then steps vcc. The first
-* point waits out the start-up, where the ring's self-heating settles with a time constant near
-* 5 ns. Later points wait tband after a band switch, tvi after a step of vi, which moves the tail
-* current and so the ring's temperature, and tsupply after a step of vcc, which at tt still left
-* 0.25% of error after 7 ns. Every window is sized by win() for the slowest point at ss (band 0 at
-* vi 0.35 V, with margin), plus one period for the first crossing, so that a ring whose bands come
-* out of order still fills each window.
+* One transient from the held power-up walks the ring through every band and control level, then
+* steps vcc. The release of the hold starts the ring, and the first point waits tstart for its
+* self-heating to settle. At tt a restart was still 189 ppm off its settled frequency 20 to 30
+* ns after release and 27 ppm off at 40 to 50 ns. Later points wait tband after a band switch,
+* tvi after a step of vi, which moves the tail current and so the ring's temperature, and
+* tsupply after a step of vcc, which at tt still left 0.25% of error after 7 ns. Every window is
+* sized by win() for the slowest point at ss (band 0 at vi 0.35 V, with margin), plus one period
+* for the first crossing, so that a ring whose bands come out of order still fills each window.
 * Windows hold a multiple of four cycles, because the prescaler's divide-by-4 load makes every
 * fourth period about 700 ppm longer. The windows after a long wait hold two such halves, which
 * must agree within 200 ppm. Codes and levels change through smooth 20 ps steps rather than PWL
 * corners, because ngspice stopped on a PWL breakpoint with "timestep too small" in the
 * prescaler's tail device.
-.param tstart=22n tband=1n tvi=18n tsupply=30n fslow=1.80
+.param tstart=40n tcheck=10n tband=1n tvi=18n tsupply=30n fslow=1.80
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}
 
@@ -72,6 +73,7 @@ oscillator: bias, vtoi and ring with the prescaler and dcc as its loads
 .csparam e24={e24}
 .csparam e25={e25}
 .csparam tstart={tstart}
+.csparam tcheck={tcheck}
 .csparam tband={tband}
 .csparam tvi={tvi}
 .csparam tsupply={tsupply}
@@ -178,17 +180,22 @@ cl_dcc_p dcc_p 0 80f
 cl_dcc_n dcc_n 0 80f
 cl_cmp cmp 0 5f
 
-* start-up kick
-* 1 mA into o2n until 0.1 ns holds the ring off balance at the operating point, so the
-* prescaler's clock pairs are fully switched and its latch loop has one DC solution. With
-* balanced clocks ngspice found no operating point at ss and ff. It also starts the ring.
-ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)
 .option method=trap
 
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(vcm) vmeas#branch bvccr#branch bvccv#branch
+save v(ibias_p) v(ibias_i) v(ibias_vtoi) v(ibias_psc) v(ibias_c2c) v(ibias_dcc) v(ibias_out)
+let tend = 0
 tran 5p $&pend 0 5p
+
+* A transient that stops early must not leave later windows to read a shorter run.
+let tend = time[length(time)-1]
+if tend < pend - 1p
+  echo "error: the transient ended at $&tend s, before its stop at $&pend s"
+  quit 1
+end
+
 * ngspice keeps a 'when' result to seven digits, which is 0.1 ps late in the run, up to 200 ppm
 * of a four-cycle half at 4.4 GHz. Durations are therefore taken as trig/targ differences,
 * which keep their digits; absolute times only place the windows.
@@ -255,36 +262,67 @@ end
 let fplus = f[24]
 let fminus = f[25]
 
+* bias lines over the first point's window, for the restart's bias check
+meas tran vcm_mean_v avg v(vcm) from=$&tstart to=$&e0
+meas tran ibias_p_mean_v avg v(ibias_p) from=$&tstart to=$&e0
+meas tran ibias_i_mean_v avg v(ibias_i) from=$&tstart to=$&e0
+meas tran ibias_vtoi_mean_v avg v(ibias_vtoi) from=$&tstart to=$&e0
+meas tran ibias_psc_mean_v avg v(ibias_psc) from=$&tstart to=$&e0
+meas tran ibias_c2c_mean_v avg v(ibias_c2c) from=$&tstart to=$&e0
+meas tran ibias_dcc_mean_v avg v(ibias_dcc) from=$&tstart to=$&e0
+meas tran ibias_out_mean_v avg v(ibias_out) from=$&tstart to=$&e0
+
 * start-up drift at band 0, vi 0.35 V
-* settle_ns is the end of the last eight-cycle window more than 200 ppm off the first point's.
+* Eight-cycle windows step by four cycles from the release. start_drift_ppm is the largest
+* difference from the first point of a window that starts within tcheck before it, and must stay
+* under 200 ppm. settle_ns is the end of the last window more than 200 ppm off the first point.
+* A failed measure keeps its old value, so the loop stops at 400 windows whatever it reads.
 let fw = vector(400)
+let tw_begin = vector(400)
 let tw_end = vector(400)
 let n = 0
 let r = 1
-let tw8 = 0
-while tw8 < tstart
+let reached = 0
+while n < 400
   let r8 = r + 8
   meas tran tw8 when v(o1p)=v(o1n) rise=$&r8
-  if tw8 < tstart
-    meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
-    let fw[n] = 8/w8
-    let tw_end[n] = tw8
-    let n = n + 1
+  if tw8 >= tstart
+    let reached = 1
+    break
   end
+  meas tran tw0 when v(o1p)=v(o1n) rise=$&r
+  meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
+  let fw[n] = 8/w8
+  let tw_begin[n] = tw0
+  let tw_end[n] = tw8
   let r = r + 4
+  let n = n + 1
+end
+if reached = 0
+  echo "error: 400 start windows did not reach the first point"
+  quit 1
 end
 let tlate = 0
+let start_drift = 0
 let k = 0
 while k < n
-  if abs(fw[k]/f[0]-1) > 2e-4
+  let drift = abs(fw[k]/f[0]-1)
+  if drift > 2e-4
     let tlate = tw_end[k]
+  end
+  if tw_begin[k] >= tstart - tcheck
+    if drift > start_drift
+      let start_drift = drift
+    end
   end
   let k = k + 1
 end
 let settle_ns = tlate*1e9
 let tstart_ns = tstart*1e9
-let start_drift_ppm = 1e6*(fw[n-1]/f[0]-1)
+let tcheck_ns = tcheck*1e9
+let start_drift_ppm = 1e6*start_drift
 echo "tstart_ns = $&tstart_ns"
+echo "tcheck_ns = $&tcheck_ns"
 echo "settle_ns = $&settle_ns"
 echo "start_drift_ppm = $&start_drift_ppm"
 
@@ -368,6 +406,10 @@ echo "pushing_pct_per_v = $&pushing_pct_per_v"
 * settling checks
 * A drifting ring voids the run rather than giving figures that look settled.
 if short = 1
+  quit 1
+end
+if start_drift_ppm > 200
+  echo "error: the ring was still drifting when the first point was taken"
   quit 1
 end
 if halves_max > 200

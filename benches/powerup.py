@@ -28,10 +28,10 @@ BAND = 4
 PUMP_CODE = 4
 DUTY_CODE = 32
 
-# The reference runs from just after the ramp. Reset is released between its third and fourth
-# edges, and the sequencer raises enable on the next edge.
+# The reference runs from just after the ramp, and the IP stays disabled with every logic output
+# at reset for 21 of its edges, so that a block clocked while its bias is off shows its overstress.
 REF_DELAY = 4e-9
-ENABLE_EDGE = 3
+ENABLE_EDGE = 21
 ENABLE_DELAY = 0.15e-9           # clock to output of the logic's flop
 ENABLE_EDGE_TIME = 50e-12
 
@@ -266,9 +266,9 @@ def deck(stop, max_step):
     """The deck text, and the sg13_lv devices of the whole deck."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    cells_text = kit_cells(["sg13g2_or2_1", "sg13g2_dfrbp_1"])
+    cells_text = kit_cells(["sg13g2_or2_1", "sg13g2_and2_1", "sg13g2_dfrbp_1"])
     head = (f"* power-up of the analog top from zero supplies, {CORNER}\n" + header + "\n"
-            f".include {netlist}\n.include {TOP}\n" + cells_text + ngspice.OPTION_LINE)
+            f".include {netlist}\n.include {TOP}\n" + cells_text + ".option method=trap\n")
     cells = subcircuits(netlist.read_text() + "\n" + TOP.read_text() + "\n" + cells_text)
     probe = deck_body(stop, max_step, [])
     devices = lv_devices(cells, top_instances(probe))
@@ -337,6 +337,8 @@ def raw_data(path):
     stored = size // (8 * len(names))
     # ngspice writes the point count last; a stopped run leaves it short of the data
     points = min(points, stored) if points else stored
+    if points == 0:
+        raise ngspice.NgspiceError(f"{path} holds no points")
     data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, len(names)))
     return names, data
 
@@ -356,44 +358,137 @@ def column_index(names):
 
 # Reduction
 
-PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+# Each terminal pair belongs to one kind. The drain-source pair is split by whether the device
+# is off at that point, because an on device across 1.32 V is a hot-carrier case, not a
+# blocking one.
+PAIRS = (("gate", "g", "d"), ("gate", "g", "s"), ("gate", "g", "b"),
+         ("drain_source_off", "d", "s"), ("drain_source_on", "d", "s"),
+         ("junction", "d", "b"), ("junction", "s", "b"))
+KINDS = ("gate", "drain_source_off", "drain_source_on", "junction")
+KIND_TITLES = {"gate": "gate pairs", "drain_source_off": "drain-source pairs of off devices",
+               "drain_source_on": "drain-source pairs of on devices", "junction": "junction pairs"}
+OFF_DRIVE = 0.3
+LASTING = 1e-9
+REPEATING = 10
 
 
-def largest_pair_voltages(data, columns, devices, chunk=4000, limit=LV_LIMIT):
-    """Largest voltage across each terminal pair of each device, its point index, and the time
-    that the pair spends above limit, each as a (devices, pairs) array."""
-    terminals = "dgsb"
-    pair_columns = []
-    for _, _, nodes in devices:
-        row = []
-        for first, second in PAIRS:
-            a = nodes[terminals.index(first)]
-            b = nodes[terminals.index(second)]
-            row.append((columns[a] if a != "0" else -1, columns[b] if b != "0" else -1))
-        pair_columns.append(row)
-    pair_columns = np.array(pair_columns)              # devices, pairs, 2
-    flat_a = pair_columns[:, :, 0].ravel()
-    flat_b = pair_columns[:, :, 1].ravel()
-    best = np.full(flat_a.size, -1.0)
-    where = np.zeros(flat_a.size, dtype=np.int64)
-    over = np.zeros(flat_a.size)
+def pair_stress(data, columns, devices, rows=None, chunk=2000, limit=LV_LIMIT):
+    """Stress on each terminal pair of each device, as (devices, pairs) arrays under the keys
+    peak (V), row (of the peak), longest (s, one excursion over limit) and excursions."""
+    first_row, last_row = rows if rows is not None else (0, data.shape[0])
+    if last_row <= first_row:
+        raise ValueError("no points to reduce")
+    zero = data.shape[1]
+
+    def column(node):
+        return zero if node == "0" else columns[node]
+
+    d, g, s, b = (np.array([column(nodes[index]) for _, _, nodes in devices]) for index in range(4))
+    nmos = np.array([cell.endswith("nmos") for _, cell, _ in devices])
+    count = len(devices) * len(PAIRS)
+    peak = np.full(count, -1.0)
+    where = np.zeros(count, dtype=np.int64)
+    longest = np.zeros(count)
+    excursions = np.zeros(count, dtype=np.int64)
+    running = np.zeros(count)
+    was_over = np.zeros(count, dtype=bool)
     time_column = columns["time"]
     previous = None
-    for start in range(0, data.shape[0], chunk):
-        block = np.asarray(data[start:start + chunk])
+    for start in range(first_row, last_row, chunk):
+        block = np.asarray(data[start:min(start + chunk, last_row)])
+        if not np.isfinite(block).all():
+            raise ValueError(f"non-finite values in the raw file from point {start}")
         padded = np.concatenate([block, np.zeros((block.shape[0], 1))], axis=1)
-        across = np.abs(padded[:, flat_a] - padded[:, flat_b])
+        vd, vg, vs, vb = padded[:, d], padded[:, g], padded[:, s], padded[:, b]
+        drive = np.where(nmos, vg - np.minimum(vd, vs), np.maximum(vd, vs) - vg)
+        off = drive < OFF_DRIVE
+        vds = np.abs(vd - vs)
+        across = np.stack([np.abs(vg - vd), np.abs(vg - vs), np.abs(vg - vb),
+                           np.where(off, vds, 0.0), np.where(off, 0.0, vds),
+                           np.abs(vd - vb), np.abs(vs - vb)], axis=2).reshape(block.shape[0], count)
+
+        local = np.argmax(across, axis=0)
+        values = across[local, np.arange(count)]
+        better = values > peak
+        peak[better] = values[better]
+        where[better] = local[better] + start
+
         times = block[:, time_column]
         steps = np.diff(times, prepend=times[0] if previous is None else previous)
         previous = times[-1]
-        over += steps @ (across > limit)
-        local = np.argmax(across, axis=0)
-        values = across[local, np.arange(flat_a.size)]
-        better = values > best
-        best[better] = values[better]
-        where[better] = local[better] + start
-    shape = pair_columns.shape[:2]
-    return best.reshape(shape), where.reshape(shape), over.reshape(shape)
+        over = across > limit
+        total = running + np.cumsum(steps[:, None] * over, axis=0)
+        base = np.maximum.accumulate(np.where(over, 0.0, total), axis=0)
+        run = total - base
+        longest = np.maximum(longest, run.max(axis=0))
+        running = run[-1]
+        starts = over & ~np.vstack([was_over[None, :], over[:-1]])
+        excursions += starts.sum(axis=0)
+        was_over = over[-1]
+    shape = (len(devices), len(PAIRS))
+    return {"peak": peak.reshape(shape), "row": where.reshape(shape),
+            "longest": longest.reshape(shape), "excursions": excursions.reshape(shape)}
+
+
+def block_of(path):
+    return ".".join(path.split(".")[:2])
+
+
+def kind_summary(stress, devices, kind, limit=LV_LIMIT):
+    """Devices with a pair of kind over limit, worst first, as dicts with the worst such pair."""
+    pairs = [index for index, pair in enumerate(PAIRS) if pair[0] == kind]
+    found = []
+    for device, (path, cell, _) in enumerate(devices):
+        pick = max(pairs, key=lambda index: stress["peak"][device, index])
+        if stress["peak"][device, pick] <= limit:
+            continue
+        found.append({"path": path, "cell": cell, "block": block_of(path),
+                      "pair": "-".join(PAIRS[pick][1:]), "peak": float(stress["peak"][device, pick]),
+                      "row": int(stress["row"][device, pick]),
+                      "longest": float(max(stress["longest"][device, index] for index in pairs)),
+                      "excursions": int(max(stress["excursions"][device, index] for index in pairs))})
+    return sorted(found, key=lambda item: (-item["peak"], item["path"]))
+
+
+def describe(item, t):
+    return (f"{item['path']} ({item['cell']}) {item['pair']}: {item['peak']:.4f} V at "
+            f"{t[item['row']] * 1e9:.2f} ns, longest excursion {item['longest'] * 1e9:.3f} ns, "
+            f"{item['excursions']} excursions")
+
+
+def recurring(stress, devices, kind="gate", count=REPEATING):
+    """Paths of the devices whose pairs of kind go over the limit at least count times."""
+    return {item["path"] for item in kind_summary(stress, devices, kind) if item["excursions"] >= count}
+
+
+def stress_report(stress, devices, t, repeats=frozenset(), prefix="powerup"):
+    """Print each kind's count, worst voltage and longest excursion, its worst devices and blocks."""
+    for kind in KINDS:
+        found = kind_summary(stress, devices, kind)
+        pairs = [index for index, pair in enumerate(PAIRS) if pair[0] == kind]
+        worst = float(stress["peak"][:, pairs].max()) if devices else 0.0
+        longest = max((item["longest"] for item in found), default=0.0)
+        note(f"{KIND_TITLES[kind]}: {len(found)} of {len(devices)} devices over {LV_LIMIT} V, "
+             f"worst {worst:.4f} V, longest excursion {longest * 1e9:.3f} ns")
+        figure(f"{prefix}_{kind}_over_count", len(found))
+        figure(f"{prefix}_{kind}_max_v", worst)
+        figure(f"{prefix}_{kind}_longest_ns", longest * 1e9)
+        for item in found[:WORST_SHOWN]:
+            note("  " + describe(item, t))
+        blocks = {}
+        for item in found:
+            count, peak, span = blocks.get(item["block"], (0, 0.0, 0.0))
+            blocks[item["block"]] = (count + 1, max(peak, item["peak"]), max(span, item["longest"]))
+        for block, (count, peak, span) in sorted(blocks.items()):
+            note(f"  {block}: {count} devices, worst {peak:.4f} V, longest excursion {span * 1e9:.3f} ns")
+        if kind == "gate":
+            held = [item for item in found if item["longest"] > LASTING or item["path"] in repeats]
+            note(f"gate pairs over {LV_LIMIT} V for more than {LASTING * 1e9:g} ns at once, or in "
+                 f"{REPEATING} or more excursions over {REPEATING} reference cycles while disabled "
+                 f"or at the end of the run: {len(held)}")
+            for item in held:
+                note("  " + describe(item, t))
+            figure(f"{prefix}_gate_lasting_count", len(held))
 
 
 def smoothed(t, v, width=SMOOTHING, step=10e-12):
@@ -561,6 +656,16 @@ def report(raw, devices, stop):
              f"({(settled - enable) * 1e9:.1f} ns after enable)")
         figure(f"powerup_{label}_settle_ns", (settled - enable) * 1e9)
 
+    # vi against vcm over the last reference cycle of the bias wait
+    wait_end = bias_wait_end()
+    if t[-1] >= wait_end:
+        last_cycle = (t >= wait_end - PERIOD) & (t <= wait_end)
+        gap = float(np.mean(wave("xtop.vi")[last_cycle] - wave("xtop.vcm")[last_cycle]))
+        note(f"vi - vcm over the last reference cycle of the bias wait: {gap * 1e3:+.2f} mV")
+        figure("powerup_vi_gap_at_wait_end_mv", gap * 1e3)
+    else:
+        note("the run ends before the bias wait, so vi is not compared with vcm")
+
     # ring, prescaler and fb4
     swing = wave("xtop.o2p") - wave("xtop.o2n")
     amplitude = final_amplitude(t, swing)
@@ -597,41 +702,41 @@ def report(raw, devices, stop):
         figure(f"powerup_{supply}_peak_ma", current[peak] * 1e3)
         figure(f"powerup_{supply}_peak_ns", t[peak] * 1e9)
 
-    # sg13_lv terminal pairs
-    best, where, over_time = largest_pair_voltages(data, columns, devices)
-    worst_pair = best.argmax(axis=1)
-    worst = best[np.arange(len(devices)), worst_pair]
-    ip = np.array([path.startswith("xtop.") for path, _, _ in devices])
-    order = np.argsort(-worst)
-    note(f"largest voltage across two terminals of each sg13_lv device, worst {WORST_SHOWN} "
-         "(IP and bench drivers):")
-    for index in order[:WORST_SHOWN]:
-        path, cell, _ = devices[index]
-        pair = PAIRS[worst_pair[index]]
-        note(f"  {path} ({cell}) {pair[0]}-{pair[1]}: {worst[index]:.4f} V at "
-             f"{t[where[index, worst_pair[index]]] * 1e9:.2f} ns, "
-             f"{over_time[index].max() * 1e9:.3f} ns over {LV_LIMIT} V")
-    longest = over_time.max(axis=1)
-    blocks = {}
-    for index in np.nonzero(ip & (worst > LV_LIMIT))[0]:
-        block = ".".join(devices[index][0].split(".")[:2])
-        count, peak, span = blocks.get(block, (0, 0.0, 0.0))
-        blocks[block] = (count + 1, max(peak, worst[index]), max(span, longest[index]))
-    for block, (count, peak, span) in sorted(blocks.items()):
-        note(f"  {block}: {count} devices over {LV_LIMIT} V, worst {peak:.4f} V, "
-             f"longest {span * 1e9:.3f} ns over")
-    over = int(np.sum(worst[ip] > LV_LIMIT))
-    note(f"{over} of {int(ip.sum())} sg13_lv devices of the IP see more than {LV_LIMIT} V")
-    figure("powerup_sg13_lv_max_v", float(worst[ip].max()))
+    # sg13_lv terminal pairs of the IP
+    inside = [device for device in devices if device[0].startswith("xtop.")]
+    disabled = int(np.searchsorted(t, enable))
+    if disabled == 0 or t[-1] < enable + REPEATING * PERIOD:
+        raise ValueError("the run does not reach past the disabled part")
+    quiet = pair_stress(data, columns, inside, rows=(0, disabled))
+    late = pair_stress(data, columns, inside,
+                       rows=(int(np.searchsorted(t, t[-1] - REPEATING * PERIOD)), t.size))
+    stress = pair_stress(data, columns, inside)
+    worst = stress["peak"].max(axis=1)
+    over = int(np.sum(worst > LV_LIMIT))
+    note(f"{over} of {len(inside)} sg13_lv devices of the IP see more than {LV_LIMIT} V on some pair")
+    figure("powerup_sg13_lv_max_v", float(worst.max()))
     figure("powerup_sg13_lv_over_count", over)
-    figure("powerup_sg13_lv_longest_over_ns", float(longest[ip].max()) * 1e9)
-    if (~ip).any():
-        bench = order[~ip[order]][0]
-        path, cell, _ = devices[bench]
-        pair = PAIRS[worst_pair[bench]]
-        note(f"worst bench device (drivers and capture flops, outside the IP): {path} {pair[0]}-{pair[1]} "
-             f"{worst[bench]:.4f} V at {t[where[bench, worst_pair[bench]]] * 1e9:.2f} ns")
+    stress_report(stress, inside, t, recurring(quiet, inside) | recurring(late, inside))
 
+    # IP while disabled, with the corrector apart
+    note(f"while disabled (to {t[disabled - 1] * 1e9:.2f} ns):")
+    stress_report(quiet, inside, t, recurring(quiet, inside), prefix="powerup_disabled")
+    corrector = [index for index, device in enumerate(inside) if device[0].startswith("xtop.xdcc.")]
+    if not corrector:
+        raise ValueError("the deck has no sg13_lv device under xtop.xdcc")
+    part = {key: value[corrector] for key, value in quiet.items()}
+    members = [inside[index] for index in corrector]
+    found = [item for kind in KINDS for item in kind_summary(part, members, kind)]
+    note(f"corrector while disabled: {len(found)} pairs of {len({item['path'] for item in found})} "
+         f"devices over {LV_LIMIT} V")
+    for item in sorted(found, key=lambda item: -item["peak"]):
+        note("  " + describe(item, t))
+    figure("powerup_disabled_corrector_over_count", len({item["path"] for item in found}))
+    figure("powerup_disabled_corrector_max_v", float(part["peak"].max()))
+
+    # end of the run
+    note(f"last {REPEATING} reference cycles (from {t[-1] * 1e9 - REPEATING * PERIOD * 1e9:.2f} ns):")
+    stress_report(late, inside, t, recurring(late, inside), prefix="powerup_late")
 
 if __name__ == "__main__":
     try:

@@ -32,11 +32,19 @@ HARMONICS = 10
 # band nearest 4 GHz at vcm for each process (4.35, 3.74 and 4.46 GHz at tt, ss and ff)
 RING_BANDS = {"tt": 5, "ss": 6, "ff": 3}
 RING_SETTLE = 20e-9
+RING_WAIT_STEP = 15e-9
+SETTLE_WINDOW = 5e-9
+SETTLE_PPM = 500.0
+SETTLE_TRIES = 2
 GAIN_SEGMENT = 3e-9
 GAIN_LEAD = 1.5e-9
 GAIN_STATES = (0, 1, 0, 2, 0)
 GAIN_STEP = 0.02
 SPUR_FREQUENCY = 4.0e9           # top of the output range, where the gain in Hz/V is largest
+
+BIAS_NODES = ("ibias_p", "ibias_i", "ibias_vtoi", "ibias_psc", "ibias_c2c", "ibias_dcc",
+              "ibias_out", "vcm", "vwin_lo", "vwin_hi")
+HOLDS = [("o2p", "o2n")]
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -63,6 +71,34 @@ def deck_head(title):
         raise SystemExit("pump bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
                          "(run it through signoff sim or signoff run)")
     return f"* {title}\n{Path(header).read_text()}\n.include {netlist}\n"
+
+
+def pwl(points):
+    """PWL points, the first written as 0 so that the power-up reads its value at t = 0."""
+    return " ".join(("0" if index == 0 else f"{t:.6e}") + f" {v:.6f}"
+                    for index, (t, v) in enumerate(points))
+
+
+# Held power-up and restart
+
+def held_state(deck, folder, holds=()):
+    return ngspice.power_up(deck, folder, holds=list(holds))
+
+
+def check_bias(state, t, columns, start, stop, label):
+    """Window means of the bias nodes against the held state; columns {node: volts}."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"{label}: no points from {start:g} to {stop:g} s for the bias check")
+    span = t[inside][-1] - t[inside][0]
+    means = {node: float(np.trapezoid(v[inside], t[inside]) / span) for node, v in columns.items()}
+    moved = ngspice.bias_moved(state, means)
+    note(f"{label}: bias nodes within {moved * 1e3:.3f} mV of the held state")
+    return moved
+
+
+def bias_saves():
+    return " ".join(f"v({node})" for node in BIAS_NODES)
 
 
 def released_at(name, release):
@@ -110,9 +146,6 @@ def vtoi_deck(vi, vp, name):
             + f"vvi vi 0 {vi:.6f}\nvvp vp 0 {vp:.6f}\n"
               "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
             + ring_input()
-            # Four operating points in place of two DC sweeps, because the sweep's first
-            # point found none in ss sample 2 (singular matrix in the bandgap's npn13G2)
-            # where an operating point at the same vi converges.
             + ".control\nset num_threads=1\n"
               f"alter vvi = {vi - GAIN_STEP / 2:.6f}\nop\n"
               f"alter vvi = {vi + GAIN_STEP / 2:.6f}\nop\n"
@@ -128,7 +161,9 @@ def vtoi_deck(vi, vp, name):
 def vtoi_gains(vi, vp):
     """Tail current against vi and vp, in A/V, from DC points either side of the lock point."""
     folder = WORK / "vtoi"
-    log = ngspice.run(vtoi_deck(vi, vp, "vtoi"), folder, "vtoi")
+    deck = vtoi_deck(vi, vp, "vtoi")
+    state = held_state(deck, folder)
+    log = ngspice.run(ngspice.nodeset_deck(deck, state), folder, "vtoi")
     for line in log.read_text().splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[0] == "vtoi_gains":
@@ -148,14 +183,17 @@ def fb_source(delays):
         rise = FIRST_REF - 62.5e-12 + cycle * PERIOD + delay
         points += [(rise, 0.0), (rise + 125e-12, VDD), (rise + PERIOD / 2, VDD),
                    (rise + PERIOD / 2 + 125e-12, 0.0)]
-    return "vfb_src fb_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")\n"
+    return f"vfb_src fb_src 0 pwl({pwl(points)})\n"
 
 
 def filter_start():
     """Filter held at vcm until 1 ns, or started from a preset vi."""
     if VI_START is None:
         return released_at("filter_hold", 1e-9)
-    return level("filter_hold", 0) + f".ic v(vi)={VI_START:.4f} v(vp)={VCM_NOMINAL:.4f}\n"
+    # the inner nodes of the filter's cap_cmim would otherwise keep the held state's charge
+    inner = " ".join(f"v(xfilter.xc1{unit}.1)={VI_START:.4f}" for unit in "abcd")
+    return (level("filter_hold", 0) + f".ic v(vi)={VI_START:.4f} v(vp)={VCM_NOMINAL:.4f}\n"
+            + f".ic {inner} v(xfilter.xc2.1)={VCM_NOMINAL:.4f}\n")
 
 
 def lock_deck(delays, max_step, name):
@@ -190,18 +228,22 @@ def lock_deck(delays, max_step, name):
               "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
             + ring_input()
             + ".control\nset num_threads=1\n"
-              "save v(ref) v(fb) v(up) v(dn) v(vi) v(vp) v(vcm) i(vsense_i) i(vsense_p) i(vsense_ictl)\n"
+              "save v(ref) v(fb) v(up) v(dn) v(vi) v(vp) i(vsense_i) i(vsense_p) i(vsense_ictl) "
+            + bias_saves() + "\n"
               f"tran 1p {stop:.6e} 0 {max_step:.3e}\n"
-              f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(vi) v(vp) v(vcm) i(vsense_i) i(vsense_p) "
-              "i(vsense_ictl)\n"
+              f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(vi) v(vp) i(vsense_i) i(vsense_p) "
+              "i(vsense_ictl) " + bias_saves() + "\n"
               ".endc\n.end\n")
 
 
-def lock_run(delays, max_step, tag):
+def lock_run(delays, max_step, tag, state):
     folder = WORK / "lock" / tag
-    ngspice.run(lock_deck(delays, max_step, "lock"), folder, "lock")
+    ngspice.run(ngspice.restart_deck(lock_deck(delays, max_step, "lock"), state), folder, "lock")
     data = ngspice.read_wrdata(folder / "lock.txt")
-    names = ["ref", "fb", "up", "dn", "vi", "vp", "vcm", "i_integral", "i_proportional", "ictl"]
+    names = ["ref", "fb", "up", "dn", "vi", "vp", "i_integral", "i_proportional", "ictl", *BIAS_NODES]
+    if data.shape[1] != len(names) + 1:
+        raise measure.MeasureError(f"{folder / 'lock.txt'} holds {data.shape[1] - 1} vectors, "
+                                   f"{len(names)} expected")
     wave = {name: data[:, column + 1] for column, name in enumerate(names)}
     wave["t"] = data[:, 0]
 
@@ -216,6 +258,8 @@ def lock_run(delays, max_step, tag):
     wave["windows"] = [(edge - 0.25 * PERIOD, edge + 0.75 * PERIOD) for edge in ref]
     wave["charge"] = np.array([measure.window_charge(wave["t"], wave["i_integral"], a, b)
                                for a, b in wave["windows"]])
+    start, stop = wave["windows"][-1]
+    check_bias(state, wave["t"], {node: wave[node] for node in BIAS_NODES}, start, stop, f"lock {tag}")
     return wave
 
 
@@ -227,7 +271,10 @@ def zero_charge_point():
     The fbdiv4 load on fb repeats every four cycles, so charge and skew are averaged over four.
     """
     early, late = SEARCH_DELAYS
-    wave = lock_run([early] * 3 + [late] * 3, 20e-12, "search")
+
+    # Every lock run differs only in fb's later edges, so one power-up serves them all.
+    state = held_state(lock_deck([early] * 3 + [late] * 3, 20e-12, "lock"), WORK / "lock" / "powerup")
+    wave = lock_run([early] * 3 + [late] * 3, 20e-12, "search", state)
     skew_early, skew_late = wave["skew"][1:3].mean(), wave["skew"][4:6].mean()
     charge_early, charge_late = wave["charge"][1:3].mean(), wave["charge"][4:6].mean()
     slope = (charge_late - charge_early) / (skew_late - skew_early)
@@ -241,7 +288,7 @@ def zero_charge_point():
     delay = early + (target - skew_early) * (late - early) / (skew_late - skew_early)
 
     for attempt in range(LOCK_RUNS):
-        wave = lock_run([delay] * LOCK_CYCLES, 10e-12, f"lock{attempt}")
+        wave = lock_run([delay] * LOCK_CYCLES, 10e-12, f"lock{attempt}", state)
         skew = float(wave["skew"][-4:].mean())
         charge = float(wave["charge"][-4:].mean())
         zero = skew - charge / slope
@@ -269,29 +316,33 @@ def pulse_width(t, v, start, stop):
 
 # Integral pump match, DC, up alone and dn alone
 
-def match_deck(name):
-    return (deck_head("pump bench integral pump DC match")
+def match_deck(direction):
+    # the output starts at the sweep's first point, where the held state is taken
+    return (deck_head(f"pump bench integral pump DC match, {direction} alone")
             + supplies() + bias_block(["ibias_p", "ibias_vtoi", "ibias_psc", "ibias_c2c",
                                        "ibias_dcc", "ibias_out"])
-            + level("up", 1) + level("dn", 0)
+            + level("up", direction == "up") + level("dn", direction == "dn")
             + "xup_comp upb up vdd 0 sg13g2_inv_1\nxdn_comp dnb dn vdd 0 sg13g2_inv_1\n"
               "xpump_i up upb dn dnb ibias_i out_i vdd 0 pump\n"
-              "vout out_i 0 0.58\n"
+              f"vout out_i 0 {LOCK_WINDOW[0]:.3f}\n"
               ".control\nset num_threads=1\n"
               f"dc vout {LOCK_WINDOW[0]:.3f} {LOCK_WINDOW[1]:.3f} 0.01\n"
-              "let i_up = i(vout)\n"
-              "alter vlevel_up dc = 0\nalter vlevel_dn dc = $&vdd_value\n"
-              f"dc vout {LOCK_WINDOW[0]:.3f} {LOCK_WINDOW[1]:.3f} 0.01\n"
-              "let i_dn = -i(vout)\n"
-              f"wrdata {name}.txt dc1.i_up i_dn\n"
-              ".endc\n.end\n").replace("$&vdd_value", f"{VDD:.4f}")
+              f"wrdata {direction}.txt i(vout)\n"
+              ".endc\n.end\n")
 
 
 def integral_match():
-    folder = WORK / "match"
-    ngspice.run(match_deck("match"), folder, "match")
-    data = ngspice.read_wrdata(folder / "match.txt")
-    up, dn = data[:, 1], data[:, 2]
+    currents = {}
+    for direction in ("up", "dn"):
+        folder = WORK / "match" / direction
+        deck = match_deck(direction)
+        state = held_state(deck, folder)
+        ngspice.run(ngspice.nodeset_deck(deck, state), folder, direction)
+        data = ngspice.read_wrdata(folder / f"{direction}.txt")
+        currents[direction] = data[:, 1]
+    up, dn = currents["up"], -currents["dn"]
+    if up.shape != dn.shape:
+        raise measure.MeasureError("the UP and DN sweeps differ in length")
     if np.any(up <= 0) or np.any(dn <= 0):
         raise measure.MeasureError("the integral pump gives no UP or no DN current in the lock window")
     return float(np.max(200 * np.abs(up - dn) / (up + dn))), float(np.mean(up)), float(np.mean(dn))
@@ -299,39 +350,51 @@ def integral_match():
 
 # Ring gain through the V-to-I converter
 
-def gain_segments():
-    return [(RING_SETTLE + k * GAIN_SEGMENT, RING_SETTLE + (k + 1) * GAIN_SEGMENT, state)
+def gain_segments(settle):
+    return [(settle + k * GAIN_SEGMENT, settle + (k + 1) * GAIN_SEGMENT, state)
             for k, state in enumerate(GAIN_STATES)]
 
 
-def stepped(name, value, state):
+def stepped(name, value, state, settle):
     """A control voltage raised by GAIN_STEP in every segment of the given state."""
     points = [(0.0, value)]
-    for start, stop, segment_state in gain_segments():
+    for start, stop, segment_state in gain_segments(settle):
         level_now = value + GAIN_STEP if segment_state == state else value
         points += [(start + 50e-12, level_now), (stop, level_now)]
-    return f"v{name} {name} 0 pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")\n"
+    return f"v{name} {name} 0 pwl({pwl(points)})\n"
 
 
-def ring_deck(vi, vp, name):
+def ring_deck(vi, vp, settle, name):
     # The prescaler's clock pairs load o2 by about 35 fF and the corrector's input o1 by 11 fF.
     # Their capacitance stands in for the two blocks, which would take the run over the bench's
     # budget. The gain is taken relative to the ring's own frequency, which the loads scale alike.
-    stop = gain_segments()[-1][1]
+    stop = gain_segments(settle)[-1][1]
     return (deck_head(f"pump bench ring run, band {RING_BAND}, vi {vi:.4f} V, vp {vp:.4f} V, "
                       f"each stepped by {GAIN_STEP * 1e3:.0f} mV")
             + supplies() + bias_block(["ibias_p", "ibias_i", "ibias_psc", "ibias_c2c", "ibias_dcc",
                                        "ibias_out"])
-            + stepped("vi", vi, 1) + stepped("vp", vp, 2)
+            + stepped("vi", vi, 1, settle) + stepped("vp", vp, 2, settle)
             + code_bits("band", RING_BAND, 3)
             + "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
               "vsense ictl ring_tail 0\n"
               "xring ring_tail band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
               "cload_o1p o1p 0 11f\ncload_o1n o1n 0 11f\ncload_o2p o2p 0 35f\ncload_o2n o2n 0 35f\n"
-              ".control\nset num_threads=1\nsave v(o1p) v(o1n) i(vsense)\n"
+              ".control\nset num_threads=1\n"
+              "save v(o1p) v(o1n) i(vsense) " + bias_saves() + "\n"
               f"tran 2p {stop:.4e} 0 5p\n"
-              f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense)\n"
+              f"wrdata {name}.txt v(o1p)-v(o1n) i(vsense) " + bias_saves() + "\n"
               ".endc\n.end\n")
+
+
+def settling_ppm(edges, settle):
+    """Change of the ring's frequency between the two windows that end at settle, in ppm."""
+    frequencies = []
+    for index in (2, 1):
+        inside = edges[(edges >= settle - index * SETTLE_WINDOW) & (edges <= settle - (index - 1) * SETTLE_WINDOW)]
+        if inside.size < 4:
+            raise measure.MeasureError(f"{inside.size} ring edges in a settling window before {settle:g} s")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return float((frequencies[1] / frequencies[0] - 1) * 1e6)
 
 
 def ring_gain(vi, vp):
@@ -339,16 +402,40 @@ def ring_gain(vi, vp):
 
     vi and vp are stepped in turn to move the tail current, and each ring period is fitted
     against the mean tail current over that period, with a slow drift in time. The integral
-    input moves the tail current over several ns, and the ring is still warming by about
-    0.3% in 10 ns at ss after 20 ns, so a plain difference of steady frequencies would not do.
+    input moves the tail current over several ns, and the ring is still warming after its
+    release from the hold, so a plain difference of steady frequencies would not do.
     """
     folder = WORK / "ring"
-    ngspice.run(ring_deck(vi, vp, "ring"), folder, "ring")
-    data = ngspice.read_wrdata(folder / "ring.txt")
-    t, current = data[:, 0], data[:, 2]
-    edges = measure.crossings(t, data[:, 1], 0.0, "rise")
-    base, gain = measure.current_gain(edges, t, current, RING_SETTLE, gain_segments()[-1][1])
-    late = t >= RING_SETTLE
+
+    # The steps come later on a retry, but the sources start where they did, so the first
+    # power-up still holds.
+    state = None
+    for attempt in range(SETTLE_TRIES):
+        settle = RING_SETTLE + attempt * RING_WAIT_STEP
+        deck = ring_deck(vi, vp, settle, "ring")
+        if state is None:
+            state = held_state(deck, folder / "powerup", HOLDS)
+        tag = f"settle{attempt}"
+        ngspice.run(ngspice.restart_deck(deck, state), folder / tag, "ring")
+        data = ngspice.read_wrdata(folder / tag / "ring.txt")
+        t, current = data[:, 0], data[:, 2]
+        edges = measure.crossings(t, data[:, 1], 0.0, "rise")
+        drift = settling_ppm(edges, settle)
+        note(f"ring release to {settle * 1e9:.0f} ns: {drift:+.0f} ppm between its last two "
+             f"{SETTLE_WINDOW * 1e9:.0f} ns windows")
+        if abs(drift) < SETTLE_PPM:
+            break
+    else:
+        raise measure.MeasureError(f"the ring's frequency still moved {drift:+.0f} ppm "
+                                   f"{settle * 1e9:.0f} ns after release")
+    stop = gain_segments(settle)[-1][1]
+    if data.shape[1] != 3 + len(BIAS_NODES):
+        raise measure.MeasureError(f"{folder / tag / 'ring.txt'} holds {data.shape[1] - 1} vectors, "
+                                   f"{2 + len(BIAS_NODES)} expected")
+    columns = {node: data[:, 3 + index] for index, node in enumerate(BIAS_NODES)}
+    check_bias(state, t, columns, settle, stop, "ring")
+    base, gain = measure.current_gain(edges, t, current, settle, stop)
+    late = t >= settle
     note(f"ring band {RING_BAND}: {base / 1e9:.5f} GHz at {1e6 * np.mean(current[late]):.2f} uA of tail "
          f"current, {gain * 1e-12:.3f} MHz/uA, with ictl moved over {1e6 * np.ptp(current[late]):.3f} uA")
     return base, gain

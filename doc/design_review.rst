@@ -165,7 +165,7 @@ The tree with the logic, the loop model and the corner benches was read again, w
      - risks the band search and oxide life
      - The start-up kick is now driven from a node clamped at two Vgs, so it ends near the operating point. vcm_ref peaks at 0.91, 0.73 and 1.06 V at tt, ss and ff. A block that also settles its outputs within about 130 ns of the ramp, against about 500 ns, is kept on branch bias2 (bias_settle_100ns). The power-up bench runs the top from zero supplies with the logic's reset outputs to the end of the bias wait (Power-up of the analog top).
      - The bias bench's vcm_ref_peak row at every corner in CI. The power-up bench, run outside CI. Open: vi is 13.2 mV short of vcm at the end of the wait at ss, sg13_lv devices reach 2.0 V at power-up, and only ss ran the whole wait (powerup_vi_settling, powerup_lv_overstress, powerup_corners).
-   * - M6
+   * - M6 (replaced by N1)
      - static_phase came from the settling run's fitted ring and dividers, while the top's late and early runs settle near -9 ps at tt.
      - doubts static_phase at ss
      - static_phase_ps is the magnitude of the common part of the top's late and early runs, fitted by measure.common_part as an offset plus a share of their half difference.
@@ -180,3 +180,57 @@ The tree with the logic, the loop model and the corner benches was read again, w
      - risks the divider at a crossing
      - The replica converter with a larger folded bias pmos (tail 141 uA at ss and -40 C). The divider testbench powers up the bias, converter and ring at the corner and takes o2's levels and edge time from the band nearest 4 GHz.
      - The divider testbench at the slow cold and split-supply crossings (Crossing runs). Open: N = 26 at 5.1 GHz miscounts slow cold with the ring's levels (divider_slow_cold_5g1), and the codes bench stops at N = 30 at the split-supply crossing (divider_codes_fast_hot).
+
+Review of the supply-ramp work
+------------------------------
+
+The tree after the converter, window and bias repairs was read again with runs on copies. M6's fix was wrong and N1 replaces it. The table gives what is covered in this tree, and each open part is also on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The top's static phase, a constant plus a share of the half difference over ten cycles, is not identifiable (equally good fits give -12.7 to -23.9 ps at ss).
+     - voids static_phase
+     - static_phase_ps from the settling run's last ten cycles, the worst over N = 26 to 32, with the top's common part printed only. Replaces M6.
+     - Written in the loop bench, not yet run (loop_held_start).
+   * - N2
+     - Static phase was judged at N = 31 alone, and another N at ss read -34.95 ps.
+     - fails static_phase
+     - Settling runs at every N side by side, the worst N standing. The integral pump is not yet matched over the whole window.
+     - Written in the loop bench, not yet run (loop_held_start, pump_static_phase_vi).
+   * - N3
+     - A late or early run came out one input phase from the probe and still passed its rows.
+     - voids the top's rows
+     - One power-up for the probe and both runs, so the divider starts from one state, and a start check (last feedback edge within 2 ps of the probe's, first common error within 5 ps of the settled phase).
+     - tests/test_loop_start.py; its two cases on a recorded run are listed misses until a run records one (loop_start_record).
+   * - N4
+     - model_agreement passed loop gains of 0.6 to 1.45 times and an integral pump of 2 times.
+     - voids model_agreement
+     - Each response judged by its largest difference, first crossing, undershoot and settled value, and a +0.1% reference frequency step added.
+     - tests/test_agreement.py: gain 0.7 and 1.4 times and the integral pump 2 times fail on the phase step. The frequency step has no crossing at ss and its cases are listed misses (agreement_frequency_step).
+   * - N5
+     - A supply-ramp start at a 5 ps step costs 0.8 s of CPU per simulated ns.
+     - blocks the benches' speed and the aids' removal
+     - Held power-up and restart in txclock/ngspice.py, with the aids removed.
+     - tests/test_held_start.py, tests/test_held_deck.py, tests/test_bench_starts.py, tests/test_held_fits.py; osc, ring, pump, dcc and the model fit at tt (held_start_corners).
+   * - N6
+     - The corrector's comparator was clocked while the IP was disabled and pumped lsp and lsn to 1.43 V.
+     - oxide life
+     - Its clock gated by enable in the top (xcmpgate).
+     - Power-up runs at tt, ss and ff with the IP disabled for 21 reference cycles: no corrector device over 1.32 V while disabled (doc/powerup.rst).
+   * - N7
+     - The overstress figures on record described older trees, and the reduction mixed gate pairs with other pairs.
+     - doubts power-up figures
+     - The reduction reports gate pairs apart from off devices' drain-source pairs and junction pairs, with the longest single excursion.
+     - tests/test_powerup.py and doc/powerup.rst for this tree (ff to 337 ns only, powerup_ff_partial).
+   * - N8
+     - vi below vcm at the end of the bias wait at ss.
+     - none
+     - None needed: 15.7 mV at ss moves the first band count by at most 0.31 of a count, inside the bands' overlap.
+     - The power-up run at ss (doc/powerup.rst).

@@ -523,6 +523,35 @@ Ring block bench in one transient
 First dcc window still settling
    Started from the ramp, the dcc bench reads every window as before except the first (code 0, 108 to 118 ns), where sen reads -39.37 mV against -40.21 mV and the output duty 44.310 against 44.302%. The sense filter has not settled in that window from either start.
 
+Benches started from a held power-up
+------------------------------------
+
+Every bench deck with the ring, a CML latch or the bias block now powers up from a 3 ns supply ramp under uic with the ring held still by a floating 0.3 V source across o2p and o2n, writes every node with wrnodev, and restarts from those values without uic (txclock/ngspice.py, Held power-up and restart). The notes below come from the first runs of that start at tt, schematic.
+
+Power-up stopped under trap at a 1 ns step
+   A held power-up of the bias block, converter, ring, prescaler and corrector under trap at a 1 ns step stopped at 208.5 ns at tt (NaN in the npn13G2 temperature limiting, then a time step too small at the corrector's xqtp). Node voltages such as the corrector's tail alternated by 0.4 mV from point to point, which is trap ringing at a step far above the circuit's time constants. Under gear the same deck ran to 2 us in 15 s, and held, its bias outputs settle within 1 uV by about 650 ns, so the power-up runs 1 us under gear.
+
+Power-up stopped near 48 ns in the output buffer
+   At a 1 ns step the power-up of the analog top, and of the loop bench's ring deck at band 4 with vi 0.70 V, stopped near 48 ns with NaN in xoutbuf.xqb's self-heating. With the ring held, dcc_p and dcc_n sit at vcc, and ibias_out rises from 0.55 to 0.80 V between 40 and 47 ns, so the buffer's tail comes up within one step. At 0.5 ns the top stopped at 48.9 ns, and at 0.25 ns it ran to 1 us in 71 s, so the power-up step is now 0.25 ns. The jitter estimate's ring power-up stopped the same way at 59.7 ns in the prescaler's xqon at 1 ns, and has not been rerun at 0.25 ns.
+
+The osc start loop never ended
+   When the osc deck's start failed, its loop over eight-cycle windows (while tw8 < tstart) kept a failed measure's old value and never ended, so the run went to the 30-minute time-out with a log of about 1.6 GB. Every loop over a measure in the decks is now bounded by a count, a deck quits when its time vector ends before the planned stop, and the ngspice runner stops a run at its first abort line.
+
+First osc point too early after the release
+   After the release of the hold the ring's frequency stays more than 200 ppm off the first point's until about 21 ns at tt (settle_ns 20.6), so the old 22 ns wait left about 200 ppm of drift. The first point now opens at 40 ns, and every eight-cycle window of the last 10 ns before it must agree with it within 200 ppm.
+
+Trim restart read every decision as lower the code
+   The dcc trim deck restarted from its held state searched codes 32, 16, 8 down to 0 and ended at 43.1%. The preamplifier and its followers were held at the power-up's sense levels and slewed from there, and the inner node of each averager cap_cmim, held at the power-up's value, undid the averager's preset .ic. The deck now gives the caps' inner nodes its own .ic and leaves the preamplifier and follower nodes to the restart's operating point, and the search converges (code 28, 50.04 and 49.96% at tt without mismatch).
+
+PWL sources that the power-up refused
+   The ring and pump fits wrote a PWL's first time as 0.000000e+00, which the power-up's parser does not take as t = 0, so they now write 0.
+
+Divider fit longer than it needs
+   Restarted, the divider fit's delay moved from 285.2 ps at 6.6 ns to 283.0 ps at 31.7 ns and 282.8 ps at 60 ns, so the run now waits 20 ns and needs three feedback edges whose delays repeat within 1 ps.
+
+Frequency step without a crossing (open)
+   The fitted model at ss answers a +0.1% reference frequency step by rising to about 84 ps over its settled phase near cycle 20 and returning from above without crossing it. The comparison's crossing and undershoot do not exist for that response and it stops with an error, so the frequency step cannot yet serve model_agreement.
+
 Work not in this tree
 ---------------------
 

@@ -220,32 +220,63 @@ def test_powerup_state_at_a_missing_time_fails(tmp_path):
         ngspice.states_at(raw, [170e-9])
 
 
-def test_powerup_holds_fall_on_output_points():
-    # the power-up's interpolated output steps are POINT_HOLD apart from the first hold
-    assert (jitter.POWERUP_SETTLE / jitter.POINT_HOLD) == pytest.approx(
-        round(jitter.POWERUP_SETTLE / jitter.POINT_HOLD), abs=1e-9)
-
-
-def test_powerup_deck_holds_each_point(tmp_path):
-    import re
+def ring_netlist(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n")
     netlist.write_text(".subckt ring ictl b0 b1 b2 o1p o1n o2p o2n vdd vcc vss\n"
                        "xq1 o1p o3n e vss npn13G2 Nx=1\nxq2 o1n o3p e vss npn13G2 Nx=1\n.ends\n")
-    points = [(1.4 + 0.01 * k, 1.6 - 0.01 * k) for k in range(8)]
-    deck = jitter.Decks(header, netlist, 1.2, 2.5).ring_powerup(3, 0.58, points)
-    assert "pwl(0 0 3e-09 1.2)" in deck and " uic" in deck
-    assert "vvi vi 0 pwl(0 0 3e-09 0.580000)" in deck
-    assert re.search(r"^vlevel_band0 level_band0 0 pwl\(0 0 3e-09 \{vdd\}\)$", deck, re.M)
-    assert re.search(r"^vlevel_band2 level_band2 0 0$", deck, re.M)
-    for side, column in (("p", 0), ("n", 1)):
-        fields = re.search(rf"^vin1{side} in1{side} 0 pwl\((.*)\)$", deck, re.M).group(1).split()
-        times, values = np.array(fields[0::2], float), np.array(fields[1::2], float)
-        for index, point in enumerate(points):
-            hold = jitter.POWERUP_SETTLE + index * jitter.POINT_HOLD
-            assert np.interp(hold, times, values) == pytest.approx(point[column])
-            assert np.interp(hold - jitter.POINT_HOLD + jitter.POINT_STEP, times, values) == pytest.approx(point[column])
-        assert values[0] == 0 and times[1] == pytest.approx(jitter.SUPPLY_RAMP)
+    return jitter.Decks(header, netlist, 1.2, 2.5)
+
+
+def test_ring_noise_deck_sets_its_point_at_dc_and_prints_the_bias(tmp_path):
+    deck = ring_netlist(tmp_path).ring_noise(3, 0.58, (1.41, 1.63))
+    assert "vin1p in1p 0 1.410000" in deck and "vin1n in1n 0 1.630000" in deck
+    assert "vvi vi 0 0.580000" in deck and "pwl" not in deck and "uic" not in deck
+    for node in jitter.BIAS_NODES:
+        assert f'echo "op_{node} = $&op_{node}"' in deck
+
+
+def test_ring_noise_power_up_ramps_the_point_with_the_supplies(tmp_path):
+    deck = ngspice.powerup_deck(ring_netlist(tmp_path).ring_noise(3, 0.58, (1.41, 1.63)), [])
+    assert "vin1p in1p 0 pwl(0 0 3e-09 1.410000)" in deck
+    assert "vvdd vdd 0 pwl(0 0 3e-09 1.2)" in deck
+    assert "noise" not in deck.split(".control")[1]
+
+
+def test_ring_transient_has_no_start_kick(tmp_path):
+    deck = ring_netlist(tmp_path).ring_transient(3, 0.58, 100e-9, 5e-12, [80e-9, 81e-9])
+    assert "ikick" not in deck and "iisf o1n o1p pwl(0 0 " in deck
+    for option in ("rshunt", "gmin", "uic"):
+        assert option not in deck
+
+
+def test_operating_point_bias_gives_the_largest_move(tmp_path):
+    state = {node: 0.5 for node in jitter.BIAS_NODES}
+    log = tmp_path / "noise.log"
+    lines = [f"op_{node} = 0.5002" for node in jitter.BIAS_NODES]
+    lines[3] = f"op_{jitter.BIAS_NODES[3]} = 0.4993"
+    log.write_text("\n".join(lines) + "\n")
+    assert jitter.operating_point_bias(log, state) == pytest.approx(0.7e-3)
+    lines[3] = f"op_{jitter.BIAS_NODES[3]} = 0.4985"
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ngspice.NgspiceError, match="moved 1.500 mV"):
+        jitter.operating_point_bias(log, state)
+
+
+def test_operating_point_bias_without_a_node_fails(tmp_path):
+    log = tmp_path / "noise.log"
+    log.write_text("op_vcm = 0.58\n")
+    with pytest.raises(jitter.JitterError, match="no operating point of ibiasp"):
+        jitter.operating_point_bias(log, {node: 0.5 for node in jitter.BIAS_NODES})
+
+
+def test_both_on_widths_in_order():
+    t = np.linspace(0, 20e-9, 20001)
+    up = np.where(((t > 2e-9) & (t < 2.3e-9)) | ((t > 10e-9) & (t < 10.5e-9)), 1.2, 0.0)
+    dn = np.where(((t > 2.1e-9) & (t < 2.3e-9)) | ((t > 10e-9) & (t < 10.5e-9)), 1.2, 0.0)
+    assert jitter.both_on_widths(t, up, dn, 1.2) == pytest.approx([0.2e-9, 0.5e-9], abs=2e-12)
+    with pytest.raises(jitter.JitterError, match="never on together"):
+        jitter.both_on_widths(t, up, np.zeros_like(t), 1.2)
 
 
 def test_transfer_file_without_imaginary_part_fails(tmp_path):

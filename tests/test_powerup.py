@@ -10,6 +10,7 @@ import pytest
 os.environ.setdefault("SIGNOFF_CORNER", "tt")
 spec = importlib.util.spec_from_file_location("powerup_bench", Path(__file__).parents[1] / "benches" / "powerup.py")
 powerup = importlib.util.module_from_spec(spec)
+CASES = Path(__file__).parent / "cases"
 spec.loader.exec_module(powerup)
 
 NETLIST = """* two levels and a kit cell
@@ -82,6 +83,10 @@ def test_binary_raw_round_trip(tmp_path):
     assert np.array_equal(data[:, columns["i(vvdd)"]], -np.arange(11.0))
 
 
+def pair_of(kind, first, second):
+    return powerup.PAIRS.index((kind, first, second))
+
+
 def test_largest_pair_voltage_known_answer_across_chunks():
     t = np.arange(1000) * 1e-12
     gate = np.where(np.arange(1000) == 777, 1.5, 0.6)
@@ -89,12 +94,137 @@ def test_largest_pair_voltage_known_answer_across_chunks():
     data = np.column_stack([t, gate, drain])
     columns = {"time": 0, "g1": 1, "d1": 2}
     devices = [("x1", "sg13_lv_nmos", ("d1", "g1", "0", "0"))]
-    best, where, over = powerup.largest_pair_voltages(data, columns, devices, chunk=100)
-    pairs = dict(zip(powerup.PAIRS, best[0]))
-    assert pairs[("g", "s")] == pytest.approx(1.5)
-    assert pairs[("d", "g")] == pytest.approx(0.5)
-    assert pairs[("s", "b")] == 0.0
-    assert where[0, powerup.PAIRS.index(("g", "s"))] == 777
+    stress = powerup.pair_stress(data, columns, devices, chunk=100)
+    assert stress["peak"][0, pair_of("gate", "g", "s")] == pytest.approx(1.5)
+    assert stress["peak"][0, pair_of("gate", "g", "d")] == pytest.approx(0.5)
+    assert stress["peak"][0, pair_of("junction", "s", "b")] == 0.0
+    assert stress["row"][0, pair_of("gate", "g", "s")] == 777
+
+
+def one_point(devices, values):
+    """Two equal points of the given node voltages, so that every pair has a value."""
+    names = sorted(values)
+    columns = {"time": 0, **{name: index + 1 for index, name in enumerate(names)}}
+    row = [0.0] + [values[name] for name in names]
+    data = np.array([row, [1e-12] + row[1:]])
+    return powerup.pair_stress(data, columns, devices)
+
+
+def kinds_over(stress, devices):
+    return {kind for kind in powerup.KINDS if powerup.kind_summary(stress, devices, kind)}
+
+
+def test_gate_pair_is_a_gate_kind():
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("d", "g", "s", "b"))]
+    stress = one_point(devices, {"d": 0.1, "g": 1.5, "s": 0.1, "b": 0.1})
+    assert kinds_over(stress, devices) == {"gate"}
+    assert powerup.kind_summary(stress, devices, "gate")[0]["block"] == "xtop.xa"
+
+
+def test_off_device_drain_source_pair():
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("d", "g", "s", "b"))]
+    stress = one_point(devices, {"d": 1.5, "g": 0.2, "s": 0.0, "b": 0.75})
+    assert kinds_over(stress, devices) == {"drain_source_off"}
+    assert powerup.kind_summary(stress, devices, "drain_source_off")[0]["peak"] == pytest.approx(1.5)
+
+
+def test_on_device_drain_source_pair_is_kept_apart():
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("d", "g", "s", "b"))]
+    stress = one_point(devices, {"d": 1.5, "g": 1.2, "s": 0.0, "b": 0.75})
+    assert kinds_over(stress, devices) == {"drain_source_on"}
+
+
+def test_off_pmos_uses_its_own_polarity():
+    devices = [("xtop.xa.xm1", "sg13_lv_pmos", ("d", "g", "s", "b"))]
+    off = one_point(devices, {"d": 0.0, "g": 1.3, "s": 1.45, "b": 0.75})
+    on = one_point(devices, {"d": 0.0, "g": 0.3, "s": 1.45, "b": 0.75})
+    assert kinds_over(off, devices) == {"drain_source_off"}
+    assert kinds_over(on, devices) == {"drain_source_on"}
+
+
+def test_junction_pair():
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("d", "g", "s", "b"))]
+    stress = one_point(devices, {"d": 1.4, "g": 0.9, "s": 1.4, "b": 0.0})
+    assert kinds_over(stress, devices) == {"junction"}
+    assert powerup.kind_summary(stress, devices, "junction")[0]["pair"] in ("d-b", "s-b")
+
+
+def test_longest_single_excursion_is_not_the_sum():
+    t = np.arange(1000) * 1e-12
+    index = np.arange(1000)
+    gate = np.where(((index >= 90) & (index < 120)) | ((index >= 500) & (index < 550)), 1.5, 0.6)
+    data = np.column_stack([t, gate])
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("0", "g1", "0", "0"))]
+    stress = powerup.pair_stress(data, {"time": 0, "g1": 1}, devices, chunk=64)
+    pair = pair_of("gate", "g", "s")
+    assert stress["longest"][0, pair] == pytest.approx(50e-12)
+    assert stress["excursions"][0, pair] == 2
+    assert stress["longest"][0, pair_of("drain_source_off", "d", "s")] == 0.0
+
+
+def test_excursion_across_a_chunk_boundary_is_one():
+    t = np.arange(200) * 1e-12
+    gate = np.where((np.arange(200) >= 50) & (np.arange(200) < 130), 1.5, 0.6)
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("0", "g1", "0", "0"))]
+    stress = powerup.pair_stress(np.column_stack([t, gate]), {"time": 0, "g1": 1}, devices, chunk=64)
+    assert stress["longest"][0, pair_of("gate", "g", "s")] == pytest.approx(80e-12)
+    assert stress["excursions"][0, pair_of("gate", "g", "s")] == 1
+
+
+def test_rows_limit_the_window():
+    t = np.arange(1000) * 1e-12
+    gate = np.where(np.arange(1000) >= 600, 1.5, 0.6)
+    devices = [("xtop.xdcc.xm1", "sg13_lv_nmos", ("0", "g1", "0", "0"))]
+    data = np.column_stack([t, gate])
+    early = powerup.pair_stress(data, {"time": 0, "g1": 1}, devices, rows=(0, 600))
+    assert early["peak"].max() == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        powerup.pair_stress(data, {"time": 0, "g1": 1}, devices, rows=(600, 600))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_device_first_in_either_order(order):
+    paths = [("xtop.xa.xm1", 1.5), ("xtop.xb.xm2", 1.4)]
+    picked = [paths[index] for index in order]
+    devices = [(path, "sg13_lv_nmos", ("0", f"g{number}", "0", "0"))
+               for number, (path, _) in enumerate(picked)]
+    values = {f"g{number}": level for number, (_, level) in enumerate(picked)}
+    stress = one_point(devices, values)
+    found = powerup.kind_summary(stress, devices, "gate")
+    assert [item["path"] for item in found] == ["xtop.xa.xm1", "xtop.xb.xm2"]
+    assert found[0]["peak"] == pytest.approx(1.5)
+
+
+def test_non_finite_values_fail():
+    t = np.arange(10) * 1e-12
+    gate = np.full(10, 0.6)
+    gate[4] = np.nan
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("0", "g1", "0", "0"))]
+    with pytest.raises(ValueError):
+        powerup.pair_stress(np.column_stack([t, gate]), {"time": 0, "g1": 1}, devices)
+
+
+def test_missing_node_fails():
+    data = np.column_stack([np.arange(10) * 1e-12, np.full(10, 0.6)])
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("0", "g2", "0", "0"))]
+    with pytest.raises(KeyError):
+        powerup.pair_stress(data, {"time": 0, "g1": 1}, devices)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        powerup.raw_data(tmp_path / "absent.raw")
+
+
+def test_garbled_raw_file_fails():
+    with pytest.raises(powerup.ngspice.NgspiceError):
+        powerup.raw_data(CASES / "powerup_garbled_raw.bin")
+
+
+def test_raw_file_without_points_fails(tmp_path):
+    write_raw(tmp_path / "empty.raw", ["time", "v(a)"], np.zeros((0, 2)))
+    with pytest.raises(powerup.ngspice.NgspiceError):
+        powerup.raw_data(tmp_path / "empty.raw")
 
 
 def test_settle_time_is_the_last_exit_from_the_band():
@@ -126,14 +256,14 @@ def test_ring_start_waits_for_the_swing():
     assert 9.3e-9 < start < 9.7e-9
 
 
-def test_time_over_the_limit_adds_the_steps_above_it():
+def test_time_over_the_limit_counts_the_steps_above_it():
     t = np.arange(1000) * 1e-12
     gate = np.where((np.arange(1000) >= 300) & (np.arange(1000) < 350), 1.5, 0.6)
     data = np.column_stack([t, gate])
     devices = [("x1", "sg13_lv_nmos", ("0", "g1", "0", "0"))]
-    _, _, over = powerup.largest_pair_voltages(data, {"time": 0, "g1": 1}, devices, chunk=128)
-    assert over[0, powerup.PAIRS.index(("g", "s"))] == pytest.approx(50e-12)
-    assert over[0, powerup.PAIRS.index(("d", "s"))] == 0.0
+    stress = powerup.pair_stress(data, {"time": 0, "g1": 1}, devices, chunk=128)
+    assert stress["longest"][0, pair_of("gate", "g", "s")] == pytest.approx(50e-12)
+    assert stress["longest"][0, pair_of("drain_source_off", "d", "s")] == 0.0
 
 
 def test_smoothing_removes_ring_ripple_but_keeps_the_step():
@@ -158,3 +288,17 @@ def test_asymptote_finds_a_final_value_short_of_the_target():
     final, tau = powerup.asymptote(t, v)
     assert final == pytest.approx(0.575, abs=1e-4)
     assert tau == pytest.approx(250e-9, rel=0.02)
+
+
+def test_recurring_needs_the_count_of_excursions():
+    t = np.arange(2000) * 1e-12
+    index = np.arange(2000)
+    often = np.where(index % 100 < 10, 1.5, 0.6)
+    seldom = np.where((index % 500 < 10) & (index < 1500), 1.45, 0.6)
+    data = np.column_stack([t, often, seldom])
+    devices = [("xtop.xa.xm1", "sg13_lv_nmos", ("0", "g1", "0", "0")),
+               ("xtop.xb.xm2", "sg13_lv_nmos", ("0", "g2", "0", "0"))]
+    stress = powerup.pair_stress(data, {"time": 0, "g1": 1, "g2": 2}, devices, chunk=300)
+    assert stress["excursions"][0, pair_of("gate", "g", "s")] == 20
+    assert stress["excursions"][1, pair_of("gate", "g", "s")] == 3
+    assert powerup.recurring(stress, devices) == {"xtop.xa.xm1"}

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RAMPED_DECKS = ["benches/blocks/ring.sp", "benches/blocks/dcc.sp"]
+RAMPED_DECKS = ["benches/blocks/dcc.sp"]
 
 
 def control(text):

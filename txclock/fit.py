@@ -22,18 +22,35 @@ WORKERS = 2
 # ring: one run per vi level, each band in turn after one settling; converter swept at DC
 VI_SETTLE = 0.58
 RING_VI = (0.46, 0.58, 0.70)
-RING_START = 20e-9
 MEASURE = 2e-9
 BAND_SETTLE = 1.5e-9
 RAMP = 100e-12
 TAIL_VI = tuple(round(0.30 + 0.05 * k, 2) for k in range(12))
 TAIL_VP = 0.05
-DIVIDER_STOP = 18e-9
-DIVIDER_SKIP = 6e-9
+
+# Settling after the release of the held ring. At tt the ring's frequency still moves by
+# about 50 ppm between the 10 ns windows that end 50 and 60 ns after release, so band 0 waits
+# RING_WAIT and each retry adds RING_WAIT_STEP.
+RING_WAIT = 60e-9
+RING_WAIT_STEP = 40e-9
+SETTLE_WINDOW = 10e-9
+SETTLE_PPM = 50.0
+SETTLE_TRIES = 2
+HOLDS = [("o2p", "o2n")]
+
+# Divider: the delay is read once it repeats within DELAY_SETTLE. At tt it fell from 285.2 ps
+# at the first fb edge to 283.0 ps 30 ns after release and 282.8 ps at 60 ns, so a ps
+# moves the loop's phase by far less than a degree.
+DIVIDER_WAIT = 20e-9
+DIVIDER_CYCLES = 3
+DELAY_SETTLE = 1e-12
+TOP_BAND_SLOWEST = 4.2e9         # for the run's length only
 
 # phase offsets of the pump-charge run, fb less ref at the PFD
 OFFSETS = (0.0, 0.0, 0.1, -0.1, 0.5, -0.5, 2.0, -2.0)
 OFFSET_WARMUP = 1
+PUMP_REPEAT = 0.01
+PUMP_VI = 0.58
 PUMP_START = 4e-9
 FB_HIGH = 1.5e-9                 # short enough for fb edges 2 ns apart
 
@@ -61,40 +78,97 @@ def _bias(sinks):
     return lines
 
 
-def _head(title, header, netlist, options="rshunt=1e10"):
+def _head(title, header, netlist):
     return (f"* {title}\n{header}\n.include {netlist}\n"
-            f".option method=trap {options}\n"
             "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n")
+
+
+def _time(t):
+    # the held power-up reads a PWL's first value only where its first time is written 0
+    return "0" if t == 0 else f"{t:.6e}"
 
 
 def _pwl(points):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
 
-# Where ngspice finds no operating point, the run is repeated with the next aid. The kick
-# (1 mA into o2n until 0.1 ns) gives the prescaler's latches a full clock at DC, which they
-# need at some corners and which stops the bias from converging at others. The last aid
-# finds the operating point with vi at the window's middle and steps vi to its value at
-# 0.1 ns: at ff and -40 C the ring's npn13G2 tails at vi 0.46 V gave NaN in every other aid
-# (model bench, ff), and the first measuring window opens 20 ns after the step.
-KICK = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
-Aid = ngspice.Aid
+BIAS_NODES = ("ibias_p", "ibias_i", "ibias_vtoi", "ibias_psc", "ibias_c2c", "ibias_dcc",
+              "ibias_out", "vcm", "vwin_lo", "vwin_hi")
 
 
-AIDS = (Aid("rshunt=1e10"), Aid("rshunt=1e12", "rshunt=1e12"),
-        Aid("rshunt=1e10 with a ring kick", lines=KICK),
-        Aid("rshunt=1e12 with a ring kick", "rshunt=1e12", KICK),
-        Aid("rshunt=1e10 klu", "rshunt=1e10 klu"),
-        Aid("rshunt=1e10 with a ring kick and vi from the window's middle", lines=KICK,
-            edit=ngspice.vi_stepped_from(VI_SETTLE)))
-
-
-def _run(deck, folder, name, aids=AIDS[:2] + AIDS[4:]):
-    """Run a deck, with the next aid wherever no operating point is found."""
+def _run(deck, folder, name):
     try:
-        ngspice.run_with_aids(deck, folder, name, aids, guard_seconds=1800)
-    except ngspice.NoOperatingPoint as error:
+        return ngspice.run(deck, folder, name, guard_seconds=1800)
+    except ngspice.NgspiceError as error:
         raise FitError(str(error)) from error
+
+
+def held_state(deck, folder, holds=(), presets=None, swaps=()):
+    """Node voltages of the deck's held power-up, run in folder.
+
+    presets {node: volts} adds a source at each node for the power-up alone, where the deck
+    sets that node by an .ic or through a resistor too large to charge it within the power-up.
+    swaps is a list of (old line, new line) made in the power-up alone.
+    """
+    if presets:
+        lines = "".join(f"vpreset_{node} {node} 0 {value:g}\n" for node, value in presets.items())
+        deck = deck.replace(".control", lines + ".control", 1)
+    for old, new in swaps:
+        if old not in deck:
+            raise FitError(f"held power-up: the deck has no line {old!r} to swap")
+        deck = deck.replace(old, new, 1)
+    try:
+        return ngspice.power_up(deck, folder, holds=list(holds))
+    except ngspice.NgspiceError as error:
+        raise FitError(f"held power-up in {folder}: {error}") from error
+
+
+def restart(deck, state, folder, name):
+    """The deck's transient from a held state, without uic."""
+    return _run(ngspice.restart_deck(deck, state), folder, name)
+
+
+def from_state(deck, state, folder, name):
+    """An .ac, .dc or .noise deck with its operating point started at a held state."""
+    return _run(ngspice.nodeset_deck(deck, state), folder, name)
+
+
+def check_bias(state, t, columns, start, stop):
+    """Means of the bias nodes over [start, stop] against the held state; columns {node: v}."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"no points from {start:g} to {stop:g} s for the bias check")
+    span = t[inside][-1] - t[inside][0]
+    means = {node: float(np.trapezoid(v[inside], t[inside]) / span) for node, v in columns.items()}
+    try:
+        return ngspice.bias_moved(state, means)
+    except ngspice.NgspiceError as error:
+        raise FitError(str(error)) from error
+
+
+def save_bias(nodes):
+    return " ".join(f"v({node})" for node in nodes)
+
+
+def window_frequencies(edges, start, stop, window):
+    """Frequency over each window of the given length from start to stop, from rising edges."""
+    frequencies = []
+    count = int(round((stop - start) / window))
+    if count < 2:
+        raise FitError(f"{start:g} to {stop:g} s holds fewer than two windows of {window:g} s")
+    for index in range(count):
+        low, high = start + index * window, start + (index + 1) * window
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < 4:
+            raise FitError(f"{inside.size} ring edges from {low:g} to {high:g} s")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def settling_ppm(edges, wait, window=SETTLE_WINDOW):
+    """Change of the ring's frequency between the last two windows before wait, in ppm."""
+    frequencies = window_frequencies(edges, wait - 2 * window, wait, window)
+    return float((frequencies[-1] / frequencies[-2] - 1) * 1e6)
 
 
 # Filter, from the netlist's loopfilter with its pumps, vwin and converter attached
@@ -125,10 +199,16 @@ def filter_deck(header, netlist, node):
 
 def fit_filter(header, netlist, work):
     results = {}
+
+    # one power-up serves both decks, whose only difference is a source at 0 A
+    # The pumps' DC paths of 1 GOhm would charge the filter over milliseconds, so the power-up
+    # uses 1 kOhm, which leaves the DC state as it is.
+    deck = filter_deck(header, netlist, "vi")
+    swaps = [(f"rdc_{node} {node} vcm 1e9", f"rdc_{node} {node} vcm 1e3") for node in ("vi", "vp")]
+    state = held_state(deck, Path(work) / "filter" / "powerup", swaps=swaps)
     for node in ("vi", "vp"):
         folder = Path(work) / "filter" / node
-        _run(filter_deck(header, netlist, node), folder, "filter")
-        log = (folder / "filter.log").read_text()
+        log = from_state(filter_deck(header, netlist, node), state, folder, "filter").read_text()
         figures = {}
         for name in ("yre", "yim"):
             match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
@@ -165,12 +245,12 @@ def pump_deck(header, netlist):
     for t in fb:
         fb_points += [(t - edge / 2, 0.0), (t + edge / 2, 1.0), (t + FB_HIGH - edge / 2, 1.0),
                       (t + FB_HIGH + edge / 2, 0.0)]
-    fb_source = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in fb_points)
+    fb_source = " ".join(f"{_time(t)} {{{v:g}*vdd}}" for t, v in fb_points)
     ref_points = [(0.0, 0.0)]
     for t in ref:
         ref_points += [(t - edge / 2, 0.0), (t + edge / 2, 1.0), (t + PERIOD / 2 - edge / 2, 1.0),
                        (t + PERIOD / 2 + edge / 2, 0.0)]
-    ref_source = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in ref_points)
+    ref_source = " ".join(f"{_time(t)} {{{v:g}*vdd}}" for t, v in ref_points)
 
     return (_head("model fit: pump charge against pulse width", header, netlist)
             + _bias(["ibias_vtoi", "ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
@@ -187,11 +267,13 @@ def pump_deck(header, netlist):
               "xfilter vi vp vcm filter_hold vdd 0 loopfilter\n"
               "xwindow vi ref vwin_lo vwin_hi vi_low vi_high vdd 0 vwin\n"
               "cw_vi_low vi_low 0 10f\ncw_vi_high vi_high 0 10f\n"
-              ".ic v(vi)=0.58 v(vp)=0.58\n"
+              f".ic v(vi)={PUMP_VI:g} v(vp)={PUMP_VI:g}\n"
               ".control\nset num_threads=1\n"
-              "save v(ref) v(fb) v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vi) v(vcm)\n"
+              "save v(ref) v(fb) v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vi) "
+              f"{save_bias(BIAS_NODES)}\n"
               f"tran 2p {stop:.4e} 0 5p\n"
-              "wrdata pump.txt v(ref) v(fb) v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vi) v(vcm)\n"
+              "wrdata pump.txt v(ref) v(fb) v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vi) "
+              f"{save_bias(BIAS_NODES)}\n"
               ".endc\n.end\n")
 
 
@@ -244,7 +326,9 @@ def _interpolate(x, points, values):
 
 def fit_pump(header, netlist, work):
     folder = Path(work) / "pump"
-    _run(pump_deck(header, netlist), folder, "pump")
+    deck = pump_deck(header, netlist)
+    state = held_state(deck, folder, presets={"vi": PUMP_VI, "vp": PUMP_VI})
+    restart(deck, state, folder, "pump")
     data = ngspice.read_wrdata(folder / "pump.txt")
     t = data[:, 0]
     vdd = float(np.max(data[:, 1]))
@@ -258,12 +342,20 @@ def fit_pump(header, netlist, work):
         raise FitError(f"pump run: {ref.size} reference and {fb.size} feedback edges at the PFD, "
                        f"{len(OFFSETS)} expected")
 
+    bias = {node: data[:, 8 + index] for index, node in enumerate(BIAS_NODES)}
+    moved = check_bias(state, t, bias, ref[OFFSET_WARMUP] - PERIOD / 2, ref[OFFSET_WARMUP] + PERIOD / 2)
+
     net_p, net_i, offsets = [], [], []
-    for k in range(OFFSET_WARMUP, len(OFFSETS)):
+    for k in range(len(OFFSETS)):
         start, stop = ref[k] - PERIOD / 2, ref[k] + PERIOD / 2
         net_p.append(_window_charge(t, data[:, 5], start, stop))
         net_i.append(_window_charge(t, data[:, 6], start, stop))
         offsets.append(fb[k] - ref[k])
+
+    # The warm-up event repeats the first measured one, so the two must agree once the restart
+    # has settled.
+    repeat = pump_settling(net_p, net_i)
+    net_p, net_i, offsets = net_p[OFFSET_WARMUP:], net_i[OFFSET_WARMUP:], offsets[OFFSET_WARMUP:]
 
 
     # the PFD's input edges set the pulse width, so t_on is counted from the later input edge
@@ -278,7 +370,27 @@ def fit_pump(header, netlist, work):
     t_on = float(np.median(resets))
 
     width, tables = charge_tables(offsets, net_p, net_i, t_on)
-    return dict(t_on=t_on, pulse_width=width, offsets=offsets, net_p=net_p, net_i=net_i, **tables)
+    return dict(t_on=t_on, pulse_width=width, offsets=offsets, net_p=net_p, net_i=net_i,
+                bias_moved=moved, repeat=repeat, **tables)
+
+
+def pump_settling(net_p, net_i, tolerance=PUMP_REPEAT):
+    """Difference of the warm-up and the first measured event, as a share of the largest charge.
+
+    Both events have the same offset, so a difference means the restart had not settled.
+    """
+    worst = 0.0
+    for name, net in (("proportional", net_p), ("integral", net_i)):
+        net = np.asarray(net, dtype=float)
+        scale = float(np.max(np.abs(net)))
+        if net.size <= OFFSET_WARMUP or scale == 0:
+            raise FitError(f"pump run: too few events or no charge in the {name} pump")
+        share = abs(net[0] - net[OFFSET_WARMUP]) / scale
+        if not share < tolerance:
+            raise FitError(f"pump run: the {name} pump's warm-up event and its repeat differ by "
+                           f"{share * 100:.2f}% of the largest charge, {tolerance * 100:g}% allowed")
+        worst = max(worst, share)
+    return worst
 
 
 def _first(edges, after):
@@ -288,11 +400,11 @@ def _first(edges, after):
 
 # Ring: one transient per vi level, settled once, then stepped through the bands
 
-def _windows():
+def _windows(wait=RING_WAIT):
     """Measuring windows (band, start, stop). A band change settles within a nanosecond,
     where a vi step takes several through the converter, so vi stays put in each run."""
-    windows = [(0, RING_START - MEASURE, RING_START)]
-    start = RING_START
+    windows = [(0, wait - MEASURE, wait)]
+    start = wait
     for band in range(1, BANDS):
         windows.append((band, start + BAND_SETTLE, start + BAND_SETTLE + MEASURE))
         start += BAND_SETTLE + MEASURE
@@ -304,14 +416,14 @@ def _code_source(name, values, times):
     points = [(0.0, values[0])]
     for t, value in zip(times[1:], values[1:]):
         points += [(t - RAMP, points[-1][1]), (t, value)]
-    text = " ".join(f"{t:.6e} {{{value:g}*vdd}}" for t, value in points)
+    text = " ".join(f"{_time(t)} {{{value:g}*vdd}}" for t, value in points)
     return (f"vcode_{name} code_{name} 0 pwl({text})\n"
             f"xcode_{name}_a code_{name}_b code_{name} vdd 0 sg13g2_inv_1\n"
             f"xcode_{name}_b {name} code_{name}_b vdd 0 sg13g2_inv_1\n")
 
 
-def ring_deck(header, netlist, vi):
-    windows = _windows()
+def ring_deck(header, netlist, vi, wait=RING_WAIT):
+    windows = _windows(wait)
     band_times = [0.0] + [start - BAND_SETTLE for _, start, _ in windows[1:]]
     band_values = [band for band, _, _ in windows]
     stop = windows[-1][2]
@@ -333,22 +445,41 @@ def ring_deck(header, netlist, vi):
               # loads, and the whole chain triples the run time
               "cl_dcc_p dcc_p 0 80f\ncl_dcc_n dcc_n 0 80f\n"
               ".control\nset num_threads=1\n"
-              "save v(o1p) v(o1n) i(vsense)\n"
+              f"save v(o1p) v(o1n) i(vsense) {save_bias(BIAS_NODES)}\n"
               f"tran 2p {stop:.4e} 0 4p\n"
-              "wrdata ring.txt v(o1p)-v(o1n) i(vsense)\n"
+              f"wrdata ring.txt v(o1p)-v(o1n) i(vsense) {save_bias(BIAS_NODES)}\n"
               ".endc\n.end\n")
 
 
 def fit_ring(header, netlist, work, vi):
-    """Tail current and frequency of every band at one vi, as [(ictl, f), ...]."""
+    """Tail current and frequency of every band at one vi, as [(ictl, f), ...].
+
+    Band 0 holds until the frequency over the last two settling windows agrees within
+    SETTLE_PPM. A run that has not settled is repeated with a longer wait, SETTLE_TRIES
+    runs at most.
+    """
     folder = Path(work) / "ring" / f"vi{vi:.2f}"
-    _run(ring_deck(header, netlist, vi), folder, "ring", AIDS)
-    data = ngspice.read_wrdata(folder / "ring.txt")
-    t, o1, current = data[:, 0], data[:, 1], data[:, 2]
-    edges = measure.crossings(t, o1, 0.0, "rise")
+    state = held_state(ring_deck(header, netlist, vi), folder, HOLDS)
+    for attempt in range(SETTLE_TRIES):
+        wait = RING_WAIT + attempt * RING_WAIT_STEP
+        restart(ring_deck(header, netlist, vi, wait), state, folder, "ring")
+        data = ngspice.read_wrdata(folder / "ring.txt")
+        t, o1, current = data[:, 0], data[:, 1], data[:, 2]
+        edges = measure.crossings(t, o1, 0.0, "rise")
+        settling = settling_ppm(edges, wait)
+        if abs(settling) < SETTLE_PPM:
+            break
+    else:
+        raise FitError(f"ring at vi {vi:.2f} V: the frequency still moves by {settling:.0f} ppm "
+                       f"between the last two {SETTLE_WINDOW * 1e9:g} ns windows {wait * 1e9:g} ns "
+                       f"after release, {SETTLE_PPM:g} ppm allowed")
+
+    windows = _windows(wait)
+    bias = {node: data[:, 3 + index] for index, node in enumerate(BIAS_NODES)}
+    moved = check_bias(state, t, bias, windows[0][1], windows[0][2])
 
     points, drifts = [], []
-    for band, start, stop in _windows():
+    for band, start, stop in windows:
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 4:
             raise FitError(f"band {band} at vi {vi:.2f} V: {inside.size} ring edges "
@@ -361,7 +492,8 @@ def fit_ring(header, netlist, work, vi):
         first = half / (inside[half] - inside[0])
         second = (inside.size - 1 - half) / (inside[-1] - inside[half])
         drifts.append(abs(second / first - 1))
-    return dict(points=points, drift=max(drifts))
+    return dict(points=points, drift=max(drifts), settling_ppm=settling, wait=wait,
+                bias_moved=moved)
 
 
 # Tail current against vi and vp, converter and ring at DC
@@ -384,7 +516,8 @@ def tail_deck(header, netlist):
 
 def fit_tail(header, netlist, work):
     folder = Path(work) / "tail"
-    _run(tail_deck(header, netlist), folder, "tail")
+    deck = tail_deck(header, netlist)
+    from_state(deck, held_state(deck, folder, HOLDS), folder, "tail")
     by_vi = ngspice.read_wrdata(folder / "tail_vi.txt")
     by_vp = ngspice.read_wrdata(folder / "tail_vp.txt")
     if by_vi.shape[0] != len(TAIL_VI) or by_vp.shape[0] != 3:
@@ -396,8 +529,9 @@ def fit_tail(header, netlist, work):
 
 # Divider delay at the top band, full chain
 
-def divider_deck(header, netlist):
+def divider_deck(header, netlist, wait=DIVIDER_WAIT):
     p, s = divmod(FIT_DIVIDE, 4)
+    stop = wait + (DIVIDER_CYCLES + 0.5) * FIT_DIVIDE / TOP_BAND_SLOWEST
     return (_head("model fit: divider delay at the top band", header, netlist)
             + _bias(["ibias_p", "ibias_i"])
             + f"vvi vi 0 {VI_SETTLE}\nvvp vp vcm 0\n"
@@ -419,25 +553,21 @@ def divider_deck(header, netlist):
               "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
               "cw_outp outp 0 30f\ncw_outn outn 0 30f\ncserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
             + ".control\nset num_threads=1\n"
-            "save v(o2p) v(o2n) v(clk) v(fb)\n"
-            f"tran 2p {DIVIDER_STOP:.4e} 0 4p\n"
-            "wrdata divider.txt v(o2p)-v(o2n) v(clk) v(fb)\n"
+            f"save v(o2p) v(o2n) v(clk) v(fb) {save_bias(BIAS_NODES)}\n"
+            f"tran 2p {stop:.4e} 0 4p\n"
+            f"wrdata divider.txt v(o2p)-v(o2n) v(clk) v(fb) {save_bias(BIAS_NODES)}\n"
             ".endc\n.end\n")
 
 
-def fit_divider(header, netlist, work):
-    """Delay from the ring edge that clocks the last divider stage to fb, and the count."""
-    folder = Path(work) / "divider"
-    _run(divider_deck(header, netlist), folder, "divider", AIDS)
-    data = ngspice.read_wrdata(folder / "divider.txt")
-    t, o2, clk, fb = (data[:, column] for column in range(4))
-    vdd = float(np.max(clk))
+def divider_delays(t, o2, clk, fb, vdd, start):
+    """Delay from the ring edge that clocks the last divider stage to each fb edge after
+    start, and the ring edges counted between those fb edges."""
     ring_edges = measure.crossings(t, o2, 0.0, "rise")
     clk_edges = measure.crossings(t, clk, vdd / 2, "rise")
     fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > DIVIDER_SKIP]
-    if fb_edges.size < 2:
-        raise FitError(f"divider run: {fb_edges.size} feedback edges after {DIVIDER_SKIP:g} s")
+    fb_edges = fb_edges[fb_edges > start]
+    if fb_edges.size < 3:
+        raise FitError(f"divider run: {fb_edges.size} feedback edges after {start:g} s, 3 needed")
     counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
               for a, b in zip(fb_edges[:-1], fb_edges[1:])]
     delays = []
@@ -447,7 +577,36 @@ def fit_divider(header, netlist, work):
         if ring.size == 0:
             raise FitError(f"divider run: no clock or ring edge before fb at {edge:g} s")
         delays.append(edge - ring[-1])
-    return dict(delay=float(np.median(delays)), counts=counts)
+    return np.array(delays), counts
+
+
+def fit_divider(header, netlist, work):
+    """Delay from the ring edge that clocks the last divider stage to fb, and the count.
+
+    The delays of successive fb edges must agree within DELAY_SETTLE; a run where they do
+    not is repeated with a longer wait, SETTLE_TRIES runs at most.
+    """
+    folder = Path(work) / "divider"
+    state = held_state(divider_deck(header, netlist), folder, HOLDS)
+    for attempt in range(SETTLE_TRIES):
+        wait = DIVIDER_WAIT + attempt * RING_WAIT_STEP
+        restart(divider_deck(header, netlist, wait), state, folder, "divider")
+        data = ngspice.read_wrdata(folder / "divider.txt")
+        t, o2, clk, fb = (data[:, column] for column in range(4))
+        delays, counts = divider_delays(t, o2, clk, fb, float(np.max(clk)), wait)
+        spread = float(np.ptp(delays))
+        if spread < DELAY_SETTLE:
+            break
+    else:
+        raise FitError(f"divider run: the delays of successive fb edges spread by "
+                       f"{spread * 1e12:.2f} ps {wait * 1e9:g} ns after release, "
+                       f"{DELAY_SETTLE * 1e12:g} ps allowed")
+    bias = {node: data[:, 4 + index] for index, node in enumerate(BIAS_NODES)}
+    fb_edges = measure.crossings(t, fb, float(np.max(clk)) / 2, "rise")
+    first = fb_edges[fb_edges > wait]
+    moved = check_bias(state, t, bias, first[0], first[1])
+    return dict(delay=float(np.median(delays)), counts=counts, spread=spread, wait=wait,
+                bias_moved=moved)
 
 
 # The corner
@@ -505,5 +664,9 @@ def fit_corner(header_path, netlist_path, work, report=None):
         vi_points=vi_points, band_frequency=band_frequency, alpha_p=alpha_p)
     if report is not None:
         report.update(pump=pump, divider=divider, tail=tail, points=points,
-                      drift=max(ring["drift"] for ring in rings))
+                      drift=max(ring["drift"] for ring in rings),
+                      settling_ppm=max((ring["settling_ppm"] for ring in rings), key=abs),
+                      ring_wait=max(ring["wait"] for ring in rings),
+                      bias_moved=max([ring["bias_moved"] for ring in rings]
+                                     + [pump["bias_moved"], divider["bias_moved"]]))
     return parameters

@@ -4,7 +4,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 jitter here is an estimate built from simulated sensitivities and device noise.
 
 The ring's timing sensitivity h(x), in s/C, comes from 20 small differential charge kicks
-into o1 in one transient after 20 ns of settling, each at another phase x of the cycle. The
+into o1 in one transient restarted from a held power-up, once the ring has settled, each at
+another phase x of the cycle. The
 delay that each kick leaves is read two cycles later against an unkicked run from the same
 start. The kicks' corners are breakpoints, so the 5 ps step limit only applies between them.
 The phase still creeps by a few percent of the shift after two cycles, while the swing
@@ -18,8 +19,8 @@ between o1p and o1n). This gives the noise current at the kicked node. Stage 1's
 sits at its quasi-static level for that input, a little ahead of the transient's. White
 noise enters as the phase average of h^2 times the noise, three stages alike. .noise gives
 flicker noise no sign, so we take the worst case, the square of the phase average of |h|
-times its amplitude. Each point's .noise starts Newton from one power-up of the opened ring,
-which steps its input through the eight points in turn.
+times its amplitude. Each point's .noise starts Newton from a held power-up of the opened
+ring at that point.
 
 The converter, bias and filter resistor are read as noise of the ring's control current
 ictl, which the ring's gain K_I (Hz/A) turns into frequency noise. K_I comes from a 20 mV
@@ -39,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txclock import measure, ngspice
+from txclock import fit, measure, ngspice
 from txclock.ngspice import code_bits, level
 
 FREF = 125e6
@@ -52,24 +53,16 @@ KICK_WIDTH = 10e-12
 KICKS = 20
 KICK_SPACING = 3                # ring cycles between kicks
 KICK_STRIDE = 7                 # coprime with KICKS
-RING_SETTLE = 20e-9
 RING_STEP = 5e-12
 GAIN_STEP_VI = 0.02
 GAIN_WAIT = 4e-9
 GAIN_WINDOW = 3e-9
 BIAS_POINTS = 8
-SUPPLY_RAMP = ngspice.SUPPLY_RAMP
-# a multiple of POINT_HOLD, so that output points fall on it; the bias's vcm rings for
-# 250 to 300 ns after the ramp, and at 160 ns it read 0.689 V against 0.582 V at ss
-POWERUP_SETTLE = 400e-9
-POINT_HOLD = 20e-9
-POINT_STEP = 200e-12
-POWERUP_STEP = 100e-12
-# With no bias current vcm_ref, and so vcm, has nothing to lift it from 0 V, so a bias that
-# Newton finds off reads far outside this.
-POWERUP_MATCH = 50e-3
 GUARD_SECONDS = 900
 NOISE_GUARD_SECONDS = 60
+PFD_REPEAT = 2e-12
+BIAS_NODES = ("ibiasp", "ibiasi", "ibiasvtoi", "ibiaspsc", "ibiasc2c", "ibiasdcc", "ibiasout",
+              "vcm", "vwinlo", "vwinhi")
 
 WHITE_FREQUENCY = 1e8           # ring .noise: white level read here
 FLICKER_FREQUENCY = 1e4         # ring .noise: flicker coefficient read here
@@ -301,16 +294,12 @@ class Decks:
         self.vdd = vdd
         self.vcc = vcc
 
-    def head(self, title, extra="", ramp=False):
-        if ramp:
-            supplies = (f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {self.vdd:g})\n"
-                        f"vvcc vcc 0 pwl(0 0 {SUPPLY_RAMP:g} {self.vcc:g})\n")
-        else:
-            supplies = f"vvdd vdd 0 {self.vdd:g}\nvvcc vcc 0 {self.vcc:g}\n"
+    def head(self, title, extra=""):
+        supplies = f"vvdd vdd 0 {self.vdd:g}\nvvcc vcc 0 {self.vcc:g}\n"
         return f"* {title}\n.include {self.header}\n.include {self.netlist}\n{extra}" + supplies
 
-    def bias(self, ramp=None):
-        return (level("enable", 1, ramp) + code_bits("pumpcode", 4, 3, ramp)
+    def bias(self):
+        return (level("enable", 1) + code_bits("pumpcode", 4, 3)
                 + "xbias enable pumpcode0 pumpcode1 pumpcode2 ibiasp ibiasi ibiasvtoi ibiaspsc\n"
                   "+ ibiasc2c ibiasdcc ibiasout vcm vwinlo vwinhi vdd vcc 0 bias\n")
 
@@ -345,8 +334,8 @@ class Decks:
         return (f".subckt ringopen {' '.join(ports)} in1p in1n\n" + "\n".join(lines)
                 + "\n.ends ringopen\n")
 
-    def ring_loads(self, band, ring="ring", extra_ports="", ramp=None):
-        return (code_bits("band", band, 3, ramp) + code_bits("code", 32, 6, ramp) + level("mc", 0)
+    def ring_loads(self, band, ring="ring", extra_ports=""):
+        return (code_bits("band", band, 3) + code_bits("code", 32, 6) + level("mc", 0)
                 + level("cmpclk", 0)
                 + f"xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 {extra_ports}{ring}\n"
                   "cwo1p o1p 0 8f\ncwo1n o1n 0 8f\ncwo2p o2p 0 8f\ncwo2n o2n 0 8f\n"
@@ -358,10 +347,8 @@ class Decks:
         return ("xpsc o2p o2n mc ibiaspsc pscp pscn vdd vcc 0 prescaler\n"
                 "clpscp pscp 0 20f\nclpscn pscn 0 20f\n")
 
-    def converter(self, vi, step_at=None, ramp=False):
-        if ramp:
-            source = f"vvi vi 0 pwl(0 0 {SUPPLY_RAMP:g} {vi:.6f})\n"
-        elif step_at is None:
+    def converter(self, vi, step_at=None):
+        if step_at is None:
             source = f"vvi vi 0 {vi:.6f}\n"
         else:
             source = (f"vvi vi 0 pwl(0 {vi:.6f} {step_at:.6e} {vi:.6f} {step_at + 100e-12:.6e} "
@@ -371,9 +358,7 @@ class Decks:
 
     def ring_transient(self, band, vi, stop, step, kicks=(), name="ring", step_at=None):
         """Free ring with its loads, vtoi and bias, differential o1 and o3 and ictl written out."""
-        # 1 mA into o2n until 0.1 ns holds the prescaler's clock pairs off balance at the
-        # operating point, where its latch loop otherwise has no single DC solution.
-        kick_lines = "ikick 0 o2n pulse(1m 0 0.1n 20p 20p 1 2)\n"
+        kick_lines = ""
         if len(kicks):
             peak = 2 * KICK_CHARGE / KICK_WIDTH
             points = ["0 0"]
@@ -384,62 +369,27 @@ class Decks:
         return (self.head(f"ring transient, band {band}, vi {vi:.4f} V")
                 + self.bias() + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout"])
                 + self.converter(vi, step_at) + self.ring_loads(band) + self.prescaler() + kick_lines
-                + ".control\nset num_threads=1\nsave v(o1p) v(o1n) v(xring.o3p) v(xring.o3n) i(vsense)\n"
+                + ".control\nset num_threads=1\nsave v(o1p) v(o1n) v(xring.o3p) v(xring.o3n) i(vsense) "
+                f"{BIAS_SAVE}\n"
                 f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-                f"wrdata {name}.txt v(o1p)-v(o1n) v(xring.o3p) v(xring.o3n) i(vsense)\n"
+                f"wrdata {name}.txt v(o1p)-v(o1n) v(xring.o3p) v(xring.o3n) i(vsense) {BIAS_SAVE}\n"
                 ".endc\n.end\n")
 
-    def _open_ring(self, band, vi, title, inputs, ramp=False):
-        levels = SUPPLY_RAMP if ramp else None
-        return (self.head(title, self.open_ring(), ramp)
-                + self.bias(levels) + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
-                + self.converter(vi, ramp=ramp) + self.ring_loads(band, "ringopen", "in1p in1n ", levels)
+    def _open_ring(self, band, vi, title, inputs):
+        return (self.head(title, self.open_ring())
+                + self.bias() + self.sinks(["ibiasp", "ibiasi", "ibiasc2c", "ibiasout", "ibiaspsc"])
+                + self.converter(vi) + self.ring_loads(band, "ringopen", "in1p in1n ")
                 + inputs
                 + "iinject o1n o1p dc 0 ac 1\n")
 
-    def ring_powerup(self, band, vi, points):
-        """Opened ring from zero supplies, its input stepped through the points in turn.
-
-        The raw file holds every node at the end of each point's hold, the first after the
-        bias has started and settled. Every source comes up with the supplies, because at
-        ss and 125 C a bias npn13G2 returned NaN at the first time point while the inputs
-        and vi stood at their values on zero rails.
-        """
-        times, inputs = [0.0, SUPPLY_RAMP], {"p": [0.0, points[0][0]], "n": [0.0, points[0][1]]}
-        for index, (in_p, in_n) in enumerate(points):
-            end = POWERUP_SETTLE + index * POINT_HOLD
-            if index:
-                times.append(end - POINT_HOLD + POINT_STEP)
-                inputs["p"].append(in_p)
-                inputs["n"].append(in_n)
-            times.append(end)
-            inputs["p"].append(in_p)
-            inputs["n"].append(in_n)
-        sources = "".join(f"vin1{side} in1{side} 0 pwl("
-                          + " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, inputs[side])) + ")\n"
-                          for side in ("p", "n"))
-        first = POWERUP_SETTLE - POINT_HOLD
-        return (self._open_ring(band, vi, "opened ring from a supply ramp", sources, ramp=True)
-                + ".option interp\n"
-                ".control\nset num_threads=1\nset filetype=ascii\n"
-                # half a hold past the last point, so rounding never drops it from the output
-                f"tran {POINT_HOLD:.4e} {times[-1] + POINT_HOLD / 2:.6e} {first:.6e} {POWERUP_STEP:.4e} uic\n"
-                "write powerup.raw all\n.endc\n.end\n")
-
-    def ring_noise(self, band, vi, point, state):
-        """Opened ring, .noise of the differential o1 at one input point.
-
-        Newton starts from the power-up's state at this point on every node, because from
-        a cold guess the npn13G2 thermal nodes can run into NaN (opened ring at ff, -40 C).
-        """
+    def ring_noise(self, band, vi, point):
+        """Opened ring, .noise of the differential o1 at one input point."""
         in_p, in_n = point
-        nodesets = "".join(f".nodeset v({node})={value:.9g}\n" for node, value in state.items())
         return (self._open_ring(band, vi, "ring noise at one of the cycle's bias points",
                                 f"vin1p in1p 0 {in_p:.6f}\nvin1n in1n 0 {in_n:.6f}\n")
-                + nodesets
                 + ".control\nset num_threads=1\nset filetype=ascii\n"
-                "op\nlet vcm_op = v(vcm)\necho \"vcm_op = $&vcm_op\"\n"
-                "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
+                "op\n" + BIAS_ECHO
+                + "noise v(o1p,o1n) iinject dec 1 1e3 1e9 1\n"
                 "setplot noise1\nwrite ringnoise.raw all\n.endc\n.end\n")
 
     def control_noise(self, band, vi, inject):
@@ -457,7 +407,8 @@ class Decks:
                 + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
                 f"iinject 0 {inject} dc 0 ac 1\n"
                 ".control\nset num_threads=1\n"
-                "ac dec 10 1e4 1e9\nwrdata transfer.txt v(probe)\n"
+                "op\n" + BIAS_ECHO
+                + "ac dec 10 1e4 1e9\nwrdata transfer.txt v(probe)\n"
                 "noise v(probe) iinject dec 10 1e4 1e9 1\n"
                 "setplot noise1\nset filetype=ascii\nwrite controlnoise.raw all\n.endc\n.end\n")
 
@@ -473,8 +424,8 @@ class Decks:
                 "hprobei probei 0 vsensei 1\nhprobep probep 0 vsensep 1\n"
                 "vdummy dummy 0 dc 0 ac 1\nrdummy dummy 0 1k\n"
                 ".control\nset num_threads=1\n"
-                "op\n"
-                "noise v(probei) vdummy dec 10 1e4 1e9 1\n"
+                "op\n" + BIAS_ECHO
+                + "noise v(probei) vdummy dec 10 1e4 1e9 1\n"
                 "setplot noise1\nset filetype=ascii\nwrite pumpi.raw all\n"
                 "noise v(probep) vdummy dec 10 1e4 1e9 1\n"
                 "setplot noise3\nwrite pumpp.raw all\n"
@@ -505,8 +456,9 @@ class Decks:
                 f"vvi viset 0 {vi:.6f}\nrviset viset vi 10meg\n"
                 ".ic v(vi)=" + f"{vi:.6f}\n"
                 ".control\nset num_threads=1\n"
-                f"tran 5p {2e-9 + 1.2 * period:.6e} 0 5p\n"
-                "wrdata pfd.txt v(up) v(dn) v(ref) v(fb)\n.endc\n.end\n")
+                f"save v(up) v(dn) v(ref) v(fb) {BIAS_SAVE}\n"
+                f"tran 5p {2e-9 + 2.2 * period:.6e} 0 5p\n"
+                f"wrdata pfd.txt v(up) v(dn) v(ref) v(fb) {BIAS_SAVE}\n.endc\n.end\n")
 
     def refbuf_noise(self):
         """refbuf at its input threshold, output noise and its input referral."""
@@ -532,28 +484,22 @@ CONTROL_GROUPS = {"vtoi": r"^\w\.xvtoi\.", "bias": r"^\w\.x(bias|sink|level)",
 
 # Runs
 
-# Where Newton finds no operating point (the npn13G2 self-heating network can return NaN on
-# its first iteration), the same circuit is run again with another shunt or gmin. KLU is no
-# aid here, because it breaks .noise.
-AIDS = ("", ".option rshunt=1e9\n", ".option rshunt=1e12\n", ".option gmin=1e-10\n")
-OPERATING_POINT_FAILURES = ("operating point could not be simulated", "initial timepoint",
-                            "DC solution failed", "operating point failed")
+BIAS_SAVE = " ".join(f"v({node})" for node in BIAS_NODES)
+BIAS_ECHO = "".join(f"let op_{node} = v({node})\necho \"op_{node} = $&op_{node}\"\n"
+                    for node in BIAS_NODES)
 
 
-def _run(deck, folder, name, guard=GUARD_SECONDS, aids=AIDS):
-    marker = "\nvvdd vdd 0 "
-    if marker not in deck:
-        raise JitterError("deck has no vdd supply line to place an aid before")
-    for attempt, aid in enumerate(aids):
-        try:
-            return ngspice.run(deck.replace(marker, "\n" + aid + marker.lstrip("\n"), 1),
-                               folder, name, guard_seconds=guard)
-        except ngspice.NgspiceError as error:
-            log = Path(folder) / f"{name}.log"
-            output = log.read_text(errors="replace") if log.exists() else ""
-            stuck = any(text in output for text in OPERATING_POINT_FAILURES) or "still running" in str(error)
-            if attempt + 1 == len(aids) or not stuck:
-                raise
+def _run(deck, folder, name, guard=GUARD_SECONDS):
+    return ngspice.run(deck, folder, name, guard_seconds=guard)
+
+
+def operating_point_bias(log, state):
+    """Largest move of the bias nodes at a deck's operating point from its held state."""
+    figures = ngspice.read_figures(Path(log).read_text())
+    missing = [node for node in BIAS_NODES if f"op_{node}" not in figures]
+    if missing:
+        raise JitterError(f"{log} prints no operating point of {', '.join(missing)}")
+    return ngspice.bias_moved(state, {node: figures[f"op_{node}"] for node in BIAS_NODES})
 
 
 def _ring_frequency(data, start):
@@ -584,23 +530,35 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     # Each kick moves 7/20 of a cycle on, not 1/20, so that a ring off the target by a few
     # tenths of a percent still spreads the kicks over the whole cycle instead of leaving a gap.
     target_period = 1 / (n * FREF)
-    kick_times = (RING_SETTLE + 2 * target_period
-                  + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE / KICKS) * target_period)
-    stop = kick_times[-1] + KICK_SPACING * target_period
-    step_at = stop
-    gain_stop = step_at + GAIN_WAIT + GAIN_WINDOW
-
+    state = fit.held_state(decks.ring_transient(band, vi, 1e-9, RING_STEP), work / "ring_powerup",
+                           fit.HOLDS)
     folders = {"reference": work / "isf_reference", "kicked": work / "isf_kicked"}
-    _run(decks.ring_transient(band, vi, gain_stop, RING_STEP, name="ring", step_at=step_at),
-         folders["reference"], "ring")
-    _run(decks.ring_transient(band, vi, stop, RING_STEP, kick_times, name="ring"),
-         folders["kicked"], "ring")
-    reference = ngspice.read_wrdata(folders["reference"] / "ring.txt")
+    for attempt in range(fit.SETTLE_TRIES):
+        settle = fit.RING_WAIT + attempt * fit.RING_WAIT_STEP
+        kick_times = (settle + 2 * target_period
+                      + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE / KICKS) * target_period)
+        stop = kick_times[-1] + KICK_SPACING * target_period
+        step_at = stop
+        gain_stop = step_at + GAIN_WAIT + GAIN_WINDOW
+        deck = decks.ring_transient(band, vi, gain_stop, RING_STEP, name="ring", step_at=step_at)
+        _run(ngspice.restart_deck(deck, state), folders["reference"], "ring")
+        reference = ngspice.read_wrdata(folders["reference"] / "ring.txt")
+        t = reference[:, 0]
+        settling = fit.settling_ppm(measure.crossings(t, reference[:, 1], 0.0, "rise"), settle)
+        if abs(settling) < fit.SETTLE_PPM:
+            break
+    else:
+        raise JitterError(f"the ring's frequency still moves by {settling:.0f} ppm between the "
+                          f"last two settling windows {settle * 1e9:g} ns after release, "
+                          f"{fit.SETTLE_PPM:g} ppm allowed")
+    early = (t >= settle) & (t <= step_at)
+    bias_moved = fit.check_bias(state, t, {node: reference[:, 5 + index]
+                                           for index, node in enumerate(BIAS_NODES)}, settle, step_at)
+    deck = decks.ring_transient(band, vi, stop, RING_STEP, kick_times, name="ring")
+    _run(ngspice.restart_deck(deck, state), folders["kicked"], "ring")
     kicked = ngspice.read_wrdata(folders["kicked"] / "ring.txt")
-    t = reference[:, 0]
-    early = (t >= RING_SETTLE) & (t <= step_at)
     late = t >= step_at + GAIN_WAIT
-    carrier = _ring_frequency(reference[early], RING_SETTLE)
+    carrier = _ring_frequency(reference[early], settle)
     phases, sensitivity = kick_shifts(t[t <= stop], reference[t <= stop, 1], kicked[:, 0],
                                       kicked[:, 1], kick_times, KICK_CHARGE)
 
@@ -616,7 +574,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
 
     # Ring noise along the cycle
     rising = measure.crossings(t, reference[:, 1], 0.0, "rise")
-    rising = rising[rising >= RING_SETTLE]
+    rising = rising[rising >= settle]
     period = 1 / carrier
     noise_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     points = []
@@ -625,21 +583,14 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         points.append((float(np.interp(time, t, reference[:, 2])),
                        float(np.interp(time, t, reference[:, 3]))))
 
-    # One power-up through every point, then one .noise a point from its state
-    folder = work / "ring_powerup"
-    _run(decks.ring_powerup(band, vi, points), folder, "powerup", aids=AIDS[:1])
-    states = ngspice.states_at(folder / "powerup.raw",
-                            [POWERUP_SETTLE + index * POINT_HOLD for index in range(BIAS_POINTS)])
+    # One held power-up and one .noise a point
     raws = []
     for index, point in enumerate(points):
         single = work / f"ring_noise_{index:02d}"
-        log = _run(decks.ring_noise(band, vi, point, states[index]), single, "noise",
-                   NOISE_GUARD_SECONDS, aids=AIDS[:1])
-        # the bias has a second state with no current, which Newton could still find
-        vcm = ngspice.read_figures(log.read_text()).get("vcm_op")
-        if vcm is None or abs(vcm - states[index]["vcm"]) > POWERUP_MATCH:
-            raise JitterError(f"ring noise point {index}: vcm {vcm} V at the operating point against "
-                              f"{states[index]['vcm']:.4f} V in the power-up")
+        deck = decks.ring_noise(band, vi, point)
+        point_state = fit.held_state(deck, single)
+        log = _run(ngspice.nodeset_deck(deck, point_state), single, "noise", NOISE_GUARD_SECONDS)
+        bias_moved = max(bias_moved, operating_point_bias(log, point_state))
         raws.append(single / "ringnoise.raw")
     white, flicker = [], []
     for index in range(BIAS_POINTS):
@@ -654,10 +605,17 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
                            - level, 0.0) * FLICKER_FREQUENCY)
 
     # Control current noise and pump transfers
+    # vi is set through 10 MOhm, which would charge C1 over milliseconds, so the power-up
+    # sets it through 1 kOhm; the DC state is the same.
+    swap = [("rviset viset vi 10meg", "rviset viset vi 1k")]
+    folder = work / "control_powerup"
+    state = fit.held_state(decks.control_noise(band, vi, "vi"), folder, fit.HOLDS, swaps=swap)
     transfers, control = {}, None
     for inject in ("vi", "vp"):
         folder = work / f"control_{inject}"
-        _run(decks.control_noise(band, vi, inject), folder, "control", NOISE_GUARD_SECONDS)
+        deck = decks.control_noise(band, vi, inject)
+        log = _run(ngspice.nodeset_deck(deck, state), folder, "control", NOISE_GUARD_SECONDS)
+        bias_moved = max(bias_moved, operating_point_bias(log, state))
         transfers[inject] = folder / "transfer.txt"
         if control is None:
             vectors = ngspice.read_raw(folder / "controlnoise.raw")
@@ -676,7 +634,10 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
 
     # Pumps at lock
     pump_folder = work / "pump_noise"
-    pump_log = _run(decks.pump_noise(vi), pump_folder, "pump", NOISE_GUARD_SECONDS)
+    deck = decks.pump_noise(vi)
+    state = fit.held_state(deck, pump_folder)
+    pump_log = _run(ngspice.nodeset_deck(deck, state), pump_folder, "pump", NOISE_GUARD_SECONDS)
+    bias_moved = max(bias_moved, operating_point_bias(pump_log, state))
     figures = ngspice.read_figures(pump_log.read_text())
     for name in ("up_i", "up_p", "dn_i", "dn_p"):
         if name not in figures:
@@ -691,8 +652,16 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
 
     # PFD both-on time and reference slope
     pfd_folder = work / "pfd"
-    _run(decks.pfd_edges(vi), pfd_folder, "pfd")
+    deck = decks.pfd_edges(vi)
+    state = fit.held_state(deck, pfd_folder, swaps=swap)
+    _run(ngspice.restart_deck(deck, state), pfd_folder, "pfd")
     pfd = ngspice.read_wrdata(pfd_folder / "pfd.txt")
+    bias = {node: pfd[:, 5 + index] for index, node in enumerate(BIAS_NODES)}
+    bias_moved = max(bias_moved, fit.check_bias(state, pfd[:, 0], bias, 0.0, pfd[-1, 0]))
+    widths = both_on_widths(pfd[:, 0], pfd[:, 1], pfd[:, 2], vdd)
+    if widths.size < 2 or not np.ptp(widths) < PFD_REPEAT:
+        raise JitterError(f"PFD both-on times {', '.join(f'{w * 1e12:.2f}' for w in widths)} ps "
+                          f"after the restart differ by {PFD_REPEAT * 1e12:g} ps or more")
     t_on, slope = both_on_time(pfd[:, 0], pfd[:, 1], pfd[:, 2], pfd[:, 3], vdd)
     duty = t_on * FREF
 
@@ -745,6 +714,9 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         "both_on_s": t_on,
         "reference_slope_v_per_s": slope,
         "crossover_hz": float(crossing),
+        "bias_moved_v": bias_moved,
+        "ring_settle_s": settle,
+        "ring_settling_ppm": settling,
         "cpu_s": (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime),
         "band": band,
         "vi_v": vi,
@@ -752,12 +724,11 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     }
 
 
-def both_on_time(t, up, dn, ref, vdd):
-    """Mean time that UP and DN are both high in a cycle, and the reference's rising slope."""
-    half = vdd / 2
+def both_on_widths(t, up, dn, vdd):
+    """Each time that UP and DN are both high, in order."""
     both = np.minimum(up, dn)
-    rises = measure.crossings(t, both, half, "rise")
-    falls = measure.crossings(t, both, half, "fall")
+    rises = measure.crossings(t, both, vdd / 2, "rise")
+    falls = measure.crossings(t, both, vdd / 2, "fall")
     widths = []
     for rise in rises:
         later = falls[falls > rise]
@@ -765,6 +736,13 @@ def both_on_time(t, up, dn, ref, vdd):
             widths.append(later[0] - rise)
     if not widths:
         raise JitterError("UP and DN were never on together")
+    return np.array(widths)
+
+
+def both_on_time(t, up, dn, ref, vdd):
+    """Mean time that UP and DN are both high in a cycle, and the reference's rising slope."""
+    half = vdd / 2
+    widths = both_on_widths(t, up, dn, vdd)
     edges = measure.crossings(t, ref, half, "rise")
     if edges.size == 0:
         raise JitterError("no reference edge at the PFD")

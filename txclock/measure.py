@@ -551,3 +551,106 @@ def duty_cycle(t, v, level):
     if falls.size != rises.size - 1 or np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
         raise MeasureError("rising and falling crossings do not alternate")
     return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+class StepFeatures(NamedTuple):
+    settled: float      # mean of the last ten cycles (s)
+    peak: float         # first lobe's largest excursion from the settled value, signed (s)
+    crossing: float     # first zero crossing about the settled value after that lobe (cycles)
+    undershoot: float   # largest excursion past the settled value after the crossing (s)
+
+
+class Agreement(NamedTuple):
+    difference: float   # largest cycle-by-cycle difference (% of the scale)
+    crossing: float     # crossings apart (% of the model's crossing)
+    undershoot: float   # undershoots apart (% of the model's undershoot, or of the floor)
+    settled: float      # settled values apart (% of the scale)
+    worst: float        # the largest of the four (%)
+    model: StepFeatures
+    measured: StepFeatures
+
+
+# a record must go past its settled value by this share of the scale to count as a crossing
+CROSSING_MARGIN = 0.01
+
+# undershoots under this share of the scale are compared against it, not against themselves
+UNDERSHOOT_FLOOR = 0.05
+
+
+def _response(name, errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 20:
+        raise MeasureError(f"the {name} response has {errors.size} cycles, at least 20 needed")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a phase error of the {name} response is not a number")
+    return errors
+
+
+def step_features(errors, scale, name="step"):
+    """Settled value, first peak, first crossing and undershoot of a step response.
+
+    The first lobe begins at the first cycle whose distance from the settled value passes
+    half of the largest one. The crossing is interpolated between the last cycle on the lobe's
+    side and the next, before the record first goes past the settled value by CROSSING_MARGIN
+    of scale. A record without such a crossing raises MeasureError.
+    """
+    errors = _response(name, errors)
+    settled = float(np.mean(errors[-10:]))
+    y = errors - settled
+    size = np.abs(y)
+    if size.max() == 0:
+        raise MeasureError(f"the {name} response never leaves its settled value")
+    start = int(np.nonzero(size >= 0.5 * size.max())[0][0])
+    side = np.sign(y[start])
+    past = np.nonzero(-side * y[start:] > CROSSING_MARGIN * scale)[0]
+    if past.size == 0:
+        raise MeasureError(f"the {name} response does not cross its settled value")
+    beyond = start + int(past[0])
+    index = int(np.nonzero(side * y[:beyond] > 0)[0][-1]) + 1
+    crossing = index - 1 + y[index - 1] / (y[index - 1] - y[index])
+    peak = float(y[start:index][np.argmax(side * y[start:index])])
+    undershoot = float(np.max(-side * y[index:]))
+    return StepFeatures(settled, peak, float(crossing), undershoot)
+
+
+def response_agreement(model, measured, kind, step=None):
+    """How far a measured step response lies from the model's, feature by feature, in percent.
+
+    kind is "phase" for a phase step, with step the phase step in s, or "frequency" for a
+    reference frequency step, with step unused. The scale of the shares is the phase step's
+    size, or the model's first peak for the frequency step, so that no share divides by a
+    figure that may be near zero. The largest difference and the settled values (means of the
+    last ten cycles) are shares of the scale. The crossings are a share of the model's crossing,
+    which lies many cycles from the step. The undershoots are a share of the model's
+    undershoot, but never of less than UNDERSHOOT_FLOOR of the scale. The worst of the four is
+    the figure judged against the specification's limit.
+    """
+    model = _response("model", model)
+    measured = _response("measured", measured)
+    if model.shape != measured.shape:
+        raise MeasureError(f"the responses differ in length: {model.size} against {measured.size}")
+    if kind == "phase":
+        if step is None or not np.isfinite(step) or step == 0:
+            raise MeasureError(f"a phase step needs a non-zero step, not {step!r}")
+        scale = abs(float(step))
+    elif kind == "frequency":
+        scale = None
+    else:
+        raise MeasureError(f"kind must be phase or frequency, not {kind!r}")
+
+    # The frequency step's scale comes from the model's own record, so the model is read first.
+    if scale is None:
+        first = step_features(model, np.ptp(model), "model")
+        scale = abs(first.peak)
+    ours = step_features(model, scale, "model")
+    theirs = step_features(measured, scale, "measured")
+    if ours.crossing <= 0:
+        raise MeasureError("the model crosses its settled value at the step")
+
+    difference = 100.0 * float(np.max(np.abs(model - measured))) / scale
+    crossing = 100.0 * abs(theirs.crossing - ours.crossing) / ours.crossing
+    undershoot = 100.0 * abs(theirs.undershoot - ours.undershoot) \
+        / max(ours.undershoot, UNDERSHOOT_FLOOR * scale)
+    settled = 100.0 * abs(theirs.settled - ours.settled) / scale
+    worst = max(difference, crossing, undershoot, settled)
+    return Agreement(difference, crossing, undershoot, settled, worst, ours, theirs)

@@ -287,6 +287,9 @@ class Loop:
 
     # PFD
 
+    def _reference_time(self, index):
+        return index * (1 / self.parameters.fref)
+
     def _release(self, t):
         """Reset both flip-flops, adding what the pulses give beyond their full-on current."""
         p = self.parameters
@@ -333,7 +336,6 @@ class Loop:
         if not 0 <= pump_code <= 7:
             raise ValueError(f"pump code {pump_code} outside 0 to 7")
         p = self.parameters
-        period = 1 / p.fref
         held = bool(hold or pfd_hold)
         self.n_next = n
         self.band = band
@@ -345,7 +347,7 @@ class Loop:
 
         fb_edges = []
         while True:
-            candidates = [self.next_ref * period, t_stop]
+            candidates = [self._reference_time(self.next_ref), t_stop]
             if self.fb_pending:
                 candidates.append(self.fb_pending[0])
             if self.reset_time is not None:
@@ -367,7 +369,7 @@ class Loop:
                 edge = self.fb_pending.pop(0)
                 fb_edges.append(edge)
                 self._feedback_edge(edge, held)
-            elif self.next_ref * period <= t_event:
+            elif self._reference_time(self.next_ref) <= t_event:
                 self._reference_edge(t_event, held)
                 self.next_ref += 1
             elif t_event >= t_stop:
@@ -473,3 +475,71 @@ def phase_step_response(parameters, n, band, start_error, cycles):
     if len(errors) < cycles:
         raise RuntimeError(f"the model gave {len(errors)} phase comparisons in {cycles} cycles")
     return np.array(errors)
+
+
+# Response to a frequency step
+
+SETTLE_BLOCK = 50
+SETTLE_BLOCKS = 60
+SETTLE_TOLERANCE = 0.01e-12
+
+
+class _SteppedReference(Loop):
+    """The loop with a reference whose period shortens after one of its edges."""
+
+    step_edge = None
+    relative_step = 0.0
+
+    def _reference_time(self, index):
+        period = 1 / self.parameters.fref
+        if self.step_edge is None or index <= self.step_edge:
+            return index * period
+        return self.step_edge * period + (index - self.step_edge) * period / (1 + self.relative_step)
+
+
+def _settle(loop, n, band):
+    """Run a loop in lock until the mean of its last ten phase errors stops moving."""
+    period = 1 / loop.parameters.fref
+    previous = None
+    for block in range(1, SETTLE_BLOCKS + 1):
+        loop.advance((block * SETTLE_BLOCK + 0.75) * period, False, False, n, band,
+                     loop.parameters.pump_code)
+        mean = float(np.mean([error for _, error in loop.errors[-10:]]))
+        if previous is not None and abs(mean - previous) < SETTLE_TOLERANCE:
+            return block * SETTLE_BLOCK
+        previous = mean
+    raise RuntimeError(f"the model did not settle in {SETTLE_BLOCKS * SETTLE_BLOCK} cycles")
+
+
+def frequency_step_response(parameters, n, band, relative_step, cycles):
+    """Phase error at each reference edge from a step of the reference frequency, in s.
+
+    The loop is settled first. The step is taken at reference edge 0: every period after it
+    is 1 / (fref (1 + relative_step)). Element 0 is therefore the settled error at the last
+    edge of the old spacing, element 1 the error at the end of the first short period, and
+    there are cycles elements in all. The error is the feedback edge less the reference edge.
+    """
+    if not math.isfinite(relative_step) or relative_step == 0 or abs(relative_step) >= 0.05:
+        raise ValueError(f"relative step {relative_step!r} must be non-zero and under 5%")
+    if cycles < 2:
+        raise ValueError(f"{cycles} cycles, at least two needed")
+    vi = parameters.lock_vi(n, band)
+    loop = _SteppedReference(parameters, n, band, vi=vi, vp=parameters.vcm)
+    step_edge = _settle(loop, n, band)
+    loop.step_edge = step_edge
+    loop.relative_step = float(relative_step)
+
+    start = loop._reference_time(step_edge)
+    period = 1 / (parameters.fref * (1 + relative_step))
+    loop.advance(start + (cycles - 0.25) * period, False, False, n, band, parameters.pump_code)
+
+    # index the comparisons by their reference edge
+    errors = np.full(cycles, np.nan)
+    for time, error in loop.errors:
+        index = round((time - start) / period)
+        if 0 <= index < cycles and abs(time - loop._reference_time(step_edge + index)) < 1e-15:
+            errors[index] = error
+    if np.any(np.isnan(errors)):
+        missing = int(np.count_nonzero(np.isnan(errors)))
+        raise RuntimeError(f"the model gave no phase comparison at {missing} of {cycles} edges")
+    return errors

@@ -380,7 +380,9 @@ def read_figures(log_text):
 # uic: ngspice holds every node at its value while it solves the kit's internal nodes, then
 # lets go, and the release of the hold starts the ring.
 POWERUP_STOP = 1e-6
-POWERUP_STEP = 1e-9
+# At 1 ns and at 0.5 ns the top's power-up stopped near 48 ns (NaN in the output buffer's
+# xqb), where its tail current comes up within one step as ibias_out rises. 0.25 ns ran through.
+POWERUP_STEP = 0.25e-9
 HOLD_VOLTAGE = 0.3
 BIAS_TOLERANCE = 1e-3
 

@@ -44,7 +44,7 @@ def band_points(log_text):
 
 
 def tuning_curves(corner, out):
-    log = run_folder("osc", corner) / "run.log"
+    log = run_folder("osc", corner) / "command.log"
     if not log.is_file():
         raise FileNotFoundError(f"the osc run at {corner} left no log: {log}")
     bands = band_points(log.read_text())

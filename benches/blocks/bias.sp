@@ -26,11 +26,15 @@ xic2 code2 c2_in vdd 0 sg13g2_inv_1
 
 xdut enable code0 code1 code2 ibp ibi ibv ibpsc ibc2c ibdcc ibout vcm vwin_lo vwin_hi vdd vcc 0 bias
 
-* consumer diodes
+* The pump currents feed two idle pump cells, as in the top, because their input capacitance and
+* reference leg set how far ibias_p and ibias_i swing when the pass gates switch.
 vmp ibp dp 0
-xdp dp dp 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xpump_p 0 vdd 0 vdd dp pump_out vdd 0 pump
 vmi ibi di 0
-xdi di di 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xpump_i 0 vdd 0 vdd di pump_out vdd 0 pump
+vpump_out pump_out 0 pwl(0 0 {tramp} 0.58)
+
+* consumer diodes
 vmv ibv dv 0
 xdv dv dv 0 0 sg13_lv_nmos w=4u l=1u ng=1
 vmpsc ibpsc dpsc 0
@@ -54,7 +58,7 @@ cwh vwin_hi 0 10f
 .option method=trap
 .control
 set num_threads=1
-save all v(xdut.vcm_ref)
+save all v(xdut.vcm_ref) v(xdut.gp) v(xdut.sp) v(xdut.gi) v(xdut.si)
 tran 0.1n 5800n 0 0.2n uic
 
 * settled at code 4, 1.1 us after power-up
@@ -148,6 +152,54 @@ echo "vwin_hi_peak_v = $&vwin_hi_run"
 echo "vcm_peak_v = $&vcm_run"
 set ref_peak = "$&vcm_ref_run"
 
+* largest voltage across two terminals of the pump current outputs
+let outp_v = vecmax(abs(v(ibp) - v(xdut.gp)))
+let across = vecmax(abs(v(ibp) - v(xdut.sp)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(ibp) - v(vdd)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(xdut.gp) - v(xdut.sp)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(xdut.gp) - v(vdd)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(xdut.sp) - v(vdd)))
+if across > outp_v
+  let outp_v = across
+end
+let outi_v = vecmax(abs(v(ibi) - v(xdut.gi)))
+let across = vecmax(abs(v(ibi) - v(xdut.si)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(ibi) - v(vdd)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(xdut.gi) - v(xdut.si)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(xdut.gi) - v(vdd)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(xdut.si) - v(vdd)))
+if across > outi_v
+  let outi_v = across
+end
+echo "outp_max_v = $&outp_v"
+echo "outi_max_v = $&outi_v"
+set outp_fast = "$&outp_v"
+set outi_fast = "$&outi_v"
+
 * pump code sweep, the last 50 ns of each 250 ns step
 foreach code 0 1 2 3 4 5 6 7
   let stop = 1200n + ($code + 1)*250n
@@ -220,6 +272,65 @@ echo "startup_slow_p_after_ramp_ns = $&startup_slow_p_ns"
 echo "startup_slow_vcm_after_ramp_ns = $&startup_slow_vcm_ns"
 meas tran vcm_ref_slow max v(xdut.vcm_ref)
 echo "vcm_ref_peak_slow_ramp_v = $&vcm_ref_slow"
+
+* largest voltage across two terminals of the pump current outputs
+let outp_v = vecmax(abs(v(ibp) - v(xdut.gp)))
+let across = vecmax(abs(v(ibp) - v(xdut.sp)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(ibp) - v(vdd)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(xdut.gp) - v(xdut.sp)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(xdut.gp) - v(vdd)))
+if across > outp_v
+  let outp_v = across
+end
+let across = vecmax(abs(v(xdut.sp) - v(vdd)))
+if across > outp_v
+  let outp_v = across
+end
+let outi_v = vecmax(abs(v(ibi) - v(xdut.gi)))
+let across = vecmax(abs(v(ibi) - v(xdut.si)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(ibi) - v(vdd)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(xdut.gi) - v(xdut.si)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(xdut.gi) - v(vdd)))
+if across > outi_v
+  let outi_v = across
+end
+let across = vecmax(abs(v(xdut.si) - v(vdd)))
+if across > outi_v
+  let outi_v = across
+end
+echo "outp_slow_ramp_max_v = $&outp_v"
+echo "outi_slow_ramp_max_v = $&outi_v"
+
+* the pump outputs' worst over both runs
+if $outp_fast > outp_v
+  let outp_v = $outp_fast
+end
+if $outi_fast > outi_v
+  let outi_v = $outi_fast
+end
+let pump_output_max_v = outp_v
+if outi_v > outp_v
+  let pump_output_max_v = outi_v
+end
+echo "pump_output_max_v = $&pump_output_max_v"
 
 * the figure of the vcm_ref row
 let vcm_ref_peak_v = vcm_ref_slow

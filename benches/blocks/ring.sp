@@ -1,12 +1,12 @@
 ring and vtoi with stand-in loads
 
 * schedule
-* One transient from a supply ramp steps the band code and the control levels. The first point
-* waits out the ring's self-heating from the ramp, later points wait tband after a band switch
-* and tvi after a step of vi or vp, which moves the tail current and so the ring's temperature.
-* Windows are sized by win() for the slowest point at ss with margin, plus one period for the
-* first crossing.
-.param tstart=60n tband=1n tvi=18n fslow=1.60
+* One transient from the held power-up steps the band code and the control levels. The release
+* of the hold starts the ring, and the first point waits tstart for its self-heating to settle.
+* Later points wait tband after a band switch and tvi after a step of vi or vp, which moves the
+* tail current and so the ring's temperature. Windows are sized by win() for the slowest point
+* at ss with margin, plus one period for the first crossing.
+.param tstart=40n tcheck=10n tband=1n tvi=18n fslow=1.60
 .func win(cycles, ghz) {(cycles+1)/(ghz*1e9)}
 .func up(t0) {0.5*(1+tanh((time-t0)/10p))}
 
@@ -68,25 +68,22 @@ ring and vtoi with stand-in loads
 .csparam e25={e25}
 .csparam e26={e26}
 .csparam tstart={tstart}
+.csparam tcheck={tcheck}
 .csparam tband={tband}
 .csparam tvi={tvi}
 .csparam pend={pend}
 
-* supply ramp
-* Every source rises from zero with this ramp and the run starts under uic.
-vramp ramp 0 pwl(0 0 3n 1)
-
 * supplies, one per block
-bvddb vdd 0 v = {vdd}*v(ramp)
-bvccr vccr 0 v = {vcc}*v(ramp)
-bvccv vccv 0 v = {vcc}*v(ramp)
+vvdd vdd 0 {vdd}
+vvccr vccr 0 {vcc}
+vvccv vccv 0 {vcc}
 
 * bias stand-ins
-iibias vdd ibias pwl(0 0 3n 50u)
-bvcm vcm 0 v = 0.58*v(ramp)
+iibias vdd ibias 50u
+vvcm vcm 0 0.58
 
 * filter voltages
-bvi vi 0 v = 0.35*v(ramp)+0.45*up(e7)-0.22*up(e15)
+bvi vi 0 v = 0.35+0.45*up(e7)-0.22*up(e15)
 bvp vp 0 v = v(vcm)+0.1*up(e23)
 
 * band bits through two inverters
@@ -121,8 +118,17 @@ cw_o2n o2n 0 8f
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) vmeas#branch bvccr#branch bvccv#branch
-tran 4p $&pend 0 4p uic
+save v(o1p) v(o1n) v(vcm) v(ibias) vmeas#branch vvccr#branch vvccv#branch
+let tend = 0
+tran 4p $&pend 0 4p
+
+* A transient that stops early must not leave later windows to read a shorter run.
+let tend = time[length(time)-1]
+if tend < pend - 1p
+  echo "error: the transient ended at $&tend s, before its stop at $&pend s"
+  quit 1
+end
+
 * Durations are trig/targ differences, which keep their digits, as in the oscillator bench.
 let od = v(o1p)-v(o1n)
 
@@ -155,8 +161,8 @@ while k < 27
   meas tran iw avg i(vmeas) from=$&ta to=$&tb
   let ictl[k] = iw
   if k = 19
-    meas tran ir avg i(bvccr) from=$&ta to=$&tb
-    meas tran iv avg i(bvccv) from=$&ta to=$&tb
+    meas tran ir avg i(vvccr) from=$&ta to=$&tb
+    meas tran iv avg i(vvccv) from=$&ta to=$&tb
     let icc_ring = -ir
     let icc_vtoi = -iv
   end
@@ -168,36 +174,63 @@ while k < 27
   let k = k + 1
 end
 
+* bias lines over the first point's window, for the restart's bias check
+meas tran vcm_mean_v avg v(vcm) from=$&tstart to=$&e0
+meas tran ibias_mean_v avg v(ibias) from=$&tstart to=$&e0
+
 * start-up drift at band 0, vi 0.35 V
-* settle_ns is the end of the last eight-cycle window more than 200 ppm off the first point's.
+* Eight-cycle windows step by four cycles from the release. start_drift_ppm is the largest
+* difference from the first point of a window that starts within tcheck before it, and must stay
+* under 200 ppm. settle_ns is the end of the last window more than 200 ppm off the first point.
+* A failed measure keeps its old value, so the loop stops at 400 windows whatever it reads.
 let fw = vector(400)
+let tw_begin = vector(400)
 let tw_end = vector(400)
 let n = 0
 let r = 1
-let tw8 = 0
-while tw8 < tstart
+let reached = 0
+while n < 400
   let r8 = r + 8
   meas tran tw8 when v(o1p)=v(o1n) rise=$&r8
-  if tw8 < tstart
-    meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
-    let fw[n] = 8/w8
-    let tw_end[n] = tw8
-    let n = n + 1
+  if tw8 >= tstart
+    let reached = 1
+    break
   end
+  meas tran tw0 when v(o1p)=v(o1n) rise=$&r
+  meas tran w8 trig od val=0 rise=$&r targ od val=0 rise=$&r8
+  let fw[n] = 8/w8
+  let tw_begin[n] = tw0
+  let tw_end[n] = tw8
   let r = r + 4
+  let n = n + 1
+end
+if reached = 0
+  echo "error: 400 start windows did not reach the first point"
+  quit 1
 end
 let tlate = 0
+let start_drift = 0
 let k = 0
 while k < n
-  if abs(fw[k]/f[0]-1) > 2e-4
+  let drift = abs(fw[k]/f[0]-1)
+  if drift > 2e-4
     let tlate = tw_end[k]
+  end
+  if tw_begin[k] >= tstart - tcheck
+    if drift > start_drift
+      let start_drift = drift
+    end
   end
   let k = k + 1
 end
 let settle_ns = tlate*1e9
 let tstart_ns = tstart*1e9
+let tcheck_ns = tcheck*1e9
+let start_drift_ppm = 1e6*start_drift
 echo "tstart_ns = $&tstart_ns"
+echo "tcheck_ns = $&tcheck_ns"
 echo "settle_ns = $&settle_ns"
+echo "start_drift_ppm = $&start_drift_ppm"
 
 * converter transfer at band 0
 let ictl_lo_ua = ictl[0]*1e6
@@ -253,8 +286,12 @@ let icc_vtoi_ma = icc_vtoi*1e3
 echo "icc_ring_ma = $&icc_ring_ma"
 echo "icc_vtoi_ma = $&icc_vtoi_ma"
 
-* A window that ends past its point voids the run.
+* A window that ends past its point or a ring still drifting at the first point voids the run.
 if short = 1
+  quit 1
+end
+if start_drift_ppm > 200
+  echo "error: the ring was still drifting when the first point was taken"
   quit 1
 end
 .endc

@@ -55,9 +55,11 @@ At ss the dcc bench's ring deck starts every sample from a held start, in which 
 
 The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is their common part, fitted as a constant plus a share of the half difference. model_agreement is the worse of two comparisons with the loop model fitted at the same corner: the model run 15 ps late and early against the top's half difference, and a 1 ns phase step against the settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
-The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, and each pump's reference has a start-up device. The bias, vwin, divider and codes benches and the ring and dcc block benches start from a 3 ns supply ramp with uic. The osc, pump, dcc, model and loop benches still start from an operating point with shunts, start kicks and held or shunted starts. Their ramp-started forms, and a bias block that settles in about 130 ns against about 500, are kept on branches, because together they took CI well past its time and with the faster bias block the op-started dcc bench found no operating point (Design failures, Benches started from a supply ramp, and ramp_start_benches in `signoff/pending`). The repaired ring (its clamp set by its own current and a re-centred span) is still not in this tree, and doc/failures.rst keeps its notes under Work not in this tree. Every row not met and every part not built is listed in `signoff/pending` with its reason.
+The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, each pump's reference has a start-up device, and the corrector's comparator clock is gated by enable in the top.
 
-The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the logic's reset outputs to the end of the bias wait. Its results are in doc/powerup.rst.
+Every bench deck with the ring, a CML latch or the bias block now starts from a held power-up: a 3 ns supply ramp under uic with the ring held still by a floating 0.3 V source across o2p and o2n, written out with wrnodev, then a restart without uic from those values, which checks its bias nodes and its own settling before its first figure (txclock/ngspice.py). No bench asks ngspice for an operating point from a cold guess, and the shunted and held starts, aid lists and start kicks are gone. The table above comes from the earlier operating-point benches. With the held start the osc, ring, pump, dcc and model fit have run at tt alone, the loop bench and the model bench's jitter estimate have not completed a run, and .ci/run has not run on this tree (held_start_corners, loop_held_start, model_jitter_held and bench_wall_time in `signoff/pending`, Design failures, Benches started from a held power-up). Every row not met and every part not built is listed in `signoff/pending` with its reason.
+
+The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the IP disabled for 21 reference cycles and then out to the end of the bias wait, with nothing held. Its results for this tree at tt and ss, and at ff to 337 ns, are in doc/powerup.rst.
 
 ## Wall time
 
