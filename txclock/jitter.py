@@ -658,11 +658,15 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     pfd = ngspice.read_wrdata(pfd_folder / "pfd.txt")
     bias = {node: pfd[:, 5 + index] for index, node in enumerate(BIAS_NODES)}
     bias_moved = max(bias_moved, fit.check_bias(state, pfd[:, 0], bias, 0.0, pfd[-1, 0]))
+    # The first event after the restart is the PFD's warm-up from the held state (255.94 ps
+    # against 253.52 and 253.52 ps at tt): it is printed and left out, and the rest must repeat.
     widths = both_on_widths(pfd[:, 0], pfd[:, 1], pfd[:, 2], vdd)
-    if widths.size < 2 or not np.ptp(widths) < PFD_REPEAT:
+    settled = widths[1:]
+    if settled.size < 2 or not np.ptp(settled) < PFD_REPEAT:
         raise JitterError(f"PFD both-on times {', '.join(f'{w * 1e12:.2f}' for w in widths)} ps "
-                          f"after the restart differ by {PFD_REPEAT * 1e12:g} ps or more")
-    t_on, slope = both_on_time(pfd[:, 0], pfd[:, 1], pfd[:, 2], pfd[:, 3], vdd)
+                          f"after the restart: the ones after the first differ by "
+                          f"{PFD_REPEAT * 1e12:g} ps or more, or fewer than two follow it")
+    t_on, slope = both_on_time(pfd[:, 0], pfd[:, 1], pfd[:, 2], pfd[:, 3], vdd, skip=1)
     duty = t_on * FREF
 
     # Reference buffer
@@ -739,10 +743,13 @@ def both_on_widths(t, up, dn, vdd):
     return np.array(widths)
 
 
-def both_on_time(t, up, dn, ref, vdd):
-    """Mean time that UP and DN are both high in a cycle, and the reference's rising slope."""
+def both_on_time(t, up, dn, ref, vdd, skip=0):
+    """Mean time that UP and DN are both high in a cycle, after the first skip events, and
+    the reference's rising slope."""
     half = vdd / 2
-    widths = both_on_widths(t, up, dn, vdd)
+    widths = both_on_widths(t, up, dn, vdd)[skip:]
+    if widths.size == 0:
+        raise JitterError(f"UP and DN were on together no more than {skip} times")
     edges = measure.crossings(t, ref, half, "rise")
     if edges.size == 0:
         raise JitterError("no reference edge at the PFD")
