@@ -98,12 +98,9 @@ def simulate(deck, folder, name, holds, state=None):
 
 
 def bias_check(state, t, columns, start, stop, prefix=""):
-    """Largest move of the bias nodes' means over start to stop from the held state."""
-    window = (t >= start) & (t <= stop)
-    if np.count_nonzero(window) < 2:
-        raise measure.MeasureError(f"no bias samples between {start:g} and {stop:g} s")
-    means = {prefix + node: float(np.mean(columns[node][window])) for node in BIAS_NODES}
-    return ngspice.bias_moved(state, means)
+    """Largest move of the bias nodes' time-weighted means over start to stop from the held state."""
+    return ngspice.window_bias_moved(state, t, {prefix + node: columns[node] for node in BIAS_NODES},
+                                     start, stop)
 
 
 def bias_columns(data, first):

@@ -87,12 +87,7 @@ def held_state(deck, folder, holds=()):
 
 def check_bias(state, t, columns, start, stop, label):
     """Window means of the bias nodes against the held state; columns {node: volts}."""
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"{label}: no points from {start:g} to {stop:g} s for the bias check")
-    span = t[inside][-1] - t[inside][0]
-    means = {node: float(np.trapezoid(v[inside], t[inside]) / span) for node, v in columns.items()}
-    moved = ngspice.bias_moved(state, means)
+    moved = ngspice.window_bias_moved(state, t, columns, start, stop)
     note(f"{label}: bias nodes within {moved * 1e3:.3f} mV of the held state")
     return moved
 

@@ -2,6 +2,7 @@
 
 import time
 
+import numpy as np
 import pytest
 
 from txclock import ngspice
@@ -129,3 +130,22 @@ def test_a_transient_that_aborts_fails_the_run_within_a_minute(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
         ngspice.run(ABORTING, tmp_path, "abort")
     assert time.monotonic() - started < 60
+
+
+def test_window_means_are_time_weighted():
+    # a node at 1 V for 1 ns and 0 V for 3 ns, sampled twice as densely in its first part
+    t = np.array([0.0, 0.5e-9, 1.0e-9, 1.0e-9 + 1e-15, 4.0e-9])
+    v = np.array([1.0, 1.0, 1.0, 0.0, 0.0])
+    means = ngspice.window_means(t, {"vcm": v}, 0.0, 4.0e-9)
+    assert means["vcm"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_window_bias_moved_fails_on_an_empty_window_and_a_move():
+    t = np.linspace(0, 10e-9, 11)
+    state = {"ibias_p": 0.5}
+    with pytest.raises(ngspice.NgspiceError, match="no points"):
+        ngspice.window_bias_moved(state, t, {"ibias_p": np.full(11, 0.5)}, 20e-9, 30e-9)
+    with pytest.raises(ngspice.NgspiceError, match="moved 2.000 mV"):
+        ngspice.window_bias_moved(state, t, {"ibias_p": np.full(11, 0.502)}, 0, 10e-9)
+    assert ngspice.window_bias_moved(state, t, {"ibias_p": np.full(11, 0.5004)}, 0, 10e-9) \
+        == pytest.approx(0.4e-3)

@@ -135,13 +135,8 @@ def from_state(deck, state, folder, name):
 
 def check_bias(state, t, columns, start, stop):
     """Means of the bias nodes over [start, stop] against the held state; columns {node: v}."""
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise FitError(f"no points from {start:g} to {stop:g} s for the bias check")
-    span = t[inside][-1] - t[inside][0]
-    means = {node: float(np.trapezoid(v[inside], t[inside]) / span) for node, v in columns.items()}
     try:
-        return ngspice.bias_moved(state, means)
+        return ngspice.window_bias_moved(state, t, columns, start, stop)
     except ngspice.NgspiceError as error:
         raise FitError(str(error)) from error
 

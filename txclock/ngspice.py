@@ -512,6 +512,24 @@ def nodeset_deck(deck_text, state):
     return deck_text.replace(".control", "\n".join(lines) + "\n.control", 1)
 
 
+def window_means(t, columns, start, stop):
+    """Time-weighted mean of each column {node: volts} over start to stop of the time vector t."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise NgspiceError(f"bias check: no points from {start:g} to {stop:g} s")
+    span = t[inside][-1] - t[inside][0]
+    if not span > 0:
+        raise NgspiceError(f"bias check: the window from {start:g} to {stop:g} s has no length")
+    return {node: float(np.trapezoid(np.asarray(v, dtype=float)[inside], t[inside]) / span)
+            for node, v in columns.items()}
+
+
+def window_bias_moved(state, t, columns, start, stop, tolerance=BIAS_TOLERANCE):
+    """Largest move of the bias nodes' window means from the held state (see bias_moved)."""
+    return bias_moved(state, window_means(t, columns, start, stop), tolerance)
+
+
 def bias_moved(state, values, tolerance=BIAS_TOLERANCE):
     """Largest move of the bias nodes of values {node: volts} from the held state.
 
