@@ -809,8 +809,14 @@ def response_error(response, measured, step=None):
     """The worst feature of a measured step response against the model's, in percent."""
     kind = "frequency" if step is None else "phase"
     agreement = measure.response_agreement(response, measured, kind, step)
-    note(f"  {kind} step: largest difference {agreement.difference:.1f}%, crossing "
-         f"{agreement.measured.crossing:.1f} against {agreement.model.crossing:.1f} cycles "
+    ours, theirs = agreement.model, agreement.measured
+    if ours.crossing is not None and theirs.crossing is not None:
+        timing = f"crossing {theirs.crossing:.1f} against {ours.crossing:.1f} cycles"
+    else:
+        timing = (f"crossing {'none' if theirs.crossing is None else f'{theirs.crossing:.1f}'} "
+                  f"against {'none' if ours.crossing is None else f'{ours.crossing:.1f}'}, so half "
+                  f"return {theirs.half_return:.1f} against {ours.half_return:.1f} cycles")
+    note(f"  {kind} step: largest difference {agreement.difference:.1f}%, {timing} "
          f"({agreement.crossing:.1f}%), undershoot {agreement.undershoot:.1f}%, settled value "
          f"{agreement.settled:.1f}%")
     return agreement.worst

@@ -45,26 +45,22 @@ def judge(reference, other, kind):
     return measure.response_agreement(reference, other, kind, PHASE_STEP if kind == "phase" else None)
 
 
-# The frequency step of the fitted ss model settles back without crossing its settled value, so
-# its crossing and undershoot cannot be taken and every frequency comparison raises.
-NO_CROSSING = pytest.mark.xfail(strict=True, raises=MeasureError,
-                                reason="the fitted ss model's frequency step returns without a crossing")
-
-
-def kinds(*marks_for_frequency):
-    return ["phase", pytest.param("frequency", marks=list(marks_for_frequency))]
+# The frequency step of the fitted ss model returns without crossing its settled value, so its
+# time feature is the half return (measure.response_agreement).
+def kinds():
+    return ["phase", "frequency"]
 
 
 # the fitted model against wrong loops
 
-@pytest.mark.parametrize("kind", kinds(NO_CROSSING))
+@pytest.mark.parametrize("kind", kinds())
 def test_model_agrees_with_itself(fitted, kind):
     reference = responses(fitted, kind)
     result = judge(reference, reference.copy(), kind)
     assert result.worst == 0.0
 
 
-@pytest.mark.parametrize("kind", kinds(NO_CROSSING))
+@pytest.mark.parametrize("kind", kinds())
 @pytest.mark.parametrize("gain, integral", [(0.7, 1.0), (1.4, 1.0), (1.0, 2.0)])
 def test_wrong_loop_fails(fitted, kind, gain, integral):
     reference = responses(fitted, kind)
@@ -75,7 +71,7 @@ def test_wrong_loop_fails(fitted, kind, gain, integral):
 @pytest.mark.parametrize("kind", [
     pytest.param("phase", marks=pytest.mark.xfail(
         strict=True, reason="23 ps is 2.3% of the 1 ns step, the share the settled value is taken of")),
-    pytest.param("frequency", marks=[NO_CROSSING]),
+    "frequency",
 ])
 def test_settled_offset_of_23_ps_fails(fitted, kind):
     reference = responses(fitted, kind)
@@ -217,3 +213,39 @@ def test_garbled_inputs_fail(measured, kind, step):
 def test_text_in_a_response_fails():
     with pytest.raises((MeasureError, ValueError)):
         measure.response_agreement(damped(), ["1e-12"] * 399 + ["x"], "phase", 1e-9)
+
+
+# a frequency step that returns without crossing
+
+def returning(cycles=300, amplitude=80e-12, tau=30.0):
+    k = np.arange(cycles, dtype=float)
+    return amplitude * (np.exp(-k / tau) - np.exp(-k / 3.0))
+
+
+def test_half_return_of_a_response_without_crossing():
+    errors = returning()
+    features = measure.step_features(errors, 80e-12, need_crossing=False)
+    k = np.linspace(0, 299, 299001)
+    exact = 80e-12 * (np.exp(-k / 30.0) - np.exp(-k / 3.0))
+    peak = exact.max()
+    after = k[(k > k[np.argmax(exact)]) & (exact <= 0.5 * peak)][0]
+    assert features.crossing is None
+    assert features.undershoot < measure.CROSSING_MARGIN * 80e-12
+    assert features.half_return == pytest.approx(after, abs=0.3)
+    with pytest.raises(MeasureError, match="does not cross"):
+        measure.step_features(errors, 80e-12)
+
+
+def test_frequency_step_without_crossing_judges_the_half_return():
+    reference = returning()
+    slower = returning(tau=39.0)
+    result = measure.response_agreement(reference, slower, "frequency")
+    expected = (measure.step_features(slower, 1, need_crossing=False).half_return
+                / measure.step_features(reference, 1, need_crossing=False).half_return - 1) * 100
+    assert result.crossing == pytest.approx(expected, rel=1e-9)
+    assert result.crossing > LIMIT
+    # a record that crosses where the model does not is timed by its half return, and its
+    # undershoot is judged against the floor
+    crossing = reference - 0.2 * 80e-12 * np.sin(np.pi * np.arange(300) / 300) ** 8
+    crossed = measure.response_agreement(reference, crossing, "frequency")
+    assert crossed.undershoot > LIMIT

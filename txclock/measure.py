@@ -558,11 +558,13 @@ class StepFeatures(NamedTuple):
     peak: float         # first lobe's largest excursion from the settled value, signed (s)
     crossing: float     # first zero crossing about the settled value after that lobe (cycles)
     undershoot: float   # largest excursion past the settled value after the crossing (s)
+    half_return: float  # first cycle after the lobe's peak within half the peak (cycles)
 
 
 class Agreement(NamedTuple):
     difference: float   # largest cycle-by-cycle difference (% of the scale)
-    crossing: float     # crossings apart (% of the model's crossing)
+    crossing: float     # crossings apart (% of the model's crossing), or half returns apart
+                        # for a frequency step that a record returns from without crossing
     undershoot: float   # undershoots apart (% of the model's undershoot, or of the floor)
     settled: float      # settled values apart (% of the scale)
     worst: float        # the largest of the four (%)
@@ -586,13 +588,16 @@ def _response(name, errors):
     return errors
 
 
-def step_features(errors, scale, name="step"):
-    """Settled value, first peak, first crossing and undershoot of a step response.
+def step_features(errors, scale, name="step", need_crossing=True):
+    """Settled value, first peak, first crossing, undershoot and half return of a step response.
 
     The first lobe begins at the first cycle whose distance from the settled value passes
     half of the largest one. The crossing is interpolated between the last cycle on the lobe's
     side and the next, before the record first goes past the settled value by CROSSING_MARGIN
-    of scale. A record without such a crossing raises MeasureError.
+    of scale. A record without such a crossing raises MeasureError, unless need_crossing is
+    false: then its crossing is None and its undershoot the largest excursion past the settled
+    value, or zero. The half return is interpolated where the record, after the lobe's peak,
+    first comes within half the peak of its settled value.
     """
     errors = _response(name, errors)
     settled = float(np.mean(errors[-10:]))
@@ -604,13 +609,24 @@ def step_features(errors, scale, name="step"):
     side = np.sign(y[start])
     past = np.nonzero(-side * y[start:] > CROSSING_MARGIN * scale)[0]
     if past.size == 0:
-        raise MeasureError(f"the {name} response does not cross its settled value")
-    beyond = start + int(past[0])
-    index = int(np.nonzero(side * y[:beyond] > 0)[0][-1]) + 1
-    crossing = index - 1 + y[index - 1] / (y[index - 1] - y[index])
-    peak = float(y[start:index][np.argmax(side * y[start:index])])
-    undershoot = float(np.max(-side * y[index:]))
-    return StepFeatures(settled, peak, float(crossing), undershoot)
+        if need_crossing:
+            raise MeasureError(f"the {name} response does not cross its settled value")
+        crossing, index = None, y.size
+    else:
+        beyond = start + int(past[0])
+        index = int(np.nonzero(side * y[:beyond] > 0)[0][-1]) + 1
+        crossing = float(index - 1 + y[index - 1] / (y[index - 1] - y[index]))
+    top = start + int(np.argmax(side * y[start:index]))
+    peak = float(y[top])
+    undershoot = float(max(np.max(-side * y[index:]), 0.0)) if index < y.size else \
+        float(max(np.max(-side * y[top:]), 0.0))
+    half = np.nonzero(side * y[top:] <= 0.5 * abs(peak))[0]
+    if half.size == 0:
+        raise MeasureError(f"the {name} response does not return within half its peak")
+    after = top + int(half[0])
+    half_return = float(after - 1 + (side * y[after - 1] - 0.5 * abs(peak))
+                        / (side * y[after - 1] - side * y[after]))
+    return StepFeatures(settled, peak, crossing, undershoot, half_return)
 
 
 def response_agreement(model, measured, kind, step=None):
@@ -639,16 +655,25 @@ def response_agreement(model, measured, kind, step=None):
         raise MeasureError(f"kind must be phase or frequency, not {kind!r}")
 
     # The frequency step's scale comes from the model's own record, so the model is read first.
+    # A type-II loop may return from a frequency step without crossing its settled value (the
+    # fitted ss model does), so there the time feature is the half return whenever either
+    # record has no crossing, and a missing undershoot counts as zero.
+    frequency = kind == "frequency"
     if scale is None:
-        first = step_features(model, np.ptp(model), "model")
+        first = step_features(model, np.ptp(model), "model", need_crossing=False)
         scale = abs(first.peak)
-    ours = step_features(model, scale, "model")
-    theirs = step_features(measured, scale, "measured")
-    if ours.crossing <= 0:
+    ours = step_features(model, scale, "model", need_crossing=not frequency)
+    theirs = step_features(measured, scale, "measured", need_crossing=not frequency)
+    if ours.crossing is not None and ours.crossing <= 0:
         raise MeasureError("the model crosses its settled value at the step")
 
     difference = 100.0 * float(np.max(np.abs(model - measured))) / scale
-    crossing = 100.0 * abs(theirs.crossing - ours.crossing) / ours.crossing
+    if ours.crossing is not None and theirs.crossing is not None:
+        crossing = 100.0 * abs(theirs.crossing - ours.crossing) / ours.crossing
+    else:
+        if not ours.half_return > 0:
+            raise MeasureError("the model returns within half its peak at the step")
+        crossing = 100.0 * abs(theirs.half_return - ours.half_return) / ours.half_return
     undershoot = 100.0 * abs(theirs.undershoot - ours.undershoot) \
         / max(ours.undershoot, UNDERSHOOT_FLOOR * scale)
     settled = 100.0 * abs(theirs.settled - ours.settled) / scale
