@@ -27,6 +27,11 @@ N ?= 31
 loop: setup
 	LOOP_N=$(N) signoff sim signoff/txclock.toml loop --corner $(CORNER)
 
+# the top from the settling run's state for 40 reference cycles at one N, outside CI
+.PHONY: loop-long
+loop-long: setup
+	LOOP_N=$(N) LOOP_LONG=1 signoff sim signoff/txclock.toml loop --corner $(CORNER) --out build/loop-long/$(CORNER)-n$(N)
+
 osc: setup
 	signoff sim signoff/txclock.toml osc --corner $(CORNER)
 
