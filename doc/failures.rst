@@ -549,8 +549,11 @@ PWL sources that the power-up refused
 Divider fit longer than it needs
    Restarted, the divider fit's delay moved from 285.2 ps at 6.6 ns to 283.0 ps at 31.7 ns and 282.8 ps at 60 ns, so the run now waits 20 ns and needs three feedback edges whose delays repeat within 1 ps.
 
-Frequency step without a crossing (open)
-   The fitted model at ss answers a +0.1% reference frequency step by rising to about 84 ps over its settled phase near cycle 20 and returning from above without crossing it. The comparison's crossing and undershoot do not exist for that response and it stops with an error, so the frequency step cannot yet serve model_agreement.
+Frequency step without a crossing
+   The fitted model at ss answers a +0.1% reference frequency step by rising to about 84 ps over its settled phase near cycle 20 and returning from above without crossing it. The comparison's crossing and undershoot do not exist for that response and it stopped with an error. For a frequency step the time feature is now the half return, the cycle at which a record first comes back within half its peak, whenever either record has no crossing, and a missing undershoot counts as zero (measure.response_agreement). The fitted ss model with its loop gain 0.7 and 1.4 times and its integral pump 2 times then fails the comparison on the frequency step too, and a 23 ps settled offset fails it (tests/test_agreement.py).
+
+PFD warm-up after the restart
+   The jitter estimate's PFD deck at tt, restarted from its held power-up at the 0.25 ns step, read both-on times of 255.94, 253.52 and 253.52 ps, and its check that every event repeats within 2 ps stopped the model bench in CI. The first event after the restart carries the PFD's warm-up from the held state, so it is printed and left out of the check and the mean, and at least two events must follow it.
 
 Work not in this tree
 ---------------------
