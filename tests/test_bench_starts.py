@@ -105,8 +105,9 @@ def test_bias_check_fails_on_a_moved_node_in_either_place():
 
 
 def test_bias_check_needs_points_in_its_window():
+    # the window means come from the ngspice runner, whose error the bench reports
     t = np.linspace(0.0, 10e-9, 11)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(ngspice.NgspiceError, match="no points"):
         pump.check_bias({"vcm": 0.58}, t, {"vcm": np.full_like(t, 0.58)}, 20e-9, 30e-9, "case")
 
 
