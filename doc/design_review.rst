@@ -213,7 +213,7 @@ The tree after the converter, window and bias repairs was read again with runs o
      - model_agreement passed loop gains of 0.6 to 1.45 times and an integral pump of 2 times.
      - voids model_agreement
      - Each response judged by its largest difference, first crossing, undershoot and settled value, and a +0.1% reference frequency step added.
-     - tests/test_agreement.py: gain 0.7 and 1.4 times and the integral pump 2 times fail on the phase step. The frequency step has no crossing at ss and its cases are listed misses (agreement_frequency_step).
+     - tests/test_agreement.py: gain 0.7 and 1.4 times and the integral pump 2 times fail on the phase step and on the frequency step, which is timed by its half return where a record does not cross (the fitted ss model does not), and the unchanged model passes both.
    * - N5
      - A supply-ramp start at a 5 ps step costs 0.8 s of CPU per simulated ns.
      - blocks the benches' speed and the aids' removal
