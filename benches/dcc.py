@@ -243,7 +243,12 @@ def periodic_pwl(side, origin, period, fall_shift=None):
     fall_shift names a parameter that moves the falling ramp, to trim the replica's duty.
     """
     def offset(edges):
-        return float(np.median((edges - origin + period / 2) % period - period / 2))
+        # Each edge's place in the period, wrapped about the first edge's place, so that edges
+        # near half a period from the origin are not split between +period/2 and -period/2
+        # (the n side of a ring near 50% duty rises there, and a median of split values lay
+        # between the two, which made the replica's falling ramp 146 ps wide at tt).
+        first = (edges[0] - origin) % period
+        return float(np.median(first + (edges - origin - first + period / 2) % period - period / 2))
 
     rise, fall = side["rise"] / 0.6, side["fall"] / 0.6
     if rise + fall > period:

@@ -555,6 +555,9 @@ Frequency step without a crossing
 PFD warm-up after the restart
    The jitter estimate's PFD deck at tt, restarted from its held power-up at the 0.25 ns step, read both-on times of 255.94, 253.52 and 253.52 ps, and its check that every event repeats within 2 ps stopped the model bench in CI. The first event after the restart carries the PFD's warm-up from the held state, so it is printed and left out of the check and the mean, and at least two events must follow it.
 
+Replica's falling ramp 146 ps wide
+   In CI, tt sample 4's dcc run stopped on its replica check: the replica's o1n fell in 75.4 ps against the ring's 46.9 ps. The n side rises near half a period after the p side's first rise, where the bench wrapped each crossing's place in the period between -period/2 and +period/2, so its crossings were split between both ends and their median fell near zero. The replica's rising ramp then sat on its falling one, and the falling ramp spanned 146 ps. The places are now wrapped about the first crossing's place (tests/test_dcc_replica.py).
+
 Work not in this tree
 ---------------------
 

@@ -40,6 +40,20 @@ def test_replica_keeps_the_phase_of_the_other_side():
     assert measure.duty_cycle(t, v, 1.485) == pytest.approx(0.5, abs=1e-3)
 
 
+def test_replica_of_a_side_whose_edges_sit_at_half_a_period():
+    # the n side rises about half a period after the p side, its crossings scattered by a
+    # picosecond either way of that point
+    p = side(0.0, 0.48 * PERIOD)
+    n = side(0.5 * PERIOD, -0.02 * PERIOD, rise=62e-12, fall=47e-12)
+    n["rises"] = n["rises"] + np.tile([-1e-12, 1e-12], 4)
+    t, v = waveform(dcc_bench.periodic_pwl(n, p["rises"][0], PERIOD))
+    high, low = measure.levels(t, v)
+    assert measure.edge_time(t, v, low, high, "rise") == pytest.approx(62e-12, abs=1e-12)
+    assert measure.edge_time(t, v, low, high, "fall") == pytest.approx(47e-12, abs=1e-12)
+    rises = measure.crossings(t, v, 1.485, "rise")
+    assert rises[0] % PERIOD == pytest.approx(0.5 * PERIOD, abs=1.5e-12)
+
+
 def test_replica_keeps_levels_and_edges():
     p = side(0.0, 0.5 * PERIOD, rise=60e-12, fall=30e-12)
     t, v = waveform(dcc_bench.periodic_pwl(p, p["rises"][0], PERIOD))
