@@ -50,7 +50,7 @@ def test_powerup_holds_leaves_ic_to_the_restart_and_runs_under_uic():
     deck = ngspice.powerup_deck(RESTART, [("o2p", "o2n"), ("xtop.lsp", "xtop.lsn")])
     assert "vheld0 o2p o2n 0.3" in deck and "vheld1 xtop.lsp xtop.lsn 0.3" in deck
     assert ".ic v(vi)" not in deck
-    assert "tran 2.5e-10 1e-06 0 2.5e-10 uic" in deck and "wrnodev held.ic" in deck
+    assert "tran 1e-10 1e-06 0 1e-10 uic" in deck and "wrnodev held.ic" in deck
     assert ".option method=gear" in deck
 
 
