@@ -132,17 +132,20 @@ def bias_block():
 
 
 def ring_with_loads():
-    """Ring, its prescaler and corrector loads, as in the whole loop (band bits from the deck)."""
+    """Ring with its prescaler and corrector loads (band bits from the deck).
+
+    The level converter after the prescaler and the output buffer after the corrector are
+    their input capacitances, as in the model fit's ring deck: the ring does not see past its
+    own loads, and with the whole chain a ring run took three times as long.
+    """
     return (code_bits("code", DUTY_CODE, 6)
             + level("mc_stub", 0) +
             "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
             "xprescaler o2p o2n mc_stub ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
-            "xconvert prescaler_p prescaler_n ibias_c2c clk vdd vcc 0 cml2cmos\n"
-            "cclk clk 0 10f\n"
+            "cl_prescaler_p prescaler_p 0 20f\ncl_prescaler_n prescaler_n 0 20f\n"
             "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
-            "+ vdd vcc 0 dcc\n"
-            "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
-            "cw_outp outp 0 30f\ncw_outn outn 0 30f\ncserializer_p outp 0 50f\ncserializer_n outn 0 50f\n")
+            "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
+            "cl_dcc_p dcc_p 0 80f\ncl_dcc_n dcc_n 0 80f\n")
 
 
 def bias_sinks(names):
@@ -209,7 +212,7 @@ def ring_deck(settings, name):
     bands, vis, vps = zip(*settings)
     return (deck_head(f"loop bench ring run through {len(settings)} settings")
             + ".func up(t0) {0.5*(1+tanh((time-t0)/10p))}\n"
-            + supplies() + bias_block() + bias_sinks(["ibias_p", "ibias_i"])
+            + supplies() + bias_block() + bias_sinks(["ibias_p", "ibias_i", "ibias_c2c", "ibias_out"])
             + f"bvi vi 0 v={steps(vis, switches)}\nbvp vp 0 v={steps(vps, switches)}\n"
             "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
             "vsense ictl_in ictl 0\n"
