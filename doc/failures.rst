@@ -532,7 +532,7 @@ Power-up stopped under trap at a 1 ns step
    A held power-up of the bias block, converter, ring, prescaler and corrector under trap at a 1 ns step stopped at 208.5 ns at tt (NaN in the npn13G2 temperature limiting, then a time step too small at the corrector's xqtp). Node voltages such as the corrector's tail alternated by 0.4 mV from point to point, which is trap ringing at a step far above the circuit's time constants. Under gear the same deck ran to 2 us in 15 s, and held, its bias outputs settle within 1 uV by about 650 ns, so the power-up runs 1 us under gear.
 
 Power-up stopped near 48 ns in the output buffer
-   At a 1 ns step the power-up of the analog top, and of the loop bench's ring deck at band 4 with vi 0.70 V, stopped near 48 ns with NaN in xoutbuf.xqb's self-heating. With the ring held, dcc_p and dcc_n sit at vcc, and ibias_out rises from 0.55 to 0.80 V between 40 and 47 ns, so the buffer's tail comes up within one step. At 0.5 ns the top stopped at 48.9 ns, and at 0.25 ns it ran to 1 us in 71 s, so the power-up step became 0.25 ns. The jitter estimate's ring power-up stopped the same way at 59.7 ns in the prescaler's xqon at 1 ns, and ran through at 0.25 ns. In the first CI run at 0.25 ns the dcc bench's ring deck of ff sample 3 (band 2, vi 0.58 V) stopped the same way at 43.8 ns in xoutbuf.xqb, when the bias block's start-up brings the buffer's tail current up; the same power-up deck ran to 1 us at 0.1 ns, which is now the power-up step.
+   At a 1 ns step the power-up of the analog top, and of the loop bench's ring deck at band 4 with vi 0.70 V, stopped near 48 ns with NaN in xoutbuf.xqb's self-heating. With the ring held, dcc_p and dcc_n sit at vcc, and ibias_out rises from 0.55 to 0.80 V between 40 and 47 ns, so the buffer's tail comes up within one step. At 0.5 ns the top stopped at 48.9 ns, and at 0.25 ns it ran to 1 us in 71 s, so the power-up step became 0.25 ns. The jitter estimate's ring power-up stopped the same way at 59.7 ns in the prescaler's xqon at 1 ns, and ran through at 0.25 ns. In the first CI run at 0.25 ns the dcc bench's ring deck of ff sample 3 (band 2, vi 0.58 V) stopped the same way at 43.8 ns in xoutbuf.xqb, when the bias block's start-up brings the buffer's tail current up; in the same run the model fit's divider deck at ss stopped in xoutbuf.xqb at 2.55 ns, inside the supply ramp. Both power-up decks ran to 1 us at 0.1 ns, which is now the power-up step.
 
 The osc start loop never ended
    When the osc deck's start failed, its loop over eight-cycle windows (while tw8 < tstart) kept a failed measure's old value and never ended, so the run went to the 30-minute time-out with a log of about 1.6 GB. Every loop over a measure in the decks is now bounded by a count, a deck quits when its time vector ends before the planned stop, and the ngspice runner stops a run at its first abort line.

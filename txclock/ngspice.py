@@ -383,7 +383,8 @@ POWERUP_STOP = 1e-6
 # At 1 ns and at 0.5 ns the top's power-up stopped near 48 ns (NaN in the output buffer's
 # xqb), where its tail current comes up within one step as ibias_out rises. 0.25 ns ran the
 # top through, but the dcc bench's ring deck of ff sample 3 stopped the same way at 43.8 ns
-# in CI; at 0.1 ns it ran through (1.1 minutes of CPU).
+# in CI, and the model fit's divider deck at ss at 2.55 ns, inside the ramp; at 0.1 ns both
+# ran through (1.1 and 2.0 minutes of CPU).
 POWERUP_STEP = 0.1e-9
 HOLD_VOLTAGE = 0.3
 BIAS_TOLERANCE = 1e-3
