@@ -17,7 +17,7 @@ PERIOD = 1 / FREF
 PUMP_CODE = 4
 DUTY_CODE = 32
 FIT_DIVIDE = 31                  # P = 7, S = 3, so both moduli of the prescaler run
-WORKERS = 2
+WORKERS = 4
 
 # ring: one run per vi level, each band in turn after one settling; converter swept at DC
 VI_SETTLE = 0.58
@@ -624,11 +624,11 @@ def fit_corner(header_path, netlist_path, work, report=None):
     corner = os.environ.get("SIGNOFF_CORNER") or header.splitlines()[0].lstrip("* ").strip()
     work.mkdir(parents=True, exist_ok=True)
 
-    # two ngspice at a time, the long ring runs first
+    # WORKERS ngspice at a time, the long ring and divider runs first
     with ThreadPoolExecutor(WORKERS) as pool:
         ring_jobs = [pool.submit(fit_ring, header, netlist_path, work, vi) for vi in RING_VI]
-        pump_job = pool.submit(fit_pump, header, netlist_path, work)
         divider_job = pool.submit(fit_divider, header, netlist_path, work)
+        pump_job = pool.submit(fit_pump, header, netlist_path, work)
         tail_job = pool.submit(fit_tail, header, netlist_path, work)
         filter_job = pool.submit(fit_filter, header, netlist_path, work)
         rings = [job.result() for job in ring_jobs]

@@ -36,6 +36,7 @@ import math
 import os
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -525,156 +526,27 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
     work = Path(work)
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Unkicked and kicked ring
-    # Kicks are spaced from the target period, and their phases come from the unkicked run.
-    # Each kick moves 7/20 of a cycle on, not 1/20, so that a ring off the target by a few
-    # tenths of a percent still spreads the kicks over the whole cycle instead of leaving a gap.
-    target_period = 1 / (n * FREF)
-    state = fit.held_state(decks.ring_transient(band, vi, 1e-9, RING_STEP), work / "ring_powerup",
-                           fit.HOLDS)
-    folders = {"reference": work / "isf_reference", "kicked": work / "isf_kicked"}
-    for attempt in range(fit.SETTLE_TRIES):
-        settle = fit.RING_WAIT + attempt * fit.RING_WAIT_STEP
-        kick_times = (settle + 2 * target_period
-                      + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE / KICKS) * target_period)
-        stop = kick_times[-1] + KICK_SPACING * target_period
-        step_at = stop
-        gain_stop = step_at + GAIN_WAIT + GAIN_WINDOW
-        deck = decks.ring_transient(band, vi, gain_stop, RING_STEP, name="ring", step_at=step_at)
-        _run(ngspice.restart_deck(deck, state), folders["reference"], "ring")
-        reference = ngspice.read_wrdata(folders["reference"] / "ring.txt")
-        t = reference[:, 0]
-        settling = fit.settling_ppm(measure.crossings(t, reference[:, 1], 0.0, "rise"), settle)
-        if abs(settling) < fit.SETTLE_PPM:
-            break
-    else:
-        raise JitterError(f"the ring's frequency still moves by {settling:.0f} ppm between the "
-                          f"last two settling windows {settle * 1e9:g} ns after release, "
-                          f"{fit.SETTLE_PPM:g} ppm allowed")
-    early = (t >= settle) & (t <= step_at)
-    bias_moved = fit.check_bias(state, t, {node: reference[:, 5 + index]
-                                           for index, node in enumerate(BIAS_NODES)}, settle, step_at)
-    deck = decks.ring_transient(band, vi, stop, RING_STEP, kick_times, name="ring")
-    _run(ngspice.restart_deck(deck, state), folders["kicked"], "ring")
-    kicked = ngspice.read_wrdata(folders["kicked"] / "ring.txt")
-    late = t >= step_at + GAIN_WAIT
-    carrier = _ring_frequency(reference[early], settle)
-    phases, sensitivity = kick_shifts(t[t <= stop], reference[t <= stop, 1], kicked[:, 0],
-                                      kicked[:, 1], kick_times, KICK_CHARGE)
-
-    # Ring gain against tail control current, from a vi step at the end of the unkicked run
-    current_ref = float(np.mean(reference[early, 4]))
-    current_step = float(np.mean(reference[late, 4]))
-    f_step = _ring_frequency(reference[late], step_at + GAIN_WAIT)
-    if abs(current_step - current_ref) < 1e-9:
-        raise JitterError("the vi step did not move the ring's control current")
-    gain = (f_step - carrier) / (current_step - current_ref)
-    if gain <= 0:
-        raise JitterError(f"ring gain {gain:g} Hz/A is not positive")
-
-    # Ring noise along the cycle
-    rising = measure.crossings(t, reference[:, 1], 0.0, "rise")
-    rising = rising[rising >= settle]
-    period = 1 / carrier
-    noise_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    points = []
-    for phase in noise_phases:
-        time = rising[0] + phase * period
-        points.append((float(np.interp(time, t, reference[:, 2])),
-                       float(np.interp(time, t, reference[:, 3]))))
-
-    # One held power-up and one .noise a point
-    raws = []
-    for index, point in enumerate(points):
-        single = work / f"ring_noise_{index:02d}"
-        deck = decks.ring_noise(band, vi, point)
-        point_state = fit.held_state(deck, single)
-        log = _run(ngspice.nodeset_deck(deck, point_state), single, "noise", NOISE_GUARD_SECONDS)
-        bias_moved = max(bias_moved, operating_point_bias(log, point_state))
-        raws.append(single / "ringnoise.raw")
-    white, flicker = [], []
-    for index in range(BIAS_POINTS):
-        vectors = ngspice.read_raw(raws[index])
-        impedance = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
-        powers = group_power(device_noise(vectors), {"ring": RING_GROUP, "other": r"."})
-        current_psd = powers["ring"] / impedance ** 2
-        f_noise = np.real(vectors["frequency"])
-        level, _ = split_flicker(f_noise, current_psd, WHITE_FREQUENCY)
-        white.append(level)
-        flicker.append(max(float(np.interp(math.log(FLICKER_FREQUENCY), np.log(f_noise), current_psd))
-                           - level, 0.0) * FLICKER_FREQUENCY)
-
-    # Control current noise and pump transfers
-    # vi is set through 10 MOhm, which would charge C1 over milliseconds, so the power-up
-    # sets it through 1 kOhm; the DC state is the same.
-    swap = [("rviset viset vi 10meg", "rviset viset vi 1k")]
-    folder = work / "control_powerup"
-    state = fit.held_state(decks.control_noise(band, vi, "vi"), folder, fit.HOLDS, swaps=swap)
-    transfers, control = {}, None
-    for inject in ("vi", "vp"):
-        folder = work / f"control_{inject}"
-        deck = decks.control_noise(band, vi, inject)
-        log = _run(ngspice.nodeset_deck(deck, state), folder, "control", NOISE_GUARD_SECONDS)
-        bias_moved = max(bias_moved, operating_point_bias(log, state))
-        transfers[inject] = folder / "transfer.txt"
-        if control is None:
-            vectors = ngspice.read_raw(folder / "controlnoise.raw")
-            f_control = np.real(vectors["frequency"])
-            control = group_power(device_noise(vectors), CONTROL_GROUPS)
-
-    def transfer_callable(path):
-        f_ac, value = read_complex_wrdata(path)
-
-        def transfer(f):
-            return (np.interp(np.log(f), np.log(f_ac), value.real)
-                    + 1j * np.interp(np.log(f), np.log(f_ac), value.imag))
-        return transfer
-    transfer_i = transfer_callable(transfers["vi"])
-    transfer_p = transfer_callable(transfers["vp"])
-
-    # Pumps at lock
-    pump_folder = work / "pump_noise"
-    deck = decks.pump_noise(vi)
-    state = fit.held_state(deck, pump_folder)
-    pump_log = _run(ngspice.nodeset_deck(deck, state), pump_folder, "pump", NOISE_GUARD_SECONDS)
-    bias_moved = max(bias_moved, operating_point_bias(pump_log, state))
-    figures = ngspice.read_figures(pump_log.read_text())
-    for name in ("up_i", "up_p", "dn_i", "dn_p"):
-        if name not in figures:
-            raise JitterError(f"pump run printed no {name}")
-    current_i = (abs(figures["up_i"]) + abs(figures["dn_i"])) / 2
-    current_p = (abs(figures["up_p"]) + abs(figures["dn_p"])) / 2
-    pump_psd = {}
-    for key, raw in (("pump_i", "pumpi.raw"), ("pump_p", "pumpp.raw")):
-        vectors = ngspice.read_raw(pump_folder / raw)
-        f_pump = np.real(vectors["frequency"])
-        pump_psd[key] = vectors["onoise_spectrum"] ** 2
-
-    # PFD both-on time and reference slope
-    pfd_folder = work / "pfd"
-    deck = decks.pfd_edges(vi)
-    state = fit.held_state(deck, pfd_folder, swaps=swap)
-    _run(ngspice.restart_deck(deck, state), pfd_folder, "pfd")
-    pfd = ngspice.read_wrdata(pfd_folder / "pfd.txt")
-    bias = {node: pfd[:, 5 + index] for index, node in enumerate(BIAS_NODES)}
-    bias_moved = max(bias_moved, fit.check_bias(state, pfd[:, 0], bias, 0.0, pfd[-1, 0]))
-    # The first event after the restart is the PFD's warm-up from the held state (255.94 ps
-    # against 253.52 and 253.52 ps at tt): it is printed and left out, and the rest must repeat.
-    widths = both_on_widths(pfd[:, 0], pfd[:, 1], pfd[:, 2], vdd)
-    settled = widths[1:]
-    if settled.size < 2 or not np.ptp(settled) < PFD_REPEAT:
-        raise JitterError(f"PFD both-on times {', '.join(f'{w * 1e12:.2f}' for w in widths)} ps "
-                          f"after the restart: the ones after the first differ by "
-                          f"{PFD_REPEAT * 1e12:g} ps or more, or fewer than two follow it")
-    t_on, slope = both_on_time(pfd[:, 0], pfd[:, 1], pfd[:, 2], pfd[:, 3], vdd, skip=1)
+    # The converter, pump, PFD and reference-buffer runs need nothing from the ring's, so they
+    # go side by side with them, and the ring's noise points with each other.
+    with ThreadPoolExecutor(SIDE_WORKERS) as others, ThreadPoolExecutor(WORKERS) as pool:
+        side = {name: others.submit(part, decks, work, band, vi, vdd)
+                for name, part in (("control", _control_part), ("pump", _pump_part),
+                                   ("pfd", _pfd_part), ("refbuf", _refbuf_part))}
+        ring = _ring_part(pool, decks, work, n, band, vi)
+        control, pump, pfd, refbuf = (side[name].result()
+                                      for name in ("control", "pump", "pfd", "refbuf"))
+    bias_moved = max(ring["bias_moved"], control["bias_moved"], pump["bias_moved"],
+                     pfd["bias_moved"])
+    carrier, gain, current_ref = ring["carrier"], ring["gain"], ring["current_ref"]
+    phases, sensitivity, noise_phases = ring["phases"], ring["sensitivity"], ring["noise_phases"]
+    white, flicker, settle, settling = ring["white"], ring["flicker"], ring["settle"], ring["settling"]
+    f_control, control_psd = control["frequency"], control["psd"]
+    transfer_i, transfer_p = control["transfer_vi"], control["transfer_vp"]
+    f_pump, pump_psd, current_i, current_p = (pump["frequency"], pump["psd"], pump["current_i"],
+                                              pump["current_p"])
+    t_on, slope = pfd["both_on"], pfd["slope"]
     duty = t_on * FREF
-
-    # Reference buffer
-    refbuf_folder = work / "refbuf_noise"
-    _run(decks.refbuf_noise(), refbuf_folder, "refbuf", NOISE_GUARD_SECONDS)
-    vectors = ngspice.read_raw(refbuf_folder / "refbufnoise.raw")
-    f_refbuf = np.real(vectors["frequency"])
-    input_slope = 0.8 * vdd / 100e-12
+    f_refbuf, vectors, input_slope = refbuf["frequency"], refbuf["vectors"], refbuf["input_slope"]
 
     # Everything on one grid
     f = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 121)
@@ -688,7 +560,7 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
                                      flicker) * high_pass
     control_to_phase = (gain / f) ** 2 * high_pass
     for source in ("vtoi", "bias", "filter"):
-        spectra[source] = on_grid(f_control, control[source]) * control_to_phase
+        spectra[source] = on_grid(f_control, control_psd[source]) * control_to_phase
     for key, transfer in (("pump_i", transfer_i), ("pump_p", transfer_p)):
         white_level, flicker_part = split_flicker(f_pump, pump_psd[key], PUMP_WHITE_FREQUENCY)
         windowed = duty * white_level + duty ** 2 * flicker_part / f_pump
@@ -726,6 +598,190 @@ def estimate(header_path, netlist_path, work, open_loop, n, band, vi, vdd=None, 
         "vi_v": vi,
         "n": n,
     }
+
+
+# Parts of the estimate, each from its own held power-up
+
+WORKERS = 4                     # the ring's runs side by side
+SIDE_WORKERS = 2                # the other blocks' runs beside them
+
+
+def _ring_part(pool, decks, work, n, band, vi):
+    """Ring: impulse sensitivity from kicked and unkicked runs side by side, gain against the
+    control current, and .noise at BIAS_POINTS points along the cycle, side by side."""
+    # Kicks are spaced from the target period, and their phases come from the unkicked run.
+    # Each kick moves 7/20 of a cycle on, not 1/20, so that a ring off the target by a few
+    # tenths of a percent still spreads the kicks over the whole cycle instead of leaving a gap.
+    target_period = 1 / (n * FREF)
+    state = fit.held_state(decks.ring_transient(band, vi, 1e-9, RING_STEP), work / "ring_powerup",
+                           fit.HOLDS)
+    folders = {"reference": work / "isf_reference", "kicked": work / "isf_kicked"}
+    for attempt in range(fit.SETTLE_TRIES):
+        settle = fit.RING_WAIT + attempt * fit.RING_WAIT_STEP
+        kick_times = (settle + 2 * target_period
+                      + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE / KICKS) * target_period)
+        stop = kick_times[-1] + KICK_SPACING * target_period
+        step_at = stop
+        gain_stop = step_at + GAIN_WAIT + GAIN_WINDOW
+        deck = decks.ring_transient(band, vi, gain_stop, RING_STEP, name="ring", step_at=step_at)
+        kicked_deck = decks.ring_transient(band, vi, stop, RING_STEP, kick_times, name="ring")
+        runs = [pool.submit(_run, ngspice.restart_deck(deck, state), folders["reference"], "ring"),
+                pool.submit(_run, ngspice.restart_deck(kicked_deck, state), folders["kicked"],
+                            "ring")]
+        for run in runs:
+            run.result()
+        reference = ngspice.read_wrdata(folders["reference"] / "ring.txt")
+        t = reference[:, 0]
+        settling = fit.settling_ppm(measure.crossings(t, reference[:, 1], 0.0, "rise"), settle)
+        if abs(settling) < fit.SETTLE_PPM:
+            break
+    else:
+        raise JitterError(f"the ring's frequency still moves by {settling:.0f} ppm between the "
+                          f"last two settling windows {settle * 1e9:g} ns after release, "
+                          f"{fit.SETTLE_PPM:g} ppm allowed")
+    early = (t >= settle) & (t <= step_at)
+    bias_moved = fit.check_bias(state, t, {node: reference[:, 5 + index]
+                                           for index, node in enumerate(BIAS_NODES)}, settle, step_at)
+    kicked = ngspice.read_wrdata(folders["kicked"] / "ring.txt")
+    late = t >= step_at + GAIN_WAIT
+    carrier = _ring_frequency(reference[early], settle)
+    phases, sensitivity = kick_shifts(t[t <= stop], reference[t <= stop, 1], kicked[:, 0],
+                                      kicked[:, 1], kick_times, KICK_CHARGE)
+
+    # Ring gain against tail control current, from a vi step at the end of the unkicked run
+    current_ref = float(np.mean(reference[early, 4]))
+    current_step = float(np.mean(reference[late, 4]))
+    f_step = _ring_frequency(reference[late], step_at + GAIN_WAIT)
+    if abs(current_step - current_ref) < 1e-9:
+        raise JitterError("the vi step did not move the ring's control current")
+    gain = (f_step - carrier) / (current_step - current_ref)
+    if gain <= 0:
+        raise JitterError(f"ring gain {gain:g} Hz/A is not positive")
+
+    # Ring noise along the cycle
+    rising = measure.crossings(t, reference[:, 1], 0.0, "rise")
+    rising = rising[rising >= settle]
+    period = 1 / carrier
+    noise_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    points = []
+    for phase in noise_phases:
+        time = rising[0] + phase * period
+        points.append((float(np.interp(time, t, reference[:, 2])),
+                       float(np.interp(time, t, reference[:, 3]))))
+
+    # One held power-up and one .noise a point
+    def noise_point(index, point):
+        single = work / f"ring_noise_{index:02d}"
+        deck = decks.ring_noise(band, vi, point)
+        point_state = fit.held_state(deck, single)
+        log = _run(ngspice.nodeset_deck(deck, point_state), single, "noise", NOISE_GUARD_SECONDS)
+        return operating_point_bias(log, point_state), single / "ringnoise.raw"
+
+    results = [pool.submit(noise_point, index, point) for index, point in enumerate(points)]
+    raws = []
+    for result in results:
+        moved, raw = result.result()
+        bias_moved = max(bias_moved, moved)
+        raws.append(raw)
+    white, flicker = [], []
+    for index in range(BIAS_POINTS):
+        vectors = ngspice.read_raw(raws[index])
+        impedance = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+        powers = group_power(device_noise(vectors), {"ring": RING_GROUP, "other": r"."})
+        current_psd = powers["ring"] / impedance ** 2
+        f_noise = np.real(vectors["frequency"])
+        level, _ = split_flicker(f_noise, current_psd, WHITE_FREQUENCY)
+        white.append(level)
+        flicker.append(max(float(np.interp(math.log(FLICKER_FREQUENCY), np.log(f_noise), current_psd))
+                           - level, 0.0) * FLICKER_FREQUENCY)
+    return dict(carrier=carrier, gain=gain, current_ref=current_ref, phases=phases,
+                sensitivity=sensitivity, noise_phases=noise_phases, white=white, flicker=flicker,
+                settle=settle, settling=settling, bias_moved=bias_moved)
+
+
+# vi is set through 10 MOhm, which would charge C1 over milliseconds, so the power-up
+# sets it through 1 kOhm; the DC state is the same.
+VISET_SWAP = [("rviset viset vi 10meg", "rviset viset vi 1k")]
+
+
+def _transfer_callable(path):
+    f_ac, value = read_complex_wrdata(path)
+
+    def transfer(f):
+        return (np.interp(np.log(f), np.log(f_ac), value.real)
+                + 1j * np.interp(np.log(f), np.log(f_ac), value.imag))
+    return transfer
+
+
+def _control_part(decks, work, band, vi, vdd):
+    """Control current noise by source, and the pumps' transfers to it."""
+    folder = work / "control_powerup"
+    state = fit.held_state(decks.control_noise(band, vi, "vi"), folder, fit.HOLDS, swaps=VISET_SWAP)
+    transfers, control, bias_moved = {}, None, 0.0
+    for inject in ("vi", "vp"):
+        folder = work / f"control_{inject}"
+        deck = decks.control_noise(band, vi, inject)
+        log = _run(ngspice.nodeset_deck(deck, state), folder, "control", NOISE_GUARD_SECONDS)
+        bias_moved = max(bias_moved, operating_point_bias(log, state))
+        transfers[inject] = folder / "transfer.txt"
+        if control is None:
+            vectors = ngspice.read_raw(folder / "controlnoise.raw")
+            f_control = np.real(vectors["frequency"])
+            control = group_power(device_noise(vectors), CONTROL_GROUPS)
+    return dict(frequency=f_control, psd=control, bias_moved=bias_moved,
+                transfer_vi=_transfer_callable(transfers["vi"]),
+                transfer_vp=_transfer_callable(transfers["vp"]))
+
+
+def _pump_part(decks, work, band, vi, vdd):
+    """Both pumps' output noise at lock and their currents."""
+    pump_folder = work / "pump_noise"
+    deck = decks.pump_noise(vi)
+    state = fit.held_state(deck, pump_folder)
+    pump_log = _run(ngspice.nodeset_deck(deck, state), pump_folder, "pump", NOISE_GUARD_SECONDS)
+    bias_moved = operating_point_bias(pump_log, state)
+    figures = ngspice.read_figures(pump_log.read_text())
+    for name in ("up_i", "up_p", "dn_i", "dn_p"):
+        if name not in figures:
+            raise JitterError(f"pump run printed no {name}")
+    pump_psd = {}
+    for key, raw in (("pump_i", "pumpi.raw"), ("pump_p", "pumpp.raw")):
+        vectors = ngspice.read_raw(pump_folder / raw)
+        f_pump = np.real(vectors["frequency"])
+        pump_psd[key] = vectors["onoise_spectrum"] ** 2
+    return dict(frequency=f_pump, psd=pump_psd, bias_moved=bias_moved,
+                current_i=(abs(figures["up_i"]) + abs(figures["dn_i"])) / 2,
+                current_p=(abs(figures["up_p"]) + abs(figures["dn_p"])) / 2)
+
+
+def _pfd_part(decks, work, band, vi, vdd):
+    """PFD both-on time and the reference's slope at the PFD."""
+    pfd_folder = work / "pfd"
+    deck = decks.pfd_edges(vi)
+    state = fit.held_state(deck, pfd_folder, swaps=VISET_SWAP)
+    _run(ngspice.restart_deck(deck, state), pfd_folder, "pfd")
+    pfd = ngspice.read_wrdata(pfd_folder / "pfd.txt")
+    bias = {node: pfd[:, 5 + index] for index, node in enumerate(BIAS_NODES)}
+    bias_moved = fit.check_bias(state, pfd[:, 0], bias, 0.0, pfd[-1, 0])
+    # The first event after the restart is the PFD's warm-up from the held state (255.94 ps
+    # against 253.52 and 253.52 ps at tt): it is printed and left out, and the rest must repeat.
+    widths = both_on_widths(pfd[:, 0], pfd[:, 1], pfd[:, 2], vdd)
+    settled = widths[1:]
+    if settled.size < 2 or not np.ptp(settled) < PFD_REPEAT:
+        raise JitterError(f"PFD both-on times {', '.join(f'{w * 1e12:.2f}' for w in widths)} ps "
+                          f"after the restart: the ones after the first differ by "
+                          f"{PFD_REPEAT * 1e12:g} ps or more, or fewer than two follow it")
+    t_on, slope = both_on_time(pfd[:, 0], pfd[:, 1], pfd[:, 2], pfd[:, 3], vdd, skip=1)
+    return dict(both_on=t_on, slope=slope, bias_moved=bias_moved)
+
+
+def _refbuf_part(decks, work, band, vi, vdd):
+    """Reference buffer noise (no ring, latch or bias block, so an operating point)."""
+    refbuf_folder = work / "refbuf_noise"
+    _run(decks.refbuf_noise(), refbuf_folder, "refbuf", NOISE_GUARD_SECONDS)
+    vectors = ngspice.read_raw(refbuf_folder / "refbufnoise.raw")
+    return dict(frequency=np.real(vectors["frequency"]), vectors=vectors,
+                input_slope=0.8 * vdd / 100e-12)
 
 
 def both_on_widths(t, up, dn, vdd):
