@@ -1,5 +1,8 @@
 """Held power-up and restart decks, the held state, the bias check and a transient abort."""
 
+import os
+import subprocess
+import threading
 import time
 
 import numpy as np
@@ -149,3 +152,30 @@ def test_window_bias_moved_fails_on_an_empty_window_and_a_move():
         ngspice.window_bias_moved(state, t, {"ibias_p": np.full(11, 0.502)}, 0, 10e-9)
     assert ngspice.window_bias_moved(state, t, {"ibias_p": np.full(11, 0.5004)}, 0, 10e-9) \
         == pytest.approx(0.4e-3)
+
+
+# run slots shared by benches side by side
+
+def test_a_priority_waiter_holds_back_the_other_benches(tmp_path, monkeypatch):
+    monkeypatch.setenv("NGSPICE_SLOTS", str(tmp_path))
+    (tmp_path / "count").write_text("1")
+    monkeypatch.setattr(ngspice, "SLOT_TRIES", 3)
+    monkeypatch.setattr(ngspice.time, "sleep", lambda seconds: None)
+    (tmp_path / f"wait_{os.getpid()}_1").touch()
+    with pytest.raises(ngspice.NgspiceError, match="no free run slot"):
+        ngspice.run_slot()
+    monkeypatch.setattr(ngspice, "SLOT_PRIORITY", True)
+    with ngspice.run_slot():
+        assert not list(tmp_path.glob(f"wait_{os.getpid()}_{threading.get_ident()}"))
+
+
+def test_a_dead_priority_waiter_is_cleared(tmp_path, monkeypatch):
+    monkeypatch.setenv("NGSPICE_SLOTS", str(tmp_path))
+    monkeypatch.setattr(ngspice, "SLOT_TRIES", 3)
+    monkeypatch.setattr(ngspice.time, "sleep", lambda seconds: None)
+    dead = subprocess.Popen(["true"])
+    dead.wait()
+    (tmp_path / f"wait_{dead.pid}_1").touch()
+    with ngspice.run_slot():
+        pass
+    assert not (tmp_path / f"wait_{dead.pid}_1").exists()

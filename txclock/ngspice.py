@@ -214,31 +214,70 @@ def _tail(text, count=20):
 
 SLOT_TRIES = 20000
 
+# A bench on the critical path of a whole sign-off run (the loop bench) sets this, and then
+# takes a free slot before any bench that does not.
+SLOT_PRIORITY = False
+
+
+def _live(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _priority_waiting(folder):
+    """Whether a live process with SLOT_PRIORITY is waiting for a slot in folder."""
+    for marker in Path(folder).glob("wait_*"):
+        try:
+            pid = int(marker.name.split("_")[1])
+        except (IndexError, ValueError):
+            continue
+        if _live(pid):
+            return True
+        with contextlib.suppress(FileNotFoundError):
+            marker.unlink()
+    return False
+
 
 def run_slot():
     """A run slot shared by every process that names the same NGSPICE_SLOTS folder.
 
     Benches of several corners started side by side then share a fixed number of ngspice runs,
-    the number in the folder's file count (3 without it). A run that finds no slot after
-    SLOT_TRIES tries fails.
+    the number in the folder's file count (3 without it). While a process with SLOT_PRIORITY
+    waits, the others take no slot. A run that finds no slot after SLOT_TRIES tries fails.
     """
     folder = os.environ.get("NGSPICE_SLOTS")
     if not folder:
         return contextlib.nullcontext()
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    for _ in range(SLOT_TRIES):
-        # the count can be changed while the benches run
-        limit = Path(folder) / "count"
-        count = int(limit.read_text()) if limit.is_file() else 3
-        for index in range(count):
-            handle = open(Path(folder) / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except OSError:
-                handle.close()
-                continue
-            return handle
-        time.sleep(1)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    marker = None
+    if SLOT_PRIORITY:
+        marker = folder / f"wait_{os.getpid()}_{threading.get_ident()}"
+        marker.touch()
+    try:
+        for _ in range(SLOT_TRIES):
+            if marker is not None or not _priority_waiting(folder):
+                # the count can be changed while the benches run
+                limit = folder / "count"
+                count = int(limit.read_text()) if limit.is_file() else 3
+                for index in range(count):
+                    handle = open(folder / f"slot{index}", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except OSError:
+                        handle.close()
+                        continue
+                    return handle
+            time.sleep(0.2 if marker is not None else 1)
+    finally:
+        if marker is not None:
+            with contextlib.suppress(FileNotFoundError):
+                marker.unlink()
     raise NgspiceError(f"no free run slot in {folder} after {SLOT_TRIES} tries")
 
 
