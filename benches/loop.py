@@ -276,47 +276,40 @@ def choose_bands(divides):
     return {n: search_band(frequency, n * FREF) for n in divides}
 
 
-FIT_LOW = (0.45, 0.35)
-FIT_HIGH = (0.70, 0.80)
-FIT_VP = (0.45, 0.71)
+FIT_VI = (0.35, 0.45, 0.70, 0.80)
 
 
 def fit_settings(band):
-    # Both runs power up at vi = vp = vcm: the power-up of band 4 at vi 0.70 V stopped at
-    # 48 ns at tt with NaN in the output buffer's npn13G2 self-heating.
-    first = [(band, VCM, VCM)] + [(band, vi, VCM) for vi in FIT_LOW]
-    second = [(band, VCM, VCM)] + [(band, vi, VCM) for vi in FIT_HIGH] + [(band, VCM, vp) for vp in FIT_VP]
-    return first, second
+    # The run powers up at vi = vp = vcm: the power-up of band 4 at vi 0.70 V stopped at
+    # 48 ns at tt with NaN in the output buffer's npn13G2 self-heating. The frequency follows
+    # the tail current alone, so vi steps over the control window give the whole curve, and
+    # vp, which moves the same current, needs no run of its own.
+    return [(band, VCM, VCM)] + [(band, vi, VCM) for vi in FIT_VI]
 
 
 def oscillator_fit(band, measured):
     """Ring frequency against its tail current from {setting: (frequency, current)}."""
-    settings = [(band, vi, VCM) for vi in sorted(FIT_LOW + (VCM,) + FIT_HIGH)]
-    settings += [(band, VCM, vp) for vp in FIT_VP]
+    settings = [(band, vi, VCM) for vi in sorted(FIT_VI + (VCM,))]
     results = [measured[setting] for setting in settings]
     frequency = np.array([f for f, _ in results])
     current = np.array([i for _, i in results])
     center = float(np.mean(current))
     f2, f1, f0 = np.polyfit(current - center, frequency, 2)
     residual = np.max(np.abs(np.polyval([f2, f1, f0], current - center) - frequency) / frequency)
-    vi_points = np.array([s[1] for s in settings[:5]])
-    note(f"fit of band {band}: {len(settings)} settings in two ring runs, largest residual "
+    vi_points = np.array([s[1] for s in settings])
+    note(f"fit of band {band}: {len(settings)} settings in one ring run, largest residual "
          f"{residual * 100:.3f}%")
     for (_, vi, vp), (f, i) in zip(settings, results):
         note(f"  vi {vi:.3f} V, vp {vp:.3f} V: ictl {i * 1e6:.1f} uA, {f / 1e9:.4f} GHz")
-    return dict(f0=f0, f1=f1, f2=f2, i0=center, vi_curve=(vi_points, frequency[:5]))
+    return dict(f0=f0, f1=f1, f2=f2, i0=center, vi_curve=(vi_points, frequency))
 
 
 def fit_oscillators(bands):
-    """The oscillator fit of each band, from two ring runs each, all side by side."""
-    runs, keys = [], []
-    for band in sorted(set(bands)):
-        first, second = fit_settings(band)
-        runs += [(first, f"fit{band}_low"), (second, f"fit{band}_high")]
-        keys += [first, second]
+    """The oscillator fit of each band, from one ring run each, all side by side."""
+    runs = [(fit_settings(band), f"fit{band}") for band in sorted(set(bands))]
     results = ring_runs(runs)
     measured = {}
-    for settings, values in zip(keys, results):
+    for (settings, _), values in zip(runs, results):
         for setting, value in zip(settings, values):
             measured.setdefault(setting, value)
     return {band: oscillator_fit(band, measured) for band in sorted(set(bands))}
