@@ -64,6 +64,10 @@ class StartError(RuntimeError):
     pass
 
 
+class OutOfBand(ValueError):
+    """A target frequency that the chosen band does not reach over the control window."""
+
+
 def note(text):
     print(f"loop {CORNER}: {text}", flush=True)
 
@@ -318,8 +322,9 @@ def fit_oscillators(bands):
 def vi_for(target, curve):
     vi_points, frequency = curve
     if not (frequency.min() <= target <= frequency.max()):
-        raise SystemExit(f"loop bench: {target / 1e9:.4f} GHz lies outside the chosen band "
-                         f"({frequency.min() / 1e9:.4f} to {frequency.max() / 1e9:.4f} GHz)")
+        raise OutOfBand(f"{target / 1e9:.4f} GHz lies outside the chosen band over vi "
+                        f"{vi_points.min():.2f} to {vi_points.max():.2f} V "
+                        f"({frequency.min() / 1e9:.4f} to {frequency.max() / 1e9:.4f} GHz)")
     order = np.argsort(frequency)
     return float(np.interp(target, frequency[order], vi_points[order]))
 
@@ -925,9 +930,18 @@ def main():
         started = time.time()
         bands = choose_bands(divides)
         oscillators = fit_oscillators(bands.values())
-        presets = {n: vi_for(n * FREF, oscillators[bands[n]]["vi_curve"]) for n in divides}
+        # An N that its band does not reach over the control window gets no settling run, and
+        # static_phase_ps is then not printed; the bench's own N must be reached.
+        presets, unreached = {}, {}
         for n in divides:
-            note(f"N = {n}: band {bands[n]} kept, preset vi {presets[n]:.4f} V")
+            try:
+                presets[n] = vi_for(n * FREF, oscillators[bands[n]]["vi_curve"])
+                note(f"N = {n}: band {bands[n]} kept, preset vi {presets[n]:.4f} V")
+            except OutOfBand as error:
+                if n == DIVIDE:
+                    raise
+                unreached[n] = str(error)
+                complain(f"N = {n}: band {bands[n]} kept, but {error}; no settling run")
         note(f"stage time: bands and fits {(time.time() - started) / 60:.1f} min")
 
         # settling runs, the bench's own N first and with the frequency step
@@ -936,7 +950,7 @@ def main():
         curve = oscillators[band]["vi_curve"]
         settling = {n: pool.submit(settle_other if n != DIVIDE else settle, n, bands[n],
                                    oscillators[bands[n]], presets[n], n == DIVIDE and not LONG)
-                    for n in divides}
+                    for n in divides if n in presets}
         slope = vi_slope(presets[DIVIDE], curve)
         preset = whole_loop_probe(band, presets[DIVIDE], slope, target)
         note(f"stage time: probe {(time.time() - started) / 60:.1f} min")
@@ -961,6 +975,8 @@ def main():
 
         statics = {}
         for n in divides:
+            if n in unreached:
+                continue
             try:
                 result = settling[n].result()
             except (StartError, measure.MeasureError, ngspice.NgspiceError, ValueError) as error:
@@ -996,7 +1012,13 @@ def main():
              "converter and bias on transistors, ring and dividers fitted)")
         figure("static_phase_ps", static * 1e12)
     else:
-        complain("static_phase_ps not printed: a settling run gave no static phase")
+        missing = [n for n in divides if n not in statics]
+        if statics:
+            worst, static = worst_static_phase(statics)
+            note(f"static phase of the settling runs that ran: worst {static * 1e12:.2f} ps at "
+                 f"N = {worst}")
+        complain("static_phase_ps not printed: no static phase at N = "
+                 + ", ".join(str(n) for n in missing))
 
     if runs is None:
         if parameters is not None:

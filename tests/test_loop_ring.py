@@ -82,3 +82,12 @@ def test_ring_schedule_waits_for_each_kind_of_step():
 def test_steps_expression_moves_only_where_the_value_changes():
     text = loop_bench.steps([0.58, 0.58, 0.45], [45e-9, 51e-9])
     assert text == "0.58-0.13*up(5.100000e-08)"
+
+
+def test_a_target_the_band_does_not_reach_is_named():
+    # band 0 at ff on the top's ring: 3.324 to 3.978 GHz over vi 0.35 to 0.80 V
+    curve = (np.array([0.35, 0.45, 0.58, 0.70, 0.80]),
+             np.array([3.3241e9, 3.47e9, 3.63e9, 3.83e9, 3.9775e9]))
+    with pytest.raises(loop_bench.OutOfBand, match="3.2500 GHz lies outside"):
+        loop_bench.vi_for(3.25e9, curve)
+    assert 0.35 < loop_bench.vi_for(3.5e9, curve) < 0.58
