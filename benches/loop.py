@@ -380,6 +380,16 @@ def core_loop():
             "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n")
 
 
+def filter_ic(vi, vp=None, prefix=""):
+    """.ic of vi (and vp) with the inner nodes of the filter's cap_cmim units, which the held
+    state would otherwise keep at their power-up charge: with vi alone preset, the top's probe
+    at tt let vi fall back by 498 mV to the power-up's 6 mV."""
+    nodes = {"vi": vi, **{f"xfilter.xc1{unit}.1": vi for unit in "abcd"}}
+    if vp is not None:
+        nodes.update({"vp": vp, "xfilter.xc2.1": vp})
+    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in nodes.items()) + "\n"
+
+
 def settle_deck(divide, oscillator, vi0, starts, stop, name):
     # the first feedback edge comes START_ERROR after the first reference edge
     phase = -2 * np.pi * (FIRST_REFERENCE + START_ERROR) / PERIOD
@@ -391,8 +401,8 @@ def settle_deck(divide, oscillator, vi0, starts, stop, name):
             + "xoscillator ictl fb vdd 0 fitted_oscillator "
               f"f0={oscillator['f0']:.9e} f1={oscillator['f1']:.9e} f2={oscillator['f2']:.9e} "
               f"i0={oscillator['i0']:.9e} divide={divide}\n"
-              f".ic v(vi)={vi0:.6f} v(vp)={VCM:.6f} "
-              f"v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
+            + filter_ic(vi0, VCM)
+            + f".ic v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
               # Under trap this deck stopped at a reference edge near 1.1 us on a Newton
               # failure in the bandgap's npn13G2, so it integrates with gear. The ring here is
               # the fitted stand-in, whose edges come from a smooth tanh.
@@ -513,7 +523,7 @@ def kit_cells(names):
 
 
 def top_deck(band, vi, ref_delay, release, stop, name, vp=None):
-    preset = f".ic v(xtop.vi)={vi:.6f}" + (f" v(xtop.vp)={vp:.6f}" if vp is not None else "")
+    preset = filter_ic(vi, vp, "xtop.").rstrip("\n")
     return (f"* loop bench on transistors, analog top, band {band}, N = {DIVIDE}\n"
             + Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}\n"
