@@ -44,9 +44,9 @@ TAIL_LIMIT = 1e-12
 
 # The bench runs at most seven ngspice at once, each on one core: six of its own, of which
 # three at most for the settling runs at other N, and the model fit's one.
-PARALLEL_RUNS = 6
+PARALLEL_RUNS = 8
 RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
-OTHER_SETTLING_RUNS = threading.BoundedSemaphore(3)
+OTHER_SETTLING_RUNS = threading.BoundedSemaphore(6)
 
 # Corner from the sign-off command
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
