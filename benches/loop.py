@@ -42,8 +42,9 @@ SETTLE_EXTENSIONS = 2
 EXTENSION = 1.5e-6
 TAIL_LIMIT = 1e-12
 
-# The bench runs at most seven ngspice at once, each on one core: six of its own, of which
-# three at most for the settling runs at other N, and the model fit's one.
+# The bench runs at most nine ngspice at once, each on one core: eight of its own, of which
+# six at most for the settling runs at other N, and the model fit's one. In CI the shared run
+# slots (txclock.ngspice.run_slot) hold every bench to eight together.
 PARALLEL_RUNS = 8
 RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
 OTHER_SETTLING_RUNS = threading.BoundedSemaphore(6)
