@@ -558,6 +558,12 @@ PFD warm-up after the restart
 Replica's falling ramp 146 ps wide
    In CI, tt sample 4's dcc run stopped on its replica check: the replica's o1n fell in 75.4 ps against the ring's 46.9 ps. The n side rises near half a period after the p side's first rise, where the bench wrapped each crossing's place in the period between -period/2 and +period/2, so its crossings were split between both ends and their median fell near zero. The replica's rising ramp then sat on its falling one, and the falling ramp spanned 146 ps. The places are now wrapped about the first crossing's place (tests/test_dcc_replica.py).
 
+Preset vi lost in the restart
+   The loop bench presets vi and vp by an .ic in the settling run and on the top. The power-up drops the deck's .ic, so the filter's cap_cmim units charged to the power-up's vi of 6 mV, and the restart gave their inner nodes that value from the held state while the .ic set vi alone. In the first run of the top's probe at tt, vi fell by 498 mV within the probe and the ring ran 13.8% under its target. The decks now preset the inner nodes of the four C1 units and of C2 with vi and vp (benches/loop.py, filter_ic), as the pump bench already did.
+
+N = 26 out of reach at ff on the top's ring
+   In the loop bench's ring runs at ff, which load the ring as the top does and carry no estimated route, band 0 runs from 3.324 GHz at vi 0.35 V to 3.978 GHz at 0.80 V, so 3.25 GHz (N = 26) is not reached. The osc bench, whose ring carries 8 fF of estimated route on o1 and o2, reads 3.165 GHz there. The bench stopped on it; it now names the N, runs no settling run for it, and prints every other figure. The ring's span is re-centred with the quiet ring (ring_span_margin).
+
 Work not in this tree
 ---------------------
 
