@@ -33,7 +33,11 @@ LONG = LONG == "1"
 VCM = 0.58
 PUMP_CODE = 4
 DUTY_CODE = 32
-START_ERROR = 1e-9               # settling run
+START_ERROR = 1e-9               # settling run at the bench's own N, for the model comparison
+# The settling runs at the other N give the static phase alone, so they start near lock and
+# run half as long; a run whose tail has not settled is extended as the others are.
+OTHER_START_ERROR = 0.1e-9
+OTHER_SETTLE_TIME = 1.3e-6
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
 SETTLE_TIME = 2.6e-6
@@ -391,9 +395,9 @@ def filter_ic(vi, vp=None, prefix=""):
     return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in nodes.items()) + "\n"
 
 
-def settle_deck(divide, oscillator, vi0, starts, stop, name):
-    # the first feedback edge comes START_ERROR after the first reference edge
-    phase = -2 * np.pi * (FIRST_REFERENCE + START_ERROR) / PERIOD
+def settle_deck(divide, oscillator, vi0, starts, stop, name, start_error=START_ERROR):
+    # the first feedback edge comes start_error after the first reference edge
+    phase = -2 * np.pi * (FIRST_REFERENCE + start_error) / PERIOD
     return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {divide}")
             + supplies() + bias_block() + reference_pwl(starts)
             + held_until(FIRST_REFERENCE - 3e-9) + level("filter_hold", 0)
@@ -431,20 +435,21 @@ def settling_record(errors, step_edge):
     return errors[:step_edge], errors[step_edge - 1:]
 
 
-def settle(divide, band, oscillator, vi0, frequency_step=False):
-    """Settling run from a 1 ns phase step, extended until it has settled (bounded by count).
+def settle(divide, band, oscillator, vi0, frequency_step=False, start_error=START_ERROR,
+           settle_time=SETTLE_TIME):
+    """Settling run from a phase step of start_error, extended until it has settled (bounded by count).
 
     With frequency_step, the run goes on with the reference FREQUENCY_STEP faster from the
     first edge after the phase step's record and runs until that has settled as well.
     """
-    phase_end = SETTLE_TIME
+    phase_end = settle_time
     stop = phase_end + (STEP_SETTLE_TIME if frequency_step else 0.0)
     for attempt in range(SETTLE_EXTENSIONS + 1):
         folder = WORK / "settle" / f"n{divide}" / f"run{attempt}"
         starts, step = reference_starts(stop, phase_end if frequency_step else None,
                                         FREQUENCY_STEP)
         started = time.time()
-        state = simulate(settle_deck(divide, oscillator, vi0, starts, stop, "settle"), folder,
+        state = simulate(settle_deck(divide, oscillator, vi0, starts, stop, "settle", start_error), folder,
                          "settle", holds=[])
         minutes = (time.time() - started) / 60
         data = ngspice.read_wrdata(folder / "settle.txt")
@@ -479,10 +484,12 @@ def settle(divide, band, oscillator, vi0, frequency_step=False):
                      f"{TAIL_LIMIT * 1e12:g} ps of tail after {SETTLE_EXTENSIONS} extensions")
 
 
-def settle_other(*arguments):
-    """A settling run at another N, which leaves cores to the runs that the top's figures wait for."""
+def settle_other(divide, band, oscillator, vi0, frequency_step=False):
+    """A settling run at another N, for its static phase, which leaves cores to the runs that
+    the top's figures wait for."""
     with OTHER_SETTLING_RUNS:
-        return settle(*arguments)
+        return settle(divide, band, oscillator, vi0, frequency_step, OTHER_START_ERROR,
+                      OTHER_SETTLE_TIME)
 
 
 # Run on transistors alone, on the IP's top
