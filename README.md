@@ -96,7 +96,8 @@ Wall time of each bench in minutes in the run of 95104e8, from the start of each
 |---|---|
 | `make setup` | Python environment in `.venv` |
 | `make test` | pytest |
-| `make loop CORNER=tt N=31` | loop bench at one corner and one N from 26 to 32: settling run, model comparison and the late and early runs on the analog top |
+| `make loop CORNER=tt N=31` | loop bench at one corner: settling runs at every N from 26 to 32 (static phase), the model comparison at N, and the probe and the late and early runs on the analog top at N |
+| `make loop-long CORNER=ss N=29` | the analog top from the settling run's state at N for 48 reference cycles, outside CI |
 | `make powerup CORNER=ss` | the analog top from zero supplies to the end of the bias wait, outside CI (about 85 minutes at ss) |
 | `make osc CORNER=tt` | oscillator bench at one corner |
 | `make logic` | the logic's reset test and cocotb bench in Icarus |
@@ -111,4 +112,4 @@ Wall time of each bench in minutes in the run of 95104e8, from the start of each
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run -j 9` on every configuration in signoff/. Nine cores let each of the three planted faults rerun its row at the three corners side by side.
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run -j 48` on every configuration in signoff/. Every bench run of the spec check starts at once, and the benches' ngspice runs share eight run slots (`NGSPICE_SLOTS`, one for each core), in which the loop bench's runs go first (txclock/ngspice.py, run_slot).
