@@ -28,14 +28,12 @@ def recorded_start():
 
 # start of the late and early runs
 
-@pytest.mark.xfail(strict=True, reason="listed miss: tests/cases/loop_start_tt.json needs a finished loop bench run on the held start, and none has finished")
 def test_the_recorded_pair_starts_where_the_probe_left_the_loop():
     record, edges = recorded_start()
     assert loop_bench.start_problems(record["probe_edge"], edges, record["late"], record["early"],
                                      record["settled"]) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: tests/cases/loop_start_tt.json needs a finished loop bench run on the held start, and none has finished")
 def test_a_recorded_run_one_input_phase_off_fails():
     # the late run's divider one prescaler input period later: its last edge before the
     # release and every feedback edge after it move by that period
