@@ -564,6 +564,9 @@ Preset vi lost in the restart
 N = 26 out of reach at ff on the top's ring
    In the loop bench's ring runs at ff, which load the ring as the top does and carry no estimated route, band 0 runs from 3.324 GHz at vi 0.35 V to 3.978 GHz at 0.80 V, so 3.25 GHz (N = 26) is not reached. The osc bench, whose ring carries 8 fF of estimated route on o1 and o2, reads 3.165 GHz there. The bench stopped on it; it now names the N, runs no settling run for it, and prints every other figure. The ring's span is re-centred with the quiet ring (ring_span_margin).
 
+Output buffer's input pair at power-up
+   At ff the model fit's divider deck, inside the loop bench, stopped its power-up at 34.6 ns at the 0.1 ns step with NaN in xoutbuf.xqb. A rerun that wrote the waveforms shows why: with o1 still, the corrector's outputs dcc_p and dcc_n sat at 2.576 V, 49 mV under vcc, while ibias_out rose from 0.66 to 0.90 V between 20 and 35 ns, and the buffer's collectors fell to 2.561 V, under its bases. The input pair was entering saturation at -40 C as its tail current came up, which the npn13G2 self-heating did not survive. The divider deck measures no output, so its buffer is now its input capacitance, as in the ring deck, and that power-up runs to 1 us. The buffer itself is unchanged: its input common mode sits too near vcc while the bias comes up (outbuf_powerup_saturation).
+
 Work not in this tree
 ---------------------
 

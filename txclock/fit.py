@@ -528,7 +528,7 @@ def divider_deck(header, netlist, wait=DIVIDER_WAIT):
     p, s = divmod(FIT_DIVIDE, 4)
     stop = wait + (DIVIDER_CYCLES + 0.5) * FIT_DIVIDE / TOP_BAND_SLOWEST
     return (_head("model fit: divider delay at the top band", header, netlist)
-            + _bias(["ibias_p", "ibias_i"])
+            + _bias(["ibias_p", "ibias_i", "ibias_out"])
             + f"vvi vi 0 {VI_SETTLE}\nvvp vp vcm 0\n"
               "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n"
             + code_bits("band", BANDS - 1, 3) + code_bits("code", DUTY_CODE, 6)
@@ -540,13 +540,15 @@ def divider_deck(header, netlist, wait=DIVIDER_WAIT):
               "xconvert prescaler_p prescaler_n ibias_c2c clk vdd vcc 0 cml2cmos\n"
               "xcounters clk p0 p1 s0 s1 fb mc vdd 0 counters\n"
               "xpfd ref_idle fb pfd_hold up upb dn dnb vdd 0 pfd\n"
-              # fbdiv4's input as an estimate, because with fbdiv4 in place ngspice finds no
-              # operating point at ss
+              # fbdiv4's input as an estimate of its load
               "cw_fb fb 0 6f\n"
               "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
               "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
-              "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
-              "cw_outp outp 0 30f\ncw_outn outn 0 30f\ncserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
+              # The output buffer is its input capacitance, as in the ring deck. In place, its
+              # input pair stopped the power-up at ff at 34.6 ns (NaN in xoutbuf.xqb): the
+              # corrector's outputs sat 49 mV under vcc while the bias came up, and the pair's
+              # collectors fell under its bases (Design failures, Output buffer's input pair at power-up).
+              "cl_dcc_p dcc_p 0 80f\ncl_dcc_n dcc_n 0 80f\n"
             + ".control\nset num_threads=1\n"
             f"save v(o2p) v(o2n) v(clk) v(fb) {save_bias(BIAS_NODES)}\n"
             f"tran 2p {stop:.4e} 0 4p\n"
