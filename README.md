@@ -25,39 +25,40 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 95104e8, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. The osc bench measures each point after the ring and its bias have settled.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7e283e6 with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic. The commits after 7e283e6 change the settling runs at the other N (started 0.1 ns from lock, 1.3 us long) and the model fit's divider deck (output buffer as its input capacitance, which stopped that deck's power-up at ff in 7e283e6); they have not been through a whole run here.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.166 | osc bench, schematic |
+| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.165 | osc bench, schematic |
 | range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic |
-| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.4 | 59.3 | 79.1 | osc bench, schematic |
-| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.4 | 21.9 | 29.3 | osc bench, schematic |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.56 to 50.44 | 49.28 to 50.72 | 49.56 to 50.44 | dcc bench, schematic, mismatch |
-| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.56 to 50.44 | 49.28 to 50.72 | 49.56 to 50.44 | dcc bench, schematic, mismatch; missed at ss, gates nothing |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.63 to 51.37 | 46.81 to 53.19 | 48.88 to 51.12 | dcc bench, schematic, mismatch |
-| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -68.7 | -76.3 to -73.5 | -71.3 to -63.9 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.12 | 43.18 | 32.37 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner |
-| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.97 | 2.43 to 2.57 | 3.05 to 3.13 | model bench, model fitted to the schematic |
-| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 | 58.9 | 57.3 | model bench, model fitted to the schematic |
-| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 19.8 | 17.6 | 19.0 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
-| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
-| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.6 | 52.7 | 73.9 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
-| static_phase | static phase error at the PFD (ps) | at most 25 | 10.16 | 18.33 | 4.81 | loop bench, signoff sim of 308f855, late and early runs on the analog top, common part of the two runs |
-| power | both supplies in lock (mW) | at most 35 at tt | 20.3 | 16.7 | 24.5 | loop bench, signoff sim of 308f855, late and early runs on the analog top |
-| model_agreement | largest difference of model and top (15 ps late and early) or settling run (1 ns step), worse of the two (% of the step) | at most 20 | 3.46 | 3.00 | 4.25 | loop bench, signoff sim of 308f855, model fitted at the corner against the top and the settling run |
+| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.5 | 59.5 | 79.2 | osc bench, schematic |
+| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.3 | 21.9 | 29.3 | osc bench, schematic; unmet |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.66 to 50.34 | 49.27 to 50.73 | 49.52 to 50.48 | dcc bench, schematic, mismatch |
+| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.66 to 50.34 | 49.27 to 50.73 | 49.52 to 50.48 | dcc bench; missed at ss, gates nothing |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.53 to 51.47 | 47.24 to 52.76 | 48.47 to 51.53 | dcc bench, schematic, mismatch |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -69.9 | -76.7 to -74.0 | -71.5 to -64.9 | pump bench, schematic, mismatch |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.00 | 40.84 | no figure | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet; at ff the fit's divider deck stopped (repaired after 7e283e6) |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.98 | 2.42 to 2.58 | no figure | model bench, model fitted to the schematic |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 to 58.6 | 58.9 to 59.6 | no figure | model bench, model fitted to the schematic |
+| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | no figure | model bench, model with the RTL in Icarus |
+| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 22.08 | void | void | loop bench, late and early runs on the analog top at N = 31; at ss and ff the start check voids the runs (txclock:spec:lock_corners in `signoff/pending`) |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | void | void | loop bench, as above |
+| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.7 | void | void | loop bench, as above |
+| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 10.76 (N = 28) | 37.75 (N = 32) | 15.23 at N = 32 of 27 to 32; N = 26 not reached | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
+| power | both supplies in lock (mW) | at most 35 at tt | 20.21 | 16.68 | 24.47 | loop bench, late and early runs on the analog top |
+| model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 16.6 | void | void | loop bench, model fitted at the corner; at ss the settling comparisons read 15.7% and the top's is void |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
+| vcm_ref_peak | highest vcm_ref over the power-up cases (V) | at most 1.32 (own row) | 0.909 | 0.734 | 1.057 | bias bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
 
-At ss the dcc bench's ring deck starts every sample from a held start, in which every node begins at the operating points of reduced decks of the same corner and sample (Design failures, Duty-cycle corrector). The duty DAC's reach, the outbuf's duty at codes 0 and 63 printed by the same runs, is 40.0 to 43.3% and 56.1 to 59.2% at tt, 34.2 to 39.3% and 57.9 to 64.0% at ss, and 43.3 to 45.4% and 55.0 to 57.2% at ff, so it covers the untrimmed spread of every sample.
+At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -9.51, -0.53, -10.76, -1.90, +4.00, -6.63, +0.23; ss -4.88, -28.93, -8.65, -37.16, -13.87, -5.15, -37.75; ff not reached, -7.12, +1.96, +6.21, +14.95, +5.84, +15.23. The worst at ss come with vi near 0.43 V, where the integral pump's zero-charge point moves (pump_static_phase_vi).
 
-The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Each holds the PFD until the ring has settled, measured from the deck's own start, and releases it with the reference 15 ps late in one run and 15 ps early in the other. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is their common part, fitted as a constant plus a share of the half difference. model_agreement is the worse of two comparisons with the loop model fitted at the same corner: the model run 15 ps late and early against the top's half difference, and a 1 ns phase step against the settling run, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner. At ss every node of the top starts from the top's own operating point with 1 GOhm shunts, where Newton finds none with the deck's 10 GOhm (Design failures, Analog top without an operating point at ss). The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate from simulated sensitivities and device noise, made by the model bench at N = 31 and taken through the loop model fitted at the same corner. It is far over the 6 ps limit at every corner, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Both restart from the probe's held power-up, so the divider starts from one state, hold the PFD until the ring has settled, and release it with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, each pump's reference has a start-up device, and the corrector's comparator clock is gated by enable in the top.
 
-Every bench deck with the ring, a CML latch or the bias block now starts from a held power-up: a 3 ns supply ramp under uic with the ring held still by a floating 0.3 V source across o2p and o2n, written out with wrnodev, then a restart without uic from those values, which checks its bias nodes and its own settling before its first figure (txclock/ngspice.py). No bench asks ngspice for an operating point from a cold guess, and the shunted and held starts, aid lists and start kicks are gone. The table above comes from the earlier operating-point benches. With the held start the osc, ring, pump, dcc and model fit have run at tt alone, the loop bench and the model bench's jitter estimate have not completed a run, and .ci/run has not run on this tree (held_start_corners, loop_held_start, model_jitter_held and bench_wall_time in `signoff/pending`, Design failures, Benches started from a held power-up). Every row not met and every part not built is listed in `signoff/pending` with its reason.
+Every bench deck with the ring, a CML latch or the bias block starts from a held power-up: a 3 ns supply ramp under uic and gear at a 0.1 ns step with the ring held still by a floating 0.3 V source across o2p and o2n, written out with wrnodev at 1 us, then a restart without uic from those values, which checks its bias nodes and its own settling before its first figure (txclock/ngspice.py). No bench asks ngspice for an operating point from a cold guess, and the shunted and held starts, aid lists and start kicks are gone. Every row not met and every part not built is listed in `signoff/pending` with its reason.
 
 The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the IP disabled for 21 reference cycles and then out to the end of the bias wait, with nothing held. Its results for this tree at tt and ss, and at ff to 337 ns, are in doc/powerup.rst.
 
