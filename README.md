@@ -37,10 +37,10 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.66 to 50.34 | 49.27 to 50.73 | 49.52 to 50.48 | dcc bench; missed at ss, gates nothing |
 | duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.53 to 51.47 | 47.24 to 52.76 | 48.47 to 51.53 | dcc bench, schematic, mismatch |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -69.9 | -76.7 to -74.0 | -71.5 to -64.9 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.00 | 40.84 | no figure | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet; at ff the fit's divider deck stopped (repaired after 7e283e6) |
-| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.98 | 2.42 to 2.58 | no figure | model bench, model fitted to the schematic |
-| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 to 58.6 | 58.9 to 59.6 | no figure | model bench, model fitted to the schematic |
-| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | no figure | model bench, model with the RTL in Icarus |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.00 | 40.84 | 32.72 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet; ff from `signoff sim` of the commit that repaired the fit's divider deck, which stopped at ff in 7e283e6 |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.98 | 2.42 to 2.58 | 3.05 to 3.13 | model bench, model fitted to the schematic; ff as for jitter |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 to 58.6 | 58.9 to 59.6 | 57.3 to 59.0 | model bench, model fitted to the schematic; ff as for jitter |
+| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus; ff as for jitter |
 | lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 22.08 | void | void | loop bench, late and early runs on the analog top at N = 31; at ss and ff the start check voids the runs (txclock:spec:lock_corners in `signoff/pending`) |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | void | void | loop bench, as above |
 | lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.7 | void | void | loop bench, as above |
@@ -64,19 +64,7 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Wall time
 
-The whole of `.ci/run` has not run to its end on this tree. On a clean clone of commit 95104e8 with an empty HOME it ran every bench of the spec check, and every one gave its figures except the loop bench, whose settling run at each corner stopped the bench on a wrong option line, 27 minutes into a corner (fixed in the next commit; the loop rows of the table come from `signoff sim` runs of the fixed bench, below). That run was stopped there, 43 minutes in, so the faults check did not run. The last whole run, on commit 58016ef, took 67.7 minutes (4060 s) on the 8 cores, the spec check 56.6 minutes and the faults check 10.6, inside the 75 minutes kept to and over the 30 that the specification aims at (bench_wall_time in `signoff/pending`). The loop bench sets the length: in the run of 95104e8 it started 11 minutes in, and its band search and ring fit took 13.1, 11.8 and 15.3 minutes and the probe 11.9, 13.8 and 14.0 at tt, ss and ff.
-
-Wall time of each bench in minutes in the run of 95104e8, from the start of each run to its last output, with the other runs sharing the cores (the loop bench runs up to three ngspice of its own). The loop line comes from the run of 58016ef.
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| codes | 8 | 8 | 9 |
-| dcc | 2.5 to 3.4 a sample | 2.5 to 4.3 a sample | 2.4 to 2.8 a sample |
-| logic | 0.3 |  |  |
-| loop (58016ef) | 38.2 | 39.3 | 47.5 |
-| model | 13.1 | 14.4 | 15.6 |
-| osc | 8 | 8 | 10 |
-| pump | 1.2 to 2.0 a sample | 1.3 to 1.5 a sample | 1.8 to 3.0 a sample |
+`.ci/run` on a clean clone of commit 7e283e6 with an empty HOME took 111.4 minutes on the 8 cores: `make test` under a minute, the spec check 90.1 minutes and the faults check 20.8, with 809.6 minutes of CPU. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`). Every bench run started at once and waited for one of the eight run slots, the loop bench's first, so each bench's own length is its CPU time rather than its start-to-end time. The loop bench used about half of the CPU. Its stages at tt, from its own log with the other corners beside it: band and fit ring runs 16.3 minutes, probe of 100 ns 11.3 minutes, its own settling run of 5.2 us about 17 minutes, the late and early runs of 149 ns 19.4 and 18.8 minutes, and its model fit 42.6 minutes at one ngspice at a time. Without others beside them, `signoff sim` gave the model bench 17.0 minutes at tt (before the jitter estimate ran its parts side by side) and 16.4 minutes at ff (after), and the osc bench 8.6 minutes at tt. Since 7e283e6 the settling runs at the other N start 0.1 ns from lock and run 1.3 us in place of 2.6 us, and the whole run's length after that is not measured.
 
 ## Layout of the repository
 
