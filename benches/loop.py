@@ -34,10 +34,11 @@ VCM = 0.58
 PUMP_CODE = 4
 DUTY_CODE = 32
 START_ERROR = 1e-9               # settling run at the bench's own N, for the model comparison
-# The settling runs at the other N give the static phase alone, so they start near lock and
-# run half as long; a run whose tail has not settled is extended as the others are.
-OTHER_START_ERROR = 0.1e-9
-OTHER_SETTLE_TIME = 1.3e-6
+# The settling runs at the other N give the static phase alone. Started 0.1 ns from lock and
+# run for 1.3 us, the run at N = 32 at tt still left 1.44 ps of tail and needed an extension,
+# which reruns it for 2.8 us, so they start and run as the bench's own N does.
+OTHER_START_ERROR = START_ERROR
+OTHER_SETTLE_TIME = 2.6e-6
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
 SETTLE_TIME = 2.6e-6

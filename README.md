@@ -25,7 +25,7 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7e283e6 with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic. The commits after 7e283e6 change the settling runs at the other N (started 0.1 ns from lock, 1.3 us long) and the model fit's divider deck (output buffer as its input capacitance, which stopped that deck's power-up at ff in 7e283e6); they have not been through a whole run here.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7e283e6 with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic. The commits after 7e283e6 change the model fit's divider deck (output buffer as its input capacitance; it stopped that deck's power-up at ff in 7e283e6) and the jitter estimate's parallel runs, and have not been through a whole run here; the model bench at ff ran on them by `signoff sim`.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Wall time
 
-`.ci/run` on a clean clone of commit 7e283e6 with an empty HOME took 111.4 minutes on the 8 cores: `make test` under a minute, the spec check 90.1 minutes and the faults check 20.8, with 809.6 minutes of CPU. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`). Every bench run started at once and waited for one of the eight run slots, the loop bench's first, so each bench's own length is its CPU time rather than its start-to-end time. The loop bench used about half of the CPU. Its stages at tt, from its own log with the other corners beside it: band and fit ring runs 16.3 minutes, probe of 100 ns 11.3 minutes, its own settling run of 5.2 us about 17 minutes, the late and early runs of 149 ns 19.4 and 18.8 minutes, and its model fit 42.6 minutes at one ngspice at a time. Without others beside them, `signoff sim` gave the model bench 17.0 minutes at tt (before the jitter estimate ran its parts side by side) and 16.4 minutes at ff (after), and the osc bench 8.6 minutes at tt. Since 7e283e6 the settling runs at the other N start 0.1 ns from lock and run 1.3 us in place of 2.6 us, and the whole run's length after that is not measured.
+`.ci/run` on a clean clone of commit 7e283e6 with an empty HOME took 111.4 minutes on the 8 cores: `make test` under a minute, the spec check 90.1 minutes and the faults check 20.8, with 809.6 minutes of CPU. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`). Every bench run started at once and waited for one of the eight run slots, the loop bench's first, so each bench's own length is its CPU time rather than its start-to-end time. The loop bench used about half of the CPU. Its stages at tt, from its own log with the other corners beside it: band and fit ring runs 16.3 minutes, probe of 100 ns 11.3 minutes, its own settling run of 5.2 us about 17 minutes, the late and early runs of 149 ns 19.4 and 18.8 minutes, and its model fit 42.6 minutes at one ngspice at a time. Without others beside them, `signoff sim` gave the model bench 17.0 minutes at tt (before the jitter estimate ran its parts side by side) and 16.4 minutes at ff (after), and the osc bench 8.6 minutes at tt. The model bench at ff, which stopped early in that run, adds its fit and jitter estimate in a whole run of the later commits, so such a run is expected near 115 minutes, close to CI's 120-minute limit. Settling runs at the other N started 0.1 ns from lock and run for 1.3 us did not settle (N = 32 at tt left 1.44 ps of tail and needed a rerun of 2.8 us), so they are unchanged.
 
 ## Layout of the repository
 
