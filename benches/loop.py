@@ -33,12 +33,7 @@ LONG = LONG == "1"
 VCM = 0.58
 PUMP_CODE = 4
 DUTY_CODE = 32
-START_ERROR = 1e-9               # settling run at the bench's own N, for the model comparison
-# The settling runs at the other N give the static phase alone. Started 0.1 ns from lock and
-# run for 1.3 us, the run at N = 32 at tt still left 1.44 ps of tail and needed an extension,
-# which reruns it for 2.8 us, so they start and run as the bench's own N does.
-OTHER_START_ERROR = START_ERROR
-OTHER_SETTLE_TIME = 2.6e-6
+START_ERROR = 1e-9               # settling run, at every N
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
 SETTLE_TIME = 2.6e-6
@@ -386,19 +381,9 @@ def core_loop():
             "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n")
 
 
-def filter_ic(vi, vp=None, prefix=""):
-    """.ic of vi (and vp) with the inner nodes of the filter's cap_cmim units, which the held
-    state would otherwise keep at their power-up charge: with vi alone preset, the top's probe
-    at tt let vi fall back by 498 mV to the power-up's 6 mV."""
-    nodes = {"vi": vi, **{f"xfilter.xc1{unit}.1": vi for unit in "abcd"}}
-    if vp is not None:
-        nodes.update({"vp": vp, "xfilter.xc2.1": vp})
-    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in nodes.items()) + "\n"
-
-
-def settle_deck(divide, oscillator, vi0, starts, stop, name, start_error=START_ERROR):
-    # the first feedback edge comes start_error after the first reference edge
-    phase = -2 * np.pi * (FIRST_REFERENCE + start_error) / PERIOD
+def settle_deck(divide, oscillator, vi0, starts, stop, name):
+    # the first feedback edge comes START_ERROR after the first reference edge
+    phase = -2 * np.pi * (FIRST_REFERENCE + START_ERROR) / PERIOD
     return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {divide}")
             + supplies() + bias_block() + reference_pwl(starts)
             + held_until(FIRST_REFERENCE - 3e-9) + level("filter_hold", 0)
@@ -407,7 +392,7 @@ def settle_deck(divide, oscillator, vi0, starts, stop, name, start_error=START_E
             + "xoscillator ictl fb vdd 0 fitted_oscillator "
               f"f0={oscillator['f0']:.9e} f1={oscillator['f1']:.9e} f2={oscillator['f2']:.9e} "
               f"i0={oscillator['i0']:.9e} divide={divide}\n"
-            + filter_ic(vi0, VCM)
+            + ngspice.loopfilter_ic(vi0, VCM)
             + f".ic v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
               # Under trap this deck stopped at a reference edge near 1.1 us on a Newton
               # failure in the bandgap's npn13G2, so it integrates with gear. The ring here is
@@ -436,21 +421,20 @@ def settling_record(errors, step_edge):
     return errors[:step_edge], errors[step_edge - 1:]
 
 
-def settle(divide, band, oscillator, vi0, frequency_step=False, start_error=START_ERROR,
-           settle_time=SETTLE_TIME):
-    """Settling run from a phase step of start_error, extended until it has settled (bounded by count).
+def settle(divide, band, oscillator, vi0, frequency_step=False):
+    """Settling run from a 1 ns phase step, extended until it has settled (bounded by count).
 
     With frequency_step, the run goes on with the reference FREQUENCY_STEP faster from the
     first edge after the phase step's record and runs until that has settled as well.
     """
-    phase_end = settle_time
+    phase_end = SETTLE_TIME
     stop = phase_end + (STEP_SETTLE_TIME if frequency_step else 0.0)
     for attempt in range(SETTLE_EXTENSIONS + 1):
         folder = WORK / "settle" / f"n{divide}" / f"run{attempt}"
         starts, step = reference_starts(stop, phase_end if frequency_step else None,
                                         FREQUENCY_STEP)
         started = time.time()
-        state = simulate(settle_deck(divide, oscillator, vi0, starts, stop, "settle", start_error), folder,
+        state = simulate(settle_deck(divide, oscillator, vi0, starts, stop, "settle"), folder,
                          "settle", holds=[])
         minutes = (time.time() - started) / 60
         data = ngspice.read_wrdata(folder / "settle.txt")
@@ -485,12 +469,11 @@ def settle(divide, band, oscillator, vi0, frequency_step=False, start_error=STAR
                      f"{TAIL_LIMIT * 1e12:g} ps of tail after {SETTLE_EXTENSIONS} extensions")
 
 
-def settle_other(divide, band, oscillator, vi0, frequency_step=False):
+def settle_other(*arguments):
     """A settling run at another N, for its static phase, which leaves cores to the runs that
     the top's figures wait for."""
     with OTHER_SETTLING_RUNS:
-        return settle(divide, band, oscillator, vi0, frequency_step, OTHER_START_ERROR,
-                      OTHER_SETTLE_TIME)
+        return settle(*arguments)
 
 
 # Run on transistors alone, on the IP's top
@@ -532,7 +515,7 @@ def kit_cells(names):
 
 
 def top_deck(band, vi, ref_delay, release, stop, name, vp=None):
-    preset = filter_ic(vi, vp, "xtop.").rstrip("\n")
+    preset = ngspice.loopfilter_ic(vi, vp, "xtop.").rstrip("\n")
     return (f"* loop bench on transistors, analog top, band {band}, N = {DIVIDE}\n"
             + Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}\n"

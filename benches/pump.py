@@ -185,10 +185,7 @@ def filter_start():
     """Filter held at vcm until 1 ns, or started from a preset vi."""
     if VI_START is None:
         return released_at("filter_hold", 1e-9)
-    # the inner nodes of the filter's cap_cmim would otherwise keep the held state's charge
-    inner = " ".join(f"v(xfilter.xc1{unit}.1)={VI_START:.4f}" for unit in "abcd")
-    return (level("filter_hold", 0) + f".ic v(vi)={VI_START:.4f} v(vp)={VCM_NOMINAL:.4f}\n"
-            + f".ic {inner} v(xfilter.xc2.1)={VCM_NOMINAL:.4f}\n")
+    return level("filter_hold", 0) + ngspice.loopfilter_ic(VI_START, VCM_NOMINAL)
 
 
 def lock_deck(delays, max_step, name):

@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 95104e8, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+This datasheet has not been brought up to the held-start benches: its figures and its account of how the benches start (operating points, shunts at ss) describe the earlier benches, and the figures of the held-start benches are in the README's Results (``.ci/run`` of commit 7e283e6). Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 95104e8, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1

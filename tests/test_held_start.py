@@ -179,3 +179,16 @@ def test_a_dead_priority_waiter_is_cleared(tmp_path, monkeypatch):
     with ngspice.run_slot():
         pass
     assert not (tmp_path / f"wait_{dead.pid}_1").exists()
+
+
+def test_the_filter_preset_names_the_capacitors_inner_nodes():
+    line = ngspice.loopfilter_ic(0.5, 0.58, "xtop.")
+    for unit in "abcd":
+        assert f"v(xtop.xfilter.xc1{unit}.1)=0.500000" in line
+    assert "v(xtop.vi)=0.500000" in line and "v(xtop.xfilter.xc2.1)=0.580000" in line
+    # a restart then leaves those nodes to the preset, not to the held state
+    deck = "t\n" + line + ".control\ntran 1n 10n\n.endc\n.end\n"
+    state = {"xtop.xfilter.xc1a.1": 0.006, "xtop.vi": 0.006, "other": 1.0}
+    restarted = ngspice.restart_deck(deck, state)
+    assert "v(xtop.xfilter.xc1a.1)=0.006" not in restarted and "v(other)=1" in restarted
+    assert "xc2.1" not in ngspice.loopfilter_ic(0.5)

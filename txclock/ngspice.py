@@ -95,6 +95,20 @@ def level(name, value, ramp=None):
             f"xlevel_{name}_b {name} level_{name}_b vdd 0 sg13g2_inv_1\n")
 
 
+def loopfilter_ic(vi, vp=None, prefix=""):
+    """.ic of the loop filter's vi (and vp) with the inner nodes of its cap_cmim units.
+
+    A restart keeps every node that the deck's own .ic does not name at its held value, so
+    with vi alone preset the capacitors' inner nodes would keep the power-up's charge and pull
+    vi back (the loop bench's probe at tt lost 498 mV so). prefix names the filter's parent
+    instance, as "xtop." on the analog top.
+    """
+    nodes = {"vi": vi, **{f"xfilter.xc1{unit}.1": vi for unit in "abcd"}}
+    if vp is not None:
+        nodes.update({"vp": vp, "xfilter.xc2.1": vp})
+    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in nodes.items()) + "\n"
+
+
 def code_bits(prefix, value, width, ramp=None):
     """The bits of a code, each through two kit inverters, bit 0 first."""
     return "".join(level(f"{prefix}{bit}", (value >> bit) & 1, ramp) for bit in range(width))

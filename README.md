@@ -45,7 +45,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | void | void | loop bench, as above |
 | lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.7 | void | void | loop bench, as above |
 | static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 10.76 (N = 28) | 37.75 (N = 32) | 15.23 at N = 32 of 27 to 32; N = 26 not reached | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
-| power | both supplies in lock (mW) | at most 35 at tt | 20.21 | 16.68 | 24.47 | loop bench, late and early runs on the analog top |
+| power | both supplies in lock (mW) | at most 35 at tt | 20.21 | 16.68 | 24.47 | loop bench, late and early runs on the analog top, schematic; ss and ff from the log of runs that the start check voided, not judged |
 | model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 16.6 | void | void | loop bench, model fitted at the corner; at ss the settling comparisons read 15.7% and the top's is void |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | vcm_ref_peak | highest vcm_ref over the power-up cases (V) | at most 1.32 (own row) | 0.909 | 0.734 | 1.057 | bias bench, schematic |
