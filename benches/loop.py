@@ -33,13 +33,15 @@ LONG = LONG == "1"
 VCM = 0.58
 PUMP_CODE = 4
 DUTY_CODE = 32
-START_ERROR = 1e-9               # settling run, at every N
+START_ERROR = 1e-9               # settling run at LOOP_N, whose phase step the model follows
+OTHER_START_ERROR = 0.1e-9       # settling runs at the other N, for their static phase alone
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
 SETTLE_TIME = 2.6e-6
+OTHER_SETTLE_TIME = 1.6e-6
 STEP_SETTLE_TIME = 2.6e-6
-SETTLE_EXTENSIONS = 2
-EXTENSION = 1.5e-6
+SETTLE_EXTENSIONS = 3
+EXTENSION = 0.8e-6
 TAIL_LIMIT = 1e-12
 
 # The bench runs at most nine ngspice at once, each on one core: eight of its own, of which
@@ -121,12 +123,14 @@ def supplies():
 
 
 def held_until(release):
-    """PFD hold, released before the first reference edge.
+    """PFD hold, released before the first reference edge (None: released from the start).
 
     The PFD is held in reset alone, so that no feedback edge before the first reference
     edge is taken as a lead, and the preset vi and vp are kept.
     """
-    return (f"vhold_src hold_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)\n"
+    source = ("0" if release is None else
+              f"pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)")
+    return (f"vhold_src hold_src 0 {source}\n"
             "xhold_a hold_b hold_src vdd 0 sg13g2_inv_1\nxhold_b hold hold_b vdd 0 sg13g2_inv_1\n")
 
 
@@ -326,8 +330,12 @@ def vi_for(target, curve):
         raise OutOfBand(f"{target / 1e9:.4f} GHz lies outside the chosen band over vi "
                         f"{vi_points.min():.2f} to {vi_points.max():.2f} V "
                         f"({frequency.min() / 1e9:.4f} to {frequency.max() / 1e9:.4f} GHz)")
-    order = np.argsort(frequency)
-    return float(np.interp(target, frequency[order], vi_points[order]))
+    # a parabola through the three settings nearest the target: the tuning curve bends, and
+    # a straight line between settings left the preset 2.4 to 3.2 mV under the settled vi at ff
+    # (.ci/run of 7e283e6), which the settling runs then had to pull in
+    nearest = np.argsort(np.abs(frequency - target))[:3]
+    curve = np.polyfit((frequency[nearest] - target) / 1e9, vi_points[nearest], 2)
+    return float(curve[-1])
 
 
 def vi_slope(vi, curve):
@@ -381,20 +389,25 @@ def core_loop():
             "xvtoi vi vp vcm ibias_vtoi ictl vdd vcc 0 vtoi\n")
 
 
-def settle_deck(divide, oscillator, vi0, starts, stop, name):
-    # the first feedback edge comes START_ERROR after the first reference edge
-    phase = -2 * np.pi * (FIRST_REFERENCE + START_ERROR) / PERIOD
+def settle_deck(divide, oscillator, vi0, starts, stop, name, start_error=START_ERROR,
+                first=True):
+    """A settling run's deck from the held power-up (first), or a part of it that goes on
+    from the end state of the part before, with the PFD running and no preset of its own.
+    Every part writes its end state."""
+    # the first feedback edge comes start_error after the first reference edge
+    phase = -2 * np.pi * (FIRST_REFERENCE + start_error) / PERIOD
+    presets = (ngspice.loopfilter_ic(vi0, VCM)
+               + f".ic v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n")
     return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {divide}")
             + supplies() + bias_block() + reference_pwl(starts)
-            + held_until(FIRST_REFERENCE - 3e-9) + level("filter_hold", 0)
+            + held_until(FIRST_REFERENCE - 3e-9 if first else None) + level("filter_hold", 0)
             + bias_sinks(["ibias_psc", "ibias_c2c", "ibias_dcc", "ibias_out"])
             + core_loop()
             + "xoscillator ictl fb vdd 0 fitted_oscillator "
               f"f0={oscillator['f0']:.9e} f1={oscillator['f1']:.9e} f2={oscillator['f2']:.9e} "
               f"i0={oscillator['i0']:.9e} divide={divide}\n"
-            + ngspice.loopfilter_ic(vi0, VCM)
-            + f".ic v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n"
-              # Under trap this deck stopped at a reference edge near 1.1 us on a Newton
+            + (presets if first else "")
+            + # Under trap this deck stopped at a reference edge near 1.1 us on a Newton
               # failure in the bandgap's npn13G2, so it integrates with gear. The ring here is
               # the fitted stand-in, whose edges come from a smooth tanh.
               ".option method=gear\n"
@@ -402,6 +415,7 @@ def settle_deck(divide, oscillator, vi0, starts, stop, name):
               f"save v(ref) v(fb) v(vi) v(vp) {bias_vectors()}\n"
               f"tran 5p {stop:.4e} 0 50p\n"
               f"wrdata {name}.txt v(ref) v(fb) v(vi) v(vp) {bias_vectors()}\n"
+              "wrnodev end.ic\n"
               ".endc\n.end\n")
 
 
@@ -421,52 +435,87 @@ def settling_record(errors, step_edge):
     return errors[:step_edge], errors[step_edge - 1:]
 
 
-def settle(divide, band, oscillator, vi0, frequency_step=False):
-    """Settling run from a 1 ns phase step, extended until it has settled (bounded by count).
+def quiet_end(starts, time):
+    """Three quarters of a period after the last reference start that leaves that much room
+    before time: the reference is low, the PFD and the pumps idle, and the loop in lock has
+    no feedback edge near, so a part ending there hands over a quiet state."""
+    index = int(np.searchsorted(starts, time - 0.75 * PERIOD, side="right")) - 1
+    if not 0 <= index < starts.size - 1:
+        raise ValueError(f"no reference start before {time:g} s")
+    return float(starts[index] + 0.75 * (starts[index + 1] - starts[index]))
 
-    With frequency_step, the run goes on with the reference FREQUENCY_STEP faster from the
-    first edge after the phase step's record and runs until that has settled as well.
+
+def settle(divide, band, oscillator, vi0, frequency_step=False):
+    """Settling run from a phase step, in parts, each going on from the end state of the one
+    before, until its tail is under TAIL_LIMIT (at most SETTLE_EXTENSIONS parts more).
+
+    At LOOP_N the run starts START_ERROR from lock and runs SETTLE_TIME first; at the other N,
+    whose static phase alone is read, OTHER_START_ERROR and OTHER_SETTLE_TIME. With
+    frequency_step, once the phase step has settled the run goes on with the reference
+    FREQUENCY_STEP faster from the first edge of the next part, until that has settled too.
     """
-    phase_end = SETTLE_TIME
-    stop = phase_end + (STEP_SETTLE_TIME if frequency_step else 0.0)
-    for attempt in range(SETTLE_EXTENSIONS + 1):
-        folder = WORK / "settle" / f"n{divide}" / f"run{attempt}"
-        starts, step = reference_starts(stop, phase_end if frequency_step else None,
-                                        FREQUENCY_STEP)
-        started = time.time()
-        state = simulate(settle_deck(divide, oscillator, vi0, starts, stop, "settle"), folder,
-                         "settle", holds=[])
-        minutes = (time.time() - started) / 60
+    own = divide == DIVIDE
+    start_error = START_ERROR if own else OTHER_START_ERROR
+    root = WORK / "settle" / f"n{divide}"
+    horizon = (SETTLE_TIME if own else OTHER_SETTLE_TIME) + (STEP_SETTLE_TIME if frequency_step else 0.0)
+    horizon += (SETTLE_EXTENSIONS + 2) * EXTENSION
+    step_time, target, begin, end_state, held = None, SETTLE_TIME if own else OTHER_SETTLE_TIME, 0.0, None, None
+    parts, extensions, started = [], 0, time.time()
+    while True:
+        starts, step = reference_starts(horizon, step_time, FREQUENCY_STEP)
+        stop = quiet_end(starts, target)
+        inside = starts[(starts > begin) & (starts < stop)] - begin
+        folder = root / f"part{len(parts)}"
+        deck = settle_deck(divide, oscillator, vi0, inside, stop - begin, "settle", start_error,
+                           first=not parts)
+        if not parts:
+            held = simulate(deck, folder, "settle", holds=[])
+        else:
+            with RUNS:
+                ngspice.run(ngspice.restart_deck(deck, end_state), folder, "settle")
+        end_state = ngspice.read_state(folder / "end.ic")
         data = ngspice.read_wrdata(folder / "settle.txt")
+        data[:, 0] += begin
+        parts.append(data)
+        begin = stop
+        data = np.concatenate(parts)
         t = data[:, 0]
         ref, fb = edges(t, data[:, 1]), edges(t, data[:, 2])
         errors, stepped = settling_record(measure.phase_errors(ref[1:], fb), step)
         decay = measure.settling_tail(errors, PERIOD)
-        settled = decay.tail < TAIL_LIMIT
-        note(f"N = {divide}: settling run of {stop * 1e6:.2f} us took {minutes:.1f} min; error "
-             f"{errors[0] * 1e12:.0f} ps at the first edge, {decay.final * 1e12:.2f} ps fitted final, "
+        minutes = (time.time() - started) / 60
+        note(f"N = {divide}: settling run of {stop * 1e6:.2f} us in {len(parts)} part(s) took "
+             f"{minutes:.1f} min; error {errors[0] * 1e12:.0f} ps at the first edge, "
+             f"{decay.final * 1e12:.2f} ps fitted final, "
              f"{decay.tail * 1e12:.3f} ps of tail left (main decay {decay.tau * 1e9:.0f} ns, slow "
              f"term {decay.slow_tail * 1e12:+.3f} ps with {decay.slow_tau * 1e9:.0f} ns)")
+        settled = decay.tail < TAIL_LIMIT
         step_decay = None
-        if stepped is not None:
+        if stepped is not None and stepped.size >= 150:
             step_decay = measure.settling_tail(stepped, PERIOD)
-            note(f"N = {divide}: frequency step of {FREQUENCY_STEP * 100:g}% at {ref[step + 1] * 1e6:.3f} us, "
-                 f"peak {stepped[np.argmax(np.abs(stepped - stepped[-1]))] * 1e12:.1f} ps, "
+            note(f"N = {divide}: frequency step of {FREQUENCY_STEP * 100:g}% at "
+                 f"{ref[step + 1] * 1e6:.3f} us, peak "
+                 f"{stepped[np.argmax(np.abs(stepped - stepped[-1]))] * 1e12:.1f} ps, "
                  f"{step_decay.tail * 1e12:.3f} ps of tail left")
-        if settled and (step_decay is None or step_decay.tail < TAIL_LIMIT):
-            window = (t >= ref[errors.size - 10]) & (t <= ref[errors.size])
-            moved = bias_check(state, t, bias_columns(data, 5), ref[errors.size - 10],
-                               ref[errors.size])
+        if settled and frequency_step and step_time is None:
+            # the phase step has settled: the reference steps from the next part's first edge
+            step_time, target = stop, stop + STEP_SETTLE_TIME
+            continue
+        if settled and (not frequency_step or (step_decay is not None
+                                               and step_decay.tail < TAIL_LIMIT)):
+            # vi, vp and the bias over the phase step's last ten cycles, at the nominal reference
+            last = errors.size
+            window = (t >= ref[last - 10]) & (t <= ref[last])
+            moved = bias_check(held, t, bias_columns(data, 5), ref[last - 10], ref[last])
             return dict(errors=errors, stepped=stepped, minutes=minutes, stop=stop, decay=decay,
                         static=float(np.mean(errors[-10:])), band=band, vi0=vi0, bias=moved,
                         vi=float(np.mean(data[window, 3])), vp=float(np.mean(data[window, 4])))
-        if not settled:
-            phase_end += EXTENSION
-            stop += EXTENSION
-        else:
-            stop += EXTENSION
-    raise StartError(f"the settling run at N = {divide} had not settled to "
-                     f"{TAIL_LIMIT * 1e12:g} ps of tail after {SETTLE_EXTENSIONS} extensions")
+        extensions += 1
+        if extensions > SETTLE_EXTENSIONS:
+            raise StartError(f"the settling run at N = {divide} had not settled to "
+                             f"{TAIL_LIMIT * 1e12:g} ps of tail after {SETTLE_EXTENSIONS} "
+                             "extensions")
+        target = stop + EXTENSION
 
 
 def settle_other(*arguments):
@@ -479,7 +528,18 @@ def settle_other(*arguments):
 # Run on transistors alone, on the IP's top
 
 TOP = ROOT / "spice" / "txclock.spice"
-PROBE_LENGTHS = (100e-9, 130e-9)
+# The probe ends, and each of its parts, while the reference is low (its edges at 2 ns and
+# every period after), so that a run that goes on from its end state starts as quiet as the
+# reference allows; the ring runs on, and a part restarted at 64 ns at tt kept the ring's
+# crossings within 0.13 ps and the feedback edges within 0.09 ps of one run.
+PROBE_LENGTH = 105e-9
+PROBE_EXTENSION = 32e-9
+PROBE_PARTS = 2
+PAIR_LEAD = 2e-9                 # the late and early runs' first feedback edge after their start
+# After its end state the probe runs on for PROBE_TAIL, so that the feedback edges around the
+# late and early runs' release are the probe's own: extrapolated at its mean feedback period
+# they sat 1.0 ps from the runs' at tt, whose feedback periods move by 2 ps from one to the next.
+PROBE_TAIL = 20e-9
 SETTLE_STEP_CYCLES = 8
 SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value
 PROBE_PERIODS = 4
@@ -514,8 +574,13 @@ def kit_cells(names):
 
 
 
-def top_deck(band, vi, ref_delay, release, stop, name, vp=None):
-    preset = ngspice.loopfilter_ic(vi, vp, "xtop.").rstrip("\n")
+def top_deck(band, vi, ref_delay, release, stop, name, vp=None, period=PERIOD, preset=True):
+    """The analog top with its bench; the reference runs at period from ref_delay.
+
+    With preset, vi (and vp) are set by an .ic; a run that goes on from another's end state
+    has none. Every run writes its end state.
+    """
+    preset = ngspice.loopfilter_ic(vi, vp, "xtop.").rstrip("\n") if preset else ""
     return (f"* loop bench on transistors, analog top, band {band}, N = {DIVIDE}\n"
             + Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}\n"
@@ -523,7 +588,7 @@ def top_deck(band, vi, ref_delay, release, stop, name, vp=None):
             # the IP's supplies apart from the bench's drivers and loads, so power is the IP's own
             + "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\nvdrv drv 0 {vdd}\n"
             + f"vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 125p 125p "
-              f"{PERIOD / 2 - 125e-12:.6e} {PERIOD:.6e})\n"
+              f"{period / 2 - 125e-12:.6e} {period:.6e})\n"
               "rref_src ref_src ref_in 50\n"
             + drive("enable", 1) + drive("hold", 0) + drive_bits("band", band, 3)
             + drive_bits("p", P - 6, 2) + drive_bits("s", S, 2)
@@ -551,13 +616,15 @@ def top_deck(band, vi, ref_delay, release, stop, name, vp=None):
             f"tran 2p {stop:.4e} 0 4p\n"
             f"wrdata {name}.txt v(ref) v(xtop.fb) v(xtop.o2p)-v(xtop.o2n) i(vvdd) i(vvcc) "
             f"v(xtop.vi) v(xtop.vp) v(xtop.vcm) {bias_vectors('xtop.')}\n"
+            "wrnodev end.ic\n"
             ".endc\n.end\n")
 
 
 def top_powerup(deck):
-    """The one held power-up of the top that the probe and every later run restart from."""
+    """The one held power-up of the top that the probe and every later run restart from,
+    with the deck that it was made from."""
     with RUNS:
-        return ngspice.power_up(deck, WORK / "transistor" / "powerup", TOP_HOLD)
+        return ngspice.power_up(deck, WORK / "transistor" / "powerup", TOP_HOLD), deck
 
 
 def require_same_powerup(deck, reference):
@@ -567,13 +634,32 @@ def require_same_powerup(deck, reference):
                          "divider could start from another state")
 
 
-def top_run(deck, folder, name, state):
+def top_run(deck, folder, name, state, begin=0.0):
+    """A run on the top restarted from state (held, or another run's end) at time begin of
+    the whole record; its times are the record's, and its end state comes back with it."""
     started = time.time()
     simulate(deck, folder, name, TOP_HOLD, state)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt")
-    return dict(t=data[:, 0], ref=data[:, 1], fb=data[:, 2], ring=data[:, 3],
+    return dict(t=data[:, 0] + begin, ref=data[:, 1], fb=data[:, 2], ring=data[:, 3],
                 vdd_current=-data[:, 4], vcc_current=-data[:, 5], vi=data[:, 6], vp=data[:, 7],
-                vcm=data[:, 8], bias=bias_columns(data, 9), minutes=(time.time() - started) / 60)
+                vcm=data[:, 8], bias=bias_columns(data, 9), minutes=(time.time() - started) / 60,
+                end=ngspice.read_state(Path(folder) / "end.ic"))
+
+
+def joined(first, second):
+    """Two runs' records, the second going on from the first's end, as one."""
+    keys = ("t", "ref", "fb", "ring", "vdd_current", "vcc_current", "vi", "vp", "vcm")
+    record = {key: np.concatenate((first[key], second[key])) for key in keys}
+    record["bias"] = {node: np.concatenate((first["bias"][node], second["bias"][node]))
+                      for node in first["bias"]}
+    record.update(minutes=first["minutes"] + second["minutes"], end=second["end"])
+    return record
+
+
+def reference_low_at(run, time_point):
+    if np.interp(time_point, run["t"], run["ref"]) > 0.1 * VDD:
+        raise StartError(f"the reference is not low at {time_point * 1e9:.1f} ns, where a run "
+                         "goes on from the probe's end")
 
 
 def ring_settling(t, ring):
@@ -609,25 +695,34 @@ def refbuf_delay(run, first_edge):
     return float(np.median(ref - source))
 
 
-def whole_loop_probe(band, vi, slope, target):
-    """Probe with the PFD held: settling time, whole-loop frequency and the preset for the target.
+def whole_loop_probe(band, vi, target, powered=None):
+    """Probe with the PFD held: settling time, the whole loop's feedback period and edges.
 
-    The probe, the late and early runs and the long run all restart from one held power-up
-    of the top, made from the probe's deck. Their sources agree at t = 0 (PFD held, reference
-    low), so the divider leaves the power-up in the same state in every run, and each run's
-    feedback edges before its release repeat the probe's.
+    The probe restarts from the held power-up of the top, made from the probe's deck (or given
+    as powered, a state with the deck that made it, whose power-up must be the probe's), and
+    goes on in parts of PROBE_EXTENSION from its own end state until the ring has settled with
+    PROBE_PERIODS feedback periods after it. The late and early runs go on from the probe's
+    end with the probe's vi, their reference at the probe's feedback period, so the loop is
+    released in frequency lock at feedback edges that continue the probe's.
     """
-    state = None
-    for length in PROBE_LENGTHS:
-        deck = top_deck(band, vi, 2e-9, length, length, "probe")
-        if state is None:
-            reference, state = deck, top_powerup(deck)
-        require_same_powerup(deck, reference)
-        run = top_run(deck, WORK / "transistor" / "probe", "probe", state)
+    reference = top_deck(band, vi, 2e-9, 1.0, PROBE_LENGTH, "probe")
+    state, powered_deck = top_powerup(reference) if powered is None else powered
+    require_same_powerup(powered_deck, reference)
+    run, length = None, 0.0
+    for part in range(PROBE_PARTS):
+        if run is None:
+            piece = top_run(reference, WORK / "transistor" / "probe", "probe", state)
+            length = PROBE_LENGTH
+        else:
+            delay = (2e-9 - length) % PERIOD
+            deck = top_deck(band, vi, delay, 1.0, PROBE_EXTENSION, "probe", preset=False)
+            piece = top_run(deck, WORK / "transistor" / f"probe{part}", "probe", run["end"], length)
+            length += PROBE_EXTENSION
+        run = piece if run is None else joined(run, piece)
         settle_time, final, offsets, times, crossings = ring_settling(run["t"], run["ring"])
-        note(f"probe of {length * 1e9:.0f} ns took {run['minutes']:.1f} min: vi {vi:.6f} V, ring "
-             f"within {SETTLE_TOLERANCE * 1e6:.0f} ppm of its final {final / 1e9:.6f} GHz from "
-             f"{settle_time * 1e9:.1f} ns")
+        note(f"probe of {length * 1e9:.0f} ns in {part + 1} part(s) took {run['minutes']:.1f} min: "
+             f"vi {vi:.6f} V, ring within {SETTLE_TOLERANCE * 1e6:.0f} ppm of its final "
+             f"{final / 1e9:.6f} GHz from {settle_time * 1e9:.1f} ns")
         note("  ring offset over one feedback period of cycles, ppm at ns: "
              + " ".join(f"{offset * 1e6:.0f}@{time * 1e9:.0f}" for offset, time in zip(offsets, times)))
         note(f"  vp - vcm {1e3 * (run['vp'][-1] - run['vcm'][-1]):+.3f} mV, vi moved "
@@ -636,10 +731,13 @@ def whole_loop_probe(band, vi, slope, target):
         if result:
             break
         note(f"fewer than {PROBE_PERIODS} feedback periods after {settle_time * 1e9:.1f} ns, "
-             "probe repeated longer")
+             "probe goes on")
     else:
         raise StartError(f"the whole loop's ring had not settled with {PROBE_PERIODS} feedback "
                          f"periods left in a {length * 1e9:.0f} ns probe")
+    reference_low_at(run, length)
+    deck = top_deck(band, vi, (2e-9 - length) % PERIOD, 1.0, PROBE_TAIL, "probe", preset=False)
+    tail = top_run(deck, WORK / "transistor" / "probe_tail", "probe", run["end"], length)
     offset = result["frequency"] / target - 1
     moved = bias_check(state, run["t"], run["bias"], settle_time, run["t"][-1], "xtop.")
     note(f"probe: {result['periods']} feedback periods of ring cycles after "
@@ -648,32 +746,48 @@ def whole_loop_probe(band, vi, slope, target):
          f"{moved * 1e3:.3f} mV from the held state")
     require_settled(result["halves"], "the probe's halves")
 
-    # The preset moves by the ring-alone slope, which matched the whole loop's within 1% at
-    # tt. Feedback edges then move in proportion to their time from the release.
-    fb = edges(run["t"], run["fb"])
-    return dict(vi=vi + (target - result["frequency"]) / slope, frequency=result["frequency"],
-                fb=fb * result["frequency"] / target, settle_time=settle_time, state=state,
-                deck=reference, refbuf=refbuf_delay(run, 2e-9), minutes=run["minutes"])
+    # The late and early runs keep the probe's vi: a vi moved by the ring-alone slope put
+    # their edges 9.9 ps (ss) and 2.1 ps (ff) from the probe's scaled ones, because the ring
+    # still settles after t = 0 (.ci/run of 7e283e6).
+    whole = joined(run, tail)
+    fb = edges(whole["t"], whole["fb"])
+    return dict(vi=vi, frequency=result["frequency"], period=DIVIDE / result["frequency"],
+                fb=fb, settle_time=settle_time, state=state, deck=reference, end=run["end"],
+                length=length, ring=crossings, refbuf=refbuf_delay(run, 2e-9),
+                minutes=whole["minutes"])
 
 
-def release_plan(preset, settled, offsets):
-    """The index of the first feedback edge after release, and for each offset the PFD's
-    reference edge and the source's delay that put the first error at settled + offset."""
+def expected_edges(preset, count=4):
+    """The probe's feedback edges with its tail's, and count more after them at its feedback
+    period, where a run that goes on from the probe's end state has them."""
     fb = preset["fb"]
-    first = int(np.nonzero(fb >= preset["settle_time"] + 3e-9 + 2 * TRANSISTOR_ERROR)[0][0])
+    return np.concatenate((fb, fb[-1] + preset["period"] * np.arange(1, count + 1)))
+
+
+def release_plan(fb, after, origin, period, refbuf, settled, offsets):
+    """The index of the first feedback edge after release, the first whose edge before it lies
+    after `after`, and for each offset the PFD's reference edge and the source's delay, from
+    origin, that put the first error at settled + offset."""
+    later = np.nonzero(fb[:-1] >= after)[0]
+    if later.size == 0:
+        raise StartError(f"no feedback edge after {after * 1e9:.2f} ns to release the loop at")
+    first = int(later[0]) + 1
     plans = []
     for offset in offsets:
         aligned = fb[first] - settled - offset
-        ref_delay = aligned - preset["refbuf"] - 62.5e-12
-        ref_delay -= PERIOD * np.floor((ref_delay - 1e-9) / PERIOD)
+        ref_delay = aligned - refbuf - 62.5e-12 - origin
+        ref_delay -= period * np.floor((ref_delay - 1e-9) / period)
         plans.append((aligned, ref_delay))
     return first, plans
 
 
-def released_run(tag, data, release, cycles):
-    """Phase errors, count, power and start of one run released at release."""
+def released_run(tag, data, release, cycles, lead=None):
+    """Phase errors, count, power and start of one run released at release; lead holds the
+    ring's rising crossings of the run that this one goes on from."""
     t = data["t"]
     rising = measure.crossings(t, data["ring"], 0.0, "rise")
+    if lead is not None:
+        rising = np.concatenate((lead[lead < t[0]], rising))
     held = measure.frequency_halves(rising[rising <= release][-2 * DIVIDE - 1:], 0.0, DIVIDE, 2)
     if held is None:
         raise StartError(f"the {tag} run has fewer than two feedback periods of ring cycles "
@@ -697,32 +811,38 @@ def released_run(tag, data, release, cycles):
 
 
 def main_pair(band, preset, settled):
-    """Runs started TRANSISTOR_ERROR late and early against the settled phase, side by side."""
-    first, plans = release_plan(preset, settled, (TRANSISTOR_ERROR, -TRANSISTOR_ERROR))
-    stop = max(aligned for aligned, _ in plans) + 10.5 * PERIOD
+    """Runs released TRANSISTOR_ERROR late and early against the settled phase, side by side,
+    each going on from the probe's end state."""
+    start, period = preset["length"], preset["period"]
+    fb = expected_edges(preset)
+    first, plans = release_plan(fb, start + PAIR_LEAD, start, period, preset["refbuf"], settled,
+                                (TRANSISTOR_ERROR, -TRANSISTOR_ERROR))
+    stop = max(aligned for aligned, _ in plans) + 10.5 * period
     items = []
     for tag, (aligned, ref_delay) in zip(("late", "early"), plans):
-        deck = top_deck(band, preset["vi"], ref_delay, aligned - 3e-9, stop, tag)
-        require_same_powerup(deck, preset["deck"])
-        items.append((tag, deck, aligned - 3e-9))
+        release = aligned - 3e-9
+        deck = top_deck(band, preset["vi"], ref_delay, release - start, stop - start, tag,
+                        period=period, preset=False)
+        items.append((tag, deck, release))
 
     def run(item):
         tag, deck, _ = item
-        return top_run(deck, WORK / "transistor" / tag, tag, preset["state"])
+        return top_run(deck, WORK / "transistor" / tag, tag, preset["end"], start)
 
     with ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(run, items))
     results = {}
     for (tag, _, release), data in zip(items, runs):
-        result = released_run(tag, data, release, 10)
+        result = released_run(tag, data, release, 10, preset["ring"])
         moved = bias_check(preset["state"], data["t"], data["bias"], *result["window"], "xtop.")
         results[tag] = result
-        note(f"{tag} run of {stop * 1e9:.1f} ns took {data['minutes']:.1f} min, PFD released at "
-             f"{release * 1e9:.2f} ns, last feedback edge before it at {result['edge'] * 1e9:.4f} ns "
-             f"(probe {preset['fb'][first - 1] * 1e9:.4f} ns), power {result['power'] * 1e3:.2f} mW, "
+        note(f"{tag} run from {start * 1e9:.1f} to {stop * 1e9:.1f} ns took "
+             f"{data['minutes']:.1f} min, PFD released at {release * 1e9:.2f} ns, last feedback "
+             f"edge before it at {result['edge'] * 1e9:.4f} ns (expected from the probe "
+             f"{fb[first - 1] * 1e9:.4f} ns), power {result['power'] * 1e3:.2f} mW, "
              f"bias {moved * 1e3:.3f} mV from the held state")
         note(f"  phase errors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in result["errors"]))
-    return results, float(preset["fb"][first - 1])
+    return results, float(fb[first - 1])
 
 
 def start_problems(probe_edge, run_edges, late, early, settled):
@@ -756,9 +876,11 @@ def start_problems(probe_edge, run_edges, late, early, settled):
 
 def long_run(band, preset, settled, slope):
     """The top restarted with the settling run's vi, vp and phase for LONG_CYCLES cycles."""
-    frequency = DIVIDE * FREF + slope * (settled["vi"] - preset["vi"])
-    scaled = dict(preset, fb=preset["fb"] * DIVIDE * FREF / frequency)
-    first, [(aligned, ref_delay)] = release_plan(scaled, settled["static"], (0.0,))
+    frequency = preset["frequency"] + slope * (settled["vi"] - preset["vi"])
+    fb = preset["fb"] * preset["frequency"] / frequency
+    first, [(aligned, ref_delay)] = release_plan(
+        fb, preset["settle_time"] + 3e-9 + 2 * TRANSISTOR_ERROR - preset["period"], 0.0, PERIOD,
+        preset["refbuf"], settled["static"], (0.0,))
     release = aligned - 3e-9
     stop = aligned + (LONG_CYCLES + 0.5) * PERIOD
     deck = top_deck(band, settled["vi"], ref_delay, release, stop, "long", vp=settled["vp"])
@@ -769,7 +891,7 @@ def long_run(band, preset, settled, slope):
     errors = result["errors"]
     note(f"long run of {stop * 1e9:.1f} ns took {data['minutes']:.1f} min from vi "
          f"{settled['vi']:.5f} V and vp {settled['vp']:.5f} V, last feedback edge before the "
-         f"release {(result['edge'] - scaled['fb'][first - 1]) * 1e12:+.1f} ps from the one "
+         f"release {(result['edge'] - fb[first - 1]) * 1e12:+.1f} ps from the one "
          f"expected, bias {moved * 1e3:.3f} mV from the held state")
     note("  phase errors, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     note(f"static phase over the last ten cycles: top {np.mean(errors[-10:]) * 1e12:+.2f} ps, "
@@ -925,12 +1047,15 @@ def main():
     note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz; settling runs at N = "
          + ", ".join(str(n) for n in divides))
 
-    with ThreadPoolExecutor(len(divides) + 1) as pool:
+    with ThreadPoolExecutor(len(divides) + 2) as pool:
         fitting = None if LONG else pool.submit(model_parameters)
 
-        # bands and oscillator fits on the ring alone
+        # bands, then the top's power-up beside the oscillator fits on the ring alone: the
+        # power-up takes the band, and the preset vi is an .ic that only the restarts set
         started = time.time()
         bands = choose_bands(divides)
+        band = bands[DIVIDE]
+        powering = pool.submit(top_powerup, top_deck(band, VCM, 2e-9, 1.0, PROBE_LENGTH, "probe"))
         oscillators = fit_oscillators(bands.values())
         # An N that its band does not reach over the control window gets no settling run, and
         # static_phase_ps is then not printed; the bench's own N must be reached.
@@ -948,13 +1073,12 @@ def main():
 
         # settling runs, the bench's own N first and with the frequency step
         started = time.time()
-        band = bands[DIVIDE]
         curve = oscillators[band]["vi_curve"]
         settling = {n: pool.submit(settle_other if n != DIVIDE else settle, n, bands[n],
                                    oscillators[bands[n]], presets[n], n == DIVIDE and not LONG)
                     for n in divides if n in presets}
         slope = vi_slope(presets[DIVIDE], curve)
-        preset = whole_loop_probe(band, presets[DIVIDE], slope, target)
+        preset = whole_loop_probe(band, presets[DIVIDE], target, powering.result())
         note(f"stage time: probe {(time.time() - started) / 60:.1f} min")
         own = settling[DIVIDE].result()
         write_settling(WORK / "settle" / f"n{DIVIDE}" / "record.json", band, own)

@@ -567,6 +567,24 @@ N = 26 out of reach at ff on the top's ring
 Output buffer's input pair at power-up
    At ff the model fit's divider deck, inside the loop bench, stopped its power-up at 34.6 ns at the 0.1 ns step with NaN in xoutbuf.xqb. A rerun that wrote the waveforms shows why: with o1 still, the corrector's outputs dcc_p and dcc_n sat at 2.576 V, 49 mV under vcc, while ibias_out rose from 0.66 to 0.90 V between 20 and 35 ns, and the buffer's collectors fell to 2.561 V, under its bases. The input pair was entering saturation at -40 C as its tail current came up, which the npn13G2 self-heating did not survive. The divider deck measures no output, so its buffer is now its input capacitance, as in the ring deck, and that power-up runs to 1 us. The buffer itself is unchanged: its input common mode sits too near vcc while the bias comes up (outbuf_powerup_saturation).
 
+Power-up at the fine step to 1 us
+   Every held power-up ran its whole 1 us at the 0.1 ns step, so that the bias could settle (495 to 734 ns), and a run of the four blocks' power-ups took 50 s of CPU for the loop bench's ring deck, 36 s for its settling deck and 141 s for the analog top at tt. Only the first tens of ns need the fine step (the stops at coarser steps came at 2.55 to 48 ns). The power-up now runs its ramp and first 100 ns at 0.1 ns, writes its state, and restarts from it, held as before and with the sources at their full values, for the rest at 1 ns. The same three decks took 18, 9 and 60 s, and their held states agree with the old ones within 0.01 mV at every node (work folder of that comparison, runs of the .ci/run decks of 7e283e6 at tt).
+
+Late and early runs one ring drift from the probe
+   The late and early runs on the top moved vi by the ring-alone slope from the probe's vi to the target's frequency, and expected their feedback edges at the probe's times scaled by the frequency ratio from t = 0. The ring still settles for about 60 ns after the restart, so the scaling was wrong by 9.9 ps at ss (1811 ppm correction) and 2.1 ps at ff, and the start check voided their rows (.ci/run of 7e283e6). The runs now keep the probe's vi, so their edges before the release repeat the probe's, and their reference runs at the probe's measured feedback period, so the loop is released in frequency lock; the reference then stands off 125 MHz by the probe's offset (465 ppm at tt).
+
+Settling run's static phase against the time step
+   The settling run at N = 30, tt, repeated with the largest step at 25, 50, 100 and 200 ps, read a static phase of 6.46, 4.00, 6.68 and 7.36 ps, and took 494, 338, 276 and 255 s of CPU. The figure moves by about 2.5 ps with the step and not in one direction, so a static phase from one settling run carries that much numerical scatter; the bench keeps 50 ps. A settling run split in two at 1.3 us, the second part restarted from the first's end state, ended at 3.997 ps against 3.998 ps in one piece.
+
+Ring frequency against the time step
+   The top's probe at tt with its largest step at 8 ps in place of 4 ps ran 2360 ppm slower (3.867609 against 3.876761 GHz) and took 386 s of CPU against 648 s. Trapezoidal integration slows an oscillator by about (omega h)^2/12, which gives 790 ppm at 4 ps and 3170 ppm at 8 ps for this ring, so the benches' ring frequencies at 4 and 5 ps read about 0.08 and 0.12% under the converged ring. The loop's figures take the ring from the same runs and do not see it; the range rows, whose margins are 2.6 to 2.7%, do (ring_frequency_step).
+
+Settling runs rerun from the start
+   A settling run whose tail had not fallen under 1 ps was run again from the power-up 1.5 us longer: at ss in .ci/run of 7e283e6 three of the seven (N = 26, 29 and 30) ran 2.6 and then 4.1 us, about 45 minutes of CPU. A settling run now ends three quarters into a reference period, where the reference is low and the PFD and pumps idle, writes its end state, and goes on from it in parts of 0.8 us. Split at 1.3 us at tt, N = 30, it ended at 3.997 ps against 3.998 ps in one run. The other N start 0.1 ns from lock and run 1.6 us first, since only their static phase is read; at ff two of six needed one part more.
+
+Late and early runs repeated the probe's first 60 ns
+   Each late and early run restarted from the held power-up and ran the ring's 60 ns of settling again before its release, 149 ns in all, about 19 minutes of CPU each at tt. They now go on from the probe's end state at 105 ns, where the reference is low, and run about 100 ns. A run of the top at tt restarted from its own end state at 64 ns kept the ring's crossings within 0.13 ps and the feedback edges within 0.09 ps of one run through, and the late and early runs so made read a lock error of 21.7 ps, count error 0, correction 64.5% and 20.22 mW against 22.08 ps, 0, 64.7% and 20.21 mW from the held power-up (schematic, tt, N = 31; work folder of that run).
+
 Work not in this tree
 ---------------------
 

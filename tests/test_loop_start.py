@@ -195,3 +195,59 @@ def test_band_search_keeps_the_nearer_bracketing_band():
     assert loop_bench.search_band(frequency, 3.2e9) == 1
     assert loop_bench.search_band(frequency, 2.5e9) == 0
     assert loop_bench.search_band(frequency, 6e9) == 7
+
+
+# runs that go on from another run's end state
+
+def test_a_part_ends_three_quarters_into_a_reference_period():
+    starts, _ = loop_bench.reference_starts(3e-6)
+    end = loop_bench.quiet_end(starts, 1.6e-6)
+    index = np.searchsorted(starts, end) - 1
+    assert end - starts[index] == pytest.approx(0.75 * PERIOD)
+    assert 1.6e-6 - PERIOD <= end <= 1.6e-6
+
+
+def test_expected_edges_go_on_at_the_probe_feedback_period():
+    preset = dict(fb=np.array([50e-9, 58.001e-9, 66.002e-9]), period=8.001e-9)
+    fb = loop_bench.expected_edges(preset, count=3)
+    assert np.allclose(fb[3:], 66.002e-9 + 8.001e-9 * np.arange(1, 4))
+
+
+def test_the_pair_is_released_after_its_own_first_feedback_edge():
+    fb = 2.5e-9 + 8e-9 * np.arange(20)       # edges at 2.5, 10.5, ... ns
+    start, settled = 105e-9, -6e-12
+    first, plans = loop_bench.release_plan(fb, start + 2e-9, start, 8e-9, 150e-12, settled,
+                                           (15e-12, -15e-12))
+    assert fb[first - 1] >= start + 2e-9 > fb[first - 2]
+    for (aligned, ref_delay), offset in zip(plans, (15e-12, -15e-12)):
+        assert aligned == pytest.approx(fb[first] - settled - offset)
+        assert 1e-9 <= ref_delay < 9e-9
+        # the source's edges, from the run's start, put one at the PFD at aligned
+        cycles = (aligned - start - ref_delay - 150e-12 - 62.5e-12) / 8e-9
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_a_release_with_no_edge_left_fails():
+    with pytest.raises(loop_bench.StartError, match="no feedback edge"):
+        loop_bench.release_plan(np.array([1e-9, 9e-9]), 20e-9, 20e-9, 8e-9, 0.0, 0.0, (0.0,))
+
+
+def test_a_run_that_goes_on_has_no_preset_and_every_run_writes_its_end(monkeypatch, tmp_path):
+    probe, _ = top_decks(monkeypatch, tmp_path)
+    going_on = loop_bench.top_deck(4, 0.60, 1e-9, 3e-9, 90e-9, "late", period=8.004e-9,
+                                   preset=False)
+    assert ".ic v(xtop.vi)" in probe and "\n.ic " not in going_on
+    assert "wrnodev end.ic" in probe and "wrnodev end.ic" in going_on
+    assert "8.004000e-09)" in going_on
+
+
+def test_a_settling_part_that_goes_on_runs_the_pfd_without_presets(monkeypatch, tmp_path):
+    top_decks(monkeypatch, tmp_path)
+    oscillator = dict(f0=3.6e9, f1=6e13, f2=8e17, i0=5e-5)
+    starts = np.array([6e-9, 14e-9])
+    first = loop_bench.settle_deck(30, oscillator, 0.64, starts, 20e-9, "settle")
+    going_on = loop_bench.settle_deck(30, oscillator, 0.64, starts, 20e-9, "settle", first=False)
+    assert ".ic v(vi)" in first and ".ic v(xoscillator.x)" in first
+    assert "\n.ic " not in going_on
+    assert "vhold_src hold_src 0 pwl(" in first and "vhold_src hold_src 0 0\n" in going_on
+    assert "wrnodev end.ic" in going_on

@@ -439,6 +439,12 @@ POWERUP_STOP = 1e-6
 # in CI, and the model fit's divider deck at ss at 2.55 ns, inside the ramp; at 0.1 ns both
 # ran through (1.1 and 2.0 minutes of CPU).
 POWERUP_STEP = 0.1e-9
+# After the ramp's first 100 ns every tail is up and only the bias's slow settling is left
+# (495, 472 and 734 ns at tt, ss and ff), so the power-up restarts there from its own state,
+# with the hold kept and the sources at their full values, at a 1 ns step: the whole 1 us at
+# 0.1 ns took most of a power-up's time.
+POWERUP_FINE_STOP = 100e-9
+POWERUP_COARSE_STEP = 1e-9
 HOLD_VOLTAGE = 0.3
 BIAS_TOLERANCE = 1e-3
 
@@ -479,17 +485,20 @@ def _logical(text):
     return lines
 
 
-def powerup_deck(deck_text, holds, stop=POWERUP_STOP, state="held.ic"):
+def powerup_deck(deck_text, holds, stop=POWERUP_STOP, state="held.ic", ramp=True,
+                 step=POWERUP_STEP):
     """The power-up of a restart deck: its sources ramped to their t = 0 values, holds added.
 
     holds is a list of (node, node): a floating HOLD_VOLTAGE across each pair. The deck's own
-    .ic lines are left to the restart, which sets them after the power-up.
+    .ic lines are left to the restart, which sets them after the power-up. Without ramp the
+    sources stand at their t = 0 values and the run has no uic: the power-up's second part,
+    restarted from the state of its first.
     """
     if ".control" not in deck_text:
         raise NgspiceError("held power-up: the deck has no .control block")
     netlist = deck_text[:deck_text.index(".control")]
     lines = []
-    ramp = f"min(time/{SUPPLY_RAMP:g},1)"
+    rise = f"*min(time/{SUPPLY_RAMP:g},1)" if ramp else ""
     for number, line in enumerate(_logical(netlist)):
         source = SOURCE.match(line) if number else None
         behavioural = BEHAVIOURAL.match(line) if number else None
@@ -497,9 +506,10 @@ def powerup_deck(deck_text, holds, stop=POWERUP_STOP, state="held.ic"):
             continue
         if source and not line.startswith("."):
             name, plus, minus, spec = source.groups()
-            line = f"{name} {plus} {minus} {ramped(_first_value(spec))}"
+            value = _first_value(spec)
+            line = f"{name} {plus} {minus} {ramped(value) if ramp else value}"
         elif behavioural:
-            line = behavioural.group(1) + f"({TIME.sub('0', behavioural.group(2))})*{ramp}"
+            line = behavioural.group(1) + f"({TIME.sub('0', behavioural.group(2))}){rise}"
         elif FUNCTION.match(line):
             line = TIME.sub("0", line)
         lines.append(line)
@@ -509,7 +519,7 @@ def powerup_deck(deck_text, holds, stop=POWERUP_STOP, state="held.ic"):
     # corrector's npn13G2 into NaN near 210 ns.
     lines.append(".option method=gear")
     return ("\n".join(lines) + "\n.control\nset num_threads=1\n"
-            f"tran {POWERUP_STEP:g} {stop:g} 0 {POWERUP_STEP:g} uic\n"
+            f"tran {step:g} {stop:g} 0 {step:g}{' uic' if ramp else ''}\n"
             f"wrnodev {state}\n.endc\n.end\n")
 
 
@@ -538,9 +548,21 @@ def read_state(path):
 
 
 def power_up(deck_text, folder, holds, stop=POWERUP_STOP, guard_seconds=600):
-    """Run the held power-up of a restart deck in folder; returns its node voltages."""
+    """Run the held power-up of a restart deck in folder; returns its node voltages.
+
+    The ramp and the first POWERUP_FINE_STOP run at POWERUP_STEP; the rest restarts from that
+    state, held as before, at POWERUP_COARSE_STEP.
+    """
     folder = Path(folder)
-    run(powerup_deck(deck_text, holds, stop), folder, "powerup", guard_seconds)
+    if stop <= POWERUP_FINE_STOP:
+        run(powerup_deck(deck_text, holds, stop), folder, "powerup", guard_seconds)
+        return read_state(folder / "held.ic")
+    run(powerup_deck(deck_text, holds, POWERUP_FINE_STOP, "ramped.ic"), folder, "powerup",
+        guard_seconds)
+    ramped_state = read_state(folder / "ramped.ic")
+    rest = powerup_deck(deck_text, holds, stop - POWERUP_FINE_STOP, ramp=False,
+                        step=POWERUP_COARSE_STEP)
+    run(restart_deck(rest, ramped_state), folder, "powerup_rest", guard_seconds)
     return read_state(folder / "held.ic")
 
 

@@ -54,11 +54,11 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 
 At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -9.51, -0.53, -10.76, -1.90, +4.00, -6.63, +0.23; ss -4.88, -28.93, -8.65, -37.16, -13.87, -5.15, -37.75; ff not reached, -7.12, +1.96, +6.21, +14.95, +5.84, +15.23. The worst at ss come with vi near 0.43 V, where the integral pump's zero-charge point moves (pump_static_phase_vi).
 
-The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. Both restart from the probe's held power-up, so the divider starts from one state, hold the PFD until the ring has settled, and release it with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held, runs until the ring has settled with four feedback periods after it (105 ns, or 32 ns more from its own end state), writes its end state and runs on 20 ns past it. The late and early runs go on from that state, so the divider and the ring are where the probe left them, keep the probe's vi, run their reference at the probe's feedback period so that the loop is released in frequency lock, and release the PFD with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's own edge there and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, each pump's reference has a start-up device, and the corrector's comparator clock is gated by enable in the top.
 
-Every bench deck with the ring, a CML latch or the bias block starts from a held power-up: a 3 ns supply ramp under uic and gear at a 0.1 ns step with the ring held still by a floating 0.3 V source across o2p and o2n, written out with wrnodev at 1 us, then a restart without uic from those values, which checks its bias nodes and its own settling before its first figure (txclock/ngspice.py). No bench asks ngspice for an operating point from a cold guess, and the shunted and held starts, aid lists and start kicks are gone. Every row not met and every part not built is listed in `signoff/pending` with its reason.
+Every bench deck with the ring, a CML latch or the bias block starts from a held power-up: a 3 ns supply ramp under uic and gear at a 0.1 ns step with the ring held still by a floating 0.3 V source across o2p and o2n, run to 100 ns, then restarted from its own state, held as before, at a 1 ns step and written out with wrnodev at 1 us, then a restart without uic from those values, which checks its bias nodes and its own settling before its first figure (txclock/ngspice.py). No bench asks ngspice for an operating point from a cold guess, and the shunted and held starts, aid lists and start kicks are gone. Every row not met and every part not built is listed in `signoff/pending` with its reason.
 
 The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the IP disabled for 21 reference cycles and then out to the end of the bias wait, with nothing held. Its results for this tree at tt and ss, and at ff to 337 ns, are in doc/powerup.rst.
 
