@@ -207,8 +207,8 @@ The tree after the converter, window and bias repairs was read again with runs o
    * - N3
      - A late or early run came out one input phase from the probe and still passed its rows.
      - voids the top's rows
-     - One power-up for the probe and both runs, so the divider starts from one state, and a start check (last feedback edge within 2 ps of the probe's, first common error within 5 ps of the settled phase).
-     - tests/test_loop_start.py, with the pair recorded at tt in .ci/run of 7e283e6 and the same pair one input phase off. In that run the check voided the pair at ss (edges 9.9 ps off) and ff (2.1 ps off), where the runs' expected edges come from the probe scaled by the frequency correction (txclock:spec:lock_corners).
+     - Both runs go on from the probe's end state, so the divider and the ring are where the probe left them, with the probe's vi and their reference at the probe's feedback period, and a start check (last feedback edge within 2 ps of the probe's own edge there, from the probe's 20 ns past its end state; first common error within 5 ps of the settled phase). Before, the runs restarted from the probe's power-up with vi moved by the frequency correction, and their edges, expected at the probe's scaled by it, lay 9.9 ps off at ss and 2.1 ps at ff in .ci/run of 7e283e6.
+     - tests/test_loop_start.py, with the pair recorded at tt in .ci/run of 7e283e6 and the same pair one input phase off, and the release plan and the decks that go on from an end state.
    * - N4
      - model_agreement passed loop gains of 0.6 to 1.45 times and an integral pump of 2 times.
      - voids model_agreement
