@@ -38,7 +38,10 @@ OTHER_START_ERROR = 0.1e-9       # settling runs at the other N, for their stati
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
 SETTLE_TIME = 2.6e-6
-OTHER_SETTLE_TIME = 1.6e-6
+# A first part of 1.6 us at the other N read -18.76 ps at ss, N = 30, with 0.84 ps of fitted
+# tail left, where a run of 4.1 us read -13.79 ps: the tail fit misjudges a short record's slow
+# drift, so every N runs 2.6 us before its tail is judged.
+OTHER_SETTLE_TIME = 2.6e-6
 STEP_SETTLE_TIME = 2.6e-6
 SETTLE_EXTENSIONS = 3
 EXTENSION = 0.8e-6
@@ -1041,7 +1044,7 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     # The loop bench is the longest chain of a sign-off run, so its runs take shared run slots
     # first (txclock.ngspice.run_slot).
-    ngspice.SLOT_PRIORITY = True
+    ngspice.SLOT_PRIORITY = 2
     target = DIVIDE * FREF
     divides = (DIVIDE,) if LONG else DIVIDES
     note(f"N = {DIVIDE} (P = {P}, S = {S}), target {target / 1e9:.4f} GHz; settling runs at N = "

@@ -154,6 +154,10 @@ def main():
         raise SystemExit("model bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
                          "(run it through signoff sim or signoff run)")
     WORK.mkdir(parents=True, exist_ok=True)
+    # The fit and the jitter estimate run one after the other, so the model bench's runs take
+    # shared run slots after the loop bench's and before the other benches'
+    # (txclock.ngspice.run_slot).
+    ngspice.SLOT_PRIORITY = 1
 
     started = time.time()
     report = {}

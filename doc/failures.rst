@@ -580,7 +580,7 @@ Ring frequency against the time step
    The top's probe at tt with its largest step at 8 ps in place of 4 ps ran 2360 ppm slower (3.867609 against 3.876761 GHz) and took 386 s of CPU against 648 s. Trapezoidal integration slows an oscillator by about (omega h)^2/12, which gives 790 ppm at 4 ps and 3170 ppm at 8 ps for this ring, so the benches' ring frequencies at 4 and 5 ps read about 0.08 and 0.12% under the converged ring. The loop's figures take the ring from the same runs and do not see it; the range rows, whose margins are 2.6 to 2.7%, do (ring_frequency_step).
 
 Settling runs rerun from the start
-   A settling run whose tail had not fallen under 1 ps was run again from the power-up 1.5 us longer: at ss in .ci/run of 7e283e6 three of the seven (N = 26, 29 and 30) ran 2.6 and then 4.1 us, about 45 minutes of CPU. A settling run now ends three quarters into a reference period, where the reference is low and the PFD and pumps idle, writes its end state, and goes on from it in parts of 0.8 us. Split at 1.3 us at tt, N = 30, it ended at 3.997 ps against 3.998 ps in one run. The other N start 0.1 ns from lock and run 1.6 us first, since only their static phase is read; at ff two of six needed one part more.
+   A settling run whose tail had not fallen under 1 ps was run again from the power-up 1.5 us longer: at ss in .ci/run of 7e283e6 three of the seven (N = 26, 29 and 30) ran 2.6 and then 4.1 us, about 45 minutes of CPU. A settling run now ends three quarters into a reference period, where the reference is low and the PFD and pumps idle, writes its end state, and goes on from it in parts of 0.8 us. Split at 1.3 us at tt, N = 30, it ended at 3.997 ps against 3.998 ps in one run. The other N start 0.1 ns from lock. Run for 1.6 us first, ss N = 30 read -18.76 ps with 0.84 ps of fitted tail left and was taken as settled, where the earlier run of 4.1 us had read -13.79 ps (.ci/run of ec87d35): the two-exponential tail fit misjudges a slow drift in a short record. Every N again runs 2.6 us before its tail is judged, and then goes on in parts.
 
 Late and early runs repeated the probe's first 60 ns
    Each late and early run restarted from the held power-up and ran the ring's 60 ns of settling again before its release, 149 ns in all, about 19 minutes of CPU each at tt. They now go on from the probe's end state at 105 ns, where the reference is low, and run about 100 ns. A run of the top at tt restarted from its own end state at 64 ns kept the ring's crossings within 0.13 ps and the feedback edges within 0.09 ps of one run through, and the late and early runs so made read a lock error of 21.7 ps, count error 0, correction 64.5% and 20.22 mW against 22.08 ps, 0, 64.7% and 20.21 mW from the held power-up (schematic, tt, N = 31; work folder of that run).

@@ -156,17 +156,23 @@ def test_window_bias_moved_fails_on_an_empty_window_and_a_move():
 
 # run slots shared by benches side by side
 
-def test_a_priority_waiter_holds_back_the_other_benches(tmp_path, monkeypatch):
+def test_a_priority_waiter_holds_back_the_benches_below_it(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE_SLOTS", str(tmp_path))
     (tmp_path / "count").write_text("1")
     monkeypatch.setattr(ngspice, "SLOT_TRIES", 3)
     monkeypatch.setattr(ngspice.time, "sleep", lambda seconds: None)
-    (tmp_path / f"wait_{os.getpid()}_1").touch()
+    (tmp_path / f"wait_1_{os.getpid()}_1").touch()
     with pytest.raises(ngspice.NgspiceError, match="no free run slot"):
         ngspice.run_slot()
-    monkeypatch.setattr(ngspice, "SLOT_PRIORITY", True)
+    monkeypatch.setattr(ngspice, "SLOT_PRIORITY", 1)
     with ngspice.run_slot():
-        assert not list(tmp_path.glob(f"wait_{os.getpid()}_{threading.get_ident()}"))
+        assert not list(tmp_path.glob(f"wait_1_{os.getpid()}_{threading.get_ident()}"))
+    (tmp_path / f"wait_2_{os.getpid()}_1").touch()
+    with pytest.raises(ngspice.NgspiceError, match="no free run slot"):
+        ngspice.run_slot()
+    monkeypatch.setattr(ngspice, "SLOT_PRIORITY", 2)
+    with ngspice.run_slot():
+        pass
 
 
 def test_a_dead_priority_waiter_is_cleared(tmp_path, monkeypatch):
@@ -175,10 +181,10 @@ def test_a_dead_priority_waiter_is_cleared(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice.time, "sleep", lambda seconds: None)
     dead = subprocess.Popen(["true"])
     dead.wait()
-    (tmp_path / f"wait_{dead.pid}_1").touch()
+    (tmp_path / f"wait_2_{dead.pid}_1").touch()
     with ngspice.run_slot():
         pass
-    assert not (tmp_path / f"wait_{dead.pid}_1").exists()
+    assert not (tmp_path / f"wait_2_{dead.pid}_1").exists()
 
 
 def test_the_filter_preset_names_the_capacitors_inner_nodes():

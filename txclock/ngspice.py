@@ -228,9 +228,10 @@ def _tail(text, count=20):
 
 SLOT_TRIES = 20000
 
-# A bench on the critical path of a whole sign-off run (the loop bench) sets this, and then
-# takes a free slot before any bench that does not.
-SLOT_PRIORITY = False
+# A bench on the critical path of a whole sign-off run sets this to its level, and then takes
+# a free slot before any bench of a lower level: the loop bench 2, the model bench 1, whose
+# fit and jitter estimate run one after the other, and every other bench 0.
+SLOT_PRIORITY = 0
 
 
 def _live(pid):
@@ -243,17 +244,22 @@ def _live(pid):
     return True
 
 
-def _priority_waiting(folder):
-    """Whether a live process with SLOT_PRIORITY is waiting for a slot in folder."""
+def _priority_waiting(folder, level=0):
+    """Whether a live process of a priority above level is waiting for a slot in folder.
+
+    A waiter leaves a marker wait_LEVEL_PID_THREAD.
+    """
     for marker in Path(folder).glob("wait_*"):
         try:
-            pid = int(marker.name.split("_")[1])
-        except (IndexError, ValueError):
+            _, waiting, pid, _ = marker.name.split("_")
+            waiting, pid = int(waiting), int(pid)
+        except ValueError:
             continue
-        if _live(pid):
+        if not _live(pid):
+            with contextlib.suppress(FileNotFoundError):
+                marker.unlink()
+        elif waiting > level:
             return True
-        with contextlib.suppress(FileNotFoundError):
-            marker.unlink()
     return False
 
 
@@ -261,21 +267,23 @@ def run_slot():
     """A run slot shared by every process that names the same NGSPICE_SLOTS folder.
 
     Benches of several corners started side by side then share a fixed number of ngspice runs,
-    the number in the folder's file count (3 without it). While a process with SLOT_PRIORITY
-    waits, the others take no slot. A run that finds no slot after SLOT_TRIES tries fails.
+    the number in the folder's file count (3 without it). While a process of a higher
+    SLOT_PRIORITY waits, the others take no slot. A run that finds no slot after SLOT_TRIES
+    tries fails.
     """
     folder = os.environ.get("NGSPICE_SLOTS")
     if not folder:
         return contextlib.nullcontext()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    level = int(SLOT_PRIORITY)
     marker = None
-    if SLOT_PRIORITY:
-        marker = folder / f"wait_{os.getpid()}_{threading.get_ident()}"
+    if level > 0:
+        marker = folder / f"wait_{level}_{os.getpid()}_{threading.get_ident()}"
         marker.touch()
     try:
         for _ in range(SLOT_TRIES):
-            if marker is not None or not _priority_waiting(folder):
+            if not _priority_waiting(folder, level):
                 # the count can be changed while the benches run
                 limit = folder / "count"
                 count = int(limit.read_text()) if limit.is_file() else 3

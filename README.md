@@ -101,4 +101,4 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run -j 48` on every configuration in signoff/. Every bench run of the spec check starts at once, and the benches' ngspice runs share eight run slots (`NGSPICE_SLOTS`, one for each core), in which the loop bench's runs go first (txclock/ngspice.py, run_slot).
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending` and runs `signoff run -j 48` on every configuration in signoff/. Every bench run of the spec check starts at once, and the benches' ngspice runs share eight run slots (`NGSPICE_SLOTS`, one for each core), in which the loop bench's runs go first and the model bench's next (txclock/ngspice.py, run_slot).
