@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-This datasheet has not been brought up to the held-start benches: its figures and its account of how the benches start (operating points, shunts at ss) describe the earlier benches, and the figures of the held-start benches are in the README's Results (``.ci/run`` of commit 7e283e6). Every figure in this table is from the ``signoff run`` of CI on a clean clone of commit 95104e8, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic, and the cells that name another run. The osc bench measures each point after the ring and its bias have settled. Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit f6bf085 with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ This datasheet has not been brought up to the held-start benches: its figures an
      - at most 3.25
      - 2.566
      - 2.093
-     - 3.166
+     - 3.165
      - osc bench, schematic, settled
    * - highest frequency, band 7 at vi = 0.80 V (GHz)
      - at least 4.0
@@ -33,57 +33,51 @@ This datasheet has not been brought up to the held-start benches: its figures an
      - osc bench, schematic, settled
    * - smallest overlap of neighbouring bands (%)
      - at least 20
-     - 73.4
-     - 59.3
-     - 79.1
+     - 73.5
+     - 59.5
+     - 79.2
      - osc bench, schematic
    * - supply pushing, band 3, vcc within 25 mV (%/V)
      - at most 1.75 (own row)
-     - 25.4
+     - 25.3
      - 21.9
      - 29.3
      - osc bench, schematic
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
-     - 49.56 to 50.44
-     - 49.28 to 50.72
-     - 49.56 to 50.44
+     - 49.66 to 50.34
+     - 49.27 to 50.73
+     - 49.52 to 50.48
      - dcc bench, schematic, mismatch
    * - duty before trim, 5 samples (%)
      - reported
-     - 48.63 to 51.37
-     - 46.81 to 53.19
-     - 48.88 to 51.12
-     - dcc bench, schematic, mismatch
-   * - duty at trim codes 0 and 63, 5 samples (%)
-     - reported
-     - 40.0 to 43.3, 56.1 to 59.2
-     - 34.2 to 39.3, 57.9 to 64.0
-     - 43.3 to 45.4, 55.0 to 57.2
+     - 48.53 to 51.47
+     - 47.24 to 52.76
+     - 48.47 to 51.53
      - dcc bench, schematic, mismatch
    * - reference spur, 5 samples (dBc)
      - at most -35
-     - -76.6 to -68.7
-     - -76.3 to -73.5
-     - -71.3 to -63.9
+     - -76.6 to -69.9
+     - -76.7 to -74.0
+     - -71.5 to -64.9
      - pump bench, schematic, mismatch
    * - integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms)
      - at most 6 (4.5 stretch)
-     - 39.12
-     - 43.18
-     - 32.37
+     - 39.00
+     - 40.84
+     - 32.72
      - model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
-     - 2.87 to 2.97
-     - 2.43 to 2.57
+     - 2.87 to 2.98
+     - 2.42 to 2.58
      - 3.05 to 3.13
      - model bench, model fitted to the schematic
    * - phase margin, N = 26 to 32 (deg)
      - at least 55
-     - 58.3
-     - 58.9
-     - 57.3
+     - 58.3 to 58.6
+     - 58.9 to 59.6
+     - 57.3 to 59.0
      - model bench, model fitted to the schematic
    * - lock flag after reset, N = 26 to 32 (us)
      - at most 10
@@ -93,46 +87,52 @@ This datasheet has not been brought up to the held-start benches: its figures an
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 19.8
-     - 17.6
-     - 19.0
-     - loop bench, signoff sim of 308f855, late and early runs on the analog top
+     - 21.53
+     - 20.78
+     - 19.89
+     - loop bench, late and early runs on the analog top, N = 31
    * - ring cycles over ten feedback periods, less 10 N
      - 0
      - 0
      - 0
      - 0
-     - loop bench, signoff sim of 308f855, late and early runs on the analog top
+     - loop bench, late and early runs on the analog top, N = 31
    * - share of the start error removed (%)
      - at least 25
      - 64.6
-     - 52.7
-     - 73.9
-     - loop bench, signoff sim of 308f855, late and early runs on the analog top
-   * - static phase error at the PFD (ps)
+     - 52.6
+     - 74.1
+     - loop bench, late and early runs on the analog top, N = 31
+   * - static phase error at the PFD, worst N of 26 to 32 (ps)
      - at most 25
-     - 10.16
-     - 18.33
-     - 4.81
-     - loop bench, signoff sim of 308f855, late and early runs on the analog top
+     - 10.80 (N = 28)
+     - 36.59 (N = 32)
+     - 15.23 at N = 32 of 27 to 32; N = 26 not reached
+     - loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted)
    * - both supplies in lock (mW)
      - at most 35 at tt
-     - 20.3
-     - 16.7
-     - 24.5
-     - loop bench, signoff sim of 308f855, late and early runs on the analog top
-   * - model against the settling run (1 ns step) and the top (15 ps late and early), worse of the two (% of the step)
+     - 20.23
+     - 16.69
+     - 24.48
+     - loop bench, late and early runs on the analog top, N = 31
+   * - model against the settling run (1 ns phase step, +0.1% frequency step) and the top (15 ps late and early), worst feature (%)
      - at most 20
-     - 3.46
-     - 3.00
-     - 4.25
-     - loop bench, signoff sim of 308f855, model fitted at the corner against the top and the settling run
+     - 16.7
+     - 13.8
+     - 64.8
+     - loop bench, model fitted at the corner
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0
      - 0
      - 0
      - codes bench, schematic
+   * - highest vcm_ref over the power-up cases (V)
+     - at most 1.32 (own row)
+     - 0.909
+     - 0.734
+     - 1.057
+     - bias bench, schematic
    * - logic bench: failed checks, cases, unknown outputs after reset
      - 0, at least 6, 0
      - failures 0, cases 27, unknown_outputs 0
@@ -140,7 +140,7 @@ This datasheet has not been brought up to the held-start benches: its figures an
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The duty rows come from the dcc bench in that CI run. At ss the bench's ring deck takes a held start in every sample, in which every node starts from the operating points of reduced decks of the same corner and sample, and with it all five samples ran. The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its duty after trim reaches 50.72% at ss.
+The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its own duty after trim reaches further than the corrector's (outbuf_offset). At ff, N = 26 (3.25 GHz) is not reached by band 0 of the top's ring, so the static phase there has no figure (top_range_ff).
 
 Random jitter is far over its limit, and Random jitter below gives it by source. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -181,12 +181,12 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
      - 1049
      - 8.392
 
-The model bench measures 8.408 us at every N at tt and ss (model fitted at the corner, RTL in Icarus through cocotb), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
+The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit f6bf085), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
 
 Random jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the CI run of commit 58016ef (schematic), and ``signoff sim signoff/txclock.toml model`` gives the same figures at each corner.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the ``.ci/run`` of commit f6bf085 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -196,39 +196,39 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - ss
      - ff
    * - Total
-     - 39.12
-     - 43.18
-     - 32.37
+     - 39.00
+     - 40.84
+     - 32.72
    * - Ring
-     - 8.12
-     - 10.61
-     - 7.26
+     - 8.54
+     - 11.20
+     - 7.29
    * - V-to-I converter
-     - 23.58
-     - 24.93
-     - 20.01
+     - 23.44
+     - 23.41
+     - 20.24
    * - Bias (ibias_vtoi)
-     - 29.96
-     - 33.39
-     - 24.25
+     - 29.97
+     - 31.54
+     - 24.64
    * - Loop filter resistor
      - 0.50
-     - 0.55
-     - 0.42
+     - 0.52
+     - 0.43
    * - Integral pump
-     - 0.22
-     - 0.25
-     - 0.19
+     - 0.21
+     - 0.23
+     - 0.20
    * - Proportional pump
      - 0.30
-     - 0.35
+     - 0.33
      - 0.24
    * - Reference buffer
      - 0.04
      - 0.05
      - 0.04
 
-The estimate is far over the 6 ps limit at every corner, and worst at ss. The ring's frequency follows its tail current almost one to one, and the whole tail carries the converter's and the bias's mirror noise. The ring's own devices alone give 8.1 ps at tt and 10.6 ps at ss, over the limit as well, so the ring needs more charge swing too. The opened ring's .noise takes its operating point from a power-up of the same deck from zero supplies, because from a cold guess Newton ran the npn13G2 thermal nodes into NaN at ff (Design failures, No operating point at some ring bias points).
+The estimate is far over the 6 ps limit at every corner, and worst at ss. The ring's frequency follows its tail current almost one to one, and the whole tail carries the converter's and the bias's mirror noise. The ring's own devices alone give 8.5 ps at tt and 11.2 ps at ss, over the limit as well, so the ring needs more charge swing too. The opened ring's .noise takes its operating point from a power-up of the same deck from zero supplies, because from a cold guess Newton ran the npn13G2 thermal nodes into NaN at ff (Design failures, No operating point at some ring bias points).
 
 .. image:: img/phase_noise_ss.png
 
@@ -237,7 +237,7 @@ Supply pushing
 
 A ripple of amplitude Vr at frequency fm on vcc moves the ring by K f0 Vr, where K is the pushing in %/V. Above the loop's bandwidth the loop leaves it alone, and it appears as sidebands of 20 log(K f0 Vr / 2 fm) about the carrier. For a 10 mV ripple at 125 MHz on a 4.0 GHz carrier to stay under -45 dBc, 10 dB inside the specification's -35 dBc spur limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter. For a 1 mV tone at 2 MHz, the loop's corner at the lowest bandwidth the specification allows, to add under 1 ps, K must be at most 1.78 %/V. We take 1.75 %/V as the project's own row (supply_pushing).
 
-The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring in this tree pushes by 25.8 %/V at tt, 22.4 %/V at ss and 29.4 %/V at ff (schematic, settled), and its frequency falls as vcc rises. Its clamp level comes from an rppd divider at 0.889 of vcc, while its high level sits one Vbe under vcc, so the clamped swing grows by about 0.11 V per volt of vcc. The figure is 13 to 17 times the limit (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
+The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring in this tree pushes by 25.3 %/V at tt, 21.9 %/V at ss and 29.3 %/V at ff (schematic, settled, ``.ci/run`` of commit f6bf085), and its frequency falls as vcc rises. Its clamp level comes from an rppd divider at 0.889 of vcc, while its high level sits one Vbe under vcc, so the clamped swing grows by about 0.11 V per volt of vcc. The figure is 13 to 17 times the limit (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
 
 Logic
 -----

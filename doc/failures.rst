@@ -585,6 +585,9 @@ Settling runs rerun from the start
 Late and early runs repeated the probe's first 60 ns
    Each late and early run restarted from the held power-up and ran the ring's 60 ns of settling again before its release, 149 ns in all, about 19 minutes of CPU each at tt. They now go on from the probe's end state at 105 ns, where the reference is low, and run about 100 ns. A run of the top at tt restarted from its own end state at 64 ns kept the ring's crossings within 0.13 ps and the feedback edges within 0.09 ps of one run through, and the late and early runs so made read a lock error of 21.7 ps, count error 0, correction 64.5% and 20.22 mW against 22.08 ps, 0, 64.7% and 20.21 mW from the held power-up (schematic, tt, N = 31; work folder of that run).
 
+Model bench last in the run slots
+   In the ``.ci/run`` of ec87d35 (stopped after its spec check) the loop bench's runs took the shared run slots first and every other bench's came after them, so the model benches' first runs ended only 38 to 43 minutes into the run, and their fits and jitter estimates, one after the other, ended at 70 to 73 minutes, the last ones with half the cores idle; the spec check took 73 minutes. The slots now take a level: the loop bench's runs first, the model bench's next and the others' last (txclock/ngspice.py, run_slot).
+
 Work not in this tree
 ---------------------
 

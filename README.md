@@ -25,7 +25,7 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7e283e6 with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic. The commits after 7e283e6 change the model fit's divider deck (output buffer as its input capacitance; it stopped that deck's power-up at ff in 7e283e6) and the jitter estimate's parallel runs, and have not been through a whole run here; the model bench at ff ran on them by `signoff sim`.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit f6bf085 with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic. The osc, dcc, pump, model and codes figures are the same to the last printed digit as in the run of 7e283e6, before the power-up's second part at 1 ns and the loop bench's runs that go on from an end state.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -37,22 +37,22 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.66 to 50.34 | 49.27 to 50.73 | 49.52 to 50.48 | dcc bench; missed at ss, gates nothing |
 | duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.53 to 51.47 | 47.24 to 52.76 | 48.47 to 51.53 | dcc bench, schematic, mismatch |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -69.9 | -76.7 to -74.0 | -71.5 to -64.9 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.00 | 40.84 | 32.72 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet; ff from `signoff sim` of the commit that repaired the fit's divider deck, which stopped at ff in 7e283e6 |
-| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.98 | 2.42 to 2.58 | 3.05 to 3.13 | model bench, model fitted to the schematic; ff as for jitter |
-| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 to 58.6 | 58.9 to 59.6 | 57.3 to 59.0 | model bench, model fitted to the schematic; ff as for jitter |
-| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus; ff as for jitter |
-| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 22.08 | void | void | loop bench, late and early runs on the analog top at N = 31; at ss and ff the start check voids the runs (txclock:spec:lock_corners in `signoff/pending`) |
-| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | void | void | loop bench, as above |
-| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.7 | void | void | loop bench, as above |
-| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 10.76 (N = 28) | 37.75 (N = 32) | 15.23 at N = 32 of 27 to 32; N = 26 not reached | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
-| power | both supplies in lock (mW) | at most 35 at tt | 20.21 | 16.68 | 24.47 | loop bench, late and early runs on the analog top, schematic; ss and ff from the log of runs that the start check voided, not judged |
-| model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 16.6 | void | void | loop bench, model fitted at the corner; at ss the settling comparisons read 15.7% and the top's is void |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.00 | 40.84 | 32.72 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.87 to 2.98 | 2.42 to 2.58 | 3.05 to 3.13 | model bench, model fitted to the schematic |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 to 58.6 | 58.9 to 59.6 | 57.3 to 59.0 | model bench, model fitted to the schematic |
+| lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
+| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 21.53 | 20.78 | 19.89 | loop bench, late and early runs on the analog top at N = 31 |
+| lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, as above |
+| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 64.6 | 52.6 | 74.1 | loop bench, as above |
+| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 10.80 (N = 28) | 36.59 (N = 32) | 15.23 at N = 32 of 27 to 32; N = 26 not reached | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
+| power | both supplies in lock (mW) | at most 35 at tt | 20.23 | 16.69 | 24.48 | loop bench, late and early runs on the analog top, schematic |
+| model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 16.7 | 13.8 | 64.8 | loop bench, model fitted at the corner; missed at ff on the frequency step's undershoot (txclock:spec:model_agreement) |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | vcm_ref_peak | highest vcm_ref over the power-up cases (V) | at most 1.32 (own row) | 0.909 | 0.734 | 1.057 | bias bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
 
-At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -9.51, -0.53, -10.76, -1.90, +4.00, -6.63, +0.23; ss -4.88, -28.93, -8.65, -37.16, -13.87, -5.15, -37.75; ff not reached, -7.12, +1.96, +6.21, +14.95, +5.84, +15.23. The worst at ss come with vi near 0.43 V, where the integral pump's zero-charge point moves (pump_static_phase_vi).
+At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -9.51, -0.54, -10.80, -1.89, +3.99, -6.30, +0.24; ss -4.88, -27.70, -8.64, -35.35, -13.83, -5.16, -36.59; ff not reached, -7.11, +1.96, +6.23, +14.90, +6.15, +15.23. The worst at ss come with vi near 0.43 V, where the integral pump's zero-charge point moves (pump_static_phase_vi). A settling run's static phase also moves by about 2.5 ps with the integration step (Design failures, Settling run's static phase against the time step).
 
 The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held, runs until the ring has settled with four feedback periods after it (105 ns, or 32 ns more from its own end state), writes its end state and runs on 20 ns past it. The late and early runs go on from that state, so the divider and the ring are where the probe left them, keep the probe's vi, run their reference at the probe's feedback period so that the loop is released in frequency lock, and release the PFD with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's own edge there and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
@@ -64,7 +64,7 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Wall time
 
-`.ci/run` on a clean clone of commit 7e283e6 with an empty HOME took 111.4 minutes on the 8 cores: `make test` under a minute, the spec check 90.1 minutes and the faults check 20.8, with 809.6 minutes of CPU. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`). Every bench run started at once and waited for one of the eight run slots, the loop bench's first, so each bench's own length is its CPU time rather than its start-to-end time. The loop bench used about half of the CPU. Its stages at tt, from its own log with the other corners beside it: band and fit ring runs 16.3 minutes, probe of 100 ns 11.3 minutes, its own settling run of 5.2 us about 17 minutes, the late and early runs of 149 ns 19.4 and 18.8 minutes, and its model fit 42.6 minutes at one ngspice at a time. Without others beside them, `signoff sim` gave the model bench 17.0 minutes at tt (before the jitter estimate ran its parts side by side) and 16.4 minutes at ff (after), and the osc bench 8.6 minutes at tt. The model bench at ff, which stopped early in that run, adds its fit and jitter estimate in a whole run of the later commits, so such a run is expected near 115 minutes, close to CI's 120-minute limit. Settling runs at the other N started 0.1 ns from lock and run for 1.3 us did not settle (N = 32 at tt left 1.44 ps of tail and needed a rerun of 2.8 us), so they are unchanged.
+`.ci/run` on a clean clone of commit f6bf085 with an empty HOME took 84.5 minutes on the 8 cores: `make test` under a minute, the spec check 70.8 minutes and the faults check 13.3, with 647.2 minutes of CPU; it ended SIGNOFF OPEN, with all three planted faults caught. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`). Every bench run started at once and waited for one of the eight run slots, the loop bench's first, the model bench's next and the others' last, so a bench's own length is set by the slots more than by its CPU. The loop bench's stages at tt, from its own log: band and fit ring runs 12.0 minutes, probe with its tail 17.2 minutes, its own settling run of 5.2 us 29.5 minutes from the end of the fits, the late and early runs of about 100 ns from the probe's end state 10.5 minutes; the loop benches ended 51.2 to 55.7 minutes into the run and the model benches 56.5 to 59.6, and the dcc, pump and osc benches, last in the slots, after them. On 7e283e6 the whole run took 111.4 minutes (spec check 90.1, faults 20.8, 809.6 minutes of CPU). Since then the power-up runs its part after 100 ns at 1 ns (18, 9 and 60 s of CPU in place of 50, 36 and 141 s for the loop bench's ring, settling and top decks at tt), the late and early runs go on from the probe's end state (about 100 ns each in place of 149 ns), and a settling run that has not settled goes on from its end state in place of a rerun from the power-up.
 
 ## Layout of the repository
 
