@@ -7,6 +7,7 @@ import time
 
 import numpy as np
 import pytest
+from pathlib import Path
 
 from txclock import ngspice
 
@@ -55,6 +56,33 @@ def test_powerup_holds_leaves_ic_to_the_restart_and_runs_under_uic():
     assert ".ic v(vi)" not in deck
     assert "tran 1e-10 1e-06 0 1e-10 uic" in deck and "wrnodev held.ic" in deck
     assert ".option method=gear" in deck
+
+
+def test_the_powerups_second_part_holds_full_sources_and_runs_without_uic():
+    deck = ngspice.powerup_deck(RESTART, [("o2p", "o2n")], 0.9e-6, ramp=False,
+                                step=ngspice.POWERUP_COARSE_STEP)
+    lines = netlist(deck).splitlines()
+    assert "vvdd vdd 0 {vdd}" in lines and "iload out 0 50u" in lines
+    step = next(line for line in lines if line.startswith("bstep"))
+    assert "min(time" not in step and "time" not in step.split("=", 1)[1]
+    assert "vheld0 o2p o2n 0.3" in deck and ".ic v(vi)" not in deck
+    assert "tran 1e-09 9e-07 0 1e-09\n" in deck and "wrnodev held.ic" in deck
+
+
+def test_power_up_runs_its_fine_part_then_restarts_the_rest(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name, guard_seconds=None):
+        decks.append((name, text))
+        state = "ramped.ic" if name == "powerup" else "held.ic"
+        (Path(folder) / state).write_text(".ic v(vdd) = 1.2\n.ic v(o2p) = 1.5\n")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    state = ngspice.power_up(RESTART, tmp_path, [("o2p", "o2n")])
+    assert [name for name, _ in decks] == ["powerup", "powerup_rest"]
+    assert "tran 1e-10 1e-07 0 1e-10 uic" in decks[0][1]
+    assert ".ic v(o2p)=1.5" in decks[1][1] and " uic" not in decks[1][1]
+    assert state == {"vdd": 1.2, "o2p": 1.5}
 
 
 def test_powerup_refuses_a_pwl_that_starts_late():
