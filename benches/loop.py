@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txclock import measure, model, ngspice  # noqa: E402
+from txclock import fit, measure, model, ngspice  # noqa: E402
 from txclock.ngspice import code_bits, level  # noqa: E402
 
 FREF = 125e6
@@ -37,15 +37,35 @@ START_ERROR = 1e-9               # settling run at LOOP_N, whose phase step the 
 OTHER_START_ERROR = 0.1e-9       # settling runs at the other N, for their static phase alone
 TRANSISTOR_ERROR = 15e-12        # run on transistors alone
 FREQUENCY_STEP = 1e-3            # reference step of the settling run at LOOP_N
-SETTLE_TIME = 2.6e-6
-# A first part of 1.6 us at the other N read -18.76 ps at ss, N = 30, with 0.84 ps of fitted
-# tail left, where a run of 4.1 us read -13.79 ps: the tail fit misjudges a short record's slow
-# drift, so every N runs 2.6 us before its tail is judged.
-OTHER_SETTLE_TIME = 2.6e-6
-STEP_SETTLE_TIME = 2.6e-6
+# A part of 1.6 us at the other N once read -18.76 ps at ss, N = 30, with 0.84 ps of fitted
+# tail left, where a run of 4.1 us read -13.79 ps; and at 2.6 us the same N's tail fit gave
+# -129 ps with 116 ps of tail left where the run had settled at -13.62 ps (.ci/run of f6bf085):
+# the tail fit misjudges a short record's slow drift both ways. So a run has settled where the
+# mean of its last ten cycles has moved by under DRIFT_LIMIT from the ten cycles DRIFT_APART
+# cycles before; otherwise it goes on by EXTENSION. The loop's own decays are at most about
+# 200 ns, so after 50 cycles (400 ns) less than a sixth of that drift is left to come; a
+# drift of a microsecond, as the bias's, shows as more than a quarter of what is left. The
+# fitted tail is still printed. That 1.6 us run started about 0.9 ns from lock whatever its
+# start error, because its power-up left the converter at other control levels (Design
+# failures, Settling runs started off their preset); with the preset held in the power-up a
+# run starts near its own start error.
+SETTLE_TIME = 1.6e-6
+OTHER_SETTLE_TIME = 1.6e-6
+STEP_SETTLE_TIME = 1.6e-6
 SETTLE_EXTENSIONS = 3
 EXTENSION = 0.8e-6
-TAIL_LIMIT = 1e-12
+DRIFT_APART = 50
+# A settling run's static phase carries about 2.5 ps of numerical scatter (Design failures,
+# Settling run's static phase against the time step), and at ff, N = 27 the means of ten
+# cycles wandered by 1.2 to 2.4 ps over 4 us, so a drift within that is settled.
+DRIFT_LIMIT = 2.5e-12
+# Largest step of the settling runs. At tt, N = 30 the static phase read 6.46, 4.00, 6.68 and
+# 7.36 ps at 25, 50, 100 and 200 ps, so the other N, whose static phase alone is read, run at
+# 100 ps. The run at LOOP_N, whose response the model follows, keeps 50 ps: at 100 ps its 1 ns
+# step crossed the settled phase near cycle 30 in place of 20 (Design failures, Settling run's
+# static phase against the time step).
+STEP_RESPONSE_TMAX = 50e-12
+STATIC_TMAX = 100e-12
 
 # The bench runs at most nine ngspice at once, each on one core: eight of its own, of which
 # six at most for the settling runs at other N, and the model fit's one. In CI the shared run
@@ -98,11 +118,21 @@ def deck_head(title):
 
 # Held power-up and restart
 
-def simulate(deck, folder, name, holds, state=None):
-    """Restart a deck from a held state, made here by its own power-up unless given; returns it."""
+def simulate(deck, folder, name, holds, state=None, presets=None):
+    """Restart a deck from a held state, made here by its own power-up unless given; returns it.
+
+    presets {node: volts} holds each node at its value by a source in the power-up alone, for
+    the nodes that the restart sets by an .ic: without it the converter and the ring's input
+    came up at other control levels and were still moving after the restart.
+    """
     with RUNS:
         if state is None:
-            state = ngspice.power_up(deck, folder, holds)
+            held = deck
+            if presets:
+                held = deck.replace(".control", "".join(
+                    f"vpreset_{node} {node} 0 {value:.9g}\n" for node, value in presets.items())
+                    + ".control", 1)
+            state = ngspice.power_up(held, folder, holds)
         ngspice.run(ngspice.restart_deck(deck, state), folder, name)
     return state
 
@@ -288,7 +318,10 @@ def choose_bands(divides):
     return {n: search_band(frequency, n * FREF) for n in divides}
 
 
-FIT_VI = (0.35, 0.45, 0.70, 0.80)
+# vi at the ends of the control window, beside vcm: the parabola through the three gives the
+# preset and the fitted oscillator (two settings more, at 0.45 and 0.70 V, made each fit run
+# 147 ns long in place of 101 ns)
+FIT_VI = (0.35, 0.80)
 
 
 def fit_settings(band):
@@ -349,7 +382,13 @@ def vi_slope(vi, curve):
 # Settling run: PFD, pumps, filter, converter and bias on transistors
 
 FIRST_REFERENCE = 10e-9
-REFERENCE_LEAD = 0.3e-9          # source edge ahead of the PFD's, for the refbuf
+# The source's ramp starts REFERENCE_LEAD ahead of the PFD's reference edge (half its ramp and
+# the refbuf), and the fitted oscillator's edge reaches fb FEEDBACK_DELAY after its phase crosses
+# (two kit inverters): a settling run at tt with a lead of 0.3 ns and no feedback delay started
+# 0.30 ns from lock at the PFD where 0.1 ns was asked for, with its reference edge at 9.858 ns
+# and its feedback edge at 10.159 ns.
+REFERENCE_LEAD = 0.158e-9
+FEEDBACK_DELAY = 0.059e-9
 RAMP = 125e-12                   # 100 ps from 10 to 90%
 
 
@@ -393,12 +432,12 @@ def core_loop():
 
 
 def settle_deck(divide, oscillator, vi0, starts, stop, name, start_error=START_ERROR,
-                first=True):
+                first=True, step=STEP_RESPONSE_TMAX):
     """A settling run's deck from the held power-up (first), or a part of it that goes on
     from the end state of the part before, with the PFD running and no preset of its own.
     Every part writes its end state."""
     # the first feedback edge comes start_error after the first reference edge
-    phase = -2 * np.pi * (FIRST_REFERENCE + start_error) / PERIOD
+    phase = -2 * np.pi * (FIRST_REFERENCE + start_error - FEEDBACK_DELAY) / PERIOD
     presets = (ngspice.loopfilter_ic(vi0, VCM)
                + f".ic v(xoscillator.x)={np.cos(phase):.6f} v(xoscillator.y)={np.sin(phase):.6f}\n")
     return (deck_head(f"loop bench settling run, fitted ring and dividers, N = {divide}")
@@ -416,7 +455,7 @@ def settle_deck(divide, oscillator, vi0, starts, stop, name, start_error=START_E
               ".option method=gear\n"
               ".control\nset num_threads=1\n"
               f"save v(ref) v(fb) v(vi) v(vp) {bias_vectors()}\n"
-              f"tran 5p {stop:.4e} 0 50p\n"
+              f"tran 5p {stop:.9e} 0 {step:g}\n"
               f"wrdata {name}.txt v(ref) v(fb) v(vi) v(vp) {bias_vectors()}\n"
               "wrnodev end.ic\n"
               ".endc\n.end\n")
@@ -450,7 +489,8 @@ def quiet_end(starts, time):
 
 def settle(divide, band, oscillator, vi0, frequency_step=False):
     """Settling run from a phase step, in parts, each going on from the end state of the one
-    before, until its tail is under TAIL_LIMIT (at most SETTLE_EXTENSIONS parts more).
+    before, until it has settled: a drift under DRIFT_LIMIT (at most SETTLE_EXTENSIONS parts
+    more).
 
     At LOOP_N the run starts START_ERROR from lock and runs SETTLE_TIME first; at the other N,
     whose static phase alone is read, OTHER_START_ERROR and OTHER_SETTLE_TIME. With
@@ -470,9 +510,9 @@ def settle(divide, band, oscillator, vi0, frequency_step=False):
         inside = starts[(starts > begin) & (starts < stop)] - begin
         folder = root / f"part{len(parts)}"
         deck = settle_deck(divide, oscillator, vi0, inside, stop - begin, "settle", start_error,
-                           first=not parts)
+                           first=not parts, step=STEP_RESPONSE_TMAX if own else STATIC_TMAX)
         if not parts:
-            held = simulate(deck, folder, "settle", holds=[])
+            held = simulate(deck, folder, "settle", holds=[], presets={"vi": vi0, "vp": VCM})
         else:
             with RUNS:
                 ngspice.run(ngspice.restart_deck(deck, end_state), folder, "settle")
@@ -492,20 +532,25 @@ def settle(divide, band, oscillator, vi0, frequency_step=False):
              f"{decay.final * 1e12:.2f} ps fitted final, "
              f"{decay.tail * 1e12:.3f} ps of tail left (main decay {decay.tau * 1e9:.0f} ns, slow "
              f"term {decay.slow_tail * 1e12:+.3f} ps with {decay.slow_tau * 1e9:.0f} ns)")
-        settled = decay.tail < TAIL_LIMIT
-        step_decay = None
+        drift = measure.window_drift(errors, DRIFT_APART)
+        note(f"N = {divide}: last ten cycles moved {drift * 1e12:.3f} ps from the ten "
+             f"{DRIFT_APART} cycles before")
+        settled = drift < DRIFT_LIMIT
+        step_settled = False
         if stepped is not None and stepped.size >= 150:
             step_decay = measure.settling_tail(stepped, PERIOD)
+            step_drift = measure.window_drift(stepped, DRIFT_APART)
+            step_settled = step_drift < DRIFT_LIMIT
             note(f"N = {divide}: frequency step of {FREQUENCY_STEP * 100:g}% at "
                  f"{ref[step + 1] * 1e6:.3f} us, peak "
                  f"{stepped[np.argmax(np.abs(stepped - stepped[-1]))] * 1e12:.1f} ps, "
-                 f"{step_decay.tail * 1e12:.3f} ps of tail left")
+                 f"{step_decay.tail * 1e12:.3f} ps of tail left, last ten cycles moved "
+                 f"{step_drift * 1e12:.3f} ps")
         if settled and frequency_step and step_time is None:
             # the phase step has settled: the reference steps from the next part's first edge
             step_time, target = stop, stop + STEP_SETTLE_TIME
             continue
-        if settled and (not frequency_step or (step_decay is not None
-                                               and step_decay.tail < TAIL_LIMIT)):
+        if settled and (not frequency_step or step_settled):
             # vi, vp and the bias over the phase step's last ten cycles, at the nominal reference
             last = errors.size
             window = (t >= ref[last - 10]) & (t <= ref[last])
@@ -516,8 +561,8 @@ def settle(divide, band, oscillator, vi0, frequency_step=False):
         extensions += 1
         if extensions > SETTLE_EXTENSIONS:
             raise StartError(f"the settling run at N = {divide} had not settled to "
-                             f"{TAIL_LIMIT * 1e12:g} ps of tail after {SETTLE_EXTENSIONS} "
-                             "extensions")
+                             f"{DRIFT_LIMIT * 1e12:g} ps of drift over {DRIFT_APART} cycles after "
+                             f"{SETTLE_EXTENSIONS} extensions")
         target = stop + EXTENSION
 
 
@@ -613,10 +658,13 @@ def top_deck(band, vi, ref_delay, release, stop, name, vp=None, period=PERIOD, p
               "cw_ref ref 0 40f\ncw_fb4 fb4 0 20f\ncw_cmp cmp 0 10f\ncw_vi_low vi_low 0 10f\n"
               "cw_vi_high vi_high 0 10f\n"
             + preset + "\n"
+            # The largest step is the osc bench's 5 ps, which runs the ring about 0.12% under
+            # its converged frequency (Design failures, Ring frequency against the time step);
+            # the probe measures the ring in the same runs as the late and early runs take it.
             ".control\nset num_threads=1\n"
             "save v(ref) v(xtop.fb) v(xtop.o2p) v(xtop.o2n) i(vvdd) i(vvcc) v(xtop.vi) v(xtop.vp) "
             f"v(xtop.vcm) {bias_vectors('xtop.')}\n"
-            f"tran 2p {stop:.4e} 0 4p\n"
+            f"tran 2p {stop:.9e} 0 5p\n"
             f"wrdata {name}.txt v(ref) v(xtop.fb) v(xtop.o2p)-v(xtop.o2n) i(vvdd) i(vvcc) "
             f"v(xtop.vi) v(xtop.vp) v(xtop.vcm) {bias_vectors('xtop.')}\n"
             "wrnodev end.ic\n"
@@ -904,11 +952,9 @@ def long_run(band, preset, settled, slope):
 
 
 def model_parameters():
-    """The loop model fitted at this corner, one fit run at a time."""
-    from txclock import fit
-
+    """The loop model fitted at this corner, three fit runs at a time."""
     started = time.time()
-    fit.WORKERS = 1
+    fit.WORKERS = 3
     parameters = fit.fit_corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                 WORK / "model")
     parameters.to_json(WORK / "model" / "parameters.json")
@@ -1212,7 +1258,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.NgspiceError, StartError, FileNotFoundError,
-            ValueError, RuntimeError) as error:
+    except (measure.MeasureError, ngspice.NgspiceError, fit.FitError, StartError,
+            FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"loop bench failed at {CORNER}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -85,8 +85,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 15
      - A 1.5 us settling run leaves a tail that can hide a static phase error above 25 ps.
      - risks static phase
-     - The settling run lasts 2.6 us and is extended until a fitted exponential leaves under 1 ps of tail, or the bench fails.
-     - The loop bench (settle_tail_ps, and its failure on a tail left).
+     - The settling run lasts 1.6 us and goes on in parts of 0.8 us until the mean of its last ten cycles has moved by under 2.5 ps from the ten cycles 50 cycles before, or the bench fails; a fitted exponential misjudged short records both ways (Design failures, CPU time of a sign-off run and what follows).
+     - The loop bench (its drift note for each N, settle_tail_ps, and its failure on a run that has not settled); tests/test_loop_ring.py for the drift measure.
 
 Review of the first loop
 ------------------------
@@ -223,14 +223,14 @@ The tree after the converter, window and bias repairs was read again with runs o
      - The corrector's comparator was clocked while the IP was disabled and pumped lsp and lsn to 1.43 V.
      - oxide life
      - Its clock gated by enable in the top (xcmpgate).
-     - Power-up runs at tt, ss and ff with the IP disabled for 21 reference cycles: no corrector device over 1.32 V while disabled (doc/powerup.rst).
+     - Power-up runs at tt, ss and ff with the IP disabled for 21 reference cycles: no corrector device over 1.32 V while disabled (Power-up of the analog top).
    * - N7
      - The overstress figures on record described older trees, and the reduction mixed gate pairs with other pairs.
      - doubts power-up figures
      - The reduction reports gate pairs apart from off devices' drain-source pairs and junction pairs, with the longest single excursion.
-     - tests/test_powerup.py and doc/powerup.rst for this tree (ff to 337 ns only, powerup_ff_partial).
+     - tests/test_powerup.py and Power-up of the analog top for this tree (ff to 337 ns only, powerup_ff_partial).
    * - N8
      - vi below vcm at the end of the bias wait at ss.
      - none
      - None needed: 15.7 mV at ss moves the first band count by at most 0.31 of a count, inside the bands' overlap.
-     - The power-up run at ss (doc/powerup.rst).
+     - The power-up run at ss (Power-up of the analog top).

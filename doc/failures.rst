@@ -202,7 +202,7 @@ Top compared with the model's own static phase
    The top's late and early runs were compared with the model's response to one 15 ps step. That response also carries the model's static phase, which the model reaches from zero error as it settles (-15.7 ps at ss, from its pump tables), while the top's half difference has its common part taken out. At ss this alone read 50.5% of the step: at cycle 10 the model's step response was at -0.5 ps and the model's own half difference at 7.0 ps. The model is now run late and early as the top is, and its half difference is compared. On the ss runs of the loop bench at commit 8395428 (schematic) the top's half difference went from 14.94 to 7.08 ps over ten cycles and the model's from 14.94 to 6.99 ps, 2.09% of the step at most. The pump currents, filter and ring gain handed to the model were not the cause.
 
 Model fitted on a ring 6% slower than the top's (open)
-   At ss the model's band 6 runs at 3.644 GHz at vi 0.686 V, where the top's ring runs at the 3.875 GHz of lock, so the model locks at vi 0.887 V and reads a ring gain of 1.14 GHz/V, against 1.22 GHz/V from the loop bench's own ring runs. The model fit's ring deck puts 8 fF of route estimate on each of o1p, o1n, o2p and o2n, and the analog top and the loop bench's ring runs have none. Copies of the fit's deck at ss, band 6, vi 0.70 V, started from a supply ramp, ran at 3.6784 GHz with the caps and 3.9054 GHz without, at the same 44.46 uA of tail current 190 ns after the ramp. The fit's capacitors in place of the converter and output buffer made 0.05% of difference. The half difference agrees within 2.1% at ss all the same. With every band of the fitted model scaled by the 6.2% the model locks at vi 0.691 V with 1.23 GHz/V, near the top's, and the comparison reads 2.2%, so over ten cycles the ring gain hardly shows. The model's operating point is still not the top's. Either the top carries the route estimate as well or the fit drops it, and neither is done here.
+   At ss the model's band 6 runs at 3.644 GHz at vi 0.686 V, where the top's ring runs at the 3.875 GHz of lock, so the model locks at vi 0.887 V and reads a ring gain of 1.14 GHz/V, against 1.22 GHz/V from the loop bench's own ring runs. The model fit's ring deck puts 8 fF of route estimate on each of o1p, o1n, o2p and o2n, and the analog top and the loop bench's ring runs have none. Copies of the fit's deck at ss, band 6, vi 0.70 V, started from a supply ramp, ran at 3.6784 GHz with the caps and 3.9054 GHz without, at the same 44.46 uA of tail current 190 ns after the ramp. The fit's capacitors in place of the converter and output buffer made 0.05% of difference. The half difference agrees within 2.1% at ss all the same. With every band of the fitted model scaled by the 6.2% the model locks at vi 0.691 V with 1.23 GHz/V, near the top's, and the comparison reads 2.2%, so over ten cycles the ring gain hardly shows. The model's operating point is still not the top's. Either the top carries the route estimate as well or the fit drops it; the first was tried and not kept, because the fit's ring run also reads each band after other band switches were on (Route estimate on the top, tried, not kept).
 
 Static phase from the top
    static_phase_ps now comes from the late and early runs on the analog top. Their common part is fitted as a constant plus a share of their half difference, because both runs carry the same start transient and in a linear loop it decays with the half difference. The constant is the static phase. On the ss runs at commit 8395428 the common part went from -0.8 to -11.4 ps over ten cycles and the fit gives -18.44 ps, with a misfit of 1.37 ps from the feedback period's four-cycle pattern. The settling run on the fitted ring read -0.07 ps at the same corner, so the row now sees the IP's own feedback path and the pumps at the top's vi. Ten cycles were enough for the fit at ss, where the half difference moved by 53% of its start.
@@ -574,7 +574,7 @@ Late and early runs one ring drift from the probe
    The late and early runs on the top moved vi by the ring-alone slope from the probe's vi to the target's frequency, and expected their feedback edges at the probe's times scaled by the frequency ratio from t = 0. The ring still settles for about 60 ns after the restart, so the scaling was wrong by 9.9 ps at ss (1811 ppm correction) and 2.1 ps at ff, and the start check voided their rows (.ci/run of 7e283e6). The runs now keep the probe's vi, so their edges before the release repeat the probe's, and their reference runs at the probe's measured feedback period, so the loop is released in frequency lock; the reference then stands off 125 MHz by the probe's offset (465 ppm at tt).
 
 Settling run's static phase against the time step
-   The settling run at N = 30, tt, repeated with the largest step at 25, 50, 100 and 200 ps, read a static phase of 6.46, 4.00, 6.68 and 7.36 ps, and took 494, 338, 276 and 255 s of CPU. The figure moves by about 2.5 ps with the step and not in one direction, so a static phase from one settling run carries that much numerical scatter; the bench keeps 50 ps. A settling run split in two at 1.3 us, the second part restarted from the first's end state, ended at 3.997 ps against 3.998 ps in one piece.
+   The settling run at N = 30, tt, repeated with the largest step at 25, 50, 100 and 200 ps, read a static phase of 6.46, 4.00, 6.68 and 7.36 ps, and took 494, 338, 276 and 255 s of CPU. The figure moves by about 2.5 ps with the step and not in one direction, so a static phase from one settling run carries that much numerical scatter. The settling runs at the other N, whose static phase alone is read, now run at 100 ps (1.6 us in about 140 s of CPU against 200 s at 50 ps). The run at the bench's own N keeps 50 ps: its response to the 1 ns step, which the model follows, does not stand the coarser step. In runs of 0.8 us at tt, N = 31, from the same start, the error crossed the settled phase near cycle 20 and undershot by 16% of the step at 50 ps, and near cycle 30 with 6% at 100 ps, and the loop bench's model comparison of the phase step read 70% at 100 ps (signoff sim of the working tree, not landed). A settling run split in two at 1.3 us, the second part restarted from the first's end state, ended at 3.997 ps against 3.998 ps in one piece.
 
 Ring frequency against the time step
    The top's probe at tt with its largest step at 8 ps in place of 4 ps ran 2360 ppm slower (3.867609 against 3.876761 GHz) and took 386 s of CPU against 648 s. Trapezoidal integration slows an oscillator by about (omega h)^2/12, which gives 790 ppm at 4 ps and 3170 ppm at 8 ps for this ring, so the benches' ring frequencies at 4 and 5 ps read about 0.08 and 0.12% under the converged ring. The loop's figures take the ring from the same runs and do not see it; the range rows, whose margins are 2.6 to 2.7%, do (ring_frequency_step).
@@ -587,6 +587,33 @@ Late and early runs repeated the probe's first 60 ns
 
 Model bench last in the run slots
    In the ``.ci/run`` of ec87d35 (stopped after its spec check) the loop bench's runs took the shared run slots first and every other bench's came after them, so the model benches' first runs ended only 38 to 43 minutes into the run, and their fits and jitter estimates, one after the other, ended at 70 to 73 minutes, the last ones with half the cores idle; the spec check took 73 minutes. The slots now take a level: the loop bench's runs first, the model bench's next and the others' last (txclock/ngspice.py, run_slot).
+
+CPU time of a sign-off run
+   A sign-off run's benches ran at tt side by side on the eight run slots (signoff sim of 1682a32, each ngspice run's CPU time now written beside its log): the loop bench took 110.8 minutes of CPU, the model bench 21.4, the dcc bench 14.7, the pump bench 7.4, the osc bench 6.5 and the codes bench 4.0. Of the loop bench's, the eight settling runs took 45.3 (about 330 s for each 2.6 us), its own ring runs 17.4, its model fit 14.0, the probe with its tail 13.1 and the late and early runs 19.8. Three corners of that, and the faults check's model and osc benches again, made the 647 minutes of CPU that kept .ci/run over 80 minutes on the eight cores. The notes below cut it.
+
+Settling runs started off their preset
+   A settling run's power-up set vi and vp only in the restart, by its .ic, so the converter and the ring's input replica came up at other control levels and were still moving after the restart. In the run at tt, N = 27 (same signoff sim), the fitted oscillator ran 17% slow for its first 4 ns, and the first feedback edge came 0.93 ns after the reference edge where 0.1 ns had been asked for; from there the run took about 1.6 us to come within 1 ps of its final value. The power-up now holds vi and vp at their presets by sources of its own. The same run then started 0.30 ns from lock with its oscillator steady from the first step, stood 0.73 ps from its final value at 1.2 us where it had stood 3.1 ps off, and ended at -0.54 ps against -0.51 ps. The other 0.2 ns came from the reference source's lead and the feedback inverters, which the start now allows for.
+
+Settling runs judged by a fitted tail
+   The settling runs were judged settled where a fitted exponential left under 1 ps of tail. On short records that fit misjudged slow terms both ways: it passed a 1.6 us run at ss, N = 30, that read 5 ps off, and at 2.6 us it gave -129 ps with 116 ps of tail left at the same N, where the run had settled at -13.62 ps (.ci/run of f6bf085). A run has now settled where the mean of its last ten cycles has moved by under 2.5 ps, the numerical scatter of a static phase, from the ten cycles 50 cycles (400 ns) before; every run starts with 1.6 us and goes on by 0.8 us until it has. With 1 ps, the run at ff, N = 27, whose ten-cycle means wandered by 1.2 to 2.4 ps from part to part, had not settled after 4 us (signoff sim of the working tree). The fitted tail is still printed.
+
+Settling parts joined 42 ps apart
+   With the reference's lead moved, a settling part's stop was written to four digits in its deck, so a part ended up to 42 ps before the time at which the next part's reference was laid out. At the join the reference period came out 42.3 ps short, the phase error jumped from 5.6 to 51.1 ps, and the run at tt, N = 26, then read a drift of 5.9 ps (signoff sim of the working tree, not landed). Every transient's stop in the loop bench is now written to ten digits. With the old lead the stops fell on whole tenths of a ns, so earlier runs did not see it.
+
+Ring fit in three runs
+   The model fit ran one ring run for each of its three vi levels, each waiting out the ring's start again (500 s of CPU at tt, with the three power-ups 560 s). The fit now runs one ring run that steps vi between the band sweeps and reads band 0 again 18 ns after each step, as the osc bench waits; at tt it took 320 s, and every band's frequency came within 160 ppm of the three runs' (band 4 at 0.58 V: 3.71819 against 3.71766 GHz, band 0: 2.79946 against 2.79953 GHz). The model bench at tt then read a bandwidth of 2.8802 MHz against 2.8709, a phase margin of 58.30 against 58.27 degrees and the same jitter within 0.01%, in 16.8 minutes of CPU against 21.4 (signoff sim of the working tree).
+
+Jitter runs that go on from one settled ring (tried, not kept)
+   The kicked and unkicked ring runs of the jitter estimate each wait out the ring's start. A version that ran the start once and let both go on from its end state read a ring gain of 64.23 against 66.68 GHz per mA and a jitter of 37.64 against 39.00 ps at tt, 3.7% apart, which the restart at a point of the ring's swing accounts for and a change of method must not. The runs keep their own starts.
+
+Top at a 4 ps step
+   The runs on the analog top integrated at a largest step of 4 ps. At 5 ps, the osc bench's step, the probe at tt took 504 s of CPU against 631 s; the ring runs about 0.04% slower at 5 ps than at 4 ps (a held ring deck at band 4 and vi 0.688 V: 3.87128 against 3.87305 GHz), which the probe measures in the same runs as the late and early runs take.
+
+Route estimate on the top (tried, not kept)
+   The top was given the 8 fF of route estimate on each ring output that the osc bench and the model fit carry, and the loop bench took its bands and fitted oscillators from the model fit's ring run. At tt the probe's ring then ran at 3.9193 GHz at band 4 and vi 0.688 V, 1.2% over the 3.875 GHz that the fit's ring run gave there (2.3% over at ss), where without the estimate the top and the loop bench's own ring runs agreed within 0.1%. A ring run of the same deck without the estimate, stepped through the bands as the fit's is, read band 4 at vcm at 3.9379 GHz against 3.9837 GHz in the loop bench's band run, which starts at band 4 from its power-up, while bands 2, 3, 5, 6 and 7 agreed within 0.01%: a band's frequency depends on which band switches were on before it (the off switches' floating drains, M5 of the design review). The top starts at its band from the power-up, as the loop bench's own ring runs do, so the loop bench keeps them and the top keeps no route estimate; the model fit's ring run, which reads each band after the band below, carries part of the model's 6% offset (Model fitted on a ring 6% slower than the top's).
+
+Two settings more in each fit run
+   Each of the loop bench's fit runs read five vi settings, 0.35, 0.45, vcm, 0.70 and 0.80 V, each 18 ns after its step, in a run of 147 ns. The preset and the fitted oscillator now come from the parabola through 0.35 V, vcm and 0.80 V, in a run of 101 ns.
 
 Work not in this tree
 ---------------------

@@ -35,10 +35,35 @@ def test_settling_without_edges_in_a_window_fails():
 
 
 def test_ring_windows_follow_the_wait():
-    windows = fit._windows(70e-9)
-    assert windows[0] == (0, 70e-9 - fit.MEASURE, 70e-9)
-    assert windows[1][1] == pytest.approx(70e-9 + fit.BAND_SETTLE)
-    assert [band for band, _, _ in windows] == list(range(8))
+    windows, steps = fit._windows(70e-9)
+    assert windows[0] == (0, 0, 70e-9 - fit.MEASURE, 70e-9)
+    assert windows[1][2] == pytest.approx(70e-9 + fit.BAND_SETTLE)
+    assert [band for _, band, _, _ in windows] == list(range(8)) * len(fit.RING_VI)
+    assert [index for index, _, _, _ in windows] == [k for k in range(len(fit.RING_VI)) for _ in range(8)]
+
+
+def test_ring_windows_wait_after_each_vi_step():
+    windows, steps = fit._windows(60e-9)
+    assert len(steps) == len(fit.RING_VI) - 1
+    for step in steps:
+        # the next vi's band 0 is read VI_WAIT after the step, which follows the last window
+        after = [w for w in windows if w[2] > step][0]
+        before = [w for w in windows if w[3] <= step][-1]
+        assert after[1] == 0 and before[1] == 7
+        assert after[2] - step == pytest.approx(fit.VI_WAIT)
+        assert step == pytest.approx(before[3])
+
+
+def test_ring_deck_steps_vi_and_the_band_code_at_the_same_time():
+    deck = fit.ring_deck(HEADER, "cells.spice")
+    _, steps = fit._windows()
+    assert f"bvi vi 0 v=0.4600+0.1200*up({steps[0]:.6e})+0.1200*up({steps[1]:.6e})" in deck
+    # every band bit goes from 1 (band 7) back to 0 at each vi step
+    lines = {bit: next(line for line in deck.splitlines() if line.startswith(f"vcode_band{bit} "))
+             for bit in range(3)}
+    for step in steps:
+        for bit in range(3):
+            assert f"{step - fit.RAMP:.6e} {{1*vdd}} {step:.6e} {{0*vdd}}" in lines[bit]
 
 
 # Bias nodes against the held state
@@ -113,7 +138,7 @@ def test_divider_with_too_few_fb_edges_fails():
 # Decks and the power-up
 
 def test_fit_decks_carry_no_start_aid():
-    decks = [fit.ring_deck(HEADER, "cells.spice", 0.46), fit.pump_deck(HEADER, "cells.spice"),
+    decks = [fit.ring_deck(HEADER, "cells.spice"), fit.pump_deck(HEADER, "cells.spice"),
              fit.divider_deck(HEADER, "cells.spice"), fit.tail_deck(HEADER, "cells.spice"),
              fit.filter_deck(HEADER, "cells.spice", "vi")]
     for deck in decks:
@@ -123,10 +148,10 @@ def test_fit_decks_carry_no_start_aid():
 
 
 def test_power_up_of_the_ring_starts_every_band_bit_at_band_zero():
-    deck = ngspice.powerup_deck(fit.ring_deck(HEADER, "cells.spice", 0.46), fit.HOLDS)
+    deck = ngspice.powerup_deck(fit.ring_deck(HEADER, "cells.spice"), fit.HOLDS)
     for bit in range(3):
         assert f"vcode_band{bit} code_band{bit} 0 pwl(0 0 3e-09 {{0*vdd}})" in deck
-    assert "vvi vi 0 pwl(0 0 3e-09 0.4600)" in deck and "vheld0 o2p o2n 0.3" in deck
+    assert "bvi vi 0 v=(0.4600+0.1200*up(" in deck and "vheld0 o2p o2n 0.3" in deck
 
 
 def test_held_state_presets_and_swaps_reach_the_power_up_alone(tmp_path, monkeypatch):
@@ -144,3 +169,4 @@ def test_held_state_presets_and_swaps_reach_the_power_up_alone(tmp_path, monkeyp
     assert "vpreset" not in deck and "rdc_vi vi vcm 1e9" in deck
     with pytest.raises(fit.FitError, match="no line"):
         fit.held_state(deck, tmp_path, swaps=[("rdc_vx vx vcm 1e9", "")])
+

@@ -91,3 +91,40 @@ def test_a_target_the_band_does_not_reach_is_named():
     with pytest.raises(loop_bench.OutOfBand, match="3.2500 GHz lies outside"):
         loop_bench.vi_for(3.25e9, curve)
     assert 0.35 < loop_bench.vi_for(3.5e9, curve) < 0.58
+
+
+def test_window_drift_known_answer_in_both_orders():
+    falling = np.concatenate((np.full(60, 3e-12), np.full(10, 1e-12)))
+    assert measure.window_drift(falling, 50) == pytest.approx(2e-12)
+    rising = np.concatenate((np.full(60, 1e-12), np.full(10, 3e-12)))
+    assert measure.window_drift(rising, 50) == pytest.approx(2e-12)
+    assert measure.window_drift(np.full(70, 3e-12), 50) == 0.0
+
+
+def test_window_drift_of_a_decaying_record_shrinks_with_its_length():
+    k = np.arange(400)
+    errors = 5e-12 + 100e-12 * np.exp(-k / 30.0)
+    assert measure.window_drift(errors[:200], 50) > measure.window_drift(errors, 50)
+    assert measure.window_drift(errors, 50) < 1e-15
+
+
+def test_window_drift_fails_on_a_short_or_garbled_record():
+    with pytest.raises(measure.MeasureError, match="two windows"):
+        measure.window_drift(np.zeros(59), 50)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.window_drift(np.concatenate((np.zeros(60), [np.nan])), 50)
+
+
+def test_oscillator_fit_through_three_settings_is_exact():
+    vcm = loop_bench.VCM
+    current = {0.35: 44.4e-6, vcm: 49.4e-6, 0.80: 54.2e-6}
+    def frequency(i):
+        return 3.9e9 + 70e12 * (i - 49.4e-6) + 8e17 * (i - 49.4e-6) ** 2
+    measured = {(4, vi, vcm): (frequency(i), i) for vi, i in current.items()}
+    fitted = loop_bench.oscillator_fit(4, measured)
+    center = fitted["i0"]
+    for vi, i in current.items():
+        value = fitted["f0"] + fitted["f1"] * (i - center) + fitted["f2"] * (i - center) ** 2
+        assert value == pytest.approx(frequency(i), rel=1e-9)
+    vi, f = fitted["vi_curve"]
+    assert list(vi) == [0.35, vcm, 0.80]

@@ -19,11 +19,12 @@ DUTY_CODE = 32
 FIT_DIVIDE = 31                  # P = 7, S = 3, so both moduli of the prescaler run
 WORKERS = 4
 
-# ring: one run per vi level, each band in turn after one settling; converter swept at DC
+# ring: one run through every band at each vi level in turn; converter swept at DC
 VI_SETTLE = 0.58
 RING_VI = (0.46, 0.58, 0.70)
 MEASURE = 2e-9
 BAND_SETTLE = 1.5e-9
+VI_WAIT = 18e-9                  # as the osc bench waits after a step of vi
 RAMP = 100e-12
 TAIL_VI = tuple(round(0.30 + 0.05 * k, 2) for k in range(12))
 TAIL_VP = 0.05
@@ -393,17 +394,26 @@ def _first(edges, after):
     return float(later[0]) if later.size else None
 
 
-# Ring: one transient per vi level, settled once, then stepped through the bands
+# Ring: one transient, settled once, then stepped through the bands at each vi in turn
 
 def _windows(wait=RING_WAIT):
-    """Measuring windows (band, start, stop). A band change settles within a nanosecond,
-    where a vi step takes several through the converter, so vi stays put in each run."""
-    windows = [(0, wait - MEASURE, wait)]
+    """Measuring windows (vi index, band, start, stop) and the times of the vi steps.
+
+    Band 0 at the first vi waits out the ring's start. A band change settles within
+    BAND_SETTLE; a step of vi, which moves the tail current and so the ring's temperature,
+    within VI_WAIT, after which band 0 is read again at the new vi.
+    """
+    windows, steps = [(0, 0, wait - MEASURE, wait)], []
     start = wait
-    for band in range(1, BANDS):
-        windows.append((band, start + BAND_SETTLE, start + BAND_SETTLE + MEASURE))
-        start += BAND_SETTLE + MEASURE
-    return windows
+    for index in range(len(RING_VI)):
+        if index:
+            steps.append(start)
+            windows.append((index, 0, start + VI_WAIT, start + VI_WAIT + MEASURE))
+            start += VI_WAIT + MEASURE
+        for band in range(1, BANDS):
+            windows.append((index, band, start + BAND_SETTLE, start + BAND_SETTLE + MEASURE))
+            start += BAND_SETTLE + MEASURE
+    return windows, steps
 
 
 def _code_source(name, values, times):
@@ -417,16 +427,24 @@ def _code_source(name, values, times):
             f"xcode_{name}_b {name} code_{name}_b vdd 0 sg13g2_inv_1\n")
 
 
-def ring_deck(header, netlist, vi, wait=RING_WAIT):
-    windows = _windows(wait)
-    band_times = [0.0] + [start - BAND_SETTLE for _, start, _ in windows[1:]]
-    band_values = [band for band, _, _ in windows]
-    stop = windows[-1][2]
+def ring_deck(header, netlist, wait=RING_WAIT):
+    """The ring through every band at each vi of RING_VI in turn, with its prescaler and
+    corrector and 8 fF of estimated route on each of its outputs."""
+    windows, steps = _windows(wait)
+    band_times = [0.0] + [start - (VI_WAIT if band == 0 else BAND_SETTLE)
+                          for _, band, start, _ in windows[1:]]
+    band_values = [band for _, band, _, _ in windows]
+    stop = windows[-1][3]
     bits = "".join(_code_source(f"band{bit}", [(band >> bit) & 1 for band in band_values], band_times)
                    for bit in range(3))
-    return (_head(f"model fit: ring bands 0 to 7 at vi {vi:.2f} V", header, netlist)
+    # vi steps by smooth tanh steps, which set no breakpoints
+    vi = f"{RING_VI[0]:.4f}" + "".join(f"{after - before:+.4f}*up({at:.6e})" for before, after, at
+                                      in zip(RING_VI, RING_VI[1:], steps))
+    return (_head("model fit: ring bands 0 to 7 at vi " + ", ".join(f"{v:.2f}" for v in RING_VI)
+                  + " V in turn", header, netlist)
+            + ".func up(t0) {0.5*(1+tanh((time-t0)/10p))}\n"
             + _bias(["ibias_p", "ibias_i", "ibias_c2c", "ibias_out"])
-            + f"vvi vi 0 {vi:.4f}\nvvp vp vcm 0\n"
+            + f"bvi vi 0 v={vi}\nvvp vp vcm 0\n"
               "xvtoi vi vp vcm ibias_vtoi ictl_in vdd vcc 0 vtoi\n"
               "vsense ictl_in ictl 0\n"
             + bits + code_bits("code", DUTY_CODE, 6) + level("mc", 0)
@@ -446,18 +464,19 @@ def ring_deck(header, netlist, vi, wait=RING_WAIT):
               ".endc\n.end\n")
 
 
-def fit_ring(header, netlist, work, vi):
-    """Tail current and frequency of every band at one vi, as [(ictl, f), ...].
+def fit_rings(header, netlist, work):
+    """Tail current and frequency of every band at each vi of RING_VI, from one ring run, as
+    a list over RING_VI of dicts whose points are [(ictl, f), ...] by band.
 
-    Band 0 holds until the frequency over the last two settling windows agrees within
-    SETTLE_PPM. A run that has not settled is repeated with a longer wait, SETTLE_TRIES
-    runs at most.
+    Band 0 at the first vi holds until the frequency over the last two settling windows
+    agrees within SETTLE_PPM. A run that has not settled is repeated with a longer wait,
+    SETTLE_TRIES runs at most.
     """
-    folder = Path(work) / "ring" / f"vi{vi:.2f}"
-    state = held_state(ring_deck(header, netlist, vi), folder, HOLDS)
+    folder = Path(work) / "ring"
+    state = held_state(ring_deck(header, netlist), folder, HOLDS)
     for attempt in range(SETTLE_TRIES):
         wait = RING_WAIT + attempt * RING_WAIT_STEP
-        restart(ring_deck(header, netlist, vi, wait), state, folder, "ring")
+        restart(ring_deck(header, netlist, wait), state, folder, "ring")
         data = ngspice.read_wrdata(folder / "ring.txt")
         t, o1, current = data[:, 0], data[:, 1], data[:, 2]
         edges = measure.crossings(t, o1, 0.0, "rise")
@@ -465,16 +484,17 @@ def fit_ring(header, netlist, work, vi):
         if abs(settling) < SETTLE_PPM:
             break
     else:
-        raise FitError(f"ring at vi {vi:.2f} V: the frequency still moves by {settling:.0f} ppm "
-                       f"between the last two {SETTLE_WINDOW * 1e9:g} ns windows {wait * 1e9:g} ns "
-                       f"after release, {SETTLE_PPM:g} ppm allowed")
+        raise FitError(f"ring: the frequency still moves by {settling:.0f} ppm between the last "
+                       f"two {SETTLE_WINDOW * 1e9:g} ns windows {wait * 1e9:g} ns after release, "
+                       f"{SETTLE_PPM:g} ppm allowed")
 
-    windows = _windows(wait)
+    windows, _ = _windows(wait)
     bias = {node: data[:, 3 + index] for index, node in enumerate(BIAS_NODES)}
-    moved = check_bias(state, t, bias, windows[0][1], windows[0][2])
+    moved = check_bias(state, t, bias, windows[0][2], windows[0][3])
 
-    points, drifts = [], []
-    for band, start, stop in windows:
+    rings = [dict(points=[], drifts=[]) for _ in RING_VI]
+    for index, band, start, stop in windows:
+        vi = RING_VI[index]
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 4:
             raise FitError(f"band {band} at vi {vi:.2f} V: {inside.size} ring edges "
@@ -482,13 +502,13 @@ def fit_ring(header, netlist, work, vi):
         frequency = (inside.size - 1) / (inside[-1] - inside[0])
         window = (t >= inside[0]) & (t <= inside[-1])
         tail = float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]))
-        points.append((tail, frequency))
+        rings[index]["points"].append((tail, frequency))
         half = inside.size // 2
         first = half / (inside[half] - inside[0])
         second = (inside.size - 1 - half) / (inside[-1] - inside[half])
-        drifts.append(abs(second / first - 1))
-    return dict(points=points, drift=max(drifts), settling_ppm=settling, wait=wait,
-                bias_moved=moved)
+        rings[index]["drifts"].append(abs(second / first - 1))
+    return [dict(points=ring["points"], drift=max(ring["drifts"]), settling_ppm=settling,
+                 wait=wait, bias_moved=moved) for ring in rings]
 
 
 # Tail current against vi and vp, converter and ring at DC
@@ -615,6 +635,22 @@ def header_value(header, name):
     return float(match.group(1))
 
 
+def ring_curves(rings, tail):
+    """The tail current at vcm, and each band's frequency against the tail current about it,
+    as a parabola [f2, f1, f0] through the ring runs' points.
+
+    Every band's frequency follows the tail current alone, so the converter's DC curve
+    carries it over the whole control window and gives the proportional share.
+    """
+    center = float(np.interp(tail["vcm"], tail["vi"], tail["current"]))
+    curves = []
+    for band in range(BANDS):
+        current = np.array([ring["points"][band][0] for ring in rings])
+        frequency = np.array([ring["points"][band][1] for ring in rings])
+        curves.append(np.polyfit(current - center, frequency, 2))
+    return center, curves
+
+
 def fit_corner(header_path, netlist_path, work, report=None):
     """Every parameter of the loop model from simulations of this corner's netlist."""
     header_path, netlist_path, work = Path(header_path), Path(netlist_path), Path(work)
@@ -628,26 +664,20 @@ def fit_corner(header_path, netlist_path, work, report=None):
 
     # WORKERS ngspice at a time, the long ring and divider runs first
     with ThreadPoolExecutor(WORKERS) as pool:
-        ring_jobs = [pool.submit(fit_ring, header, netlist_path, work, vi) for vi in RING_VI]
+        ring_job = pool.submit(fit_rings, header, netlist_path, work)
         divider_job = pool.submit(fit_divider, header, netlist_path, work)
         pump_job = pool.submit(fit_pump, header, netlist_path, work)
         tail_job = pool.submit(fit_tail, header, netlist_path, work)
         filter_job = pool.submit(fit_filter, header, netlist_path, work)
-        rings = [job.result() for job in ring_jobs]
-        pump, divider, tail = pump_job.result(), divider_job.result(), tail_job.result()
+        rings, tail = ring_job.result(), tail_job.result()
+        pump, divider = pump_job.result(), divider_job.result()
         c1, r, c2 = filter_job.result()
 
-    # Every band's frequency follows the tail current alone, so the converter's DC curve
-    # carries it over the whole control window and gives the proportional share.
     points = {band: [ring["points"][band] for ring in rings] for band in range(BANDS)}
     vi_points = [float(vi) for vi in tail["vi"]]
-    center = float(np.interp(tail["vcm"], tail["vi"], tail["current"]))
-    band_frequency, alpha_p, curves = [], [], []
-    for band in range(BANDS):
-        current = np.array([point[0] for point in points[band]])
-        frequency = np.array([point[1] for point in points[band]])
-        curve = np.polyfit(current - center, frequency, 2)
-        curves.append(curve)
+    center, curves = ring_curves(rings, tail)
+    band_frequency, alpha_p = [], []
+    for curve in curves:
         band_frequency.append([float(np.polyval(curve, i - center)) for i in tail["current"]])
         slope = float(np.polyval(np.polyder(curve), 0.0))
         alpha_p.append(slope * tail["slope_vp"] / float(np.polyval(curve, 0.0)))

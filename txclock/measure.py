@@ -90,6 +90,17 @@ def static_phase(errors, cycles=10):
     return abs(float(np.mean(last_cycles(errors, cycles))))
 
 
+def window_drift(errors, apart, cycles=10):
+    """How far the mean error over the last cycles moved from the mean over the same number of
+    cycles apart cycles earlier, in magnitude: a settled record has stopped moving."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or apart < cycles or errors.size < apart + cycles:
+        raise MeasureError(f"{errors.size} cycles for two windows of {cycles} cycles {apart} apart")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not a number")
+    return abs(float(np.mean(errors[-cycles:]) - np.mean(errors[-cycles - apart:-apart])))
+
+
 def lock_error(errors, cycles=10):
     """Largest phase error magnitude over the last cycles."""
     return float(np.max(np.abs(last_cycles(errors, cycles))))

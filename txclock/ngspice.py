@@ -337,7 +337,10 @@ def run(deck_text, folder, name, guard_seconds=None):
 
     # The guard only stops a hung run. It never turns one into a pass.
     lines, reasons = [], []
+    asked = time.time()
+    usage = None
     with run_slot():
+        began = time.time()
         process = subprocess.Popen([executable, "-b", deck.name], cwd=folder, env=environment,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    text=True, errors="replace")
@@ -360,10 +363,19 @@ def run(deck_text, folder, name, guard_seconds=None):
             if timer is not None:
                 timer.cancel()
             process.stdout.close()
-            returncode = process.wait()
+            if process.returncode is None:
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+            returncode = process.returncode
+        ended = time.time()
     reason = reasons[0] if reasons else None
     output = "".join(lines)
     log.write_text(output)
+    # where a sign-off run's time goes: slot wait, wall time and ngspice's own CPU time
+    cpu = "nan" if usage is None else f"{usage.ru_utime + usage.ru_stime:.1f}"
+    (folder / f"{name}.time").write_text(
+        f"wait_s = {began - asked:.1f}\nwall_s = {ended - began:.1f}\ncpu_s = {cpu}\n"
+        f"began = {began:.1f}\n")
 
     if reason is not None:
         raise NgspiceError(f"{deck} stopped: {reason}\n{_tail(output)}")
