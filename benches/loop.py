@@ -519,6 +519,10 @@ def settle(divide, band, oscillator, vi0, frequency_step=False):
         end_state = ngspice.read_state(folder / "end.ic")
         data = ngspice.read_wrdata(folder / "settle.txt")
         data[:, 0] += begin
+        if parts:
+            # a part starts where the one before ended; wrdata's rounding of that end time can
+            # put it a few fs after the new part's first point, which repeats the same state
+            data = data[data[:, 0] > parts[-1][-1, 0]]
         parts.append(data)
         begin = stop
         data = np.concatenate(parts)
@@ -700,8 +704,10 @@ def top_run(deck, folder, name, state, begin=0.0):
 def joined(first, second):
     """Two runs' records, the second going on from the first's end, as one."""
     keys = ("t", "ref", "fb", "ring", "vdd_current", "vcc_current", "vi", "vp", "vcm")
-    record = {key: np.concatenate((first[key], second[key])) for key in keys}
-    record["bias"] = {node: np.concatenate((first["bias"][node], second["bias"][node]))
+    # the second's first point repeats the first's end, which wrdata's rounding can put after it
+    later = second["t"] > first["t"][-1]
+    record = {key: np.concatenate((first[key], second[key][later])) for key in keys}
+    record["bias"] = {node: np.concatenate((first["bias"][node], second["bias"][node][later]))
                       for node in first["bias"]}
     record.update(minutes=first["minutes"] + second["minutes"], end=second["end"])
     return record

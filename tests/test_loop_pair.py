@@ -176,3 +176,19 @@ def test_garbled_runs_fail_both_figures(recorded, change, message):
         loop_bench.top_static_phase(late, early)
     with pytest.raises(measure.MeasureError, match=message):
         loop_bench.top_model_error(parameters, record["band"], late, early)
+
+
+def test_joined_drops_the_repeated_point_at_the_join():
+    # wrdata rounded the first run's end 3 fs late, so the second run's first point, the same
+    # state, lies before it
+    def record(t, start_value):
+        t = np.asarray(t)
+        columns = {key: start_value + t * 0 for key in
+                   ("ref", "fb", "ring", "vdd_current", "vcc_current", "vi", "vp", "vcm")}
+        return dict(t=t, bias={"vcm": start_value + t * 0}, minutes=1.0, end={}, **columns)
+    first = record([0.0, 1e-9, 2.000000003e-9], 1.0)
+    second = record([2e-9, 3e-9, 4e-9], 2.0)
+    whole = loop_bench.joined(first, second)
+    assert np.all(np.diff(whole["t"]) > 0)
+    assert list(whole["ref"]) == [1.0, 1.0, 1.0, 2.0, 2.0]
+    assert whole["bias"]["vcm"].size == 5 and whole["minutes"] == 2.0
