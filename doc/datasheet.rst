@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit f6bf085 with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 1a8a484 with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -64,12 +64,12 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
    * - integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms)
      - at most 6 (4.5 stretch)
      - 39.00
-     - 40.84
-     - 32.72
+     - 40.87
+     - 32.80
      - model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
-     - 2.87 to 2.98
+     - 2.88 to 2.98
      - 2.42 to 2.58
      - 3.05 to 3.13
      - model bench, model fitted to the schematic
@@ -87,9 +87,9 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 21.53
-     - 20.78
-     - 19.89
+     - 22.11
+     - 20.79
+     - 19.62
      - loop bench, late and early runs on the analog top, N = 31
    * - ring cycles over ten feedback periods, less 10 N
      - 0
@@ -99,28 +99,28 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - loop bench, late and early runs on the analog top, N = 31
    * - share of the start error removed (%)
      - at least 25
-     - 64.6
-     - 52.6
-     - 74.1
+     - 63.7
+     - 52.4
+     - 72.7
      - loop bench, late and early runs on the analog top, N = 31
    * - static phase error at the PFD, worst N of 26 to 32 (ps)
      - at most 25
-     - 10.80 (N = 28)
-     - 36.59 (N = 32)
-     - 15.23 at N = 32 of 27 to 32; N = 26 not reached
+     - 8.34 (N = 28)
+     - 34.46 (N = 29)
+     - 15.40 at N = 32 of 27 to 32; N = 26 not reached
      - loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted)
    * - both supplies in lock (mW)
      - at most 35 at tt
-     - 20.23
+     - 20.22
      - 16.69
      - 24.48
      - loop bench, late and early runs on the analog top, N = 31
    * - model against the settling run (1 ns phase step, +0.1% frequency step) and the top (15 ps late and early), worst feature (%)
      - at most 20
-     - 16.7
-     - 13.8
-     - 64.8
-     - loop bench, model fitted at the corner
+     - 17.1
+     - 21.3
+     - 56.3
+     - loop bench, model fitted at the corner; missed at ss (phase step undershoot) and ff (frequency step undershoot)
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0
@@ -181,12 +181,12 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
      - 1049
      - 8.392
 
-The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit f6bf085), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
+The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit 1a8a484), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
 
 Random jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the ``.ci/run`` of commit f6bf085 (schematic).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the ``.ci/run`` of commit 1a8a484 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -197,20 +197,20 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - ff
    * - Total
      - 39.00
-     - 40.84
-     - 32.72
+     - 40.87
+     - 32.80
    * - Ring
      - 8.54
-     - 11.20
-     - 7.29
+     - 11.19
+     - 7.35
    * - V-to-I converter
      - 23.44
-     - 23.41
-     - 20.24
+     - 23.42
+     - 20.28
    * - Bias (ibias_vtoi)
      - 29.97
-     - 31.54
-     - 24.64
+     - 31.56
+     - 24.70
    * - Loop filter resistor
      - 0.50
      - 0.52
@@ -237,7 +237,7 @@ Supply pushing
 
 A ripple of amplitude Vr at frequency fm on vcc moves the ring by K f0 Vr, where K is the pushing in %/V. Above the loop's bandwidth the loop leaves it alone, and it appears as sidebands of 20 log(K f0 Vr / 2 fm) about the carrier. For a 10 mV ripple at 125 MHz on a 4.0 GHz carrier to stay under -45 dBc, 10 dB inside the specification's -35 dBc spur limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter. For a 1 mV tone at 2 MHz, the loop's corner at the lowest bandwidth the specification allows, to add under 1 ps, K must be at most 1.78 %/V. We take 1.75 %/V as the project's own row (supply_pushing).
 
-The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring in this tree pushes by 25.3 %/V at tt, 21.9 %/V at ss and 29.3 %/V at ff (schematic, settled, ``.ci/run`` of commit f6bf085), and its frequency falls as vcc rises. Its clamp level comes from an rppd divider at 0.889 of vcc, while its high level sits one Vbe under vcc, so the clamped swing grows by about 0.11 V per volt of vcc. The figure is 13 to 17 times the limit (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
+The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring in this tree pushes by 25.3 %/V at tt, 21.9 %/V at ss and 29.3 %/V at ff (schematic, settled, ``.ci/run`` of commit 1a8a484), and its frequency falls as vcc rises. Its clamp level comes from an rppd divider at 0.889 of vcc, while its high level sits one Vbe under vcc, so the clamped swing grows by about 0.11 V per volt of vcc. The figure is 13 to 17 times the limit (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
 
 Logic
 -----

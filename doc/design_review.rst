@@ -198,7 +198,7 @@ The tree after the converter, window and bias repairs was read again with runs o
      - The top's static phase, a constant plus a share of the half difference over ten cycles, is not identifiable (equally good fits give -12.7 to -23.9 ps at ss).
      - voids static_phase
      - static_phase_ps from the settling run's last ten cycles, the worst over N = 26 to 32, with the top's common part printed only. Replaces M6.
-     - The loop bench in .ci/run of f6bf085: worst 10.80 ps at tt (N = 28), 36.59 ps at ss (N = 32) and 15.23 ps at ff over N = 27 to 32, with N = 26 not reached at ff (txclock:spec:static_phase, top_range_ff).
+     - The loop bench in .ci/run of 1a8a484: worst 8.34 ps at tt (N = 28), 34.46 ps at ss (N = 29) and 15.40 ps at ff over N = 27 to 32, with N = 26 not reached at ff (txclock:spec:static_phase, top_range_ff).
    * - N2
      - Static phase was judged at N = 31 alone, and another N at ss read -34.95 ps.
      - fails static_phase
@@ -218,7 +218,7 @@ The tree after the converter, window and bias repairs was read again with runs o
      - A supply-ramp start at a 5 ps step costs 0.8 s of CPU per simulated ns.
      - blocks the benches' speed and the aids' removal
      - Held power-up and restart in txclock/ngspice.py, with the aids removed.
-     - tests/test_held_start.py, tests/test_held_deck.py, tests/test_bench_starts.py, tests/test_held_fits.py; every bench at tt, ss and ff in .ci/run of f6bf085, the pump and dcc benches with their five samples, with the power-up's part after 100 ns restarted at 1 ns.
+     - tests/test_held_start.py, tests/test_held_deck.py, tests/test_bench_starts.py, tests/test_held_fits.py; every bench at tt, ss and ff in .ci/run of 1a8a484, the pump and dcc benches with their five samples, with the power-up's part after 100 ns restarted at 1 ns.
    * - N6
      - The corrector's comparator was clocked while the IP was disabled and pumped lsp and lsn to 1.43 V.
      - oxide life

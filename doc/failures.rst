@@ -598,7 +598,7 @@ Settling runs judged by a fitted tail
    The settling runs were judged settled where a fitted exponential left under 1 ps of tail. On short records that fit misjudged slow terms both ways: it passed a 1.6 us run at ss, N = 30, that read 5 ps off, and at 2.6 us it gave -129 ps with 116 ps of tail left at the same N, where the run had settled at -13.62 ps (.ci/run of f6bf085). A run has now settled where the mean of its last ten cycles has moved by under 2.5 ps, the numerical scatter of a static phase, from the ten cycles 50 cycles (400 ns) before; every run starts with 1.6 us and goes on by 0.8 us until it has. With 1 ps, the run at ff, N = 27, whose ten-cycle means wandered by 1.2 to 2.4 ps from part to part, had not settled after 4 us (signoff sim of the working tree). The fitted tail is still printed.
 
 Settling parts joined 42 ps apart
-   With the reference's lead moved, a settling part's stop was written to four digits in its deck, so a part ended up to 42 ps before the time at which the next part's reference was laid out. At the join the reference period came out 42.3 ps short, the phase error jumped from 5.6 to 51.1 ps, and the run at tt, N = 26, then read a drift of 5.9 ps (signoff sim of the working tree, not landed). Every transient's stop in the loop bench is now written to ten digits. With the old lead the stops fell on whole tenths of a ns, so earlier runs did not see it.
+   With the reference's lead moved, a settling part's stop was written to four digits in its deck, so a part ended up to 42 ps before the time at which the next part's reference was laid out. At the join the reference period came out 42.3 ps short, the phase error jumped from 5.6 to 51.1 ps, and the run at tt, N = 26, then read a drift of 5.9 ps (signoff sim of the working tree, not landed). Every transient's stop in the loop bench is now written to ten digits. With the old lead the stops fell on whole tenths of a ns, so earlier runs did not see it. Written in full, a part's end time as wrdata rounds it could lie a few fs after the next part's first point, which repeats the same state, and the run at ss, N = 31, stopped on 'time does not increase' when its frequency step went on into a fourth part (.ci/run of 0544c4e); a part, and a part of the probe, now drops its points up to the end of the one before.
 
 Ring fit in three runs
    The model fit ran one ring run for each of its three vi levels, each waiting out the ring's start again (500 s of CPU at tt, with the three power-ups 560 s). The fit now runs one ring run that steps vi between the band sweeps and reads band 0 again 18 ns after each step, as the osc bench waits; at tt it took 320 s, and every band's frequency came within 160 ppm of the three runs' (band 4 at 0.58 V: 3.71819 against 3.71766 GHz, band 0: 2.79946 against 2.79953 GHz). The model bench at tt then read a bandwidth of 2.8802 MHz against 2.8709, a phase margin of 58.30 against 58.27 degrees and the same jitter within 0.01%, in 16.8 minutes of CPU against 21.4 (signoff sim of the working tree).
