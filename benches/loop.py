@@ -67,8 +67,8 @@ DRIFT_LIMIT = 2.5e-12
 STEP_RESPONSE_TMAX = 50e-12
 STATIC_TMAX = 100e-12
 
-# The bench runs at most nine ngspice at once, each on one core: eight of its own, of which
-# six at most for the settling runs at other N, and the model fit's one. In CI the shared run
+# The bench runs at most eleven ngspice at once, each on one core: eight of its own, of which
+# six at most for the settling runs at other N, and the model fit's three. In CI the shared run
 # slots (txclock.ngspice.run_slot) hold every bench to eight together.
 PARALLEL_RUNS = 8
 RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
@@ -127,12 +127,7 @@ def simulate(deck, folder, name, holds, state=None, presets=None):
     """
     with RUNS:
         if state is None:
-            held = deck
-            if presets:
-                held = deck.replace(".control", "".join(
-                    f"vpreset_{node} {node} 0 {value:.9g}\n" for node, value in presets.items())
-                    + ".control", 1)
-            state = ngspice.power_up(held, folder, holds)
+            state = ngspice.power_up(deck, folder, holds, presets=presets)
         ngspice.run(ngspice.restart_deck(deck, state), folder, name)
     return state
 

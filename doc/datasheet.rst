@@ -150,7 +150,7 @@ How the figures are defined
 
 Every bench deck with the ring, a CML latch or the bias block starts from a held power-up: a 3 ns supply ramp under uic at a 0.1 ns step, with every tail on and the ring held still by a floating 0.3 V source across o2p and o2n, run to 100 ns, then restarted from its own state, held as before, at a 1 ns step to 1 us, where every node is written out. Each run restarts from those values without uic and without the hold, checks that its bias nodes stay within 1 mV of the held state, and takes its first figure only after its own settling check (txclock/ngspice.py). No deck asks for an operating point from a cold guess.
 
-static_phase_ps is the worst over N = 26 to 32 of the settling runs' static phase, the mean phase error of their last ten reference cycles. In a settling run the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors, and the ring and dividers are an oscillator fitted at the corner to ring runs that load the ring as the top does. The run at N = 31 starts 1 ns from lock, the others 0.1 ns, with vi preset from the fitted tuning curve and held there, with vp at vcm, through the run's power-up; each runs 1.6 us and then goes on in parts of 0.8 us from its own end state until the mean phase error of its last ten cycles has moved by under 2.5 ps from that of the ten cycles 50 cycles before; the run at N = 31 integrates at a largest step of 50 ps, the others at 100 ps. model_error_pct is the worst feature (largest difference, first crossing or half return, undershoot, settled value) of the loop model fitted at the corner against the settling run's 1 ns phase step and +0.1% reference frequency step at N = 31, and of the model's half difference against the top's.
+static_phase_ps is the worst over N = 26 to 32 of the settling runs' static phase, the mean phase error of their last ten reference cycles. In a settling run the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors, and the ring and dividers are an oscillator fitted at the corner to ring runs that load the ring as the top does. The run at N = 31 starts about 1 ns from lock, the others about 0.1 ns (first errors at the PFD 0.97 to 0.98 ns and 0.12 to 0.16 ns in .ci/run of 1a8a484), with vi preset from the fitted tuning curve and held there, with vp at vcm, through the run's power-up; each runs 1.6 us and then goes on in parts of 0.8 us from its own end state until the mean phase error of its last ten cycles has moved by under 2.5 ps from that of the ten cycles 50 cycles before; the run at N = 31 integrates at a largest step of 50 ps, the others at 100 ps. model_error_pct is the worst feature (largest difference, first crossing or half return, undershoot, settled value) of the loop model fitted at the corner against the settling run's 1 ns phase step and +0.1% reference frequency step at N = 31, and of the model's half difference against the top's.
 
 The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held (pfd_hold), runs until the ring has settled with four feedback periods after it, writes its end state and runs 20 ns on. The late and early runs go on from the probe's end state with the probe's vi and their reference at the probe's feedback period, release the PFD with the reference 15 ps late in one run and 15 ps early in the other, and run ten reference cycles. Their rows count only if each run's last feedback edge before the release lies within 2 ps of the probe's and their first common error within 5 ps of the settled phase. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. The top's common part is printed only: a constant plus a share of the half difference fits it equally well over a range of constants (Design review, N1).
 

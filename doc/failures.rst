@@ -615,6 +615,9 @@ Route estimate on the top (tried, not kept)
 Two settings more in each fit run
    Each of the loop bench's fit runs read five vi settings, 0.35, 0.45, vcm, 0.70 and 0.80 V, each 18 ns after its step, in a run of 147 ns. The preset and the fitted oscillator now come from the parabola through 0.35 V, vcm and 0.80 V, in a run of 101 ns.
 
+Model comparison without the start kick (open)
+   With the settling run's power-up holding its presets, the 1 ns phase step at N = 31 no longer carries the start kick, and the model comparison of the phase step reads 5.2% at tt and 4.0% at ff but misses at ss: the undershoots lie 21.3% of the model's undershoot apart (crossing 20.2 against 22.0 cycles, largest difference 4.6%), where the limit is 20% (.ci/run of 1a8a484, schematic). The run with the kick had met the row at ss, so part of that agreement came from the kick. Not repaired here (txclock:spec:model_agreement).
+
 Work not in this tree
 ---------------------
 

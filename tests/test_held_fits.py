@@ -157,16 +157,34 @@ def test_power_up_of_the_ring_starts_every_band_bit_at_band_zero():
 def test_held_state_presets_and_swaps_reach_the_power_up_alone(tmp_path, monkeypatch):
     seen = {}
 
-    def power_up(deck, folder, holds):
-        seen["deck"], seen["holds"] = deck, holds
+    def power_up(deck, folder, holds, presets=None):
+        seen["deck"], seen["holds"], seen["presets"] = deck, holds, presets
         return {"vi": 0.58}
     monkeypatch.setattr(ngspice, "power_up", power_up)
     deck = fit.filter_deck(HEADER, "cells.spice", "vi")
     state = fit.held_state(deck, tmp_path, fit.HOLDS, presets={"vp": 0.58},
                            swaps=[("rdc_vi vi vcm 1e9", "rdc_vi vi vcm 1e3")])
     assert state == {"vi": 0.58} and seen["holds"] == [("o2p", "o2n")]
-    assert "vpreset_vp vp 0 0.58\n.control" in seen["deck"] and "rdc_vi vi vcm 1e3" in seen["deck"]
+    assert seen["presets"] == {"vp": 0.58} and "rdc_vi vi vcm 1e3" in seen["deck"]
     assert "vpreset" not in deck and "rdc_vi vi vcm 1e9" in deck
     with pytest.raises(fit.FitError, match="no line"):
         fit.held_state(deck, tmp_path, swaps=[("rdc_vx vx vcm 1e9", "")])
 
+
+
+def test_power_up_holds_presets_in_its_own_decks_alone(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, guard_seconds=None):
+        decks.append(deck)
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice, "read_state", lambda path: {"vi": 0.5})
+    deck = fit.filter_deck(HEADER, "cells.spice", "vi")
+    ngspice.power_up(deck, tmp_path, fit.HOLDS, presets={"vi": 0.5076, "vp": 0.58})
+    # the ramped first part and the restarted rest both hold the presets
+    assert len(decks) == 2
+    assert "vpreset_vi vi 0 pwl(0 0 3e-09 0.5076)" in decks[0]
+    assert "vpreset_vi vi 0 0.5076" in decks[1] and "vpreset_vp vp 0 0.58" in decks[1]
+    assert "vpreset" not in deck
+    with pytest.raises(ngspice.NgspiceError, match="no .control"):
+        ngspice.power_up("* no control\n.end\n", tmp_path, [], presets={"vi": 0.5})

@@ -111,15 +111,12 @@ def held_state(deck, folder, holds=(), presets=None, swaps=()):
     sets that node by an .ic or through a resistor too large to charge it within the power-up.
     swaps is a list of (old line, new line) made in the power-up alone.
     """
-    if presets:
-        lines = "".join(f"vpreset_{node} {node} 0 {value:g}\n" for node, value in presets.items())
-        deck = deck.replace(".control", lines + ".control", 1)
     for old, new in swaps:
         if old not in deck:
             raise FitError(f"held power-up: the deck has no line {old!r} to swap")
         deck = deck.replace(old, new, 1)
     try:
-        return ngspice.power_up(deck, folder, holds=list(holds))
+        return ngspice.power_up(deck, folder, holds=list(holds), presets=presets)
     except ngspice.NgspiceError as error:
         raise FitError(f"held power-up in {folder}: {error}") from error
 

@@ -567,13 +567,21 @@ def read_state(path):
     return state
 
 
-def power_up(deck_text, folder, holds, stop=POWERUP_STOP, guard_seconds=600):
+def power_up(deck_text, folder, holds, stop=POWERUP_STOP, guard_seconds=600, presets=None):
     """Run the held power-up of a restart deck in folder; returns its node voltages.
 
     The ramp and the first POWERUP_FINE_STOP run at POWERUP_STEP; the rest restarts from that
-    state, held as before, at POWERUP_COARSE_STEP.
+    state, held as before, at POWERUP_COARSE_STEP. presets {node: volts} holds each node by a
+    source of the power-up alone, for nodes that the restart sets by an .ic or that charge
+    through a resistor too large for the power-up.
     """
     folder = Path(folder)
+    if presets:
+        if ".control" not in deck_text:
+            raise NgspiceError("held power-up: the deck has no .control block")
+        deck_text = deck_text.replace(".control", "".join(
+            f"vpreset_{node} {node} 0 {value:.9g}\n" for node, value in presets.items())
+            + ".control", 1)
     if stop <= POWERUP_FINE_STOP:
         run(powerup_deck(deck_text, holds, stop), folder, "powerup", guard_seconds)
         return read_state(folder / "held.ic")
