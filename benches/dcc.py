@@ -155,7 +155,6 @@ def ring_deck(band, vi, settle):
             + code_bits("band", band, 3) + level("mc", 0) + code_bits("code", 32, 6)
             + level("cmp_clk", 0) +
             "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
-            "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
             "xprescaler o2p o2n mc ibias_psc psc_p psc_n vdd vcc 0 prescaler\n"
             "cl_psc_p psc_p 0 20f\ncl_psc_n psc_n 0 20f\n"
             + CORRECTOR.format(inp="o1p", inn="o1n")

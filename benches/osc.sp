@@ -162,12 +162,6 @@ xvtoi vi vp vcm ibias_vtoi ictl vddl vccv 0 vtoi
 vmeas ictl ictlr 0
 xring ictlr band0 band1 band2 o1p o1n o2p o2n vddl vccr 0 ring
 
-* ring taps, 40 um of wire each
-cw_o1p o1p 0 8f
-cw_o1n o1n 0 8f
-cw_o2p o2p 0 8f
-cw_o2n o2n 0 8f
-
 * ring loads
 xpsc o2p o2n mc ibias_psc psc_p psc_n vddp vccp 0 prescaler
 xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp

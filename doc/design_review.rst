@@ -234,3 +234,8 @@ The tree after the converter, window and bias repairs was read again with runs o
      - none
      - None needed: 15.7 mV at ss moves the first band count by at most 0.31 of a count, inside the bands' overlap.
      - The power-up run at ss (Power-up of the analog top).
+   * - N9
+     - Range missed at the supply crossings: ss with vcc 2.625 V reached 3.898 GHz, ff with vcc 2.375 V 3.351 GHz.
+     - blocks range
+     - Clamp referenced to a Vbe, converter cascode off vdd, caps re-centred.
+     - Osc bench rows range_high_vcc_high, range_low_vcc_low and range_low_fast_hot.

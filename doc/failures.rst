@@ -138,6 +138,9 @@ Proportional gain left out of the osc bench
 Osc bench from a supply ramp (held back)
    The osc bench took its operating point with 10 GOhm shunts and a 1 mA start kick into o2n. It now ramps every source from zero over 3 ns and runs its one transient under uic with no kick. The bias start-up releases at 56.9 ns at tt and vcm then rings for another 250 ns, so the first window opens at 400 ns. In ``signoff sim signoff/txclock.toml osc --corner tt`` on commit 6a14be5 (schematic, bandgap npn13G2 with the kit's self-heating) the bench read settle_ns 317.7, range 2.5655 to 5.2131 GHz, smallest overlap 73.34% and pushing 25.39 %/V, against 2.5663 to 5.2140 GHz, 73.38% and 25.40 %/V from the operating-point start in CI on f994509. The run took 13.5 minutes, against 6.3 minutes at tt in that CI, because the 378 ns of added settling are integrated at the 5 ps step with the ring running. ss and ff were not run from the ramp on this tree. On an older tree the same deck took 13.4 and 19.2 minutes there, with settle_ns 312.3 and 260.7. In CI on a clean clone of b9e0897 the run at ff did not end within the bench's 30 minutes, with the machine shared by nine runs, so this deck is kept on branch starts2 and the tree keeps the operating-point start.
 
+Range lost at the supply crossings
+   The corners pair ss with vcc at 2.375 V and ff with vcc at 2.625 V, and the ring slowed as vcc rose (supply pushing -18 to -37 %/V). At the other end of vcc band 7 reached only 3.898 GHz at ss, and band 0 ran at 3.351 GHz at ff (-40 C) and 3.316 GHz at ff and 125 C (osc bench at the 24 crossings of vdd, vcc and temperature, commit 5e04b5b). Runs of a short two-point deck at tt with one block's vcc raised by 50 mV at a time put -26 to -31 %/V in the ring itself and +6 to +7 %/V in the converter. The ring's clamp level came from a divider at 0.889 of vcc while its high level sits one Vbe under vcc. The converter's tail copy also moved 43 %/V with vdd, because its cascode's gate sat at vdd, so ss read low and ff high on vdd alone. The clamp divider now takes four fifths of its drop from the Vbe of xqtop and one fifth from vcc, the cascode's gate sits one Vgs above the copied diode, the tap route estimate moved from the benches into the ring's netlist so that the top carries it, and the node caps grew by about 3% to centre the range between ss at 125 C and ff at 125 C. Three tries came first, each in the short deck or the osc bench at the extreme crossings. A divider all from vtop left the ring's own pushing at -0.6 %/V but made band 0 run 10% faster hot, so ff at 125 C read 3.53 GHz. Half from vtop left -9 to -11 %/V, with ff at 125 C and vcc 2.375 V at 3.296 GHz. A larger clamp drop to slow the ring, with the band caps weighted toward the low bands, cut the tuning gain at ss and -40 C from 31 to 27 %/V and the band overlap there to 12%, so the ring is slowed by its caps instead and the bands stay binary.
+
 Loop bench
 ----------
 

@@ -9,8 +9,12 @@ xreref eref vss vss rppd w=1u l=6u                      ; 1.6 kOhm, 80 mV at 50 
 xqtop vcc vcc vtop vss npn13G2 Nx=3                     ; one Vbe below vcc so the clamp bases can sit under vcc
 
 * clamp level
-xrcl1 vcc vclamp vss rppd w=1u l=12u                    ; 3.1 kOhm over 24.8 kOhm puts vclamp 0.32 V under vcc
-xrcl2 vclamp vss vss rppd w=1u l=84u                    ; 100 uA, far above the clamp base currents
+* vclamp hangs mostly from vtop, so the clamped swing follows the Vbe of xqtop and not vcc.
+* The fifth of the drop that still comes from vcc offsets the converter's own rise of current
+* with vcc, and the Vbe share lets the swing shrink as the ring heats.
+xrcl1 vcc vclamp vss rppd w=1u l=12u                    ; 3.1 kOhm, about 105 uA at 0.33 V of drop
+xrcl2 vclamp vtop vss rppd w=1u l=24.9u                 ; four fifths of the drop from the Vbe of xqtop
+xrcl3 vclamp vss vss rppd w=1u l=302u                   ; one fifth of the drop from vcc
 xccl vclamp vcc cap_cmim w=20u l=20u                    ; 0.6 pF holds vclamp while clamps take turns
 
 * stage 1
@@ -50,13 +54,15 @@ xqt3 t3 ictl et3 vss npn13G2 Nx=8                    ; eight emitters, 8:1 from 
 xre3 et3 vss vss rppd w=4u l=3u                        ; 210 Ohm, 80 mV, same drop as xreref
 
 * span floor caps
-* The tap loads are lighter than the span was first sized for, so a fixed cap_cmim floor
-* sets the span, 20 fF on o1 and o3, with the top band above 4.0 GHz at ss. The prescaler's
-* clock pairs hang straight on o2 and load it by about 35 fF, so o2 gets no floor of its own.
-xcf1p o1p vss cap_cmim w=3.65u l=3.65u                  ; 20 fF floor, with the dcc input's 11 fF
-xcf1n o1n vss cap_cmim w=3.65u l=3.65u                  ; matched to xcf1p
-xcd3p o3p vss cap_cmim w=3.65u l=3.65u                  ; 20 fF floor of the third stage
-xcd3n o3n vss cap_cmim w=3.65u l=3.65u                  ; matched to xcd3p
+* The floor and the band caps place the range between the slowest top (ss, 125 C) and the
+* fastest bottom (ff, 125 C). The prescaler's clock pairs load o2 by about 35 fF, so o2 gets
+* a small floor only.
+xcf1p o1p vss cap_cmim w=3.9u l=3.9u                    ; 23 fF floor, with the dcc input's 11 fF
+xcf1n o1n vss cap_cmim w=3.9u l=3.9u                    ; matched to xcf1p
+xcf2p o2p vss cap_cmim w=1.4u l=1.4u                    ; 3 fF, o2's share of the shift
+xcf2n o2n vss cap_cmim w=1.4u l=1.4u                    ; matched to xcf2p
+xcd3p o3p vss cap_cmim w=3.9u l=3.9u                    ; 23 fF floor of the third stage
+xcd3n o3n vss cap_cmim w=3.9u l=3.9u                    ; matched to xcd3p
 
 * third stage dummy load
 xdummyp o3p vss cap_cmim w=2.7u l=2.7u                  ; 11 fF, as the dcc input on o1
@@ -69,42 +75,48 @@ xinv2 sel2 band2 vdd vss sg13g2_inv_1
 
 * band caps
 * A switch drain sits at vss when on and floats near vss when off, because the cap blocks the ring's DC.
-xk1p0 o1p b1p0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xk1p0 o1p b1p0 cap_cmim w=2.54u l=2.54u                 ; 9.7 fF unit, 10% of a node at band 7
 xs1p0 b1p0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
-xk1p1 o1p b1p1 cap_cmim w=5u l=2.5u                     ; two units
+xk1p1 o1p b1p1 cap_cmim w=5.16u l=2.54u                 ; two units
 xs1p1 b1p1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
-xk1p2 o1p b1p2 cap_cmim w=10u l=2.5u                    ; four units
+xk1p2 o1p b1p2 cap_cmim w=10.32u l=2.54u                ; four units
 xs1p2 b1p2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
-xk1n0 o1n b1n0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xk1n0 o1n b1n0 cap_cmim w=2.54u l=2.54u                 ; 9.7 fF unit, 10% of a node at band 7
 xs1n0 b1n0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
-xk1n1 o1n b1n1 cap_cmim w=5u l=2.5u                     ; two units
+xk1n1 o1n b1n1 cap_cmim w=5.16u l=2.54u                 ; two units
 xs1n1 b1n1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
-xk1n2 o1n b1n2 cap_cmim w=10u l=2.5u                    ; four units
+xk1n2 o1n b1n2 cap_cmim w=10.32u l=2.54u                ; four units
 xs1n2 b1n2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
-xk2p0 o2p b2p0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xk2p0 o2p b2p0 cap_cmim w=2.54u l=2.54u                 ; 9.7 fF unit, 10% of a node at band 7
 xs2p0 b2p0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
-xk2p1 o2p b2p1 cap_cmim w=5u l=2.5u                     ; two units
+xk2p1 o2p b2p1 cap_cmim w=5.16u l=2.54u                 ; two units
 xs2p1 b2p1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
-xk2p2 o2p b2p2 cap_cmim w=10u l=2.5u                    ; four units
+xk2p2 o2p b2p2 cap_cmim w=10.32u l=2.54u                ; four units
 xs2p2 b2p2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
-xk2n0 o2n b2n0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xk2n0 o2n b2n0 cap_cmim w=2.54u l=2.54u                 ; 9.7 fF unit, 10% of a node at band 7
 xs2n0 b2n0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
-xk2n1 o2n b2n1 cap_cmim w=5u l=2.5u                     ; two units
+xk2n1 o2n b2n1 cap_cmim w=5.16u l=2.54u                 ; two units
 xs2n1 b2n1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
-xk2n2 o2n b2n2 cap_cmim w=10u l=2.5u                    ; four units
+xk2n2 o2n b2n2 cap_cmim w=10.32u l=2.54u                ; four units
 xs2n2 b2n2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
-xk3p0 o3p b3p0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xk3p0 o3p b3p0 cap_cmim w=2.54u l=2.54u                 ; 9.7 fF unit, 10% of a node at band 7
 xs3p0 b3p0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
-xk3p1 o3p b3p1 cap_cmim w=5u l=2.5u                     ; two units
+xk3p1 o3p b3p1 cap_cmim w=5.16u l=2.54u                 ; two units
 xs3p1 b3p1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
-xk3p2 o3p b3p2 cap_cmim w=10u l=2.5u                    ; four units
+xk3p2 o3p b3p2 cap_cmim w=10.32u l=2.54u                ; four units
 xs3p2 b3p2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
-xk3n0 o3n b3n0 cap_cmim w=2.5u l=2.5u                   ; 9.4 fF unit, 10% of a node at band 7
+xk3n0 o3n b3n0 cap_cmim w=2.54u l=2.54u                 ; 9.7 fF unit, 10% of a node at band 7
 xs3n0 b3n0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2  ; about 200 Ohm on, far under the unit reactance at 5 GHz
-xk3n1 o3n b3n1 cap_cmim w=5u l=2.5u                     ; two units
+xk3n1 o3n b3n1 cap_cmim w=5.16u l=2.54u                 ; two units
 xs3n1 b3n1 sel1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4  ; twice the unit switch
-xk3n2 o3n b3n2 cap_cmim w=10u l=2.5u                    ; four units
+xk3n2 o3n b3n2 cap_cmim w=10.32u l=2.54u                ; four units
 xs3n2 b3n2 sel2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8  ; four times the unit switch
+
+* tap routes, 40 um to the corrector (o1) and to the prescaler (o2)
+cr_o1p o1p vss 8f
+cr_o1n o1n vss 8f
+cr_o2p o2p vss 8f
+cr_o2n o2n vss 8f
 
 * ring wiring
 cw_o1p o1p vss 20f

@@ -2,9 +2,12 @@
 .subckt vtoi vi vp vcm ibias ictl vdd vcc vss
 
 * reference
-xmn0 ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2       ; 50 uA at Vgs 0.40 V, leaves the bias source 0.8 V
-xmn1 cas ibias vss vss sg13_lv_nmos w=10u l=1u ng=2         ; 1:1 copy of xmn0
-xmc1 ref vdd cas vss sg13_hv_nmos w=20u l=1u ng=4           ; holds xmn1 drain near 0.3 V, under the lv limit
+* The cascode's gate sits one Vgs above xmn0, so xmn1's drain matches xmn0's whatever vdd.
+* With its gate at vdd the copy moved 43 %/V with vdd.
+xmcd ibias ibias nb vss sg13_hv_nmos w=20u l=1u ng=4        ; replica of xmc1, leaves the bias source 1.2 V
+xmn0 nb nb vss vss sg13_lv_nmos w=10u l=1u ng=2             ; 50 uA at Vgs 0.40 V
+xmn1 cas nb vss vss sg13_lv_nmos w=10u l=1u ng=2            ; 1:1 copy of xmn0
+xmc1 ref ibias cas vss sg13_hv_nmos w=20u l=1u ng=4         ; holds xmn1's drain near 0.4 V, under the lv limit
 xmp0 ref ref vcc vcc sg13_hv_pmos w=25u l=1u ng=5           ; five 10 uA units
 
 * integral pair

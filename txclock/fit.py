@@ -426,7 +426,7 @@ def _code_source(name, values, times):
 
 def ring_deck(header, netlist, wait=RING_WAIT):
     """The ring through every band at each vi of RING_VI in turn, with its prescaler and
-    corrector and 8 fF of estimated route on each of its outputs."""
+    corrector."""
     windows, steps = _windows(wait)
     band_times = [0.0] + [start - (VI_WAIT if band == 0 else BAND_SETTLE)
                           for _, band, start, _ in windows[1:]]
@@ -446,7 +446,6 @@ def ring_deck(header, netlist, wait=RING_WAIT):
               "vsense ictl_in ictl 0\n"
             + bits + code_bits("code", DUTY_CODE, 6) + level("mc", 0)
             + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
-              "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
               "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
               "cl_prescaler_p prescaler_p 0 20f\ncl_prescaler_n prescaler_n 0 20f\n"
               "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
@@ -552,7 +551,6 @@ def divider_deck(header, netlist, wait=DIVIDER_WAIT):
             + code_bits("p", p - 6, 2) + code_bits("s", s, 2)
             + level("ref_idle", 0) + level("pfd_hold", 1)
             + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
-              "cw_o1p o1p 0 8f\ncw_o1n o1n 0 8f\ncw_o2p o2p 0 8f\ncw_o2n o2n 0 8f\n"
               "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
               "xconvert prescaler_p prescaler_n ibias_c2c clk vdd vcc 0 cml2cmos\n"
               "xcounters clk p0 p1 s0 s1 fb mc vdd 0 counters\n"

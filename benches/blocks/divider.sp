@@ -38,11 +38,9 @@ xib2b r_band2 r_e2 vdd_ring 0 sg13g2_inv_1
 xvtoi r_vcm r_vcm r_vcm rb_vtoi r_ictl vdd_ring vcc_ring 0 vtoi
 xring r_ictl r_band0 r_band1 r_band2 r_o1p r_o1n r_o2p r_o2n vdd_ring vcc_ring 0 ring
 
-* ring loads: the dcc input on o1, a prescaler on o2, 40 um of wire each
-cr_o1p r_o1p 0 38f
-cr_o1n r_o1n 0 38f
-cr_o2p r_o2p 0 8f
-cr_o2n r_o2n 0 8f
+* ring loads: the dcc input on o1, a prescaler on o2
+cr_o1p r_o1p 0 30f
+cr_o1n r_o1n 0 30f
 xrpsc r_o2p r_o2n 0 rb_psc r_psc_p r_psc_n vdd_ring vcc_ring 0 prescaler
 cr_psc_p r_psc_p 0 20f
 cr_psc_n r_psc_n 0 20f

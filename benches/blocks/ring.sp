@@ -102,17 +102,13 @@ xvtoi vi vp vcm ibias ictl vdd vccv 0 vtoi
 vmeas ictl ictlr 0
 xring ictlr band0 band1 band2 o1p o1n o2p o2n vdd vccr 0 ring
 
-* dcc input, 30 fF and 40 um of wire
+* dcc input, 30 fF
 cin_o1p o1p 0 30f
 cin_o1n o1n 0 30f
-cw_o1p o1p 0 8f
-cw_o1n o1n 0 8f
 
-* prescaler input, 40 fF and 40 um of wire
+* prescaler input, 40 fF
 cin_o2p o2p 0 40f
 cin_o2n o2n 0 40f
-cw_o2p o2p 0 8f
-cw_o2n o2n 0 8f
 
 .option method=trap
 
