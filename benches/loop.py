@@ -581,12 +581,14 @@ TOP = ROOT / "spice" / "txclock.spice"
 # crossings within 0.13 ps and the feedback edges within 0.09 ps of one run.
 PROBE_LENGTH = 105e-9
 PROBE_EXTENSION = 32e-9
-PROBE_PARTS = 2
-PAIR_LEAD = 2e-9                 # the late and early runs' first feedback edge after their start
+PROBE_PARTS = 4
+# A run that goes on from an end state dips by about 25 ppm over its first 10 ns at ss, and
+# recovers over about 15 ns, so the late and early runs release the loop after 22 ns.
+PAIR_LEAD = 22e-9                # the late and early runs' first feedback edge after their start
 # After its end state the probe runs on for PROBE_TAIL, so that the feedback edges around the
 # late and early runs' release are the probe's own: extrapolated at its mean feedback period
 # they sat 1.0 ps from the runs' at tt, whose feedback periods move by 2 ps from one to the next.
-PROBE_TAIL = 20e-9
+PROBE_TAIL = 40e-9
 SETTLE_STEP_CYCLES = 8
 SETTLE_TOLERANCE = 2e-5          # ring frequency against its final value
 PROBE_PERIODS = 4
@@ -657,13 +659,14 @@ def top_deck(band, vi, ref_delay, release, stop, name, vp=None, period=PERIOD, p
               "cw_ref ref 0 40f\ncw_fb4 fb4 0 20f\ncw_cmp cmp 0 10f\ncw_vi_low vi_low 0 10f\n"
               "cw_vi_high vi_high 0 10f\n"
             + preset + "\n"
-            # The largest step is the osc bench's 5 ps, which runs the ring about 0.12% under
-            # its converged frequency (Design failures, Ring frequency against the time step);
-            # the probe measures the ring in the same runs as the late and early runs take it.
+            # The largest step is 4 ps, as in the ring runs: at 5 ps the ring on the top at ff,
+            # band 3 wandered by 30 to 60 ppm about its final frequency every 30 to 70 ns, and
+            # at 4 and 3 ps it settled smoothly (Design failures, Probe wander at a 5 ps step).
+            # The probe measures the ring in the same runs as the late and early runs take it.
             ".control\nset num_threads=1\n"
             "save v(ref) v(xtop.fb) v(xtop.o2p) v(xtop.o2n) i(vvdd) i(vvcc) v(xtop.vi) v(xtop.vp) "
             f"v(xtop.vcm) {bias_vectors('xtop.')}\n"
-            f"tran 2p {stop:.9e} 0 5p\n"
+            f"tran 2p {stop:.9e} 0 4p\n"
             f"wrdata {name}.txt v(ref) v(xtop.fb) v(xtop.o2p)-v(xtop.o2n) i(vvdd) i(vvcc) "
             f"v(xtop.vi) v(xtop.vp) v(xtop.vcm) {bias_vectors('xtop.')}\n"
             "wrnodev end.ic\n"

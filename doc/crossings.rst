@@ -240,6 +240,271 @@ The ring testbench (benches/blocks/ring.sp) runs vtoi and the ring with a 50 uA 
 
 Every case covers the range. The top band's margin is smallest slow cold (4.414 GHz, 10% over 4.0 GHz) and the bottom band's fast hot with low supplies (2.821 GHz, 13% under 3.25 GHz).
 
+These runs predate the ring's clamp from a Vbe and the route in its netlist. The osc bench's runs of this tree at every crossing are under Oscillator range.
+
+Oscillator range
+----------------
+
+The osc bench (benches/osc.sp) was run once at every crossing of vdd, vcc and temperature with tt, ss and ff devices and the passives of each corner, 24 runs of ``signoff sim signoff/txclock.toml osc --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26 --at vcc=2.375,2.625``. The first set ran on commit 5e04b5b, before the ring's clamp and the converter's cascode were changed (Design failures, Range lost at the supply crossings), and the second on the netlists of commit 841b1a2. The range must reach 3.25 GHz with band 0 at vi = 0.35 V and 4.0 GHz with band 7 at vi = 0.80 V, with neighbouring bands overlapping by at least 20% of their step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Temperature (C)
+     - vdd (V)
+     - vcc (V)
+     - Before: band 0 at 0.35 V (GHz)
+     - Before: band 7 at 0.80 V (GHz)
+     - Before: smallest overlap (%)
+     - After: band 0 at 0.35 V (GHz)
+     - After: band 7 at 0.80 V (GHz)
+     - After: smallest overlap (%)
+   * - tt
+     - -40
+     - 1.14
+     - 2.375
+     - no figure (power-up stopped)
+     -
+     -
+     - 2.453
+     - 5.006
+     - 41.7
+   * - tt
+     - -40
+     - 1.26
+     - 2.375
+     - 2.688
+     - 5.668
+     - 87.8
+     - 2.436
+     - 5.005
+     - 37.6
+   * - tt
+     - -40
+     - 1.14
+     - 2.625
+     - 2.510
+     - 5.117
+     - 48.1
+     - 2.453
+     - 5.006
+     - 42.3
+   * - tt
+     - -40
+     - 1.26
+     - 2.625
+     - 2.561
+     - 5.309
+     - 56.7
+     - 2.436
+     - 5.005
+     - 37.9
+   * - tt
+     - 125
+     - 1.14
+     - 2.375
+     - 2.590
+     - 5.015
+     - 77.2
+     - 2.573
+     - 4.975
+     - 74.9
+   * - tt
+     - 125
+     - 1.26
+     - 2.375
+     - 2.652
+     - 5.153
+     - 72.5
+     - 2.554
+     - 4.974
+     - 69.2
+   * - tt
+     - 125
+     - 1.14
+     - 2.625
+     - 2.446
+     - 4.744
+     - 62.8
+     - 2.565
+     - 4.970
+     - 76.0
+   * - tt
+     - 125
+     - 1.26
+     - 2.625
+     - 2.497
+     - 4.872
+     - 60.7
+     - 2.546
+     - 4.969
+     - 70.3
+   * - ss
+     - -40
+     - 1.14
+     - 2.375
+     - 2.133
+     - 4.491
+     - 61.8
+     - 2.054
+     - 4.239
+     - 27.0
+   * - ss
+     - -40
+     - 1.26
+     - 2.375
+     - 2.192
+     - 4.679
+     - 67.5
+     - 2.038
+     - 4.238
+     - 22.9
+   * - ss
+     - -40
+     - 1.14
+     - 2.625
+     - 2.074
+     - 4.250
+     - 25.2
+     - 2.055
+     - 4.242
+     - 27.5
+   * - ss
+     - -40
+     - 1.26
+     - 2.625
+     - 2.108
+     - 4.407
+     - 35.2
+     - 2.038
+     - 4.241
+     - 23.2
+   * - ss
+     - 125
+     - 1.14
+     - 2.375
+     - 2.093
+     - 4.108
+     - 59.5
+     - 2.105
+     - 4.124
+     - 58.4
+   * - ss
+     - 125
+     - 1.26
+     - 2.375
+     - 2.144
+     - 4.231
+     - 56.1
+     - 2.088
+     - 4.123
+     - 52.9
+   * - ss
+     - 125
+     - 1.14
+     - 2.625
+     - 1.988
+     - 3.898
+     - 44.0
+     - 2.099
+     - 4.122
+     - 59.5
+   * - ss
+     - 125
+     - 1.26
+     - 2.625
+     - 2.030
+     - 4.009
+     - 43.0
+     - 2.082
+     - 4.121
+     - 53.8
+   * - ff
+     - -40
+     - 1.14
+     - 2.375
+     - 3.245
+     - 6.660
+     - 108.3
+     - 2.976
+     - 5.967
+     - 57.3
+   * - ff
+     - -40
+     - 1.26
+     - 2.375
+     - 3.351
+     - 6.925
+     - 109.7 (run voided by its own settling check)
+     - 2.958
+     - 5.966
+     - 53.1
+   * - ff
+     - -40
+     - 1.14
+     - 2.625
+     - 3.093
+     - 6.225
+     - 71.5
+     - 2.976
+     - 5.964
+     - 57.6
+   * - ff
+     - -40
+     - 1.26
+     - 2.625
+     - 3.165
+     - 6.456
+     - 79.2
+     - 2.958
+     - 5.964
+     - 53.4
+   * - ff
+     - 125
+     - 1.14
+     - 2.375
+     - 3.242
+     - 6.142
+     - 96.0
+     - 3.177
+     - 6.022
+     - 93.0
+   * - ff
+     - 125
+     - 1.26
+     - 2.375
+     - 3.316
+     - 6.300
+     - 90.5
+     - 3.156
+     - 6.022
+     - 87.0
+   * - ff
+     - 125
+     - 1.14
+     - 2.625
+     - 3.047
+     - 5.800
+     - 81.8
+     - 3.166
+     - 6.014
+     - 94.2
+   * - ff
+     - 125
+     - 1.26
+     - 2.625
+     - 3.111
+     - 5.946
+     - 79.2
+     - 3.145
+     - 6.014
+     - 88.0
+
+Before the change, the ring ran faster as vcc fell, so the crossings with vcc at the other end from the corner missed. Band 7 reached 3.898 GHz at ss, 125 C, vcc 2.625 V and vdd 1.14 V, and band 0 ran at 3.351 GHz at ff, -40 C, vcc 2.375 V and vdd 1.26 V (where the run also voided itself, because the halves of the window after vi stepped to 0.80 V differed by 214.7 ppm) and at 3.316 GHz at ff, 125 C, with the same supplies. The run at tt, -40 C, vcc 2.375 V and vdd 1.14 V stopped in its power-up at 54.75 ns with a time step too small in the corrector's xdcc.xqtp. The locked rows range_high_vcc_high and range_low_vcc_low hold the first two settings, and the project's own row range_low_fast_hot holds the third.
+
+After the change every crossing covers the range. The slowest top is ss at 125 C (4.121 GHz, 3.0% over 4.0), the fastest bottom ff at 125 C with vcc 2.375 V and vdd 1.14 V (3.177 GHz, 2.2% under 3.25), and the smallest overlap 22.9% at ss, -40 C, vcc 2.375 V and vdd 1.26 V. The power-up at tt, -40 C ran through. The passives were not moved apart from the transistors in these runs.
+
 Duty-cycle corrector
 --------------------
 

@@ -237,7 +237,12 @@ Supply pushing
 
 A ripple of amplitude Vr at frequency fm on vcc moves the ring by K f0 Vr, where K is the pushing in %/V. Above the loop's bandwidth the loop leaves it alone, and it appears as sidebands of 20 log(K f0 Vr / 2 fm) about the carrier. For a 10 mV ripple at 125 MHz on a 4.0 GHz carrier to stay under -45 dBc, 10 dB inside the specification's -35 dBc spur limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter. For a 1 mV tone at 2 MHz, the loop's corner at the lowest bandwidth the specification allows, to add under 1 ps, K must be at most 1.78 %/V. We take 1.75 %/V as the project's own row (supply_pushing).
 
-The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring in this tree pushes by 25.3 %/V at tt, 21.9 %/V at ss and 29.3 %/V at ff (schematic, settled, ``.ci/run`` of commit 1a8a484), and its frequency falls as vcc rises. Its clamp level comes from an rppd divider at 0.889 of vcc, while its high level sits one Vbe under vcc, so the clamped swing grows by about 0.11 V per volt of vcc. The figure is 13 to 17 times the limit (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
+The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring's high level sits one Vbe under vcc, and its clamp level hangs from that rail through a divider that takes four fifths of the clamp drop from the Vbe of xqtop and one fifth from vcc, so the clamped swing barely follows vcc. The converter's tail current rises with vcc by 6 to 7 %/V at tt from channel-length modulation in its mirrors, and the fifth of the drop that still follows vcc offsets it. K is 0.48 %/V at tt, 2.82 %/V at ss and 3.82 %/V at ff (schematic, settled, PUSHRUN), so the row is met at tt only (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
+
+Oscillator range
+----------------
+
+The range rows are judged at the corners and at the two settings of vcc that the corners leave out, ss with vcc at 2.625 V and ff with vcc at 2.375 V, and the project's own row adds ff at 125 C with vcc at 2.375 V. The ring's frequency falls with temperature at band 7, where its own device capacitance dominates, and rises with temperature at band 0, where the band caps dominate and the clamped swing shrinks as the Vbe falls. The slowest top is therefore ss at 125 C and the fastest bottom ff at 125 C, and the floor and band caps place the range between the two. Over the 24 crossings of vdd, vcc and temperature with tt, ss and ff devices, band 7 at vi = 0.80 V reaches at least 4.121 GHz and band 0 at vi = 0.35 V runs at most 3.177 GHz, 3.0% and 2.2% beyond the limits, and neighbouring bands overlap by at least 22.9% (schematic, osc bench, Crossing runs, Oscillator range). Drawing the ring will lower its frequencies, and the band caps are to be re-centred from the extracted figures (ring_span_margin).
 
 Logic
 -----
@@ -426,10 +431,10 @@ Blocks
      - C1 30 pF, R 8 kOhm, C2 2.8 pF, transmission-gate hold switches
    * - vtoi
      - vdd, vcc
-     - hv PMOS pair on vi against vcm with a fixed share added, 0.6 of it steered by a second pair on vp
+     - hv PMOS pair on vi against vcm with a fixed share added, 0.6 of it steered by a second pair on vp, its reference copy cascoded from a replica leg so that vdd does not move it
    * - ring
      - vcc
-     - three npn13G2 CML stages at about 0.39 mA each, rppd loads from a rail one Vbe under vcc, low level clamped, binary cap_cmim bands on sg13_lv_nmos switches
+     - three npn13G2 CML stages at about 0.39 mA each, rppd loads from a rail one Vbe under vcc, low level clamped under a level set mostly by one Vbe and not by vcc, binary cap_cmim bands on sg13_lv_nmos switches, 8 fF of route on each tap
    * - prescaler
      - vcc
      - CML 4/5 of npn13G2 latches clocked straight from the ring's tap
