@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 1a8a484 with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4c2f8fb with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -21,63 +21,63 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - Run
    * - lowest frequency, band 0 at vi = 0.35 V (GHz)
      - at most 3.25
-     - 2.566
-     - 2.093
-     - 3.165
+     - 2.462
+     - 2.105
+     - 2.958; 2.958 with vcc at 2.375 V, 3.156 at 125 C with vcc at 2.375 V
      - osc bench, schematic, settled
    * - highest frequency, band 7 at vi = 0.80 V (GHz)
      - at least 4.0
-     - 5.214
-     - 4.108
-     - 6.456
+     - 4.994
+     - 4.124; 4.122 with vcc at 2.625 V
+     - 5.964
      - osc bench, schematic, settled
    * - smallest overlap of neighbouring bands (%)
      - at least 20
-     - 73.5
-     - 59.5
-     - 79.2
+     - 62.4
+     - 58.4
+     - 53.4
      - osc bench, schematic
    * - supply pushing, band 3, vcc within 25 mV (%/V)
      - at most 1.75 (own row)
-     - 25.3
-     - 21.9
-     - 29.3
+     - 0.48
+     - 2.82
+     - 3.82
      - osc bench, schematic
    * - duty after trim, outp and outn, 5 samples (%)
      - 49 to 51
-     - 49.66 to 50.34
-     - 49.27 to 50.73
-     - 49.52 to 50.48
+     - 49.56 to 50.44
+     - 49.01 to 50.99
+     - 49.61 to 50.39
      - dcc bench, schematic, mismatch
    * - duty before trim, 5 samples (%)
      - reported
-     - 48.53 to 51.47
+     - 46.78 to 53.22
+     - 45.56 to 54.44
      - 47.24 to 52.76
-     - 48.47 to 51.53
      - dcc bench, schematic, mismatch
    * - reference spur, 5 samples (dBc)
      - at most -35
-     - -76.6 to -69.9
-     - -76.7 to -74.0
-     - -71.5 to -64.9
+     - -77.0 to -70.3
+     - -76.6 to -73.8
+     - -72.8 to -65.7
      - pump bench, schematic, mismatch
    * - integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms)
      - at most 6 (4.5 stretch)
-     - 39.00
-     - 40.87
-     - 32.80
+     - 40.88
+     - 46.78
+     - 32.48
      - model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner
    * - closed-loop bandwidth, N = 26 to 32 (MHz)
      - 2 to 4
-     - 2.88 to 2.98
-     - 2.42 to 2.58
-     - 3.05 to 3.13
+     - 2.69 to 2.77
+     - 2.35 to 2.51
+     - 2.63 to 2.72
      - model bench, model fitted to the schematic
    * - phase margin, N = 26 to 32 (deg)
      - at least 55
-     - 58.3 to 58.6
-     - 58.9 to 59.6
-     - 57.3 to 59.0
+     - 58.4 to 58.9
+     - 58.8 to 59.6
+     - 56.2 to 57.6
      - model bench, model fitted to the schematic
    * - lock flag after reset, N = 26 to 32 (us)
      - at most 10
@@ -87,9 +87,9 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 22.11
-     - 20.79
-     - 19.62
+     - 18.09
+     - 32.56
+     - 18.71
      - loop bench, late and early runs on the analog top, N = 31
    * - ring cycles over ten feedback periods, less 10 N
      - 0
@@ -99,28 +99,28 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - loop bench, late and early runs on the analog top, N = 31
    * - share of the start error removed (%)
      - at least 25
-     - 63.7
-     - 52.4
-     - 72.7
+     - 60.1
+     - 49.7
+     - 62.0
      - loop bench, late and early runs on the analog top, N = 31
    * - static phase error at the PFD, worst N of 26 to 32 (ps)
      - at most 25
-     - 8.34 (N = 28)
-     - 34.46 (N = 29)
-     - 15.40 at N = 32 of 27 to 32; N = 26 not reached
+     - 8.99 (N = 30)
+     - 37.76 (N = 30) of N = 26, 27 and 29 to 32; N = 28 did not settle
+     - 15.42 (N = 30)
      - loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted)
    * - both supplies in lock (mW)
      - at most 35 at tt
-     - 20.22
-     - 16.69
-     - 24.48
+     - 20.23
+     - 16.59
+     - 24.21
      - loop bench, late and early runs on the analog top, N = 31
    * - model against the settling run (1 ns phase step, +0.1% frequency step) and the top (15 ps late and early), worst feature (%)
      - at most 20
-     - 17.1
-     - 21.3
-     - 56.3
-     - loop bench, model fitted at the corner; missed at ss (phase step undershoot) and ff (frequency step undershoot)
+     - 15.5
+     - 19.3
+     - 22.1
+     - loop bench, model fitted at the corner; missed at ff (phase step's crossing and undershoot)
    * - wrong feedback counts with the RTL codes, N = 26 to 32
      - 0 (own row)
      - 0
@@ -140,7 +140,7 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its own duty after trim reaches further than the corrector's (outbuf_offset). At ff, N = 26 (3.25 GHz) is not reached by band 0 of the top's ring, so the static phase there has no figure (top_range_ff).
+The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its own duty after trim reaches further than the corrector's (outbuf_offset). At ss the settling run at N = 28 never settled: the mean phase of its last ten cycles wandered between -18.6 and -32.8 ps over 4 us with vi still, so ss prints no static phase (txclock:spec:static_phase).
 
 Random jitter is far over its limit, and Random jitter below gives it by source. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -150,9 +150,9 @@ How the figures are defined
 
 Every bench deck with the ring, a CML latch or the bias block starts from a held power-up: a 3 ns supply ramp under uic at a 0.1 ns step, with every tail on and the ring held still by a floating 0.3 V source across o2p and o2n, run to 100 ns, then restarted from its own state, held as before, at a 1 ns step to 1 us, where every node is written out. Each run restarts from those values without uic and without the hold, checks that its bias nodes stay within 1 mV of the held state, and takes its first figure only after its own settling check (txclock/ngspice.py). No deck asks for an operating point from a cold guess.
 
-static_phase_ps is the worst over N = 26 to 32 of the settling runs' static phase, the mean phase error of their last ten reference cycles. In a settling run the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors, and the ring and dividers are an oscillator fitted at the corner to ring runs that load the ring as the top does. The run at N = 31 starts about 1 ns from lock, the others about 0.1 ns (first errors at the PFD 0.97 to 0.98 ns and 0.12 to 0.16 ns in .ci/run of 1a8a484), with vi preset from the fitted tuning curve and held there, with vp at vcm, through the run's power-up; each runs 1.6 us and then goes on in parts of 0.8 us from its own end state until the mean phase error of its last ten cycles has moved by under 2.5 ps from that of the ten cycles 50 cycles before; the run at N = 31 integrates at a largest step of 50 ps, the others at 100 ps. model_error_pct is the worst feature (largest difference, first crossing or half return, undershoot, settled value) of the loop model fitted at the corner against the settling run's 1 ns phase step and +0.1% reference frequency step at N = 31, and of the model's half difference against the top's.
+static_phase_ps is the worst over N = 26 to 32 of the settling runs' static phase, the mean phase error of their last ten reference cycles. In a settling run the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors, and the ring and dividers are an oscillator fitted at the corner to ring runs that load the ring as the top does. The run at N = 31 starts about 1 ns from lock, the others about 0.1 ns (first errors at the PFD 0.97 to 0.99 ns and 0.12 to 0.15 ns in .ci/run of 4c2f8fb), with vi preset from the fitted tuning curve and held there, with vp at vcm, through the run's power-up; each runs 1.6 us and then goes on in parts of 0.8 us from its own end state until the mean phase error of its last ten cycles has moved by under 2.5 ps from that of the ten cycles 50 cycles before; the run at N = 31 integrates at a largest step of 50 ps, the others at 100 ps. model_error_pct is the worst feature (largest difference, first crossing or half return, undershoot, settled value) of the loop model fitted at the corner against the settling run's 1 ns phase step and +0.1% reference frequency step at N = 31, and of the model's half difference against the top's.
 
-The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held (pfd_hold), runs until the ring has settled with four feedback periods after it, writes its end state and runs 20 ns on. The late and early runs go on from the probe's end state with the probe's vi and their reference at the probe's feedback period, release the PFD with the reference 15 ps late in one run and 15 ps early in the other, and run ten reference cycles. Their rows count only if each run's last feedback edge before the release lies within 2 ps of the probe's and their first common error within 5 ps of the settled phase. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. The top's common part is printed only: a constant plus a share of the half difference fits it equally well over a range of constants (Design review, N1).
+The loop bench's runs on transistors instantiate the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held (pfd_hold), runs until the ring has settled with four feedback periods after it, writes its end state and runs 40 ns on. The late and early runs go on from the probe's end state with the probe's vi and their reference at the probe's feedback period, release the PFD with the reference 15 ps late in one run and 15 ps early in the other, and run ten reference cycles. Their rows count only if each run's last feedback edge before the release lies within 2 ps of the probe's and their first common error within 5 ps of the settled phase. lock_error_ps is the largest error magnitude over the ten cycles of either run. correction_pct comes from half the difference of the two error sequences, in which drift and a frequency offset cancel, so a dead loop reads 0% and a wrong sign reads negative. The top's common part is printed only: a constant plus a share of the half difference fits it equally well over a range of constants (Design review, N1).
 
 Lock time
 ---------
@@ -181,12 +181,12 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
      - 1049
      - 8.392
 
-The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit 1a8a484), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
+The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit 4c2f8fb), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
 
 Random jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the ``.ci/run`` of commit 1a8a484 (schematic).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate from simulated sensitivities and device noise. The model bench makes it at every corner after its fit, at N = 31 in the band that the search keeps and at the model's lock vi. It measures the ring's impulse sensitivity from 20 charge kicks of 1 fC in one transient, and takes the ring's noise currents from .noise at eight bias points of its cycle, with the ring opened at its first stage and that stage's input forced to the cycle's voltages. The noise of the V-to-I converter, the bias, the loop filter, both pumps and the reference buffer comes from .noise at their lock bias. Each source goes through the open-loop gain of the loop model fitted at the same corner, and the sum is integrated from 100 kHz to 62.5 MHz. Other N are not estimated. The figures below come from the model bench in the ``.ci/run`` of commit 4c2f8fb (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -196,39 +196,39 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - ss
      - ff
    * - Total
-     - 39.00
-     - 40.87
-     - 32.80
+     - 40.88
+     - 46.78
+     - 32.48
    * - Ring
-     - 8.54
-     - 11.19
-     - 7.35
+     - 8.36
+     - 10.80
+     - 7.75
    * - V-to-I converter
-     - 23.44
-     - 23.42
-     - 20.28
+     - 22.85
+     - 24.19
+     - 18.88
    * - Bias (ibias_vtoi)
-     - 29.97
-     - 31.56
-     - 24.70
+     - 32.85
+     - 38.55
+     - 25.26
    * - Loop filter resistor
-     - 0.50
+     - 0.48
      - 0.52
-     - 0.43
+     - 0.39
    * - Integral pump
-     - 0.21
-     - 0.23
-     - 0.20
-   * - Proportional pump
-     - 0.30
-     - 0.33
+     - 0.22
      - 0.24
+     - 0.19
+   * - Proportional pump
+     - 0.29
+     - 0.33
+     - 0.22
    * - Reference buffer
      - 0.04
      - 0.05
-     - 0.04
+     - 0.03
 
-The estimate is far over the 6 ps limit at every corner, and worst at ss. The ring's frequency follows its tail current almost one to one, and the whole tail carries the converter's and the bias's mirror noise. The ring's own devices alone give 8.5 ps at tt and 11.2 ps at ss, over the limit as well, so the ring needs more charge swing too. The opened ring's .noise takes its operating point from a power-up of the same deck from zero supplies, because from a cold guess Newton ran the npn13G2 thermal nodes into NaN at ff (Design failures, No operating point at some ring bias points).
+The estimate is far over the 6 ps limit at every corner, and worst at ss. The ring's frequency follows its tail current almost one to one, and the whole tail carries the converter's and the bias's mirror noise. The ring's own devices alone give 8.4 ps at tt and 10.8 ps at ss, over the limit as well, so the ring needs more charge swing too. The opened ring's .noise takes its operating point from a power-up of the same deck from zero supplies, because from a cold guess Newton ran the npn13G2 thermal nodes into NaN at ff (Design failures, No operating point at some ring bias points).
 
 .. image:: img/phase_noise_ss.png
 
@@ -237,7 +237,7 @@ Supply pushing
 
 A ripple of amplitude Vr at frequency fm on vcc moves the ring by K f0 Vr, where K is the pushing in %/V. Above the loop's bandwidth the loop leaves it alone, and it appears as sidebands of 20 log(K f0 Vr / 2 fm) about the carrier. For a 10 mV ripple at 125 MHz on a 4.0 GHz carrier to stay under -45 dBc, 10 dB inside the specification's -35 dBc spur limit, K must be at most 3.5 %/V. A tone also adds K Vr / (2 pi sqrt(2) fm) of rms jitter. For a 1 mV tone at 2 MHz, the loop's corner at the lowest bandwidth the specification allows, to add under 1 ps, K must be at most 1.78 %/V. We take 1.75 %/V as the project's own row (supply_pushing).
 
-The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring's high level sits one Vbe under vcc, and its clamp level hangs from that rail through a divider that takes four fifths of the clamp drop from the Vbe of xqtop and one fifth from vcc, so the clamped swing barely follows vcc. The converter's tail current rises with vcc by 6 to 7 %/V at tt from channel-length modulation in its mirrors, and the fifth of the drop that still follows vcc offsets it. K is 0.48 %/V at tt, 2.82 %/V at ss and 3.82 %/V at ff (schematic, settled, PUSHRUN), so the row is met at tt only (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
+The osc bench measures K at band 3 with vi and vp at vcm. It steps the whole vcc rail 25 mV above and below nominal, waits 30 ns for the ring and its bias to settle, and divides the frequency difference by 50 mV and by the mid-band frequency. The ring's high level sits one Vbe under vcc, and its clamp level hangs from that rail through a divider that takes four fifths of the clamp drop from the Vbe of xqtop and one fifth from vcc, so the clamped swing barely follows vcc. The converter's tail current rises with vcc by 6 to 7 %/V at tt from channel-length modulation in its mirrors, and the fifth of the drop that still follows vcc offsets it. K is 0.48 %/V at tt, 2.82 %/V at ss and 3.82 %/V at ff (schematic, settled, ``.ci/run`` of commit 4c2f8fb), so the row is met at tt only (supply_pushing in signoff/pending). The times in the bench are read to 0.1 ps, which limits the pushing figure to about 0.2 %/V of resolution.
 
 Oscillator range
 ----------------
@@ -468,7 +468,7 @@ No block is drawn, so no area is measured, and the logic has not been through it
 Plots
 -----
 
-The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit a6deace: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the last model bench run at ss.
+The tuning and lock plots in doc/img are made by ``make plots`` (txclock/plots.py) from the osc and loop runs at tt. The committed ones come from the CI run of commit 4c2f8fb: the tuning curves from the osc bench, settled, the lock from a 1 ns step from the loop bench's settling run (ring and dividers fitted), and the ten reference cycles of the late and early runs on the analog top. The phase-noise plot is made by ``make noise-plot CORNER=ss`` from the last model bench run at ss, here that of the same CI run.
 
 .. image:: img/tuning_tt.png
 .. image:: img/lock_tt.png

@@ -198,7 +198,7 @@ The tree after the converter, window and bias repairs was read again with runs o
      - The top's static phase, a constant plus a share of the half difference over ten cycles, is not identifiable (equally good fits give -12.7 to -23.9 ps at ss).
      - voids static_phase
      - static_phase_ps from the settling run's last ten cycles, the worst over N = 26 to 32, with the top's common part printed only. Replaces M6.
-     - The loop bench in .ci/run of 1a8a484: worst 8.34 ps at tt (N = 28), 34.46 ps at ss (N = 29) and 15.40 ps at ff over N = 27 to 32, with N = 26 not reached at ff (txclock:spec:static_phase, top_range_ff).
+     - The loop bench in .ci/run of 4c2f8fb: worst 8.99 ps at tt and 15.42 ps at ff (N = 30), and 37.76 ps at ss (N = 30) with N = 28 not settled (txclock:spec:static_phase).
    * - N2
      - Static phase was judged at N = 31 alone, and another N at ss read -34.95 ps.
      - fails static_phase

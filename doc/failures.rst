@@ -618,6 +618,9 @@ Top at a 4 ps step
 Probe wander at a 5 ps step
    With the ring re-centred, N = 31 at ff sits in band 3, and the probe on the top never settled: over four parts (201 ns) the ring's frequency over each feedback period wandered by 30 to 60 ppm about its final value every 30 to 70 ns, with vi, vp and the bias still, so the loop bench stopped (loop bench at ff, tree of 841b1a2 with the probe in four parts). The wander stayed with the comparator clocks of the window and the corrector quiet, with the old clamp and with the old converter, and was gone in band 1. The same probe deck at a largest step of 4 ps and of 3 ps settled smoothly to within 20 ppm by 50 ns and stayed within 5 ppm of its final value from 100 ns, so the wander was the integration at 5 ps and not the circuit. The runs on the top are back at 4 ps, as the ring runs are. The final frequency read 3.872222 GHz at 5 ps, 3.874216 at 4 ps and 3.875714 at 3 ps.
 
+Settling run at ss, N = 28, that never settles (open)
+   With the ring re-centred, N = 28 at ss sits in band 6 with vi settled near 0.490 V, and its settling run did not settle in 4 us (loop bench at ss, .ci/run of 4c2f8fb): the mean phase error of ten cycles went from -18.6 ps at 1.6 us to -32.8 ps at 2.4 us and back to -20.8 ps at 3.8 us, while vi stayed within 0.1 mV. The tree before the change settled there. The cause was not traced; the integral pump's zero-charge point moves with vi at ss (pump_static_phase_vi), and a wander of 14 ps with vi still is larger than that alone explains. ss prints no static phase while it stands.
+
 Route estimate on the top (tried, not kept)
    The top was given the 8 fF of route estimate on each ring output that the osc bench and the model fit carry, and the loop bench took its bands and fitted oscillators from the model fit's ring run. At tt the probe's ring then ran at 3.9193 GHz at band 4 and vi 0.688 V, 1.2% over the 3.875 GHz that the fit's ring run gave there (2.3% over at ss), where without the estimate the top and the loop bench's own ring runs agreed within 0.1%. A ring run of the same deck without the estimate, stepped through the bands as the fit's is, read band 4 at vcm at 3.9379 GHz against 3.9837 GHz in the loop bench's band run, which starts at band 4 from its power-up, while bands 2, 3, 5, 6 and 7 agreed within 0.01%: a band's frequency depends on which band switches were on before it (the off switches' floating drains, M5 of the design review). The top starts at its band from the power-up, as the loop bench's own ring runs do, so the loop bench keeps them and the top keeps no route estimate; the model fit's ring run, which reads each band after the band below, carries part of the model's 6% offset (Model fitted on a ring 6% slower than the top's).
 

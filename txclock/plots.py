@@ -66,10 +66,15 @@ def tuning_curves(corner, out):
 
 def lock_transient(corner, out):
     folder = run_folder("loop", corner)
-    runs = sorted((folder / "settle").glob("run*/settle.txt"))
-    if not runs:
-        raise FileNotFoundError(f"no settling run at {corner} under {folder} (make loop CORNER={corner})")
-    data = ngspice.read_wrdata(runs[-1])
+    # the settling run at the loop bench's own N is the one that writes record.json; its
+    # first part holds the 1 ns phase step, and the parts after it the frequency step
+    runs = sorted(path.parent / "part0" / "settle.txt"
+                  for path in (folder / "settle").glob("n*/record.json"))
+    runs = [path for path in runs if path.is_file()]
+    if len(runs) != 1:
+        raise FileNotFoundError(f"{len(runs)} settling runs with a record at {corner} under "
+                                f"{folder / 'settle'}, one needed (make loop CORNER={corner})")
+    data = ngspice.read_wrdata(runs[0])
     t = data[:, 0]
     half = 0.5 * float(np.max(data[:, 1]))
     ref = measure.crossings(t, data[:, 1], half)

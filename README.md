@@ -25,36 +25,38 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 1a8a484 with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic. The osc, dcc, pump and codes figures are the same to the last printed digit as in the run of f6bf085; the model bench's moved by up to 0.3% (bandwidth) and 0.25% (jitter) with the model fit's ring run made one run, and the loop bench's with the changes that the Wall time section lists.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4c2f8fb with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.566 | 2.093 | 3.165 | osc bench, schematic |
-| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 5.214 | 4.108 | 6.456 | osc bench, schematic |
-| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 73.5 | 59.5 | 79.2 | osc bench, schematic |
-| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 25.3 | 21.9 | 29.3 | osc bench, schematic; unmet |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.66 to 50.34 | 49.27 to 50.73 | 49.52 to 50.48 | dcc bench, schematic, mismatch |
-| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.66 to 50.34 | 49.27 to 50.73 | 49.52 to 50.48 | dcc bench; missed at ss, gates nothing |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 48.53 to 51.47 | 47.24 to 52.76 | 48.47 to 51.53 | dcc bench, schematic, mismatch |
-| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -76.6 to -69.9 | -76.7 to -74.0 | -71.5 to -64.9 | pump bench, schematic, mismatch |
-| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 39.00 | 40.87 | 32.80 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet |
-| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.88 to 2.98 | 2.42 to 2.58 | 3.05 to 3.13 | model bench, model fitted to the schematic |
-| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.3 to 58.6 | 58.9 to 59.6 | 57.3 to 59.0 | model bench, model fitted to the schematic |
+| range_low | lowest frequency, band 0 at vi = 0.35 V (GHz) | at most 3.25 | 2.462 | 2.105 | 2.958 | osc bench, schematic |
+| range_high | highest frequency, band 7 at vi = 0.80 V (GHz) | at least 4.0 | 4.994 | 4.124 | 5.964 | osc bench, schematic |
+| range_low_vcc_low, range_high_vcc_high | band 0 at vi = 0.35 V at ff with vcc at 2.375 V; band 7 at vi = 0.80 V at ss with vcc at 2.625 V (GHz) | at most 3.25; at least 4.0 | | 4.122 | 2.958 | osc bench, schematic |
+| range_low_fast_hot | band 0 at vi = 0.35 V at ff, 125 C, vcc at 2.375 V (GHz) | at most 3.25 (own row) | | | 3.156 | osc bench, schematic |
+| band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 62.4 | 58.4 | 53.4 | osc bench, schematic |
+| supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 0.48 | 2.82 | 3.82 | osc bench, schematic; met at tt only |
+| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.56 to 50.44 | 49.01 to 50.99 | 49.61 to 50.39 | dcc bench, schematic, mismatch |
+| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.56 to 50.44 | 49.01 to 50.99 | 49.61 to 50.39 | dcc bench; missed at ss, gates nothing |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 46.78 to 53.22 | 45.56 to 54.44 | 47.24 to 52.76 | dcc bench, schematic, mismatch |
+| ref_spur | reference spur, 5 samples (dBc) | at most -35 | -77.0 to -70.3 | -76.6 to -73.8 | -72.8 to -65.7 | pump bench, schematic, mismatch |
+| jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 40.88 | 46.78 | 32.48 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet |
+| bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.69 to 2.77 | 2.35 to 2.51 | 2.63 to 2.72 | model bench, model fitted to the schematic |
+| phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.4 to 58.9 | 58.8 to 59.6 | 56.2 to 57.6 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 22.11 | 20.79 | 19.62 | loop bench, late and early runs on the analog top at N = 31 |
+| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 18.09 | 32.56 | 18.71 | loop bench, late and early runs on the analog top at N = 31 |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, as above |
-| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 63.7 | 52.4 | 72.7 | loop bench, as above |
-| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 8.34 (N = 28) | 34.46 (N = 29) | 15.40 at N = 32 of 27 to 32; N = 26 not reached | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
-| power | both supplies in lock (mW) | at most 35 at tt | 20.22 | 16.69 | 24.48 | loop bench, late and early runs on the analog top, schematic |
-| model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 17.1 | 21.3 | 56.3 | loop bench, model fitted at the corner; missed at ss on the phase step's undershoot and at ff on the frequency step's undershoot (txclock:spec:model_agreement) |
+| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 60.1 | 49.7 | 62.0 | loop bench, as above |
+| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 8.99 (N = 30) | 37.76 (N = 30) of N = 26, 27 and 29 to 32; N = 28 did not settle | 15.42 (N = 30) | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
+| power | both supplies in lock (mW) | at most 35 at tt | 20.23 | 16.59 | 24.21 | loop bench, late and early runs on the analog top, schematic |
+| model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 15.5 | 19.3 | 22.1 | loop bench, model fitted at the corner; missed at ff on the phase step's crossing and undershoot (txclock:spec:model_agreement) |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
 | vcm_ref_peak | highest vcm_ref over the power-up cases (V) | at most 1.32 (own row) | 0.909 | 0.734 | 1.057 | bias bench, schematic |
 | logic_failures, logic_cases, reset_unknown | failed checks, cases, unknown outputs after reset | 0, at least 6, 0 | failures 0, cases 27, unknown_outputs 0 | | | logic bench, RTL in Icarus with the model fitted at tt |
 | flow_violations, flow_setup, flow_hold | routing and DRC violations, setup and hold slack of the logic's routed layout | 0, at least 0, at least 0 | no figure | | | the logic's OpenROAD flow is not built |
 
-At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -7.80, -0.93, -8.34, -2.38, +7.45, -6.73, +2.00; ss -3.99, -17.82, -6.01, -34.46, -13.01, -5.16, -31.59; ff not reached, -5.92, +2.28, +6.48, +15.15, +6.16, +15.40. The worst at ss come with vi near 0.43 V, where the integral pump's zero-charge point moves (pump_static_phase_vi). A settling run's static phase also moves by about 2.5 ps with the integration step (Design failures, Settling run's static phase against the time step).
+At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -4.96, +6.50, -6.45, +3.54, -8.99, -3.54, +6.88; ss -13.08, -3.73, not settled (its ten-cycle mean wandered between -18.6 and -32.8 over 4 us), -7.88, -37.76, -18.27, -5.43; ff +15.18, +5.28, +15.13, +5.06, +15.42, +3.61, +11.59. The worst at ss comes with vi at 0.42 V, where the integral pump's zero-charge point moves (pump_static_phase_vi). A settling run's static phase also moves by about 2.5 ps with the integration step (Design failures, Settling run's static phase against the time step).
 
-The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held, runs until the ring has settled with four feedback periods after it (105 ns, or 32 ns more from its own end state), writes its end state and runs on 20 ns past it. The late and early runs go on from that state, so the divider and the ring are where the probe left them, keep the probe's vi, run their reference at the probe's feedback period so that the loop is released in frequency lock, and release the PFD with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's own edge there and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held, runs until the ring has settled with four feedback periods after it (105 ns, or 32 ns more from its own end state), writes its end state and runs on 40 ns past it. The late and early runs go on from that state, so the divider and the ring are where the probe left them, keep the probe's vi, run their reference at the probe's feedback period so that the loop is released in frequency lock, and release the PFD with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's own edge there and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, each pump's reference has a start-up device, and the corrector's comparator clock is gated by enable in the top.
 
@@ -64,21 +66,21 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Wall time
 
-`.ci/run` on a clean clone of commit 1a8a484 with an empty HOME took 67.3 minutes on the 8 cores: `make test` under a minute, the spec check about 55 minutes and the faults check 11.8 (710 s), with 513.5 minutes of user CPU time; it ended SIGNOFF OPEN, with all three planted faults caught. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`); the run of f6bf085 took 84.5 minutes and 647.2 minutes of CPU. Every bench run started at once and waited for one of the eight run slots, the loop bench's first, the model bench's next and the others' last, so a bench's own length is set by the slots more than by its CPU. Each ngspice run writes its own CPU time beside its log, and from those:
+`.ci/run` on a clean clone of commit 4c2f8fb with an empty HOME took 66.9 minutes on the 8 cores: `make test` under a minute, the spec check 56.2 minutes (3371 s) and the faults check 10.2 (610 s), with 506.6 minutes of user CPU time; it ended SIGNOFF OPEN, with all three planted faults caught. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`); the run of 1a8a484 took 67.3 minutes and 513.5 minutes of CPU. Every bench run started at once and waited for one of the eight run slots, the loop bench's first, the model bench's next and the others' last, so a bench's own length is set by the slots more than by its CPU. Each ngspice run writes its own CPU time beside its log, and from those:
 
 | Bench | Corners and samples | ngspice CPU (min) | Last run ended (min into the check) |
 |---|---|---|---|
-| codes | tt, ss, ff | 11.0 | 4.5 |
-| model | tt, ss, ff | 61.8 | 41.1 |
-| loop | tt, ss, ff | 244.2 | 43.6 |
-| osc | tt, ss, ff | 23.9 | 53.7 |
-| pump | tt, ss, ff, 5 samples each | 28.9 | 54.1 |
-| dcc | tt, ss, ff, 5 samples each | 50.6 | 55.0 |
-| faults: band_bits_reversed (osc) | tt, ss, ff | 7.9 | 64.8 |
-| faults: ripple_capacitor_large (model) | tt, ss, ff | 53.2 | 65.3 |
+| model | tt, ss, ff | 51.7 | 37.6 |
+| codes | tt, ss, ff | 12.9 | 48.2 |
+| loop | tt, ss, ff | 257.2 | 50.1 |
+| osc | tt, ss, ff; ss with vcc 2.625 V, ff with vcc 2.375 V, ff at 125 C with vcc 2.375 V | 38.1 | 52.4 |
+| pump | tt, ss, ff, 5 samples each | 22.7 | 54.5 |
+| dcc | tt, ss, ff, 5 samples each | 43.1 | 56.2 |
+| faults: band_bits_reversed (osc) | tt, ss, ff | 18.5 | 9.5 |
+| faults: ripple_capacitor_large (model) | tt, ss, ff | 51.4 | 9.8 |
 | logic, bias | once, tt | under 1 | under 1 |
 
-The spec check's 420 minutes of ngspice CPU on eight cores take at least 52.5 minutes, so it is the CPU and not the chain of runs that sets its length. The loop bench's stages at tt, from its own log: ring runs for the bands and fits 10.4 minutes, the probe with its tail and its settling run at N = 31 21.9 minutes from there, the late and early runs 11.4 minutes. Since f6bf085: the settling runs' power-up holds vi and vp at their presets, so they start near their own start error and most settle in 1.6 us; a run has settled once the mean of its last ten cycles stops moving, in place of a fitted tail; the other N run at a 100 ps step; the runs on the top at 5 ps; the model fit's three ring runs are one; and the loop bench's fit runs read three vi settings in place of five (Design failures, CPU time of a sign-off run and the notes after it).
+The spec check's 426 minutes of ngspice CPU on eight cores take at least 53 minutes, so it is the CPU and not the chain of runs that sets its length. The loop bench's stages at tt, from its own log: ring runs for the bands and fits 11.2 minutes, the probe with its tail 14.9 minutes from there, the settling run at N = 31 in parallel with it, and the late and early runs 12.5 and 11.0 minutes side by side. The osc bench runs six configurations since the range rows at the supply crossings came in. The runs on the top integrate at a largest step of 4 ps, not 5 ps (Design failures, Probe wander at a 5 ps step); the other savings since f6bf085 stand: the settling runs' power-up holds vi and vp at their presets, a run has settled once the mean of its last ten cycles stops moving, the other N run at a 100 ps step, the model fit's three ring runs are one, and the loop bench's fit runs read three vi settings in place of five (Design failures, CPU time of a sign-off run and the notes after it).
 
 ## Layout of the repository
 
