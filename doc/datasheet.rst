@@ -108,7 +108,7 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - 8.99 (N = 30)
      - 37.76 (N = 30) of N = 26, 27 and 29 to 32; N = 28 did not settle
      - 15.42 (N = 30)
-     - loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted)
+     - loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); in them fb comes from the fitted oscillator through two kit inverters and not from the counters, and the analog top has read the static phase up to about 18 ps more negative than the settling run (-18.44 against -0.07 ps at ss, loop bench at commit 8395428; Design failures, Static phase from the top), so no corner is shown met on the analog top
    * - both supplies in lock (mW)
      - at most 35 at tt
      - 20.23
@@ -181,7 +181,7 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
      - 1049
      - 8.392
 
-The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit 4c2f8fb), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us.
+The model bench measures 8.41 us at every N at tt, ss and ff (model fitted at the corner, RTL in Icarus through cocotb, ``.ci/run`` of commit 4c2f8fb), two cycles more than the budget for the input synchronisers and the decision. The limit is 10 us. Each N at each corner has a band whose control window holds its lock: the loop bench's settling runs, on an oscillator fitted to ring runs that load the ring as the top does, held vi inside the window at every N from 26 to 32 in the band that the search keeps (0.416 to 0.667 V at the end of each run; at ss, N = 28 near 0.490 V with its phase still wandering), N = 26 at ff in band 0 at vi 0.647 V (same run).
 
 Random jitter
 -------------
@@ -247,7 +247,7 @@ The range rows are judged at the corners and at the two settings of vcc that the
 Logic
 -----
 
-The logic (rtl/, top module ``txclock_logic``) runs on clk_ref at 125 MHz. After reset it enables the bias, holds the loop and waits 128 cycles. It then counts both edges of fb4 over 128 cycles for each of four bands, keeps the band whose count is nearer to 64 and releases hold. Lock rises after two exact 32-cycle windows with vi inside the control window, starting 2.5 us after hold falls, and the duty trim then runs six successive-approximation steps of 16 cycles and tracks by one LSB every 16 cycles. A lost window, vi leaving the window, vi_high, a write of N or of the band override, or no lock within 4.0 us of hold falling starts a new search.
+The logic (rtl/, top module ``txclock_logic``) runs on clk_ref at 125 MHz. After reset it enables the bias, holds the loop and waits 128 cycles. It then counts both edges of fb4 over 128 cycles for each of four bands, keeps the band whose count is nearer to 64 and releases hold. Lock rises after two exact 32-cycle windows with vi inside the control window, starting 2.5 us after hold falls, and the duty trim then runs six successive-approximation steps of 16 cycles and tracks by one LSB every 16 cycles. A lost window, vi leaving the window, vi_high, a write of N or of the band override, or no lock within 4.0 us of hold falling starts a new search. The band is kept from the search, so lock is not claimed through a later change of temperature or vcc: where that takes vi out of the window, the logic searches again with the loop held, and the output clock is interrupted.
 
 .. list-table::
    :header-rows: 1

@@ -46,7 +46,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 18.09 | 32.56 | 18.71 | loop bench, late and early runs on the analog top at N = 31 |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, as above |
 | lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 60.1 | 49.7 | 62.0 | loop bench, as above |
-| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 8.99 (N = 30) | 37.76 (N = 30) of N = 26, 27 and 29 to 32; N = 28 did not settle | 15.42 (N = 30) | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss |
+| static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 8.99 (N = 30) | 37.76 (N = 30) of N = 26, 27 and 29 to 32; N = 28 did not settle | 15.42 (N = 30) | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss, and tt and ff are not shown met on the analog top |
 | power | both supplies in lock (mW) | at most 35 at tt | 20.23 | 16.59 | 24.21 | loop bench, late and early runs on the analog top, schematic |
 | model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 15.5 | 19.3 | 22.1 | loop bench, model fitted at the corner; missed at ff on the phase step's crossing and undershoot (txclock:spec:model_agreement) |
 | divider_codes | wrong feedback counts with the RTL codes, N = 26 to 32 | 0 (own row) | 0 | 0 | 0 | codes bench, schematic |
@@ -56,7 +56,7 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 
 At every N the settling runs' static phase at tt, ss and ff (ps, N = 26 to 32): tt -4.96, +6.50, -6.45, +3.54, -8.99, -3.54, +6.88; ss -13.08, -3.73, not settled (its ten-cycle mean wandered between -18.6 and -32.8 over 4 us), -7.88, -37.76, -18.27, -5.43; ff +15.18, +5.28, +15.13, +5.06, +15.42, +3.61, +11.59. The worst at ss comes with vi at 0.42 V, where the integral pump's zero-charge point moves (pump_static_phase_vi). A settling run's static phase also moves by about 2.5 ps with the integration step (Design failures, Settling run's static phase against the time step).
 
-The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held, runs until the ring has settled with four feedback periods after it (105 ns, or 32 ns more from its own end state), writes its end state and runs on 40 ns past it. The late and early runs go on from that state, so the divider and the ring are where the probe left them, keep the probe's vi, run their reference at the probe's feedback period so that the loop is released in frequency lock, and release the PFD with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's own edge there and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
+The loop rows come from two runs of ten reference cycles on the analog top, spice/txclock.spice, with only the bench's sources and loads outside it. A probe restarts from the top's held power-up with the PFD held, runs until the ring has settled with four feedback periods after it (105 ns, or 32 ns more from its own end state), writes its end state and runs on 40 ns past it. The late and early runs go on from that state, so the divider and the ring are where the probe left them, keep the probe's vi, run their reference at the probe's feedback period so that the loop is released in frequency lock, and release the PFD with the reference 15 ps late in one run and 15 ps early in the other. Each run's rows count only if its last feedback edge before the release lies within 2 ps of the probe's own edge there and the runs' first common error within 5 ps of the settled phase. lock_correction is half the difference of the two error sequences, so drift and offsets cancel. static_phase is the worst over N = 26 to 32 of the settling runs' last ten cycles, in which the PFD, both pumps, the filter, the V-to-I converter and the bias are transistors and the ring and dividers are replaced by an oscillator model fitted to the transistor ring at that corner; the top's common part is printed only. In the settling runs fb comes from the fitted oscillator through two kit inverters and not from the counters, and the analog top has read the static phase up to about 18 ps more negative than the settling run (-18.44 against -0.07 ps at ss, loop bench at commit 8395428; Design failures, Static phase from the top), so the settling runs do not show the row met on the analog top at any corner. model_agreement is the worst of the features (largest difference, first crossing or half return, undershoot, settled value) of the model against the settling run's 1 ns phase step and +0.1% frequency step, and of the model's half difference against the top's. The bandwidth, phase margin and lock time rows come from the loop model fitted at each corner, the lock time with the RTL in Icarus through cocotb. Random jitter is an estimate at N = 31, far over the 6 ps limit, with the V-to-I converter and its bias source as the main contributors (datasheet, Random jitter).
 
 The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs. vwin's low comparator has a pmos input pair, cml2cmos shifts its level to one Vbe above vss through a replica leg, each pump's reference has a start-up device, and the corrector's comparator clock is gated by enable in the top.
 
