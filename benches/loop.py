@@ -581,9 +581,10 @@ TOP = ROOT / "spice" / "txclock.spice"
 # crossings within 0.13 ps and the feedback edges within 0.09 ps of one run.
 PROBE_LENGTH = 105e-9
 PROBE_EXTENSION = 32e-9
-PROBE_PARTS = 4
-# A run that goes on from an end state dips by about 25 ppm over its first 10 ns at ss, and
-# recovers over about 15 ns, so the late and early runs release the loop after 22 ns.
+PROBE_PARTS = 2
+# A run that goes on from an end state dipped by about 25 ppm over its first 10 ns at ss, and
+# recovered over about 15 ns (runs on the top at a 5 ps step; Design failures, Restart dip
+# before the release), so the late and early runs release the loop after 22 ns.
 PAIR_LEAD = 22e-9                # the late and early runs' first feedback edge after their start
 # After its end state the probe runs on for PROBE_TAIL, so that the feedback edges around the
 # late and early runs' release are the probe's own: extrapolated at its mean feedback period

@@ -208,7 +208,7 @@ Model fitted on a ring 6% slower than the top's
    At ss the model's band 6 runs at 3.644 GHz at vi 0.686 V, where the top's ring runs at the 3.875 GHz of lock, so the model locks at vi 0.887 V and reads a ring gain of 1.14 GHz/V, against 1.22 GHz/V from the loop bench's own ring runs. The model fit's ring deck puts 8 fF of route estimate on each of o1p, o1n, o2p and o2n, and the analog top and the loop bench's ring runs have none. Copies of the fit's deck at ss, band 6, vi 0.70 V, started from a supply ramp, ran at 3.6784 GHz with the caps and 3.9054 GHz without, at the same 44.46 uA of tail current 190 ns after the ramp. The fit's capacitors in place of the converter and output buffer made 0.05% of difference. The half difference agrees within 2.1% at ss all the same. With every band of the fitted model scaled by the 6.2% the model locks at vi 0.691 V with 1.23 GHz/V, near the top's, and the comparison reads 2.2%, so over ten cycles the ring gain hardly shows. The model's operating point is still not the top's. Either the top carries the route estimate as well or the fit drops it; the first was tried and not kept, because the fit's ring run also reads each band after other band switches were on (Route estimate on the top, tried, not kept). The route estimate is now part of the ring's netlist (Oscillator, Range lost at the supply crossings), so the fit, every bench and the top carry the same 8 fF, and what stays open is the band history of the fit's run (ring_band_history).
 
 Restart dip before the release
-   With the ring re-centred, N = 31 at ss sits in band 7, and the late run there stopped on its own check: its two feedback periods of ring cycles before the release differed by 39.7 ppm (.ci/run of 841b1a2). The probe's tail, which goes on from the same end state with the probe's reference, showed why. A run that goes on from an end state dips by about 25 ppm over its first 5 to 10 ns and recovers over about 15 ns, while vi, vp, vcm and the bias lines move by under 15 ppm. The likely cause is the npn13G2 thermal nodes, which the written state leaves out and the restart solves afresh, but this was not traced further. The loop used to be released about 12 ns after the start. The runs now release it after 22 ns, and the probe's tail runs 40 ns. At ff the probe's ring also wandered about its final frequency and never settled (Probe wander at a 5 ps step); the probe may now take four parts.
+   With the ring re-centred, N = 31 at ss sits in band 7, and the late run there stopped on its own check: its two feedback periods of ring cycles before the release differed by 39.7 ppm (.ci/run of 841b1a2). The probe's tail, which goes on from the same end state with the probe's reference, showed why. A run that goes on from an end state dips by about 25 ppm over its first 5 to 10 ns and recovers over about 15 ns, while vi, vp, vcm and the bias lines move by under 15 ppm. The likely cause is the npn13G2 thermal nodes, which the written state leaves out and the restart solves afresh, but this was not traced further. The loop used to be released about 12 ns after the start. The runs now release it after 22 ns, and the probe's tail runs 40 ns. These runs were at a largest step of 5 ps, and the dip was not measured again at 4 ps. At ff the probe's ring also wandered about its final frequency and never settled, which was the 5 ps step (Probe wander at a 5 ps step).
 
 Static phase from the top
    static_phase_ps now comes from the late and early runs on the analog top. Their common part is fitted as a constant plus a share of their half difference, because both runs carry the same start transient and in a linear loop it decays with the half difference. The constant is the static phase. On the ss runs at commit 8395428 the common part went from -0.8 to -11.4 ps over ten cycles and the fit gives -18.44 ps, with a misfit of 1.37 ps from the feedback period's four-cycle pattern. The settling run on the fitted ring read -0.07 ps at the same corner, so the row now sees the IP's own feedback path and the pumps at the top's vi. Ten cycles were enough for the fit at ss, where the half difference moved by 53% of its start.
@@ -616,10 +616,10 @@ Top at a 4 ps step
    The runs on the analog top integrated at a largest step of 4 ps. At 5 ps, the osc bench's step, the probe at tt took 504 s of CPU against 631 s; the ring runs about 0.04% slower at 5 ps than at 4 ps (a held ring deck at band 4 and vi 0.688 V: 3.87128 against 3.87305 GHz), which the probe measures in the same runs as the late and early runs take.
 
 Probe wander at a 5 ps step
-   With the ring re-centred, N = 31 at ff sits in band 3, and the probe on the top never settled: over four parts (201 ns) the ring's frequency over each feedback period wandered by 30 to 60 ppm about its final value every 30 to 70 ns, with vi, vp and the bias still, so the loop bench stopped (loop bench at ff, tree of 841b1a2 with the probe in four parts). The wander stayed with the comparator clocks of the window and the corrector quiet, with the old clamp and with the old converter, and was gone in band 1. The same probe deck at a largest step of 4 ps and of 3 ps settled smoothly to within 20 ppm by 50 ns and stayed within 5 ppm of its final value from 100 ns, so the wander was the integration at 5 ps and not the circuit. The runs on the top are back at 4 ps, as the ring runs are. The final frequency read 3.872222 GHz at 5 ps, 3.874216 at 4 ps and 3.875714 at 3 ps.
+   With the ring re-centred, N = 31 at ff sits in band 3, and the probe on the top never settled: over four parts (201 ns) the ring's frequency over each feedback period wandered by 30 to 60 ppm about its final value every 30 to 70 ns, with vi, vp and the bias still, so the loop bench stopped (loop bench at ff, tree of 841b1a2 with the probe in four parts). The wander stayed with the comparator clocks of the window and the corrector quiet, with the old clamp and with the old converter, and was gone in band 1. The same probe deck at a largest step of 4 ps and of 3 ps settled smoothly to within 20 ppm by 50 ns and stayed within 5 ppm of its final value from 100 ns, so the wander was the integration at 5 ps and not the circuit. The runs on the top are back at 4 ps, as the ring runs are, and the probe keeps at most two parts; in the .ci/run of 4c2f8fb it settled in one part at every corner. The final frequency read 3.872222 GHz at 5 ps, 3.874216 at 4 ps and 3.875714 at 3 ps.
 
 Settling run at ss, N = 28, that never settles (open)
-   With the ring re-centred, N = 28 at ss sits in band 6 with vi settled near 0.490 V, and its settling run did not settle in 4 us (loop bench at ss, .ci/run of 4c2f8fb): the mean phase error of ten cycles went from -18.6 ps at 1.6 us to -32.8 ps at 2.4 us and back to -20.8 ps at 3.8 us, while vi stayed within 0.1 mV. The tree before the change settled there. The cause was not traced; the integral pump's zero-charge point moves with vi at ss (pump_static_phase_vi), and a wander of 14 ps with vi still is larger than that alone explains. ss prints no static phase while it stands.
+   With the ring re-centred, N = 28 at ss sits in band 6 with vi settled near 0.490 V, and its settling run did not settle in 4 us (loop bench at ss, .ci/run of 4c2f8fb): the mean phase error of ten cycles went from -18.6 ps at 1.6 us to -32.8 ps at 2.4 us and back to -20.8 ps at 3.8 us, while vi stayed within 0.1 mV. In the .ci/run of 1a8a484, before the ring was re-centred, N = 28 at ss settled at -6.01 ps. The cause was not traced; the integral pump's zero-charge point moves with vi at ss (pump_static_phase_vi), and a wander of 14 ps with vi still is larger than that alone explains. ss prints no static phase while it stands.
 
 Route estimate on the top (tried, not kept)
    The top was given the 8 fF of route estimate on each ring output that the osc bench and the model fit carry, and the loop bench took its bands and fitted oscillators from the model fit's ring run. At tt the probe's ring then ran at 3.9193 GHz at band 4 and vi 0.688 V, 1.2% over the 3.875 GHz that the fit's ring run gave there (2.3% over at ss), where without the estimate the top and the loop bench's own ring runs agreed within 0.1%. A ring run of the same deck without the estimate, stepped through the bands as the fit's is, read band 4 at vcm at 3.9379 GHz against 3.9837 GHz in the loop bench's band run, which starts at band 4 from its power-up, while bands 2, 3, 5, 6 and 7 agreed within 0.01%: a band's frequency depends on which band switches were on before it (the off switches' floating drains, M5 of the design review). The top starts at its band from the power-up, as the loop bench's own ring runs do, so the loop bench keeps them and the top keeps no route estimate; the model fit's ring run, which reads each band after the band below, carries part of the model's 6% offset (Model fitted on a ring 6% slower than the top's).
