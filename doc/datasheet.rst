@@ -165,7 +165,7 @@ The lock time is set by the sequencer's counts, so it is the same at every N and
    * - Step
      - Cycles
      - Time (us)
-   * - Bias wait after reset (bias testbench: window references, vcm and pump currents settle within 0.35 us after enable at every corner and crossing; the power-up bench at ss ended the wait with vi 13.2 mV short of vcm)
+   * - Bias wait after reset (bias testbench: window references, vcm and pump currents settle within 0.35 us after enable at every corner and crossing; the power-up bench at ss, commit 6b58e6e, ended the wait with vi 13.2 mV short of vcm)
      - 128
      - 1.024
    * - Band search, four counts of 8 settling and 128 counting cycles

@@ -228,7 +228,7 @@ The tree after the converter, window and bias repairs was read again with runs o
      - The overstress figures on record described older trees, and the reduction mixed gate pairs with other pairs.
      - doubts power-up figures
      - The reduction reports gate pairs apart from off devices' drain-source pairs and junction pairs, with the longest single excursion.
-     - tests/test_powerup.py and Power-up of the analog top for this tree (ff to 337 ns only, powerup_ff_partial).
+     - tests/test_powerup.py and Power-up of the analog top for commit 6b58e6e, not rerun since the ring and converter changed (ff to 337 ns only, powerup_ff_partial).
    * - N8
      - vi below vcm at the end of the bias wait at ss.
      - none
