@@ -621,6 +621,9 @@ Probe wander at a 5 ps step
 Settling run at ss, N = 28, that never settles (open)
    With the ring re-centred, N = 28 at ss sits in band 6 with vi settled near 0.490 V, and its settling run did not settle in 4 us (loop bench at ss, .ci/run of 4c2f8fb): the mean phase error of ten cycles went from -18.6 ps at 1.6 us to -32.8 ps at 2.4 us and back to -20.8 ps at 3.8 us, while vi stayed within 0.1 mV. In the .ci/run of 1a8a484, before the ring was re-centred, N = 28 at ss settled at -6.01 ps. The cause was not traced; the integral pump's zero-charge point moves with vi at ss (pump_static_phase_vi), and a wander of 14 ps with vi still is larger than that alone explains. ss prints no static phase while it stands.
 
+Band switches' power-up stress with the re-centred ring (open)
+   A power-up of this tree at tt (make powerup CORNER=tt on the netlists of ff8355f, schematic) was stopped at 287 ns of its 1198 ns and its raw file reduced with the bench's own pair_stress over what had run. The off band switches xs1p2 to xs3n2, whose drains float on their band caps (M5 of the design review), hold 2.155 V gate to drain and drain to source from about 214 ns, against 1.674 V in the power-up of commit 6b58e6e. The re-centred ring's clamp, caps or tap route raise the level that the floating drains follow while the ring's tails come up; which one was not traced, and ss and ff were not rerun. The fix stays the quiet ring's: a defined level on the off switches' drains (powerup_band_switch_lv).
+
 Route estimate on the top (tried, not kept)
    The top was given the 8 fF of route estimate on each ring output that the osc bench and the model fit carry, and the loop bench took its bands and fitted oscillators from the model fit's ring run. At tt the probe's ring then ran at 3.9193 GHz at band 4 and vi 0.688 V, 1.2% over the 3.875 GHz that the fit's ring run gave there (2.3% over at ss), where without the estimate the top and the loop bench's own ring runs agreed within 0.1%. A ring run of the same deck without the estimate, stepped through the bands as the fit's is, read band 4 at vcm at 3.9379 GHz against 3.9837 GHz in the loop bench's band run, which starts at band 4 from its power-up, while bands 2, 3, 5, 6 and 7 agreed within 0.01%: a band's frequency depends on which band switches were on before it (the off switches' floating drains, M5 of the design review). The top starts at its band from the power-up, as the loop bench's own ring runs do, so the loop bench keeps them and the top keeps no route estimate; the model fit's ring run, which reads each band after the band below, carries part of the model's 6% offset (Model fitted on a ring 6% slower than the top's).
 

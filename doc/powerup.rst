@@ -35,7 +35,7 @@ For each pair the reduction keeps the largest voltage, the longest single excurs
 Runs
 ----
 
-All runs are of commit 6b58e6e with the working tree's spice/txclock.spice (corrector clock gated by enable), on the schematic with the PDK's models. The three corners ran side by side. The reductions below are of the same raw files with the bench's present reduction (``POWERUP_AGAIN``).
+All runs are of commit 6b58e6e with the working tree's spice/txclock.spice (corrector clock gated by enable), on the schematic with the PDK's models. The three corners ran side by side. The reductions below are of the same raw files with the bench's present reduction (``POWERUP_AGAIN``). The ring's clamp, node caps and tap route and the converter's reference copy have changed since; a run at tt on the present netlists, stopped at 287 ns, read the band switches at 2.155 V (Design failures, Band switches' power-up stress with the re-centred ring), and no whole run of the present tree exists.
 
 .. list-table:: Runs
    :header-rows: 1
