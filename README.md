@@ -62,7 +62,7 @@ The bias block has a 100 uA window ladder and a start-up kick clamped at two Vgs
 
 Every bench deck with the ring, a CML latch or the bias block starts from a held power-up: a 3 ns supply ramp under uic and gear at a 0.1 ns step with the ring held still by a floating 0.3 V source across o2p and o2n, run to 100 ns, then restarted from its own state, held as before, at a 1 ns step and written out with wrnodev at 1 us, then a restart without uic from those values, which checks its bias nodes and its own settling before its first figure (txclock/ngspice.py). No bench asks ngspice for an operating point from a cold guess, and the shunted and held starts, aid lists and start kicks are gone. Every row not met and every part not built is listed in `signoff/pending` with its reason.
 
-The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the IP disabled for 21 reference cycles and then out to the end of the bias wait, with nothing held. Its results for commit 6b58e6e at tt and ss, and at ff to 337 ns, are in the document Power-up of the analog top; it has not been run since the ring's clamp, node caps and tap route and the converter's reference copy changed, so no power-up figure, gate-pair stress included, is of this tree's ring and converter.
+The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top from zero supplies with the IP disabled for 21 reference cycles and then out to the end of the bias wait, with nothing held. Its results for commit 6b58e6e at tt and ss, and at ff to 337 ns, are in the document Power-up of the analog top; it has not been run whole since the ring's clamp, node caps and tap route and the converter's reference copy changed. A run of this tree at tt stopped at 287 ns read the off band switches at 2.155 V gate to drain, against 1.674 V at 6b58e6e (Design failures, Band switches' power-up stress with the re-centred ring; powerup_band_switch_lv).
 
 ## Wall time
 
