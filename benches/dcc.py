@@ -318,6 +318,13 @@ DECISION_STEP = 0.4e-9
 LATCH_DELAY = 0.15e-9
 MEAN_PERIODS = 6
 
+# After its six steps the logic tracks: every 16 cycles it moves the code one LSB down
+# when cmp is high and up when it is low, within 0 to 63. The bench follows it from the
+# search's last code until a move leads back to the code before, or nowhere, so every code
+# that the output sits at after the search is measured. TRACK_STEPS bounds that walk.
+SAR_STEPS = 6
+TRACK_STEPS = 4
+
 
 REACH = """* DAC reach at the end codes, from one run each
 foreach extreme 0 63
@@ -380,13 +387,13 @@ set num_threads=1
 let run_count = 0
 save v(outp) v(outn) v(inp) v(inn) v(dcc_p) v(dcc_n) v(cmp) v(senp) v(senn) v(xdcc.set) v(xdcc.reset) v(xdcc.pre_p) v(xdcc.pre_n)
 let vdd_level = {VDD}
-let codes = vector(7)
-let decisions = vector(6)
-let tries = vector(7)
-let misses = vector(7)
-let senses = vector(7)
-let waits = vector(6)
-let drifts = vector(7)
+let codes = vector({SAR_STEPS + 1 + TRACK_STEPS})
+let decisions = vector({SAR_STEPS + 1 + TRACK_STEPS})
+let tries = vector({SAR_STEPS + 1 + TRACK_STEPS})
+let misses = vector({SAR_STEPS + 1 + TRACK_STEPS})
+let senses = vector({SAR_STEPS + 1 + TRACK_STEPS})
+let waits = vector({SAR_STEPS + 1 + TRACK_STEPS})
+let drifts = vector({SAR_STEPS + 1 + TRACK_STEPS})
 let code = 32
 let bit = 32
 let start_p = {VCC} - 0.15
@@ -408,7 +415,9 @@ let last_fall_shift = 0
 let last_duty_error = 0
 let shift_gain = {1.4 * period / 100:.6e}
 let step = 0
-while step < 7
+let steps = 0
+let walking = 1
+while walking
   {split_code}
   {set_code}
   let start_p = last_p + slope_p*(code - last_code)
@@ -488,47 +497,68 @@ while step < 7
   if step = 0
     wrdata untrimmed.txt v(outp) v(outn) v(inp) v(inn)
   end
-  if step = 6
-    wrdata trimmed.txt v(outp) v(outn) v(inp) v(inn) v(dcc_p) v(dcc_n)
-  else
-    let wait = 0
-    let fired = 0
-    while fired = 0
-      let last = length(time) - 1
-      let set_level = v(xdcc.set)[last]
-      let reset_level = v(xdcc.reset)[last]
-      if abs(set_level - reset_level) gt 0.8*vdd_level
-        let fired = 1
-      end
-      if wait = {decision_waits}
-        let fired = 1
-      end
-      if fired = 0
-        let wait = wait + 1
-        let pause = time[last] + {DECISION_STEP:.4e}
-        delete all
-        stop when time > $&pause
-        resume
-      end
-    end
-    let pause = time[length(time) - 1] + {LATCH_DELAY:.4e}
-    delete all
-    stop when time > $&pause
-    resume
+  if step ge {SAR_STEPS}
+    set trimmed_step = "$&step"
+    wrdata trimmed{{$trimmed_step}}.txt v(outp) v(outn) v(inp) v(inn) v(dcc_p) v(dcc_n)
+  end
+  let wait = 0
+  let fired = 0
+  while fired = 0
     let last = length(time) - 1
-    let decision = v(cmp)[last] gt vdd_level/2
-    let decisions[step] = decision
-    let waits[step] = wait
+    let set_level = v(xdcc.set)[last]
+    let reset_level = v(xdcc.reset)[last]
+    if abs(set_level - reset_level) gt 0.8*vdd_level
+      let fired = 1
+    end
+    if wait = {decision_waits}
+      let fired = 1
+    end
+    if fired = 0
+      let wait = wait + 1
+      let pause = time[last] + {DECISION_STEP:.4e}
+      delete all
+      stop when time > $&pause
+      resume
+    end
+  end
+  let pause = time[length(time) - 1] + {LATCH_DELAY:.4e}
+  delete all
+  stop when time > $&pause
+  resume
+  let last = length(time) - 1
+  let decision = v(cmp)[last] gt vdd_level/2
+  let decisions[step] = decision
+  let waits[step] = wait
+  if step lt {SAR_STEPS}
     if decision
       let code = code - bit
     end
     let bit = floor(bit/2)
     let code = code + bit
+  else
+    let next = code - decision*(code gt 0) + (1 - decision)*(code lt 63)
+    if next = code
+      let walking = 0
+    end
+    if step gt {SAR_STEPS}
+      if next = codes[step-1]
+        let walking = 0
+      end
+    end
+    if walking
+      if step = {SAR_STEPS + TRACK_STEPS}
+        echo "Error: the tracking walk found no pair of codes in {TRACK_STEPS} moves"
+        quit 1
+      end
+    end
+    let code = next
   end
   let step = step + 1
 end
+let steps = step
+echo "steps = $&steps"
 {reach}let k = 0
-while k < 7
+while k < steps
   let c = codes[k]
   let n = tries[k]
   let m = misses[k]*1e3
@@ -542,7 +572,7 @@ while k < 7
   let k = k + 1
 end
 let k = 0
-while k < 6
+while k < steps
   let d = decisions[k]
   let w = waits[k]
   echo "cmp_step$&k = $&d"
@@ -567,6 +597,37 @@ end
               ".ic v(xdcc.xcap.1)={ic_p} v(xdcc.xcbp.1)={ic_p} v(xdcc.xcan.1)={ic_n} v(xdcc.xcbn.1)={ic_n}\n"
             + control
             + ".end\n")
+
+
+def tracking_walk(codes, decisions):
+    """The codes that the output sits at after the search, from each step's code and cmp.
+
+    The steps must follow the logic: a six-step search from code 32 that clears each trial
+    bit on cmp high, then moves of one LSB, down on cmp high and up on cmp low within 0 to
+    63, until a move leads back to the code before or nowhere, which ends the walk there.
+    """
+    if len(codes) != len(decisions) or len(codes) <= SAR_STEPS:
+        raise ValueError(f"{len(codes)} codes and {len(decisions)} decisions do not make a search and a walk")
+    code, bit = 32, 32
+    for step in range(SAR_STEPS):
+        if codes[step] != code:
+            raise ValueError(f"search step {step} ran at code {codes[step]}, not {code}")
+        if decisions[step]:
+            code -= bit
+        bit //= 2
+        code += bit
+    walk = []
+    for step in range(SAR_STEPS, len(codes)):
+        if codes[step] != code:
+            raise ValueError(f"tracking step {step} ran at code {codes[step]}, not {code}")
+        walk.append(code)
+        following = min(63, max(0, code - 1 if decisions[step] else code + 1))
+        if following == code or (len(walk) > 1 and following == walk[-2]):
+            if step != len(codes) - 1:
+                raise ValueError(f"the walk went on after it returned at step {step}")
+            return walk
+        code = following
+    raise ValueError(f"the walk from code {walk[0]} did not return within {len(walk)} codes")
 
 
 def duty_pair(t, p, n, start, stop):
@@ -614,10 +675,14 @@ def main():
     text = log.read_text(errors="replace")
     check_bias(state, bias_means(text), "trim")
     results = ngspice.read_figures(text)
-    codes = [int(results[f"code_step{k}"]) for k in range(7)]
-    runs = [int(results[f"runs_step{k}"]) for k in range(7)]
-    note("codes " + " ".join(map(str, codes)) + ", runs " + " ".join(map(str, runs)))
-    figure("duty_code", codes[-1])
+    steps = int(results["steps"])
+    codes = [int(results[f"code_step{k}"]) for k in range(steps)]
+    decisions = [int(results[f"cmp_step{k}"]) for k in range(steps)]
+    runs = [int(results[f"runs_step{k}"]) for k in range(steps)]
+    note("codes " + " ".join(map(str, codes)) + ", cmp " + " ".join(map(str, decisions))
+         + ", runs " + " ".join(map(str, runs)))
+    walk = tracking_walk(codes, decisions)
+    figure("duty_code", walk[0])
 
     before = ngspice.read_wrdata(folder / "untrimmed.txt")
     t = before[:, 0]
@@ -653,14 +718,19 @@ def main():
     figure("duty_untrimmed_outp_single_pct", untrimmed[0])
     figure("duty_untrimmed_outn_single_pct", untrimmed[1])
 
-    after = ngspice.read_wrdata(folder / "trimmed.txt")
-    trimmed = duty_pair(after[:, 0], after[:, 1], after[:, 2], MEAN_START, after[-1, 0])
-    figure("duty_pct", trimmed[2])
-    figure("duty_pct", 100 - trimmed[2])
-    figure("duty_outp_single_pct", trimmed[0])
-    figure("duty_outn_single_pct", trimmed[1])
-    corrector = duty_pair(after[:, 0], after[:, 5], after[:, 6], MEAN_START, after[-1, 0])
-    figure("duty_corrector_pct", corrector[2])
+    # after trim: every code that the output sits at once the search has ended
+    for step, code in enumerate(walk, SAR_STEPS):
+        after = ngspice.read_wrdata(folder / f"trimmed{step}.txt")
+        trimmed = duty_pair(after[:, 0], after[:, 1], after[:, 2], MEAN_START, after[-1, 0])
+        corrector = duty_pair(after[:, 0], after[:, 5], after[:, 6], MEAN_START, after[-1, 0])
+        note(f"after trim at code {code}: outp {trimmed[2]:.3f}%, corrector {corrector[2]:.3f}%")
+        figure("duty_track_code", code)
+        figure("duty_pct", trimmed[2])
+        figure("duty_pct", 100 - trimmed[2])
+        figure("duty_outp_single_pct", trimmed[0])
+        figure("duty_outn_single_pct", trimmed[1])
+        figure("duty_corrector_pct", corrector[2])
+        figure("outbuf_share_pct", trimmed[2] - corrector[2])
     for end in (0, 63):
         reach = ngspice.read_wrdata(folder / f"reach{end}.txt")
         figure(f"duty_code{end}_pct", duty_pair(reach[:, 0], reach[:, 1], reach[:, 2], MEAN_START, reach[-1, 0])[2])
