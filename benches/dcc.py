@@ -136,8 +136,8 @@ BIAS = (level("enable", 1) + code_bits("pump_code", 4, 3)
           "xsink_p ibias_p ibias_p 0 0 sg13_lv_nmos w=2u l=1u\n"
           "xsink_i ibias_i ibias_i 0 0 sg13_lv_nmos w=2u l=1u\n")
 
-CORRECTOR = ("xdcc {inp} {inn} code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp\n"
-             "+ vdd vcc 0 dcc\n"
+CORRECTOR = ("xdcc {inp} {inn} code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n outp outn\n"
+             "+ senp senn cmp vdd vcc 0 dcc\n"
              "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
              "cw_outp outp 0 30f\ncw_outn outn 0 30f\n"
              "cserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
@@ -295,7 +295,7 @@ def replica_sources(period, p_side, n_side):
 # Trim search
 
 # The logic waits 16 reference cycles a step, which settles the averager at the mean of
-# the corrector's output, because no DC current flows in it. Each step here starts the
+# the output buffer's outputs, because no DC current flows in it. Each step here starts the
 # averager at that mean (.ic) and takes the comparator's decision at the first reference
 # edge. The start is moved and the step run again until it is within SETTLE_TOLERANCE of
 # the mean that the run measures. The output starts from the held state, which moves the
@@ -303,6 +303,8 @@ def replica_sources(period, p_side, n_side):
 # passes only a tenth of that, so the decision is the one that 16 cycles give.
 # preamp_drift_mv shows how far the preamplifier's output moved before the edge.
 SETTLE_TOLERANCE = 0.1e-3
+# the first start: the output buffer's mean, half of its 1.6 mA in 250 Ohm under vcc
+SENSE_DROP = 0.2
 STEP_TRIES = 5
 FIRST_STEP_TRIES = 8
 CLOCK_EDGE = 1.2e-9
@@ -396,8 +398,8 @@ let waits = vector({SAR_STEPS + 1 + TRACK_STEPS})
 let drifts = vector({SAR_STEPS + 1 + TRACK_STEPS})
 let code = 32
 let bit = 32
-let start_p = {VCC} - 0.15
-let start_n = {VCC} - 0.15
+let start_p = {VCC} - {SENSE_DROP}
+let start_n = {VCC} - {SENSE_DROP}
 let last_code = 32
 let last_p = start_p
 let last_n = start_n
@@ -436,8 +438,8 @@ while walking
     delete all
     stop when time > {stop_time:.4e}
     tran 1p {RUN_TIME:.4e} 0 4p
-    meas tran mean_p avg v(dcc_p) from={MEAN_START:.5e} to={mean_stop:.5e}
-    meas tran mean_n avg v(dcc_n) from={MEAN_START:.5e} to={mean_stop:.5e}
+    meas tran mean_p avg v(outp) from={MEAN_START:.5e} to={mean_stop:.5e}
+    meas tran mean_n avg v(outn) from={MEAN_START:.5e} to={mean_stop:.5e}
     meas tran pre_start find v(xdcc.pre_p) at=0
     meas tran pre_start_n find v(xdcc.pre_n) at=0
     meas tran pre_edge find v(xdcc.pre_p) at={CLOCK_EDGE:.5e}
@@ -582,7 +584,7 @@ end
 .endc
 """
     return (deck_head("dcc bench trim search on a replica of the ring's o1")
-            + ".param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 ic_p={vcc-0.15} ic_n={vcc-0.15} fall_shift=0\n"
+            + f".param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 ic_p={{vcc-{SENSE_DROP}}} ic_n={{vcc-{SENSE_DROP}}} fall_shift=0\n"
             + SUPPLIES + BIAS
             + "xsink_vtoi ibias_vtoi ibias_vtoi 0 0 sg13_lv_nmos w=2u l=1u\n"
               "xsink_psc ibias_psc ibias_psc 0 0 npn13G2 Nx=1\n"

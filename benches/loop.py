@@ -180,7 +180,8 @@ def ring_with_loads():
             "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
             "xprescaler o2p o2n mc_stub ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
             "cl_prescaler_p prescaler_p 0 20f\ncl_prescaler_n prescaler_n 0 20f\n"
-            "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
+            # the output buffer as its input capacitance, so the averager takes the corrector's outputs
+            "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n dcc_p dcc_n senp senn cmp\n"
             "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
             "cl_dcc_p dcc_p 0 80f\ncl_dcc_n dcc_n 0 80f\n")
 

@@ -164,7 +164,8 @@ xring ictlr band0 band1 band2 o1p o1n o2p o2n vddl vccr 0 ring
 
 * ring loads
 xpsc o2p o2n mc ibias_psc psc_p psc_n vddp vccp 0 prescaler
-xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp
+* The output buffer is its input capacitance here, so the averager takes the corrector's outputs.
+xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n dcc_p dcc_n senp senn cmp
 + vddd vccd 0 dcc
 
 * their outputs

@@ -43,17 +43,23 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - 2.82
      - 3.82
      - osc bench, schematic
-   * - duty after trim, outp and outn, 5 samples (%)
+   * - duty after trim, outp and outn, at each code the trim tracks between, 5 samples (%)
      - 49 to 51
-     - 49.56 to 50.44
-     - 49.01 to 50.99
-     - 49.61 to 50.39
+     - 49.48 to 50.52
+     - 49.47 to 50.53
+     - 49.66 to 50.34
+     - dcc bench, schematic, mismatch
+   * - the same, 12 samples at ss (%)
+     - 49 to 51 (own row)
+     -  
+     - 49.47 to 50.53
+     -  
      - dcc bench, schematic, mismatch
    * - duty before trim, 5 samples (%)
      - reported
-     - 46.78 to 53.22
-     - 45.56 to 54.44
-     - 47.24 to 52.76
+     - 46.83 to 53.17
+     - 45.67 to 54.33
+     - 47.23 to 52.77
      - dcc bench, schematic, mismatch
    * - reference spur, 5 samples (dBc)
      - at most -35
@@ -140,7 +146,7 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      -  
      - logic bench, RTL in Icarus around the model fitted at tt
 
-The trim reaches below and above the untrimmed duty in every sample. The outbuf is outside the trim loop, so its own duty after trim reaches further than the corrector's (outbuf_offset). At ss the settling run at N = 28 never settled: the mean phase of its last ten cycles wandered between -18.6 and -32.8 ps over 4 us with vi still, so ss prints no static phase (txclock:spec:static_phase).
+The trim reaches below and above the untrimmed duty in every sample. The averager senses the outbuf's outputs, so the outbuf's offset is trimmed with the corrector's. After its search the trim moves one LSB every 16 reference cycles around the comparator's flip, and the duty after trim is read at each code it sits at; the two codes lie 0.13 to 0.43% apart, and the stretch row's 49.5 to 50.5% is missed by up to 0.03% at tt and ss (duty_stretch). At ss the settling run at N = 28 never settled: the mean phase of its last ten cycles wandered between -18.6 and -32.8 ps over 4 us with vi still, so ss prints no static phase (txclock:spec:static_phase).
 
 Random jitter is far over its limit, and Random jitter below gives it by source. The OpenROAD flow of the logic is not built. Every row that is not met, and the reason, is on the pending list (signoff/pending).
 
@@ -452,7 +458,7 @@ Blocks
      - two StrongARM comparators with latches, the low one with a pmos input pair for 0.35 V of common mode
    * - dcc
      - vcc, vdd
-     - CML offset stage with a 6-bit DAC, limiting stage with 6 by 11.3 um rppd loads, two-section RC averager on the limiting stage's output, preamplified StrongARM comparator
+     - CML offset stage with a 6-bit DAC, limiting stage with 6 by 11.3 um rppd loads, two-section RC averager on the outbuf's outputs, preamplified StrongARM comparator
    * - outbuf
      - vcc
      - npn13G2 pair at 1.6 mA with 250 ohm loads

@@ -134,7 +134,7 @@ Review of the first loop
      - The corrector's block bench drove it about 0.8 V above the ring's o1 levels, so its untrimmed duty and the DAC's reach came from another circuit.
      - doubts duty_trimmed
      - The dcc bench runs the transistor ring at each corner and sample, measures o1's levels, edges and duty, and drives the corrector and the loaded output buffer from a replica of o1 through the ring's load resistance, trimmed to the ring's duty within 0.02%. The trim search makes the logic's decisions with the transistor comparator.
-     - The dcc bench (duty_trimmed, duty_untrimmed). At ss samples 1, 2 and 4 its ring deck starts from a held start (Design failures, Held start for decks with the prescaler at ss), and all five samples trim to 49.06 to 50.94% (`signoff sim` of 7904ed4). Open: the outbuf adds up to 0.7% after trim, so four samples miss the stretch row (outbuf_offset in signoff/pending).
+     - The dcc bench (duty_trimmed, duty_untrimmed). At ss samples 1, 2 and 4 its ring deck starts from a held start (Design failures, Held start for decks with the prescaler at ss), and all five samples trim to 49.06 to 50.94% (`signoff sim` of 7904ed4). The outbuf's offset is inside the trim since N10.
    * - L8
      - CI took 50 minutes against the 30 aimed at, and the band-bit fault alone reran the 24-transient osc deck at three corners.
      - costs margin against CI's limit
@@ -239,3 +239,8 @@ The tree after the converter, window and bias repairs was read again with runs o
      - blocks range
      - Clamp referenced to a Vbe, converter cascode off vdd, caps re-centred.
      - Osc bench rows range_high_vcc_high, range_low_vcc_low and range_low_fast_hot.
+   * - N10
+     - Buffer offset outside the trim, tracking codes never measured: ss sample 9 read 51.85%.
+     - fails duty_trimmed
+     - Averager senses after the buffer.
+     - dcc bench at every tracking code; duty_trimmed_ss_samples, twelve samples at ss.

@@ -469,8 +469,11 @@ Averager reads level mismatch as duty
 Mean windows cut short below 4 GHz
    In the ff run the replica was matched to the ring within 0.02% inside the deck, and the bench then read 49.37% on the ring and 50.15% on the replica (sample 1), 0.3 to 1.0% apart in samples 1, 3 and 4. Every failing sample had its ring under 4 GHz (3.83 to 3.89 GHz). The first run piece stopped at a fixed 2.1 ns, while the six periods of the replica's window and of the averager's mean need up to 2.25 ns at 3.72 GHz, so both windows lost part of a high phase. The replica's duty read low, the search pushed the replica's real duty up to make up for it, and the averager's start carried the same error into the decisions. The first piece now stops 20 ps after both windows end, and the decision wait is cut so that it still ends before the clock's falling edge. All five ff samples then ran, and the ss and tt samples under 4 GHz match the ring within 0.001%.
 
-Output buffer outside the trim (open)
-   With the corrector's output trimmed to within 0.12% of 50%, the outbuf's output still reads up to 50.62% (tt sample 2, corrector 50.12%), 50.48% against 50.01% in tt sample 4 and 50.55% against 50.12% in ff sample 2. The outbuf is outside the loop, so its own distortion is never trimmed. The kit gives every npn13G2 a 10% area mismatch whatever its size, which moves the pair's capacitances as well as its offset, so a larger pair will not help. Sensing the averager after the outbuf, which needs two more corrector ports, is the fix to try and has not been simulated. At ss, where the held start now lets every sample run, the outbuf reads 50.94% against the corrector's 50.25% in sample 2, and sample 4 also misses the stretch row (50.69%).
+Output buffer outside the trim
+   With the corrector's output trimmed to within 0.12% of 50%, the outbuf's output still reads up to 50.62% (tt sample 2, corrector 50.12%), 50.48% against 50.01% in tt sample 4 and 50.55% against 50.12% in ff sample 2. The outbuf is outside the loop, so its own distortion is never trimmed. The kit gives every npn13G2 a 10% area mismatch whatever its size, which moves the pair's capacitances as well as its offset, so a larger pair will not help. Sensing the averager after the outbuf, which needs two more corrector ports, is the fix to try and has not been simulated. At ss, where the held start now lets every sample run, the outbuf reads 50.94% against the corrector's 50.25% in sample 2, and sample 4 also misses the stretch row (50.69%). The averager now senses after the outbuf (next note).
+
+Duty after trim at the tracking codes
+   The dcc bench read the duty after trim at the search's last code only, while the logic then moves the code one LSB every 16 reference cycles, up while cmp is low and down while it is high, so the output spends every other step at the code next to it. Read at every code that the trim sits at after its search, over twelve fixed-seed samples at ss (signoff sim of the dcc bench at commit 2e2e0eb, schematic), sample 8 reached 51.13% at code 35 and sample 9 51.47 and 51.85% at codes 21 and 22, against 49 to 51%. The output buffer sat after the averager, so its input offset on the corrector's slow edges went straight to outp: outp less the corrector's own duty at the same code spanned -0.67 to +1.12% at ss, -0.20 to +0.25% at tt and -0.06 to +0.20% at ff, and each tracking step adds one LSB on top, up to 0.43% at ss. The averager now takes the output buffer's outputs through two more corrector ports (sinp and sinn), with a 10 fF route estimate on each, so the buffer's offset is trimmed with the rest. With the same seeds, outp and outn read 49.47 to 50.53% at ss over twelve samples, 49.48 to 50.52% at tt and 49.66 to 50.34% at ff over five, at every code that the trim sits at; the corrector's own duty now spans 48.98 to 51.05% at ss. The osc, loop, model and jitter benches keep the output buffer as its input capacitance, and there the averager takes the corrector's outputs as before. The stretch row still misses by up to 0.03% at tt and ss (duty_stretch in signoff/pending).
 
 No operating point for the ring deck at ss
    At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the same deck without the prescaler (corrector, outbuf and kick kept) finds the point in 6 s, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, nodesets of every other node from the deck without the prescaler, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample. The held start below cured it.
@@ -479,8 +482,8 @@ Held start for decks with the prescaler at ss
    Cut down further, the ring deck of ss sample 1 showed that no single block is at fault. The deck without the prescaler converged, and so did the prescaler alone with its clock and bias on ideal sources. The whole deck with the prescaler fed from an ideal 100 uA in place of the bias block's ibias_psc converged through dynamic gmin stepping, but in samples 2 and 3 that deck failed as well, and the bias block with the prescaler alone (clock on sources) failed in sample 1. Newton's first iterations run into NaN in every one of these decks, the converging ones included, and the NaN is then reported from the first npn13G2 in the list, the bandgap's xq1. What decides the outcome is whether gmin stepping recovers. The prescaler alone needs true gmin stepping in sample 2, and in the full deck, where gmin stepping acts on every block at once, it fails. Nodesets of every node from the converged deck did not help either, because the first iteration still starts every junction at its critical voltage. The circuit has its operating point there. A transient started from it keeps the bandgap's gate line at 1.252 V, its value in the converged deck, no node floats, and the start-up branch is off (its node t at 62 mV). The circuit was therefore left as it is.
    The dcc bench now has a held start. It finds the operating point of the deck without the prescaler, with the prescaler's outputs held 0.4 V apart so that the loop's level converter has defined inputs, then that of the prescaler alone with its clock and mode at the first deck's values and its bias at 100 uA, and then the first deck again with the outputs at the prescaler's levels. Every node gets its value through an .ic, so the transient starts next to the real operating point, and the prescaler's bias settles within the first nanosecond, long before anything is measured. In the loop's probe deck, a first form without the held outputs found no point for the deck without the prescaler, because the converter's inputs floated. The three reduced decks take about 10 s for the dcc bench's ring deck and 40 s for the loop's probe. The held start is the dcc bench's second aid. In the loop bench it was tried after the ring kick (Loop bench, First bench without an operating point at ss), but it is not used there yet. In a signoff sim run of the dcc bench at ss on commit 3bf6993, whose held start still lacked the third deck (which changes nothing where the prescaler drives only capacitors), it found the ring deck's start in all five samples, each of which had failed with 10 GOhm shunts alone, and duty_trimmed read 49.06 to 50.94% at ss. The final form found the start of the sample 2 ring deck again in 11 s.
 
-No operating point for the ring deck slow cold (open)
-   At ss, -40 C, vdd 1.14 V and vcc 2.375 V the dcc bench's ring deck, run without mismatch, found no operating point with any of its five aids. ngspice reported NaN from the npn13G2 temperature limiting, then gmin and source stepping failed, and the last aid stopped on the initial time point at the ring's xqref. The ring testbench, which has no bias block, prescaler or corrector, found its operating points at the same crossing by source stepping. This looks like the failure of the mismatch samples at ss in the note above, and the fixes to try are the same.
+No operating point for the ring deck slow cold
+   At ss, -40 C, vdd 1.14 V and vcc 2.375 V the dcc bench's ring deck, run without mismatch, found no operating point with any of its five aids. ngspice reported NaN from the npn13G2 temperature limiting, then gmin and source stepping failed, and the last aid stopped on the initial time point at the ring's xqref. The ring testbench, which has no bias block, prescaler or corrector, found its operating points at the same crossing by source stepping. This looks like the failure of the mismatch samples at ss in the note above, and the fixes to try are the same. The bench now starts every deck from a held power-up, and it runs slow cold without an aid (Crossing runs, Duty-cycle corrector).
 
 Jitter estimate
 ---------------

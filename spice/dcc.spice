@@ -1,5 +1,8 @@
 * dcc: duty-cycle corrector
-.subckt dcc inp inn code0 code1 code2 code3 code4 code5 ibias cmp_clk outp outn senp senn cmp vdd vcc vss
+* sinp and sinn are the output buffer's outputs: the trim senses the duty there, so the
+* buffer's offset and load mismatch are inside the loop.
+.subckt dcc inp inn code0 code1 code2 code3 code4 code5 ibias cmp_clk outp outn sinp sinn senp senn cmp
++ vdd vcc vss
 
 * bias
 xqbias ibias ibias ebias vss npn13G2 Nx=1              $ 100 uA reference diode
@@ -62,19 +65,22 @@ xib5 on5 off5 vdd vss sg13g2_inv_1
 * limiting stage
 xq2a outn s1p tail2 vss npn13G2 Nx=1                    $ 600 uA switched, fT near 250 GHz
 xq2b outp s1n tail2 vss npn13G2 Nx=1
-* The averager nulls the mean of outp - outn, so a load mismatch dR/R moves the trimmed
-* duty by about dR/4R. The loads are nine times the area of a 2 um wide 500 Ohm rppd,
-* which takes their mismatch from 0.57% to 0.2% sigma each (ngspice, res_typ_mismatch).
+* The averager senses after the output buffer, so the loads' mismatch moves the duty
+* before trim only. At 6 by 11.3 um it is 0.2% sigma each.
 xr2a vcc outp vss rppd w=6u l=11.3u                     $ 500 Ohm, 300 mV per side, half of stage 1 for the outbuf load
 xr2b vcc outn vss rppd w=6u l=11.3u                     $ about 3 fF more on each output than the 2 um part
 cw_outp outp vss 10f                                    $ 50 um to the outbuf
 cw_outn outn vss 10f
 
 * averager
-* Two sections, so the 4 GHz ripple left at the comparator input is far below one LSB.
-* The preamplifier gates add about 1.6 pF to each sense node and set most of the main pole.
-xrap outp avp vss rppd w=0.5u l=6.62u                   $ 3.5 kOhm, seven times the stage load
-xran outn avn vss rppd w=0.5u l=6.62u
+* It nulls the mean of sinp - sinn, the output buffer's outputs, so the buffer's input
+* offset on the corrector's slow edges is trimmed with the rest. Two sections, so the
+* 4 GHz ripple left at the comparator input is far below one LSB. The preamplifier gates
+* add about 1.6 pF to each sense node and set most of the main pole.
+cw_sinp sinp vss 10f                                    $ 50 um back from the outbuf
+cw_sinn sinn vss 10f
+xrap sinp avp vss rppd w=0.5u l=6.62u                   $ 3.5 kOhm, 14 times the outbuf load, so it takes 7% of the swing
+xran sinn avn vss rppd w=0.5u l=6.62u
 xcap avp vss cap_cmim w=12.9u l=12.9u                   $ 250 fF, 0.9 ns ripple pole
 xcan avn vss cap_cmim w=12.9u l=12.9u
 xrbp avp senp vss rppd w=0.5u l=4.65u                   $ 2.5 kOhm, 6 kOhm into 1.85 pF sets tau near 12 ns

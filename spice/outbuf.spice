@@ -10,6 +10,8 @@ xrt et vss vss rppd w=8u l=3.15u                        $ 110 Ohm, 16 times the 
 * driver
 xqa outn inp tail vss npn13G2 Nx=2                      $ 1.6 mA switched, fT near 300 GHz
 xqb outp inn tail vss npn13G2 Nx=2
+* The corrector's averager senses outp and outn, so a load mismatch dR/R moves the
+* trimmed duty by about dR/4R.
 xra vcc outp vss rppd w=4u l=3.62u                      $ 250 Ohm, 400 mV per side and 25 ps into 80 fF
 xrb vcc outn vss rppd w=4u l=3.62u
 

@@ -33,7 +33,7 @@ xfbdiv4 fb fb4 vdd vss fbdiv4
 * The comparator's clock stops while enable is low: with its sinks off, latch kickback
 * pumped lsp and lsn to 1.43 V every reference cycle.
 xcmpgate cmp_clk ref enable vdd vss sg13g2_and2_1
-xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n senp senn cmp
-+ vdd vcc vss dcc
+xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n outp outn senp senn
++ cmp vdd vcc vss dcc
 xoutbuf dcc_p dcc_n ibias_out outp outn vcc vss outbuf
 .ends txclock

@@ -448,7 +448,7 @@ def ring_deck(header, netlist, wait=RING_WAIT):
             + "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
               "xprescaler o2p o2n mc ibias_psc prescaler_p prescaler_n vdd vcc 0 prescaler\n"
               "cl_prescaler_p prescaler_p 0 20f\ncl_prescaler_n prescaler_n 0 20f\n"
-              "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
+              "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n dcc_p dcc_n senp senn cmp\n"
               "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
               # cml2cmos and outbuf inputs as capacitors: the ring does not see past its own
               # loads, and the whole chain triples the run time
@@ -557,7 +557,7 @@ def divider_deck(header, netlist, wait=DIVIDER_WAIT):
               "xpfd ref_idle fb pfd_hold up upb dn dnb vdd 0 pfd\n"
               # fbdiv4's input as an estimate of its load
               "cw_fb fb 0 6f\n"
-              "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n senp senn cmp\n"
+              "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc 0 dcc_p dcc_n dcc_p dcc_n senp senn cmp\n"
               "+ vdd vcc 0 dcc\ncw_cmp cmp 0 10f\n"
               # The output buffer is its input capacitance, as in the ring deck. In place, its
               # input pair stopped the power-up at ff at 34.6 ns (NaN in xoutbuf.xqb): the

@@ -339,7 +339,7 @@ class Decks:
         return (code_bits("band", band, 3) + code_bits("code", 32, 6) + level("mc", 0)
                 + level("cmpclk", 0)
                 + f"xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 {extra_ports}{ring}\n"
-                  "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibiasdcc cmpclk dccp dccn senp senn cmp\n"
+                  "xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibiasdcc cmpclk dccp dccn dccp dccn senp senn cmp\n"
                   "+ vdd vcc 0 dcc\n"
                   "cldccp dccp 0 80f\ncldccn dccn 0 80f\nclcmp cmp 0 5f\n")
 

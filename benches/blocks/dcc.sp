@@ -53,7 +53,7 @@ xdrv4 code4 nbit4 vddb 0 sg13g2_inv_1
 xdrv5 code5 nbit5 vddb 0 sg13g2_inv_1
 
 * blocks
-xdcc inp inn code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk mid_p mid_n senp senn cmp vddd vccd 0 dcc
+xdcc inp inn code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk mid_p mid_n outp outn senp senn cmp vddd vccd 0 dcc
 xout mid_p mid_n ibias_out outp outn vcco 0 outbuf
 
 * serializer clock input and its route

@@ -20,12 +20,14 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
                      │     │    └──mc──────────────────────► (mc)              │ band<2:0>
                      │   fbdiv4 ──fb4──┐        vwin ◄── vi                     o1
                      ▼                 ▼         │ vi_low, vi_high              ▼
-                  clk_ref ──────►  logic (rtl/)  ◄──cmp── dcc (buffer, DAC, averager, comparator) ──► outbuf ──► outp, outn
+                  clk_ref ──────►  logic (rtl/)  ◄──cmp── dcc (buffer, DAC, averager, comparator) ──► outbuf ──┬──► outp, outn
+                                                           ▲                                                   │
+                                                           └────────── sinp, sinn (averager's input) ◄─────────┘
 ```
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4c2f8fb with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples. Every bench started each deck from a held power-up and restarted it without uic.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4c2f8fb with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples, or the twelve of duty_trimmed_ss_samples. Every bench started each deck from a held power-up and restarted it without uic.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -35,9 +37,10 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | range_low_fast_hot | band 0 at vi = 0.35 V at ff, 125 C, vcc at 2.375 V (GHz) | at most 3.25 (own row) | | | 3.156 | osc bench, schematic |
 | band_overlap | smallest overlap of neighbouring bands (%) | at least 20 | 62.4 | 58.4 | 53.4 | osc bench, schematic |
 | supply_pushing | mid-band frequency change with vcc, band 3 (%/V) | at most 1.75 (own row) | 0.48 | 2.82 | 3.82 | osc bench, schematic; met at tt only |
-| duty_trimmed | duty after trim, outp and outn, 5 samples (%) | 49 to 51 | 49.56 to 50.44 | 49.01 to 50.99 | 49.61 to 50.39 | dcc bench, schematic, mismatch |
-| duty_trimmed_stretch | duty after trim, outp and outn, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.56 to 50.44 | 49.01 to 50.99 | 49.61 to 50.39 | dcc bench; missed at ss, gates nothing |
-| duty_untrimmed | duty before trim, 5 samples (%) | reported | 46.78 to 53.22 | 45.56 to 54.44 | 47.24 to 52.76 | dcc bench, schematic, mismatch |
+| duty_trimmed | duty after trim, outp and outn, at each code the trim tracks between, 5 samples (%) | 49 to 51 | 49.48 to 50.52 | 49.47 to 50.53 | 49.66 to 50.34 | dcc bench, schematic, mismatch |
+| duty_trimmed_ss_samples | the same, 12 samples at ss (%) | 49 to 51 (own row) | | 49.47 to 50.53 | | dcc bench, schematic, mismatch |
+| duty_trimmed_stretch | the same, 5 samples (%) | 49.5 to 50.5 (stretch) | 49.48 to 50.52 | 49.47 to 50.53 | 49.66 to 50.34 | dcc bench; missed at tt and ss, gates nothing |
+| duty_untrimmed | duty before trim, 5 samples (%) | reported | 46.83 to 53.17 | 45.67 to 54.33 | 47.23 to 52.77 | dcc bench, schematic, mismatch |
 | ref_spur | reference spur, 5 samples (dBc) | at most -35 | -77.0 to -70.3 | -76.6 to -73.8 | -72.8 to -65.7 | pump bench, schematic, mismatch |
 | jitter, jitter_stretch | integrated random jitter, 100 kHz to 62.5 MHz, N = 31 (ps rms) | at most 6 (4.5 stretch) | 40.88 | 46.78 | 32.48 | model bench, an estimate from simulated sensitivities and device noise on the schematic, through the model fitted at the corner; unmet |
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.69 to 2.77 | 2.35 to 2.51 | 2.63 to 2.72 | model bench, model fitted to the schematic |
