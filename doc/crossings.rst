@@ -508,7 +508,7 @@ After the change every crossing covers the range. The slowest top is ss at 125 C
 Duty-cycle corrector
 --------------------
 
-The dcc bench (benches/dcc.py) runs the ring on transistors with its loads near 4 GHz, reads the duty and edges of o1, and then searches the corrector's trim code on a replica of o1 in one deck, into the serializer load. The duty figures are those of the outbuf's differential output, with the corrector's own output beside them. The sign-off runs it with five mismatch samples, but at the crossings it ran once without mismatch (``--samples 0``, since one sample is not accepted). It reads the corner name for its first band, so the fast hot runs start from the ff setting and the typical runs from tt. For the two typical cases we ran the bench's script by hand with ``SIGNOFF_HEADER`` pointing at a header edited as above, with the cell netlist of the slow cold run.
+The dcc bench (benches/dcc.py) runs the ring on transistors with its loads near 4 GHz, reads the duty and edges of o1, and then searches the corrector's trim code on a replica of o1 in one deck, into the serializer load, and follows the trim's tracking from the search's last code to the code next to it. The duty figures are those of the outbuf's differential output, with the corrector's own output beside them, at both codes that the trim tracks between. The sign-off runs it with five mismatch samples, but at the crossings it ran once without mismatch (``--samples 0``, since one sample is not accepted). It reads the corner name for its first band, so the fast hot runs start from the ff setting and the typical runs from tt. For the two typical cases the bench's script ran by hand with ``SIGNOFF_HEADER`` pointing at a header edited as above, with the cell netlist of the slow cold run. Every run is of the netlists of commit f63bdbb, where the averager senses the outbuf's outputs.
 
 .. list-table::
    :header-rows: 1
@@ -518,18 +518,18 @@ The dcc bench (benches/dcc.py) runs the ring on transistors with its loads near 
      - Result
    * - slow cold
      - ``signoff sim signoff/txclock.toml dcc --corner ss --at temp=-40 --samples 0``
-     - No figure. The ring deck found no operating point with any of the bench's five aids (dcc_slow_cold_op in signoff/pending, Design failures).
+     - Ring at band 7 and 4.269 GHz, o1 duty 50.05%. After trim 49.84 and 50.07% at codes 26 and 27 (corrector 49.67 and 49.87%), untrimmed 51.22%, reach 43.9 to 58.3% from code 0 to 63.
    * - fast hot, low supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.375 --samples 0``
-     - Ring at band 2 and 4.004 GHz, o1 duty 49.71%. Trimmed duty 50.22% at code 32 (corrector 50.00%), untrimmed 50.22%, reach 39.0 to 60.5% from code 0 to 63. The operating point needed klu, the fourth aid.
+     - Ring at band 2 and 3.928 GHz, o1 duty 50.17%. After trim 49.78 and 50.11% at codes 29 and 30 (corrector 49.59 and 49.88%), untrimmed 50.73%, reach 40.5 to 60.7%.
    * - fast hot, split supplies
      - ``--corner ff --at temp=125 --at vdd=1.14 --at vcc=2.625 --samples 0``
-     - Ring at band 2 and 3.749 GHz, o1 duty 49.76%. Trimmed duty 50.01% at code 31 (corrector 49.80%), untrimmed 50.30%, reach 40.5 to 59.2%.
+     - No figure. The ring run stops on the bench's bias check: the mean of ibias_out over the ring's window lies 1.48 mV from the held power-up's value, where 1 mV is allowed. The same run of commit 2e2e0eb, before the averager moved, stopped there too, at 2.07 mV (dcc_fast_hot_split_bias in signoff/pending).
    * - typical, slow passives
      - bench script by hand, res_wcs and cap_wcs
-     - Ring at band 6 and 3.953 GHz, o1 duty 49.83%. Trimmed duty 50.20% at code 30 (corrector 49.98%), untrimmed 50.73%, reach 42.2 to 58.7%.
+     - Ring at band 6 and 3.853 GHz, o1 duty 50.09%. After trim 49.72 and 49.95% at codes 27 and 28 (corrector 49.59 and 49.80%), untrimmed 50.97%, reach 43.1 to 58.6%.
    * - typical, fast passives
      - bench script by hand, res_bcs and cap_bcs
-     - Ring at band 4 and 4.239 GHz, o1 duty 49.77%. Trimmed duty 50.21% at code 30 (corrector 49.96%), untrimmed 50.71%, reach 42.3 to 58.5%.
+     - Ring at band 4 and 4.130 GHz, o1 duty 50.11%. After trim 49.89 and 50.11% at codes 27 and 28 (corrector 49.68 and 49.89%), untrimmed 51.03%, reach 43.6 to 58.4%.
 
-Every trimmed duty that ran is inside the specification's 49 to 51% and its 49.5 to 50.5% stretch, without mismatch. The 0.2 to 0.25% between the corrector and the outbuf is the outbuf's own, which the trim does not see (outbuf_offset in signoff/pending).
+Every trimmed duty that ran is inside the specification's 49 to 51% and its 49.5 to 50.5% stretch at both codes, without mismatch.
