@@ -140,6 +140,7 @@ CORRECTOR = ("xdcc {inp} {inn} code0 code1 code2 code3 code4 code5 ibias_dcc cmp
              "+ senp senn cmp vdd vcc 0 dcc\n"
              "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
              "cw_outp outp 0 30f\ncw_outn outn 0 30f\n"
+             "cw_sense_p outp 0 10f\ncw_sense_n outn 0 10f\n"
              "cserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
              "xsync cmp_sync cmp vdd 0 sg13g2_inv_1\n")
 

@@ -473,7 +473,7 @@ Output buffer outside the trim
    With the corrector's output trimmed to within 0.12% of 50%, the outbuf's output still reads up to 50.62% (tt sample 2, corrector 50.12%), 50.48% against 50.01% in tt sample 4 and 50.55% against 50.12% in ff sample 2. The outbuf is outside the loop, so its own distortion is never trimmed. The kit gives every npn13G2 a 10% area mismatch whatever its size, which moves the pair's capacitances as well as its offset, so a larger pair will not help. Sensing the averager after the outbuf, which needs two more corrector ports, is the fix to try and has not been simulated. At ss, where the held start now lets every sample run, the outbuf reads 50.94% against the corrector's 50.25% in sample 2, and sample 4 also misses the stretch row (50.69%). The averager now senses after the outbuf (next note).
 
 Duty after trim at the tracking codes
-   The dcc bench read the duty after trim at the search's last code only, while the logic then moves the code one LSB every 16 reference cycles, up while cmp is low and down while it is high, so the output spends every other step at the code next to it. Read at every code that the trim sits at after its search, over twelve fixed-seed samples at ss (signoff sim of the dcc bench at commit 2e2e0eb, schematic), sample 8 reached 51.13% at code 35 and sample 9 51.47 and 51.85% at codes 21 and 22, against 49 to 51%. The output buffer sat after the averager, so its input offset on the corrector's slow edges went straight to outp: outp less the corrector's own duty at the same code spanned -0.67 to +1.12% at ss, -0.20 to +0.25% at tt and -0.06 to +0.20% at ff, and each tracking step adds one LSB on top, up to 0.43% at ss. The averager now takes the output buffer's outputs through two more corrector ports (sinp and sinn), with a 10 fF route estimate on each, so the buffer's offset is trimmed with the rest. With the same seeds, outp and outn read 49.47 to 50.53% at ss over twelve samples, 49.48 to 50.52% at tt and 49.66 to 50.34% at ff over five, at every code that the trim sits at; the corrector's own duty now spans 48.98 to 51.05% at ss. The osc, loop, model and jitter benches keep the output buffer as its input capacitance, and there the averager takes the corrector's outputs as before. The stretch row still misses by up to 0.03% at tt and ss (duty_stretch in signoff/pending).
+   The dcc bench read the duty after trim at the search's last code only, while the logic then moves the code one LSB every 16 reference cycles, up while cmp is low and down while it is high, so the output spends every other step at the code next to it. Read at every code that the trim sits at after its search, over twelve fixed-seed samples at ss (signoff sim of the dcc bench at commit 2e2e0eb, schematic), sample 8 reached 51.13% at code 35 and sample 9 51.47 and 51.85% at codes 21 and 22, against 49 to 51%. The output buffer sat after the averager, so its input offset on the corrector's slow edges went straight to outp: outp less the corrector's own duty at the same code spanned -0.67 to +1.12% at ss, -0.20 to +0.25% at tt and -0.06 to +0.20% at ff, and each tracking step adds one LSB on top, up to 0.43% at ss. The averager now takes the output buffer's outputs through two more corrector ports (sinp and sinn), so the buffer's offset is trimmed with the rest; the 10 fF route estimate of that return path sits in the top and the dcc bench, beside the buffer's outputs. In a first form the route caps sat inside the corrector, and the osc, loop, model and jitter decks, which tie sinp and sinn to the corrector's own outputs, then carried 10 fF more on each: the osc bench at ff read two halves of its last long window 215 ppm apart 30 ns after the vcc step, against 200 allowed and 109 ppm without the caps, and stopped (.ci/run of f88d01b). With the same seeds, outp and outn read 49.47 to 50.53% at ss over twelve samples, 49.48 to 50.52% at tt and 49.66 to 50.34% at ff over five, at every code that the trim sits at; the corrector's own duty now spans 48.98 to 51.05% at ss. The osc, loop, model and jitter benches keep the output buffer as its input capacitance, and there the averager takes the corrector's outputs as before. The stretch row still misses by up to 0.03% at tt and ss (duty_stretch in signoff/pending).
 
 No operating point for the ring deck at ss
    At ss (125 C, vdd 1.14 V, vcc 2.375 V) the dcc bench's ring deck finds no operating point in samples 1, 2 and 4, and each of these samples stops after about two minutes. ngspice reports NaN from the npn13G2 self-heating network and then a matrix full of NaN. Cut down by hand for sample 1, the same deck without the prescaler (corrector, outbuf and kick kept) finds the point in 6 s, and adding the prescaler on o2 breaks it, with or without the start kick. None of these found it for sample 1: shunts of 1, 10 and 1000 GOhm, klu, vi starting from 0.58 V with a step to 0.75 V by 0.1 ns, optran with a 0.5 us supply ramp, nodesets of the prescaler's six latches, nodesets of every other node from the deck without the prescaler, gmin of 1e-10 and a uic start with 1 ns supply ramps, in which the ring had not started after 40 ns. With self-heating off in every npn13G2 (a trial only) the point was still not found, so the NaN does not come from self-heating alone. The vi aid stays last in the bench's list but has not yet rescued a sample. The held start below cured it.

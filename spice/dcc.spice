@@ -77,8 +77,6 @@ cw_outn outn vss 10f
 * offset on the corrector's slow edges is trimmed with the rest. Two sections, so the
 * 4 GHz ripple left at the comparator input is far below one LSB. The preamplifier gates
 * add about 1.6 pF to each sense node and set most of the main pole.
-cw_sinp sinp vss 10f                                    $ 50 um back from the outbuf
-cw_sinn sinn vss 10f
 xrap sinp avp vss rppd w=0.5u l=6.62u                   $ 3.5 kOhm, 14 times the outbuf load, so it takes 7% of the swing
 xran sinn avn vss rppd w=0.5u l=6.62u
 xcap avp vss cap_cmim w=12.9u l=12.9u                   $ 250 fF, 0.9 ns ripple pole

@@ -36,4 +36,6 @@ xcmpgate cmp_clk ref enable vdd vss sg13g2_and2_1
 xdcc o1p o1n code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n outp outn senp senn
 + cmp vdd vcc vss dcc
 xoutbuf dcc_p dcc_n ibias_out outp outn vcc vss outbuf
+cw_sense_p outp vss 10f                               $ 50 um route from the outbuf back to the corrector's averager
+cw_sense_n outn vss 10f
 .ends txclock

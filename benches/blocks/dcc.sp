@@ -61,6 +61,8 @@ cserp outp 0 50f
 csern outn 0 50f
 cw_outp outp 0 30f
 cw_outn outn 0 30f
+cw_sense_p outp 0 10f
+cw_sense_n outn 0 10f
 
 * comparator output into the logic synchroniser
 xsync cmp_load cmp vddb 0 sg13g2_inv_1
