@@ -8,7 +8,7 @@ The loop has two paths from one phase detector. The proportional pump drives an 
 Figures
 -------
 
-Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4c2f8fb with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples.
+Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 5e1ce6f with an empty HOME, from the schematic with the PDK's models and estimated wire loads, except the model bench's rows, which come from the loop model fitted at the same corner to simulations of the schematic. Every bench deck starts from a held power-up (How the figures are defined). Nothing is extracted yet. For rows with mismatch the cells give the spread over five fixed-seed samples, or twelve where a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,9 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - model bench, model with the RTL in Icarus
    * - largest phase error, last ten cycles (ps)
      - at most 50
-     - 18.09
-     - 32.56
-     - 18.71
+     - 18.12
+     - 32.45
+     - 18.54
      - loop bench, late and early runs on the analog top, N = 31
    * - ring cycles over ten feedback periods, less 10 N
      - 0
@@ -105,9 +105,9 @@ Every figure in this table is from the ``signoff run`` of ``.ci/run`` on a clean
      - loop bench, late and early runs on the analog top, N = 31
    * - share of the start error removed (%)
      - at least 25
-     - 60.1
+     - 60.2
      - 49.7
-     - 62.0
+     - 61.9
      - loop bench, late and early runs on the analog top, N = 31
    * - static phase error at the PFD, worst N of 26 to 32 (ps)
      - at most 25

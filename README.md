@@ -27,7 +27,7 @@ Both commands build the Python environment in `.venv` first, with cocotb among i
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4c2f8fb with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples, or the twelve of duty_trimmed_ss_samples. Every bench started each deck from a held power-up and restarted it without uic.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5e1ce6f with an empty HOME, from the schematic in ngspice with the PDK's models, junction areas from the PDK's pre-layout estimate and estimated wire loads, unless its cell names another run. Nothing is extracted yet. Limits are the specification's. For rows with mismatch the cells give the spread over the five fixed-seed samples, or the twelve of duty_trimmed_ss_samples. Every bench started each deck from a held power-up and restarted it without uic.
 
 | Row | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
@@ -46,9 +46,9 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | bandwidth | closed-loop bandwidth, N = 26 to 32 (MHz) | 2 to 4 | 2.69 to 2.77 | 2.35 to 2.51 | 2.63 to 2.72 | model bench, model fitted to the schematic |
 | phase_margin | phase margin, N = 26 to 32 (deg) | at least 55 | 58.4 to 58.9 | 58.8 to 59.6 | 56.2 to 57.6 | model bench, model fitted to the schematic |
 | lock_time | lock flag after reset, N = 26 to 32 (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, model with the RTL in Icarus |
-| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 18.09 | 32.56 | 18.71 | loop bench, late and early runs on the analog top at N = 31 |
+| lock_typical, lock_corners | largest phase error, last ten cycles of either run (ps) | at most 50 | 18.12 | 32.45 | 18.54 | loop bench, late and early runs on the analog top at N = 31 |
 | lock_count | ring cycles over ten feedback periods, less 10 N | 0 | 0 | 0 | 0 | loop bench, as above |
-| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 60.1 | 49.7 | 62.0 | loop bench, as above |
+| lock_correction | share of the start error removed, from half the difference of the runs (%) | at least 25 | 60.2 | 49.7 | 61.9 | loop bench, as above |
 | static_phase | static phase error at the PFD, worst N of 26 to 32 (ps) | at most 25 | 8.99 (N = 30) | 37.76 (N = 30) of N = 26, 27 and 29 to 32; N = 28 did not settle | 15.42 (N = 30) | loop bench, settling runs (PFD, pumps, filter, converter and bias on transistors, ring and dividers fitted); unmet at ss, and tt and ff are not shown met on the analog top |
 | power | both supplies in lock (mW) | at most 35 at tt | 20.23 | 16.59 | 24.21 | loop bench, late and early runs on the analog top, schematic |
 | model_agreement | worst feature of model against settling run (1 ns phase step, +0.1% frequency step) and top (15 ps late and early) (%) | at most 20 | 15.5 | 19.3 | 22.1 | loop bench, model fitted at the corner; missed at ff on the phase step's crossing and undershoot (txclock:spec:model_agreement) |
@@ -69,21 +69,21 @@ The power-up bench (`make powerup CORNER=ss`, outside CI) runs the analog top fr
 
 ## Wall time
 
-`.ci/run` on a clean clone of commit 4c2f8fb with an empty HOME took 66.9 minutes on the 8 cores: `make test` under a minute, the spec check 56.2 minutes (3371 s) and the faults check 10.2 (610 s), with 506.6 minutes of user CPU time; it ended SIGNOFF OPEN, with all three planted faults caught. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`); the run of 1a8a484 took 67.3 minutes and 513.5 minutes of CPU. Every bench run started at once and waited for one of the eight run slots, the loop bench's first, the model bench's next and the others' last, so a bench's own length is set by the slots more than by its CPU. Each ngspice run writes its own CPU time beside its log, and from those:
+`.ci/run` on a clean clone of commit 5e1ce6f with an empty HOME took 90.3 minutes on the 8 cores of this machine: `make test` under a minute, the spec check 76.7 minutes (4601 s) and the faults check 13.1 (784 s), with 677.2 minutes of user CPU time; it ended SIGNOFF OPEN, with all three planted faults caught. That is over the 60 minutes kept to and the 30 aimed at (bench_wall_time in `signoff/pending`). The run of 4c2f8fb on an earlier machine took 66.9 minutes and 506.6 minutes of CPU; on this one the benches whose circuits and decks did not change since then (osc, model, pump, codes) took 12 to 36% more ngspice CPU, and the dcc bench runs seven more samples at ss and the trim's tracking codes. Every bench run started at once and waited for one of the eight run slots, the loop bench's first, the model bench's next and the others' last, so a bench's own length is set by the slots more than by its CPU. Each ngspice run writes its own CPU time beside its log, and from those:
 
 | Bench | Corners and samples | ngspice CPU (min) | Last run ended (min into the check) |
 |---|---|---|---|
-| model | tt, ss, ff | 51.7 | 37.6 |
-| codes | tt, ss, ff | 12.9 | 48.2 |
-| loop | tt, ss, ff | 257.2 | 50.1 |
-| osc | tt, ss, ff; ss with vcc 2.625 V, ff with vcc 2.375 V, ff at 125 C with vcc 2.375 V | 38.1 | 52.4 |
-| pump | tt, ss, ff, 5 samples each | 22.7 | 54.5 |
-| dcc | tt, ss, ff, 5 samples each | 43.1 | 56.2 |
-| faults: band_bits_reversed (osc) | tt, ss, ff | 18.5 | 9.5 |
-| faults: ripple_capacitor_large (model) | tt, ss, ff | 51.4 | 9.8 |
+| model | tt, ss, ff | 66.5 | 47.9 |
+| codes | tt, ss, ff | 14.5 | 73.7 |
+| loop | tt, ss, ff | 337.9 | 68.6 |
+| osc | tt, ss, ff; ss with vcc 2.625 V, ff with vcc 2.375 V, ff at 125 C with vcc 2.375 V | 51.7 | 75.2 |
+| pump | tt, ss, ff, 5 samples each | 27.3 | 74.9 |
+| dcc | tt and ff, 5 samples each; ss, 12 samples | 78.9 | 76.7 |
+| faults: band_bits_reversed (osc) | tt, ss, ff | 24.0 | 12.1 |
+| faults: ripple_capacitor_large (model) | tt, ss, ff | 63.6 | 12.6 |
 | logic, bias | once, tt | under 1 | under 1 |
 
-The spec check's 426 minutes of ngspice CPU on eight cores take at least 53 minutes, so it is the CPU and not the chain of runs that sets its length. The loop bench's stages at tt, from its own log: ring runs for the bands and fits 11.2 minutes, the probe with its tail 14.9 minutes from there, the settling run at N = 31 in parallel with it, and the late and early runs 12.5 and 11.0 minutes side by side. The osc bench runs six configurations since the range rows at the supply crossings came in. The runs on the top integrate at a largest step of 4 ps, not 5 ps (Design failures, Probe wander at a 5 ps step); the other savings since f6bf085 stand: the settling runs' power-up holds vi and vp at their presets, a run has settled once the mean of its last ten cycles stops moving, the other N run at a 100 ps step, the model fit's three ring runs are one, and the loop bench's fit runs read three vi settings in place of five (Design failures, CPU time of a sign-off run and the notes after it).
+The spec check's 577 minutes of ngspice CPU on eight cores take at least 72 minutes, so it is the CPU and not the chain of runs that sets its length. The loop bench's stages at tt, from its own log in the run of 4c2f8fb: ring runs for the bands and fits 11.2 minutes, the probe with its tail 14.9 minutes from there, the settling run at N = 31 in parallel with it, and the late and early runs 12.5 and 11.0 minutes side by side. The osc bench runs six configurations since the range rows at the supply crossings came in. The runs on the top integrate at a largest step of 4 ps, not 5 ps (Design failures, Probe wander at a 5 ps step); the other savings since f6bf085 stand: the settling runs' power-up holds vi and vp at their presets, a run has settled once the mean of its last ten cycles stops moving, the other N run at a 100 ps step, the model fit's three ring runs are one, and the loop bench's fit runs read three vi settings in place of five (Design failures, CPU time of a sign-off run and the notes after it).
 
 ## Layout of the repository
 
