@@ -136,13 +136,40 @@ BIAS = (level("enable", 1) + code_bits("pump_code", 4, 3)
           "xsink_p ibias_p ibias_p 0 0 sg13_lv_nmos w=2u l=1u\n"
           "xsink_i ibias_i ibias_i 0 0 sg13_lv_nmos w=2u l=1u\n")
 
-CORRECTOR = ("xdcc {inp} {inn} code0 code1 code2 code3 code4 code5 ibias_dcc cmp_clk dcc_p dcc_n outp outn\n"
-             "+ senp senn cmp vdd vcc 0 dcc\n"
-             "xoutbuf dcc_p dcc_n ibias_out outp outn vcc 0 outbuf\n"
-             "cw_outp outp 0 30f\ncw_outn outn 0 30f\n"
-             "cw_sense_p outp 0 10f\ncw_sense_n outn 0 10f\n"
-             "cserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
-             "xsync cmp_sync cmp vdd 0 sg13g2_inv_1\n")
+# The corrector, the output buffer and the sense route are taken from the analog top, so the
+# bench wires them as the top does; the serializer's route and input and the logic's
+# synchroniser are the bench's loads.
+TOP = ROOT / "spice" / "txclock.spice"
+OUTPUT_PATH = ("xdcc", "xoutbuf", "cw_sense_p", "cw_sense_n")
+LOADS = ("cw_outp outp 0 30f\ncw_outn outn 0 30f\n"
+         "cserializer_p outp 0 50f\ncserializer_n outn 0 50f\n"
+         "xsync cmp_sync cmp vdd 0 sg13g2_inv_1\n")
+
+
+def top_lines(text, names, nodes):
+    """The top's instance lines for names, in the order of names, continuations joined, comments
+    dropped and each node renamed by nodes ({top node: bench node})."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line.strip())
+    found = {}
+    for line in joined:
+        fields = line.split()
+        if fields[0] in names:
+            found[fields[0]] = " ".join(nodes.get(field, field) for field in fields)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the analog top has no {', '.join(missing)}")
+    return "".join(found[name] + "\n" for name in names)
+
+
+def corrector(inp, inn):
+    """The top's corrector and output buffer driven from inp and inn, with the bench's loads."""
+    return top_lines(TOP.read_text(), OUTPUT_PATH, {"o1p": inp, "o1n": inn, "vss": "0"}) + LOADS
 
 
 # Ring run
@@ -158,7 +185,7 @@ def ring_deck(band, vi, settle):
             "xring ictl band0 band1 band2 o1p o1n o2p o2n vdd vcc 0 ring\n"
             "xprescaler o2p o2n mc ibias_psc psc_p psc_n vdd vcc 0 prescaler\n"
             "cl_psc_p psc_p 0 20f\ncl_psc_n psc_n 0 20f\n"
-            + CORRECTOR.format(inp="o1p", inn="o1n")
+            + corrector("o1p", "o1n")
             + ".control\nset num_threads=1\n"
             "save v(o1p) v(o1n) v(outp) v(outn) " + bias_saves() + "\n"
             f"tran 4p {settle + RING_WINDOW:.4e} {settle - 1e-9:.4e} 4p\n"
@@ -594,7 +621,7 @@ end
             + f"vref_src ref_src 0 pulse(0 {{vdd}} {CLOCK_EDGE - 62.5e-12:.4e} 125p 125p {high:.4e} {REF_PERIOD:.4e})\n"
               "rref_src ref_src ref_in 50\n"
               "xrefbuf ref_in cmp_clk vdd 0 refbuf\n"
-            + bits + CORRECTOR.format(inp="inp", inn="inn")
+            + bits + corrector("inp", "inn")
             # cap_cmim has an inner node, which would keep the held state's charge
             + ".ic v(xdcc.avp)={ic_p} v(senp)={ic_p} v(xdcc.avn)={ic_n} v(senn)={ic_n}\n"
               ".ic v(xdcc.xcap.1)={ic_p} v(xdcc.xcbp.1)={ic_p} v(xdcc.xcan.1)={ic_n} v(xdcc.xcbn.1)={ic_n}\n"

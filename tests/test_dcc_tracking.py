@@ -63,3 +63,34 @@ def test_walk_that_never_returns_is_refused():
 def test_missing_decisions_are_refused():
     with pytest.raises(ValueError, match="do not make"):
         dcc_bench.tracking_walk(SEARCH_CODES + [45], SEARCH_CMP)
+
+
+TOP_CASE = """* case
+.subckt top a b vss
+xdcc o1p o1n c0 ibias cmp_clk dcc_p dcc_n outp outn
++ cmp vdd vcc vss dcc
+* xoutbuf in a comment is not an instance
+xoutbuf dcc_p dcc_n ibias_out outp outn vcc vss outbuf
+cw_sense_p outp vss 10f                               $ route
+.ends top
+"""
+
+
+def test_top_lines_join_continuations_and_rename_nodes():
+    text = dcc_bench.top_lines(TOP_CASE, ("xdcc", "cw_sense_p"), {"o1p": "inp", "o1n": "inn", "vss": "0"})
+    assert text == ("xdcc inp inn c0 ibias cmp_clk dcc_p dcc_n outp outn cmp vdd vcc 0 dcc\n"
+                    "cw_sense_p outp 0 10f\n")
+
+
+def test_top_lines_refuse_a_missing_instance():
+    with pytest.raises(ValueError, match="cw_sense_n"):
+        dcc_bench.top_lines(TOP_CASE, ("xdcc", "cw_sense_n"), {})
+
+
+def test_bench_corrector_senses_the_output_buffer_as_the_top_does():
+    lines = dcc_bench.corrector("inp", "inn").splitlines()
+    xdcc = next(line.split() for line in lines if line.startswith("xdcc "))
+    xoutbuf = next(line.split() for line in lines if line.startswith("xoutbuf "))
+    # the corrector's sense ports (after outp and outn) are the output buffer's outputs
+    assert xdcc[1:3] == ["inp", "inn"]
+    assert xdcc[13:15] == xoutbuf[4:6] == ["outp", "outn"]
